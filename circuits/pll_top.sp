@@ -1,0 +1,41 @@
+* ------------------------------------------------------------------------------
+* pll_top.sp : PLL top level, every analog block
+* ------------------------------------------------------------------------------
+
+.subckt pll_top vdd vss ref en pd_en rst arm hold preset band5 band4 band3 band2 band1 band0
++ clk_0 clk_90 clk_180 clk_270 fb vp vint
+
+* bias and filtered rail
+xbias  vdd vss en ib_cp ib_cml ib_buf ib_vco vref vmid vgate bias
+xrail  vdd vss vdd_clk clk_rail
+
+* detector, pumps and filter
+xpfd   vdd_clk vss pd_en ref fb up up_b dn dn_b pfd
+xcp    vdd vss pd_en up up_b dn dn_b ib_cp vp out_i cp
+xlpf   vdd vss vp out_i vref vmid hold preset vp vint lpf
+
+* oscillator; the primary centre tap takes the rail
+xvco   vdd vss en band5 band4 band3 band2 band1 band0 vp vint vgate ib_vco d_p d_n g_p g_n vco
+xtank  d_p d_n g_p g_n vdd ct_g tank
+
+* quadrature divider and converters
+xdiv   vdd vss rst ib_cml d_p d_n i_p i_n q_p q_n cml_div2
+xclk0   vdd_clk vss ib_buf i_p i_n clk_0 cml2cmos
+xclk90  vdd_clk vss ib_buf q_p q_n clk_90 cml2cmos
+xclk180 vdd_clk vss ib_buf i_n i_p clk_180 cml2cmos
+xclk270 vdd_clk vss ib_buf q_n q_p clk_270 cml2cmos
+xclkfb  vdd_clk vss ib_buf i_p i_n clk_fb cml2cmos
+xclkdum vdd_clk vss ib_buf q_p q_n clk_dummy cml2cmos
+
+* feedback divider
+xtspc  vdd_clk vss clk_fb ref arm fb tspc_div16
+
+* wire loads, estimated from the floorplan
+cw_ref    ref     vss 20f
+cw_fb     fb      vss 20f
+cw_vp     vp      vss 15f
+cw_vint   vint    vss 15f
+cw_clkfb  clk_fb  vss 15f
+* dummy converter sees the TSPC clock input and its wire
+cw_dummy  clk_dummy vss 25f
+.ends
