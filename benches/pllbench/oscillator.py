@@ -38,7 +38,7 @@ def circuit(loaded=True):
         "* next-stage stand-in for the pump's bias input",
         "xcpdiode ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
         "xvco vdd 0 en band5 band4 band3 band2 band1 band0 vp vint vgate ib_vco d_p d_n g_p g_n vco",
-        "xtank d_p d_n g_p g_n vdd ct_g tank",
+        "xtank d_p d_n g_p g_n vdd vdd tank",
         "* start-up kick",
         "ikick d_p d_n pulse(0 200u 0 20p 20p 200p 1)",
     ]
@@ -88,11 +88,12 @@ def frequency_of(folder, table):
 
 def sweep(corner, folder, codes, points, loaded=True, probed=()):
     """{code: [frequency at each point]}, and {code: tables} for the probed codes."""
-    probes = stress_nodes(corner) if probed else []
+    probes = stress_nodes(corner, loaded) if probed else []
+    nodes = sorted({node for _, _, each in probes for node in each if node != "0"})
     jobs, names = [], {}
     for code in codes:
         name = f"{'osc' if loaded else 'bare'}_{code:02d}"
-        text, files = deck(corner, name, code, points, loaded, [node for _, _, nodes in probes for node in nodes] if code in probed else ())
+        text, files = deck(corner, name, code, points, loaded, nodes if code in probed else ())
         jobs.append((name, text))
         names[code] = files
     spice.run_many(jobs, folder)
@@ -111,10 +112,10 @@ OSC_INSTANCES = (
 )
 
 
-def stress_nodes(corner):
+def stress_nodes(corner, loaded=True):
     text = corner.netlist.read_text()
     found = []
-    for cell, instance, connections in OSC_INSTANCES:
+    for cell, instance, connections in OSC_INSTANCES[:None if loaded else 1]:
         found += netlist.devices(text, cell, instance, connections)
     return found
 

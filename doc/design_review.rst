@@ -1,0 +1,174 @@
+.. ------------------------------------------------------------------------------
+.. design_review.rst : findings against the plan and their coverage
+.. ------------------------------------------------------------------------------
+
+=====================
+Ticfold design review
+=====================
+
+1. Scope
+========
+
+The plan was read against the specification and the locked rows, and worked through concrete
+cases at the worst corner before any design started. Each finding below names the failing case,
+its severity, the fix taken into the plan, and the bench or run that covers it. A finding whose
+covering bench is not built yet says so, and the bench stands in ``signoff/pending``.
+
+Severity high means that a binding row, lock or a mode fails as planned. Medium means that margin
+or run time is lost.
+
+2. First review
+===============
+
+The table below holds the findings of the first review of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The planned varactor gains (Kp plus Ki of 600 MHz/V) need varactors of about 1.5 times the
+       secondary capacitance at full swing, so the crossover would fall near 1 MHz.
+     - high
+     - Both gains are taken from a large-signal run at full swing before the loop constants are
+       frozen, and the crossover is restored with R and Cp rather than the pump current.
+     - ``osc`` prints ``kp_mhz_per_v`` and ``ki_mhz_per_v`` at the code nearest 4.0 GHz, and ``loop``
+       fits its behavioural oscillator to the loaded transistor oscillator at the same corner. The
+       model bench that would take these gains is not built yet.
+   * - R2
+     - At the fast corner the thin-oxide varactors see 2.4 V to 3.3 V, and the core pair's
+       drain-to-gate voltage passes 5.5 V once the turns ratio is over 1.6.
+     - high
+     - Varactors are coupled through MIM capacitors and biased from vgate, core and bank are 5 V
+       devices, and every device is held inside its rating at both window ends and end codes.
+     - ``osc`` prints ``stress_margin_v`` over every rated device of the oscillator and the divider
+       input, at codes 0 and 63 and every window point (row ``osc_device_stress``).
+   * - R3
+     - The feedback divider hung on clk_0 alone delays that phase by about 1.9 ps, which is 1.3
+       degrees of quadrature error at typical in every sample.
+     - high
+     - The TSPC divider takes its own converter on the I latch, with a matching dummy on Q, so six
+       converters load the divider equally.
+     - ``pll_top`` and the ``osc`` load hold all six converters. The ``divider`` bench, with its
+       nominal spacing run, is not built yet.
+   * - R4
+     - vref from a bandgap tap adds about 2.5 kohm to the filter resistor, moving the crossover
+       near 5.2 MHz at typical, and vmid had no driver.
+     - high
+     - vref is buffered and decoupled below 400 ohm to 25 MHz, vgate is RC-filtered, and vmid is
+       driven by the bias cell.
+     - The block bench ``benches/bias_ac.sp`` measures the impedance of vref and its rejection at
+       20 MHz. It is not yet part of the sign-off configuration, and the model does not take the
+       impedance yet.
+   * - R5
+     - An unloaded oscillator bench misses about 50 MHz of divider pull, so the ten-cycle run would
+       start about 100 ps a cycle off lock and could read the wrong correction sign.
+     - high
+     - ``osc`` is loaded by the divider and its six converters, with vp points around vref, and vint
+       for the ten cycles is solved on the loaded oscillator.
+     - ``osc`` prints ``load_pull_mhz`` against the same code unloaded, and ``loop`` prints
+       ``start_error_mhz``, which must stay under 5 MHz.
+   * - R6
+     - Calibrated cold at high supply and run hot at low supply, drift, search residue and pushing
+       need more than the tuning window, and lock is lost.
+     - high
+     - The search keeps the nearer of two codes over a 1024-cycle count window, and the bank step
+       and Ki are sized so one code, the residue and the drift fit in half the window.
+     - Not covered yet: the model's drift case and the logic's boundary-count case wait for the
+       model and the logic.
+   * - R7
+     - The wake offset through the release flop, clock tree, converter and four TSPC stages is
+       0.8 ns to 2 ns, which leaves 10 ps to 16 ps of error at 1 us.
+     - high
+     - Release is retimed by ref inside ``tspc_div16`` with a preset count, and the detector, pumps
+       and hold are enabled only after release.
+     - ``loop`` prints ``release_error_ps``, the first comparison error after a retimed release, at
+       each corner it runs. The ``relock`` bench and the logic's enable-order case are not built yet.
+   * - R8
+     - A standby request during the band search keeps a trial code, and after wake the oscillator
+       sits beyond the window and never locks.
+     - high
+     - A band-valid bit gates standby, and loss of lock after wake falls back to a search.
+     - Not covered yet: the logic and its bench are not built.
+   * - R9
+     - A 1 ns start error drives vp out of the pumps' compliance, and a single settling run holds no
+       defined frequency step for the model agreement rows.
+     - medium
+     - The lock rows keep the 1 ns start, and the agreement rows take two runs from lock, a 0.2 ns
+       phase step and a 0.5 % frequency step.
+     - The settling run in ``loop`` starts 1 ns late. The two step runs are not built yet.
+   * - R10
+     - CMOS stages at the slow corner move by about 156 ps/V, so the ripple row fails at every corner
+       with the converters on the raw rail.
+     - high
+     - ``clk_rail`` filters the rail of the converters, TSPC and detector, and the signals stay CML
+       up to the last stage.
+     - ``benches/clk_rail_ac.sp`` measures the rejection at 20 MHz. The ripple runs of the converter
+       and TSPC benches and the model's ripple row are not built yet.
+   * - R11
+     - A window rule that allowed each pump 10 % off gives 56 ps of static phase error before any
+       mismatch.
+     - high
+     - UP and DN match within 3 % over the window at 1.71 V, with cascoded pumps and replica
+       matching, and a reset delay of about 150 ps at the slow corner.
+     - The block bench of ``cp`` measures the match over the window. The ``spe`` bench with its
+       mismatch samples is not built yet.
+   * - R12
+     - The integral path adds 2.7 % of gain at crossover, so the top of the spread reaches 5.01 MHz
+       and the margin falls to 56.5 degrees.
+     - high
+     - The crossover is centred at 3.9 MHz with the integral share included.
+     - Not covered yet: the model and its spread sweep are not built.
+   * - R13
+     - Repeating the relock row at every corner inside the model bench, and faults at every corner,
+       push sign-off to about 40 minutes.
+     - medium
+     - Relock gets its own small bench, faults aim at short benches, and each bench's minutes are
+       set from measured times.
+     - The CI run prints its own time. The relock bench and the faults are not built yet.
+
+3. Second review
+================
+
+Three further cases were found by reading the plan and the specification. The table below keeps
+them with their state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The ripple row takes pushing through the oscillator and delay through the converters, but
+       vref and the CML divider run from the raw rail. About 0.4 ps through vref and 1.2 ps through
+       the divider's common mode are left out, so the row can read 2.95 ps while the outputs move by
+       over 4 ps.
+     - high
+     - The ripple run applies 20 MHz at vdd with ``clk_rail`` in place and measures the transfer to vp
+       through vref and the delay from the divider input to the outputs, and the model adds both.
+     - Not covered yet: the model and its ripple runs are not built.
+   * - S2
+     - One noiseless wake run samples one oscillator phase against ref, so the first comparison
+       error, which can lie anywhere in a 500 ps span, may read small by luck and the relock row can
+       pass where another wake phase fails.
+     - high
+     - The wake run sweeps the oscillator's start over one 2.0 GHz period against ref at each corner,
+       and the model takes the largest early and late errors. The 0.3 ns budget includes the delay
+       spread.
+     - Not covered yet: the ``relock`` bench is not built.
+   * - S3
+     - The register bus is timed to the internal logic clock, which no port brings out, so a write
+       launched from ref can break hold and be captured across two cycles.
+     - high
+     - The logic clock becomes an output port, the bus setup and hold are specified against it, and
+       the flow takes them as its input and output constraints.
+     - Not covered yet: the logic, its bench and the flow are not built.
