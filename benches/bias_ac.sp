@@ -13,7 +13,8 @@ XDUT vdd 0 en ib_cp ib_cml ib_buf ib_vco vref vmid vgate bias
 Vmcp  ib_cp  dcp  0
 XDcp  dcp  dcp  0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vmbuf ib_buf dbuf 0
-XDbuf dbuf dbuf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* six converter diodes share ib_buf
+XDbuf dbuf dbuf 0 0 sky130_fd_pr__nfet_01v8 w=24 l=1 nf=6 ad=3.48 as=4.06 pd=25.38 ps=29.44
 Vmvco ib_vco dvco 0
 XDvco dvco dvco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * ib_cml is held by a source and stepped over the output range
@@ -29,7 +30,7 @@ Iinj 0 vref dc 0 ac 0
 op
 let idd_ma    = -i(vsup)*1e3
 let ib_cp_ua  = i(vmcp)*1e6
-let ib_buf_ua = i(vmbuf)*1e6
+let ib_buf_ua = i(vmbuf)*1e6/6
 let ib_vco_ua = i(vmvco)*1e6
 let ib_cml_ua = i(vcml)*1e6
 let vref_v    = v(vref)

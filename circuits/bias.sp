@@ -102,12 +102,14 @@ XMB2 vbc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=
 * ------------------------------------------------------------------------------
 * Current outputs, 50 uA each
 * ------------------------------------------------------------------------------
+* ib_buf feeds six converters, each with its own 50 uA diode, so its
+* mirror and cascode are six times wider (300 uA).
 XMP4 p4 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMC4 ib_cp vbc p4 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMP5 p5 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMC5 ib_cml vbc p5 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMP6 p6 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMC6 ib_buf vbc p6 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMP6 p6 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=6 ad=17.4 as=20.3 pd=126.9 ps=147.2
+XMC6 ib_buf vbc p6 vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=6 ad=17.4 as=20.3 pd=126.9 ps=147.2
 XMP7 p7 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMC7 ib_vco vbc p7 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 

@@ -1,0 +1,48 @@
+* ------------------------------------------------------------------------------
+* cml2cmos.sp : CML to rail-to-rail CMOS clock converter
+* ------------------------------------------------------------------------------
+
+.subckt cml2cmos vdd_clk vss ib_buf in_p in_n out
+
+* ------------------------------------------------------------------------------
+* Bias
+* ------------------------------------------------------------------------------
+
+* input diode, unit for the tail mirror
+xmin     ib_buf ib_buf vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* tail 500 uA, 10:1 from ib_buf
+xmtl     tl     ib_buf vss    vss  sky130_fd_pr__nfet_01v8 w=20 l=0.3 nf=10 ad=3.19 as=3.19 pd=25.19 ps=25.19
+
+* ------------------------------------------------------------------------------
+* CML gain stage
+* ------------------------------------------------------------------------------
+
+* The input common mode sits near vdd, above vdd_clk, so the pair limits
+* in triode at the peaks. That is harmless for a limiting stage.
+xmi_p    x_n    in_p   tl     vss  sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
+xmi_n    x_p    in_n   tl     vss  sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
+xrl_p vdd_clk x_p vss sky130_fd_pr__res_high_po w=1 l=4.0
+xrl_n vdd_clk x_n vss sky130_fd_pr__res_high_po w=1 l=4.0
+
+* ------------------------------------------------------------------------------
+* Output stage
+* ------------------------------------------------------------------------------
+
+* The first inverter is AC coupled and self-biased through rf at its own
+* trip point, which holds the duty near 50 % over corners. A single driver
+* stage could not reach the rails at 2 GHz from the CML swing, so the
+* output takes two CMOS stages.
+xcac  x_p  y   sky130_fd_pr__cap_mim_m3_1 w=6.0 l=6.0
+xrf   z    y   vss sky130_fd_pr__res_high_po w=0.35 l=40
+xmzn     z      y      vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmzp     z      y      vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=1.305 as=1.305 pd=9.87 ps=9.87
+
+* driver, clkbuf_16 input plus 100 fF of wire
+xmon     out    z      vss    vss  sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.305 as=1.305 pd=9.87 ps=9.87
+xmop     out    z      vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=3 ad=3.48 as=3.48 pd=25.16 ps=25.16
+
+* balance, the unused side carries the first inverter's input load
+xcd   x_n  vss sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
+
+.ends cml2cmos
