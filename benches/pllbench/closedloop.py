@@ -132,7 +132,7 @@ def ten_deck(corner, code, vint, shift, stop, clkbuf):
         "vlane lane 0 {vdd}",
         "ven en 0 {vdd}",
         f"vpden pd_en 0 pwl(0 0 {enable:.6e} 0 {enable + EDGE:.6e} {{vdd}})",
-        "vrst rst 0 0",
+        "vrst rst 0 pwl(0 {vdd} 0.3n {vdd} 0.35n 0)",
         f"varm arm 0 pwl(0 0 {arm:.6e} 0 {arm + EDGE:.6e} {{vdd}})",
         "vhold hold 0 0",
         "vpreset preset 0 0",

@@ -45,7 +45,9 @@ def circuit(loaded=True):
     if loaded:
         lines += [
             "xrail vdd 0 vdd_clk clk_rail",
-            "xdiv vdd 0 0 ib_cml d_p d_n i_p i_n q_p q_n cml_div2",
+            "* the divider is released from reset, so it leaves its balanced state",
+            "vrst rst 0 pwl(0 {vdd} 0.3n {vdd} 0.35n 0)",
+            "xdiv vdd 0 rst ib_cml d_p d_n i_p i_n q_p q_n cml_div2",
             "xclk0 vdd_clk 0 ib_buf i_p i_n clk_0 cml2cmos",
             "xclk90 vdd_clk 0 ib_buf q_p q_n clk_90 cml2cmos",
             "xclk180 vdd_clk 0 ib_buf i_n i_p clk_180 cml2cmos",
@@ -108,7 +110,7 @@ def sweep(corner, folder, codes, points, loaded=True, probed=()):
 OSC_INSTANCES = (
     ("vco", "xvco", ["vdd", "0", "en", "band5", "band4", "band3", "band2", "band1", "band0",
                      "vp", "vint", "vgate", "ib_vco", "d_p", "d_n", "g_p", "g_n"]),
-    ("cml_div2", "xdiv", ["vdd", "0", "0", "ib_cml", "d_p", "d_n", "i_p", "i_n", "q_p", "q_n"]),
+    ("cml_div2", "xdiv", ["vdd", "0", "rst", "ib_cml", "d_p", "d_n", "i_p", "i_n", "q_p", "q_n"]),
 )
 
 

@@ -1,0 +1,105 @@
+* ------------------------------------------------------------------------------
+* cp.sp : dual charge pump with replica matching
+* ------------------------------------------------------------------------------
+
+* Loop sign: UP sources current into out_p and out_i, so both outputs rise, and
+* the oscillator speeds up when they rise. DN sinks the same current.
+*
+* Each pump steers a fixed current between its output and a dummy node instead of
+* starving it. A small amplifier drives the UP source gate so that the dummy node
+* sits at the output voltage while both switches point at it, which forces the UP
+* current to equal the DN current at that voltage. The switches take the vdd_clk
+* levels of the detector directly: every steering pair sits near the output
+* voltage, so a 1.5 V gate level turns a PMOS fully off and an NMOS fully on.
+
+.subckt cp vdd vss en up up_b dn dn_b ib_cp out_p out_i
+
+* ==============================================================================
+* Enable and bias
+* ==============================================================================
+
+* enable inverter
+XMENP en_b  en    vdd     vdd     sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+XMENN en_b  en    vss     vss     sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum logic
+
+* ib_cp input diode, 50 uA from the bias cell
+XM0   ib_cp ib_cp vss     vss     sky130_fd_pr__nfet_01v8     w=8    l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 50 uA, about 0.15 V overdrive
+XMOFF ib_cp en_b  vss     vss     sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shorts the mirror gate when off
+
+* fixed pmos bias
+XMB0  vbpf  ib_cp vss     vss     sky130_fd_pr__nfet_01v8     w=8    l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 50 uA, 1:1 with XM0
+XMB1  vbpf  vbpf  vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=8    l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt diode for headroom at 1.71 V
+XMB1O vbpf  en    vdd     vdd     sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up when off
+
+* nmos cascode bias (low-voltage stack)
+XMB2  vbnc  vbpf  vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=8    l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 50 uA from vbpf
+XMB3  vbnc  vbnc  sn      vss     sky130_fd_pr__nfet_01v8_lvt w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode density, 1/10 of XMDC
+XMB4  sn    vbnc  vss     vss     sky130_fd_pr__nfet_01v8     w=3    l=0.5  ad=0.87 as=0.87 pd=6.58 ps=6.58 $ triode, sets about 0.2 V on the sink
+XMB4O vbnc  en_b  vss     vss     sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-down when off
+
+* pmos cascode bias (low-voltage stack)
+XMB5  vbpc  ib_cp vss     vss     sky130_fd_pr__nfet_01v8     w=8    l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 50 uA, 1:1 with XM0
+XMB6  vbpc  vbpc  sp      vdd     sky130_fd_pr__pfet_01v8_lvt w=8    l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode density, 1/10 of XMUC
+XMB7  sp    vbpc  vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58 $ triode, sets about 0.2 V on the source
+XMB7O vbpc  en    vdd     vdd     sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up when off
+
+* ==============================================================================
+* Proportional pump (out_p)
+* ==============================================================================
+
+* UP source, cascode and steering pair
+XMUSP ap    xp    vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=80   l=0.5  nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 500 uA at 0.2 V drop, lvt for 1.2 V output at 1.71 V
+XMUCP bp    vbpc  ap      vdd     sky130_fd_pr__pfet_01v8_lvt w=80   l=0.5  nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ long channel for output resistance
+XMUOP out_p up_b  bp      vdd     sky130_fd_pr__pfet_01v8     w=32   l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ under 0.1 V drop at 500 uA
+XMUDP dp    up    bp      vdd     sky130_fd_pr__pfet_01v8     w=32   l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ matches XMUOP
+
+* DN steering pair, cascode and sink
+XMDOP out_p dn    cnp     vss     sky130_fd_pr__nfet_01v8     w=32   l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ gate load equal to the UP pair
+XMDDP dp    dn_b  cnp     vss     sky130_fd_pr__nfet_01v8     w=32   l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ matches XMDOP
+XMDCP cnp   vbnc  ep      vss     sky130_fd_pr__nfet_01v8_lvt w=40   l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ lvt cascode for 0.5 V output
+XMDSP ep    ib_cp vss     vss     sky130_fd_pr__nfet_01v8     w=90   l=0.5  nf=9 ad=14.5 as=14.5 pd=102.9 ps=102.9 $ 500 uA, ratio 11.25 restores the loss at 0.2 V drain
+
+* replica amplifier: dummy node follows out_p through the UP gate
+XMNAP nap   dp    tnp     vss     sky130_fd_pr__nfet_01v8_lvt w=10   l=0.5  ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, works down to 0.4 V input
+XMNBP xp    out_p tnp     vss     sky130_fd_pr__nfet_01v8_lvt w=10   l=0.5  ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches XMNAP
+XMNTP tnp   ib_cp vss     vss     sky130_fd_pr__nfet_01v8     w=0.5  l=2    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about 1 uA tail keeps the loop slow
+XMPAP nap   nap   vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
+XMPBP xp    nap   vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
+XMXPO xp    en    vdd     vdd     sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the UP source off
+
+* The UP gate is held by 4 pF to vdd and compensated by 0.5 pF to the dummy node.
+* A lone UP pulse starves the dummy node, and the small coupling ratio and slow
+* tail keep that from moving the UP current by more than about 1 %.
+XCCP  xp    dp    sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF Miller
+XCXP  vdd   xp    sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6 $ 4 pF gate hold
+XCDP  dp    vss   sky130_fd_pr__cap_mim_m3_1 w=50   l=50   $ 5 pF dummy, 10 mV per 100 ps lone pulse
+
+* ==============================================================================
+* Integral pump (out_i), a copy of the proportional pump
+* ==============================================================================
+
+* UP source, cascode and steering pair
+XMUSI ai    xi    vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=80   l=0.5  nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 500 uA at 0.2 V drop, lvt for 1.2 V output at 1.71 V
+XMUCI bi    vbpc  ai      vdd     sky130_fd_pr__pfet_01v8_lvt w=80   l=0.5  nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ long channel for output resistance
+XMUOI out_i up_b  bi      vdd     sky130_fd_pr__pfet_01v8     w=32   l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ under 0.1 V drop at 500 uA
+XMUDI di    up    bi      vdd     sky130_fd_pr__pfet_01v8     w=32   l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ matches XMUOI
+
+* DN steering pair, cascode and sink
+XMDOI out_i dn    cni     vss     sky130_fd_pr__nfet_01v8     w=32   l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ gate load equal to the UP pair
+XMDDI di    dn_b  cni     vss     sky130_fd_pr__nfet_01v8     w=32   l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ matches XMDOI
+XMDCI cni   vbnc  ei      vss     sky130_fd_pr__nfet_01v8_lvt w=40   l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ lvt cascode for 0.5 V output
+XMDSI ei    ib_cp vss     vss     sky130_fd_pr__nfet_01v8     w=90   l=0.5  nf=9 ad=14.5 as=14.5 pd=102.9 ps=102.9 $ 500 uA, ratio 11.25 restores the loss at 0.2 V drain
+
+* replica amplifier
+XMNAI nai   di    tni     vss     sky130_fd_pr__nfet_01v8_lvt w=10   l=0.5  ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, works down to 0.4 V input
+XMNBI xi    out_i tni     vss     sky130_fd_pr__nfet_01v8_lvt w=10   l=0.5  ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches XMNAI
+XMNTI tni   ib_cp vss     vss     sky130_fd_pr__nfet_01v8     w=0.5  l=2    ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about 1 uA tail keeps the loop slow
+XMPAI nai   nai   vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
+XMPBI xi    nai   vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
+XMXIO xi    en    vdd     vdd     sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the UP source off
+
+XCCI  xi    di    sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF Miller
+XCXI  vdd   xi    sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6 $ 4 pF gate hold
+XCDI  di    vss   sky130_fd_pr__cap_mim_m3_1 w=50   l=50   $ 5 pF dummy
+
+.ends cp

@@ -1,0 +1,64 @@
+* ------------------------------------------------------------------------------
+* lpf.sp : dual-path loop filter with hold and preset
+* ------------------------------------------------------------------------------
+
+* R and Cp set the loop bandwidth and are rescaled from the measured oscillator
+* gains. R scales with the length of XR1 (about 233 ohm/um at w=1.41), Cp with the
+* area of XCP (2.0 fF/um2, minus the varactor's 0.1 pF share of 0.34 pF).
+
+.subckt lpf vdd vss out_p out_i vref vmid hold preset vp vint
+
+* ==============================================================================
+* Proportional path
+* ==============================================================================
+
+* out_p and vp are one net, joined by a metal strap
+Rstrap out_p vp   sky130_fd_pr__res_generic_m3 w=1 l=2
+XR1    vp    vref vss sky130_fd_pr__res_high_po w=1.41 l=85.7 $ 20 kohm, same type and width as the bias resistor
+XCP    vp    vss  sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8   $ 0.24 pF bypass
+
+* ==============================================================================
+* Integral path
+* ==============================================================================
+
+* hold complement
+XMHP  hold_b hold   vdd  vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+XMHN  hold_b hold   vss  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum logic
+
+* Hold switch. While held, out_i is clamped to vmid, so both terminals of the
+* switch stay inside the tuning window and both devices are off by at least 0.5 V
+* of gate drive, which keeps vint leakage in the tens of pA at 125 C.
+XMTN  out_i hold_b  vint vss sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 0.2 V across it for a lone 500 uA pulse
+XMTP  out_i hold    vint vdd sky130_fd_pr__pfet_01v8 w=8   l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice XMTN, cancels channel charge
+XMCL  out_i hold    vmid vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp needs no speed
+
+* preset to vmid
+XMPR  vint  preset  vmid vss sky130_fd_pr__nfet_01v8 w=10  l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ settles 30 pF to 1 mV in about 0.15 us at tt
+
+* Ci = 30 pF as sixteen 1.88 pF units. The kit's mult does not multiply a MIM
+* capacitor, so the units are repeated.
+XCI1  vint vss sky130_fd_pr__cap_mim_m3_1 w=30.5 l=30.5
+XCI2  vint vss sky130_fd_pr__cap_mim_m3_1 w=30.5 l=30.5
+XCI3  vint vss sky130_fd_pr__cap_mim_m3_1 w=30.5 l=30.5
+XCI4  vint vss sky130_fd_pr__cap_mim_m3_1 w=30.5 l=30.5
+XCI5  vint vss sky130_fd_pr__cap_mim_m3_1 w=30.5 l=30.5
+XCI6  vint vss sky130_fd_pr__cap_mim_m3_1 w=30.5 l=30.5
+XCI7  vint vss sky130_fd_pr__cap_mim_m3_1 w=30.5 l=30.5
+XCI8  vint vss sky130_fd_pr__cap_mim_m3_1 w=30.5 l=30.5
+XCI9  vint vss sky130_fd_pr__cap_mim_m3_1 w=30.5 l=30.5
+XCI10 vint vss sky130_fd_pr__cap_mim_m3_1 w=30.5 l=30.5
+XCI11 vint vss sky130_fd_pr__cap_mim_m3_1 w=30.5 l=30.5
+XCI12 vint vss sky130_fd_pr__cap_mim_m3_1 w=30.5 l=30.5
+XCI13 vint vss sky130_fd_pr__cap_mim_m3_1 w=30.5 l=30.5
+XCI14 vint vss sky130_fd_pr__cap_mim_m3_1 w=30.5 l=30.5
+XCI15 vint vss sky130_fd_pr__cap_mim_m3_1 w=30.5 l=30.5
+XCI16 vint vss sky130_fd_pr__cap_mim_m3_1 w=30.5 l=30.5
+
+* ==============================================================================
+* Wire load from cp
+* ==============================================================================
+
+CWP   out_p vss 20f
+CWI   out_i vss 20f
+
+.ends lpf
