@@ -3,6 +3,7 @@
 # loop.py : settling run and ten transistor cycles of the loop
 # ------------------------------------------------------------------------------
 
+import concurrent.futures
 import os
 import sys
 from pathlib import Path
@@ -18,7 +19,7 @@ def fit_oscillator(corner, folder):
     """Band nearest 4.0 GHz at vmid, then the tuning surface of that band, both loaded."""
     code, _ = oscillator.search(corner, folder)
     points = [(vint, vp) for vint in oscillator.FIT_VINT for vp in oscillator.FIT_VP]
-    found, _, _ = oscillator.sweep(corner, folder, [code], points)
+    found, _, _ = oscillator.sweep(corner, folder, [code], points, split=spice.WORKERS)
     parameters, residual = oscillator.fit(points, found[code])
     return code, parameters, residual
 
@@ -35,7 +36,7 @@ def ten_cycles(corner, folder, code, vint):
     release = closedloop.FIRST_EDGE + closedloop.RELEASE_EDGE * closedloop.PERIOD
     columns = ["time", "v(ref)", "v(fb)", "v(vp)", "v(vint)", "dd", "i(vdd)"]
 
-    probe_stop = release + 1.5 * closedloop.PERIOD
+    probe_stop = release + closedloop.PERIOD + 2e-9
     spice.run(closedloop.ten_deck(corner, code, vint, 0.0, probe_stop, clkbuf), folder / "probe", "ten")
     probe = spice.table(folder / "probe" / "ten.txt", columns)
     start = closedloop.WARM
@@ -64,19 +65,24 @@ def main():
     print(f"fit_kp_mhz_per_v = {parameters['k_p'] / 1e6:.2f}")
     print(f"fit_ki_mhz_per_v = {parameters['k_i'] / 1e6:.2f}")
 
-    data, errors, mean, spread = settle(corner, folder / "settle", parameters)
+    # the settling run and the transistor cycles are independent
+    vint = oscillator.solve_vint(parameters, oscillator.V_P0)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        settling = pool.submit(settle, corner, folder / "settle", parameters)
+        transistor = pool.submit(ten_cycles, corner, folder / "ten", code, vint)
+        data, errors, mean, spread = settling.result()
+        frequency, natural, ratio, counts, ten_errors, power, _ = transistor.result()
+
     print(f"settle_first_error_ps = {errors[0] * 1e12:.2f}")
     print(f"settle_error_ps = {mean * 1e12:.3f}")
     print(f"settle_wander_ps = {spread * 1e12:.3f}")
 
-    vint = oscillator.solve_vint(parameters, oscillator.V_P0)
     # reference spur from the tuning-node ripple at lock
     tail = data["time"][-1] - 4 * closedloop.PERIOD
     ripple = [(measure.tone_amplitude(data["time"], data["v(vp)"], closedloop.REFERENCE, tail, 3), parameters["k_p"]),
               (measure.tone_amplitude(data["time"], data["v(vint)"], closedloop.REFERENCE, tail, 3), parameters["k_i"])]
     print(f"spur_dbc = {measure.spur_dbc(ripple, closedloop.REFERENCE):.1f}")
 
-    frequency, natural, ratio, counts, ten_errors, power, _ = ten_cycles(corner, folder / "ten", code, vint)
     print(f"start_vint_v = {vint:.4f}")
     print(f"start_error_mhz = {abs(frequency - oscillator.TARGET) / 1e6:.3f}")
     print(f"release_error_ps = {natural * 1e12:.1f}")

@@ -3,6 +3,7 @@
 # osc.py : oscillator range, overlap, stress and gains
 # ------------------------------------------------------------------------------
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -12,28 +13,37 @@ from pllbench import measure, oscillator, spice  # noqa: E402
 
 VINT = (0.50, 0.85, 1.20)
 VP = (0.70, 0.90, 1.10)
+GRID = [(vint, vp) for vint in VINT for vp in VP]
+
+# Frequency rises with both vint and vp, so these two points bound a code's
+# range over the window. The whole grid at every code costs about an hour of
+# CPU a corner on the loaded oscillator, so it runs with --grid outside CI.
+WINDOW_ENDS = [(0.50, 0.70), (1.20, 1.10)]
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--grid", action="store_true", help="every code at every grid point")
+    arguments = parser.parse_args()
+
     corner = spice.Corner()
     folder = corner.folder / "osc"
-    points = [(vint, vp) for vint in VINT for vp in VP]
     ends = (oscillator.CODES[0], oscillator.CODES[-1])
+    points = GRID if arguments.grid else WINDOW_ENDS
 
     # every code, loaded
     found, tables, devices = oscillator.sweep(corner, folder, oscillator.CODES, points, probed=ends)
-    every = [value for values in found.values() for value in values]
     ranges = {code: (min(values), max(values)) for code, values in found.items()}
 
-    # gains at the code nearest 4.0 GHz
-    centre = points.index((0.85, 0.90))
-    nearest = min(found, key=lambda code: abs(found[code][centre] - oscillator.TARGET))
-    values = dict(zip(points, found[nearest]))
+    # whole grid at the code nearest 4.0 GHz, loaded and bare
+    middle = {code: (low * high) ** 0.5 for code, (low, high) in ranges.items()}
+    nearest = min(middle, key=lambda code: abs(middle[code] - oscillator.TARGET))
+    grid, _, _ = oscillator.sweep(corner, folder / "grid", [nearest], GRID)
+    values = dict(zip(GRID, grid[nearest]))
+    bare, _, _ = oscillator.sweep(corner, folder / "bare", [nearest], [(0.85, 0.90)], loaded=False)
     kp = (values[(0.85, 1.10)] - values[(0.85, 0.70)]) / 0.40
     ki = (values[(1.20, 0.90)] - values[(0.50, 0.90)]) / 0.70
-
-    # same code without the divider
-    bare, _, _ = oscillator.sweep(corner, folder, [nearest], [(0.85, 0.90)], loaded=False)
+    every = [value for values in found.values() for value in values] + grid[nearest]
 
     margin, device = oscillator.stress(folder, [table for code in ends for table in tables[code]], devices)
 
@@ -45,7 +55,8 @@ def main():
     print(f"kp_mhz_per_v = {kp / 1e6:.2f}")
     print(f"ki_mhz_per_v = {ki / 1e6:.2f}")
     print(f"centre_code = {nearest}")
-    print(f"load_pull_mhz = {(found[nearest][centre] - bare[nearest][0]) / 1e6:.2f}")
+    print(f"centre_f_ghz = {values[(0.85, 0.90)] / 1e9:.5f}")
+    print(f"load_pull_mhz = {(values[(0.85, 0.90)] - bare[nearest][0]) / 1e6:.2f}")
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@
 
 * R and Cp set the loop bandwidth and are rescaled from the measured oscillator
 * gains. R scales with the length of XR1 (about 233 ohm/um at w=1.41), Cp with the
-* area of XCP (2.0 fF/um2, minus the varactor's 0.1 pF share of 0.34 pF).
+* area of XCP (2.0 fF/um2).
 
 .subckt lpf vdd vss out_p out_i vref vmid hold preset vp vint
 
@@ -14,8 +14,11 @@
 
 * out_p and vp are one net, joined by a metal strap
 Rstrap out_p vp   sky130_fd_pr__res_generic_m3 w=1 l=2
-XR1    vp    vref vss sky130_fd_pr__res_high_po w=1.41 l=85.7 $ 20 kohm, same type and width as the bias resistor
-XCP    vp    vss  sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8   $ 0.24 pF bypass
+* Rescaled to the oscillator's measured gains at tt (Kp 33 MHz/V, Ki 78 MHz/V)
+* for a 3.9 MHz crossover. The varactor and wire already give about 0.12 pF
+* on vp, so the bypass adds only a little to put the pole near 6 fc.
+XR1    vp    vref vss sky130_fd_pr__res_high_po w=1.41 l=203.5 $ 47.5 kohm, same type and width as the bias resistor
+XCP    vp    vss  sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2     $ 20 fF bypass
 
 * ==============================================================================
 * Integral path
@@ -35,24 +38,15 @@ XMCL  out_i hold    vmid vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.2
 * preset to vmid
 XMPR  vint  preset  vmid vss sky130_fd_pr__nfet_01v8 w=10  l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ settles 30 pF to 1 mV in about 0.15 us at tt
 
-* Ci = 30 pF as sixteen 1.88 pF units. The kit's mult does not multiply a MIM
-* capacitor, so the units are repeated.
-XCI1  vint vss sky130_fd_pr__cap_mim_m3_1 w=30.5 l=30.5
-XCI2  vint vss sky130_fd_pr__cap_mim_m3_1 w=30.5 l=30.5
-XCI3  vint vss sky130_fd_pr__cap_mim_m3_1 w=30.5 l=30.5
-XCI4  vint vss sky130_fd_pr__cap_mim_m3_1 w=30.5 l=30.5
-XCI5  vint vss sky130_fd_pr__cap_mim_m3_1 w=30.5 l=30.5
-XCI6  vint vss sky130_fd_pr__cap_mim_m3_1 w=30.5 l=30.5
-XCI7  vint vss sky130_fd_pr__cap_mim_m3_1 w=30.5 l=30.5
-XCI8  vint vss sky130_fd_pr__cap_mim_m3_1 w=30.5 l=30.5
-XCI9  vint vss sky130_fd_pr__cap_mim_m3_1 w=30.5 l=30.5
-XCI10 vint vss sky130_fd_pr__cap_mim_m3_1 w=30.5 l=30.5
-XCI11 vint vss sky130_fd_pr__cap_mim_m3_1 w=30.5 l=30.5
-XCI12 vint vss sky130_fd_pr__cap_mim_m3_1 w=30.5 l=30.5
-XCI13 vint vss sky130_fd_pr__cap_mim_m3_1 w=30.5 l=30.5
-XCI14 vint vss sky130_fd_pr__cap_mim_m3_1 w=30.5 l=30.5
-XCI15 vint vss sky130_fd_pr__cap_mim_m3_1 w=30.5 l=30.5
-XCI16 vint vss sky130_fd_pr__cap_mim_m3_1 w=30.5 l=30.5
+* Ci = 12 pF as six 2.0 pF units, which puts the zero near fc / 6 with the
+* measured Ki. The kit's mult does not multiply a MIM capacitor, so the units
+* are repeated.
+XCI1  vint vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+XCI2  vint vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+XCI3  vint vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+XCI4  vint vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+XCI5  vint vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+XCI6  vint vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * ==============================================================================
 * Wire load from cp

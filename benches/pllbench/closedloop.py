@@ -17,7 +17,9 @@ SOURCE_OHMS = 200
 # Settling run
 FIRST_EDGE = 2e-9
 START_ERROR = 1e-9
-SETTLE_CYCLES = 400
+SETTLE_CYCLES = 200
+# A 100 ps ceiling left about 20 ps of numerical scatter on the edges, 20 ps leaves none.
+SETTLE_STEP = 20e-12
 LAST = 16
 # The behavioural clock swings to about the converters' rail, and the
 # varactors' share of the tuning nodes' capacitance is added as estimates.
@@ -28,12 +30,13 @@ VARACTOR_VINT = "300f"
 RAIL_LOAD_OHMS = 220
 
 # Ten cycles on transistors
-RELEASE_EDGE = 3
+RELEASE_EDGE = 2
 KICK = 1e-9
-WARM = 20e-9
+WARM = 8e-9
 TEN_ERROR = 100e-12
 TEN_CYCLES = 10
 TEN_STEP = 5e-12
+ENABLE_DELAY = 5.5e-9
 
 
 def reference_pwl(edges, stop, high="{vdd}"):
@@ -64,7 +67,7 @@ def settle_deck(corner, parameters, cycles=SETTLE_CYCLES):
     stop = FIRST_EDGE + cycles * PERIOD
     model = " ".join(f"{name}={value:.6e}" for name, value in parameters.items())
     body = [
-        ".option method=trap",
+        ".option method=trap trtol=1",
         f".model oscfit osc_behav f_zero={oscillator.TARGET:.6e} ratio={RATIO} start={settle_start():.6f} "
         f"level={FB_LEVEL} v_p0={oscillator.V_P0} v_i0={oscillator.V_I0} {model}",
         "vdd vdd 0 {vdd}",
@@ -86,7 +89,7 @@ def settle_deck(corner, parameters, cycles=SETTLE_CYCLES):
         f"cvar_vp vp 0 {VARACTOR_VP}",
         f"cvar_vint vint 0 {VARACTOR_VINT}",
         ".save v(ref) v(fb) v(vp) v(vint) v(excess)",
-        f".tran 5p {stop:.6e} 0 20p",
+        f".tran 5p {stop:.6e} 0 {SETTLE_STEP}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -115,6 +118,7 @@ def settle_figures(data, vdd):
 # ------------------------------------------------------------------------------
 
 LANE_LOAD = "100f"
+TOP = Path(__file__).resolve().parents[2] / "circuits" / "pll_top.sp"
 
 
 def ten_deck(corner, code, vint, shift, stop, clkbuf):
@@ -124,10 +128,12 @@ def ten_deck(corner, code, vint, shift, stop, clkbuf):
     edges += [release + shift + index * PERIOD for index in range(1, int(round((stop - release) / PERIOD)) + 1)]
     edges = [edge for edge in edges if edge + PERIOD / 2 + EDGE < stop]
     arm = release - PERIOD / 2
-    enable = release + 2e-9
+    # The TSPC holds fb high until about 4 ns after release, so the detector is
+    # enabled once fb has fallen and before its first rising edge.
+    enable = release + ENABLE_DELAY
     bits = oscillator.bands(code)
     body = [
-        ".option method=trap",
+        ".option method=trap trtol=1",
         "vdd vdd 0 {vdd}",
         "vlane lane 0 {vdd}",
         "ven en 0 {vdd}",
@@ -160,7 +166,7 @@ def ten_deck(corner, code, vint, shift, stop, clkbuf):
         "wrdata ten.txt v(ref) v(fb) v(vp) v(vint) dd i(vdd)",
         ".endc",
     ]
-    return spice.deck(corner, "ten reference cycles on transistors", "\n".join(body), [clkbuf])
+    return spice.deck(corner, "ten reference cycles on transistors", "\n".join(body), [TOP, clkbuf])
 
 
 def average(time, value):

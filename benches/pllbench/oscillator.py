@@ -12,9 +12,11 @@ TARGET = 4.0e9
 
 # Each point starts from its own operating point, because a varactor's bias
 # through its poly resistor settles over hundreds of ns after a tuning step.
+# From a kick at the operating point the frequency holds within 0.1 MHz
+# after 2 ns.
 STEP = 5e-12
-SETTLE = 8e-9
-WINDOW = 4e-9
+SETTLE = 3e-9
+WINDOW = 2e-9
 
 # Converter outputs carry the clkbuf_16 input (7.4 fF, from the kit's Liberty) and 100 fF of wire.
 PHASE_LOAD = "107.4f"
@@ -29,7 +31,7 @@ def bands(code):
 def circuit(loaded=True):
     """The oscillator with its bias, and the divider and converters that load it."""
     lines = [
-        ".option method=trap",
+        ".option method=trap trtol=1",
         "vdd vdd 0 {vdd}",
         "ven en 0 {vdd}",
         "vvp vp 0 0.9",
@@ -88,16 +90,27 @@ def frequency_of(folder, table):
     return measure.frequency(data["time"], data["dd"], 0.0, start=SETTLE)
 
 
-def sweep(corner, folder, codes, points, loaded=True, probed=()):
-    """{code: [frequency at each point]}, and {code: tables} for the probed codes."""
+def sweep(corner, folder, codes, points, loaded=True, probed=(), split=1):
+    """{code: [frequency at each point]}, and {code: tables} for the probed codes.
+
+    Each code's points run in split decks of their own, so one code can use
+    several workers.
+    """
     probes = stress_nodes(corner, loaded) if probed else []
     nodes = sorted({node for _, _, each in probes for node in each if node != "0"})
     jobs, names = [], {}
     for code in codes:
-        name = f"{'osc' if loaded else 'bare'}_{code:02d}"
-        text, files = deck(corner, name, code, points, loaded, nodes if code in probed else ())
-        jobs.append((name, text))
-        names[code] = files
+        names[code] = []
+        for part in range(split):
+            name = f"{'osc' if loaded else 'bare'}_{code:02d}" + (f"_{part}" if split > 1 else "")
+            text, files = deck(corner, name, code, points[part::split], loaded, nodes if code in probed else ())
+            jobs.append((name, text))
+            names[code].append(files)
+        # restore the caller's point order from the interleaved parts
+        order = [None] * len(points)
+        for part, files in enumerate(names[code]):
+            order[part::split] = files
+        names[code] = order
     spice.run_many(jobs, folder)
     found = {code: [frequency_of(folder, table) for table in files] for code, files in names.items()}
     return found, {code: names[code] for code in probed}, probes

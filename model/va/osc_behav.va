@@ -33,6 +33,7 @@ module osc_behav(vp, vint, fb, excess, vss);
     // Excess phase is kept in oscillator cycles against f_zero, so the state
     // stays small over microseconds and reltol keeps its meaning.
     parameter real scale   = 1e-9;
+    parameter real leak    = 1e-3;
 
     real dp, di, f_now, cycles, argument;
 
@@ -41,14 +42,12 @@ module osc_behav(vp, vint, fb, excess, vss);
         di = V(vint, vss) - v_i0;
         f_now = f_fit + k_p * dp + k_i * di + k_ii * di * di + k_pi * dp * di + k_pp * dp * dp;
 
-        // phase integrator, excess cycles against f_zero; the operating
-        // point holds it at zero, because a pure integrator has no DC solution
-        if (analysis("static"))
-            I(phase, vss) <+ scale * V(phase, vss);
-        else begin
-            I(phase, vss) <+ scale * ddt(V(phase, vss));
-            I(phase, vss) <+ -scale * (f_now - f_zero);
-        end
+        // phase integrator, excess cycles against f_zero. The drive starts
+        // after time zero and a slight leak holds the node, because a pure
+        // integrator leaves the operating point singular.
+        I(phase, vss) <+ scale * ddt(V(phase, vss));
+        I(phase, vss) <+ scale * leak * V(phase, vss);
+        I(phase, vss) <+ -scale * (f_now - f_zero) * ($abstime > 0 ? 1.0 : 0.0);
 
         cycles = V(phase, vss) + start;
         argument = 2 * `M_PI * (f_zero * $abstime + cycles) / ratio;

@@ -1,0 +1,272 @@
+* ------------------------------------------------------------------------------
+* vco.sp : class-F core, switched bank and varactors
+* ------------------------------------------------------------------------------
+
+* Both centre taps of the tank go to vdd at the top level: ct_d feeds the
+* drains and ct_g sets the core gates at vdd, which leaves the tail about
+* 0.6 V. vgate and vref are too low to bias the 5 V pair above its tail.
+
+.subckt vco vdd vss en band5 band4 band3 band2 band1 band0 vp vint vgate ib_vco
++ d_p d_n g_p g_n
+
+* ------------------------------------------------------------------------------
+* Core pair
+* ------------------------------------------------------------------------------
+* 5 V devices, the drain peaks near 3.3 V. The width sets the start-up loop
+* gain at ss and code 63, where the bank switches load the secondary most.
+xcore1   d_p    g_n    tail   vss   sky130_fd_pr__nfet_g5v0d10v5  w=260  l=0.5  nf=26 ad=37.7 as=40.6 pd=267.5 ps=288.1
+xcore2   d_n    g_p    tail   vss   sky130_fd_pr__nfet_g5v0d10v5  w=260  l=0.5  nf=26 ad=37.7 as=40.6 pd=267.5 ps=288.1
+
+* ------------------------------------------------------------------------------
+* Tail source and enable
+* ------------------------------------------------------------------------------
+* diode takes ib_vco, tail mirrors it 88 times (4.4 mA, about 4 mA running)
+xdiode   ib_vco ib_vco vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=2.5  l=0.5  nf=1  ad=0.725 as=0.725 pd=5.58 ps=5.58
+xtail    tail   tgate  vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=220  l=0.5  nf=22 ad=31.9 as=34.8 pd=226.4 ps=247
+
+* enable inverter, minimum logic
+xinvp    en_b   en     vdd    vdd   sky130_fd_pr__pfet_01v8       w=1    l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinvn    en_b   en     vss    vss   sky130_fd_pr__nfet_01v8       w=0.5  l=0.15 nf=1  ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* tail gate switch, opened and grounded when en is low
+xpassn   ib_vco en     tmid   vss   sky130_fd_pr__nfet_01v8       w=2    l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpassp   ib_vco en_b   tmid   vdd   sky130_fd_pr__pfet_01v8       w=2    l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtoff    tgate  en_b   vss    vss   sky130_fd_pr__nfet_01v8       w=0.5  l=0.15 nf=1  ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* Tail gate filter, about 13 kohm with 100 fF plus the tail gate. The 50 uA
+* bias charges this node on wake, so it is kept small to start in about 35 ns.
+xrfilt   tmid   tgate  vss          sky130_fd_pr__res_xhigh_po w=0.35 l=2
+xcfilt   tgate  vss                 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* ------------------------------------------------------------------------------
+* Drain capacitor
+* ------------------------------------------------------------------------------
+* class-F trim, with the drain junctions it puts f2 at 3 f1
+xcd      d_p    d_n                 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
+* ------------------------------------------------------------------------------
+* Switched capacitor bank
+* ------------------------------------------------------------------------------
+* Unit: 3.6 um MIM on each side (26 fF) and a 5 V switch, since an off
+* node swings about 0.6 V around vgate and the drain-gate pair sees it. The
+* switch width (30 um) trades on-state Q against off capacitance. Each bit's
+* switches share both nodes, so they are one device of the bit's total width
+* with equal junctions on both sides, which keeps the device count low for
+* the long transients.
+* When a bit is low its nodes sit at vgate through 240 kohm and a PMOS, which
+* opens when the bit is high and the pull-downs take the nodes to ground, so
+* the bank never draws DC current from vgate.
+
+* band5, 32 units
+xc5p0    g_p    b5p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xs5     b5p   band5  b5n   vss   sky130_fd_pr__nfet_g5v0d10v5  w=960 l=0.5 nf=64 ad=208.8 as=208.8 pd=1467.84 ps=1467.84
+xc5n0    b5n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc5p1    g_p    b5p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc5n1    b5n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc5p2    g_p    b5p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc5n2    b5n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc5p3    g_p    b5p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc5n3    b5n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc5p4    g_p    b5p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc5n4    b5n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc5p5    g_p    b5p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc5n5    b5n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc5p6    g_p    b5p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc5n6    b5n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc5p7    g_p    b5p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc5n7    b5n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc5p8    g_p    b5p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc5n8    b5n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc5p9    g_p    b5p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc5n9    b5n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc5p10   g_p    b5p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc5n10   b5n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc5p11   g_p    b5p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc5n11   b5n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc5p12   g_p    b5p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc5n12   b5n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc5p13   g_p    b5p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc5n13   b5n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc5p14   g_p    b5p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc5n14   b5n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc5p15   g_p    b5p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc5n15   b5n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc5p16   g_p    b5p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc5n16   b5n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc5p17   g_p    b5p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc5n17   b5n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc5p18   g_p    b5p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc5n18   b5n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc5p19   g_p    b5p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc5n19   b5n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc5p20   g_p    b5p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc5n20   b5n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc5p21   g_p    b5p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc5n21   b5n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc5p22   g_p    b5p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc5n22   b5n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc5p23   g_p    b5p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc5n23   b5n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc5p24   g_p    b5p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc5n24   b5n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc5p25   g_p    b5p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc5n25   b5n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc5p26   g_p    b5p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc5n26   b5n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc5p27   g_p    b5p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc5n27   b5n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc5p28   g_p    b5p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc5n28   b5n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc5p29   g_p    b5p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc5n29   b5n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc5p30   g_p    b5p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc5n30   b5n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc5p31   g_p    b5p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc5n31   b5n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xd5p     b5p    band5  vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd5n     b5n    band5  vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr5p     b5p    r5     vss          sky130_fd_pr__res_xhigh_po w=0.35 l=35
+xr5n     b5n    r5     vss          sky130_fd_pr__res_xhigh_po w=0.35 l=35
+xg5      r5     band5  vgate  vgate sky130_fd_pr__pfet_01v8       w=0.42 l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* band4, 16 units
+xc4p0    g_p    b4p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xs4     b4p   band4  b4n   vss   sky130_fd_pr__nfet_g5v0d10v5  w=480 l=0.5 nf=32 ad=104.4 as=104.4 pd=733.92 ps=733.92
+xc4n0    b4n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc4p1    g_p    b4p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc4n1    b4n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc4p2    g_p    b4p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc4n2    b4n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc4p3    g_p    b4p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc4n3    b4n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc4p4    g_p    b4p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc4n4    b4n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc4p5    g_p    b4p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc4n5    b4n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc4p6    g_p    b4p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc4n6    b4n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc4p7    g_p    b4p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc4n7    b4n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc4p8    g_p    b4p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc4n8    b4n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc4p9    g_p    b4p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc4n9    b4n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc4p10   g_p    b4p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc4n10   b4n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc4p11   g_p    b4p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc4n11   b4n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc4p12   g_p    b4p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc4n12   b4n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc4p13   g_p    b4p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc4n13   b4n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc4p14   g_p    b4p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc4n14   b4n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc4p15   g_p    b4p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc4n15   b4n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xd4p     b4p    band4  vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd4n     b4n    band4  vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr4p     b4p    r4     vss          sky130_fd_pr__res_xhigh_po w=0.35 l=35
+xr4n     b4n    r4     vss          sky130_fd_pr__res_xhigh_po w=0.35 l=35
+xg4      r4     band4  vgate  vgate sky130_fd_pr__pfet_01v8       w=0.42 l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* band3, 8 units
+xc3p0    g_p    b3p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xs3     b3p   band3  b3n   vss   sky130_fd_pr__nfet_g5v0d10v5  w=240 l=0.5 nf=16 ad=52.2 as=52.2 pd=366.96 ps=366.96
+xc3n0    b3n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc3p1    g_p    b3p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc3n1    b3n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc3p2    g_p    b3p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc3n2    b3n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc3p3    g_p    b3p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc3n3    b3n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc3p4    g_p    b3p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc3n4    b3n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc3p5    g_p    b3p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc3n5    b3n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc3p6    g_p    b3p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc3n6    b3n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc3p7    g_p    b3p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc3n7    b3n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xd3p     b3p    band3  vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd3n     b3n    band3  vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr3p     b3p    r3     vss          sky130_fd_pr__res_xhigh_po w=0.35 l=35
+xr3n     b3n    r3     vss          sky130_fd_pr__res_xhigh_po w=0.35 l=35
+xg3      r3     band3  vgate  vgate sky130_fd_pr__pfet_01v8       w=0.42 l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* band2, 4 units
+xc2p0    g_p    b2p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xs2     b2p   band2  b2n   vss   sky130_fd_pr__nfet_g5v0d10v5  w=120 l=0.5 nf=8 ad=26.1 as=26.1 pd=183.48 ps=183.48
+xc2n0    b2n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc2p1    g_p    b2p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc2n1    b2n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc2p2    g_p    b2p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc2n2    b2n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc2p3    g_p    b2p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc2n3    b2n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xd2p     b2p    band2  vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd2n     b2n    band2  vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr2p     b2p    r2     vss          sky130_fd_pr__res_xhigh_po w=0.35 l=35
+xr2n     b2n    r2     vss          sky130_fd_pr__res_xhigh_po w=0.35 l=35
+xg2      r2     band2  vgate  vgate sky130_fd_pr__pfet_01v8       w=0.42 l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* band1, 2 units
+xc1p0    g_p    b1p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xs1     b1p   band1  b1n   vss   sky130_fd_pr__nfet_g5v0d10v5  w=60 l=0.5 nf=4 ad=13.05 as=13.05 pd=91.74 ps=91.74
+xc1n0    b1n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc1p1    g_p    b1p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xc1n1    b1n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xd1p     b1p    band1  vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd1n     b1n    band1  vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr1p     b1p    r1     vss          sky130_fd_pr__res_xhigh_po w=0.35 l=35
+xr1n     b1n    r1     vss          sky130_fd_pr__res_xhigh_po w=0.35 l=35
+xg1      r1     band1  vgate  vgate sky130_fd_pr__pfet_01v8       w=0.42 l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* band0, 1 unit
+xc0p0    g_p    b0p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xs0     b0p   band0  b0n   vss   sky130_fd_pr__nfet_g5v0d10v5  w=30 l=0.5 nf=2 ad=6.525 as=6.525 pd=45.87 ps=45.87
+xc0n0    b0n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xd0p     b0p    band0  vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd0n     b0n    band0  vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr0p     b0p    r0     vss          sky130_fd_pr__res_xhigh_po w=0.35 l=35
+xr0n     b0n    r0     vss          sky130_fd_pr__res_xhigh_po w=0.35 l=35
+xg0      r0     band0  vgate  vgate sky130_fd_pr__pfet_01v8       w=0.42 l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
+* Varactors
+* ------------------------------------------------------------------------------
+* Thin-oxide varactors, each coupled through a MIM and biased at vgate on the
+* coupled side (c0) through 240 kohm. The well (c1) takes vint or vp, so a
+* higher control voltage lowers the capacitance and raises the frequency.
+* Fingers are 0.25 um long and 1 um wide because the kit model's gate and
+* well resistance give a Q under 3 at 4 GHz for long or wide fingers. vm is
+* the kit's finger count.
+
+* vint group, 160 fingers a side, 800 fF coupling
+xcip     g_p    vip                 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xvip     vip    vint   vss          sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=160
+xrip     vip    vgate  vss          sky130_fd_pr__res_xhigh_po w=0.35 l=35
+xcin     g_n    vin                 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xvin     vin    vint   vss          sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=160
+xrin     vin    vgate  vss          sky130_fd_pr__res_xhigh_po w=0.35 l=35
+
+* vp group, 64 fingers a side, 312 fF coupling
+xcpp     g_p    vpp                 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+xvpp     vpp    vp     vss          sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=64
+xrpp     vpp    vgate  vss          sky130_fd_pr__res_xhigh_po w=0.35 l=35
+xcpn     g_n    vpn                 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+xvpn     vpn    vp     vss          sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=64
+xrpn     vpn    vgate  vss          sky130_fd_pr__res_xhigh_po w=0.35 l=35
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+* estimated routing to the coil and to the loop filter
+cwdp     d_p    vss    10f
+cwdn     d_n    vss    10f
+cwgp     g_p    vss    10f
+cwgn     g_n    vss    10f
+cwt      tail   vss    5f
+cwvi     vint   vss    10f
+cwvp     vp     vss    10f
+
+.ends vco
