@@ -29,8 +29,11 @@ osc: all
 signoff: all
 	signoff run $(CONFIG)
 
-plots: all
-	$(PYTHON) doc/plots/make_plots.py
+# from the osc and loop runs that make osc and make loop leave at tt
+RUNS := build/signoff/ticfold.sim
+plots:
+	$(PYTHON) doc/plots/make_plots.py --osc $(RUNS).osc/spec/osc/tt/osc \
+	    --settle $(RUNS).loop/spec/loop/tt/loop/settle --label "schematic, tt"
 
 clean:
 	rm -rf build

@@ -19,7 +19,7 @@ def fit_oscillator(corner, folder):
     """Band nearest 4.0 GHz at vmid, then the tuning surface of that band, both loaded."""
     code, _ = oscillator.search(corner, folder)
     points = [(vint, vp) for vint in oscillator.FIT_VINT for vp in oscillator.FIT_VP]
-    found, _, _ = oscillator.sweep(corner, folder, [code], points, split=spice.WORKERS)
+    found, _, _ = oscillator.sweep(corner, folder, [code], points)
     parameters, residual = oscillator.fit(points, found[code])
     return code, parameters, residual
 

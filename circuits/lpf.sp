@@ -15,10 +15,11 @@
 * out_p and vp are one net, joined by a metal strap
 Rstrap out_p vp   sky130_fd_pr__res_generic_m3 w=1 l=2
 * Rescaled to the oscillator's measured gains at tt (Kp 33 MHz/V, Ki 78 MHz/V)
-* for a 3.9 MHz crossover. The varactor and wire already give about 0.12 pF
-* on vp, so the bypass adds only a little to put the pole near 6 fc.
+* for a 3.9 MHz crossover. A bypass of 20 fF would put the pole at 6 fc, but a
+* 100 ps pulse then swung vp by 0.35 V, out of the pumps' matched range, so the
+* bypass stays at 0.24 pF and the pole sits near 2.5 fc.
 XR1    vp    vref vss sky130_fd_pr__res_high_po w=1.41 l=203.5 $ 47.5 kohm, same type and width as the bias resistor
-XCP    vp    vss  sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2     $ 20 fF bypass
+XCP    vp    vss  sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8   $ 0.24 pF bypass
 
 * ==============================================================================
 * Integral path

@@ -9,14 +9,16 @@
 xbias  vdd vss en ib_cp ib_cml ib_buf ib_vco vref vmid vgate bias
 xrail  vdd vss vdd_clk clk_rail
 
-* detector, pumps and filter
+* detector, pumps and filter. The pumps' replica amplifier takes microseconds
+* to settle after its enable, so the pumps follow the bias enable and only the
+* detector waits for the divider release.
 xpfd   vdd_clk vss pd_en ref fb up up_b dn dn_b pfd
-xcp    vdd vss pd_en up up_b dn dn_b ib_cp vp out_i cp
+xcp    vdd vss en up up_b dn dn_b ib_cp vp out_i cp
 xlpf   vdd vss vp out_i vref vmid hold preset vp vint lpf
 
-* oscillator; the primary centre tap takes the rail
+* oscillator; both centre taps take the rail
 xvco   vdd vss en band5 band4 band3 band2 band1 band0 vp vint vgate ib_vco d_p d_n g_p g_n vco
-xtank  d_p d_n g_p g_n vdd ct_g tank
+xtank  d_p d_n g_p g_n vdd vdd tank
 
 * quadrature divider and converters
 xdiv   vdd vss rst ib_cml d_p d_n i_p i_n q_p q_n cml_div2

@@ -188,3 +188,17 @@ def test_stress_missing_or_garbled_fails():
         measure.stress_margin([("m1", 1.98, ["a", "b"])], {"a": np.zeros(2), "b": np.array([0.0, math.nan])})
     with pytest.raises(MeasureError):
         measure.stress_margin([], {})
+
+
+# ------------------------------------------------------------------------------
+# ngspice log screening
+# ------------------------------------------------------------------------------
+
+def test_operating_point_overflow_passes_only_when_solved(tmp_path):
+    from pllbench import spice
+    overflow = "Error: -1161.23 out of range for cosh\n    in line b.x1.bcg\n"
+    solved = "Initial Transient Solution\n" + overflow + "Note: True gmin stepping completed\n"
+    assert not spice._FATAL.search(spice._recovered(solved))
+    assert spice._FATAL.search(spice._recovered(overflow))
+    aborted = solved + "doAnalyses: TRAN:  Timestep too small; time = 1e-9\n"
+    assert spice._FATAL.search(spice._recovered(aborted))

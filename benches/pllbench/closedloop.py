@@ -132,8 +132,11 @@ def ten_deck(corner, code, vint, shift, stop, clkbuf):
     # enabled once fb has fallen and before its first rising edge.
     enable = release + ENABLE_DELAY
     bits = oscillator.bands(code)
+    # The first Newton step from zero puts tens of kV on a varactor's internal
+    # node, where the kit model's log(cosh()) overflows. Starting with gmin
+    # stepping avoids that step.
     body = [
-        ".option method=trap trtol=1",
+        ".option method=trap trtol=1 noopiter",
         "vdd vdd 0 {vdd}",
         "vlane lane 0 {vdd}",
         "ven en 0 {vdd}",

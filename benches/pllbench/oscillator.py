@@ -31,7 +31,7 @@ def bands(code):
 def circuit(loaded=True):
     """The oscillator with its bias, and the divider and converters that load it."""
     lines = [
-        ".option method=trap trtol=1",
+        ".option method=trap trtol=1 noopiter",
         "vdd vdd 0 {vdd}",
         "ven en 0 {vdd}",
         "vvp vp 0 0.9",
@@ -62,27 +62,29 @@ def circuit(loaded=True):
     else:
         lines += ["* unloaded: bias outputs of the divider and converters",
                   "xcmldiode ib_cml ib_cml 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-                  "xbufdiode ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"]
+                  "xbufdiode ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=24 l=1 nf=6 ad=3.48 as=4.06 pd=25.38 ps=29.44"]
     return lines
 
 
-def deck(corner, name, code, points, loaded=True, probes=()):
-    """A deck that runs every (vint, vp) point at one code and writes one table a point."""
+def deck(corner, name, code, point, loaded=True, probes=()):
+    """A deck that runs one (vint, vp) point at one code and writes its table.
+
+    Each point runs in a process of its own. Run after run in one process,
+    the operating point starts from the last solution and at times did not
+    converge for many minutes.
+    """
+    vint, vp = point
     body = circuit(loaded)
     body += [f"vband{5 - index} band{5 - index} 0 {{{bit}*vdd}}" for index, bit in enumerate(bands(code))]
-    body += [".control", "set wr_singlescale", "set wr_vecnames"]
-    files = []
-    for index, (vint, vp) in enumerate(points):
-        table = f"{name}_{index}.txt"
-        files.append(table)
-        vectors = " ".join(["dd"] + [f"v({node})" for node in probes])
-        body += [f"alter vvint dc={vint}", f"alter vvp dc={vp}",
-                 f"tran {STEP} {SETTLE + WINDOW} 0 {STEP}",
-                 "let dd = v(d_p) - v(d_n)",
-                 f"wrdata {table} {vectors}",
-                 "destroy all"]
-    body += [".endc"]
-    return spice.deck(corner, f"oscillator at code {code}", "\n".join(body)), files
+    table = f"{name}.txt"
+    vectors = " ".join(["dd"] + [f"v({node})" for node in probes])
+    body += [".control", "set wr_singlescale", "set wr_vecnames",
+             f"alter vvint dc={vint}", f"alter vvp dc={vp}",
+             f"tran {STEP} {SETTLE + WINDOW} 0 {STEP}",
+             "let dd = v(d_p) - v(d_n)",
+             f"wrdata {table} {vectors}",
+             ".endc"]
+    return spice.deck(corner, f"oscillator at code {code}, vint {vint} V, vp {vp} V", "\n".join(body)), table
 
 
 def frequency_of(folder, table):
@@ -90,29 +92,20 @@ def frequency_of(folder, table):
     return measure.frequency(data["time"], data["dd"], 0.0, start=SETTLE)
 
 
-def sweep(corner, folder, codes, points, loaded=True, probed=(), split=1):
-    """{code: [frequency at each point]}, and {code: tables} for the probed codes.
-
-    Each code's points run in split decks of their own, so one code can use
-    several workers.
-    """
+def sweep(corner, folder, codes, points, loaded=True, probed=()):
+    """{code: [frequency at each point]}, and {code: tables} for the probed codes."""
     probes = stress_nodes(corner, loaded) if probed else []
     nodes = sorted({node for _, _, each in probes for node in each if node != "0"})
     jobs, names = [], {}
     for code in codes:
         names[code] = []
-        for part in range(split):
-            name = f"{'osc' if loaded else 'bare'}_{code:02d}" + (f"_{part}" if split > 1 else "")
-            text, files = deck(corner, name, code, points[part::split], loaded, nodes if code in probed else ())
+        for index, point in enumerate(points):
+            name = f"{'osc' if loaded else 'bare'}_{code:02d}_{index}"
+            text, table = deck(corner, name, code, point, loaded, nodes if code in probed else ())
             jobs.append((name, text))
-            names[code].append(files)
-        # restore the caller's point order from the interleaved parts
-        order = [None] * len(points)
-        for part, files in enumerate(names[code]):
-            order[part::split] = files
-        names[code] = order
+            names[code].append(table)
     spice.run_many(jobs, folder)
-    found = {code: [frequency_of(folder, table) for table in files] for code, files in names.items()}
+    found = {code: [frequency_of(folder, table) for table in tables] for code, tables in names.items()}
     return found, {code: names[code] for code in probed}, probes
 
 

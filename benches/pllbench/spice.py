@@ -58,11 +58,24 @@ def run(text, folder, name):
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    found = _FATAL.search(log)
+    found = _FATAL.search(_recovered(log))
     if done.returncode != 0 or found:
         reason = found.group(0).strip() if found else f"exit code {done.returncode}"
         raise SimulationError(f"ngspice failed on {path}: {reason}")
     return log
+
+
+# The kit varactor's log(cosh()) overflows on a wild Newton step while the
+# operating point is searched. ngspice rejects that step and goes on, so the
+# message is let pass where the operating point was reached. In a transient
+# the same overflow ends in "Timestep too small", which still fails the run.
+_OVERFLOW = re.compile(r"(?m)^Error: \S+ out of range for cosh\n(\s+in line \S+\n)?")
+
+
+def _recovered(log):
+    if "Initial Transient Solution" not in log:
+        return log
+    return _OVERFLOW.sub("", log)
 
 
 def run_many(jobs, folder, workers=WORKERS):

@@ -15,24 +15,35 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from osc import VINT, VP  # noqa: E402
+from osc import GRID, VP, WINDOW_ENDS  # noqa: E402
 from pllbench import closedloop, measure, oscillator, spice  # noqa: E402
 
 
 def tuning_curves(folder, output, label):
-    points = [(vint, vp) for vint in VINT for vp in VP]
-    figure, axis = plt.subplots(figsize=(6, 4.5), dpi=100)
+    """Range of every code over the window, and the grid of the code nearest 4.0 GHz."""
+    figure, (left, right) = plt.subplots(1, 2, figsize=(8, 4), dpi=100)
+    ranges = {}
     for code in oscillator.CODES:
-        curve = []
-        for index, (vint, vp) in enumerate(points):
-            if vp == 0.90:
-                curve.append((vint, oscillator.frequency_of(folder, f"osc_{code:02d}_{index}.txt") / 1e9))
-        axis.plot(*zip(*curve), color="tab:blue" if code % 2 else "tab:orange", linewidth=0.8)
-    axis.axhspan(3.90, 4.10, color="0.85", zorder=0)
-    axis.set_xlabel("vint (V), vp at 0.90 V")
-    axis.set_ylabel("frequency (GHz)")
-    axis.set_title(f"Oscillator tuning, every code ({label})")
-    axis.grid(True, linewidth=0.3)
+        ends = [oscillator.frequency_of(folder, f"osc_{code:02d}_{index}.txt") / 1e9 for index in range(len(WINDOW_ENDS))]
+        ranges[code] = (min(ends), max(ends))
+        left.plot([code, code], ranges[code], color="tab:blue", linewidth=2)
+    left.axhspan(3.90, 4.10, color="0.85", zorder=0)
+    left.set_xlabel("band code")
+    left.set_ylabel("frequency (GHz)")
+    left.set_title("Range of each code over the window")
+    left.grid(True, linewidth=0.3)
+
+    grid = folder / "grid"
+    code = int(next(grid.glob("osc_*_0.txt")).name.split("_")[1])
+    for vp in VP:
+        curve = [(vint, oscillator.frequency_of(grid, f"osc_{code:02d}_{index}.txt") / 1e9)
+                 for index, (vint, point_vp) in enumerate(GRID) if point_vp == vp]
+        right.plot(*zip(*curve), marker="o", label=f"vp {vp:.2f} V")
+    right.set_xlabel("vint (V)")
+    right.set_title(f"Code {code}")
+    right.legend()
+    right.grid(True, linewidth=0.3)
+    figure.suptitle(f"Oscillator tuning, loaded ({label})")
     figure.tight_layout()
     figure.savefig(output)
 

@@ -24,7 +24,36 @@ Ticfold is a 4.0 GHz charge-pump PLL on SKY130 at 1.8 V (1.71 V to 1.89 V, -40 C
 
 ## 2. Results
 
-RESULTS_TABLE
+Every figure below comes from a schematic simulation, with the kit's devices, junction areas and estimated wire loads, run by the named bench through `signoff sim signoff/ticfold.toml BENCH --corner CORNER`. None comes from the phase-domain model or an extracted layout yet, because neither exists. Random jitter, phase noise and supply ripple are not estimated yet.
+
+The table below gives the figures of the latest runs. A dash marks a corner that was not run outside CI; CI runs every row at every corner it names.
+
+| Row | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| Lowest frequency, GHz | at most 3.90 | 3.636 | 3.579 | - | osc |
+| Highest frequency, GHz | at least 4.10 | 4.418 | 4.344 | - | osc |
+| Overlap of adjacent codes, % | at least 20 | 82.8 | 58.8 | - | osc |
+| Device stress margin, V | at least 0 | 0.156 | 0.265 | - | osc |
+| Kp at the code nearest 4.0 GHz, MHz/V | | 36.8 | 20.5 | - | osc |
+| Ki at the code nearest 4.0 GHz, MHz/V | | 83.7 | 56.2 | - | osc |
+| Settled phase error, mean of the last 16 cycles, ps | -50 to 50 | -32.3 | -98.4 (missed) | -32.4 | loop, settling run |
+| Settled wander, peak-to-peak of the last 16 cycles, ps | at most 10 | 0.55 | 9.57 | 0.22 | loop, settling run |
+| Oscillator cycles per feedback cycle | 32 | 32 | 32 | 32 | loop, ten cycles |
+| Correction sign | +1 | +1 | +1 | +1 | loop, ten cycles |
+| Start frequency error, MHz | under 5 | 1.09 | 0.31 | 2.25 | loop, ten cycles |
+| First error after release, ps | budget 300 | 837 | 902 | 263 | loop, ten cycles |
+| Power, mW | at most 40 at tt | 26.7 | 22.1 | 32.6 | loop, ten cycles |
+| Reference spur, dBc (stretch) | at most -45 | -71 | -55 | -74 | loop, settling run |
+
+The settling run at ss is still moving at the end of its 200 cycles, and its static error is outside the limit, so the row stands in `signoff/pending`. The first error after release is over its wake budget at tt and ss. The oscillator gains are under half of the planned 80 MHz/V and 200 MHz/V, so the filter was rescaled to them. The spur is estimated from the 125 MHz ripple on vp and vint at lock and the fitted gains, not from a spectrum.
+
+The settling run keeps the detector, pumps, filter, bias and filtered rail as transistors and replaces the oscillator and dividers by the Verilog-A model in `model/va/osc_behav.va`, whose tuning surface is fitted at each corner to the loaded transistor oscillator at the band nearest 4.0 GHz. It starts 1 ns late with vint at vmid and runs 200 reference cycles. The ten-cycle run is every block as transistors (`circuits/pll_top.sp`), with vint solved on the loaded oscillator, released on a reference edge, and later reference edges moved so that the first comparison is 100 ps late.
+
+The oscillator range is taken from every code at the two ends of the tuning window (vint 0.50 V with vp 0.70 V, and vint 1.20 V with vp 1.10 V), and the whole 3 by 3 grid of vint and vp runs only at the code nearest 4.0 GHz. Frequency rises with both inputs, so the two ends bound each code. The whole grid at every code takes about an hour of CPU a corner on the loaded oscillator. `benches/osc.py --grid` runs it, but no configuration calls it yet, so it stands in `signoff/pending`.
+
+![Tuning of every code](doc/plots/tuning_curves.png)
+
+![Lock from a 1 ns error](doc/plots/lock_transient.png)
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. Rows that are not met yet, and parts of the specification that are not built yet, stand in `signoff/pending` with their reasons, and CI prints that list.
 
