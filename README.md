@@ -26,16 +26,17 @@ Ticfold is a 4.0 GHz charge-pump PLL on SKY130 at 1.8 V (1.71 V to 1.89 V, -40 C
 
 Every figure below comes from a schematic simulation, with the kit's devices, junction areas and estimated wire loads, run by the named bench through `signoff sim signoff/ticfold.toml BENCH --corner CORNER`. None comes from the phase-domain model or an extracted layout yet, because neither exists. Random jitter, phase noise and supply ripple are not estimated yet.
 
-The table below gives the figures of the latest runs. A dash marks a corner that was not run outside CI; CI runs every row at every corner it names.
+The table below gives the figures of the latest runs, which CI repeats at every corner a row names.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| Lowest frequency, GHz | at most 3.90 | 3.636 | 3.579 | - | osc |
-| Highest frequency, GHz | at least 4.10 | 4.418 | 4.344 | - | osc |
-| Overlap of adjacent codes, % | at least 20 | 82.8 | 58.8 | - | osc |
-| Device stress margin, V | at least 0 | 0.156 | 0.265 | - | osc |
-| Kp at the code nearest 4.0 GHz, MHz/V | | 36.8 | 20.5 | - | osc |
-| Ki at the code nearest 4.0 GHz, MHz/V | | 83.7 | 56.2 | - | osc |
+| Lowest frequency, GHz | at most 3.90 | 3.636 | 3.579 | 3.742 | osc |
+| Highest frequency, GHz | at least 4.10 | 4.418 | 4.344 | 4.508 | osc |
+| Overlap of adjacent codes, % | at least 20 | 82.8 | 58.8 | 87.9 | osc |
+| Device stress margin, V | at least 0 | 0.156 | 0.265 | 0.059 | osc |
+| Kp at the code nearest 4.0 GHz, MHz/V | | 36.8 | 20.5 | 40.9 | osc |
+| Ki at the code nearest 4.0 GHz, MHz/V | | 83.7 | 56.2 | 95.2 | osc |
+| Pull of the divider load at the same code, MHz | | -123 | -145 | -103 | osc |
 | Settled phase error, mean of the last 16 cycles, ps | -50 to 50 | -32.3 | -98.4 (missed) | -32.4 | loop, settling run |
 | Settled wander, peak-to-peak of the last 16 cycles, ps | at most 10 | 0.55 | 9.57 | 0.22 | loop, settling run |
 | Oscillator cycles per feedback cycle | 32 | 32 | 32 | 32 | loop, ten cycles |
@@ -62,8 +63,12 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. Rows that 
 The project needs the tools of this machine: ngspice, OpenVAF, GNU make, Python 3 with the packages in `requirements.txt`, the SKY130 PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which runs the benches at every corner and judges each figure against the locked limits.
 
 ```
-make loop        # builds the behavioural oscillator and runs the loop bench at typical
-make test        # builds, then runs the measurement tests
+python3 -m pip install -r requirements.txt && make loop   # sets up, then runs the loop bench at typical
+make test                                                  # builds, then runs the measurement tests
 ```
 
 `make signoff` runs the whole sign-off, and `.ci/run` does everything that CI does from a clean clone.
+
+## 4. State of the design
+
+Every analog block is a first cut on the kit's devices, one subcircuit a file in `circuits/`, with its own block benches in `benches/`. The phase-domain model, the control logic with its bench and flow, the drawn divider, the static phase error, divider, model and relock benches, and the planted faults are not built yet, and each stands in `signoff/pending`. Design failures met on the way are kept in `doc/failures/`, and the findings against the plan, with what covers each, in `doc/design_review.rst`.
