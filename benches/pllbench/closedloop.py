@@ -49,10 +49,6 @@ def reference_pwl(edges, stop, high="{vdd}"):
     return "pwl(" + " ".join(points) + ")"
 
 
-def diode(name, node):
-    return f"x{name} {node} {node} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"
-
-
 # ------------------------------------------------------------------------------
 # Settling run
 # ------------------------------------------------------------------------------
@@ -78,7 +74,7 @@ def settle_deck(corner, parameters, cycles=SETTLE_CYCLES):
         f"rref refsrc ref {SOURCE_OHMS}",
         "cw_ref ref 0 20f",
         "xbias vdd 0 en ib_cp ib_cml ib_buf ib_vco vref vmid vgate bias",
-        diode("cmldiode", "ib_cml"), diode("bufdiode", "ib_buf"), diode("vcodiode", "ib_vco"),
+        oscillator.diode("cmldiode", "ib_cml"), oscillator.diode("bufdiode", "ib_buf"), oscillator.diode("vcodiode", "ib_vco"),
         "xrail vdd 0 vdd_clk clk_rail",
         f"rrail vdd_clk 0 {RAIL_LOAD_OHMS}",
         "xpfd vdd_clk 0 en ref fb up up_b dn dn_b pfd",

@@ -28,6 +28,11 @@ def bands(code):
     return [(code >> bit) & 1 for bit in reversed(range(BITS))]
 
 
+def diode(name, node):
+    """A diode-connected NMOS, the next-stage stand-in on a bias current output."""
+    return f"x{name} {node} {node} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"
+
+
 def circuit(loaded=True):
     """The oscillator with its bias, and the divider and converters that load it."""
     lines = [
@@ -38,7 +43,7 @@ def circuit(loaded=True):
         "vvint vint 0 0.85",
         "xbias vdd 0 en ib_cp ib_cml ib_buf ib_vco vref vmid vgate bias",
         "* next-stage stand-in for the pump's bias input",
-        "xcpdiode ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        diode("cpdiode", "ib_cp"),
         "xvco vdd 0 en band5 band4 band3 band2 band1 band0 vp vint vgate ib_vco d_p d_n g_p g_n vco",
         "xtank d_p d_n g_p g_n vdd vdd tank",
         "* start-up kick",
@@ -61,7 +66,7 @@ def circuit(loaded=True):
         lines += [f"cload_{name} {name} 0 {DIVIDER_LOAD}" for name in ("clk_fb", "clk_dummy")]
     else:
         lines += ["* unloaded: bias outputs of the divider and converters",
-                  "xcmldiode ib_cml ib_cml 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+                  diode("cmldiode", "ib_cml"),
                   "xbufdiode ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=24 l=1 nf=6 ad=3.48 as=4.06 pd=25.38 ps=29.44"]
     return lines
 
