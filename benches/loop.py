@@ -4,13 +4,12 @@
 # ------------------------------------------------------------------------------
 
 import concurrent.futures
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from pllbench import closedloop, measure, oscillator, spice  # noqa: E402
+from pllbench import closedloop, measure, oscillator, spice, tencycles  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -30,31 +29,6 @@ def settle(corner, folder, parameters):
     return data, *closedloop.settle_figures(data, corner.vdd)
 
 
-def ten_cycles(corner, folder, code, vint):
-    """A short run finds the first error with no shift; the full run shifts later ref edges to make it 100 ps."""
-    clkbuf = closedloop.clkbuf_file(folder, os.environ["PDK_ROOT"])
-    release = closedloop.FIRST_EDGE + closedloop.RELEASE_EDGE * closedloop.PERIOD
-    columns = ["time", "v(ref)", "v(fb)", "v(vp)", "v(vint)", "dd", "i(vdd)"]
-
-    probe_stop = release + closedloop.PERIOD + 2e-9
-    spice.run(closedloop.ten_deck(corner, code, vint, 0.0, probe_stop, clkbuf), folder / "probe", "ten")
-    probe = spice.table(folder / "probe" / "ten.txt", columns)
-    start = closedloop.WARM
-    frequency = measure.frequency(probe["time"], probe["dd"], 0.0, start=start, stop=release)
-    _, fb = closedloop.edges_of(probe, corner.vdd / 2, max(probe["v(fb)"]) / 2)
-    first = fb[fb > release + closedloop.PERIOD / 2]
-    if first.size == 0:
-        raise measure.MeasureError("no feedback edge one period after release")
-    natural = first[0] - (release + closedloop.PERIOD)
-    shift = natural - closedloop.TEN_ERROR
-
-    stop = release + (closedloop.TEN_CYCLES + 1.3) * closedloop.PERIOD + shift
-    spice.run(closedloop.ten_deck(corner, code, vint, shift, stop, clkbuf), folder / "full", "ten")
-    data = spice.table(folder / "full" / "ten.txt", columns)
-    ratio, counts, errors, power = closedloop.ten_figures(data, corner.vdd, release)
-    return frequency, natural, ratio, counts, errors, power, data
-
-
 def main():
     corner = spice.Corner()
     folder = corner.folder / "loop"
@@ -69,7 +43,7 @@ def main():
     vint = oscillator.solve_vint(parameters, oscillator.V_P0)
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         settling = pool.submit(settle, corner, folder / "settle", parameters)
-        transistor = pool.submit(ten_cycles, corner, folder / "ten", code, vint)
+        transistor = pool.submit(tencycles.run, corner, folder / "ten", code, vint)
         data, errors, mean, spread = settling.result()
         frequency, natural, ratio, counts, ten_errors, power, _ = transistor.result()
 

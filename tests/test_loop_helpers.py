@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from pllbench import closedloop, oscillator
+from pllbench import closedloop, oscillator, tencycles
 from pllbench.measure import MeasureError
 
 SURFACE = {"f_fit": 4.01e9, "k_p": 60e6, "k_i": 150e6, "k_ii": -40e6, "k_pi": 5e6, "k_pp": 1e6}
@@ -65,8 +65,8 @@ def test_reference_pwl_edges():
 def test_average_on_uneven_steps():
     time = np.array([0.0, 1.0, 1.5, 4.0])
     value = np.array([2.0, 2.0, 2.0, 2.0])
-    assert closedloop.average(time, value) == pytest.approx(2.0)
+    assert tencycles.average(time, value) == pytest.approx(2.0)
     ramp = np.array([0.0, 1.0, 1.5, 4.0])
-    assert closedloop.average(time, ramp) == pytest.approx(2.0)
+    assert tencycles.average(time, ramp) == pytest.approx(2.0)
     with pytest.raises(MeasureError):
-        closedloop.average(np.array([1.0]), np.array([1.0]))
+        tencycles.average(np.array([1.0]), np.array([1.0]))
