@@ -1,0 +1,332 @@
+# ------------------------------------------------------------------------------
+# test_model.py : known answers of the phase-domain model
+# ------------------------------------------------------------------------------
+
+import json
+import math
+
+import numpy as np
+import pytest
+
+import model
+from model import loop, noise, ripple
+from model.parameters import ModelError, Parameters
+
+# Typical loop constants, with every noise and ripple term off
+BASE = dict(
+    kp_hz_per_v=80e6, ki_hz_per_v=90e6, ip_a=500e-6, ii_a=500e-6,
+    r_ohm=19.6e3, cp_f=0.52e-12, ci_f=13e-12, reset_s=150e-12, loop_delay_s=1e-9,
+    ip_noise_a_per_rthz=0.0, ii_noise_a_per_rthz=0.0, pump_flicker_corner_hz=0.0,
+    vp_noise_v_per_rthz=0.0, vgate_noise_v_per_rthz=0.0,
+    oscillator_noise_dbc_per_hz=((1e3, -300.0), (1e9, -300.0)),
+    detector_jitter_s=0.0, output_jitter_s=0.0,
+    pushing_hz_per_v=0, vdd_clk_per_vdd=0, output_delay_s_per_v_clk=0, output_delay_s_per_v=0,
+    feedback_delay_s_per_v_clk=0, divider_delay_s_per_v=0, vp_per_vdd=0,
+    hold_droop_v=0.0, wake_early_s=0.0, wake_late_s=0.0, startup_s=100e-9,
+)
+
+
+def loop_with(**changes):
+    return Parameters(**dict(BASE, **changes))
+
+
+def continuous_loop(crossover_hz, zero_ratio, pole_ratio, delay_s=0.0):
+    """Constants of L(s) = K (1 + s/wz) / (s^2 (1 + s/wp)) with unity gain at crossover_hz,
+    and its margin.
+
+    K = Ki Ii / (N Ci), 1/wz = Kp Ip R Ci / (Ki Ii) + R Cp, 1/wp = R Cp
+    """
+    wc = 2 * math.pi * crossover_hz
+    wz, wp = wc / zero_ratio, wc * pole_ratio
+    gain = wc ** 2 * math.sqrt(1 + (wc / wp) ** 2) / math.sqrt(1 + (wc / wz) ** 2)
+    ratio, current, r, ci = 32, 500e-6, 20e3, 10e-12
+    cp = 1 / (wp * r)
+    ki = gain * ratio * ci / current
+    kp = (1 / wz - r * cp) * ki / (r * ci)
+    margin = math.degrees(math.atan(wc / wz) - math.atan(wc / wp))
+    parameters = loop_with(kp_hz_per_v=kp, ki_hz_per_v=ki, ip_a=current, ii_a=current,
+                           r_ohm=r, cp_f=cp, ci_f=ci, loop_delay_s=delay_s)
+    return parameters, margin
+
+
+def linear_response(p, reference_s):
+    """e_n = -x_n - sum over k of h(kT - D) e_(n-k), the small-error loop by convolution."""
+    count = len(reference_s)
+    lead = loop.lead_s(p, np.arange(count) * p.period_s - p.loop_delay_s)
+    errors = np.zeros(count)
+    for n in range(count):
+        errors[n] = -reference_s[n] - np.dot(lead[1:n + 1], errors[n - 1::-1][:n]) if n else -reference_s[0]
+    return errors
+
+
+# ------------------------------------------------------------------------------
+# Crossover and margin
+# ------------------------------------------------------------------------------
+
+def test_sampled_loop_matches_a_continuous_loop_far_below_the_reference():
+    p, margin = continuous_loop(200e3, zero_ratio=4, pole_ratio=4)
+    fc, sampled = loop.crossover(p)
+    assert fc == pytest.approx(200e3, rel=2e-3)
+    assert margin == pytest.approx(61.93, abs=0.01)
+    assert sampled == pytest.approx(margin, abs=0.05)
+
+
+@pytest.mark.parametrize("delay_s", [1e-9, 9.5e-9])
+def test_open_loop_is_the_sum_of_its_samples(delay_s):
+    # Abel sum just outside the unit circle, since the samples of h grow without end
+    p = loop_with(loop_delay_s=delay_s)
+    k = np.arange(1, 3_000_000)
+    z = (1 + 1e-5) * np.exp(2j * math.pi * 3.9e6 * p.period_s)
+    direct = np.sum(loop.lead_s(p, k * p.period_s - delay_s) * z ** -k.astype(float))
+    assert loop.open_loop(p, 3.9e6) == pytest.approx(direct, rel=2e-4)
+
+
+@pytest.mark.parametrize("crossover_hz", [100e3, 200e3, 400e3])
+def test_loop_delay_costs_its_phase_at_crossover(crossover_hz):
+    without, _ = continuous_loop(crossover_hz, 6, 4, delay_s=0.0)
+    with_delay, _ = continuous_loop(crossover_hz, 6, 4, delay_s=2e-9)
+    fc, margin = loop.crossover(with_delay)
+    drop = loop.crossover(without)[1] - margin
+    assert drop == pytest.approx(360 * fc * 2e-9, rel=0.1)
+
+
+def test_margin_falls_as_the_crossover_rises():
+    margins = [loop.crossover(continuous_loop(fc, 6, 4, delay_s=1e-9)[0])[1] for fc in (1e6, 2e6, 4e6, 8e6)]
+    assert all(later < earlier for earlier, later in zip(margins, margins[1:]))
+    # the continuous margin of these ratios is 66.50 degrees
+    assert margins[0] == pytest.approx(66.50 - 360 * 1e6 * 1e-9, abs=0.3)
+    assert margins[-1] < 66.50 - 360 * 8e6 * 1e-9
+
+
+def test_filter_for_meets_its_targets():
+    p = loop_with(kp_hz_per_v=100e6, ki_hz_per_v=110e6)
+    r, cp, ci = loop.filter_for(p, crossover_hz=3.9e6, zero_ratio=6, pole_ratio=4)
+    chosen = p.replace(r_ohm=r, cp_f=cp, ci_f=ci)
+    assert loop.crossover(chosen)[0] == pytest.approx(3.9e6, rel=1e-6)
+    assert loop.zero_hz(chosen) == pytest.approx(3.9e6 / 6, rel=1e-9)
+    assert loop.pole_hz(chosen) == pytest.approx(4 * 3.9e6, rel=1e-9)
+
+
+def test_spread_brackets_the_nominal_loop():
+    p = loop_with()
+    fc, margin = loop.crossover(p)
+    worst = loop.spread(p)
+    assert worst["bandwidth_low_mhz"] < fc / 1e6 < worst["bandwidth_high_mhz"]
+    assert worst["phase_margin_low_deg"] < margin
+    assert worst["lowest"]["gain"] < 1 < worst["highest"]["gain"]
+    assert len(worst["cases"]) == 81
+    # Ip * Kp alone moves the crossover roughly in proportion
+    assert worst["bandwidth_high_mhz"] / worst["bandwidth_low_mhz"] > 1.3
+
+
+def test_a_loop_above_unity_to_nyquist_fails():
+    with pytest.raises(ModelError):
+        loop.crossover(loop_with(kp_hz_per_v=80e9, ki_hz_per_v=90e9))
+
+
+# ------------------------------------------------------------------------------
+# Step responses
+# ------------------------------------------------------------------------------
+
+def test_phase_step_starts_early_and_returns_to_zero():
+    trace = model.phase_step(loop_with())
+    # a delayed reference leaves fb early, so the error is negative
+    assert trace.errors_s[0] == pytest.approx(-0.2e-9, abs=1e-15)
+    assert np.all(trace.errors_s[:5] < 0)
+    assert abs(trace.errors_s[-1]) < 0.01e-12
+    assert trace.vp_swing_v > 0
+
+
+def test_frequency_step_leaves_no_steady_error():
+    p = loop_with()
+    trace = model.frequency_step(p)
+    assert trace.errors_s[0] == 0
+    # a faster reference leaves fb late
+    assert np.max(trace.errors_s) > 100e-12
+    assert abs(trace.errors_s[-1]) < 0.05e-12
+    # vint has carried the oscillator up by 0.5 percent of 4.0 GHz
+    assert trace.vint_swing_v == pytest.approx(0.005 * 4e9 / 90e6, rel=0.05)
+
+
+def test_small_step_follows_the_linear_loop():
+    p = loop_with()
+    trace = model.phase_step(p, step_s=0.1e-12, cycles=120)
+    assert np.allclose(trace.errors_s, linear_response(p, np.full(120, 0.1e-12)), atol=1e-18)
+
+
+def test_pulse_width_bends_a_large_step():
+    p = loop_with()
+    large = model.phase_step(p, step_s=1e-9, cycles=60)
+    linear = linear_response(p, np.full(60, 1e-9))
+    difference = np.max(np.abs(large.errors_s - linear))
+    assert 1e-13 < difference < 0.1 * 1e-9
+
+
+def test_wake_with_no_offset_stays_locked():
+    p = loop_with(wake_early_s=0.0, wake_late_s=0.0, hold_droop_v=0.0)
+    error, swing = model.relock(p)
+    assert error < 1e-16
+    assert swing < 1e-9
+
+
+def test_relock_takes_the_worse_first_error_in_either_order():
+    late = loop_with(wake_early_s=-0.1e-9, wake_late_s=0.3e-9)
+    early = loop_with(wake_early_s=-0.3e-9, wake_late_s=0.1e-9)
+    only_late = model.wake(late, 0.3e-9)
+    only_early = model.wake(early, -0.3e-9)
+    assert only_late.errors_s[0] == pytest.approx(0.3e-9, abs=1e-15)
+    assert only_early.errors_s[0] == pytest.approx(-0.3e-9, abs=1e-15)
+    for p, only in ((late, only_late), (early, only_early)):
+        inside = (only.edges_s >= 1e-6) & (only.edges_s <= 2e-6)
+        error, swing = model.relock(p)
+        assert error == pytest.approx(np.max(np.abs(only.errors_s[inside])))
+        assert swing == pytest.approx(only.vp_swing_v)
+
+
+def test_droop_leaves_the_oscillator_slow():
+    trace = model.wake(loop_with(hold_droop_v=2e-3), 0.0)
+    # 2 mV under vint0 with 90 MHz/V is 180 kHz slow, so fb comes late
+    assert trace.errors_s[1] == pytest.approx(180e3 / 4e9 * 8e-9, rel=0.05)
+
+
+# ------------------------------------------------------------------------------
+# Agreement
+# ------------------------------------------------------------------------------
+
+def test_agreement_in_both_orders():
+    transistor = np.array([0.0, -200e-12, -150e-12, -50e-12])
+    modelled = np.array([0.0, -180e-12, -150e-12, -70e-12])
+    assert model.agreement_pct(modelled, transistor) == pytest.approx(10.0)
+    assert model.agreement_pct(transistor, modelled) == pytest.approx(20 / 180 * 100)
+
+
+def test_agreement_rejects_missing_garbled_and_unequal_inputs():
+    good = [1e-12, 2e-12, 3e-12]
+    for bad in (None, [], [1e-12, math.nan, 3e-12], [1e-12, "x", 3e-12], [1e-12, 2e-12]):
+        with pytest.raises(ModelError):
+            model.agreement_pct(bad, good)
+        with pytest.raises(ModelError):
+            model.agreement_pct(good, bad)
+    with pytest.raises(ModelError):
+        model.agreement_pct(good, [0.0, 0.0, 0.0])
+
+
+# ------------------------------------------------------------------------------
+# Random jitter
+# ------------------------------------------------------------------------------
+
+def test_white_oscillator_noise_with_no_loop_gain():
+    # crossover near 100 Hz, so the whole band sees the free-running oscillator
+    p = loop_with(kp_hz_per_v=2e3, ki_hz_per_v=2e3, oscillator_noise_dbc_per_hz=((1e3, -120.0), (1e9, -120.0)))
+    expected = math.sqrt(2 * 1e-12 * (100e6 - 10e3)) / (2 * math.pi * 4e9)
+    shares = model.jitter(p)
+    assert shares["oscillator"] == pytest.approx(expected * 1e12, rel=1e-3)
+    assert shares["total"] == pytest.approx(expected * 1e12, rel=1e-3)
+
+
+def test_output_phase_noise_is_six_db_under_the_oscillator():
+    p = loop_with(kp_hz_per_v=2e3, ki_hz_per_v=2e3, oscillator_noise_dbc_per_hz=((1e3, -120.0), (1e9, -120.0)))
+    levels = noise.output_phase_noise(p, np.array([1e6, 10e6]))
+    assert np.allclose(levels["oscillator"], -120 - 20 * math.log10(2), atol=0.01)
+
+
+def test_oscillator_noise_follows_its_slope_beyond_the_points():
+    p = loop_with(oscillator_noise_dbc_per_hz=((1e6, -110.0), (10e6, -130.0)))
+    assert noise.oscillator_dbc(p, np.array([1e5, 3.162e6, 1e8])) == pytest.approx([-90.0, -120.0, -150.0], abs=0.01)
+
+
+def test_white_detector_jitter_inside_the_loop_band():
+    p = loop_with(detector_jitter_s=1e-12)
+    shares = model.jitter(p, low_hz=1e3, high_hz=20e3)
+    expected = math.sqrt(2 * (1e-12) ** 2 * 8e-9 * (20e3 - 1e3))
+    assert shares["detector"] == pytest.approx(expected * 1e12, rel=0.01)
+
+
+def test_white_pump_noise_inside_the_loop_band():
+    # Far under the zero the integral pump's error reaches the output at unity,
+    # and the integral path corrects what the proportional pump adds.
+    p = loop_with(ip_noise_a_per_rthz=10e-12, ii_noise_a_per_rthz=10e-12)
+    proportional, integral = loop.pump_transfers(p, 1e4)
+    assert abs(integral) == pytest.approx(1.0, abs=0.01)
+    assert abs(proportional) < 0.02
+    expected = math.sqrt((10e-12 / 500e-6) ** 2 * 150e-12 * 8e-9 * (20e3 - 1e3))
+    assert model.jitter(p, low_hz=1e3, high_hz=20e3)["pumps"] == pytest.approx(expected * 1e12, rel=0.02)
+
+
+def test_output_path_jitter_adds_directly():
+    p = loop_with(output_jitter_s=0.4e-12, detector_jitter_s=0.3e-12)
+    shares = model.jitter(p)
+    assert shares["output"] == pytest.approx(0.4, rel=1e-9)
+    assert shares["total"] == pytest.approx(math.hypot(0.4, shares["detector"]), rel=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Supply ripple
+# ------------------------------------------------------------------------------
+
+def test_output_path_ripple():
+    p = loop_with(output_delay_s_per_v_clk=27e-12, vdd_clk_per_vdd=1.0)
+    assert model.ripple_pp_ps(p)["total"] == pytest.approx(0.81, rel=1e-9)
+
+
+def test_equal_paths_in_phase_and_in_anti_phase():
+    same = loop_with(output_delay_s_per_v=10e-12 * 1j, divider_delay_s_per_v=10e-12 * 1j)
+    opposite = loop_with(output_delay_s_per_v=10e-12 * 1j, divider_delay_s_per_v=-10e-12 * 1j)
+    assert model.ripple_pp_ps(same)["total"] == pytest.approx(0.6, rel=1e-9)
+    assert model.ripple_pp_ps(opposite)["total"] == pytest.approx(0.0, abs=1e-12)
+    assert model.ripple_pp_ps(opposite)["output"] == pytest.approx(0.3, rel=1e-9)
+
+
+def test_pushing_with_no_loop_gain():
+    p = loop_with(kp_hz_per_v=2e3, ki_hz_per_v=2e3, pushing_hz_per_v=14e6)
+    expected = 0.030 * 14e6 / (2 * math.pi * 20e6 * 4e9)
+    assert model.ripple_pp_ps(p)["pushing"] == pytest.approx(expected * 1e12, rel=1e-3)
+
+
+def test_feedback_delay_is_cancelled_by_the_loop_in_band():
+    p = loop_with(feedback_delay_s_per_v_clk=10e-12, vdd_clk_per_vdd=1.0, ripple_hz=20e3)
+    # a late fb edge makes the loop pull the output early by as much
+    assert ripple.phasors(p)["feedback"] == pytest.approx(-10e-12, rel=0.01)
+
+
+# ------------------------------------------------------------------------------
+# Parameters and report
+# ------------------------------------------------------------------------------
+
+def test_missing_and_garbled_parameters_fail():
+    values = dict(BASE)
+    del values["ci_f"]
+    with pytest.raises(ModelError):
+        model.parameters.from_dict(values)
+    with pytest.raises(ModelError):
+        loop_with(r_ohm=math.nan)
+    with pytest.raises(ModelError):
+        loop_with(cp_f=0.0)
+    with pytest.raises(ModelError):
+        loop_with(oscillator_noise_dbc_per_hz=((1e6, -110.0),))
+    with pytest.raises(ModelError):
+        loop_with(wake_early_s=0.2e-9, wake_late_s=-0.2e-9)
+
+
+def test_saved_set_reads_back(tmp_path):
+    p = loop_with(pushing_hz_per_v=3e6 - 4e6j)
+    model.save(p, tmp_path / "model.json")
+    assert model.load(tmp_path / "model.json") == p
+    (tmp_path / "bad.json").write_text("{\"kp_hz_per_v\": ")
+    with pytest.raises(ModelError):
+        model.load(tmp_path / "bad.json")
+    record = json.loads((tmp_path / "model.json").read_text())
+    record["pushing_hz_per_v"] = 3e6
+    (tmp_path / "scalar.json").write_text(json.dumps(record))
+    with pytest.raises(ModelError):
+        model.load(tmp_path / "scalar.json")
+
+
+def test_report_lines():
+    lines = model.report(loop_with(detector_jitter_s=0.3e-12, output_delay_s_per_v=10e-12))
+    names = [line.split(" = ")[0] for line in lines]
+    assert names[:3] == ["bandwidth_mhz", "phase_margin_deg", "jitter_ps"]
+    assert "ripple_jitter_pp_ps" in names
+    assert all(f"jitter_share_{source}_ps" in names for source in noise.SOURCES)
+    assert all(f"ripple_share_{path}_pp_ps" in names for path in ripple.PATHS)
+    assert all(math.isfinite(float(line.split(" = ")[1])) for line in lines)
