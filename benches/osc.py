@@ -14,6 +14,7 @@ from pllbench import measure, oscillator, spice  # noqa: E402
 VINT = (0.50, 0.85, 1.20)
 VP = (0.70, 0.90, 1.10)
 GRID = [(vint, vp) for vint in VINT for vp in VP]
+CENTRE = (oscillator.V_I0, oscillator.V_P0)
 
 # Frequency rises with both vint and vp, so these two points bound a code's
 # range over the window. The whole grid at every code costs about an hour of
@@ -30,22 +31,37 @@ def main():
     folder = corner.folder / "osc"
     ends = (oscillator.CODES[0], oscillator.CODES[-1])
     points = GRID if arguments.grid else WINDOW_ENDS
+    devices = oscillator.stress_devices(corner)
+    nodes = oscillator.stress_nodes(devices)
 
     # every code, loaded
-    found, tables, devices = oscillator.sweep(corner, folder, oscillator.CODES, points, probed=ends)
+    jobs, tables = oscillator.sweep_jobs(corner, oscillator.CODES, points, probed=ends, nodes=nodes)
+    spice.run_many(jobs, folder)
+    found = {code: [oscillator.frequency_of(folder, table) for table in names] for code, names in tables.items()}
     ranges = {code: (min(values), max(values)) for code, values in found.items()}
 
-    # whole grid at the code nearest 4.0 GHz, loaded and bare
+    # code nearest 4.0 GHz: grid, bare, pushing and start-up
     middle = {code: (low * high) ** 0.5 for code, (low, high) in ranges.items()}
     nearest = min(middle, key=lambda code: abs(middle[code] - oscillator.TARGET))
-    grid, _, _ = oscillator.sweep(corner, folder / "grid", [nearest], GRID)
-    values = dict(zip(GRID, grid[nearest]))
-    bare, _, _ = oscillator.sweep(corner, folder / "bare", [nearest], [(0.85, 0.90)], loaded=False)
+    centre = folder / "centre"
+    startup_name, startup_text = oscillator.startup_job(corner, nearest, *CENTRE, probes=nodes)
+    grid_jobs, grid_tables = oscillator.sweep_jobs(corner, [nearest], GRID)
+    bare_jobs, bare_tables = oscillator.sweep_jobs(corner, [nearest], [CENTRE], loaded=False)
+    push_jobs = oscillator.push_jobs(corner, nearest, *CENTRE)
+    spice.run_many([(startup_name, startup_text)] + grid_jobs + bare_jobs + push_jobs, centre)
+
+    values = {point: oscillator.frequency_of(centre, table) for point, table in zip(GRID, grid_tables[nearest])}
+    bare = oscillator.frequency_of(centre, bare_tables[nearest][0])
     kp = (values[(0.85, 1.10)] - values[(0.85, 0.70)]) / 0.40
     ki = (values[(1.20, 0.90)] - values[(0.50, 0.90)]) / 0.70
-    every = [value for values in found.values() for value in values] + grid[nearest]
+    every = [value for values_of_code in found.values() for value in values_of_code] + list(values.values())
+    push = oscillator.read_pushing(centre, push_jobs, corner.vdd)
+    startup = oscillator.read_startup(centre, startup_name)
 
+    # stress over both end codes and the start-up, each from time zero
     margin, device = oscillator.stress(folder, [table for code in ends for table in tables[code]], devices)
+    startup_margin = oscillator.stress(centre, [f"{startup_name}.txt"], devices)
+    margin, device = min((margin, device), startup_margin, key=lambda pair: pair[0])
 
     print(f"f_low_ghz = {min(every) / 1e9:.5f}")
     print(f"f_high_ghz = {max(every) / 1e9:.5f}")
@@ -55,8 +71,13 @@ def main():
     print(f"kp_mhz_per_v = {kp / 1e6:.2f}")
     print(f"ki_mhz_per_v = {ki / 1e6:.2f}")
     print(f"centre_code = {nearest}")
-    print(f"centre_f_ghz = {values[(0.85, 0.90)] / 1e9:.5f}")
-    print(f"load_pull_mhz = {(values[(0.85, 0.90)] - bare[nearest][0]) / 1e6:.2f}")
+    print(f"centre_f_ghz = {values[CENTRE] / 1e9:.5f}")
+    print(f"load_pull_mhz = {(values[CENTRE] - bare) / 1e6:.2f}")
+    print(f"pushing_mhz_per_v = {push / 1e6:.2f}")
+    print(f"startup_ns = {startup * 1e9:.2f}")
+    for code in oscillator.CODES:
+        print(f"code_{code}_low_ghz = {ranges[code][0] / 1e9:.5f}")
+        print(f"code_{code}_high_ghz = {ranges[code][1] / 1e9:.5f}")
 
 
 if __name__ == "__main__":

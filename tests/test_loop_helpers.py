@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from pllbench import closedloop, oscillator, tencycles
+from pllbench import closedloop, measure, oscillator, tencycles
 from pllbench.measure import MeasureError
 
 SURFACE = {"f_fit": 4.01e9, "k_p": 60e6, "k_i": 150e6, "k_ii": -40e6, "k_pi": 5e6, "k_pp": 1e6}
@@ -70,3 +70,115 @@ def test_average_on_uneven_steps():
     assert tencycles.average(time, ramp) == pytest.approx(2.0)
     with pytest.raises(MeasureError):
         tencycles.average(np.array([1.0]), np.array([1.0]))
+
+
+# ------------------------------------------------------------------------------
+# Settling and ten-cycle figures
+# ------------------------------------------------------------------------------
+
+def pulse_corners(crossings, high, width, edge=50e-12):
+    """Corners of a pulse train that crosses high/2 rising at the given times."""
+    corners = [(0.0, 0.0)]
+    for cross in crossings:
+        corners += [(cross - edge / 2, 0.0), (cross + edge / 2, high),
+                    (cross + width - edge / 2, high), (cross + width + edge / 2, 0.0)]
+    return corners
+
+
+def triangle_corners(crossings, edge=50e-12):
+    """Corners of a wave around zero that rises through zero at the given times."""
+    corners = [(0.0, -1.0)]
+    following = list(crossings[1:]) + [2 * crossings[-1] - crossings[-2]]
+    for first, second in zip(crossings, following):
+        middle = (first + second) / 2
+        corners += [(first - edge / 2, -1.0), (first + edge / 2, 1.0), (middle - edge / 2, 1.0), (middle + edge / 2, -1.0)]
+    return corners
+
+
+def sampled(stop, **waves):
+    """Waves given by corners, sampled on the union of their corner times."""
+    grid = np.unique(np.concatenate([[time for time, _ in corners] for corners in waves.values()] + [[stop]]))
+    data = {"time": grid}
+    for name, corners in waves.items():
+        times, values = zip(*corners)
+        data[name] = np.interp(grid, times, values)
+    return data
+
+
+def settle_data(errors, vdd=1.8, drop=None):
+    ref = closedloop.FIRST_EDGE + np.arange(len(errors)) * closedloop.PERIOD
+    fb = ref + np.asarray(errors)
+    if drop is not None:
+        fb = np.delete(fb, drop)
+    stop = ref[-1] + closedloop.PERIOD
+    return sampled(stop, **{"v(ref)": pulse_corners(ref, vdd, closedloop.PERIOD / 2),
+                            "v(fb)": pulse_corners(fb, closedloop.FB_LEVEL, 2e-9)})
+
+
+def test_settle_figures_known_answer():
+    start = list(1e-9 * 0.7 ** np.arange(14))
+    tail = [1e-12, 3e-12] * 8
+    errors, mean, spread = closedloop.settle_figures(settle_data(start + tail), 1.8)
+    assert errors == pytest.approx(start + tail, abs=1e-15)
+    assert mean == pytest.approx(2e-12, abs=1e-15)
+    assert spread == pytest.approx(2e-12, abs=1e-15)
+
+
+def test_settle_figures_sign_and_missing_edge():
+    early = [-50e-12] * 20
+    _, mean, _ = closedloop.settle_figures(settle_data(early), 1.8)
+    assert mean == pytest.approx(-50e-12, abs=1e-15)
+    with pytest.raises(MeasureError):
+        closedloop.settle_figures(settle_data(early, drop=10), 1.8)
+
+
+RELEASE = closedloop.FIRST_EDGE + tencycles.RELEASE_EDGE * closedloop.PERIOD
+
+
+def ten_data(counts, error=100e-12, vdd=1.8, drop=None):
+    """Reference edges from FIRST_EDGE, fb edges late by error after release, and
+    oscillator edges spread so that each fb interval holds the given count."""
+    period = closedloop.PERIOD
+    ref = closedloop.FIRST_EDGE + np.arange(len(counts) + 4) * period
+    fb = ref[ref > RELEASE + period / 2][:len(counts) + 1] + error
+    oscillator_edges = []
+    for (first, second), count in zip(zip(fb[:-1], fb[1:]), counts):
+        oscillator_edges += list(first + 10e-12 + (second - first) * np.arange(count) / count)
+    if drop is not None:
+        fb = np.delete(fb, drop)
+    stop = ref[-1] + period / 2 + 1e-9
+    return sampled(stop, **{"v(ref)": pulse_corners(ref, vdd, period / 2),
+                            "v(fb)": pulse_corners(fb, 1.75, 2e-9),
+                            "dd": triangle_corners(oscillator_edges)})
+
+
+def test_ten_cycle_edges_and_errors_known_answer():
+    data = ten_data([32] * 10)
+    ref = tencycles.reference_edges(data, 1.8, RELEASE)
+    fb = tencycles.feedback_edges(data, RELEASE)
+    assert ref[0] == pytest.approx(RELEASE + closedloop.PERIOD, abs=1e-15)
+    assert fb[0] == pytest.approx(RELEASE + closedloop.PERIOD + 100e-12, abs=1e-15)
+    errors = tencycles.comparisons(ref, fb, 10)
+    assert np.allclose(errors, 100e-12, atol=1e-15)
+    oscillator_edges = measure.crossings(data["time"], data["dd"], 0.0, "rise")
+    assert tencycles.divide_ratio(oscillator_edges, fb[:11]) == (32, [32] * 10)
+
+
+def test_ten_cycle_worst_count_in_either_order():
+    high_worst = [32, 34, 32, 31, 32, 32, 32, 32, 32, 32]
+    low_worst = [32, 33, 32, 29, 32, 32, 32, 32, 32, 32]
+    for counts, worst in ((high_worst, 34), (high_worst[::-1], 34), (low_worst, 29), (low_worst[::-1], 29)):
+        data = ten_data(counts)
+        fb = tencycles.feedback_edges(data, RELEASE)
+        oscillator_edges = measure.crossings(data["time"], data["dd"], 0.0, "rise")
+        assert tencycles.divide_ratio(oscillator_edges, fb[:11]) == (worst, counts)
+
+
+def test_ten_cycle_missing_feedback_edge_fails():
+    data = ten_data([32] * 10, drop=5)
+    ref = tencycles.reference_edges(data, 1.8, RELEASE)
+    fb = tencycles.feedback_edges(data, RELEASE)
+    with pytest.raises(MeasureError):
+        tencycles.comparisons(ref, fb, 10)
+    # the edges before the missing one still compare
+    assert np.allclose(tencycles.comparisons(ref, fb, 5), 100e-12, atol=1e-15)

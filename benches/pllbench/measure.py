@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# measure.py : edges, phase error, frequency, overlap and stress
+# measure.py : edges, amplitude, phase error, overlap and stress
 # ------------------------------------------------------------------------------
 
 import math
@@ -63,13 +63,128 @@ def cycles_between(edges, start, stop):
 
 
 # ------------------------------------------------------------------------------
+# Amplitude
+# ------------------------------------------------------------------------------
+
+def cycle_amplitudes(time, value, level=0.0, start=None, stop=None):
+    """Half the peak-to-peak swing of every whole cycle between rising crossings.
+
+    Returns (mid-cycle times, amplitudes).
+    """
+    time, value = _checked(time, value)
+    edges = crossings(time, value, level, "rise")
+    if start is not None:
+        edges = edges[edges >= start]
+    if stop is not None:
+        edges = edges[edges <= stop]
+    if edges.size < 2:
+        raise MeasureError(f"only {edges.size} rising edges, too few for a cycle")
+    middles, amplitudes = [], []
+    for first, second in zip(edges[:-1], edges[1:]):
+        inside = (time > first) & (time < second)
+        if not np.any(inside):
+            raise MeasureError("a cycle holds no samples")
+        samples = value[inside]
+        middles.append((first + second) / 2)
+        amplitudes.append((samples.max() - samples.min()) / 2)
+    return np.array(middles), np.array(amplitudes)
+
+
+def steady_amplitude(time, value, start, stop, floor, change, level=0.0):
+    """Mean cycle amplitude over [start, stop], which must be above floor and steady.
+
+    The window is split in two halves, and the mean amplitudes of the halves
+    may differ by at most change (a fraction of the first half's).
+    """
+    if not stop > start:
+        raise MeasureError("the amplitude window is empty")
+    middles, amplitudes = cycle_amplitudes(time, value, level, start, stop)
+    half = (start + stop) / 2
+    first, second = amplitudes[middles < half], amplitudes[middles >= half]
+    if first.size < 2 or second.size < 2:
+        raise MeasureError("too few cycles in a half of the amplitude window")
+    low = float(amplitudes.min())
+    if low < floor:
+        raise MeasureError(f"a cycle amplitude of {low:.4f} V lies under the {floor:.4f} V floor")
+    moved = abs(second.mean() - first.mean()) / first.mean()
+    if moved > change:
+        raise MeasureError(f"the amplitude moved by {100 * moved:.1f} % between the halves of the window")
+    return float(amplitudes.mean())
+
+
+def settling_time(times, amplitudes, final, tolerance):
+    """First time from which every amplitude stays within tolerance of final."""
+    times = np.asarray(times, dtype=float)
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    if times.size == 0 or times.shape != amplitudes.shape:
+        raise MeasureError("times and amplitudes must be non-empty and of equal length")
+    if final <= 0:
+        raise MeasureError("the final amplitude must be positive")
+    outside = np.nonzero(np.abs(amplitudes - final) > tolerance * final)[0]
+    if outside.size == 0:
+        return float(times[0])
+    if outside[-1] == times.size - 1:
+        raise MeasureError("the amplitude is not within tolerance at the end of the run")
+    return float(times[outside[-1] + 1])
+
+
+# ------------------------------------------------------------------------------
+# Averages and charge
+# ------------------------------------------------------------------------------
+
+def cycle_mean(time, value, edges):
+    """Time average of value from the first to the last of the given edges."""
+    time, value = _checked(time, value)
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2:
+        raise MeasureError("at least two edges are needed for a cycle mean")
+    start, stop = float(edges[0]), float(edges[-1])
+    if start < time[0] or stop > time[-1] or not stop > start:
+        raise MeasureError("the edges lie outside the waveform")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    sample = np.interp(grid, time, value)
+    return float(np.trapezoid(sample, grid) / (stop - start))
+
+
+def charge(time, current):
+    """Running integral of a current from the first sample, by trapezoids."""
+    time, current = _checked(time, current)
+    steps = np.diff(time) * (current[:-1] + current[1:]) / 2
+    return np.concatenate([[0.0], np.cumsum(steps)])
+
+
+def delivered_charge(time, current, before, after, period):
+    """Charge delivered between two times, each read as a mean over one period before it.
+
+    The mean over a whole period of the oscillation removes the ripple that
+    the oscillator puts on a tuning source's current.
+    """
+    if period <= 0 or not after > before:
+        raise MeasureError("the period must be positive and after must follow before")
+    total = charge(time, current)
+    early = cycle_mean(time, total, [before - period, before])
+    late = cycle_mean(time, total, [after - period, after])
+    return late - early
+
+
+def gain(input_low, input_high, output_low, output_high):
+    """Slope of an output between two input values."""
+    if input_high == input_low:
+        raise MeasureError("the two input values are equal")
+    return (output_high - output_low) / (input_high - input_low)
+
+
+# ------------------------------------------------------------------------------
 # Phase error
 # ------------------------------------------------------------------------------
 
 def phase_errors(ref_edges, fb_edges, period):
-    """fb minus ref for each ref edge that has an fb edge within half a period.
+    """fb minus ref for every ref edge, from the fb edge nearest to it.
 
-    Positive means the feedback edge is late. Returns (ref edge times, errors).
+    Positive means the feedback edge is late. A ref edge with no fb edge within
+    half a period raises, so callers pass only the ref edges they compare.
+    Returns (ref edge times, errors).
     """
     ref_edges = np.asarray(ref_edges, dtype=float)
     fb_edges = np.asarray(fb_edges, dtype=float)
@@ -77,15 +192,13 @@ def phase_errors(ref_edges, fb_edges, period):
         raise MeasureError("the reference period must be positive")
     if ref_edges.size == 0 or fb_edges.size == 0:
         raise MeasureError("no edges to compare")
-    times, errors = [], []
+    errors = []
     for edge in ref_edges:
         nearest = fb_edges[np.argmin(np.abs(fb_edges - edge))]
-        if abs(nearest - edge) < period / 2:
-            times.append(edge)
-            errors.append(nearest - edge)
-    if not errors:
-        raise MeasureError("no feedback edge lies within half a period of a reference edge")
-    return np.array(times), np.array(errors)
+        if abs(nearest - edge) >= period / 2:
+            raise MeasureError(f"the reference edge at {edge:.6e} s has no feedback edge within half a period")
+        errors.append(nearest - edge)
+    return ref_edges.copy(), np.array(errors)
 
 
 def settled(errors, count=16):
@@ -168,26 +281,26 @@ def code_overlap(ranges):
 # ------------------------------------------------------------------------------
 
 def stress_margin(devices, voltages):
-    """Least margin of any device's largest terminal-pair voltage to its rating.
+    """Least margin of any rated terminal pair's largest voltage to its rating.
 
-    devices is a list of (name, rating in volts, [node, ...]); voltages maps
-    node to an array of samples over the same times. Returns (margin, name).
+    devices is a list of (name, [(node, node, rating in volts), ...]); voltages
+    maps node to an array of samples over the same times. Returns
+    (margin, "name node-node").
     """
     if not devices:
         raise MeasureError("no devices to check")
     worst = (math.inf, None)
-    for name, rating, nodes in devices:
-        missing = [node for node in nodes if node not in voltages]
-        if missing:
-            raise MeasureError(f"{name}: no waveform for {', '.join(missing)}")
-        waves = [np.asarray(voltages[node], dtype=float) for node in nodes]
-        if any(not np.all(np.isfinite(wave)) for wave in waves):
-            raise MeasureError(f"{name}: a terminal voltage is not a number")
-        largest = 0.0
-        for first in range(len(waves)):
-            for second in range(first + 1, len(waves)):
-                largest = max(largest, float(np.max(np.abs(waves[first] - waves[second]))))
-        margin = rating - largest
-        if margin < worst[0]:
-            worst = (margin, name)
+    for name, pairs in devices:
+        if not pairs:
+            raise MeasureError(f"{name} has no rated terminal pair")
+        for first, second, rating in pairs:
+            missing = [node for node in (first, second) if node not in voltages]
+            if missing:
+                raise MeasureError(f"{name}: no waveform for {', '.join(missing)}")
+            difference = np.asarray(voltages[first], dtype=float) - np.asarray(voltages[second], dtype=float)
+            if difference.size == 0 or not np.all(np.isfinite(difference)):
+                raise MeasureError(f"{name}: a terminal voltage is empty or not a number")
+            margin = rating - float(np.max(np.abs(difference)))
+            if margin < worst[0]:
+                worst = (margin, f"{name} {first}-{second}")
     return worst

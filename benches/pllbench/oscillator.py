@@ -1,6 +1,8 @@
 # ------------------------------------------------------------------------------
-# oscillator.py : loaded oscillator runs, band search and tuning fit
+# oscillator.py : loaded oscillator runs, tuning fit and block figures
 # ------------------------------------------------------------------------------
+
+import math
 
 import numpy as np
 
@@ -12,16 +14,27 @@ TARGET = 4.0e9
 
 # Each point starts from its own operating point, because a varactor's bias
 # through its poly resistor settles over hundreds of ns after a tuning step.
-# From a kick at the operating point the frequency holds within 0.1 MHz
-# after 2 ns.
+# At ss and code 63 the swing still grew by 9 % to 13 % between 3 ns and 5 ns
+# and the frequency read 20 MHz high, so the window opens at 6 ns.
 STEP = 5e-12
-SETTLE = 3e-9
+SETTLE = 6e-9
 WINDOW = 2e-9
+
+# The start-up kick alone leaves about 0.1 V of differential swing, and a
+# running oscillator swings 1.5 V to 2.4 V (differential peak) at the three
+# corners. The divider's input coupling passes about a 3.5th of the drain
+# swing, so the floor still leaves about 0.29 V at its clock pair.
+AMPLITUDE_FLOOR = 1.0
+# A free ring-down at a coil Q of 10 to 12 falls by more than 60 % a ns.
+# At ss and code 63, a swing 1.5 % short of its final value read 2 MHz high.
+AMPLITUDE_CHANGE = 0.02
 
 # Converter outputs carry the clkbuf_16 input (7.4 fF, from the kit's Liberty) and 100 fF of wire.
 PHASE_LOAD = "107.4f"
 # The feedback and dummy converters each drive a TSPC clock input and its wire.
 DIVIDER_LOAD = "25f"
+
+V_I0, V_P0 = 0.85, 0.90
 
 
 def bands(code):
@@ -33,43 +46,98 @@ def diode(name, node):
     return f"x{name} {node} {node} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"
 
 
-def circuit(loaded=True):
-    """The oscillator with its bias, and the divider and converters that load it."""
+# ------------------------------------------------------------------------------
+# Oscillator and tank instances
+# ------------------------------------------------------------------------------
+
+def connections(corner):
+    """Outer nodes of xvco and xtank, by the port names of the cells in the netlist.
+
+    The tank's ct_g goes to the oscillator's own centre-tap feed where the vco
+    cell has a ct_g port, and to vdd where it has none.
+    """
+    text = corner.netlist.read_text()
+    vco_ports = netlist.ports(text, "vco")
+    tank_ports = netlist.ports(text, "tank")
+    centre = "ct_g" if "ct_g" in vco_ports else "vdd"
+    vco_nodes = {"vss": "0", "en": "vco_en", "ct_g": centre}
+    tank_nodes = {"vss": "0", "ct_d": "vdd", "ct_g": centre}
+    known = {"vdd", "band5", "band4", "band3", "band2", "band1", "band0", "vp", "vint", "vgate", "ib_vco",
+             "d_p", "d_n", "g_p", "g_n"}
+    for cell, ports, fixed in (("vco", vco_ports, vco_nodes), ("tank", tank_ports, tank_nodes)):
+        unknown = [port for port in ports if port not in fixed and port not in known]
+        if unknown:
+            raise netlist.NetlistError(f"{cell} has ports this bench does not know: {', '.join(unknown)}")
+    return ([vco_nodes.get(port, port) for port in vco_ports],
+            [tank_nodes.get(port, port) for port in tank_ports])
+
+
+def stage_lines(corner, loaded=True, sense_rail=False):
+    """The oscillator with its bias, and the divider, rail and converters that load it."""
+    vco, tank = connections(corner)
     lines = [
-        ".option method=trap trtol=1 noopiter",
-        "vdd vdd 0 {vdd}",
-        "ven en 0 {vdd}",
-        "vvp vp 0 0.9",
-        "vvint vint 0 0.85",
         "xbias vdd 0 en ib_cp ib_cml ib_buf ib_vco vref vmid vgate bias",
         "* next-stage stand-in for the pump's bias input",
         diode("cpdiode", "ib_cp"),
-        "xvco vdd 0 en band5 band4 band3 band2 band1 band0 vp vint vgate ib_vco d_p d_n g_p g_n vco",
-        "xtank d_p d_n g_p g_n vdd vdd tank",
-        "* start-up kick",
-        "ikick d_p d_n pulse(0 200u 0 20p 20p 200p 1)",
+        f"xvco {' '.join(vco)} vco",
+        f"xtank {' '.join(tank)} tank",
     ]
-    if loaded:
-        lines += [
-            "xrail vdd 0 vdd_clk clk_rail",
-            "* the divider is released from reset, so it leaves its balanced state",
-            "vrst rst 0 pwl(0 {vdd} 0.3n {vdd} 0.35n 0)",
-            "xdiv vdd 0 rst ib_cml d_p d_n i_p i_n q_p q_n cml_div2",
-            "xclk0 vdd_clk 0 ib_buf i_p i_n clk_0 cml2cmos",
-            "xclk90 vdd_clk 0 ib_buf q_p q_n clk_90 cml2cmos",
-            "xclk180 vdd_clk 0 ib_buf i_n i_p clk_180 cml2cmos",
-            "xclk270 vdd_clk 0 ib_buf q_n q_p clk_270 cml2cmos",
-            "xclkfb vdd_clk 0 ib_buf i_p i_n clk_fb cml2cmos",
-            "xclkdummy vdd_clk 0 ib_buf q_p q_n clk_dummy cml2cmos",
-        ]
-        lines += [f"cload_{name} {name} 0 {PHASE_LOAD}" for name in ("clk_0", "clk_90", "clk_180", "clk_270")]
-        lines += [f"cload_{name} {name} 0 {DIVIDER_LOAD}" for name in ("clk_fb", "clk_dummy")]
-    else:
-        lines += ["* unloaded: bias outputs of the divider and converters",
-                  diode("cmldiode", "ib_cml"),
-                  "xbufdiode ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=24 l=1 nf=6 ad=3.48 as=4.06 pd=25.38 ps=29.44"]
+    if not loaded:
+        return lines + ["* unloaded: bias outputs of the divider and converters",
+                        diode("cmldiode", "ib_cml"),
+                        "xbufdiode ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=24 l=1 nf=6 "
+                        "ad=3.48 as=4.06 pd=25.38 ps=29.44"]
+    rail = "vdd_buf" if sense_rail else "vdd_clk"
+    lines += [
+        "xrail vdd 0 vdd_clk clk_rail",
+        "* the divider is released from reset, so it leaves its balanced state",
+        "vrst rst 0 pwl(0 {vdd} 0.3n {vdd} 0.35n 0)",
+        "xdiv vdd 0 rst ib_cml d_p d_n i_p i_n q_p q_n cml_div2",
+    ]
+    if sense_rail:
+        lines += ["* ammeter between the rail and the six converters", "vsense vdd_clk vdd_buf 0"]
+    lines += [
+        f"xclk0 {rail} 0 ib_buf i_p i_n clk_0 cml2cmos",
+        f"xclk90 {rail} 0 ib_buf q_p q_n clk_90 cml2cmos",
+        f"xclk180 {rail} 0 ib_buf i_n i_p clk_180 cml2cmos",
+        f"xclk270 {rail} 0 ib_buf q_n q_p clk_270 cml2cmos",
+        f"xclkfb {rail} 0 ib_buf i_p i_n clk_fb cml2cmos",
+        f"xclkdummy {rail} 0 ib_buf q_p q_n clk_dummy cml2cmos",
+    ]
+    lines += [f"cload_{name} {name} 0 {PHASE_LOAD}" for name in ("clk_0", "clk_90", "clk_180", "clk_270")]
+    lines += [f"cload_{name} {name} 0 {DIVIDER_LOAD}" for name in ("clk_fb", "clk_dummy")]
     return lines
 
+
+def source_lines(code, vint, vp, supply="vdd", enable=True, vint_source=None, vp_source=None):
+    """Supply, enables, bands and tuning sources; a tuning source may be given as a full value."""
+    lines = [
+        ".option method=trap trtol=1 noopiter",
+        f"vdd vdd 0 {{{supply}}}",
+        f"ven en 0 {{{supply}}}",
+        f"vvint vint 0 {vint_source or vint}",
+        f"vvp vp 0 {vp_source or vp}",
+    ]
+    if enable:
+        lines.append(f"vvcoen vco_en 0 {{{supply}}}")
+    lines += [f"vband{5 - index} band{5 - index} 0 {{{bit}*({supply})}}" for index, bit in enumerate(bands(code))]
+    return lines
+
+
+KICK = "ikick d_p d_n pulse(0 200u 0 20p 20p 200p 1)"
+
+
+def control_lines(stop, table, vectors, lets=()):
+    return [".control", "set wr_singlescale", "set wr_vecnames",
+            f"tran {STEP} {stop:.6e} 0 {STEP}",
+            "let dd = v(d_p) - v(d_n)", *lets,
+            f"wrdata {table} {' '.join(vectors)}",
+            ".endc"]
+
+
+# ------------------------------------------------------------------------------
+# Frequency at one point
+# ------------------------------------------------------------------------------
 
 def deck(corner, name, code, point, loaded=True, probes=()):
     """A deck that runs one (vint, vp) point at one code and writes its table.
@@ -79,69 +147,72 @@ def deck(corner, name, code, point, loaded=True, probes=()):
     converge for many minutes.
     """
     vint, vp = point
-    body = circuit(loaded)
-    body += [f"vband{5 - index} band{5 - index} 0 {{{bit}*vdd}}" for index, bit in enumerate(bands(code))]
     table = f"{name}.txt"
-    vectors = " ".join(["dd"] + [f"v({node})" for node in probes])
-    body += [".control", "set wr_singlescale", "set wr_vecnames",
-             f"alter vvint dc={vint}", f"alter vvp dc={vp}",
-             f"tran {STEP} {SETTLE + WINDOW} 0 {STEP}",
-             "let dd = v(d_p) - v(d_n)",
-             f"wrdata {table} {vectors}",
-             ".endc"]
+    body = source_lines(code, vint, vp) + stage_lines(corner, loaded) + ["* start-up kick", KICK]
+    body += control_lines(SETTLE + WINDOW, table, ["dd"] + [f"v({node})" for node in probes])
     return spice.deck(corner, f"oscillator at code {code}, vint {vint} V, vp {vp} V", "\n".join(body)), table
 
 
-def frequency_of(folder, table):
+def running(time, dd, start, stop):
+    """Frequency of a running oscillator over [start, stop], after the amplitude check."""
+    measure.steady_amplitude(time, dd, start, stop, AMPLITUDE_FLOOR, AMPLITUDE_CHANGE)
+    return measure.frequency(time, dd, 0.0, start=start, stop=stop)
+
+
+def frequency_of(folder, table, start=SETTLE, stop=None):
     data = spice.table(folder / table, ["time", "dd"])
-    return measure.frequency(data["time"], data["dd"], 0.0, start=SETTLE)
+    return running(data["time"], data["dd"], start, data["time"][-1] if stop is None else stop)
 
 
-def sweep(corner, folder, codes, points, loaded=True, probed=()):
-    """{code: [frequency at each point]}, and {code: tables} for the probed codes."""
-    probes = stress_nodes(corner, loaded) if probed else []
-    nodes = sorted({node for _, _, each in probes for node in each if node != "0"})
-    jobs, names = [], {}
+def sweep_jobs(corner, codes, points, loaded=True, probed=(), nodes=()):
+    jobs, tables = [], {}
     for code in codes:
-        names[code] = []
+        tables[code] = []
         for index, point in enumerate(points):
             name = f"{'osc' if loaded else 'bare'}_{code:02d}_{index}"
             text, table = deck(corner, name, code, point, loaded, nodes if code in probed else ())
             jobs.append((name, text))
-            names[code].append(table)
+            tables[code].append(table)
+    return jobs, tables
+
+
+def sweep(corner, folder, codes, points, loaded=True, probed=()):
+    """{code: [frequency at each point]}, and {code: tables} for the probed codes."""
+    devices = stress_devices(corner, loaded) if probed else []
+    jobs, tables = sweep_jobs(corner, codes, points, loaded, probed, stress_nodes(devices))
     spice.run_many(jobs, folder)
-    found = {code: [frequency_of(folder, table) for table in tables] for code, tables in names.items()}
-    return found, {code: names[code] for code in probed}, probes
+    found = {code: [frequency_of(folder, table) for table in names] for code, names in tables.items()}
+    return found, {code: tables[code] for code in probed}, devices
 
 
 # ------------------------------------------------------------------------------
 # Device stress
 # ------------------------------------------------------------------------------
 
-OSC_INSTANCES = (
-    ("vco", "xvco", ["vdd", "0", "en", "band5", "band4", "band3", "band2", "band1", "band0",
-                     "vp", "vint", "vgate", "ib_vco", "d_p", "d_n", "g_p", "g_n"]),
-    ("cml_div2", "xdiv", ["vdd", "0", "rst", "ib_cml", "d_p", "d_n", "i_p", "i_n", "q_p", "q_n"]),
-)
-
-
-def stress_nodes(corner, loaded=True):
+# The tank is a pi model with no kit device, so the stress check covers the
+# oscillator and the divider that loads its drains.
+def stress_devices(corner, loaded=True):
     text = corner.netlist.read_text()
-    found = []
-    for cell, instance, connections in OSC_INSTANCES[:None if loaded else 1]:
-        found += netlist.devices(text, cell, instance, connections)
+    vco, _ = connections(corner)
+    found = netlist.devices(text, "vco", "xvco", vco)
+    if loaded:
+        found += netlist.devices(text, "cml_div2", "xdiv",
+                                 ["vdd", "0", "rst", "ib_cml", "d_p", "d_n", "i_p", "i_n", "q_p", "q_n"])
     return found
 
 
+def stress_nodes(devices):
+    return sorted({node for _, pairs in devices for first, second, _ in pairs for node in (first, second)} - {"0"})
+
+
 def stress(folder, tables, devices):
-    """Least margin over the probed tables, and the device that sets it."""
+    """Least margin over the whole of every probed table, start-up included."""
     worst = (np.inf, None)
-    nodes = sorted({node for _, _, each in devices for node in each if node != "0"})
+    nodes = stress_nodes(devices)
     for table in tables:
         data = spice.table(folder / table, ["time"] + [f"v({node})" for node in nodes])
-        start = data["time"] >= SETTLE / 2
-        voltages = {node: data[f"v({node})"][start] for node in nodes}
-        voltages["0"] = np.zeros(int(np.count_nonzero(start)))
+        voltages = {node: data[f"v({node})"] for node in nodes}
+        voltages["0"] = np.zeros(data["time"].size)
         worst = min(worst, measure.stress_margin(devices, voltages), key=lambda pair: pair[0])
     return worst
 
@@ -150,7 +221,7 @@ def stress(folder, tables, devices):
 # Band search and fit
 # ------------------------------------------------------------------------------
 
-def search(corner, folder, vint=0.85, vp=0.9):
+def search(corner, folder, vint=V_I0, vp=V_P0):
     """Binary search for the code nearest TARGET at the given tuning voltages."""
     low, high = 0, len(CODES) - 1
     seen = {}
@@ -173,7 +244,6 @@ def search(corner, folder, vint=0.85, vp=0.9):
 
 FIT_VINT = (0.50, 0.675, 0.85, 1.025, 1.20)
 FIT_VP = (0.70, 0.90, 1.10)
-V_I0, V_P0 = 0.85, 0.90
 
 
 def fit(points, frequencies):
@@ -213,3 +283,195 @@ def solve_vint(parameters, vp, target=TARGET):
         else:
             high = middle
     return (low + high) / 2
+
+
+# ------------------------------------------------------------------------------
+# Tuning loads
+# ------------------------------------------------------------------------------
+
+# Each tuning source steps by +LOAD_STEP in one run and by -LOAD_STEP in its
+# twin, vp first and vint later. The difference of the two runs' charges
+# cancels the drift of the coupled varactor nodes, which settle through
+# 240 kohm over hundreds of ns.
+LOAD_STEP = 0.02
+LOAD_EDGE = 20e-12
+LOAD_VP_TIME = SETTLE + WINDOW
+LOAD_VINT_TIME = LOAD_VP_TIME + 1.5e-9
+LOAD_STOP = LOAD_VINT_TIME + 1.5e-9
+
+
+def step_source(level, step, at):
+    return f"pwl(0 {level} {at:.6e} {level} {at + LOAD_EDGE:.6e} {level + step:.6f})"
+
+
+def load_jobs(corner, code, vint, vp):
+    jobs = []
+    for sign, label in ((1, "up"), (-1, "down")):
+        name = f"load_{code:02d}_{label}"
+        body = source_lines(code, vint, vp,
+                            vint_source=step_source(vint, sign * LOAD_STEP, LOAD_VINT_TIME),
+                            vp_source=step_source(vp, sign * LOAD_STEP, LOAD_VP_TIME))
+        body += stage_lines(corner) + ["* start-up kick", KICK]
+        body += control_lines(LOAD_STOP, f"{name}.txt", ["dd", "i(vvp)", "i(vvint)"])
+        jobs.append((name, spice.deck(corner, f"tuning loads at code {code}, step {label}", "\n".join(body))))
+    return jobs
+
+
+def load_charges(time, dd, vp_current, vint_current):
+    """Charge into vp and into vint across their steps, in coulombs."""
+    period = 1 / running(time, dd, SETTLE, LOAD_VP_TIME)
+    # ngspice counts a source's current from its positive node through the
+    # source, so the charge a source delivers is minus the integral.
+    into_vp = -measure.delivered_charge(time, vp_current, LOAD_VP_TIME, LOAD_VINT_TIME, period)
+    into_vint = -measure.delivered_charge(time, vint_current, LOAD_VINT_TIME, time[-1], period)
+    return into_vp, into_vint
+
+
+def load_capacitances(up, down, step=LOAD_STEP):
+    """{"c_vp": F, "c_vint": F} from the charges of the up and down runs."""
+    c_vp = (up[0] - down[0]) / (2 * step)
+    c_vint = (up[1] - down[1]) / (2 * step)
+    if not (c_vp > 0 and c_vint > 0):
+        raise measure.MeasureError(f"a tuning node shows no capacitance (vp {c_vp:.3e} F, vint {c_vint:.3e} F)")
+    return {"c_vp": c_vp, "c_vint": c_vint}
+
+
+def read_loads(folder, jobs):
+    charges = []
+    for name, _ in jobs:
+        data = spice.table(folder / f"{name}.txt", ["time", "dd", "i(vvp)", "i(vvint)"])
+        charges.append(load_charges(data["time"], data["dd"], data["i(vvp)"], data["i(vvint)"]))
+    return load_capacitances(*charges)
+
+
+def tuning_loads(corner, folder, code, vint, vp):
+    """Capacitance at vp and at vint of the running, loaded oscillator at one point."""
+    jobs = load_jobs(corner, code, vint, vp)
+    spice.run_many(jobs, folder)
+    return read_loads(folder, jobs)
+
+
+# ------------------------------------------------------------------------------
+# Converter rail current
+# ------------------------------------------------------------------------------
+
+def rail_job(corner, code, vint, vp):
+    name = f"rail_{code:02d}"
+    body = source_lines(code, vint, vp) + stage_lines(corner, sense_rail=True) + ["* start-up kick", KICK]
+    body += control_lines(SETTLE + WINDOW, f"{name}.txt", ["dd", "divided", "i(vsense)"],
+                          lets=["let divided = v(i_p) - v(i_n)"])
+    return name, spice.deck(corner, f"converter rail current at code {code}", "\n".join(body))
+
+
+def read_rail(folder, name):
+    data = spice.table(folder / f"{name}.txt", ["time", "dd", "divided", "i(vsense)"])
+    running(data["time"], data["dd"], SETTLE, SETTLE + WINDOW)
+    edges = measure.crossings(data["time"], data["divided"], 0.0, "rise")
+    edges = edges[(edges >= SETTLE) & (edges <= SETTLE + WINDOW)]
+    current = measure.cycle_mean(data["time"], data["i(vsense)"], edges)
+    if current <= 0:
+        raise measure.MeasureError(f"the converters draw {current:.3e} A from vdd_clk")
+    return current
+
+
+def rail_current(corner, folder, code, vint, vp):
+    """Mean current from vdd_clk into the six converters, over whole divided cycles."""
+    name, text = rail_job(corner, code, vint, vp)
+    spice.run(text, folder, name)
+    return read_rail(folder, name)
+
+
+# ------------------------------------------------------------------------------
+# Supply pushing
+# ------------------------------------------------------------------------------
+
+# A longer window halves the frequency's reading error, which matters for a
+# difference of a few MHz.
+PUSH_STEP = 0.03
+PUSH_WINDOW = 4e-9
+
+
+def push_jobs(corner, code, vint, vp):
+    jobs = []
+    for sign, label in ((-1, "low"), (1, "high")):
+        name = f"push_{code:02d}_{label}"
+        supply = f"vdd{sign * PUSH_STEP:+.3f}"
+        body = source_lines(code, vint, vp, supply=supply) + stage_lines(corner) + ["* start-up kick", KICK]
+        body += control_lines(SETTLE + PUSH_WINDOW, f"{name}.txt", ["dd"])
+        jobs.append((name, spice.deck(corner, f"supply pushing at code {code}, vdd {label}", "\n".join(body))))
+    return jobs
+
+
+def read_pushing(folder, jobs, vdd):
+    low, high = (frequency_of(folder, f"{name}.txt") for name, _ in jobs)
+    return measure.gain(vdd - PUSH_STEP, vdd + PUSH_STEP, low, high)
+
+
+def pushing(corner, folder, code, vint, vp):
+    """df/dvdd in Hz/V, from runs at vdd -30 mV and +30 mV with the rail and divider in place."""
+    jobs = push_jobs(corner, code, vint, vp)
+    spice.run_many(jobs, folder)
+    return read_pushing(folder, jobs, corner.vdd)
+
+
+# ------------------------------------------------------------------------------
+# Start-up time
+# ------------------------------------------------------------------------------
+
+# The oscillator starts from a seeded noise current across the drains with
+# the thermal noise of the tank's loss (about 1.5 kohm at coil_q 11). A kick
+# of tens of mV would shorten the start-up by several growth time constants.
+NOISE_OHMS = 1500
+NOISE_STEP = 10e-12
+BOLTZMANN = 1.380649e-23
+
+ENABLE_TIME = 2e-9
+ENABLE_EDGE = 50e-12
+ENABLE_OHMS = 200
+STARTUP_STOP = 80e-9
+STARTUP_FINAL = 4e-9
+STARTUP_TOLERANCE = 0.10
+
+
+def noise_source(corner, stop):
+    seed = int(corner.seed) if corner.seed.strip().isdigit() else 1
+    generator = np.random.default_rng(seed)
+    sigma = math.sqrt(4 * BOLTZMANN * (corner.temp + 273.15) / NOISE_OHMS / (2 * NOISE_STEP))
+    times = np.arange(int(round(stop / NOISE_STEP)) + 1) * NOISE_STEP
+    values = generator.normal(0.0, sigma, times.size)
+    pairs = [f"{time:.4e} {value:.4e}" for time, value in zip(times, values)]
+    rows = [" ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8)]
+    return "inoise d_p d_n pwl(\n+ " + "\n+ ".join(rows) + " )"
+
+
+def startup_job(corner, code, vint, vp, probes=()):
+    name = f"startup_{code:02d}"
+    stop = ENABLE_TIME + STARTUP_STOP
+    body = source_lines(code, vint, vp, enable=False)
+    body += [f"vensource vco_en_source 0 pwl(0 0 {ENABLE_TIME:.4e} 0 {ENABLE_TIME + ENABLE_EDGE:.4e} {{vdd}})",
+             f"renable vco_en_source vco_en {ENABLE_OHMS}",
+             "cwire_enable vco_en 0 20f"]
+    body += stage_lines(corner) + ["* tank noise", noise_source(corner, stop)]
+    body += control_lines(stop, f"{name}.txt", ["dd"] + [f"v({node})" for node in probes])
+    return name, spice.deck(corner, f"oscillator start-up at code {code}", "\n".join(body))
+
+
+def startup_from(time, dd):
+    """Time from the enable's mid-edge until the swing stays within 10 % of its final value."""
+    stop = float(time[-1])
+    final = measure.steady_amplitude(time, dd, stop - STARTUP_FINAL, stop, AMPLITUDE_FLOOR, AMPLITUDE_CHANGE)
+    middles, amplitudes = measure.cycle_amplitudes(time, dd, 0.0, start=ENABLE_TIME)
+    settled = measure.settling_time(middles, amplitudes, final, STARTUP_TOLERANCE)
+    return settled - (ENABLE_TIME + ENABLE_EDGE / 2)
+
+
+def read_startup(folder, name):
+    data = spice.table(folder / f"{name}.txt", ["time", "dd"])
+    return startup_from(data["time"], data["dd"])
+
+
+def startup_time(corner, folder, code, vint, vp):
+    """Seconds from the oscillator's enable rising to its swing within 10 % of final, bias on."""
+    name, text = startup_job(corner, code, vint, vp)
+    spice.run(text, folder, name)
+    return read_startup(folder, name)

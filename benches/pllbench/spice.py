@@ -6,16 +6,23 @@ import concurrent.futures
 import os
 import re
 import subprocess
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
 
-# One ngspice process a worker, one thread each.
-WORKERS = 3
+# One ngspice process a worker, one thread each. PLLBENCH_WORKERS lowers the
+# count on a shared machine, and the figures do not depend on it.
+WORKERS = int(os.environ.get("PLLBENCH_WORKERS", "3"))
 
-_FATAL = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
-                    r"Timestep too small|no such command|Unable to open input file|"
-                    r"could not find a valid modelname|^Undefined parameter", re.M)
+# Any of these in a log voids the run. Nothing is let pass, whatever the
+# stage of the run at which it was printed.
+FATAL = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                   r"interrupted due to error|Timestep too small|no such command|Unable to open input file|"
+                   r"could not find a valid modelname|^Undefined parameter|out of range for|"
+                   r"is not a valid .* line, ignored|^Too (few|many) parameters for subcircuit|"
+                   r"Transient op failed|iteration limit reached|measure .* failed")
 
 
 class SimulationError(RuntimeError):
@@ -50,32 +57,70 @@ def deck(corner, title, body, extra_includes=()):
 
 
 def run(text, folder, name):
-    """Run one deck in batch mode in folder; returns the log. Raises on any error."""
+    """Run one deck in batch mode in folder and echo its log; raises on any error."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(text)
+    began = time.monotonic()
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    found = _FATAL.search(_recovered(log))
-    if done.returncode != 0 or found:
-        reason = found.group(0).strip() if found else f"exit code {done.returncode}"
-        raise SimulationError(f"ngspice failed on {path}: {reason}")
+    reasons = failures(log, done.returncode)
+    echo(name, log, time.monotonic() - began, reasons)
+    if reasons:
+        raise SimulationError(f"ngspice failed on {path}: {reasons[0]}")
     return log
 
 
-# The kit varactor's log(cosh()) overflows on a wild Newton step while the
-# operating point is searched. ngspice rejects that step and goes on, so the
-# message is let pass where the operating point was reached. In a transient
-# the same overflow ends in "Timestep too small", which still fails the run.
-_OVERFLOW = re.compile(r"(?m)^Error: \S+ out of range for cosh\n(\s+in line \S+\n)?")
+def failures(log, returncode=0):
+    """Every line of a log that voids the run, and a non-zero exit code."""
+    found = [line.strip() for line in log.splitlines() if FATAL.search(line)]
+    if returncode != 0:
+        found.append(f"exit code {returncode}")
+    return found
 
 
-def _recovered(log):
-    if "Initial Transient Solution" not in log:
-        return log
-    return _OVERFLOW.sub("", log)
+# ------------------------------------------------------------------------------
+# Log echo
+# ------------------------------------------------------------------------------
+
+ECHO_LINES = 12
+ECHO_WIDTH = 150
+_PRINT = threading.Lock()
+
+# Lines that tell nothing about how a run went: blank and ruled lines, the
+# operating-point table and its headings, the banner, and the notes that
+# every run prints.
+_QUIET = re.compile(r"^\s*$|^\s*[-*=]+\s*$|^\s*\S+\s+[-+0-9.eE]+\s*$|^Node\s+Voltage|^Circuit: |"
+                    r"^\*\* |^option SCALE|^Using (SPARSE|KLU)|^Note: (No )?[Cc]ompatibility|"
+                    r"^Doing analysis at TEMP|^Initial Transient Solution|^Note: Simulation executed from")
+
+
+def summary(log, limit=ECHO_LINES, width=ECHO_WIDTH):
+    """The informative lines of a log, each once, at most limit of them."""
+    kept, seen = [], set()
+    for line in log.splitlines():
+        line = line.rstrip()
+        if _QUIET.search(line) or line in seen:
+            continue
+        seen.add(line)
+        kept.append(line if len(line) <= width else line[:width - 3] + "...")
+    if len(kept) > limit:
+        kept = kept[:limit] + [f"... {len(kept) - limit} more lines in the log"]
+    return kept
+
+
+def echo(name, log, seconds, reasons=()):
+    """Print a run's log summary on stdout, the lines that void it first.
+
+    Every line starts with '#', so that no figure is read from it.
+    """
+    status = "FAILED" if reasons else "ok"
+    shown = list(dict.fromkeys(reasons))[:ECHO_LINES] + summary(log)
+    lines = [f"# ngspice {name}: {status} in {seconds:.0f} s"] + [f"#   {line[:ECHO_WIDTH]}" for line in shown]
+    with _PRINT:
+        print("\n".join(lines), flush=True)
 
 
 def run_many(jobs, folder, workers=WORKERS):

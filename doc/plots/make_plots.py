@@ -33,7 +33,7 @@ def tuning_curves(folder, output, label):
     left.set_title("Range of each code over the window")
     left.grid(True, linewidth=0.3)
 
-    grid = folder / "grid"
+    grid = folder / "centre"
     code = int(next(grid.glob("osc_*_0.txt")).name.split("_")[1])
     for vp in VP:
         curve = [(vint, oscillator.frequency_of(grid, f"osc_{code:02d}_{index}.txt") / 1e9)
@@ -51,6 +51,8 @@ def tuning_curves(folder, output, label):
 def lock_transient(folder, output, label, vdd):
     data = spice.table(folder / "settle.txt", ["time", "v(ref)", "v(fb)", "v(vp)", "v(vint)"])
     ref, fb = closedloop.edges_of(data, vdd / 2, closedloop.FB_LEVEL / 2)
+    # a reference edge in the last half period has no feedback edge in the run
+    ref = ref[ref < data["time"][-1] - closedloop.PERIOD / 2]
     times, errors = measure.phase_errors(ref, fb, closedloop.PERIOD)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
     top.plot(times * 1e6, errors * 1e12, marker=".", markersize=2, linewidth=0.6)

@@ -1,0 +1,181 @@
+# ------------------------------------------------------------------------------
+# test_oscillator.py : decks and block figures of the oscillator runs
+# ------------------------------------------------------------------------------
+
+import math
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from pllbench import netlist, oscillator
+from pllbench.measure import MeasureError
+
+VCO_PORTS = "vdd vss en band5 band4 band3 band2 band1 band0 vp vint vgate ib_vco d_p d_n g_p g_n"
+OLD_CELLS = f""".subckt vco {VCO_PORTS}
+.ends vco
+.subckt tank d_p d_n g_p g_n ct_d ct_g
+.ends tank
+"""
+NEW_CELLS = f""".subckt vco {VCO_PORTS} ct_g
+.ends vco
+.subckt tank d_p d_n g_p g_n ct_d ct_g vss
+.ends tank
+"""
+
+
+def corner_with(tmp_path, cells, temp=27.0, seed=""):
+    path = tmp_path / "cells.spice"
+    path.write_text(cells)
+    return SimpleNamespace(netlist=path, temp=temp, seed=seed, vdd=1.8, name="tt")
+
+
+# ------------------------------------------------------------------------------
+# Port orders
+# ------------------------------------------------------------------------------
+
+def test_old_port_order_ties_both_centre_taps_to_vdd(tmp_path):
+    vco, tank = oscillator.connections(corner_with(tmp_path, OLD_CELLS))
+    assert " ".join(vco) == "vdd 0 vco_en band5 band4 band3 band2 band1 band0 vp vint vgate ib_vco d_p d_n g_p g_n"
+    assert " ".join(tank) == "d_p d_n g_p g_n vdd vdd"
+
+
+def test_new_port_order_feeds_the_secondary_tap_from_the_oscillator(tmp_path):
+    vco, tank = oscillator.connections(corner_with(tmp_path, NEW_CELLS))
+    assert " ".join(vco[-5:]) == "d_p d_n g_p g_n ct_g"
+    assert " ".join(tank) == "d_p d_n g_p g_n vdd ct_g 0"
+    lines = oscillator.stage_lines(corner_with(tmp_path, NEW_CELLS), loaded=False)
+    assert "xtank d_p d_n g_p g_n vdd ct_g 0 tank" in lines
+
+
+def test_unknown_port_fails(tmp_path):
+    with pytest.raises(netlist.NetlistError):
+        oscillator.connections(corner_with(tmp_path, NEW_CELLS.replace("ct_g vss", "ct_g vsub")))
+
+
+def test_rail_sense_sits_between_rail_and_converters(tmp_path):
+    lines = oscillator.stage_lines(corner_with(tmp_path, NEW_CELLS), sense_rail=True)
+    assert "vsense vdd_clk vdd_buf 0" in lines
+    converters = [line for line in lines if line.endswith("cml2cmos")]
+    assert len(converters) == 6
+    assert all(line.split()[1] == "vdd_buf" for line in converters)
+
+
+# ------------------------------------------------------------------------------
+# Tuning loads
+# ------------------------------------------------------------------------------
+
+def tuning_run(c_vp, c_vint, step, time):
+    """A running oscillator whose tuning sources deliver c * step at their steps, with 8 GHz ripple."""
+    dd = 2.0 * np.sin(2 * math.pi * 4e9 * time)
+
+    def current(capacitance, at):
+        inside = (time >= at) & (time < at + 100e-12)
+        pulse = np.where(inside, capacitance * step / 100e-12, 0.0)
+        ripple = 3e-4 * np.sin(2 * math.pi * 8e9 * time + 0.3)
+        # as ngspice reports it, from the positive node through the source
+        return -(pulse + ripple)
+
+    return dd, current(c_vp, oscillator.LOAD_VP_TIME), current(c_vint, oscillator.LOAD_VINT_TIME)
+
+
+def test_tuning_loads_known_answer():
+    time = np.linspace(0, oscillator.LOAD_STOP, 200001)
+    up = oscillator.load_charges(time, *tuning_run(120e-15, 450e-15, oscillator.LOAD_STEP, time))
+    down = oscillator.load_charges(time, *tuning_run(130e-15, 430e-15, -oscillator.LOAD_STEP, time))
+    found = oscillator.load_capacitances(up, down)
+    assert found["c_vp"] == pytest.approx(125e-15, rel=1e-3)
+    assert found["c_vint"] == pytest.approx(440e-15, rel=1e-3)
+
+
+def test_tuning_loads_swapped_runs_fail():
+    time = np.linspace(0, oscillator.LOAD_STOP, 200001)
+    up = oscillator.load_charges(time, *tuning_run(120e-15, 450e-15, oscillator.LOAD_STEP, time))
+    down = oscillator.load_charges(time, *tuning_run(130e-15, 430e-15, -oscillator.LOAD_STEP, time))
+    with pytest.raises(MeasureError):
+        oscillator.load_capacitances(down, up)
+
+
+def test_tuning_loads_on_a_dead_oscillator_fail():
+    time = np.linspace(0, oscillator.LOAD_STOP, 200001)
+    dd, vp_current, vint_current = tuning_run(120e-15, 450e-15, oscillator.LOAD_STEP, time)
+    with pytest.raises(MeasureError):
+        oscillator.load_charges(time, dd * np.exp(-time / 0.8e-9), vp_current, vint_current)
+
+
+# ------------------------------------------------------------------------------
+# Rail current and pushing
+# ------------------------------------------------------------------------------
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    with path.open("w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, rows)
+
+
+def test_rail_current_over_whole_divided_cycles(tmp_path):
+    time = np.linspace(0, oscillator.SETTLE + oscillator.WINDOW, 40001)
+    columns = {"time": time, "dd": 2.0 * np.sin(2 * math.pi * 4e9 * time),
+               "divided": 0.4 * np.sin(2 * math.pi * 2e9 * time),
+               "i(vsense)": 9e-3 + 4e-3 * np.sin(2 * math.pi * 2e9 * time + 1.0)}
+    write_table(tmp_path / "rail_30.txt", columns)
+    assert oscillator.read_rail(tmp_path, "rail_30") == pytest.approx(9e-3, rel=1e-4)
+    columns["i(vsense)"] = -columns["i(vsense)"]
+    write_table(tmp_path / "rail_31.txt", columns)
+    with pytest.raises(MeasureError):
+        oscillator.read_rail(tmp_path, "rail_31")
+
+
+def test_pushing_from_two_supplies(tmp_path):
+    time = np.linspace(0, oscillator.SETTLE + oscillator.PUSH_WINDOW, 100001)
+    jobs = [("push_30_low", ""), ("push_30_high", "")]
+    for (name, _), frequency in zip(jobs, (3.9985e9, 4.0015e9)):
+        write_table(tmp_path / f"{name}.txt", {"time": time, "dd": 2.0 * np.sin(2 * math.pi * frequency * time)})
+    # 3 MHz over 60 mV
+    assert oscillator.read_pushing(tmp_path, jobs, 1.8) == pytest.approx(50e6, rel=1e-3)
+    assert oscillator.read_pushing(tmp_path, jobs[::-1], 1.8) == pytest.approx(-50e6, rel=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Start-up
+# ------------------------------------------------------------------------------
+
+def test_startup_time_of_a_known_envelope():
+    time = np.linspace(0, 60e-9, 1200001)
+    enable = oscillator.ENABLE_TIME + oscillator.ENABLE_EDGE / 2
+    # swing grows tenfold a ns from 1 mV, 30 ns after the enable, up to 2 V
+    growth = 1e-3 * 10 ** ((time - enable - 30e-9) / 1e-9)
+    envelope = np.minimum(np.where(time > enable + 30e-9, growth, 1e-3), 2.0)
+    dd = envelope * np.sin(2 * math.pi * 4e9 * time)
+    expected = 30e-9 + math.log10(0.9 * 2.0 / 1e-3) * 1e-9
+    assert oscillator.startup_from(time, dd) == pytest.approx(expected, abs=0.3e-9)
+
+
+def test_startup_that_never_settles_fails():
+    time = np.linspace(0, 60e-9, 1200001)
+    dd = (0.5 + 0.03 * time / 1e-9) * np.sin(2 * math.pi * 4e9 * time)
+    with pytest.raises(MeasureError):
+        oscillator.startup_from(time, dd)
+
+
+def test_noise_source_is_seeded_and_sized(tmp_path):
+    corner = corner_with(tmp_path, NEW_CELLS, temp=27.0, seed="7")
+    first = oscillator.noise_source(corner, 20e-9)
+    assert first == oscillator.noise_source(corner, 20e-9)
+    assert first != oscillator.noise_source(corner_with(tmp_path, NEW_CELLS, seed="8"), 20e-9)
+    rows = first.splitlines()[1:]
+    words = " ".join(row.lstrip("+ ").rstrip(" )") for row in rows).split()
+    values = np.array([float(word) for word in words[1::2]])
+    sigma = math.sqrt(4 * 1.380649e-23 * 300.15 / oscillator.NOISE_OHMS / (2 * oscillator.NOISE_STEP))
+    assert values.size == 2001
+    assert np.std(values) == pytest.approx(sigma, rel=0.1)
+
+
+def test_supply_moves_every_logic_level():
+    lines = oscillator.source_lines(5, 0.85, 0.9, supply="vdd-0.030")
+    assert "vdd vdd 0 {vdd-0.030}" in lines
+    assert "vband5 band5 0 {0*(vdd-0.030)}" in lines
+    assert "vband0 band0 0 {1*(vdd-0.030)}" in lines
+    assert "vvcoen vco_en 0 {vdd-0.030}" in lines
