@@ -7,6 +7,9 @@ pfd_reset: detector reset width, linearity and delay asymmetry into the pump loa
 .param vclk = {0.875*vdd}
 .param skew = 0
 .param period = 8n
+.param unlike = 0
+.param refhigh = {unlike > 0.5 ? vdd : vclk}
+.param fbedge = {unlike > 0.5 ? 20p : 50p}
 
 * supplies and bias
 vsup  vdd   0 {vdd}
@@ -15,8 +18,10 @@ ven   en    0 {vdd}
 iib   vdd   ib 50u
 
 * reference and feedback clocks through 200 ohm with 50 ps edges (ref leads fb by skew)
-vrefd refd  0 pulse(0 {vclk} {2n} 50p 50p {period/2-50p} {period})
-vfbd  fbd   0 pulse(0 {vclk} {2n+skew} 50p 50p {period/2-50p} {period})
+* The unlike case takes ref from the 1.8 V rail and fb with a 20 ps edge, both
+* crossing half their swing at the same time, as the loop sees them.
+vrefd refd  0 pulse(0 {refhigh} {2n} 50p 50p {period/2-50p} {period})
+vfbd  fbd   0 pulse(0 {vclk} {2n+skew+25p-fbedge/2} {fbedge} {fbedge} {period/2-fbedge} {period})
 rref  refd  ref 200
 rfb   fbd   fb  200
 
@@ -73,5 +78,16 @@ repeat 5
   echo "charge_offset_ps_$tag = $&t_off"
   let k = k + 1
 end
+
+* unlike edges at zero skew
+alterparam skew = 0
+alterparam unlike = 1
+reset
+tran 1p 27n 0 5p
+meas tran qnet_u integ i(vop) from=17n to=25n
+let q_u = qnet_u*1e15
+let t_u = qnet_u/500u*1e12
+echo "charge_fc_unlike = $&q_u"
+echo "charge_offset_ps_unlike = $&t_u"
 .endc
 .end

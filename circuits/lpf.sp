@@ -31,9 +31,12 @@ XMHN  hold_b hold   vss  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.
 
 * Hold switch. While held, out_i is clamped to vmid, so both terminals of the
 * switch stay inside the tuning window and both devices are off by at least 0.5 V
-* of gate drive, which keeps vint leakage in the tens of pA at 125 C.
-XMTN  out_i hold_b  vint vss sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 0.2 V across it for a lone 500 uA pulse
-XMTP  out_i hold    vint vdd sky130_fd_pr__pfet_01v8 w=8   l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice XMTN, cancels channel charge
+* of gate drive, which keeps vint leakage under 200 pA at 125 C. At half
+* this width out_i swung about 0.17 V away from vint during each pulse, which
+* at the bottom of the window leaves the range where the pumps are matched, and
+* the static error at ss reached -29 ps at vint 0.5 V.
+XMTN  out_i hold_b  vint vss sky130_fd_pr__nfet_01v8 w=8   l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ out_i must stay near vint while the pumps are on
+XMTP  out_i hold    vint vdd sky130_fd_pr__pfet_01v8 w=16  l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice XMTN, cancels channel charge
 XMCL  out_i hold    vmid vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp needs no speed
 
 * preset to vmid

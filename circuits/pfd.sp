@@ -2,9 +2,10 @@
 * pfd.sp : tri-state phase-frequency detector with reset delay
 * ------------------------------------------------------------------------------
 
-* Both flip-flops are dynamic with D tied high. A ref (fb) rising edge pulls yu
-* (yd) low, which raises up (dn). The reset is an OAI gate on yu and yd, delayed
-* by two inverters so that both outputs are fully high before it clears them.
+* Both flip-flops are dynamic with D tied high. A buffered ref (fb) rising edge
+* pulls yu (yd) low, which raises up (dn). The reset is an OAI gate on yu and yd,
+* delayed by two inverters so that both outputs are fully high before it clears
+* them.
 * en low holds the reset, so up and dn stay low.
 *
 * The final drivers are deliberately skewed: up and up_b fall faster than they
@@ -14,23 +15,42 @@
 .subckt pfd vdd_clk vss en ref fb up up_b dn dn_b
 
 * ==============================================================================
+* Input buffers
+* ==============================================================================
+
+* The flip-flops' delay follows the edge on their gates, and ref (1.8 V swing,
+* slow source) and fb (vdd_clk swing) never arrive with the same edge. Strong
+* inverter pairs hand both flip-flops the same fast edge. Small first inverters
+* were tried and follow their input edge nearly as much. XMIA is four times XMIE
+* so that the ref stage switches near the middle of the 1.8 V swing, as the fb
+* stage does on vdd_clk; with equal stages the lock sat 9 ps to 12 ps early.
+XMIA  rfb     ref     vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=16  l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ threshold near half of the 1.8 V swing
+XMIB  rfb     ref     vss     vss     sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output edge set by the stage, not by ref
+XMIC  refi    rfb     vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=4   l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives two flip-flop gates
+XMID  refi    rfb     vss     vss     sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives two flip-flop gates
+XMIE  ffb     fb      vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=4   l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ threshold near half of vdd_clk
+XMIF  ffb     fb      vss     vss     sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMIB
+XMIG  fbi     ffb     vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=4   l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMIC
+XMIH  fbi     ffb     vss     vss     sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMID
+
+* ==============================================================================
 * Flip-flops
 * ==============================================================================
 
 * UP, clocked by ref
-XMUA  ua    ref     vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge, series with reset
+XMUA  ua    refi    vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge, series with reset
 XMUB  xu    rst     ua      vdd_clk sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cut during reset, no contention
 XMUC  xu    rst     vss     vss     sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast reset of xu
 XMUD  yu    xu      vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=4   l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast release of yu sets reset width
-XMUE  yu    ref     ue      vss     sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked pull-down on the ref edge
+XMUE  yu    refi    ue      vss     sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked pull-down on the ref edge
 XMUF  ue    xu      vss     vss     sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked pull-down
 
 * DN, clocked by fb
-XMDA  da    fb      vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of XMUA
+XMDA  da    fbi     vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of XMUA
 XMDB  xd    rst     da      vdd_clk sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of XMUB
 XMDC  xd    rst     vss     vss     sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of XMUC
 XMDD  yd    xd      vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=4   l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror of XMUD
-XMDE  yd    fb      de      vss     sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of XMUE
+XMDE  yd    fbi     de      vss     sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of XMUE
 XMDF  de    xd      vss     vss     sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of XMUF
 
 * ==============================================================================

@@ -1,6 +1,8 @@
 # ------------------------------------------------------------------------------
-# closedloop.py : settling and ten-cycle runs of the loop
+# closedloop.py : settling, step and static-error runs of the loop
 # ------------------------------------------------------------------------------
+
+import numpy as np
 
 from . import measure, oscillator, spice
 
@@ -10,20 +12,43 @@ RATIO = 32
 EDGE = 50e-12
 SOURCE_OHMS = 200
 
-# Settling run
+# The behavioural clock swings to about the converters' rail. Its tanh edge is
+# made as fast as the reference's (10 % to 90 % in 40 ps), because the lock
+# follows the difference of the two edges and the model's default 70 ps edge
+# moved it by tens of ps.
+FB_LEVEL = 1.55
+FB_SHARP = 94
+
 FIRST_EDGE = 2e-9
 START_ERROR = 1e-9
-SETTLE_CYCLES = 200
 # A 100 ps ceiling left about 20 ps of numerical scatter on the edges, 20 ps leaves none.
 SETTLE_STEP = 20e-12
 LAST = 16
-# The behavioural clock swings to about the converters' rail, and the
-# varactors' share of the tuning nodes' capacitance is added as estimates.
-FB_LEVEL = 1.55
-VARACTOR_VP = "100f"
-VARACTOR_VINT = "300f"
-# The converters and TSPC draw about 7 mA from vdd_clk, which the behavioural divider does not.
-RAIL_LOAD_OHMS = 220
+SETTLE_TOLERANCE = 2e-12
+
+# ngspice cannot carry a transient on from where it stopped, so a run that has
+# not settled is repeated from the start with more cycles, up to the cap.
+SETTLE_CYCLES = 200
+SETTLE_MORE = 200
+SETTLE_CAP = 400
+
+# Step runs
+PHASE_STEP = 0.2e-9
+FREQUENCY_STEP = 0.005
+STEP_LEAD = 4
+STEP_CYCLES = 160
+
+# Static-error runs. A loop started near lock still takes hundreds of cycles to
+# come to rest, so the static error is taken as the phase error at which the
+# integral pump's net charge a cycle is zero. The reference moves by
+# SWEEP_SHIFT after SWEEP_FIRST cycles, and the last SWEEP_USED cycles on each
+# side give a straight line of charge against error.
+SWEEP_START = 10e-12
+SWEEP_SHIFT = 40e-12
+SWEEP_FIRST = 4
+SWEEP_USED = 2
+
+VECTORS = ["v(ref)", "v(fb)", "v(vp)", "v(vint)", "v(vref)", "i(vsense_i)"]
 
 
 def reference_pwl(edges, stop, high="{vdd}"):
@@ -36,51 +61,83 @@ def reference_pwl(edges, stop, high="{vdd}"):
     return "pwl(" + " ".join(points) + ")"
 
 
-# ------------------------------------------------------------------------------
-# Settling run
-# ------------------------------------------------------------------------------
+def start_cycles(first_fb):
+    """Initial excess cycles that put the first rising fb edge at first_fb."""
+    return RATIO - first_fb * oscillator.TARGET
+
 
 def settle_start():
-    """Initial excess cycles that put the first fb edge START_ERROR after the first ref edge."""
-    cycles = (FIRST_EDGE + START_ERROR) * oscillator.TARGET
-    return RATIO - cycles
+    return start_cycles(FIRST_EDGE + START_ERROR)
 
 
-def settle_deck(corner, parameters, cycles=SETTLE_CYCLES):
-    stop = FIRST_EDGE + cycles * PERIOD
-    model = " ".join(f"{name}={value:.6e}" for name, value in parameters.items())
-    body = [
+def converter_diode(corner):
+    """The six converters' bias stand-in, as the oscillator bench draws it."""
+    found = [line for line in oscillator.stage_lines(corner, loaded=False) if line.startswith("xbufdiode")]
+    if len(found) != 1:
+        raise spice.SimulationError("the oscillator bench has no single six-converter diode")
+    return found[0]
+
+
+# ------------------------------------------------------------------------------
+# Loop around the behavioural oscillator
+# ------------------------------------------------------------------------------
+
+class Setup:
+    """What the loop decks take from the transistor oscillator at one corner."""
+
+    def __init__(self, parameters, loads, rail_current):
+        self.parameters = dict(parameters)
+        self.loads = dict(loads)
+        self.rail_current = float(rail_current)
+        if not (self.rail_current > 0 and self.loads["c_vp"] > 0 and self.loads["c_vint"] > 0):
+            raise measure.MeasureError("tuning loads and rail current must be positive")
+
+
+def loop_lines(corner, setup, start, reference, vint=None):
+    """Detector, pumps, filter, bias and rail on transistors around osc_behav."""
+    model = " ".join(f"{name}={value:.6e}" for name, value in setup.parameters.items())
+    lines = [
         ".option method=trap trtol=1",
-        f".model oscfit osc_behav f_zero={oscillator.TARGET:.6e} ratio={RATIO} start={settle_start():.6f} "
-        f"level={FB_LEVEL} v_p0={oscillator.V_P0} v_i0={oscillator.V_I0} {model}",
+        f".model oscfit osc_behav f_zero={oscillator.TARGET:.6e} ratio={RATIO} start={start:.6f} "
+        f"level={FB_LEVEL} sharp={FB_SHARP} v_p0={oscillator.V_P0} v_i0={oscillator.V_I0} {model}",
         "vdd vdd 0 {vdd}",
         "ven en 0 {vdd}",
         "vhold hold 0 0",
-        "vpreset preset 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)",
-        f"vrefsrc refsrc 0 pulse(0 {{vdd}} {FIRST_EDGE} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
+        f"vrefsrc refsrc 0 {reference}",
         f"rref refsrc ref {SOURCE_OHMS}",
         "cw_ref ref 0 20f",
         "xbias vdd 0 en ib_cp ib_cml ib_buf ib_vco vref vmid vgate bias",
-        oscillator.diode("cmldiode", "ib_cml"), oscillator.diode("bufdiode", "ib_buf"), oscillator.diode("vcodiode", "ib_vco"),
+        oscillator.diode("cmldiode", "ib_cml"),
+        converter_diode(corner),
+        oscillator.diode("vcodiode", "ib_vco"),
         "xrail vdd 0 vdd_clk clk_rail",
-        f"rrail vdd_clk 0 {RAIL_LOAD_OHMS}",
+        "* the six converters' mean current, measured on the loaded oscillator",
+        f"irail vdd_clk 0 {setup.rail_current:.6e}",
         "xpfd vdd_clk 0 en ref fb up up_b dn dn_b pfd",
-        "xcp vdd 0 en up up_b dn dn_b ib_cp vp out_i cp",
+        "xcp vdd 0 en up up_b dn dn_b ib_cp vp pump_i cp",
+        "vsense_i pump_i out_i 0",
         "xlpf vdd 0 vp out_i vref vmid hold preset vp vint lpf",
         "nosc vp vint fb excess 0 oscfit",
         "cw_fb fb 0 20f",
-        f"cvar_vp vp 0 {VARACTOR_VP}",
-        f"cvar_vint vint 0 {VARACTOR_VINT}",
-        ".save v(ref) v(fb) v(vp) v(vint) v(excess)",
-        f".tran 5p {stop:.6e} 0 {SETTLE_STEP}",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "run",
-        "wrdata settle.txt v(ref) v(fb) v(vp) v(vint)",
-        ".endc",
+        f"cvar_vp vp 0 {setup.loads['c_vp']:.6e}",
+        f"cvar_vint vint 0 {setup.loads['c_vint']:.6e}",
     ]
-    return spice.deck(corner, "settling run, behavioural oscillator and dividers", "\n".join(body))
+    if vint is None:
+        lines.append("vpreset preset 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)")
+    else:
+        lines += ["vpreset preset 0 0", f".ic v(vint)={vint:.6f} v(out_i)={vint:.6f}"]
+    return lines
+
+
+def run_lines(stop, table, step=SETTLE_STEP):
+    names = " ".join(VECTORS)
+    return [f".save {names} v(excess)", f".tran 5p {stop:.6e} 0 {step}", ".control", "set wr_singlescale",
+            "set wr_vecnames", "run", f"wrdata {table} {names}", ".endc"]
+
+
+def run_loop(corner, folder, name, title, lines):
+    spice.run(spice.deck(corner, title, "\n".join(lines)), folder, name)
+    return spice.table(folder / f"{name}.txt", ["time"] + VECTORS)
 
 
 def edges_of(data, ref_level, fb_level):
@@ -89,8 +146,168 @@ def edges_of(data, ref_level, fb_level):
     return ref, fb
 
 
-def settle_figures(data, vdd):
+def errors_of(data, vdd):
     ref, fb = edges_of(data, vdd / 2, FB_LEVEL / 2)
-    _, errors = measure.phase_errors(ref, fb, PERIOD)
+    return measure.phase_errors(ref, fb, PERIOD)
+
+
+# ------------------------------------------------------------------------------
+# Settling run
+# ------------------------------------------------------------------------------
+
+def settle_deck_lines(corner, setup, cycles):
+    stop = FIRST_EDGE + cycles * PERIOD
+    reference = f"pulse(0 {{vdd}} {FIRST_EDGE} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})"
+    return loop_lines(corner, setup, settle_start(), reference) + run_lines(stop, "settle.txt")
+
+
+def settle_figures(data, vdd):
+    _, errors = errors_of(data, vdd)
     mean, spread = measure.settled(errors, LAST)
     return errors, mean, spread
+
+
+def settle_test(errors, count=LAST, tolerance=SETTLE_TOLERANCE):
+    """(settled, change): the mean of the last count errors against the count before."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 2 * count:
+        raise measure.MeasureError(f"{errors.size} comparisons, fewer than the {2 * count} needed")
+    if not np.all(np.isfinite(errors)):
+        raise measure.MeasureError("a phase error is not a number")
+    change = float(np.mean(errors[-count:]) - np.mean(errors[-2 * count:-count]))
+    return abs(change) <= tolerance, change
+
+
+def settle_schedule(first=SETTLE_CYCLES, more=SETTLE_MORE, cap=SETTLE_CAP):
+    """Cycle counts of the successive runs, the last one the cap."""
+    if not (0 < first <= cap and more > 0):
+        raise ValueError("the schedule needs 0 < first <= cap and a positive step")
+    counts = list(range(first, cap, more))
+    return counts + [cap]
+
+
+def settle(corner, folder, setup):
+    """Run longer until settled; returns (data, errors, mean, spread, cycles)."""
+    for cycles in settle_schedule():
+        data = run_loop(corner, folder, "settle", "settling run, behavioural oscillator and dividers",
+                        settle_deck_lines(corner, setup, cycles))
+        errors, mean, spread = settle_figures(data, corner.vdd)
+        done, change = settle_test(errors)
+        if done:
+            return data, errors, mean, spread, cycles
+    raise measure.MeasureError(f"still moving by {change * 1e12:.2f} ps after the cap of {SETTLE_CAP} cycles")
+
+
+# ------------------------------------------------------------------------------
+# Step runs from lock
+# ------------------------------------------------------------------------------
+
+def step_edges(kind, count):
+    """Rising reference edges: STEP_LEAD cycles as at lock, then the step."""
+    lead = [FIRST_EDGE + index * PERIOD for index in range(STEP_LEAD)]
+    base = lead[-1]
+    if kind == "phase":
+        after = [base + PHASE_STEP + index * PERIOD for index in range(1, count + 1)]
+    elif kind == "frequency":
+        period = PERIOD / (1 + FREQUENCY_STEP)
+        after = [base + index * period for index in range(1, count + 1)]
+    else:
+        raise ValueError(f"a step is phase or frequency, not {kind!r}")
+    return lead + after
+
+
+def step_response(data, vdd, step_time):
+    """fb minus ref for every reference edge from the step on, and the largest vp swing."""
+    ref, errors = errors_of(data, vdd)
+    keep = ref >= step_time - EDGE
+    if np.count_nonzero(keep) < STEP_CYCLES:
+        raise measure.MeasureError(f"{np.count_nonzero(keep)} comparisons after the step, {STEP_CYCLES} needed")
+    before = data["v(vp)"][data["time"] < step_time]
+    after = data["v(vp)"][data["time"] >= step_time]
+    if before.size == 0 or after.size == 0:
+        raise measure.MeasureError("the run does not reach across the step")
+    swing = float(np.max(np.abs(after - before[-1])))
+    return errors[keep][:STEP_CYCLES], swing
+
+
+def step_run(corner, folder, setup, kind, vint, error):
+    """A run from lock (vint, phase error) through a reference step; returns (errors, vp swing)."""
+    edges = step_edges(kind, STEP_CYCLES + 2)
+    stop = edges[-1] + PERIOD / 2 + 2 * EDGE
+    start = start_cycles(FIRST_EDGE + EDGE / 2 + error)
+    lines = loop_lines(corner, setup, start, reference_pwl(edges, stop), vint=vint)
+    data = run_loop(corner, folder, f"{kind}_step", f"{kind} step of the reference from lock",
+                    lines + run_lines(stop, f"{kind}_step.txt"))
+    return step_response(data, corner.vdd, edges[STEP_LEAD])
+
+
+def phase_step(corner, folder, setup, vint, error):
+    """Per-cycle phase error (s) after a 0.2 ns reference phase step, and the vp swing (V)."""
+    return step_run(corner, folder, setup, "phase", vint, error)
+
+
+def frequency_step(corner, folder, setup, vint, error):
+    """Per-cycle phase error (s) after a 0.5 % reference frequency step, and the vp swing (V)."""
+    return step_run(corner, folder, setup, "frequency", vint, error)
+
+
+# ------------------------------------------------------------------------------
+# Static error near lock
+# ------------------------------------------------------------------------------
+
+def centred(parameters, vint, vp=oscillator.V_P0):
+    """The fitted surface shifted so that it runs at the target at (vint, vp)."""
+    moved = dict(parameters)
+    moved["f_fit"] += oscillator.TARGET - oscillator.surface(parameters, vint, vp)
+    return moved
+
+
+def sweep_edges(count):
+    edges = [FIRST_EDGE + index * PERIOD for index in range(SWEEP_FIRST)]
+    edges += [FIRST_EDGE + SWEEP_SHIFT + index * PERIOD for index in range(SWEEP_FIRST, count)]
+    return edges
+
+
+def sweep_lines(corner, setup, vint, table):
+    count = 2 * SWEEP_FIRST
+    edges = sweep_edges(count)
+    stop = edges[-1] + PERIOD - 2 * EDGE
+    start = start_cycles(FIRST_EDGE + EDGE / 2 + SWEEP_START)
+    return loop_lines(corner, setup, start, reference_pwl(edges, stop), vint=vint) + run_lines(stop, table)
+
+
+def cycle_charges(time, current, edges):
+    """Charge into the integral node between successive reference edges, less 2 ns."""
+    charges = []
+    for first, second in zip(edges[:-1], edges[1:]):
+        window = (time >= first - 2e-9) & (time <= second - 2e-9)
+        if np.count_nonzero(window) < 2:
+            raise measure.MeasureError("a cycle holds no samples of the pump current")
+        charges.append(measure.charge(time[window], current[window])[-1])
+    return np.array(charges)
+
+
+def zero_charge_error(errors, charges):
+    """Phase error at which the integral pump's net charge a cycle is zero, by a straight line."""
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.size < 2 or errors.shape != charges.shape:
+        raise measure.MeasureError("two or more (error, charge) pairs are needed")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise measure.MeasureError("an error or a charge is not a number")
+    if np.ptp(errors) < 1e-12:
+        raise measure.MeasureError("the errors do not spread, so no slope can be found")
+    slope, offset = np.polyfit(errors, charges, 1)
+    if slope <= 0:
+        raise measure.MeasureError("the charge does not rise with a late feedback edge")
+    return -offset / slope
+
+
+def static_error(data, vdd):
+    """Static error from the cycles before and after the reference shift."""
+    ref, errors = errors_of(data, vdd)
+    if ref.size < 2 * SWEEP_FIRST:
+        raise measure.MeasureError(f"{ref.size} comparisons, {2 * SWEEP_FIRST} needed")
+    charges = cycle_charges(data["time"], data["i(vsense_i)"], ref[:2 * SWEEP_FIRST])
+    used = list(range(SWEEP_FIRST - SWEEP_USED, SWEEP_FIRST)) + list(range(2 * SWEEP_FIRST - SWEEP_USED - 1, 2 * SWEEP_FIRST - 1))
+    return zero_charge_error(errors[used], charges[used])
