@@ -23,6 +23,9 @@ PHASORS = (
     "vp_per_vdd",
 )
 
+# Standby and wake, needed by the relock alone
+STANDBY = ("hold_droop_v", "wake_early_s", "wake_late_s", "startup_s")
+
 # Fields that must be strictly positive
 POSITIVE = (
     "reference_hz", "ratio", "kp_hz_per_v", "ki_hz_per_v", "ip_a", "ii_a",
@@ -82,11 +85,12 @@ class Parameters:
     # Standby and wake
     # ------------------------------------------------------------------------------
 
-    # positive when vint has fallen over the standby
-    hold_droop_v:   float
-    wake_early_s:   float
-    wake_late_s:    float
-    startup_s:      float
+    # Positive when vint has fallen over the standby. Only the relock needs
+    # these, so a set for the loop rows may leave them out.
+    hold_droop_v:   float = None
+    wake_early_s:   float = None
+    wake_late_s:    float = None
+    startup_s:      float = None
 
     # ------------------------------------------------------------------------------
     # Frequency plan and ripple test
@@ -100,6 +104,8 @@ class Parameters:
     def __post_init__(self):
         for field in dataclasses.fields(self):
             value = getattr(self, field.name)
+            if field.name in STANDBY and value is None:
+                continue
             if field.name == "oscillator_noise_dbc_per_hz":
                 points = tuple((float(offset), float(level)) for offset, level in value)
                 object.__setattr__(self, field.name, points)
@@ -122,9 +128,9 @@ class Parameters:
         for name in ("loop_delay_s", "ip_noise_a_per_rthz", "ii_noise_a_per_rthz", "pump_flicker_corner_hz",
                      "vp_noise_v_per_rthz", "vgate_noise_v_per_rthz", "detector_jitter_s", "output_jitter_s",
                      "startup_s"):
-            if getattr(self, name) < 0:
+            if getattr(self, name) is not None and getattr(self, name) < 0:
                 raise ModelError(f"{name} must not be negative")
-        if self.wake_early_s > self.wake_late_s:
+        if None not in (self.wake_early_s, self.wake_late_s) and self.wake_early_s > self.wake_late_s:
             raise ModelError("wake_early_s lies after wake_late_s")
 
         offsets = [offset for offset, _ in self.oscillator_noise_dbc_per_hz]
@@ -151,6 +157,12 @@ class Parameters:
     @property
     def tau_s(self):
         return self.r_ohm * self.cp_f
+
+    def standby(self):
+        """Raise unless every standby and wake figure is given."""
+        missing = [name for name in STANDBY if getattr(self, name) is None]
+        if missing:
+            raise ModelError(f"the relock needs {', '.join(missing)}")
 
     def replace(self, **changes):
         return dataclasses.replace(self, **changes)

@@ -171,6 +171,7 @@ def wake(p, first_error_s, stop_s=RELOCK_STOP_S):
     first reference edge after the start-up time, and the first comparison is one reference period later, with the
     given error. The detector and pumps are off until then, so vp sits at vref.
     """
+    p.standby()
     period = p.period_s
     release = math.floor(p.startup_s / period + 1) * period
     first = release + period

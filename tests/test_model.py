@@ -330,3 +330,12 @@ def test_report_lines():
     assert all(f"jitter_share_{source}_ps" in names for source in noise.SOURCES)
     assert all(f"ripple_share_{path}_pp_ps" in names for path in ripple.PATHS)
     assert all(math.isfinite(float(line.split(" = ")[1])) for line in lines)
+
+
+def test_relock_needs_the_standby_figures():
+    loop_only = {name: value for name, value in BASE.items()
+                 if name not in ("hold_droop_v", "wake_early_s", "wake_late_s", "startup_s")}
+    p = Parameters(**loop_only)
+    assert model.bandwidth_mhz(p) > 0
+    with pytest.raises(ModelError):
+        model.relock(p)
