@@ -14,12 +14,12 @@
 
 * out_p and vp are one net, joined by a metal strap
 Rstrap out_p vp   sky130_fd_pr__res_generic_m3 w=1 l=2
-* Rescaled to the oscillator's measured gains at tt (Kp 33 MHz/V, Ki 78 MHz/V)
-* for a 3.9 MHz crossover. A bypass of 20 fF would put the pole at 6 fc, but a
-* 100 ps pulse then swung vp by 0.35 V, out of the pumps' matched range, so the
-* bypass stays at 0.24 pF and the pole sits near 2.5 fc.
-XR1    vp    vref vss sky130_fd_pr__res_high_po w=1.41 l=203.5 $ 47.5 kohm, same type and width as the bias resistor
-XCP    vp    vss  sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8   $ 0.24 pF bypass
+* Refitted to the oscillator's measured gains at tt (Kp 100 MHz/V, Ki 86 MHz/V)
+* for a 4.2 MHz crossover, so that ss (Kp 83 MHz/V) stays near 3.5 MHz. The vp
+* varactor group brings about 0.5 pF of its own, which with the pump junctions
+* already puts the pole at 4 fc, so the bypass is a small MIM.
+XR1    vp    vref vss sky130_fd_pr__res_high_po w=1.41 l=70.3 $ 16.3 kohm, same type and width as the bias resistor
+XCP    vp    vss  sky130_fd_pr__cap_mim_m3_1 w=2    l=2      $ small bypass, the varactor sets the pole
 
 * ==============================================================================
 * Integral path
@@ -42,15 +42,15 @@ XMCL  out_i hold    vmid vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.2
 * preset to vmid
 XMPR  vint  preset  vmid vss sky130_fd_pr__nfet_01v8 w=10  l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ settles 30 pF to 1 mV in about 0.15 us at tt
 
-* Ci = 12 pF as six 2.0 pF units, which puts the zero near fc / 6 with the
+* Ci = 10.8 pF as six 1.8 pF units, which with the vint varactor puts the zero near fc / 6 with the
 * measured Ki. The kit's mult does not multiply a MIM capacitor, so the units
 * are repeated.
-XCI1  vint vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-XCI2  vint vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-XCI3  vint vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-XCI4  vint vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-XCI5  vint vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-XCI6  vint vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+XCI1  vint vss sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
+XCI2  vint vss sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
+XCI3  vint vss sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
+XCI4  vint vss sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
+XCI5  vint vss sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
+XCI6  vint vss sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
 
 * ==============================================================================
 * Wire load from cp
