@@ -8,7 +8,7 @@ import numpy as np
 from scipy import integrate
 
 from . import loop
-from .parameters import ModelError
+from .parameters import NOISE, ModelError
 
 LOW_HZ = 10e3
 HIGH_HZ = 100e6
@@ -84,6 +84,7 @@ def output_psd(p, frequency_hz, low_hz=LOW_HZ, high_hz=HIGH_HZ):
 
 def output_phase_noise(p, frequency_hz, low_hz=LOW_HZ, high_hz=HIGH_HZ):
     """Phase noise (dBc/Hz) at the 2.0 GHz outputs from each source, and their sum."""
+    p.require(NOISE, "the phase noise")
     carrier = p.oscillator_hz / 2
     spectra = output_psd(p, frequency_hz, low_hz, high_hz)
     spectra["total"] = sum(spectra.values())
@@ -99,6 +100,7 @@ def jitter(p, low_hz=LOW_HZ, high_hz=HIGH_HZ, points=POINTS):
     """Integrated random jitter (ps rms) at the outputs over [low_hz, high_hz],
     the total and each source's share, as an estimate from the given
     sensitivities and device noise."""
+    p.require(NOISE, "the jitter")
     if not 0 < low_hz < high_hz:
         raise ModelError("the band must be positive and rising")
     f = np.geomspace(low_hz, high_hz, points)

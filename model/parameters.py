@@ -23,8 +23,11 @@ PHASORS = (
     "vp_per_vdd",
 )
 
-# Standby and wake, needed by the relock alone
+# Groups that only some figures need, so a set may leave them out
+NOISE = ("ip_noise_a_per_rthz", "ii_noise_a_per_rthz", "pump_flicker_corner_hz", "vp_noise_v_per_rthz",
+         "vgate_noise_v_per_rthz", "oscillator_noise_dbc_per_hz", "detector_jitter_s", "output_jitter_s")
 STANDBY = ("hold_droop_v", "wake_early_s", "wake_late_s", "startup_s")
+OPTIONAL = NOISE + PHASORS + STANDBY
 
 # Fields that must be strictly positive
 POSITIVE = (
@@ -57,29 +60,29 @@ class Parameters:
     # ------------------------------------------------------------------------------
 
     # UP and DN sources together, while both are on in the reset overlap
-    ip_noise_a_per_rthz:          float
-    ii_noise_a_per_rthz:          float
-    pump_flicker_corner_hz:       float
+    ip_noise_a_per_rthz:          float = None
+    ii_noise_a_per_rthz:          float = None
+    pump_flicker_corner_hz:       float = None
     # in series with R, so it reaches vp through R and Cp
-    vp_noise_v_per_rthz:          float
+    vp_noise_v_per_rthz:          float = None
     # after vgate's own filter, seen by both varactors
-    vgate_noise_v_per_rthz:       float
+    vgate_noise_v_per_rthz:       float = None
     # (offset Hz, dBc/Hz) pairs of the free-running 4.0 GHz oscillator
-    oscillator_noise_dbc_per_hz:  tuple
-    detector_jitter_s:            float
-    output_jitter_s:              float
+    oscillator_noise_dbc_per_hz:  tuple = None
+    detector_jitter_s:            float = None
+    output_jitter_s:              float = None
 
     # ------------------------------------------------------------------------------
     # Ripple paths, phasors at ripple_hz
     # ------------------------------------------------------------------------------
 
-    pushing_hz_per_v:            complex
-    vdd_clk_per_vdd:             complex
-    output_delay_s_per_v_clk:    complex
-    output_delay_s_per_v:        complex
-    feedback_delay_s_per_v_clk:  complex
-    divider_delay_s_per_v:       complex
-    vp_per_vdd:                  complex
+    pushing_hz_per_v:            complex = None
+    vdd_clk_per_vdd:             complex = None
+    output_delay_s_per_v_clk:    complex = None
+    output_delay_s_per_v:        complex = None
+    feedback_delay_s_per_v_clk:  complex = None
+    divider_delay_s_per_v:       complex = None
+    vp_per_vdd:                  complex = None
 
     # ------------------------------------------------------------------------------
     # Standby and wake
@@ -104,7 +107,7 @@ class Parameters:
     def __post_init__(self):
         for field in dataclasses.fields(self):
             value = getattr(self, field.name)
-            if field.name in STANDBY and value is None:
+            if field.name in OPTIONAL and value is None:
                 continue
             if field.name == "oscillator_noise_dbc_per_hz":
                 points = tuple((float(offset), float(level)) for offset, level in value)
@@ -123,7 +126,7 @@ class Parameters:
             object.__setattr__(self, field.name, value)
 
         for name in POSITIVE:
-            if getattr(self, name) <= 0:
+            if getattr(self, name) is None or getattr(self, name) <= 0:
                 raise ModelError(f"{name} must be positive")
         for name in ("loop_delay_s", "ip_noise_a_per_rthz", "ii_noise_a_per_rthz", "pump_flicker_corner_hz",
                      "vp_noise_v_per_rthz", "vgate_noise_v_per_rthz", "detector_jitter_s", "output_jitter_s",
@@ -133,6 +136,8 @@ class Parameters:
         if None not in (self.wake_early_s, self.wake_late_s) and self.wake_early_s > self.wake_late_s:
             raise ModelError("wake_early_s lies after wake_late_s")
 
+        if self.oscillator_noise_dbc_per_hz is None:
+            return
         offsets = [offset for offset, _ in self.oscillator_noise_dbc_per_hz]
         levels = [level for _, level in self.oscillator_noise_dbc_per_hz]
         if len(offsets) < 2:
@@ -158,11 +163,14 @@ class Parameters:
     def tau_s(self):
         return self.r_ohm * self.cp_f
 
-    def standby(self):
-        """Raise unless every standby and wake figure is given."""
-        missing = [name for name in STANDBY if getattr(self, name) is None]
+    def require(self, names, what):
+        """Raise unless every field in names is given."""
+        missing = [name for name in names if getattr(self, name) is None]
         if missing:
-            raise ModelError(f"the relock needs {', '.join(missing)}")
+            raise ModelError(f"{what} needs {', '.join(missing)}")
+
+    def standby(self):
+        self.require(STANDBY, "the relock")
 
     def replace(self, **changes):
         return dataclasses.replace(self, **changes)
@@ -176,7 +184,9 @@ def as_dict(parameters):
     record = {}
     for field in dataclasses.fields(parameters):
         value = getattr(parameters, field.name)
-        if field.name in PHASORS:
+        if value is None:
+            pass
+        elif field.name in PHASORS:
             value = [value.real, value.imag]
         elif field.name == "oscillator_noise_dbc_per_hz":
             value = [list(point) for point in value]
@@ -191,7 +201,7 @@ def from_dict(record):
         raise ModelError(f"unknown parameters: {', '.join(sorted(unknown))}")
     values = dict(record)
     for name in PHASORS:
-        if name in values:
+        if values.get(name) is not None:
             pair = values[name]
             if not isinstance(pair, (list, tuple)) or len(pair) != 2:
                 raise ModelError(f"{name} must be a [real, imaginary] pair")

@@ -5,6 +5,7 @@
 import math
 
 from . import loop
+from .parameters import PHASORS
 
 PATHS = ("pushing", "vp", "feedback", "output", "divider")
 
@@ -16,6 +17,7 @@ def phasors(p):
     -df / (j w f0) and then meets the loop as an oscillator disturbance, and
     feedback-path delay meets it as a detector error.
     """
+    p.require(PHASORS, "the ripple sum")
     f = p.ripple_hz
     omega = 2 * math.pi * f
     oscillator_side = complex(loop.oscillator_transfer(p, f))

@@ -339,3 +339,15 @@ def test_relock_needs_the_standby_figures():
     assert model.bandwidth_mhz(p) > 0
     with pytest.raises(ModelError):
         model.relock(p)
+
+
+def test_loop_rows_need_only_the_loop_constants():
+    names = ("kp_hz_per_v", "ki_hz_per_v", "ip_a", "ii_a", "r_ohm", "cp_f", "ci_f", "reset_s", "loop_delay_s")
+    p = Parameters(**{name: BASE[name] for name in names})
+    assert model.bandwidth_mhz(p) == pytest.approx(model.bandwidth_mhz(loop_with()))
+    with pytest.raises(ModelError):
+        model.jitter(p)
+    with pytest.raises(ModelError):
+        model.ripple_pp_ps(p)
+    with pytest.raises(TypeError):
+        Parameters(**{name: BASE[name] for name in names[1:]})
