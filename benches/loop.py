@@ -1,33 +1,78 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# loop.py : settling, step runs and ten transistor cycles of the loop
+# loop.py : model bench, and the loop runs compared with it
 # ------------------------------------------------------------------------------
 
+import argparse
 import concurrent.futures
 import sys
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 
-from pllbench import closedloop, measure, oscillator, spice, tencycles  # noqa: E402
-
-
-def fit_oscillator(corner, folder):
-    """Band nearest 4.0 GHz at vmid, then the tuning surface of that band, both loaded."""
-    code, _ = oscillator.search(corner, folder)
-    points = [(vint, vp) for vint in oscillator.FIT_VINT for vp in oscillator.FIT_VP]
-    found, _, _ = oscillator.sweep(corner, folder, [code], points)
-    parameters, residual = oscillator.fit(points, found[code])
-    return code, parameters, residual
+import model  # noqa: E402
+from pllbench import closedloop, loopmodel, measure, oscillator, spice, tencycles  # noqa: E402
 
 
-def lock_setup(corner, folder, code, parameters, vint):
-    """Tuning-node loads and converter rail current of the transistor oscillator at the fitted point."""
-    loads = oscillator.tuning_loads(corner, folder / "loads", code, vint, oscillator.V_P0)
+# ------------------------------------------------------------------------------
+# Printing
+# ------------------------------------------------------------------------------
+
+def print_constants(found):
+    p = found["parameters"]
+    print(f"band_code = {found['code']}")
+    print(f"fit_residual_mhz = {found['residual'] / 1e6:.3f}")
+    print(f"lock_vint_v = {found['vint']:.4f}")
+    print(f"kp_mhz_per_v = {p.kp_hz_per_v / 1e6:.2f}")
+    print(f"ki_mhz_per_v = {p.ki_hz_per_v / 1e6:.2f}")
+    print(f"ip_ua = {p.ip_a * 1e6:.2f}")
+    print(f"ii_ua = {p.ii_a * 1e6:.2f}")
+    print(f"r_kohm = {p.r_ohm / 1e3:.3f}")
+    print(f"cp_pf = {p.cp_f * 1e12:.4f}")
+    print(f"ci_pf = {p.ci_f * 1e12:.3f}")
+    print(f"reset_ps = {p.reset_s * 1e12:.1f}")
+    print(f"loop_delay_ps = {p.loop_delay_s * 1e12:.1f}")
+
+
+def print_noise(p):
+    print(f"pushing_mhz_per_v = {p.pushing_hz_per_v.real / 1e6:.3f}")
+    print(f"vp_noise_nv_per_rthz = {p.vp_noise_v_per_rthz * 1e9:.2f}")
+    print(f"detector_jitter_ps = {p.detector_jitter_s * 1e12:.3f}")
+    for offset, level in p.oscillator_noise_dbc_per_hz:
+        print(f"oscillator_dbc_at_{offset / 1e3:.0f}khz = {level:.2f}")
+
+
+# ------------------------------------------------------------------------------
+# Model bench
+# ------------------------------------------------------------------------------
+
+def run_model(corner, folder):
+    found = loopmodel.measured(corner, folder)
+    p = found["parameters"]
+    model.save(p, corner.folder / "model.json")
+    print_constants(found)
+    print_noise(p)
+    print("# random jitter is an estimate from simulated sensitivities and device noise")
+    for line in model.report(p):
+        print(line)
+    worst = model.spread(p)
+    print(f"spread_bandwidth_low_mhz = {worst['bandwidth_low_mhz']:.3f}")
+    print(f"spread_bandwidth_high_mhz = {worst['bandwidth_high_mhz']:.3f}")
+    print(f"spread_margin_deg = {worst['phase_margin_low_deg']:.2f}")
+
+
+# ------------------------------------------------------------------------------
+# Loop bench
+# ------------------------------------------------------------------------------
+
+def lock_setup(corner, folder, code, surface, vint, found):
+    """Tuning-node loads from the model's block runs, and the converter rail current."""
     rail = oscillator.rail_current(corner, folder / "rail", code, vint, oscillator.V_P0)
-    return closedloop.Setup(parameters, loads, rail)
+    return closedloop.Setup(surface, found["loads"], rail)
 
 
 def settle_and_steps(corner, folder, setup):
@@ -40,27 +85,30 @@ def settle_and_steps(corner, folder, setup):
     return data, errors, mean, spread, cycles, phase, frequency
 
 
-def main():
-    corner = spice.Corner()
-    folder = corner.folder / "loop"
+def model_steps(p, cycles):
+    """The model's phase and frequency step responses, aligned with the transistor runs.
 
-    code, parameters, residual = fit_oscillator(corner, folder / "osc")
-    vint = oscillator.solve_vint(parameters, oscillator.V_P0)
-    setup = lock_setup(corner, folder, code, parameters, vint)
-    print(f"band_code = {code}")
-    print(f"fit_residual_mhz = {residual / 1e6:.3f}")
-    print(f"fit_kp_mhz_per_v = {parameters['k_p'] / 1e6:.2f}")
-    print(f"fit_ki_mhz_per_v = {parameters['k_i'] / 1e6:.2f}")
-    print(f"load_vp_ff = {setup.loads['c_vp'] * 1e15:.1f}")
-    print(f"load_vint_ff = {setup.loads['c_vint'] * 1e15:.1f}")
+    The frequency step's first transistor comparison is the first shortened
+    period, which is the model's second.
+    """
+    phase = model.phase_step(p, cycles=cycles).errors_s
+    frequency = model.frequency_step(p, cycles=cycles + 1).errors_s[1:]
+    return phase, frequency
+
+
+def run_loop(corner, folder):
+    found = loopmodel.measured(corner, folder, with_noise=False)
+    p, code, vint = found["parameters"], found["code"], found["vint"]
+    print_constants(found)
+    setup = lock_setup(corner, folder, code, found["surface"], vint, found["found"])
     print(f"rail_current_ma = {setup.rail_current * 1e3:.3f}")
 
-    # the loop runs and the transistor cycles are independent
+    # the behavioural loop runs and the transistor cycles are independent
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         looped = pool.submit(settle_and_steps, corner, folder, setup)
         transistor = pool.submit(tencycles.run, corner, folder / "ten", code, vint)
         data, errors, mean, spread, cycles, phase, frequency = looped.result()
-        found = transistor.result()
+        ten = transistor.result()
 
     # settling
     print(f"settle_cycles = {cycles}")
@@ -73,20 +121,34 @@ def main():
 
     # reference spur from the tuning-node ripple at lock
     start = data["time"][-1] - 4 * closedloop.PERIOD
-    ripple = [(measure.tone_amplitude(data["time"], data["v(vp)"], closedloop.REFERENCE, start, 3), parameters["k_p"]),
-              (measure.tone_amplitude(data["time"], data["v(vint)"], closedloop.REFERENCE, start, 3), parameters["k_i"])]
+    ripple = [(measure.tone_amplitude(data["time"], data["v(vp)"], closedloop.REFERENCE, start, 3), p.kp_hz_per_v),
+              (measure.tone_amplitude(data["time"], data["v(vint)"], closedloop.REFERENCE, start, 3), p.ki_hz_per_v)]
     print(f"spur_dbc = {measure.spur_dbc(ripple, closedloop.REFERENCE):.1f}")
 
-    # step runs
-    for name, (step_errors, swing) in (("phase", phase), ("frequency", frequency)):
-        peak = step_errors[np.argmax(np.abs(step_errors - mean))]
+    # step runs against the model, each from its own lock error
+    expected = model_steps(p, closedloop.STEP_CYCLES)
+    for name, (step_errors, swing), predicted in zip(("phase", "frequency"), (phase, frequency), expected):
+        response = step_errors - mean
+        peak = response[np.argmax(np.abs(response))]
         print(f"{name}_step_vp_swing_v = {swing:.4f}")
         print(f"{name}_step_peak_error_ps = {peak * 1e12:.1f}")
+        print(f"{name}_step_error_pct = {model.agreement_pct(predicted, response):.2f}")
 
     # ten transistor cycles
     print(f"start_vint_v = {vint:.4f}")
-    for line in tencycles.report(found):
+    for line in tencycles.report(ten):
         print(line)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("stage", choices=("model", "loop"))
+    arguments = parser.parse_args()
+    corner = spice.Corner()
+    if arguments.stage == "model":
+        run_model(corner, corner.folder / "model")
+    else:
+        run_loop(corner, corner.folder / "loop")
 
 
 if __name__ == "__main__":

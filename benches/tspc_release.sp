@@ -36,10 +36,12 @@ vref ref_s 0 pulse(0 {vdd} {tref0} 100p 100p 3.9n 8n)
 rref ref_s ref 100
 cref ref 0 10f
 
-xtspc vc_ts 0 clk ref arm fb tspc_div16
+xtspc vc_ts 0 clk ref arm 0 fb run hold_lpf tspc_div16
 
-* detector input, two gates and 20 fF of wire
-cfb fb 0 25f
+* detector input, two gates and 20 fF of wire; detector enable and filter hold
+cfb   fb       0 25f
+crun  run      0 15f
+chold hold_lpf 0 30f
 
 .tran 5p 22n 0 5p
 
@@ -62,9 +64,11 @@ while k < 10
   meas tran fb2  when v(fb)=v(vhalf) rise=1 td=$&w
   meas tran tc1  when v(clk)=v(vhalf) rise=1 td=10n
   meas tran tc2  when v(clk)=v(vhalf) rise=9 td=10n
+  meas tran trun when v(run)=v(vhalf) rise=1 td=$&tref
   let division_clk = (fb2 - fb1)/((tc2 - tc1)/8)
   let offsets[k] = 1e9*(fb1 - tref - 8n)
-  print k division_clk offsets[k]
+  let run_delay_ns = 1e9*(trun - tref)
+  print k division_clk offsets[k] run_delay_ns
   let k = k + 1
 end
 

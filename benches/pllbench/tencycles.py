@@ -2,81 +2,115 @@
 # tencycles.py : ten reference cycles of the loop on transistors
 # ------------------------------------------------------------------------------
 
+import concurrent.futures
 import os
 from pathlib import Path
 
 import numpy as np
 
 from . import measure, oscillator, spice
-from .closedloop import EDGE, FIRST_EDGE, PERIOD, RATIO, SOURCE_OHMS, edges_of, reference_pwl
+from .closedloop import EDGE, FIRST_EDGE, PERIOD, RATIO, SOURCE_OHMS
 
-RELEASE_EDGE = 2
+TOP = Path(__file__).resolve().parents[2] / "circuits" / "pll_top.sp"
+LANE_LOAD = "100f"
 KICK = 1e-9
 WARM = 8e-9
-TEN_ERROR = 100e-12
+STEP = 5e-12
+
+# The logic launches arm from its clock, one reference edge ahead of the
+# release, through the output resistance of a small flop.
+ARM_DELAY = 1e-9
+ARM_OHMS = 1000
+
+RELEASE_EDGE = 2
 TEN_CYCLES = 10
-TEN_STEP = 5e-12
-ENABLE_DELAY = 5.5e-9
-LANE_LOAD = "100f"
-TOP = Path(__file__).resolve().parents[2] / "circuits" / "pll_top.sp"
+START_ERROR = 100e-12
+PROBE_TAIL = 2e-9
+
+# A loop that acts moves the tenth comparison by tens of ps against its
+# open-loop twin. Less than this is taken as no correction.
+CORRECTION_FLOOR = 10e-12
 
 
-def ten_deck(corner, code, vint, shift, stop, clkbuf):
-    """pll_top from vint, released on a reference edge; later edges shifted by shift."""
-    release = FIRST_EDGE + RELEASE_EDGE * PERIOD
-    edges = [FIRST_EDGE + index * PERIOD for index in range(RELEASE_EDGE + 1)]
-    edges += [release + shift + index * PERIOD for index in range(1, int(round((stop - release) / PERIOD)) + 1)]
-    edges = [edge for edge in edges if edge + PERIOD / 2 + EDGE < stop]
-    arm = release - PERIOD / 2
-    # The TSPC holds fb high until about 4 ns after release, so the detector is
-    # enabled once fb has fallen and before its first rising edge.
-    enable = release + ENABLE_DELAY
+# ==============================================================================
+# Deck
+# ==============================================================================
+
+def top_deck(corner, title, code, vint, edges, release, stop, clkbuf, hold=False, arm=None):
+    """pll_top with a running oscillator, armed one reference edge before release.
+
+    edges are the rising reference edges. hold keeps the detector off and vint
+    isolated for the whole run, which makes the open-loop twin.
+    """
+    arm = release - PERIOD + ARM_DELAY if arm is None else arm
     bits = oscillator.bands(code)
     # The first Newton step from zero puts tens of kV on a varactor's internal
-    # node, where the kit model's log(cosh()) overflows. Starting with gmin
-    # stepping avoids that step.
+    # node, where the kit model's log(cosh()) overflows. Gmin stepping avoids
+    # that step. With vp free on the filter, gmin stepping itself overflowed
+    # in some runs, so vp is held at vref's nominal value for the operating
+    # point only.
     body = [
         ".option method=trap trtol=1 noopiter",
         "vdd vdd 0 {vdd}",
         "vlane lane 0 {vdd}",
         "ven en 0 {vdd}",
-        f"vpden pd_en 0 pwl(0 0 {enable:.6e} 0 {enable + EDGE:.6e} {{vdd}})",
+        "vvcoen vco_en 0 {vdd}",
         "vrst rst 0 pwl(0 {vdd} 0.3n {vdd} 0.35n 0)",
-        f"varm arm 0 pwl(0 0 {arm:.6e} 0 {arm + EDGE:.6e} {{vdd}})",
-        "vhold hold 0 0",
+        f"varmsrc armsrc 0 pwl(0 0 {arm:.6e} 0 {arm + EDGE:.6e} {{vdd}})",
+        f"rarm armsrc arm {ARM_OHMS}",
+        f"vhold hold 0 {'{vdd}' if hold else '0'}",
         "vpreset preset 0 0",
-        f"vrefsrc refsrc 0 {reference_pwl(edges, stop)}",
+        f"vrefsrc refsrc 0 {reference_wave(edges, stop)}",
         f"rref refsrc ref {SOURCE_OHMS}",
     ]
     body += [f"vband{5 - index} band{5 - index} 0 {{{bit}*vdd}}" for index, bit in enumerate(bits)]
     body += [
-        "xpll vdd 0 ref en pd_en rst arm hold preset band5 band4 band3 band2 band1 band0 "
-        "clk_0 clk_90 clk_180 clk_270 fb vp vint pll_top",
+        "xpll vdd 0 ref en vco_en rst arm hold preset band5 band4 band3 band2 band1 band0 "
+        "clk_0 clk_90 clk_180 clk_270 fb run vp vint pll_top",
         f"ikick xpll.d_p xpll.d_n pulse(0 200u {KICK:.3e} 20p 20p 200p 1)",
     ]
     for phase in ("clk_0", "clk_90", "clk_180", "clk_270"):
         body += [f"xload_{phase} {phase} 0 0 lane lane out_{phase} sky130_fd_sc_hd__clkbuf_16",
                  f"cwire_{phase} {phase} 0 {LANE_LOAD}"]
     body += [
-        f".ic v(vint)={vint:.6f}",
-        ".save v(ref) v(fb) v(vp) v(vint) v(xpll.d_p) v(xpll.d_n) i(vdd)",
-        f".tran {TEN_STEP} {stop:.6e} 0 {TEN_STEP}",
+        f".ic v(vint)={vint:.6f} v(vp)={VP_START}",
+        NODESET,
+        ".save v(ref) v(fb) v(run) v(vp) v(vint) v(xpll.d_p) v(xpll.d_n) i(vdd)",
+        f".tran {STEP} {stop:.6e} 0 {STEP}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "run",
         "let dd = v(xpll.d_p) - v(xpll.d_n)",
-        "wrdata ten.txt v(ref) v(fb) v(vp) v(vint) dd i(vdd)",
+        "wrdata top.txt v(ref) v(fb) v(run) v(vp) v(vint) dd i(vdd)",
         ".endc",
     ]
-    return spice.deck(corner, "ten reference cycles on transistors", "\n".join(body), [TOP, clkbuf])
+    return spice.deck(corner, title, "\n".join(body), [TOP, clkbuf])
 
 
-def average(time, value):
-    """Time average of a waveform on a non-uniform time step."""
-    if time.size < 2 or time[-1] <= time[0]:
-        raise measure.MeasureError("the averaging window is empty")
-    return float(np.trapezoid(value, time) / (time[-1] - time[0]))
+def reference_wave(edges, stop, high="{vdd}"):
+    """A CMOS reference rising at each edge with 50 ps edges, half a period high, cut at stop."""
+    points = [(0.0, "0")]
+    for edge in sorted(edges):
+        for time, level in ((edge, "0"), (edge + EDGE, high), (edge + PERIOD / 2, high), (edge + PERIOD / 2 + EDGE, "0")):
+            if time >= stop:
+                break
+            if time <= points[-1][0]:
+                raise measure.MeasureError("reference edges closer than a pulse")
+            points.append((time, level))
+    points.append((stop, points[-1][1]))
+    return "pwl(" + " ".join(f"{time:.6e} {level}" for time, level in points) + ")"
+
+
+VP_START = 0.9
+NODESET = ".nodeset v(xpll.vref)=0.9 v(xpll.vgate)=0.85"
+
+COLUMNS = ["time", "v(ref)", "v(fb)", "v(run)", "v(vp)", "v(vint)", "dd", "i(vdd)"]
+
+
+def run_top(text, folder):
+    spice.run(text, folder, "top")
+    return spice.table(Path(folder) / "top.txt", COLUMNS)
 
 
 def clkbuf_file(folder, pdk_root):
@@ -90,43 +124,145 @@ def clkbuf_file(folder, pdk_root):
     return path
 
 
-def ten_figures(data, vdd, release):
-    """Divide ratio, first and later errors, correction sign and power over the compared cycles."""
-    time = data["time"]
-    ref, fb = edges_of(data, vdd / 2, float(np.max(data["v(fb)"])) / 2)
-    ref = ref[ref > release + PERIOD / 2]
-    oscillator_edges = measure.crossings(time, data["dd"], 0.0, "rise")
-    fb_after = fb[fb > release]
-    if fb_after.size < 3:
-        raise measure.MeasureError(f"only {fb_after.size} feedback edges after release")
-    counts = [measure.cycles_between(oscillator_edges, first, second) for first, second in zip(fb_after[:-1], fb_after[1:])]
-    ratio = max(counts, key=lambda count: abs(count - RATIO))
-    _, errors = measure.phase_errors(ref, fb_after, PERIOD)
-    window = (time >= ref[0]) & (time <= ref[min(len(ref), TEN_CYCLES) - 1])
-    power = -average(time[window], data["i(vdd)"][window]) * vdd
-    return ratio, counts, errors, power
+# ==============================================================================
+# Measures
+# ==============================================================================
 
+def average(time, value):
+    """Time average of a waveform on a non-uniform time step."""
+    if time.size < 2 or time[-1] <= time[0]:
+        raise measure.MeasureError("the averaging window is empty")
+    return float(np.trapezoid(value, time) / (time[-1] - time[0]))
+
+
+def feedback_edges(data, release):
+    """Rising fb edges from half a period after release on, at half of fb's swing."""
+    fb = measure.crossings(data["time"], data["v(fb)"], float(np.max(data["v(fb)"])) / 2, "rise")
+    return fb[fb > release + PERIOD / 2]
+
+
+def reference_edges(data, vdd, release):
+    ref = measure.crossings(data["time"], data["v(ref)"], vdd / 2, "rise")
+    return ref[ref > release + PERIOD / 2]
+
+
+def comparisons(ref, fb, count):
+    """fb minus ref for the first count reference edges after release, in order.
+
+    Every one of those edges must have its own feedback edge within half a
+    period, otherwise the edges are paired wrongly and the run fails.
+    """
+    if len(ref) < count:
+        raise measure.MeasureError(f"{len(ref)} reference edges after release, {count} needed")
+    times, errors = measure.phase_errors(ref[:count], fb, PERIOD)
+    if len(times) != count:
+        raise measure.MeasureError(f"only {len(times)} of {count} reference edges have a feedback edge")
+    return errors
+
+
+def divide_ratio(oscillator_edges, fb):
+    """Oscillator cycles in each feedback cycle, and the count furthest from RATIO."""
+    if len(fb) < 2:
+        raise measure.MeasureError(f"{len(fb)} feedback edges, two or more needed for a count")
+    counts = [measure.cycles_between(oscillator_edges, first, second) for first, second in zip(fb[:-1], fb[1:])]
+    return max(counts, key=lambda count: abs(count - RATIO)), counts
+
+
+def correction(closed, open_loop, floor=CORRECTION_FLOOR):
+    """+1 when the loop pulls the error toward zero against its open-loop twin, else -1.
+
+    Both runs share the start, so their first errors must agree. The pull is
+    the last closed-loop error less the twin's, and it must oppose the first
+    error by at least floor.
+    """
+    closed = np.asarray(closed, dtype=float)
+    open_loop = np.asarray(open_loop, dtype=float)
+    if closed.size < 3 or closed.size != open_loop.size:
+        raise measure.MeasureError("the closed run and its twin need three or more comparisons each, equal in number")
+    if not (np.all(np.isfinite(closed)) and np.all(np.isfinite(open_loop))):
+        raise measure.MeasureError("an error is not a number")
+    if closed[0] == 0:
+        raise measure.MeasureError("the first error is zero, so no correction is owed")
+    if abs(closed[0] - open_loop[0]) > floor / 2:
+        raise measure.MeasureError("the closed run and its twin do not share their first error")
+    pull = float(closed[-1] - open_loop[-1])
+    sign = 1 if pull * closed[0] < 0 and abs(pull) >= floor else -1
+    return sign, pull
+
+
+# ==============================================================================
+# Runs
+# ==============================================================================
 
 def run(corner, folder, code, vint):
-    """A short run finds the first error with no shift; the full run shifts later ref edges to make it 100 ps."""
+    """A short open-loop probe, then the open-loop twin and the late and early closed runs side by side.
+
+    The detector is off in the twin, so its feedback edges do not depend on the
+    reference after release. Its own errors against the shifted reference of
+    each case are the twin of that case.
+    """
+    folder = Path(folder)
     clkbuf = clkbuf_file(folder, os.environ["PDK_ROOT"])
     release = FIRST_EDGE + RELEASE_EDGE * PERIOD
-    columns = ["time", "v(ref)", "v(fb)", "v(vp)", "v(vint)", "dd", "i(vdd)"]
+    stop = release + (TEN_CYCLES + 1.3) * PERIOD + START_ERROR
+    before = [FIRST_EDGE + index * PERIOD for index in range(RELEASE_EDGE + 1)]
 
-    probe_stop = release + PERIOD + 2e-9
-    spice.run(ten_deck(corner, code, vint, 0.0, probe_stop, clkbuf), folder / "probe", "ten")
-    probe = spice.table(folder / "probe" / "ten.txt", columns)
-    start = WARM
-    frequency = measure.frequency(probe["time"], probe["dd"], 0.0, start=start, stop=release)
-    _, fb = edges_of(probe, corner.vdd / 2, max(probe["v(fb)"]) / 2)
-    first = fb[fb > release + PERIOD / 2]
+    def edges(shift):
+        return before + [release + shift + index * PERIOD for index in range(1, TEN_CYCLES + 3)]
+
+    probe = run_top(top_deck(corner, "ten cycles, open-loop probe", code, vint, edges(0.0), release,
+                             release + PERIOD + PROBE_TAIL, clkbuf, hold=True), folder / "probe")
+    first = feedback_edges(probe, release)
     if first.size == 0:
         raise measure.MeasureError("no feedback edge one period after release")
-    natural = first[0] - (release + PERIOD)
-    shift = natural - TEN_ERROR
+    natural = float(comparisons(reference_edges(probe, corner.vdd, release), first, 1)[0])
 
-    stop = release + (TEN_CYCLES + 1.3) * PERIOD + shift
-    spice.run(ten_deck(corner, code, vint, shift, stop, clkbuf), folder / "full", "ten")
-    data = spice.table(folder / "full" / "ten.txt", columns)
-    ratio, counts, errors, power = ten_figures(data, corner.vdd, release)
-    return frequency, natural, ratio, counts, errors, power, data
+    cases = {"late": natural - START_ERROR, "early": natural + START_ERROR}
+    jobs = {"twin": top_deck(corner, "ten cycles, open-loop twin", code, vint, edges(0.0), release,
+                             stop + START_ERROR, clkbuf, hold=True)}
+    jobs.update({name: top_deck(corner, f"ten cycles, {name}", code, vint, edges(shift), release, stop, clkbuf)
+                 for name, shift in cases.items()})
+    with concurrent.futures.ThreadPoolExecutor(max_workers=spice.WORKERS) as pool:
+        futures = {name: pool.submit(run_top, text, folder / name) for name, text in jobs.items()}
+        closed = {name: future.result() for name, future in futures.items()}
+    twin_fb = feedback_edges(closed.pop("twin"), release)
+
+    found = {"natural": natural}
+    for name, shift in cases.items():
+        data = closed[name]
+        ref = reference_edges(data, corner.vdd, release)
+        fb = feedback_edges(data, release)
+        errors = comparisons(ref, fb, TEN_CYCLES)
+        twin_errors = comparisons(ref, twin_fb, TEN_CYCLES)
+        sign, pull = correction(errors, twin_errors)
+        oscillator_edges = measure.crossings(data["time"], data["dd"], 0.0, "rise")
+        ratio, counts = divide_ratio(oscillator_edges, fb[:TEN_CYCLES + 1])
+        window = (data["time"] >= ref[0]) & (data["time"] <= ref[TEN_CYCLES - 1])
+        power = -average(data["time"][window], data["i(vdd)"][window]) * corner.vdd
+        start = measure.frequency(data["time"], data["dd"], 0.0, start=WARM, stop=release) - oscillator.TARGET
+        found[name] = {"errors": errors, "twin": twin_errors, "sign": sign, "pull": pull, "start": start,
+                       "ratio": ratio, "counts": counts, "power": power, "data": data}
+    return found
+
+
+def report(found):
+    """The figures of the ten cycles as name = value lines, and the cycle errors as notes."""
+    late, early = found["late"], found["early"]
+    ratio = max((late["ratio"], early["ratio"]), key=lambda count: abs(count - RATIO))
+    start = max((late["start"], early["start"]), key=abs)
+    lines = [
+        f"start_error_mhz = {start / 1e6:+.3f}",
+        f"release_error_ps = {found['natural'] * 1e12:.1f}",
+        f"divide_ratio = {ratio}",
+    ]
+    for name, case in (("late", late), ("early", early)):
+        lines += [
+            f"{name} start error mhz {case['start'] / 1e6:+.3f}, first error ps {case['errors'][0] * 1e12:+.1f}",
+            f"{name} cycle errors ps: " + " ".join(f"{value * 1e12:.1f}" for value in case["errors"]),
+            f"{name} twin errors ps: " + " ".join(f"{value * 1e12:.1f}" for value in case["twin"]),
+            f"correction_pull_{name}_ps = {case['pull'] * 1e12:.1f}",
+            f"correction_sign_{name} = {case['sign']}",
+        ]
+    both = 1 if late["sign"] == 1 and early["sign"] == 1 else -1
+    lines += [f"correction_sign = {both}", f"power_mw = {late['power'] * 1e3:.3f}"]
+    return lines

@@ -1,0 +1,128 @@
+# ------------------------------------------------------------------------------
+# loopmodel.py : model parameters from the block runs
+# ------------------------------------------------------------------------------
+
+import concurrent.futures
+import math
+
+import model
+
+from . import loopconst, noise, oscillator, ripple
+
+# Full-swing points of the gains, as in the osc bench
+VP_LOW, VP_HIGH = 0.70, 1.10
+VINT_LOW, VINT_HIGH = 0.50, 1.20
+# vref's noise is not white, and the loop sees it near its own bandwidth
+VP_NOISE_POINT = "1mhz"
+NOISE_OFFSETS = {"100khz": 1e5, "1mhz": 1e6, "10mhz": 1e7}
+OUTPUT_NETS = ("xclkfb_x_p", "xclkfb_z", "clk_fb")
+
+
+# ------------------------------------------------------------------------------
+# Oscillator fit
+# ------------------------------------------------------------------------------
+
+def fit_oscillator(corner, folder):
+    """Band nearest 4.0 GHz at vmid, then the tuning surface of that band, both loaded."""
+    code, _ = oscillator.search(corner, folder)
+    points = [(vint, vp) for vint in oscillator.FIT_VINT for vp in oscillator.FIT_VP]
+    found, _, _ = oscillator.sweep(corner, folder, [code], points)
+    parameters, residual = oscillator.fit(points, found[code])
+    return code, parameters, residual
+
+
+def full_swing_gains(surface, vint):
+    """Kp across vp 0.7 V to 1.1 V at the lock vint, and Ki across the vint window at vref."""
+    kp = (oscillator.surface(surface, vint, VP_HIGH) - oscillator.surface(surface, vint, VP_LOW)) / (VP_HIGH - VP_LOW)
+    ki = ((oscillator.surface(surface, VINT_HIGH, oscillator.V_P0) - oscillator.surface(surface, VINT_LOW, oscillator.V_P0))
+          / (VINT_HIGH - VINT_LOW))
+    return kp, ki
+
+
+# ------------------------------------------------------------------------------
+# Block runs
+# ------------------------------------------------------------------------------
+
+def run_blocks(jobs, workers=3):
+    """Run {name: (function, arguments)} side by side; returns {name: result}."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {name: pool.submit(function, *arguments) for name, (function, arguments) in jobs.items()}
+        return {name: future.result() for name, future in futures.items()}
+
+
+def loop_jobs(corner, folder, code, vint):
+    vp = oscillator.V_P0
+    return {
+        "loads":  (oscillator.tuning_loads, (corner, folder / "loads", code, vint, vp)),
+        "filter": (loopconst.filter_values, (corner, folder / "filter")),
+        "pumps":  (noise.pump_noise, (corner, folder / "pumps")),
+        "reset":  (loopconst.reset_width, (corner, folder / "reset")),
+        "delay":  (loopconst.loop_delay, (corner, folder / "delay", code, vint, vp)),
+    }
+
+
+def noise_jobs(corner, folder, code, vint):
+    vp = oscillator.V_P0
+    return {
+        "vp_noise":   (noise.filter_noise, (corner, folder / "filter_noise")),
+        "oscillator": (noise.oscillator_noise, (corner, folder / "oscillator_noise", code, vint, vp)),
+        "detector":   (noise.detector_noise, (corner, folder / "detector_noise")),
+        "pushing":    (oscillator.pushing, (corner, folder / "pushing", code, vint, vp)),
+        "ripple":     (ripple.paths, (corner, folder / "ripple")),
+    }
+
+
+def loop_constants(surface, vint, found):
+    """The loop constants of the model from the fit and the block runs."""
+    kp, ki = full_swing_gains(surface, vint)
+    pumps = found["pumps"]
+    return {
+        "kp_hz_per_v":  kp,
+        "ki_hz_per_v":  ki,
+        "ip_a":         (pumps["p_up_a"] + pumps["p_dn_a"]) / 2,
+        "ii_a":         (pumps["i_up_a"] + pumps["i_dn_a"]) / 2,
+        "r_ohm":        found["filter"]["r_ohm"],
+        "cp_f":         found["filter"]["cp_f"] + found["loads"]["c_vp"],
+        "ci_f":         found["filter"]["ci_f"] + found["loads"]["c_vint"],
+        "reset_s":      found["reset"],
+        "loop_delay_s": found["delay"],
+    }
+
+
+def noise_and_ripple(found):
+    """The noise sources and ripple paths of the model from the block runs."""
+    pumps, filtered, oscillator_noise, detector = found["pumps"], found["vp_noise"], found["oscillator"], found["detector"]
+    paths = found["ripple"]
+    return {
+        "ip_noise_a_per_rthz":         math.sqrt(pumps["p_white_density"]),
+        "ii_noise_a_per_rthz":         math.sqrt(pumps["i_white_density"]),
+        "pump_flicker_corner_hz":      max(pumps["p_flicker_corner_hz"], pumps["i_flicker_corner_hz"]),
+        "vp_noise_v_per_rthz":         math.sqrt(filtered[f"vp_density_{VP_NOISE_POINT}"]),
+        "vgate_noise_v_per_rthz":      math.sqrt(filtered[f"vgate_density_{VP_NOISE_POINT}"]),
+        "oscillator_noise_dbc_per_hz": tuple((offset, oscillator_noise[f"l_dbc_{label}"])
+                                             for label, offset in NOISE_OFFSETS.items()),
+        "detector_jitter_s":           detector["jitter_s"],
+        "output_jitter_s":             math.sqrt(sum(detector[f"{net}_jitter_s"] ** 2 for net in OUTPUT_NETS)),
+        "pushing_hz_per_v":            complex(found["pushing"]),
+        "vdd_clk_per_vdd":             paths["vdd_clk"],
+        "output_delay_s_per_v_clk":    paths["output_per_vdd_clk"],
+        "output_delay_s_per_v":        paths["common_mode"],
+        "feedback_delay_s_per_v_clk":  paths["feedback_per_vdd_clk"],
+        "divider_delay_s_per_v":       paths["divider"],
+        "vp_per_vdd":                  paths["vp"],
+    }
+
+
+def measured(corner, folder, with_noise=True):
+    """Fit, band, lock vint, the model's parameter set and the raw block figures."""
+    code, surface, residual = fit_oscillator(corner, folder / "osc")
+    vint = oscillator.solve_vint(surface, oscillator.V_P0)
+    jobs = loop_jobs(corner, folder, code, vint)
+    if with_noise:
+        jobs.update(noise_jobs(corner, folder, code, vint))
+    found = run_blocks(jobs)
+    values = loop_constants(surface, vint, found)
+    if with_noise:
+        values.update(noise_and_ripple(found))
+    return {"code": code, "surface": surface, "residual": residual, "vint": vint,
+            "parameters": model.Parameters(**values), "found": found}
