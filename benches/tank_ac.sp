@@ -22,8 +22,12 @@ tank_ac : drain impedance of the class-F tank loaded by the oscillator
 * ------------------------------------------------------------------------------
 vsup   vdd    0    {vdd}
 vvss   vss    0    0
-ibias  vdd    ib   50u
-vgt    vg     0    0.85
+* bias cell on its own supply, so that i(vsup) is the oscillator's alone
+vsupb  vddb   0    {vdd}
+xbias  vddb vss vddb ib_cp ib_cml ib_buf ib vref vmid vg bias
+xdcp   ib_cp  ib_cp  vss vss sky130_fd_pr__nfet_01v8 w=4  l=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+xdcml  ib_cml ib_cml vss vss sky130_fd_pr__nfet_01v8 w=4  l=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+xdbuf  ib_buf ib_buf vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=6 ad=3.48 as=4.06 pd=25.38 ps=29.44
 vprop  vp     0    {vpv}
 vintg  vint   0    {vintv}
 ven    en     0    0
@@ -42,11 +46,14 @@ itn    0      d_n  dc 0 ac 0.5 180
 * ------------------------------------------------------------------------------
 * Oscillator, tank and divider input load
 * ------------------------------------------------------------------------------
-xvco   vdd vss en b5 b4 b3 b2 b1 b0 vp vint vg ib d_p d_n g_p g_n vco
-xtank  d_p d_n g_p g_n vdd vdd tank
+xvco   vdd vss en b5 b4 b3 b2 b1 b0 vp vint vg ib d_p d_n g_p g_n ct_g vco
+xtank  d_p d_n g_p g_n vdd ct_g vss tank
 cldp   d_p    0    30f
 cldn   d_n    0    30f
 
+* The first Newton step of the operating point overflows the varactor
+* model's log(cosh) with the bias cell in place, so gmin stepping starts at once.
+.option noopiter
 .ac lin 3801 1g 20g
 
 .control

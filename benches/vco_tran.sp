@@ -23,8 +23,12 @@ vco_tran : start-up, frequency and peak voltages of the class-F oscillator
 * ------------------------------------------------------------------------------
 vsup   vdd    0    {vdd}
 vvss   vss    0    0
-ibias  vdd    ib   50u
-vgt    vg     0    0.85
+* bias cell on its own supply, so that i(vsup) is the oscillator's alone
+vsupb  vddb   0    {vdd}
+xbias  vddb vss vddb ib_cp ib_cml ib_buf ib vref vmid vg bias
+xdcp   ib_cp  ib_cp  vss vss sky130_fd_pr__nfet_01v8 w=4  l=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+xdcml  ib_cml ib_cml vss vss sky130_fd_pr__nfet_01v8 w=4  l=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+xdbuf  ib_buf ib_buf vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=6 ad=3.48 as=4.06 pd=25.38 ps=29.44
 vprop  vp     0    {vpv}
 vintg  vint   0    {vintv}
 ven    en     0    {vdd}
@@ -49,14 +53,15 @@ ikick  d_n    d_p  pulse(0 100u 0.3n 20p 20p 50p 1)
 * ------------------------------------------------------------------------------
 * Oscillator, tank and divider input load
 * ------------------------------------------------------------------------------
-xvco   vdd vss en b5 b4 b3 b2 b1 b0 vp vint vg ib d_p d_n g_p g_n vco
-xtank  d_p d_n g_p g_n vdd vdd tank
+xvco   vdd vss en b5 b4 b3 b2 b1 b0 vp vint vg ib d_p d_n g_p g_n ct_g vco
+xtank  d_p d_n g_p g_n vdd ct_g vss tank
 cldp   d_p    0    30f
 cldn   d_n    0    30f
 
 * Tighter truncation control keeps ngspice from a Newton step that overflows
-* the varactor model's log(cosh) at a 5 ps maximum step.
-.option method=trap trtol=1
+* the varactor model's log(cosh) at a 5 ps maximum step, and noopiter starts
+* the operating point with gmin stepping for the same reason.
+.option method=trap trtol=1 noopiter
 .tran 5p {tstop} 0 5p
 
 .control

@@ -171,11 +171,25 @@ XCM2 vmid vss sky130_fd_pr__cap_mim_m3_1 w=71 l=71
 C_vmid vmid vss 100f
 
 * ------------------------------------------------------------------------------
+* Varactor midpoint replica
+* ------------------------------------------------------------------------------
+* The varactor's C-V midpoint moves 0.11 V with the process corner and not
+* with temperature. This LVT PMOS diode sits near its zero-temperature-
+* coefficient density, but its current follows the R2 corner, which cancels
+* most of the threshold shift (vgate 1.28 V to 1.35 V over corners). The level
+* sits 0.15 V above the tt midpoint, where the full-swing gain depends least
+* on it. The mirror is not cascoded, because nrep reaches 1.45 V at 1.71 V.
+XMP9 nrep vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMV1 vss vss nrep nrep sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 12.5 uA through about 6.3 kohm, 80 mV
+XRV  nrep nvg vss sky130_fd_pr__res_high_po w=1.41 l=27
+XMV2 nvg vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ------------------------------------------------------------------------------
 * vgate filter
 * ------------------------------------------------------------------------------
-* 500 kohm and 10 pF, corner near 32 kHz. Fed from the divider tap, not from
-* vmid, so a preset step never reaches the varactors.
-XRG  ntap vgate vss sky130_fd_pr__res_xhigh_po w=0.69 l=158
+* 500 kohm and 10 pF, corner near 32 kHz
+XRG  nvg vgate vss sky130_fd_pr__res_xhigh_po w=0.69 l=158
 XCG  vgate vss sky130_fd_pr__cap_mim_m3_1 w=71 l=71
 * wire load to the oscillator
 C_vgate vgate vss 100f

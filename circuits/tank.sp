@@ -6,7 +6,7 @@
 * loss of a half is half the coil's reactance at 4.0 GHz over coil_q, so that
 * each coil's differential Q at 4.0 GHz is the corner's coil_q.
 
-.subckt tank d_p d_n g_p g_n ct_d ct_g
+.subckt tank d_p d_n g_p g_n ct_d ct_g vss
 
 * ------------------------------------------------------------------------------
 * Coil values
@@ -43,9 +43,9 @@ lp2  ct_d  pb    {lph}
 rp2  pb    d_n   {rph}
 
 cpe1 d_p   pe1   {cpend}
-rpe1 pe1   0     {rend}
+rpe1 pe1   vss   {rend}
 cpe2 d_n   pe2   {cpend}
-rpe2 pe2   0     {rend}
+rpe2 pe2   vss   {rend}
 
 * ------------------------------------------------------------------------------
 * Secondary, g_p to ct_g to g_n
@@ -56,9 +56,9 @@ ls2  ct_g  sb    {lsh}
 rs2  sb    g_n   {rsh}
 
 cse1 g_p   se1   {csend}
-rse1 se1   0     {rend}
+rse1 se1   vss   {rend}
 cse2 g_n   se2   {csend}
-rse2 se2   0     {rend}
+rse2 se2   vss   {rend}
 
 * ------------------------------------------------------------------------------
 * Coupling

@@ -2,27 +2,29 @@
 * vco.sp : class-F core, switched bank and varactors
 * ------------------------------------------------------------------------------
 
-* Both centre taps of the tank go to vdd at the top level: ct_d feeds the
-* drains and ct_g sets the core gates at vdd, which leaves the tail about
-* 0.6 V. vgate and vref are too low to bias the 5 V pair above its tail.
+* The primary's centre tap (ct_d) is on vdd at the top level and carries the
+* core current. The secondary's tap (ct_g) is fed here through an RC from
+* vdd, so the core gates sit at vdd for DC, which leaves the tail about 0.6 V,
+* but do not follow ripple on the rail. vgate and vref are too low to bias the
+* 5 V pair above its tail.
 
 .subckt vco vdd vss en band5 band4 band3 band2 band1 band0 vp vint vgate ib_vco
-+ d_p d_n g_p g_n
++ d_p d_n g_p g_n ct_g
 
 * ------------------------------------------------------------------------------
 * Core pair
 * ------------------------------------------------------------------------------
 * 5 V devices, the drain peaks near 3.3 V. The width sets the start-up loop
 * gain at ss and code 63, where the bank switches load the secondary most.
-xcore1   d_p    g_n    tail   vss   sky130_fd_pr__nfet_g5v0d10v5  w=260  l=0.5  nf=26 ad=37.7 as=40.6 pd=267.5 ps=288.1
-xcore2   d_n    g_p    tail   vss   sky130_fd_pr__nfet_g5v0d10v5  w=260  l=0.5  nf=26 ad=37.7 as=40.6 pd=267.5 ps=288.1
+xcore1   d_p    g_n    tail   vss   sky130_fd_pr__nfet_g5v0d10v5  w=300  l=0.5  nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3
+xcore2   d_n    g_p    tail   vss   sky130_fd_pr__nfet_g5v0d10v5  w=300  l=0.5  nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3
 
 * ------------------------------------------------------------------------------
 * Tail source and enable
 * ------------------------------------------------------------------------------
-* diode takes ib_vco, tail mirrors it 88 times (4.4 mA, about 4 mA running)
+* diode takes ib_vco, tail mirrors it 96 times (4.8 mA, about 4.4 mA running)
 xdiode   ib_vco ib_vco vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=2.5  l=0.5  nf=1  ad=0.725 as=0.725 pd=5.58 ps=5.58
-xtail    tail   tgate  vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=220  l=0.5  nf=22 ad=31.9 as=34.8 pd=226.4 ps=247
+xtail    tail   tgate  vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=240  l=0.5  nf=24 ad=34.8 as=37.7 pd=247.0 ps=267.5
 
 * enable inverter, minimum logic
 xinvp    en_b   en     vdd    vdd   sky130_fd_pr__pfet_01v8       w=1    l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -42,7 +44,7 @@ xcfilt   tgate  vss                 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * Drain capacitor
 * ------------------------------------------------------------------------------
 * class-F trim, with the drain junctions it puts f2 at 3 f1
-xcd      d_p    d_n                 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcd      d_p    d_n                 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
 
 * ------------------------------------------------------------------------------
 * Switched capacitor bank
@@ -240,6 +242,9 @@ xg0      r0     band0  vgate  vgate sky130_fd_pr__pfet_01v8       w=0.42 l=0.15 
 * Fingers are 0.25 um long and 1 um wide because the kit model's gate and
 * well resistance give a Q under 3 at 4 GHz for long or wide fingers. vm is
 * the kit's finger count.
+* Each group's well is estimated as rows of 16 fingers at 0.85 um pitch and
+* 1.6 um row pitch inside 0.4 um of well margin. The combined models carry the
+* n-well to substrate junction as diode_pd2nw, with area and perimeter in um.
 
 * vint group, 160 fingers a side, 800 fF coupling
 xcip     g_p    vip                 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
@@ -248,14 +253,25 @@ xrip     vip    vgate  vss          sky130_fd_pr__res_xhigh_po w=0.35 l=35
 xcin     g_n    vin                 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xvin     vin    vint   vss          sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=160
 xrin     vin    vgate  vss          sky130_fd_pr__res_xhigh_po w=0.35 l=35
+xwip     vss    vint                sky130_fd_pr__model__parasitic__diode_pd2nw area=242 perim=62.4
+xwin     vss    vint                sky130_fd_pr__model__parasitic__diode_pd2nw area=242 perim=62.4
 
-* vp group, 64 fingers a side, 312 fF coupling
-xcpp     g_p    vpp                 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
-xvpp     vpp    vp     vss          sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=64
+* vp group, 144 fingers a side, 720 fF coupling, sized for Kp at ss
+xcpp     g_p    vpp                 sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+xvpp     vpp    vp     vss          sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=144
 xrpp     vpp    vgate  vss          sky130_fd_pr__res_xhigh_po w=0.35 l=35
-xcpn     g_n    vpn                 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
-xvpn     vpn    vp     vss          sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=64
+xcpn     g_n    vpn                 sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+xvpn     vpn    vp     vss          sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=144
 xrpn     vpn    vgate  vss          sky130_fd_pr__res_xhigh_po w=0.35 l=35
+xwpp     vss    vp                  sky130_fd_pr__model__parasitic__diode_pd2nw area=219 perim=59.2
+xwpn     vss    vp                  sky130_fd_pr__model__parasitic__diode_pd2nw area=219 perim=59.2
+
+* ------------------------------------------------------------------------------
+* Secondary centre tap
+* ------------------------------------------------------------------------------
+* 240 kohm and 1.9 pF, corner near 0.35 MHz
+xrct     vdd    ct_g   vss          sky130_fd_pr__res_xhigh_po w=0.35 l=35
+xcct     ct_g   vss                 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * ------------------------------------------------------------------------------
 * Wire loads
