@@ -9,33 +9,30 @@ divider_tran : divide-by-2, six converters and divide-by-16 from a 4 GHz drain-l
 * ------------------------------------------------------------------------------
 
 .option method=trap
-.param vclk   = 1.55
 .param famp   = 1.5
 .param tref0  = 5.1n
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * ------------------------------------------------------------------------------
-* Supplies and bias
+* Supplies, bias and rail
 * ------------------------------------------------------------------------------
 
 vdd     vdd     0 {vdd}
-vclk    vdd_clk 0 {vclk}
 vbuf    vbuf    0 {vdd}
 rhalf1  vdd_clk vhalf 1meg
 rhalf2  vhalf   0     1meg
 rref1   vdd     vrefh 1meg
 rref2   vrefh   0     1meg
 
-* 50 uA bias currents, one for every block copy
-iib_div vdd ib_div 50u
-iib_0   vdd ib_0   50u
-iib_90  vdd ib_90  50u
-iib_180 vdd ib_180 50u
-iib_270 vdd ib_270 50u
-iib_fb  vdd ib_fb  50u
-iib_dm  vdd ib_dm  50u
+xbias vdd 0 vdd ib_cp ib_cml ib_buf ib_vco vref vmid vgate bias
+xrail vdd 0 vdd_clk clk_rail
 
-* supply ammeters, one for every converter and the divider
+* receiving diodes of the pump and oscillator
+xdcp  ib_cp  ib_cp  0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdvco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* rail ammeters, one for every converter, the divider and the divide-by-16
+vm_div  vdd_clk vc_div 0
 vm_0    vdd_clk vc_0   0
 vm_90   vdd_clk vc_90  0
 vm_180  vdd_clk vc_180 0
@@ -71,14 +68,14 @@ cref ref 0 10f
 * Divider and converters
 * ------------------------------------------------------------------------------
 
-xdiv vdd 0 rst ib_div ck_p ck_n i_p i_n q_p q_n cml_div2
+xdiv vc_div 0 rst ib_cml ck_p ck_n i_p i_n q_p q_n cml_div2
 
-xc0   vc_0   0 ib_0   i_p i_n clk_0   cml2cmos
-xc90  vc_90  0 ib_90  q_p q_n clk_90  cml2cmos
-xc180 vc_180 0 ib_180 i_n i_p clk_180 cml2cmos
-xc270 vc_270 0 ib_270 q_n q_p clk_270 cml2cmos
-xcfb  vc_fb  0 ib_fb  i_p i_n fbclk   cml2cmos
-xcdm  vc_dm  0 ib_dm  q_p q_n dmclk   cml2cmos
+xc0   vc_0   0 ib_buf i_p i_n clk_0   cml2cmos
+xc90  vc_90  0 ib_buf q_p q_n clk_90  cml2cmos
+xc180 vc_180 0 ib_buf i_n i_p clk_180 cml2cmos
+xc270 vc_270 0 ib_buf q_n q_p clk_270 cml2cmos
+xcfb  vc_fb  0 ib_buf i_p i_n fbclk   cml2cmos
+xcdm  vc_dm  0 ib_buf q_p q_n dmclk   cml2cmos
 
 * phase loads, clkbuf_16 input plus 100 fF of wire
 xb0   clk_0   0 0 vbuf vbuf bo_0   sky130_fd_sc_hd__clkbuf_16
@@ -102,7 +99,7 @@ cwdm  dmclk 0 100f
 * Divide-by-16
 * ------------------------------------------------------------------------------
 
-xtspc vc_ts 0 fbclk ref arm fb tspc_div16
+xtspc vc_ts 0 fbclk ref arm 0 fb run hold_lpf tspc_div16
 
 * detector input, two gates and 20 fF of wire
 cfb  fb 0 25f
@@ -208,7 +205,7 @@ let release_offset_ns = 1e9*(fb1 - tref - 8n)
 * Power over one feedback period
 * ------------------------------------------------------------------------------
 
-meas tran idiv avg i(vdd)    from=$&fb1 to=$&fb2
+meas tran idiv avg i(vm_div) from=$&fb1 to=$&fb2
 meas tran i0   avg i(vm_0)   from=$&fb1 to=$&fb2
 meas tran i90  avg i(vm_90)  from=$&fb1 to=$&fb2
 meas tran i180 avg i(vm_180) from=$&fb1 to=$&fb2
@@ -219,31 +216,33 @@ meas tran its  avg i(vm_ts)  from=$&fb1 to=$&fb2
 meas tran vdda avg v(vdd)     from=$&fb1 to=$&fb2
 meas tran vclka avg v(vdd_clk) from=$&fb1 to=$&fb2
 
-* The supply also feeds the seven bias sources, 350 uA that is not the divider's.
-let div_power_mw  = -1e3*vdda*(idiv + 350u)
-let conv0_power_mw   = 1e3*vclka*i0
-let conv90_power_mw  = 1e3*vclka*i90
-let conv180_power_mw = 1e3*vclka*i180
-let conv270_power_mw = 1e3*vclka*i270
-let convfb_power_mw  = 1e3*vclka*ifb
-let convdm_power_mw  = 1e3*vclka*idm
-let conv_power_mw = conv0_power_mw + conv90_power_mw + conv180_power_mw + conv270_power_mw + convfb_power_mw + convdm_power_mw
-let tspc_power_mw = 1e3*vclka*its
+* Every block here draws its current from vdd through the rail's followers,
+* so each is charged at vdd, the rail's drop included.
+let vdd_clk_v        = vclka
+let div_power_mw     = 1e3*vdda*idiv
+let conv0_power_mw   = 1e3*vdda*i0
+let conv90_power_mw  = 1e3*vdda*i90
+let conv180_power_mw = 1e3*vdda*i180
+let conv270_power_mw = 1e3*vdda*i270
+let convfb_power_mw  = 1e3*vdda*ifb
+let convdm_power_mw  = 1e3*vdda*idm
+let conv_power_mw    = conv0_power_mw + conv90_power_mw + conv180_power_mw + conv270_power_mw + convfb_power_mw + convdm_power_mw
+let tspc_power_mw    = 1e3*vdda*its
 
 * ------------------------------------------------------------------------------
 * Largest terminal-pair voltage in the divider
 * ------------------------------------------------------------------------------
 
 set pairs = ( )
-set pairs = ( $pairs v(i_n) v(i_p) v(ib_div) v(q_n) v(q_p) )
+set pairs = ( $pairs v(i_n) v(i_p) v(ib_cml) v(q_n) v(q_p) )
 set pairs = ( $pairs v(rst) v(xdiv.ckg_n) v(xdiv.ckg_p) v(xdiv.pb) v(xdiv.sr_i) )
 set pairs = ( $pairs v(xdiv.sr_q) v(xdiv.st_i) v(xdiv.st_q) v(xdiv.tl_i) v(xdiv.tl_q) )
 set pairs = ( $pairs v(xdiv.vtr) v(i_n)-v(i_p) v(i_n)-v(q_n) v(i_n)-v(q_p) v(i_n)-v(rst) )
 set pairs = ( $pairs v(i_n)-v(xdiv.sr_i) v(i_n)-v(xdiv.st_i) v(i_n)-v(xdiv.st_q) v(i_p)-v(q_n) v(i_p)-v(q_p) )
-set pairs = ( $pairs v(i_p)-v(xdiv.sr_i) v(i_p)-v(xdiv.st_i) v(i_p)-v(xdiv.st_q) v(ib_div)-v(xdiv.pb) v(ib_div)-v(xdiv.tl_i) )
-set pairs = ( $pairs v(ib_div)-v(xdiv.tl_q) v(q_n)-v(q_p) v(q_n)-v(rst) v(q_n)-v(xdiv.sr_q) v(q_n)-v(xdiv.st_i) )
-set pairs = ( $pairs v(q_n)-v(xdiv.st_q) v(q_p)-v(xdiv.sr_q) v(q_p)-v(xdiv.st_i) v(q_p)-v(xdiv.st_q) v(vdd)-v(xdiv.pb) )
-set pairs = ( $pairs v(vdd)-v(xdiv.vbck) v(xdiv.ckg_n)-v(xdiv.sr_i) v(xdiv.ckg_n)-v(xdiv.st_q) v(xdiv.ckg_n)-v(xdiv.tl_i) v(xdiv.ckg_n)-v(xdiv.tl_q) )
+set pairs = ( $pairs v(i_p)-v(xdiv.sr_i) v(i_p)-v(xdiv.st_i) v(i_p)-v(xdiv.st_q) v(ib_cml)-v(xdiv.pb) v(ib_cml)-v(xdiv.tl_i) )
+set pairs = ( $pairs v(ib_cml)-v(xdiv.tl_q) v(q_n)-v(q_p) v(q_n)-v(rst) v(q_n)-v(xdiv.sr_q) v(q_n)-v(xdiv.st_i) )
+set pairs = ( $pairs v(q_n)-v(xdiv.st_q) v(q_p)-v(xdiv.sr_q) v(q_p)-v(xdiv.st_i) v(q_p)-v(xdiv.st_q) v(vdd_clk)-v(xdiv.pb) )
+set pairs = ( $pairs v(vdd_clk)-v(xdiv.vbck) v(xdiv.ckg_n)-v(xdiv.sr_i) v(xdiv.ckg_n)-v(xdiv.st_q) v(xdiv.ckg_n)-v(xdiv.tl_i) v(xdiv.ckg_n)-v(xdiv.tl_q) )
 set pairs = ( $pairs v(xdiv.ckg_p)-v(xdiv.sr_q) v(xdiv.ckg_p)-v(xdiv.st_i) v(xdiv.ckg_p)-v(xdiv.tl_i) v(xdiv.ckg_p)-v(xdiv.tl_q) v(xdiv.pb)-v(xdiv.vbck) )
 set pairs = ( $pairs v(xdiv.sr_i)-v(xdiv.tl_i) v(xdiv.sr_q)-v(xdiv.tl_q) v(xdiv.st_i)-v(xdiv.tl_i) v(xdiv.st_q)-v(xdiv.tl_q) )
 let stress = 0
@@ -264,7 +263,7 @@ print division quad_error_deg e1 e2 e3 e4
 print duty_0 duty_90 duty_180 duty_270 duty_fb
 print delay_0_ps delay_90_ps delay_180_ps delay_270_ps delay_fb_ps
 print release_offset_ns
-print div_power_mw conv_power_mw conv0_power_mw convfb_power_mw tspc_power_mw
+print vdd_clk_v div_power_mw conv_power_mw conv0_power_mw convfb_power_mw tspc_power_mw
 print div_stress_v div_stress_margin_v
 .endc
 .end

@@ -39,9 +39,10 @@ xdvco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 * Oscillator drains
 * ------------------------------------------------------------------------------
 
-* drain-like drive, 1.5 V a side around vdd through 100 ohm
-vsp src_p 0 sin({vdd} {famp} 4e9 0 0 0)
-vsn src_n 0 sin({vdd} {famp} 4e9 0 0 180)
+* drain-like drive, 1.5 V a side through 100 ohm around the rippled vdd,
+* which the tank's centre tap passes at 20 MHz
+vsp src_p vdd sin(0 {famp} 4e9 0 0 0)
+vsn src_n vdd sin(0 {famp} 4e9 0 0 180)
 rsp src_p ck_p 100
 rsn src_n ck_n 100
 
@@ -53,7 +54,7 @@ rrst rst_s rst 1k
 * Divider and converters
 * ------------------------------------------------------------------------------
 
-xdiv vdd 0 rst ib_cml ck_p ck_n i_p i_n q_p q_n cml_div2
+xdiv vdd_clk 0 rst ib_cml ck_p ck_n i_p i_n q_p q_n cml_div2
 
 xc0   vdd_clk 0 ib_buf i_p i_n clk_0   cml2cmos
 xc90  vdd_clk 0 ib_buf q_p q_n clk_90  cml2cmos

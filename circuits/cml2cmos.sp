@@ -18,8 +18,10 @@ xmtl     tl     ib_buf vss    vss  sky130_fd_pr__nfet_01v8 w=20 l=0.3 nf=10 ad=3
 * CML gain stage
 * ------------------------------------------------------------------------------
 
-* The input common mode sits near vdd, above vdd_clk, so the pair limits
-* in triode at the peaks. That is harmless for a limiting stage.
+* The input common mode sits about 0.25 V under vdd_clk, so the pair still
+* limits in triode at the peaks. That is harmless for a limiting stage, but
+* the delay then follows the input common mode, so the divider must share
+* vdd_clk rather than the raw rail.
 xmi_p    x_n    in_p   tl     vss  sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
 xmi_n    x_p    in_n   tl     vss  sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
 xrl_p vdd_clk x_p vss sky130_fd_pr__res_high_po w=1 l=4.0

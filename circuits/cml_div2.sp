@@ -40,12 +40,17 @@ xmp2     vbck   pb     vdd    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=
 * headroom as the clock crosses and the clock peak stays under 1.9 V.
 xrbk  vbck vtr vss sky130_fd_pr__res_high_po w=0.35 l=9.5
 xmtr     vtr    vtr    vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cbck  vbck vss 0.2p
+
+* vbck decoupling, about 0.21 pF
+xcbck vbck vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * ------------------------------------------------------------------------------
 * Master latch (I), tracks on ck_p
 * ------------------------------------------------------------------------------
 
+* The loads return to the vdd port, which is tied to vdd_clk at the top. On
+* the raw rail the output common mode carried the whole vdd ripple into the
+* converters and moved their delay by 1.6 ps pp at ss for 30 mV pp at 20 MHz.
 xrl_ip vdd i_p sky130_fd_pr__res_generic_po w=2 l=12
 xrl_in vdd i_n sky130_fd_pr__res_generic_po w=2 l=12
 

@@ -35,7 +35,8 @@ xtank   d_p d_n g_p g_n vdd ct_g vss tank
 * Quadrature divider and converters
 * ==============================================================================
 
-xdiv    vdd vss rst ib_cml d_p d_n i_p i_n q_p q_n cml_div2
+* on the filtered rail, so its output common mode moves with the converters' supply
+xdiv    vdd_clk vss rst ib_cml d_p d_n i_p i_n q_p q_n cml_div2
 xclk0   vdd_clk vss ib_buf i_p i_n clk_0 cml2cmos
 xclk90  vdd_clk vss ib_buf q_p q_n clk_90 cml2cmos
 xclk180 vdd_clk vss ib_buf i_n i_p clk_180 cml2cmos

@@ -68,7 +68,7 @@ def noise_jobs(corner, folder, code, vint):
         "oscillator": (noise.oscillator_noise, (corner, folder / "oscillator_noise", code, vint, vp)),
         "detector":   (noise.detector_noise, (corner, folder / "detector_noise")),
         "pushing":    (oscillator.pushing, (corner, folder / "pushing", code, vint, vp)),
-        "ripple":     (ripple.paths, (corner, folder / "ripple")),
+        "ripple":     (ripple.paths, (corner, folder / "ripple", 2, False)),
     }
 
 
@@ -90,7 +90,13 @@ def loop_constants(surface, vint, found):
 
 
 def noise_and_ripple(found):
-    """The noise sources and ripple paths of the model from the block runs."""
+    """The noise sources and ripple paths of the model from the block runs.
+
+    The ripple run has every block on the rippled supply, so its output edge
+    holds the divider, its common mode and the converter together, and the
+    model's output share is that whole path. The runs that split it by block
+    cost twice as much again and are left to ripple.paths with split.
+    """
     pumps, filtered, oscillator_noise, detector = found["pumps"], found["vp_noise"], found["oscillator"], found["detector"]
     paths = found["ripple"]
     return {
@@ -105,10 +111,10 @@ def noise_and_ripple(found):
         "output_jitter_s":             math.sqrt(sum(detector[f"{net}_jitter_s"] ** 2 for net in OUTPUT_NETS)),
         "pushing_hz_per_v":            complex(found["pushing"]),
         "vdd_clk_per_vdd":             paths["vdd_clk"],
-        "output_delay_s_per_v_clk":    paths["output_per_vdd_clk"],
-        "output_delay_s_per_v":        paths["common_mode"],
-        "feedback_delay_s_per_v_clk":  paths["feedback_per_vdd_clk"],
-        "divider_delay_s_per_v":       paths["divider"],
+        "output_delay_s_per_v_clk":    0.0,
+        "output_delay_s_per_v":        paths["output_total"],
+        "feedback_delay_s_per_v_clk":  paths["feedback_total"] / paths["vdd_clk"],
+        "divider_delay_s_per_v":       0.0,
         "vp_per_vdd":                  paths["vp"],
     }
 

@@ -90,9 +90,9 @@ def stage_lines(corner, loaded=True, sense_rail=False):
     rail = "vdd_buf" if sense_rail else "vdd_clk"
     lines += [
         "xrail vdd 0 vdd_clk clk_rail",
-        "* the divider is released from reset, so it leaves its balanced state",
+        "* the divider, on the filtered rail, is released from reset so it leaves its balanced state",
         "vrst rst 0 pwl(0 {vdd} 0.3n {vdd} 0.35n 0)",
-        "xdiv vdd 0 rst ib_cml d_p d_n i_p i_n q_p q_n cml_div2",
+        "xdiv vdd_clk 0 rst ib_cml d_p d_n i_p i_n q_p q_n cml_div2",
     ]
     if sense_rail:
         lines += ["* ammeter between the rail and the six converters", "vsense vdd_clk vdd_buf 0"]
@@ -197,7 +197,7 @@ def stress_devices(corner, loaded=True):
     found = netlist.devices(text, "vco", "xvco", vco)
     if loaded:
         found += netlist.devices(text, "cml_div2", "xdiv",
-                                 ["vdd", "0", "rst", "ib_cml", "d_p", "d_n", "i_p", "i_n", "q_p", "q_n"])
+                                 ["vdd_clk", "0", "rst", "ib_cml", "d_p", "d_n", "i_p", "i_n", "q_p", "q_n"])
     return found
 
 
@@ -385,30 +385,95 @@ def rail_current(corner, folder, code, vint, vp):
 # Supply pushing
 # ------------------------------------------------------------------------------
 
-# A longer window halves the frequency's reading error, which matters for a
-# difference of a few MHz.
-PUSH_STEP = 0.03
-PUSH_WINDOW = 4e-9
+# The amplitude check spans whole ripple periods, so each of its halves holds
+# one period and the ripple's own AM cancels between them. The run goes on by
+# PUSH_MARGIN, so the rising edges still span PUSH_PERIODS of the tone.
+# A run costs about 3 CPU-minutes.
+PUSH_PERIODS = 2
+PUSH_MARGIN  = 1e-9
+SUPPLY_ERROR = 1e-3
+
+# ripple.py reaches this module through tencycles and closedloop, so the
+# pushing functions import it when they are called, not at load time.
+
+
+def ripple_source_lines(code, vint, vp):
+    """The corner's vdd with the ripple tone, and logic levels taken from it."""
+    from . import ripple
+
+    lines = [
+        ".option method=trap trtol=1 noopiter",
+        "vsupply vdd_quiet 0 {vdd}",
+        f"vripple vdd vdd_quiet sin(0 {ripple.RIPPLE_PP / 2:.6g} {ripple.TONE:.6g} 0 0 0)",
+        "* enables and bank bits come from logic on the same rippled vdd",
+        "ven en vdd 0",
+        "vvcoen vco_en vdd 0",
+        f"vvint vint 0 {vint}",
+        f"vvp vp 0 {vp}",
+    ]
+    lines += [f"vband{5 - index} band{5 - index} {'vdd' if bit else '0'} 0" for index, bit in enumerate(bands(code))]
+    return lines
 
 
 def push_jobs(corner, code, vint, vp):
-    jobs = []
-    for sign, label in ((-1, "low"), (1, "high")):
-        name = f"push_{code:02d}_{label}"
-        supply = f"vdd{sign * PUSH_STEP:+.3f}"
-        body = source_lines(code, vint, vp, supply=supply) + stage_lines(corner) + ["* start-up kick", KICK]
-        body += control_lines(SETTLE + PUSH_WINDOW, f"{name}.txt", ["dd"])
-        jobs.append((name, spice.deck(corner, f"supply pushing at code {code}, vdd {label}", "\n".join(body))))
-    return jobs
+    from . import ripple
+
+    name = f"push_{code:02d}"
+    body = ripple_source_lines(code, vint, vp) + stage_lines(corner) + ["* start-up kick", KICK]
+    stop = SETTLE + PUSH_PERIODS / ripple.TONE + PUSH_MARGIN
+    body += control_lines(stop, f"{name}.txt", ["dd", "v(vdd)"])
+    title = f"supply pushing at code {code}, {ripple.RIPPLE_PP * 1e3:.0f} mV pp at {ripple.TONE / 1e6:.0f} MHz on vdd"
+    return [(name, spice.deck(corner, title, "\n".join(body)))]
+
+
+def pushing_from(time, dd, supply, vdd, start=SETTLE):
+    """Complex pushing in Hz/V at the ripple tone, from the run after start.
+
+    The result is F / V, where vdd - vdd0 = Re{V exp(j w t)} and the
+    frequency less its mean is Re{F exp(j w t)}. A positive real part means
+    the frequency rises with vdd, in phase with it.
+    """
+    from . import ripple
+
+    time = np.asarray(time, dtype=float)
+    supply = np.asarray(supply, dtype=float)
+    span = PUSH_PERIODS / ripple.TONE
+    if time.size < 2 or time[-1] < start + span:
+        raise measure.MeasureError(f"the run stops before {PUSH_PERIODS} ripple periods after {start * 1e9:.1f} ns")
+
+    # supply tone
+    window = time >= start
+    mean = float(np.mean(supply[window]))
+    if abs(mean - vdd) > SUPPLY_ERROR:
+        raise measure.MeasureError(f"the supply averages {mean:.4f} V, not the corner's {vdd:.4f} V")
+    voltage = ripple.tone_phasor(time[window], supply[window])
+
+    # edge-time tone
+    running(time, dd, start, start + span)
+    edges = measure.crossings(time, dd, 0.0, "rise")
+    edges = edges[edges >= start]
+    if edges.size < 2:
+        raise measure.MeasureError(f"{edges.size} rising edges after {start * 1e9:.1f} ns")
+    period = (edges[-1] - edges[0]) / (edges.size - 1)
+    delay = ripple.delay_phasor(edges, period)
+
+    # A later edge is a lower phase, so the frequency is -j w f0 times the delay.
+    frequency = -1j * 2 * math.pi * ripple.TONE / period * delay
+    return ripple.transfer(frequency, voltage)
 
 
 def read_pushing(folder, jobs, vdd):
-    low, high = (frequency_of(folder, f"{name}.txt") for name, _ in jobs)
-    return measure.gain(vdd - PUSH_STEP, vdd + PUSH_STEP, low, high)
+    (name, _), = jobs
+    data = spice.table(folder / f"{name}.txt", ["time", "dd", "v(vdd)"])
+    return pushing_from(data["time"], data["dd"], data["v(vdd)"], vdd)
 
 
 def pushing(corner, folder, code, vint, vp):
-    """df/dvdd in Hz/V, from runs at vdd -30 mV and +30 mV with the rail and divider in place."""
+    """Complex pushing in Hz/V at 20 MHz, loaded, with the rail and divider in place.
+
+    One run with 30 mV pp at 20 MHz on vdd. A positive real part means the
+    frequency rises with vdd, in phase with it.
+    """
     jobs = push_jobs(corner, code, vint, vp)
     spice.run_many(jobs, folder)
     return read_pushing(folder, jobs, corner.vdd)
