@@ -4,7 +4,9 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import cmath
 import concurrent.futures
+import math
 import sys
 from pathlib import Path
 
@@ -39,7 +41,8 @@ def print_constants(found):
 
 
 def print_noise(p):
-    print(f"pushing_mhz_per_v = {p.pushing_hz_per_v.real / 1e6:.3f}")
+    print(f"pushing_mhz_per_v = {abs(p.pushing_hz_per_v) / 1e6:.3f}")
+    print(f"pushing_phase_deg = {math.degrees(cmath.phase(p.pushing_hz_per_v)):.1f}")
     print(f"vp_noise_nv_per_rthz = {p.vp_noise_v_per_rthz * 1e9:.2f}")
     print(f"detector_jitter_ps = {p.detector_jitter_s * 1e12:.3f}")
     for offset, level in p.oscillator_noise_dbc_per_hz:

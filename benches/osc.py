@@ -40,22 +40,20 @@ def main():
     found = {code: [oscillator.frequency_of(folder, table) for table in names] for code, names in tables.items()}
     ranges = {code: (min(values), max(values)) for code, values in found.items()}
 
-    # code nearest 4.0 GHz: grid, bare, pushing and start-up
+    # code nearest 4.0 GHz: grid, bare and start-up; pushing belongs to the model bench
     middle = {code: (low * high) ** 0.5 for code, (low, high) in ranges.items()}
     nearest = min(middle, key=lambda code: abs(middle[code] - oscillator.TARGET))
     centre = folder / "centre"
     startup_name, startup_text = oscillator.startup_job(corner, nearest, *CENTRE, probes=nodes)
     grid_jobs, grid_tables = oscillator.sweep_jobs(corner, [nearest], GRID)
     bare_jobs, bare_tables = oscillator.sweep_jobs(corner, [nearest], [CENTRE], loaded=False)
-    push_jobs = oscillator.push_jobs(corner, nearest, *CENTRE)
-    spice.run_many([(startup_name, startup_text)] + grid_jobs + bare_jobs + push_jobs, centre)
+    spice.run_many([(startup_name, startup_text)] + grid_jobs + bare_jobs, centre)
 
     values = {point: oscillator.frequency_of(centre, table) for point, table in zip(GRID, grid_tables[nearest])}
     bare = oscillator.frequency_of(centre, bare_tables[nearest][0])
     kp = (values[(0.85, 1.10)] - values[(0.85, 0.70)]) / 0.40
     ki = (values[(1.20, 0.90)] - values[(0.50, 0.90)]) / 0.70
     every = [value for values_of_code in found.values() for value in values_of_code] + list(values.values())
-    push = oscillator.read_pushing(centre, push_jobs, corner.vdd)
     startup = oscillator.read_startup(centre, startup_name)
 
     # stress over both end codes and the start-up, each from time zero
@@ -73,7 +71,6 @@ def main():
     print(f"centre_code = {nearest}")
     print(f"centre_f_ghz = {values[CENTRE] / 1e9:.5f}")
     print(f"load_pull_mhz = {(values[CENTRE] - bare) / 1e6:.2f}")
-    print(f"pushing_mhz_per_v = {push / 1e6:.2f}")
     print(f"startup_ns = {startup * 1e9:.2f}")
     for code in oscillator.CODES:
         print(f"code_{code}_low_ghz = {ranges[code][0] / 1e9:.5f}")

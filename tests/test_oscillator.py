@@ -2,13 +2,14 @@
 # test_oscillator.py : decks and block figures of the oscillator runs
 # ------------------------------------------------------------------------------
 
+import cmath
 import math
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from pllbench import netlist, oscillator
+from pllbench import netlist, oscillator, spice
 from pllbench.measure import MeasureError
 
 VCO_PORTS = "vdd vss en band5 band4 band3 band2 band1 band0 vp vint vgate ib_vco d_p d_n g_p g_n"
@@ -128,14 +129,101 @@ def test_rail_current_over_whole_divided_cycles(tmp_path):
         oscillator.read_rail(tmp_path, "rail_31")
 
 
-def test_pushing_from_two_supplies(tmp_path):
-    time = np.linspace(0, oscillator.SETTLE + oscillator.PUSH_WINDOW, 100001)
-    jobs = [("push_30_low", ""), ("push_30_high", "")]
-    for (name, _), frequency in zip(jobs, (3.9985e9, 4.0015e9)):
-        write_table(tmp_path / f"{name}.txt", {"time": time, "dd": 2.0 * np.sin(2 * math.pi * frequency * time)})
-    # 3 MHz over 60 mV
-    assert oscillator.read_pushing(tmp_path, jobs, 1.8) == pytest.approx(50e6, rel=1e-3)
-    assert oscillator.read_pushing(tmp_path, jobs[::-1], 1.8) == pytest.approx(-50e6, rel=1e-3)
+# Pushing: vdd carries 15 mV peak at 20 MHz, and the frequency moves by
+# K * 15 mV * cos(w t + phase), so the answer is K exp(j phase).
+TONE = 20e6
+RIPPLE = 15e-3
+CARRIER = 4.0e9
+
+
+def pushed_run(gain, phase, stop=None, carrier=CARRIER, supply_phase=0.0, vdd=1.8, settling=0.0, tau=300e-9):
+    """A run whose frequency also settles by settling (Hz) with time constant tau, as the bias nodes do."""
+    stop = oscillator.PUSH_SETTLE + oscillator.PUSH_PERIODS / TONE + oscillator.PUSH_MARGIN if stop is None else stop
+    time = np.arange(0.0, stop, 2e-12)
+    omega = 2 * math.pi * TONE
+    deviation = gain * RIPPLE
+    excess = deviation / TONE * (np.sin(omega * time + phase + supply_phase) - math.sin(phase + supply_phase))
+    excess += 2 * math.pi * settling * tau * (1 - np.exp(-time / tau))
+    dd = 2.0 * np.sin(2 * math.pi * carrier * time + excess)
+    supply = vdd + RIPPLE * np.cos(omega * time + supply_phase)
+    return time, dd, supply
+
+
+@pytest.mark.parametrize("gain, phase", [(112e6, 0.0), (-40e6, 0.0), (80e6, math.radians(50)),
+                                         (25e6, math.radians(-120))])
+def test_pushing_known_answer(gain, phase):
+    found = oscillator.pushing_from(*pushed_run(gain, phase), 1.8)
+    assert abs(found - gain * cmath.rect(1, phase)) < 0.01 * abs(gain)
+
+
+def test_pushing_in_phase_with_vdd_is_positive_and_real():
+    found = oscillator.pushing_from(*pushed_run(60e6, 0.0), 1.8)
+    assert found.real == pytest.approx(60e6, rel=0.01)
+    assert abs(found.imag) < 0.01 * 60e6
+
+
+def test_pushing_through_a_settling_frequency():
+    # The frequency falls by 1.2 MHz over the window, about as at tt. A fit
+    # to edge times with a straight-line drift misses here by 14 MHz/V.
+    found = oscillator.pushing_from(*pushed_run(110e6, math.radians(-3), settling=3e6, tau=150e-9), 1.8)
+    assert abs(found - 110e6 * cmath.rect(1, math.radians(-3))) < 2e6
+
+
+def test_pushing_follows_the_supply_phase():
+    found = oscillator.pushing_from(*pushed_run(80e6, math.radians(50), supply_phase=1.1), 1.8)
+    assert abs(found - 80e6 * cmath.rect(1, math.radians(50))) < 0.8e6
+
+
+def test_pushing_too_short_a_run_fails():
+    stop = oscillator.PUSH_SETTLE + 1.5 / TONE
+    with pytest.raises(MeasureError):
+        oscillator.pushing_from(*pushed_run(80e6, 0.0, stop=stop), 1.8)
+
+
+def test_pushing_too_few_edges_fails():
+    with pytest.raises(MeasureError):
+        oscillator.pushing_from(*pushed_run(0.1e6, 0.0, carrier=100e6), 1.8)
+
+
+def test_pushing_with_a_missing_edge_fails():
+    time, dd, supply = pushed_run(80e6, 0.0)
+    middle = oscillator.PUSH_SETTLE + 40e-9
+    dd = np.where((time > middle) & (time < middle + 0.25e-9), np.abs(dd), dd)
+    with pytest.raises(MeasureError):
+        oscillator.pushing_from(time, dd, supply, 1.8)
+
+
+def test_pushing_needs_the_corner_supply_and_its_ripple():
+    time, dd, supply = pushed_run(80e6, 0.0)
+    with pytest.raises(MeasureError):
+        oscillator.pushing_from(time, dd, supply, 1.71)
+    with pytest.raises(MeasureError):
+        oscillator.pushing_from(time, dd, np.full_like(time, 1.8), 1.8)
+
+
+def test_pushing_read_from_its_table(tmp_path):
+    time, dd, supply = pushed_run(80e6, math.radians(50))
+    write_table(tmp_path / "push_07.txt", {"time": time, "dd": dd, "v(vdd)": supply})
+    found = oscillator.read_pushing(tmp_path, [("push_07", "")], 1.8)
+    assert abs(found - 80e6 * cmath.rect(1, math.radians(50))) < 0.8e6
+    write_table(tmp_path / "push_08.txt", {"time": time, "dd": dd})
+    with pytest.raises(spice.SimulationError):
+        oscillator.read_pushing(tmp_path, [("push_08", "")], 1.8)
+
+
+def test_pushing_deck_ripples_every_supply(tmp_path):
+    corner = corner_with(tmp_path, NEW_CELLS)
+    corner.header = tmp_path / "header.spice"
+    (name, text), = oscillator.push_jobs(corner, 5, 0.85, 0.9)
+    lines = text.splitlines()
+    assert name == "push_05"
+    assert "vsupply vdd_quiet 0 {vdd}" in lines
+    assert "vripple vdd vdd_quiet sin(0 0.015 2e+07 0 0 0)" in lines
+    assert "vband5 band5 0 0" in lines
+    assert "vband0 band0 vdd 0" in lines
+    assert "vvcoen vco_en vdd 0" in lines
+    assert "xrail vdd 0 vdd_clk clk_rail" in lines
+    assert any(line.startswith("wrdata push_05.txt dd v(vdd)") for line in lines)
 
 
 # ------------------------------------------------------------------------------

@@ -385,10 +385,14 @@ def rail_current(corner, folder, code, vint, vp):
 # Supply pushing
 # ------------------------------------------------------------------------------
 
-# The amplitude check spans whole ripple periods, so each of its halves holds
-# one period and the ripple's own AM cancels between them. The run goes on by
-# PUSH_MARGIN, so the rising edges still span PUSH_PERIODS of the tone.
-# A run costs about 3 CPU-minutes.
+# The window opens well after SETTLE. At ff the swing is steady from 6 ns,
+# but the frequency still moves by about 1 MHz over the next 20 ns, and a
+# window from 6 ns read the pushing 16 % low against a twin run without
+# ripple. The amplitude check spans whole ripple periods, so each of its
+# halves holds one period and the ripple's own AM cancels between them.
+# The run goes on by PUSH_MARGIN, so the rising edges still span
+# PUSH_PERIODS of the tone. One run costs 3 to 4 CPU-minutes.
+PUSH_SETTLE  = 25e-9
 PUSH_PERIODS = 2
 PUSH_MARGIN  = 1e-9
 SUPPLY_ERROR = 1e-3
@@ -420,13 +424,13 @@ def push_jobs(corner, code, vint, vp):
 
     name = f"push_{code:02d}"
     body = ripple_source_lines(code, vint, vp) + stage_lines(corner) + ["* start-up kick", KICK]
-    stop = SETTLE + PUSH_PERIODS / ripple.TONE + PUSH_MARGIN
+    stop = PUSH_SETTLE + PUSH_PERIODS / ripple.TONE + PUSH_MARGIN
     body += control_lines(stop, f"{name}.txt", ["dd", "v(vdd)"])
     title = f"supply pushing at code {code}, {ripple.RIPPLE_PP * 1e3:.0f} mV pp at {ripple.TONE / 1e6:.0f} MHz on vdd"
     return [(name, spice.deck(corner, title, "\n".join(body)))]
 
 
-def pushing_from(time, dd, supply, vdd, start=SETTLE):
+def pushing_from(time, dd, supply, vdd, start=PUSH_SETTLE):
     """Complex pushing in Hz/V at the ripple tone, from the run after start.
 
     The result is F / V, where vdd - vdd0 = Re{V exp(j w t)} and the
@@ -447,18 +451,24 @@ def pushing_from(time, dd, supply, vdd, start=SETTLE):
     if abs(mean - vdd) > SUPPLY_ERROR:
         raise measure.MeasureError(f"the supply averages {mean:.4f} V, not the corner's {vdd:.4f} V")
     voltage = ripple.tone_phasor(time[window], supply[window])
+    if abs(abs(voltage) - ripple.RIPPLE_PP / 2) > SUPPLY_ERROR:
+        raise measure.MeasureError(f"the supply carries {abs(voltage) * 1e3:.2f} mV at the tone, "
+                                   f"not {ripple.RIPPLE_PP / 2 * 1e3:.1f} mV")
 
-    # edge-time tone
+    # The frequency still settles by about 2 MHz over the window at tt, as
+    # the bias nodes behind 240 kohm follow the swing, so the tone is fitted
+    # to cycle frequencies with an offset and a ramp. A fit to edge times,
+    # whose drift term is only a frequency offset, took part of the ramp for
+    # the tone and read 78 MHz/V against 110 MHz/V at tt.
     running(time, dd, start, start + span)
     edges = measure.crossings(time, dd, 0.0, "rise")
     edges = edges[edges >= start]
-    if edges.size < 2:
+    if edges.size < 3:
         raise measure.MeasureError(f"{edges.size} rising edges after {start * 1e9:.1f} ns")
-    period = (edges[-1] - edges[0]) / (edges.size - 1)
-    delay = ripple.delay_phasor(edges, period)
-
-    # A later edge is a lower phase, so the frequency is -j w f0 times the delay.
-    frequency = -1j * 2 * math.pi * ripple.TONE / period * delay
+    # a missing or extra edge raises
+    ripple.edge_deviations(edges, float(np.mean(np.diff(edges))))
+    middles = (edges[1:] + edges[:-1]) / 2
+    frequency = ripple.tone_phasor(middles, 1 / np.diff(edges))
     return ripple.transfer(frequency, voltage)
 
 
@@ -471,8 +481,8 @@ def read_pushing(folder, jobs, vdd):
 def pushing(corner, folder, code, vint, vp):
     """Complex pushing in Hz/V at 20 MHz, loaded, with the rail and divider in place.
 
-    One run with 30 mV pp at 20 MHz on vdd. A positive real part means the
-    frequency rises with vdd, in phase with it.
+    One run with 30 mV pp at 20 MHz on vdd and on the logic levels. A
+    positive real part means the frequency rises with vdd, in phase with it.
     """
     jobs = push_jobs(corner, code, vint, vp)
     spice.run_many(jobs, folder)
