@@ -3,6 +3,7 @@
 # spe.py : static phase error at three lock points, one sample
 # ------------------------------------------------------------------------------
 
+import resource
 import sys
 import time
 from pathlib import Path
@@ -15,61 +16,126 @@ from pllbench import closedloop, measure, oscillator, spice  # noqa: E402
 
 LOCK_VINT = (0.50, 0.85, 1.20)
 
-# A band search would cost more than the rest of the sample, so the gains are
-# measured at the middle band. The static error comes from the pumps' charge
-# balance and follows the gains only through the ripple on vp.
+# The static error is set by the charge balance of the pumps, read from
+# each cycle's integral charge against its phase error. The oscillator's
+# gains only move it through the ripple they leave on vp, so the gains are
+# taken at the middle band and about the centre of the window, with no
+# band search and no curvature.
 GAIN_CODE = 32
-GAIN_VP = 1.10
-
 
 # ------------------------------------------------------------------------------
-# Oscillator gains at this corner
+# Twin oscillator runs
 # ------------------------------------------------------------------------------
 
-def gain_points():
-    """Tuning points of the gain runs, the centre (vmid, vref) left to the rail run."""
-    outer = [(vint, oscillator.V_P0) for vint in (LOCK_VINT[0], LOCK_VINT[-1])]
-    return outer + [(oscillator.V_I0, GAIN_VP)]
+# Both runs sit at the centre until TWIN_VP_TIME, then step vp and later vint
+# by +TWIN_STEP in one run and by -TWIN_STEP in the other. The shared first
+# part gives the rail current, the charges give the tuning-node loads and the
+# frequency shifts give the gains. At ss the swing moved by 0.4 % between the
+# halves of 3.5 ns to 5.0 ns, against 1.3 % from 3.0 ns and 6.5 % from 2.5 ns,
+# and the rail current read from 3.5 ns and from 4 ns agreed within 0.1 %.
+# The window therefore opens at 3.5 ns, not at the 6 ns of the band sweeps.
+TWIN_SETTLE = 3.5e-9
+TWIN_WINDOW = 1.5e-9
+TWIN_STEP = oscillator.LOAD_STEP
+TWIN_VP_TIME = TWIN_SETTLE + TWIN_WINDOW
+TWIN_VINT_TIME = TWIN_VP_TIME + 1.2e-9
+TWIN_STOP = TWIN_VINT_TIME + 1.2e-9
+
+# The frequency after a step is read from 0.2 ns on, and the twin runs'
+# difference cancels the drift of the shared part (0.2 MHz over 1.5 ns at
+# tt). The gains are the fast ones, before the varactor bias nodes follow
+# through their poly resistors, about half the gains between settled points.
+# The lock sweeps last under 50 ns, so the fast gains are the ones they see.
+TWIN_HOLD = 0.2e-9
+
+# A 10 ps step in place of the band sweeps' 5 ps took 40 % off the twin runs
+# at tt and moved the gains by up to 11 %, the loads by 0.3 % and the rail
+# current by 0.03 %. The gains only reach the static error through the vp
+# ripple, so the coarser step is kept here and nowhere else.
+TWIN_TIME_STEP = 10e-12
+
+TWIN_VECTORS = ["dd", "divided", "i(vsense)", "i(vvp)", "i(vvint)"]
+TWINS_MATCH = 1e-4
 
 
-def gains(centre, low, high, raised):
-    """Tuning surface from the centre, both window ends at vref, and one raised vp point.
+def twin_jobs(corner, code=GAIN_CODE, vint=oscillator.V_I0, vp=oscillator.V_P0):
+    jobs = []
+    for sign, label in ((1, "up"), (-1, "down")):
+        name = f"twin_{code:02d}_{label}"
+        body = oscillator.source_lines(
+            code, vint, vp,
+            vint_source=oscillator.step_source(vint, sign * TWIN_STEP, TWIN_VINT_TIME),
+            vp_source=oscillator.step_source(vp, sign * TWIN_STEP, TWIN_VP_TIME))
+        body += oscillator.stage_lines(corner, sense_rail=True) + ["* start-up kick", oscillator.KICK]
+        body += [".control", "set wr_singlescale", "set wr_vecnames",
+                 f"tran {TWIN_TIME_STEP} {TWIN_STOP:.6e} 0 {TWIN_TIME_STEP}",
+                 "let dd = v(d_p) - v(d_n)", "let divided = v(i_p) - v(i_n)",
+                 f"wrdata {name}.txt {' '.join(TWIN_VECTORS)}", ".endc"]
+        jobs.append((name, spice.deck(corner, f"oscillator gains, loads and rail at code {code}, step {label}",
+                                      "\n".join(body))))
+    return jobs
 
-    Each argument is (vint, vp, frequency). Curvature is kept along vint only.
-    """
-    for point in (centre, low, high, raised):
-        if len(point) != 3 or not np.all(np.isfinite(point)):
-            raise measure.MeasureError("each gain point is (vint, vp, frequency)")
-    di_low, di_high = low[0] - centre[0], high[0] - centre[0]
-    if not (di_low < 0 < di_high) or raised[1] == centre[1]:
-        raise measure.MeasureError("the gain points do not straddle the centre")
-    slope_low = (low[2] - centre[2]) / di_low
-    slope_high = (high[2] - centre[2]) / di_high
-    k_ii = (slope_high - slope_low) / (di_high - di_low)
-    k_i = slope_low - k_ii * di_low
-    k_p = (raised[2] - centre[2]) / (raised[1] - centre[1])
+
+def twin_reading(data):
+    """(centre, vp-stepped, both-stepped) frequencies, the two charges and the rail current of one run."""
+    time_axis, dd = data["time"], data["dd"]
+
+    # The last sample stands for TWIN_STOP, which the deck prints rounded.
+    stop = float(time_axis[-1])
+    if abs(stop - TWIN_STOP) > 1e-12:
+        raise measure.MeasureError(f"the run ends at {stop:.4e} s, not at {TWIN_STOP:.4e} s")
+
+    centre = oscillator.running(time_axis, dd, TWIN_SETTLE, TWIN_VP_TIME)
+    stepped_vp = measure.frequency(time_axis, dd, 0.0, TWIN_VP_TIME + TWIN_HOLD, TWIN_VINT_TIME)
+    stepped_both = measure.frequency(time_axis, dd, 0.0, TWIN_VINT_TIME + TWIN_HOLD, stop)
+
+    # ngspice counts a source's current from its positive node through the
+    # source, so the charge a source delivers is minus the integral.
+    period = 1 / centre
+    into_vp = -measure.delivered_charge(time_axis, data["i(vvp)"], TWIN_VP_TIME, TWIN_VINT_TIME, period)
+    into_vint = -measure.delivered_charge(time_axis, data["i(vvint)"], TWIN_VINT_TIME, stop, period)
+
+    edges = measure.crossings(time_axis, data["divided"], 0.0, "rise")
+    edges = edges[(edges >= TWIN_SETTLE) & (edges <= TWIN_VP_TIME)]
+    rail = measure.cycle_mean(time_axis, data["i(vsense)"], edges)
+    return (centre, stepped_vp, stepped_both), (into_vp, into_vint), rail
+
+
+def twin_gains(up, down, step=TWIN_STEP):
+    """Tuning surface from the frequencies of the up and down runs, each (centre, vp stepped, both stepped)."""
+    up = np.asarray(up, dtype=float)
+    down = np.asarray(down, dtype=float)
+    if up.shape != (3,) or down.shape != (3,) or not (np.all(np.isfinite(up)) and np.all(np.isfinite(down))):
+        raise measure.MeasureError("each run gives three frequencies")
+    if abs(up[0] - down[0]) > TWINS_MATCH * up[0]:
+        raise measure.MeasureError(f"the twin runs differ before their steps ({up[0]:.6e} Hz, {down[0]:.6e} Hz)")
+    k_p = (up[1] - down[1]) / (2 * step)
+    k_i = (up[2] - down[2]) / (2 * step) - k_p
     if k_p <= 0 or k_i <= 0:
         raise measure.MeasureError(f"the oscillator does not rise with its tuning inputs (Kp {k_p:.3e}, Ki {k_i:.3e})")
-    return {"f_fit": centre[2], "k_p": k_p, "k_i": k_i, "k_ii": k_ii, "k_pi": 0.0, "k_pp": 0.0}
+    centre = (up[0] + down[0]) / 2
+    return {"f_fit": centre, "k_p": k_p, "k_i": k_i, "k_ii": 0.0, "k_pi": 0.0, "k_pp": 0.0}
+
+
+def rail_of(up, down):
+    """Mean of the two runs' rail currents, which share their first part."""
+    if not (up > 0 and down > 0):
+        raise measure.MeasureError(f"the converters draw {up:.3e} A and {down:.3e} A from vdd_clk")
+    if abs(up - down) > TWINS_MATCH * up:
+        raise measure.MeasureError(f"the twin runs draw different rail currents ({up:.4e} A, {down:.4e} A)")
+    return (up + down) / 2
 
 
 def oscillator_setup(corner, folder):
     """Gains, tuning-node loads and rail current of the loaded transistor oscillator."""
-    centre = (oscillator.V_I0, oscillator.V_P0)
-    points = gain_points()
-    rail_name, rail_text = oscillator.rail_job(corner, GAIN_CODE, *centre)
-    load_jobs = oscillator.load_jobs(corner, GAIN_CODE, *centre)
-    point_jobs = oscillator.sweep_jobs(corner, [GAIN_CODE], points)
-    spice.run_many([(rail_name, rail_text)] + load_jobs + point_jobs[0], folder)
+    jobs = twin_jobs(corner)
+    spice.run_many(jobs, folder)
+    readings = [twin_reading(spice.table(folder / f"{name}.txt", ["time"] + TWIN_VECTORS)) for name, _ in jobs]
+    (up_frequencies, up_charges, up_rail), (down_frequencies, down_charges, down_rail) = readings
 
-    rail = oscillator.read_rail(folder, rail_name)
-    loads = oscillator.read_loads(folder, load_jobs)
-    found = [oscillator.frequency_of(folder, table) for table in point_jobs[1][GAIN_CODE]]
-    middle = oscillator.frequency_of(folder, f"{rail_name}.txt")
-    low, high, raised = [(vint, vp, frequency) for (vint, vp), frequency in zip(points, found)]
-    parameters = gains((*centre, middle), low, high, raised)
-    parameters["f_fit"] = middle
-    return closedloop.Setup(parameters, loads, rail)
+    parameters = twin_gains(up_frequencies, down_frequencies)
+    loads = oscillator.load_capacitances(up_charges, down_charges, TWIN_STEP)
+    return closedloop.Setup(parameters, loads, rail_of(up_rail, down_rail))
 
 
 # ------------------------------------------------------------------------------
@@ -83,14 +149,45 @@ def largest(errors):
     return max(errors, key=abs)
 
 
-def lock_jobs(corner, setup):
-    jobs = []
-    for vint in LOCK_VINT:
-        moved = closedloop.Setup(closedloop.centred(setup.parameters, vint), setup.loads, setup.rail_current)
-        name = f"lock_{round(vint * 100):03d}"
-        lines = closedloop.sweep_lines(corner, moved, vint, f"{name}.txt")
-        jobs.append((name, spice.deck(corner, f"static error near lock at vint {vint} V", "\n".join(lines))))
-    return jobs
+def point_name(vint):
+    return f"lock_{round(vint * 100):03d}"
+
+
+def lock_points(setup):
+    return [(vint, closedloop.centred(setup.parameters, vint)["f_fit"], f"{point_name(vint)}.txt")
+            for vint in LOCK_VINT]
+
+
+def lock_deck(corner, setup, points, options=""):
+    lines = closedloop.sweep_lines(corner, setup, points, options)
+    return spice.deck(corner, "static error near lock at each vint point", "\n".join(lines))
+
+
+def read_point(folder, point):
+    vint, _, table = point
+    data = spice.table(folder / table, ["time"] + closedloop.VECTORS)
+    closedloop.check_start(data, vint)
+    return data
+
+
+def lock_runs(corner, setup, folder):
+    """{vint: table data} of every lock point, and the mismatch marks of every run."""
+    found, marks = {}, []
+    pending = lock_points(setup)
+    for name, options in (("lock", ""), ("lock_retry", closedloop.RETRY_OPTIONS)):
+        log = spice.run(lock_deck(corner, setup, pending, options), folder, name)
+        marks.extend(closedloop.lock_marks(log, len(pending)))
+        missed = []
+        for point in pending:
+            try:
+                found[point[0]] = read_point(folder, point)
+            except measure.MeasureError as missing:
+                print(f"# {missing}", flush=True)
+                missed.append(point)
+        pending = missed
+        if not pending:
+            return found, marks
+    raise measure.MeasureError(f"no run began at vint {', '.join(f'{point[0]:.2f} V' for point in pending)}")
 
 
 def main():
@@ -99,19 +196,20 @@ def main():
     folder = corner.folder / "spe"
 
     setup = oscillator_setup(corner, folder / "osc")
-    jobs = lock_jobs(corner, setup)
-    spice.run_many(jobs, folder / "lock")
-    errors = []
-    for vint, (name, _) in zip(LOCK_VINT, jobs):
-        data = spice.table(folder / "lock" / f"{name}.txt", ["time"] + closedloop.VECTORS)
-        errors.append(closedloop.static_error(data, corner.vdd))
+
+    runs, marks = lock_runs(corner, setup, folder / "lock")
+    spread = closedloop.same_draw(marks)
+    print(f"# lock points share one mismatch draw, marks within {spread:.1e}")
+    errors = [closedloop.static_error(runs[vint], corner.vdd) for vint in LOCK_VINT]
 
     print(f"kp_mhz_per_v = {setup.parameters['k_p'] / 1e6:.2f}")
     print(f"ki_mhz_per_v = {setup.parameters['k_i'] / 1e6:.2f}")
     for vint, error in zip(LOCK_VINT, errors):
         print(f"error_{round(vint * 100):03d}_ps = {error * 1e12:.2f}")
     print(f"error_ps = {largest(errors) * 1e12:.2f}")
-    print(f"sample seconds {time.monotonic() - began:.1f}")
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    cpu = sum(usage.ru_utime + usage.ru_stime for usage in used)
+    print(f"# sample seconds {time.monotonic() - began:.1f} wall, {cpu:.1f} CPU")
 
 
 if __name__ == "__main__":

@@ -2,19 +2,11 @@
 # test_closedloop.py : settling test, step runs and static error
 # ------------------------------------------------------------------------------
 
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-from pllbench import closedloop, oscillator
+from pllbench import closedloop, oscillator, spice
 from pllbench.measure import MeasureError
-
-SPE = Path(__file__).resolve().parents[1] / "benches" / "spe.py"
-_spec = importlib.util.spec_from_file_location("spe", SPE)
-spe = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(spe)
 
 SURFACE = {"f_fit": 4.01e9, "k_p": 60e6, "k_i": 150e6, "k_ii": -40e6, "k_pi": 0.0, "k_pp": 0.0}
 
@@ -185,41 +177,87 @@ def test_centred_surface_meets_the_target():
 
 
 # ------------------------------------------------------------------------------
-# spe bench helpers
+# Lock points in one deck
 # ------------------------------------------------------------------------------
 
-def test_gains_recover_a_known_surface():
-    def point(vint, vp):
-        return (vint, vp, oscillator.surface(SURFACE, vint, vp))
+VCO_PORTS = "vdd vss en band5 band4 band3 band2 band1 band0 vp vint vgate ib_vco d_p d_n g_p g_n ct_g"
+TANK_PORTS = "d_p d_n g_p g_n ct_d ct_g vss"
 
-    found = spe.gains(point(0.85, 0.9), point(0.5, 0.9), point(1.2, 0.9), point(0.85, 1.1))
-    assert found["k_p"] == pytest.approx(60e6, rel=1e-9)
-    assert found["k_i"] == pytest.approx(150e6, rel=1e-9)
-    assert found["k_ii"] == pytest.approx(-40e6, rel=1e-9)
-    # window ends given the wrong way round
+
+def fake_corner(folder):
+    (folder / "header.spice").write_text("* header\n")
+    (folder / "netlist.spice").write_text(f".subckt vco {VCO_PORTS}\n.ends\n.subckt tank {TANK_PORTS}\n.ends\n")
+    return spice.Corner({"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27",
+                         "SIGNOFF_HEADER": str(folder / "header.spice"),
+                         "SIGNOFF_NETLIST": str(folder / "netlist.spice"),
+                         "SIGNOFF_DIR": str(folder)})
+
+
+def test_sweep_lines_move_the_point_by_alterparam(tmp_path):
+    setup = closedloop.Setup(SURFACE, {"c_vp": 150e-15, "c_vint": 380e-15}, 4.8e-3)
+    points = [(0.5, 4.02e9, "a.txt"), (0.85, 4.01e9, "b.txt"), (1.2, 3.99e9, "c.txt")]
+    lines = closedloop.sweep_lines(fake_corner(tmp_path), setup, points)
+    assert lines[0] == ".param lock_vint=0.500000 lock_fit=4.020000e+09"
+    assert ".ic v(vint)={lock_vint} v(out_i)={lock_vint}" in lines
+    assert lines[lines.index(".option method=trap trtol=1") + 1] == ".option trtol=7"
+    assert ".option gminsteps=100" not in lines
+    model = next(line for line in lines if line.startswith(".model oscfit"))
+    assert "f_fit={lock_fit}" in model and "k_p=6.000000e+07" in model
+    assert lines.count("run") == 3 and lines.count("reset") == 2
+    assert lines.index("alterparam lock_vint=0.850000") < lines.index("alterparam lock_fit=4.010000e+09")
+    assert [line.split()[1] for line in lines if line.startswith("wrdata")] == ["a.txt", "b.txt", "c.txt"]
+    for mark in closedloop.LOCK_MARKS:
+        assert lines.count(f"print {mark}") == 3
+    retry = closedloop.sweep_lines(fake_corner(tmp_path), setup, points[2:], options=closedloop.RETRY_OPTIONS)
+    assert ".option gminsteps=100" in retry and "alterparam" not in " ".join(retry)
+    assert retry[0] == ".param lock_vint=1.200000 lock_fit=3.990000e+09"
+    with pytest.raises(ValueError):
+        closedloop.sweep_lines(fake_corner(tmp_path), setup, [])
+
+
+def test_loop_lines_keep_numbers_without_expressions(tmp_path):
+    setup = closedloop.Setup(SURFACE, {"c_vp": 150e-15, "c_vint": 380e-15}, 4.8e-3)
+    lines = closedloop.loop_lines(fake_corner(tmp_path), setup, 23.5, "dc 0", vint=0.85)
+    assert ".ic v(vint)=0.850000 v(out_i)=0.850000" in lines
+    assert "f_fit=4.010000e+09" in next(line for line in lines if line.startswith(".model oscfit"))
+
+
+def marks_log(rows):
+    text = []
+    for index, row in enumerate(rows):
+        text.append(f"lock_point {index} vint 0.5")
+        text += [f"{mark} = {value:.10e}" for mark, value in zip(closedloop.LOCK_MARKS, row)]
+    return "\n".join(text) + "\n"
+
+
+def test_lock_marks_read_every_run():
+    rows = [(-1.25e-3, 2.5e-3), (-1.25e-3, 2.5e-3), (-1.25e-3, 2.5e-3)]
+    found = closedloop.lock_marks(marks_log(rows), 3)
+    assert found.shape == (3, 2)
+    assert found[2, 0] == pytest.approx(-1.25e-3) and found[1, 1] == pytest.approx(2.5e-3)
+    assert closedloop.same_draw(found) == 0.0
+
+
+def test_lock_marks_missing_or_garbled_fail():
+    rows = [(-1.25e-3, 2.5e-3)] * 3
     with pytest.raises(MeasureError):
-        spe.gains(point(0.85, 0.9), point(1.2, 0.9), point(0.5, 0.9), point(0.85, 1.1))
+        closedloop.lock_marks(marks_log(rows[:2]), 3)
     with pytest.raises(MeasureError):
-        spe.gains(point(0.85, 0.9), point(0.5, 0.9), (1.2, 0.9, np.nan), point(0.85, 1.1))
-
-
-def test_gains_reject_a_falling_oscillator():
-    falling = dict(SURFACE, k_p=-60e6)
-
-    def point(vint, vp):
-        return (vint, vp, oscillator.surface(falling, vint, vp))
-
+        closedloop.lock_marks(marks_log(rows).replace("2.5000000000e-03", "nan", 1), 3)
     with pytest.raises(MeasureError):
-        spe.gains(point(0.85, 0.9), point(0.5, 0.9), point(1.2, 0.9), point(0.85, 1.1))
+        closedloop.lock_marks("", 3)
 
 
-def test_largest_keeps_the_sign():
-    assert spe.largest([3e-12, -8e-12, 5e-12]) == -8e-12
-    assert spe.largest([5e-12, -8e-12, 3e-12][::-1]) == -8e-12
-    assert spe.largest([-3e-12, 8e-12]) == 8e-12
-    assert spe.largest([8e-12, -3e-12]) == 8e-12
+def test_same_draw_catches_a_new_draw_at_any_point():
+    same = [(-1.25e-3, 2.5e-3)] * 3
+    assert closedloop.same_draw(same) == 0.0
+    for moved in (0, 1, 2):
+        rows = [list(row) for row in same]
+        rows[moved][1] += 1e-6
+        with pytest.raises(MeasureError):
+            closedloop.same_draw(rows)
     with pytest.raises(MeasureError):
-        spe.largest([])
+        closedloop.same_draw([(np.nan, 0.0)])
 
 
 def test_setup_rejects_missing_loads():
@@ -231,3 +269,15 @@ def test_setup_rejects_missing_loads():
         closedloop.Setup(SURFACE, loads, -1e-3)
     with pytest.raises(KeyError):
         closedloop.Setup(SURFACE, {"c_vp": 150e-15}, 4.8e-3)
+
+
+def test_check_start_catches_a_missed_initial_condition():
+    data = {"v(vint)": np.array([0.85, 0.84]), "time": np.array([0.0, 1e-9])}
+    assert closedloop.check_start(data, 0.85) == pytest.approx(0.85)
+    assert closedloop.check_start({"v(vint)": np.array([0.8515])}, 0.85) == pytest.approx(0.8515)
+    with pytest.raises(MeasureError):
+        closedloop.check_start({"v(vint)": np.array([0.4414])}, 0.85)
+    with pytest.raises(MeasureError):
+        closedloop.check_start({"v(vint)": np.array([0.85])}, 0.5)
+    with pytest.raises(MeasureError):
+        closedloop.check_start({"v(vint)": np.array([np.nan])}, 0.85)

@@ -2,6 +2,8 @@
 # closedloop.py : settling, step and static-error runs of the loop
 # ------------------------------------------------------------------------------
 
+import re
+
 import numpy as np
 
 from . import measure, oscillator, spice
@@ -45,8 +47,28 @@ STEP_CYCLES = 160
 # side give a straight line of charge against error.
 SWEEP_START = 10e-12
 SWEEP_SHIFT = 40e-12
-SWEEP_FIRST = 4
+SWEEP_FIRST = 3
 SWEEP_USED = 2
+
+# At tt with no mismatch, four cycles a side and a 20 ps ceiling gave
+# -2.60, -0.77 and 0.81 ps at the three lock points, three cycles and 40 ps
+# gave -2.58, -0.73 and 1.03 ps in 40 % less time. The run stops half a
+# period after the last reference edge, which only needs its feedback edge.
+# trtol is let back to ngspice's default of 7 in these runs only, which
+# moved the first point by 0.08 ps and took a quarter off its time.
+SWEEP_STEP = 40e-12
+SWEEP_TRTOL = 7
+
+# The operating point of a lock run is fragile. Where every stepping method
+# failed (a singular matrix at xrail.ng2), ngspice's transient fallback
+# ignored the .ic and began the run with vint anywhere from 0 V to 1.1 V.
+# Every run is therefore checked to begin at its own vint, and a point that
+# missed is run once more with gminsteps=100. That makes ngspice take spice3
+# gmin stepping in place of the dynamic one, and source stepping then
+# converged at the ss points that the default had missed. Neither setting
+# converged at every point of every corner.
+RETRY_OPTIONS = ".option gminsteps=100"
+START_TOLERANCE = 2e-3
 
 VECTORS = ["v(ref)", "v(fb)", "v(vp)", "v(vint)", "v(vref)", "i(vsense_i)"]
 
@@ -93,9 +115,16 @@ class Setup:
             raise measure.MeasureError("tuning loads and rail current must be positive")
 
 
-def loop_lines(corner, setup, start, reference, vint=None):
-    """Detector, pumps, filter, bias and rail on transistors around osc_behav."""
-    model = " ".join(f"{name}={value:.6e}" for name, value in setup.parameters.items())
+def loop_lines(corner, setup, start, reference, vint=None, fit=None):
+    """Detector, pumps, filter, bias and rail on transistors around osc_behav.
+
+    vint and fit may be given as deck expressions ("{lock_vint}"), so that
+    alterparam can move the lock point between runs of one deck.
+    """
+    values = {name: f"{value:.6e}" for name, value in setup.parameters.items()}
+    if fit is not None:
+        values["f_fit"] = fit
+    model = " ".join(f"{name}={value}" for name, value in values.items())
     lines = [
         ".option method=trap trtol=1",
         f".model oscfit osc_behav f_zero={oscillator.TARGET:.6e} ratio={RATIO} start={start:.6f} "
@@ -125,7 +154,8 @@ def loop_lines(corner, setup, start, reference, vint=None):
     if vint is None:
         lines.append("vpreset preset 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)")
     else:
-        lines += ["vpreset preset 0 0", f".ic v(vint)={vint:.6f} v(out_i)={vint:.6f}"]
+        start_vint = vint if isinstance(vint, str) else f"{vint:.6f}"
+        lines += ["vpreset preset 0 0", f".ic v(vint)={start_vint} v(out_i)={start_vint}"]
     return lines
 
 
@@ -268,12 +298,71 @@ def sweep_edges(count):
     return edges
 
 
-def sweep_lines(corner, setup, vint, table):
+# Every lock point runs in one process, moved by alterparam and reset, so
+# that the points of a sample share one mismatch draw. The drawn threshold
+# shifts of both integral pump current sources are printed after each run
+# as the check. Operating-point voltages make poor marks, because the bias
+# start-up at time zero landed in different states at different points.
+LOCK_MARKS = ["@m.xcp.xmusi.msky130_fd_pr__pfet_01v8_lvt[delvto]", "@m.xcp.xmdsi.msky130_fd_pr__nfet_01v8[delvto]"]
+MARK_TOLERANCE = 1e-12
+
+
+def sweep_lines(corner, setup, points, options=""):
+    """One deck for the reference shift from lock at each (vint, f_fit, table) in turn."""
+    if not points:
+        raise ValueError("a sweep needs one or more lock points")
     count = 2 * SWEEP_FIRST
     edges = sweep_edges(count)
-    stop = edges[-1] + PERIOD - 2 * EDGE
+    stop = edges[-1] + PERIOD / 2 + 2 * EDGE
     start = start_cycles(FIRST_EDGE + EDGE / 2 + SWEEP_START)
-    return loop_lines(corner, setup, start, reference_pwl(edges, stop), vint=vint) + run_lines(stop, table)
+    first_vint, first_fit, _ = points[0]
+    lines = [f".param lock_vint={first_vint:.6f} lock_fit={first_fit:.6e}"]
+    lines += loop_lines(corner, setup, start, reference_pwl(edges, stop), vint="{lock_vint}", fit="{lock_fit}")
+    lines.insert(lines.index(".option method=trap trtol=1") + 1, f".option trtol={SWEEP_TRTOL}")
+    if options:
+        lines.append(options)
+
+    names = " ".join(VECTORS)
+    lines += [f".save {names} v(excess)", f".tran 5p {stop:.6e} 0 {SWEEP_STEP}",
+              ".control", "set wr_singlescale", "set wr_vecnames"]
+    for index, (vint, fit, table) in enumerate(points):
+        if index:
+            lines += [f"alterparam lock_vint={vint:.6f}", f"alterparam lock_fit={fit:.6e}", "reset"]
+        lines += ["run", f"echo lock_point {index} vint {vint:.6f}"]
+        lines += [f"print {mark}" for mark in LOCK_MARKS]
+        lines.append(f"wrdata {table} {names}")
+    return lines + [".endc"]
+
+
+def lock_marks(log, count):
+    """The values of LOCK_MARKS printed after each of count runs, one row a run."""
+    rows = []
+    for mark in LOCK_MARKS:
+        pattern = re.compile(rf"(?m)^{re.escape(mark)}\s*=\s*([-+0-9.eE]+)\s*$")
+        rows.append([float(value) for value in pattern.findall(log)])
+    if any(len(row) != count for row in rows):
+        raise measure.MeasureError(f"the log holds {[len(row) for row in rows]} marks, {count} runs expected")
+    return np.array(rows).T
+
+
+def same_draw(marks, tolerance=MARK_TOLERANCE):
+    """Largest difference of any run's marks from the first run's; raises past tolerance."""
+    marks = np.asarray(marks, dtype=float)
+    if marks.ndim != 2 or marks.shape[0] < 1 or not np.all(np.isfinite(marks)):
+        raise measure.MeasureError("the lock marks are missing or not numbers")
+    spread = float(np.max(np.abs(marks - marks[0])))
+    if spread > tolerance:
+        raise measure.MeasureError(f"the lock points do not share one mismatch draw (marks differ by {spread:.3e})")
+    return spread
+
+
+def check_start(data, vint, tolerance=START_TOLERANCE):
+    """Raise unless the run began with the integral node at its lock point."""
+    first = float(data["v(vint)"][0])
+    if not abs(first - vint) <= tolerance:
+        raise measure.MeasureError(f"the run began with vint at {first:.4f} V, not at {vint:.4f} V; "
+                                   "the operating point missed its .ic")
+    return first
 
 
 def cycle_charges(time, current, edges):
