@@ -5,10 +5,11 @@
 PYTHON  ?= python3
 CONFIG  := signoff/ticfold.toml
 OSDI    := build/osdi/osc_behav.osdi
+BENCHES := osc model loop spe relock logic
 
-.PHONY: all osdi test loop osc signoff plots clean
+.PHONY: all osdi synth test signoff plots tables clean $(BENCHES)
 
-all: osdi
+all: osdi synth
 
 osdi: $(OSDI)
 
@@ -16,24 +17,45 @@ $(OSDI): model/va/osc_behav.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
 
+# synthesis check of the control logic
+synth: build/synth/pll_ctrl.json
+
+build/synth/pll_ctrl.json: rtl/pll_ctrl.sv
+	mkdir -p $(dir $@)
+	yosys -q -l build/synth/pll_ctrl.log -p "read_slang $<; synth -top pll_ctrl; check -assert; write_json $@"
+
 test: all
 	$(PYTHON) -m pytest -q tests
 
-# main job: the loop bench at the typical corner
-loop: all
-	signoff sim $(CONFIG) loop --corner tt
-
-osc: all
-	signoff sim $(CONFIG) osc --corner tt
+# one bench at the typical corner; `make loop` is the main job
+$(BENCHES): all
+	signoff sim $(CONFIG) $@ --corner tt
 
 signoff: all
 	signoff run $(CONFIG)
 
-# from the osc and loop runs that make osc and make loop leave at tt
-RUNS := build/signoff/ticfold.sim
+# ------------------------------------------------------------------------------
+# Recorded runs
+# ------------------------------------------------------------------------------
+
+RUNS := build/runs
+
+# osc at every corner, the source of the logic bench's tuning tables
+$(RUNS)/osc/spec/values.csv: all
+	signoff sim $(CONFIG) osc --corner tt,ss,ff -j 3 --out $(RUNS)/osc
+
+tables: $(RUNS)/osc/spec/values.csv
+	$(PYTHON) tb/make_tuning.py --log $(RUNS)/osc/spec/osc/tt/command.log --corner tt --out tests/cases/tuning_typical.csv
+	$(PYTHON) tb/make_tuning.py --log $(RUNS)/osc/spec/osc/ss/command.log --corner ss --out tests/cases/tuning_slow.csv
+	$(PYTHON) tb/make_tuning.py --log $(RUNS)/osc/spec/osc/ff/command.log --corner ff --out tests/cases/tuning_fast.csv
+	$(PYTHON) tb/make_tuning.py --table tests/cases/tuning_typical.csv --offset-mhz 600 --out tests/cases/tuning_outside.csv
+
+# tuning curves and lock transient from `make osc` and `make loop`, phase noise from `make model`
+SIM := build/signoff/ticfold.sim
 plots:
-	$(PYTHON) doc/plots/make_plots.py --osc $(RUNS).osc/spec/osc/tt/osc \
-	    --settle $(RUNS).loop/spec/loop/tt/loop/settle --label "schematic, tt"
+	$(PYTHON) doc/plots/make_plots.py --osc $(SIM).osc/spec/osc/tt/osc \
+	    --settle $(SIM).loop/spec/loop/tt/loop/settle --label "schematic, tt"
+	$(PYTHON) doc/plots/phase_noise.py $(SIM).model/spec/model/tt/model.json --label "model, tt"
 
 clean:
 	rm -rf build

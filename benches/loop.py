@@ -40,32 +40,52 @@ def print_constants(found):
     print(f"loop_delay_ps = {p.loop_delay_s * 1e12:.1f}")
 
 
-def print_noise(p):
+def print_ripple(p):
     print(f"pushing_mhz_per_v = {abs(p.pushing_hz_per_v) / 1e6:.3f}")
     print(f"pushing_phase_deg = {math.degrees(cmath.phase(p.pushing_hz_per_v)):.1f}")
+    paths = model.ripple_pp_ps(p)
+    print(f"ripple_jitter_pp_ps = {paths['total']:.4f}")
+    for name in sorted(set(paths) - {"total"}):
+        print(f"ripple_share_{name}_pp_ps = {paths[name]:.4f}")
+
+
+def print_noise(p):
+    print("# random jitter is an estimate from simulated sensitivities and device noise")
     print(f"vp_noise_nv_per_rthz = {p.vp_noise_v_per_rthz * 1e9:.2f}")
     print(f"detector_jitter_ps = {p.detector_jitter_s * 1e12:.3f}")
     for offset, level in p.oscillator_noise_dbc_per_hz:
         print(f"oscillator_dbc_at_{offset / 1e3:.0f}khz = {level:.2f}")
+    shares = model.jitter(p)
+    print(f"jitter_ps = {shares['total']:.4f}")
+    for name in sorted(set(shares) - {"total"}):
+        print(f"jitter_share_{name}_ps = {shares[name]:.4f}")
 
 
 # ------------------------------------------------------------------------------
 # Model bench
 # ------------------------------------------------------------------------------
 
+# Random jitter is specified at the typical corner alone, and its noise runs
+# are the dearest part of the bench, so they run there only.
+NOISE_CORNERS = ("tt",)
+
+
 def run_model(corner, folder):
-    found = loopmodel.measured(corner, folder)
+    with_noise = corner.name in NOISE_CORNERS
+    found = loopmodel.measured(corner, folder, with_noise=with_noise, with_ripple=True)
     p = found["parameters"]
     model.save(p, corner.folder / "model.json")
     print_constants(found)
-    print_noise(p)
-    print("# random jitter is an estimate from simulated sensitivities and device noise")
-    for line in model.report(p):
-        print(line)
+    fc, margin = model.crossover(p)
+    print(f"bandwidth_mhz = {fc / 1e6:.3f}")
+    print(f"phase_margin_deg = {margin:.2f}")
     worst = model.spread(p)
     print(f"spread_bandwidth_low_mhz = {worst['bandwidth_low_mhz']:.3f}")
     print(f"spread_bandwidth_high_mhz = {worst['bandwidth_high_mhz']:.3f}")
     print(f"spread_margin_deg = {worst['phase_margin_low_deg']:.2f}")
+    print_ripple(p)
+    if with_noise:
+        print_noise(p)
 
 
 # ------------------------------------------------------------------------------
@@ -100,7 +120,7 @@ def model_steps(p, cycles):
 
 
 def run_loop(corner, folder):
-    found = loopmodel.measured(corner, folder, with_noise=False)
+    found = loopmodel.measured(corner, folder)
     p, code, vint = found["parameters"], found["code"], found["vint"]
     print_constants(found)
     setup = lock_setup(corner, folder, code, found["surface"], vint, found["found"])

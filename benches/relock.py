@@ -20,7 +20,7 @@ def model_relock(corner, folder, droop, early, late, startup):
     The loop constants come from the model's own block runs, repeated here at
     this corner, and the standby figures from this bench.
     """
-    found = loopmodel.measured(corner, folder / "model", with_noise=False)
+    found = loopmodel.measured(corner, folder / "model")
     parameters = found["parameters"].replace(hold_droop_v=droop, wake_early_s=early, wake_late_s=late,
                                              startup_s=startup)
     return model.relock(parameters)

@@ -67,8 +67,13 @@ def noise_jobs(corner, folder, code, vint):
         "vp_noise":   (noise.filter_noise, (corner, folder / "filter_noise")),
         "oscillator": (noise.oscillator_noise, (corner, folder / "oscillator_noise", code, vint, vp)),
         "detector":   (noise.detector_noise, (corner, folder / "detector_noise")),
-        "pushing":    (oscillator.pushing, (corner, folder / "pushing", code, vint, vp)),
-        "ripple":     (ripple.paths, (corner, folder / "ripple", 2, False)),
+    }
+
+
+def ripple_jobs(corner, folder, code, vint):
+    return {
+        "pushing": (oscillator.pushing, (corner, folder / "pushing", code, vint, oscillator.V_P0)),
+        "ripple":  (ripple.paths, (corner, folder / "ripple", 2, False)),
     }
 
 
@@ -89,16 +94,9 @@ def loop_constants(surface, vint, found):
     }
 
 
-def noise_and_ripple(found):
-    """The noise sources and ripple paths of the model from the block runs.
-
-    The ripple run has every block on the rippled supply, so its output edge
-    holds the divider, its common mode and the converter together, and the
-    model's output share is that whole path. The runs that split it by block
-    cost twice as much again and are left to ripple.paths with split.
-    """
+def noise_sources(found):
+    """The noise sources of the model from the block runs."""
     pumps, filtered, oscillator_noise, detector = found["pumps"], found["vp_noise"], found["oscillator"], found["detector"]
-    paths = found["ripple"]
     return {
         "ip_noise_a_per_rthz":         math.sqrt(pumps["p_white_density"]),
         "ii_noise_a_per_rthz":         math.sqrt(pumps["i_white_density"]),
@@ -109,6 +107,19 @@ def noise_and_ripple(found):
                                              for label, offset in NOISE_OFFSETS.items()),
         "detector_jitter_s":           detector["jitter_s"],
         "output_jitter_s":             math.sqrt(sum(detector[f"{net}_jitter_s"] ** 2 for net in OUTPUT_NETS)),
+    }
+
+
+def ripple_paths(found):
+    """The ripple paths of the model from the block runs.
+
+    The ripple run has every block on the rippled supply, so its output edge
+    holds the divider, its common mode and the converter together, and the
+    model's output share is that whole path. The runs that split it by block
+    cost twice as much again and are left to ripple.paths with split.
+    """
+    paths = found["ripple"]
+    return {
         "pushing_hz_per_v":            complex(found["pushing"]),
         "vdd_clk_per_vdd":             paths["vdd_clk"],
         "output_delay_s_per_v_clk":    0.0,
@@ -119,16 +130,20 @@ def noise_and_ripple(found):
     }
 
 
-def measured(corner, folder, with_noise=True):
+def measured(corner, folder, with_noise=False, with_ripple=False):
     """Fit, band, lock vint, the model's parameter set and the raw block figures."""
     code, surface, residual = fit_oscillator(corner, folder / "osc")
     vint = oscillator.solve_vint(surface, oscillator.V_P0)
     jobs = loop_jobs(corner, folder, code, vint)
     if with_noise:
         jobs.update(noise_jobs(corner, folder, code, vint))
+    if with_ripple:
+        jobs.update(ripple_jobs(corner, folder, code, vint))
     found = run_blocks(jobs)
     values = loop_constants(surface, vint, found)
     if with_noise:
-        values.update(noise_and_ripple(found))
+        values.update(noise_sources(found))
+    if with_ripple:
+        values.update(ripple_paths(found))
     return {"code": code, "surface": surface, "residual": residual, "vint": vint,
             "parameters": model.Parameters(**values), "found": found}
