@@ -129,6 +129,17 @@ def test_phase_track_reads_a_delay_as_a_lag():
     assert phases[times > 11 * PERIOD] == pytest.approx(-2 * math.pi * delay / PERIOD, rel=1e-3)
 
 
+def test_twins_of_separate_runs_must_agree():
+    noise.check_twins({"drain": 3.7467e9, "gate": 3.7467e9 * (1 + 0.5 * noise.TWIN_SPREAD), "tail": 3.7467e9})
+    for first, second in ((3.7467e9, 3.7467e9 * 1.01), (3.7467e9 * 1.01, 3.7467e9)):
+        with pytest.raises(NoiseError):
+            noise.check_twins({"drain": first, "gate": second})
+    with pytest.raises(NoiseError):
+        noise.check_twins({"drain": 3.7467e9, "gate": math.nan})
+    with pytest.raises(NoiseError):
+        noise.check_twins({})
+
+
 def test_kick_phases_follow_the_twin_edges():
     edges = np.arange(0, 10) * PERIOD
     kicks = [0.25 * PERIOD, 3.5 * PERIOD, 7.75 * PERIOD]

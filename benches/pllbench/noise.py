@@ -339,13 +339,41 @@ KICKED = {
 }
 KICK_CHARGE = {"drain": 5e-15, "gate": 5e-15, "tail": 2e-15}
 KICK_WIDTH = 1e-12
-KICKS = 24
+KICKS = 20
 KICK_CYCLES = 4
-ISF_STEP = 1.25e-12
+ISF_STEP = 2.5e-12
 ISF_SETTLE = 4e-9
+
+# Step and kick count
+# ISF_STEP and KICKS were set from the runs below, at tt with code 32,
+# vint 0.85 V and vp 0.9 V. The osc bench's deck moved the divider from vdd
+# to vdd_clk between the two groups, so each group is compared with its own
+# first run at 1.25 ps and 24 kicks. The rms columns give the change of the
+# normalised ISF rms. The dc lies near zero, so its change is given as a share
+# of the same node's rms. CPU is that of the whole oscillator_noise call.
+#
+#   run                                        rms change (%)          dc change (% of rms)   L change (dB)         CPU
+#                                              drain   gate   tail     drain   gate   tail    100k    1M     10M    (s)
+#   divider on vdd
+#   1.25 ps, 24 kicks, 4 copies in one run      0.0     0.0    0.0      0.0    0.0    0.0     0.00   0.00   0.00   1006
+#   5 ps, 20 kicks, twin in a run of its own  +20.3   +61.6 +299.0    +18.2  +25.6  +83.9   +13.02 +12.80 +11.06    322
+#   5 ps, 20 kicks, twin in each run           +0.9    -0.3   -6.8     +0.6   -2.4   -0.3    +0.13  +0.12  +0.04    342
+#   divider on vdd_clk
+#   1.25 ps, 24 kicks, twin in each run         0.0     0.0    0.0      0.0    0.0    0.0     0.00   0.00   0.00   1117
+#   5 ps, 20 kicks, twin in each run, trtol 7  -0.8   +20.5   -7.7     +0.1   +5.8   -0.5    +0.11  +0.11  +0.13    344
+#   6.25 ps, 20 kicks, twin in each run        -1.1    -2.9   -9.6     -0.6   +1.8   -0.8    +0.14  +0.12  -0.01    363
+#   5 ps, 24 kicks, twin in each run           -0.2    -0.1   -7.3     +0.1   +1.5   -0.6    +0.06  +0.05  -0.03    456
+#   2.5 ps, 20 kicks, twin in each run         +0.1    +0.4   -1.9      0.0   +4.6   +0.1    +0.10  +0.09  +0.04    575
+#
+# The runs at 1.25 ps gave -75.21 and -75.26 dBc/Hz at 100 kHz. At 5 ps the
+# tail's rms moves by 7 % with either kick count, while L stays within
+# 0.13 dB, so 2.5 ps is the coarsest step tried that keeps every figure
+# within 5 %. The 6.25 ps run took no less CPU than those at 5 ps.
+
 # The phase after a kick is read over the last 1.5 cycles before the next
 # one. The amplitude has recovered to within about 2 % of the phase step by then.
 READ_FROM = 2.5
+TWIN_SPREAD = 1e-3
 BIAS_POINTS = 8
 
 
@@ -372,20 +400,21 @@ def kick_source(name, node, charge, times):
     return f"ik{name} 0 x{name}.{node} pwl(\n+ " + "\n+ ".join(rows) + " )"
 
 
-def isf_deck(corner, code, vint, vp, stop, times, table, step=ISF_STEP):
+def isf_deck(corner, code, vint, vp, stop, times, table, step=ISF_STEP, kicked=None):
+    """The unkicked twin, and beside it the copy kicked at node kicked unless that is None."""
     body = copy_lines(corner, code, vint, vp) + ["xtwin oscillatorcopy"]
     vectors = ["ddtwin"] + [f"v(xtwin.{node})" for node in ("d_p", "d_n", "g_p", "g_n", "xvco.tail")]
     lets = ["let ddtwin = v(xtwin.d_p) - v(xtwin.d_n)"]
-    for name, (node, _) in KICKED.items():
-        if times:
-            body += [f"x{name} oscillatorcopy", kick_source(name, node, KICK_CHARGE[name], times)]
-            lets.append(f"let dd{name} = v(x{name}.d_p) - v(x{name}.d_n)")
-            vectors += [f"dd{name}", f"v(x{name}.{node})"]
+    if kicked:
+        node = KICKED[kicked][0]
+        body += [f"x{kicked} oscillatorcopy", kick_source(kicked, node, KICK_CHARGE[kicked], times)]
+        lets.append(f"let dd{kicked} = v(x{kicked}.d_p) - v(x{kicked}.d_n)")
+        vectors += [f"dd{kicked}", f"v(x{kicked}.{node})"]
     body += [".option method=trap trtol=1 noopiter",
              ".control", "set wr_singlescale", "set wr_vecnames",
              f"tran {step:.4e} {stop:.6e} 0 {step:.4e}", *lets,
              f"wrdata {table} {' '.join(vectors)}", ".endc"]
-    title = f"impulse sensitivity at code {code}, vint {vint} V, vp {vp} V"
+    title = f"impulse sensitivity at code {code}, vint {vint} V, vp {vp} V, {kicked or 'no'} kicks"
     return spice.deck(corner, title, "\n".join(body)), vectors
 
 
@@ -623,6 +652,15 @@ def node_capacitance(time, twin, kicked, kicks, charges):
     return float(np.sum(charges * steps) / np.sum(steps ** 2))
 
 
+def check_twins(frequencies):
+    """Raise unless the twins of the separate runs share one frequency to within TWIN_SPREAD."""
+    values = np.array(list(frequencies.values()), dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)) or not np.all(values > 0):
+        raise NoiseError("a twin has no frequency")
+    if np.max(values) - np.min(values) > TWIN_SPREAD * np.min(values):
+        raise NoiseError(f"the twins run from {np.min(values):.6e} Hz to {np.max(values):.6e} Hz")
+
+
 def oscillator_noise(corner, folder, code, vint, vp, kicks=KICKS):
     """Impulse sensitivity, device noise and the phase noise estimate of the loaded oscillator.
 
@@ -637,15 +675,15 @@ def oscillator_noise(corner, folder, code, vint, vp, kicks=KICKS):
     and frequency_hz, the running frequency, and l_dbc_{100khz,1mhz,10mhz},
     the phase noise estimate scaled to a 4.0 GHz carrier (dBc/Hz).
 
-    The oscillator is the osc bench's loaded deck, repeated four times in one
-    transient: a twin without kicks and one copy for each kicked node. Each
-    copy takes KICKS charge kicks of alternating sign spread over one cycle,
-    KICK_CYCLES cycles apart, and each kick's phase step is read against the
-    twin. The device noise comes from .noise at BIAS_POINTS points of one
-    cycle, with the core's nodes held at their voltages there and the divider
-    and converters left out. The on bank switches' own thermal noise is
-    replaced by 4 k T gds. The carrier scaling assumes the same time jitter
-    at 4.0 GHz as at the running frequency.
+    The oscillator is the osc bench's loaded deck, run as one transient for
+    each kicked node, in parallel. Each run holds an unkicked twin and a copy
+    that takes charge kicks of alternating sign (KICKS unless given), spread
+    over one cycle and KICK_CYCLES cycles apart. Each kick's phase step is
+    read against the twin. The device noise comes from .noise at BIAS_POINTS
+    points of one cycle of the drain run's twin, with the core's nodes held at
+    their voltages there and the divider and converters left out. The on bank
+    switches' own thermal noise is replaced by 4 k T gds. The carrier scaling
+    assumes the same time jitter at 4.0 GHz as at the running frequency.
     """
     folder = Path(folder)
     require_node(corner, "vco", "tail")
@@ -657,32 +695,46 @@ def oscillator_noise(corner, folder, code, vint, vp, kicks=KICKS):
     lead = spice.table(folder / "isf_lead.txt", ["time", "ddtwin"])
     lead_period, lead_edge = period_and_edge(lead["time"], lead["ddtwin"], ISF_SETTLE)
 
-    # kicked copies and their twin
+    # one process for each kicked copy
+    # Keep the twin in the same run as its kicked copy. Two runs part in their
+    # time steps after the first kick, and the integration's own phase error
+    # then differs between them by as much as the phase steps being read.
     times = kick_times(lead_edge, lead_period, kicks)
     stop = times[-1] + (KICK_CYCLES + 1) * lead_period
-    text, vectors = isf_deck(corner, code, vint, vp, stop, times, "isf.txt")
-    spice.run(text, folder, "isf")
-    data = spice.table(folder / "isf.txt", ["time"] + vectors)
-    time, twin = data["time"], data["ddtwin"]
-    measure.steady_amplitude(time, twin, ISF_SETTLE, stop, oscillator.AMPLITUDE_FLOOR, oscillator.AMPLITUDE_CHANGE)
-    period, edge = period_and_edge(time, twin, times[0])
-    rising = measure.crossings(time, twin, 0.0, "rise")
-    phases = kick_phases(times, rising, period)
+    jobs, columns = [], {}
+    for kicked in KICKED:
+        text, columns[kicked] = isf_deck(corner, code, vint, vp, stop, times, f"isf_{kicked}.txt", step=ISF_STEP,
+                                         kicked=kicked)
+        jobs.append((f"isf_{kicked}", text))
+    spice.run_many(jobs, folder)
+    data = {kicked: spice.table(folder / f"isf_{kicked}.txt", ["time"] + columns[kicked]) for kicked in KICKED}
 
-    figures = {"frequency_hz": 1 / period}
-    sensitivities = {}
+    figures, sensitivities, kick_phase, frequencies = {}, {}, {}, {}
     for name, (node, _) in KICKED.items():
+        run = data[name]
+        time, twin = run["time"], run["ddtwin"]
+        measure.steady_amplitude(time, twin, ISF_SETTLE, stop, oscillator.AMPLITUDE_FLOOR,
+                                 oscillator.AMPLITUDE_CHANGE)
+        period, edge = period_and_edge(time, twin, times[0])
+        kick_phase[name] = kick_phases(times, measure.crossings(time, twin, 0.0, "rise"), period)
+        frequencies[name] = 1 / period
+
         charges = kick_charges(KICK_CHARGE[name], len(times))
-        track = phase_track(time, twin, data[f"dd{name}"], period, start=ISF_SETTLE / 2)
+        track = phase_track(time, twin, run[f"dd{name}"], period, start=ISF_SETTLE / 2)
         sensitivity = phase_steps(*track, times, period) / charges
-        rms, dc = isf_summary(phases, sensitivity)
+        rms, dc = isf_summary(kick_phase[name], sensitivity)
         cycle = (time >= edge) & (time < edge + period)
-        amplitude = float(np.ptp(data[f"v(xtwin.{node})"][cycle])) / 2
-        capacitance = node_capacitance(time, data[f"v(xtwin.{node})"], data[f"v(x{name}.{node})"], times,
-                                       charges)
+        amplitude = float(np.ptp(run[f"v(xtwin.{node})"][cycle])) / 2
+        capacitance = node_capacitance(time, run[f"v(xtwin.{node})"], run[f"v(x{name}.{node})"], times, charges)
         charge = capacitance * amplitude
         figures.update({f"{name}_isf_rms": rms * charge, f"{name}_isf_dc": dc * charge, f"{name}_qmax_c": charge})
         sensitivities[name] = sensitivity
+
+    check_twins(frequencies)
+    twin_data = data["drain"]
+    time = twin_data["time"]
+    period, edge = period_and_edge(time, twin_data["ddtwin"], times[0])
+    figures["frequency_hz"] = 1 / period
 
     # device noise at points of one cycle
     switches = on_switches(corner, code)
@@ -690,10 +742,10 @@ def oscillator_noise(corner, folder, code, vint, vp, kicks=KICKS):
     jobs = []
     for index, phase in enumerate(noise_phases):
         moment = edge + phase / (2 * math.pi) * period
-        voltages = {key: float(np.interp(moment, time, data[f"v(xtwin.{node})"])) for key, node in HELD.items()}
+        voltages = {key: float(np.interp(moment, time, twin_data[f"v(xtwin.{node})"])) for key, node in HELD.items()}
         name = f"bias_point_{index}"
         jobs.append((name, bias_point_deck(corner, code, vint, vp, voltages, name, switches)))
-    logs = [sparse(log) for log in spice.run_many(jobs, folder, workers=2)]
+    logs = [sparse(log) for log in spice.run_many(jobs, folder)]
     white = {name: [] for name in KICKED}
     flicker = {name: {label: [] for label in OFFSETS} for name in KICKED}
     for (name, _), log in zip(jobs, logs):
@@ -710,7 +762,7 @@ def oscillator_noise(corner, folder, code, vint, vp, kicks=KICKS):
     # Hajimiri's estimate, summed over the nodes
     scale = 20 * math.log10(CARRIER * period)
     for label, offset in OFFSETS.items():
-        density = sum(phase_noise_density(offset, phases, sensitivities[name], noise_phases,
+        density = sum(phase_noise_density(offset, kick_phase[name], sensitivities[name], noise_phases,
                                           np.array(white[name]), np.array(flicker[name][label]), count)
                       for name, (_, count) in KICKED.items())
         figures[f"l_dbc_{label}"] = dbc(density) + scale
@@ -735,8 +787,23 @@ PORT_NETS = {("cml2cmos", "out"): "clk_fb", ("tspc_div16", "fb"): "fb", ("pfd", 
 # The CML stage swings a few hundred mV, the CMOS nets nearly the rail.
 CML_NETS = {"xclkfb.x_p"}
 CML_FLOOR = 0.1
-EDGE_STEP = 1.25e-12
+EDGE_STEP = 5e-12
 EDGE_STOP = 27e-9
+
+# Edge step
+# EDGE_STEP was set from the runs below at tt, each compared with the first.
+# CPU is that of the whole detector_noise call. A single net's jitter moves by
+# a few percent with the step, the group sums much less.
+#
+#   step      feedback (%)  detector (%)  total (%)  worst net (%)   CPU (s)
+#   1.25 ps       0.0           0.0          0.0        0.0            141
+#   2.5 ps        0.0          -0.3         -0.1       -5.2 (yu)        81
+#   5 ps         +0.1          +2.1         +0.7       +7.3 (ut)        49
+#
+# A step of 4 ps stopped at 13 ns, on the reference's falling edge, with a
+# time step too small, so a new step must be run at every corner before use.
+# The 5 ps step ran through at ss and ff as well.
+
 EDGE_WINDOW = 1e-9
 ARM_TIME = 2e-9
 DIVIDER_SWING = 0.5
