@@ -49,6 +49,7 @@ tables: $(RUNS)/osc/spec/values.csv
 	$(PYTHON) tb/make_tuning.py --log $(RUNS)/osc/spec/osc/ss/command.log --corner ss --out tests/cases/tuning_slow.csv
 	$(PYTHON) tb/make_tuning.py --log $(RUNS)/osc/spec/osc/ff/command.log --corner ff --out tests/cases/tuning_fast.csv
 	$(PYTHON) tb/make_tuning.py --table tests/cases/tuning_typical.csv --offset-mhz 600 --out tests/cases/tuning_outside.csv
+	$(PYTHON) tb/make_tuning.py --linear --out tests/cases/tuning_linear.csv
 
 # tuning curves and lock transient from `make osc` and `make loop`, phase noise from `make model`
 SIM := build/signoff/ticfold.sim

@@ -15,7 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "tb"
 SOURCES = [ROOT / "rtl" / "pll_ctrl.sv"]
-TABLES = ("typical", "slow", "fast", "outside")
+TABLES = ("typical", "slow", "fast", "outside", "linear")
 
 # Simulations side by side, one thread of Icarus each
 WORKERS = 4

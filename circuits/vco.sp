@@ -29,6 +29,9 @@ xtail    tail   tgate  vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=240  l=0.5  
 * enable inverter, minimum logic
 xinvp    en_b   en     vdd    vdd   sky130_fd_pr__pfet_01v8       w=1    l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinvn    en_b   en     vss    vss   sky130_fd_pr__nfet_01v8       w=0.5  l=0.15 nf=1  ad=0.145 as=0.145 pd=1.58 ps=1.58
+* The enable edge kicks en_b about 0.1 V over the rail through the inverter's
+* gate overlap, past the 1.8 V rating at ff, so en_b carries a small MIM.
+xcenb    en_b   vss                 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * tail gate switch, opened and grounded when en is low
 xpassn   ib_vco en     tmid   vss   sky130_fd_pr__nfet_01v8       w=2    l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58

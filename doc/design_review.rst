@@ -181,3 +181,95 @@ them with their state.
      - The logic clock becomes an output port, the bus setup and hold are specified against it, and
        the flow takes them as its input and output constraints.
      - Not covered yet: the logic, its bench and the flow are not built.
+
+4. Review of the first loop
+===========================
+
+The first transistor loop was read as a design review reads it: every netlist, the benches and
+their measurement code, and the measured gains, offsets and times. The table below keeps the
+findings, their fixes and what covers each now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - One ``en`` drove bias, pumps and oscillator, so standby collapsed vref, vmid and vgate, and
+       vgate was still 80 MHz off one microsecond after wake.
+     - high
+     - The oscillator has its own enable (``vco_en``). Bias, vref, vmid, vgate and both pumps stay
+       on ``en``, which stays high in standby.
+     - ``relock`` holds vint for 50 us at 125 C with the bias on and runs the transistor wake from
+       the running oscillator. The logic bench checks that ``en`` stays high in standby.
+   * - R15
+     - Kp of 36.8, 20.5 and 40.9 MHz/V with fixed pumps gave crossovers of 4.4, 2.6 and 4.8 MHz, a
+       spread no 3 to 5 MHz window can hold, with the vp pole near 2 fc.
+     - high
+     - vgate comes from a replica of the varactors' C-V midpoint, the vp group was enlarged, and the
+       filter was refitted for a pole at 4 fc.
+     - ``model`` prints the bandwidth and margin at every corner from the measured gains, and ``osc``
+       prints Kp and Ki.
+   * - R16
+     - Below 75 MHz/V a 300 ps first error swings vp over 0.3 V, beyond the pumps' matched range,
+       and the vp varactor over its rating.
+     - high
+     - Kp is at least 75 MHz/V at every corner.
+     - ``osc`` prints Kp at every corner. ``loop`` prints the vp swing of both step runs and
+       ``relock`` the vp swing of the wake.
+   * - R17
+     - A pump trim read from a vint step measures Ki, while the crossover follows Kp.
+     - high
+     - No trim is used. The replica bias holds Kp within the spread without one.
+     - ``model`` rows at every corner. The crossings run is not done yet (see ``signoff/pending``).
+   * - R18
+     - The settling run ended at -32 ps at tt and ff and -98 ps at ss with no mismatch.
+     - high
+     - The detector's delay followed the edge rate and swing of its inputs. Each input now passes
+       through an identical inverter pair on ``vdd_clk``, and the behavioural feedback edge has
+       the reference's edge time.
+     - ``loop`` settling run at every corner, and ``spe`` with its mismatch samples.
+   * - R19
+     - The logic had no edge between the release and the first feedback edge, so enabling the
+       detector from the logic gave an 8.2 ns UP pulse or a race.
+     - high
+     - ``tspc_div16`` derives ``run`` from the retimed release, on the reference's falling edge
+       after it, and ``run`` enables the detector and closes hold.
+     - ``relock`` wake run swept over one oscillator period, and the logic bench's wake-order checks.
+   * - R20
+     - The first feedback edge after release was 0.84 ns late at tt and 0.90 ns at ss.
+     - high
+     - The preset count and a matched delay in the release path cancel the fixed latency.
+     - ``relock`` prints the worst early and late first errors at every corner.
+   * - R21
+     - The ripple shares, with the measured vref and divider common-mode paths, reached 4.65 ps
+       at ss, and pushing was not measured.
+     - high
+     - The secondary's centre tap is fed through an RC, and the divider's common-mode path was
+       reduced. Pushing is measured.
+     - ``model`` ripple row from transistor transfers at every corner.
+   * - R22
+     - The settling run stopped at 200 cycles whatever the error did, and the correction sign was
+       a slope that dead pumps also give.
+     - high
+     - The run goes on until the mean of the last 16 errors is within 2 ps of the 16 before, up to
+       a cap, and the sign is judged against an open-loop twin, late and early.
+     - ``loop`` and its tests.
+   * - R23
+     - The benches waived every cosh overflow, skipped unrated devices and the start-up in the
+       stress check, and read frequency without an amplitude check.
+     - high
+     - No ngspice error is waived, every kit device has a rating from its first sample on, and
+       the swing must be above 1.0 V and steady within 2 %.
+     - ``osc`` and the tests of the bench code.
+   * - R24
+     - A wake run from a stopped oscillator cost 6 to 12 minutes, and ``loop`` repeats the block
+       benches of ``model``.
+     - medium
+     - The wake run starts from the running oscillator, and the start-up time comes from its own
+       block run inside ``relock``.
+     - The CI run prints its own time, and each bench's minutes are set from measured times.

@@ -14,7 +14,7 @@ from model import plant  # noqa: E402
 
 FIGURE = re.compile(r"^\s*code_(\d+)_(low|high)_ghz\s*=\s*(\S+)\s*$", re.M)
 
-# Provisional spread, used until the osc runs give the real tables
+# Linear spread of the search cases, which need known codes around 4.0 GHz
 STEP_HZ = 14e6
 CENTRE_CODE = 31
 HALF_SWING_HZ = 30e6
@@ -39,9 +39,9 @@ def from_log(text, run):
 
 
 def linear(offset_hz):
-    """Provisional table, 14 MHz a code with code 31 at 4.0 GHz plus the offset."""
+    """Linear table, 14 MHz a code with code 31 at 4.0 GHz plus the offset."""
     middle = [plant.TARGET_HZ + offset_hz - STEP_HZ * (code - CENTRE_CODE) for code in range(plant.CODES)]
-    run = f"provisional linear table, {STEP_HZ / 1e6:.0f} MHz a code, code {CENTRE_CODE} at " \
+    run = f"linear table for the search cases, {STEP_HZ / 1e6:.0f} MHz a code, code {CENTRE_CODE} at " \
           f"{(plant.TARGET_HZ + offset_hz) / 1e9:.3f} GHz, not from an osc run"
     return plant.TuningTable([f - HALF_SWING_HZ for f in middle], [f + HALF_SWING_HZ for f in middle], run)
 
@@ -51,7 +51,7 @@ def main():
     source = parser.add_mutually_exclusive_group(required=True)
     source.add_argument("--log", type=Path, help="log of an osc bench run")
     source.add_argument("--table", type=Path, help="existing table to shift")
-    source.add_argument("--linear", action="store_true", help="provisional linear table")
+    source.add_argument("--linear", action="store_true", help="linear table for the search cases")
     parser.add_argument("--corner", help="corner of the osc run")
     parser.add_argument("--view", default="schematic", help="schematic or extracted")
     parser.add_argument("--offset-mhz", type=float, default=0.0)

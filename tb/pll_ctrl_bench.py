@@ -313,19 +313,21 @@ async def nearer_case(dut, name, tuning, tail):
         checks.record()
 
 
-# The step around 4.0 GHz is widened to 26 MHz with code 31 6 MHz from the
-# target, so the last trial is decided by more than a count and the nearer
-# code wins by more than two. Code 31 is tried last and kept, once above the
-# target against code 32 and once below it against code 30.
+# These two cases start from the linear table, not from an osc run, so that
+# the search ends on known codes. The step around 4.0 GHz is widened to 26 MHz
+# with code 31 6 MHz from the target, so the last trial is decided by more
+# than a count and the nearer code wins by more than two. Code 31 is tried
+# last and kept, once above the target against code 32 and once below it
+# against code 30.
 
 @cocotb.test()
 async def nearer_code_above(dut):
-    await nearer_case(dut, "nearer_code_above", split(table("typical"), 31, 6e6), [31, 32, 31])
+    await nearer_case(dut, "nearer_code_above", split(table("linear"), 31, 6e6), [31, 32, 31])
 
 
 @cocotb.test()
 async def nearer_code_below(dut):
-    await nearer_case(dut, "nearer_code_below", split(table("typical"), 30, 6e6), [31, 30, 31])
+    await nearer_case(dut, "nearer_code_below", split(table("linear"), 30, 6e6), [31, 30, 31])
 
 
 # ------------------------------------------------------------------------------

@@ -186,7 +186,7 @@ def test_log_with_garbled_value_fails():
         make_tuning.from_log(osc_log(garble="code_17_low_ghz"), "run")
 
 
-def test_linear_table_matches_provisional_spread():
+def test_linear_table_matches_its_spread():
     table = make_tuning.linear(-100e6)
     assert table.frequency(31, 0.85) == pytest.approx(3.9e9)
     assert table.frequency(30, 0.85) - table.frequency(31, 0.85) == pytest.approx(14e6)

@@ -23,7 +23,7 @@ DRIVE_SWING  = 1.5
 SOURCE_OHMS  = 100
 REFERENCE    = 125e6
 SETTLE       = 30e-9
-CYCLES       = 2.2
+CYCLES       = 2.5
 STEP         = 5e-12
 
 OUTPUT_PERIOD   = 2 / DRIVE
@@ -321,8 +321,8 @@ def paths(corner, folder, workers=2, split=True):
     divider alone and the converters with the divide-by-16 alone on it, with
     the other side on a quiet copy of bias and clk_rail, and DC sinks that
     keep both rails at the first run's load. Each delay is a lock-in over the
-    rising edges in CYCLES ripple periods after SETTLE: 220 edges of clk_0 and
-    of the I latch, 13 or 14 of fb.
+    rising edges in CYCLES ripple periods after SETTLE: 250 edges of clk_0 and
+    of the I latch, 15 or 16 of fb.
     """
     folder = Path(folder)
     clkbuf = clkbuf_file(folder, _pdk_root())

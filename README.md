@@ -7,68 +7,71 @@ Ticfold is a 4.0 GHz charge-pump PLL on SKY130 at 1.8 V (1.71 V to 1.89 V, -40 C
 ```
                  +-------+   up/dn   +-------+  vp (R to vref, Cp)  +---------------------+
  ref 125 MHz --->|  pfd  |---------->|  cp   |--------------------->|  vco + tank          |
-            +--->|       |           | P + I |--> lpf --- vint ---->|  class-F, 6-bit bank |
-            |    +-------+           +-------+   (Ci, hold, preset) +----------+----------+
-            |       ^ vdd_clk                                                  | 4.0 GHz (drains)
-            |       |                                                          v
+            +--->|  en = run         | P + I |--> lpf --- vint ---->|  class-F, 6-bit bank |
+            |    +-------+           +-------+   (Ci, hold, preset) |  vgate from replica  |
+            |       ^ vdd_clk                                       +----------+----------+
+            |   +--------+                                                     | 4.0 GHz (drains)
+            |   |clk_rail|  filtered rail: pfd, cml_div2, converters, TSPC    v
             |   +--------+                                              +-------------+
-            |   |clk_rail|  filtered rail for pfd, converters, TSPC    |  cml_div2   |  I, Q 2.0 GHz
-            |   +--------+                                              +------+------+
-            |                                                                  |
-            |   +------------+     clk_fb      +----------+                    v
+            |                                                           |  cml_div2   |  I, Q 2.0 GHz
+            |   +------------+     clk_fb      +----------+             +------+------+
             +---| tspc_div16 |<----------------| cml2cmos | x6: clk_0, clk_90, clk_180, clk_270,
-         fb     +------------+                 +----------+     feedback clock, dummy on Q
-                   ^ ref retimes the release
-       bias: bandgap currents (ib_cp, ib_cml, ib_buf, ib_vco), vref 0.90 V, vmid 0.85 V, vgate 0.85 V
+         fb     | run, hold  |                 +----------+     feedback clock, dummy on Q
+                +------------+
+                  ^ arm, hold                          +-----------+
+                  +------------------------------------| pll_ctrl  |<- ref, fb, rst_n, standby, register bus
+                    en, vco_en, rst, preset, band[5:0] +-----------+-> clk_logic, lock, cal_fail
+       bias: bandgap currents (ib_cp, ib_cml, ib_buf, ib_vco), vref 0.90 V, vmid 0.85 V, vgate about 1.3 V
 ```
+
+The bias cell, vref, vmid, vgate and both pumps stay on `en` in standby, and only the oscillator stops on `vco_en`. `tspc_div16` retimes the release on `ref`, cancels its own latency with a preset count and a matched delay, and raises `run` on the reference's falling edge after release. `run` enables the detector and closes the filter's hold, so the first comparison is the pair of edges one reference period after release.
 
 ## 2. Results
 
-Every figure below comes from a schematic simulation, with the kit's devices, junction areas and estimated wire loads, run by the named bench through `signoff sim signoff/ticfold.toml BENCH --corner CORNER`. None comes from the phase-domain model or an extracted layout yet, because neither exists. Random jitter, phase noise and supply ripple are not estimated yet.
+RESULTS
 
-The table below gives the figures of the latest runs, which CI repeats at every corner a row names.
+## 3. Registers
 
-| Row | Limit | tt | ss | ff | Bench |
-|---|---|---|---|---|---|
-| Lowest frequency, GHz | at most 3.90 | 3.636 | 3.579 | 3.742 | osc |
-| Highest frequency, GHz | at least 4.10 | 4.418 | 4.344 | 4.508 | osc |
-| Overlap of adjacent codes, % | at least 20 | 82.8 | 58.8 | 87.9 | osc |
-| Device stress margin, V | at least 0 | 0.156 | 0.265 | 0.059 | osc |
-| Kp at the code nearest 4.0 GHz, MHz/V | | 36.8 | 20.5 | 40.9 | osc |
-| Ki at the code nearest 4.0 GHz, MHz/V | | 83.7 | 56.2 | 95.2 | osc |
-| Pull of the divider load at the same code, MHz | | -123 | -145 | -103 | osc |
-| Settled phase error, mean of the last 16 cycles, ps | -50 to 50 | -32.3 | -98.4 (missed) | -32.4 | loop, settling run |
-| Settled wander, peak-to-peak of the last 16 cycles, ps | at most 10 | 0.55 | 9.57 | 0.22 | loop, settling run |
-| Oscillator cycles per feedback cycle | 32 | 32 | 32 | 32 | loop, ten cycles |
-| Correction sign | +1 | +1 | +1 | +1 | loop, ten cycles |
-| Start frequency error, MHz | under 5 | 1.09 | 0.31 | 2.25 | loop, ten cycles |
-| First error after release, ps | budget 300 | 837 | 902 | 263 | loop, ten cycles |
-| Power, mW | at most 40 at tt | 26.7 | 22.1 | 32.6 | loop, ten cycles |
-| Reference spur, dBc (stretch) | at most -45 | -71 | -55 | -74 | loop, settling run |
+The register bus is captured on the rising edge of `clk_logic`, and `reg_rdata` is registered, so data for an address appears one cycle after the address is presented. The table below lists the registers of `pll_ctrl`.
 
-The settling run at ss is still moving at the end of its 200 cycles, and its static error is outside the limit, so the row stands in `signoff/pending`. The first error after release is over its wake budget at tt and ss. The oscillator gains are under half of the planned 80 MHz/V and 200 MHz/V, so the filter was rescaled to them. The spur is estimated from the 125 MHz ripple on vp and vint at lock and the fitted gains, not from a spectrum.
+| Address | Name | Access | Bits | Reset |
+|---|---|---|---|---|
+| 0 | CONTROL | rw | [0] recalibrate (reads 1 until the search starts), [1] band override | 0x00 |
+| 1 | TOLERANCE | rw | [3:0] lock tolerance in counts, [7:4] loss tolerance in counts (one count is 3.9 MHz) | 0x82 |
+| 2 | STATUS | ro | [0] lock, [1] cal_fail, [2] band_valid, [7:4] state | 0x00 |
+| 3 | MANUAL | rw | [5:0] band code used at the next search when the override is set | 0x00 |
+| 4 | BAND | ro | [5:0] band code in use | 0x00 |
+| 5 | COUNT_LOW | ro | [7:0] last 1024-cycle count; presenting this address latches the high bits | 0x00 |
+| 6 | COUNT_HIGH | ro | [3:0] last count, bits 11:8 | 0x00 |
 
-The settling run keeps the detector, pumps, filter, bias and filtered rail as transistors and replaces the oscillator and dividers by the Verilog-A model in `model/va/osc_behav.va`, whose tuning surface is fitted at each corner to the loaded transistor oscillator at the band nearest 4.0 GHz. It starts 1 ns late with vint at vmid and runs 200 reference cycles. The ten-cycle run is every block as transistors (`circuits/pll_top.sp`), with vint solved on the loaded oscillator, released on a reference edge, and later reference edges moved so that the first comparison is 100 ps late.
+The states are BIAS (2048 logic cycles for vgate's filter), START (96 ns), SEARCH_BEGIN, SEARCH (six windows of 1024 cycles), PICK (the nearer of two adjacent codes), CLOSE, ACQUIRE (three windows within the lock tolerance), LOCKED, STANDBY, WAKE (96 ns, then arm), CHECK (a 32-cycle count) and FAIL. Standby is accepted only in LOCKED, and a request made earlier waits.
 
-The oscillator range is taken from every code at the two ends of the tuning window (vint 0.50 V with vp 0.70 V, and vint 1.20 V with vp 1.10 V), and the whole 3 by 3 grid of vint and vp runs only at the code nearest 4.0 GHz. Frequency rises with both inputs, so the two ends bound each code. The whole grid at every code takes about an hour of CPU a corner on the loaded oscillator. `benches/osc.py --grid` runs it, but no configuration calls it yet, so it stands in `signoff/pending`.
+## 4. Getting started
 
-![Tuning of every code](doc/plots/tuning_curves.png)
-
-![Lock from a 1 ns error](doc/plots/lock_transient.png)
-
-Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. Rows that are not met yet, and parts of the specification that are not built yet, stand in `signoff/pending` with their reasons, and CI prints that list.
-
-## 3. Getting started
-
-The project needs the tools of this machine: ngspice, OpenVAF, GNU make, Python 3 with the packages in `requirements.txt`, the SKY130 PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which runs the benches at every corner and judges each figure against the locked limits.
+The project needs the tools of this machine: ngspice, OpenVAF, Icarus Verilog, Yosys with `read_slang`, GNU make, Python 3 with the packages in `requirements.txt` (cocotb among them), the SKY130 PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which runs the benches at every corner and judges each figure against the locked limits. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off.
 
 ```
 python3 -m pip install -r requirements.txt && make loop   # sets up, then runs the loop bench at typical
-make test                                                  # builds, then runs the measurement tests
+make test                                                  # builds, then runs the measurement and model tests
 ```
 
-`make signoff` runs the whole sign-off, and `.ci/run` does everything that CI does from a clean clone.
+`make signoff` runs the whole sign-off, `make model` (or any bench name) runs one bench at typical, `make tables` writes the logic bench's tuning tables from a recorded osc run at every corner, and `.ci/run` does everything that CI does from a clean clone.
 
-## 4. State of the design
+## 5. Benches
 
-Every analog block is a first cut on the kit's devices, one subcircuit a file in `circuits/`, with its own block benches in `benches/`. The phase-domain model, the control logic with its bench and flow, the drawn divider, the static phase error, divider, model and relock benches, and the planted faults are not built yet, and each stands in `signoff/pending`. Design failures met on the way are kept in `doc/failures/`, and the findings against the plan, with what covers each, in `doc/design_review.rst`.
+Every figure is printed by a bench that has just simulated it at that corner. Benches share no results.
+
+| Bench | What it runs |
+|---|---|
+| osc | every code of the loaded transistor oscillator at both ends of the tuning window, the 3 by 3 grid at the code nearest 4.0 GHz, start-up, and the stress of every kit device from time zero |
+| model | the band search and tuning fit, filter admittances, pump currents, reset width and feedback delay, the 20 MHz supply ripple paths and pushing, and at typical the noise runs (pumps, vref and resistor, the oscillator's impulse sensitivity and device noise, detector and feedback edges), then the phase-domain model of `model/` |
+| loop | the loop constants of `model`, the settling run until settled, the phase and frequency step runs compared with the model, and ten reference cycles on transistors, late and early, each against an open-loop twin |
+| spe | one mismatch sample: gains, loads and rail current from two oscillator twins, and the static error at vint 0.50, 0.85 and 1.20 V in one process |
+| relock | vint droop over 50 us of standby, the transistor wake run swept over one 2.0 GHz period, and the model's relock from the worst early and late first errors |
+| logic | the cocotb bench of `pll_ctrl` in Icarus around the plant of `model/plant.py`, and the reset test |
+
+Random jitter and phase noise are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
+
+## 6. State of the design
+
+Every analog block is a hand-written subcircuit on the kit's devices, one a file in `circuits/`, with its block benches in `benches/`. What is not met or not built yet stands in `signoff/pending` with its reason, and CI prints that list. Design failures met on the way are kept in `doc/failures/`, and the findings against the plan, with what covers each, in `doc/design_review.rst`.
