@@ -28,7 +28,34 @@ The bias cell, vref, vmid, vgate and both pumps stay on `en` in standby, and onl
 
 ## 2. Results
 
-RESULTS
+The figures below come from schematic simulations with the kit's devices, junction areas and estimated wire loads, or from the phase-domain model fed by those simulations at the same corner, as each row says. None comes from an extracted layout yet. Random jitter is an estimate from simulated sensitivities and device noise.
+
+They were taken from three kinds of run of the committed configuration: the `osc`, `model`, `spe` and `relock` benches of a whole `signoff run` of `.ci/run` on a clean clone (named CI below, which includes the `[[fault]]` entries that are now left out), a recorded `signoff sim ... loop --corner tt,ss,ff` (named loop), and a scratch `signoff sim ... loop --corner tt` whose bench ran past its time limit but whose settling and phase step runs had finished (named loop scratch). A blank cell was not measured in those runs.
+
+| Row | Limit | tt | ss | ff | Run, view |
+|---|---|---|---|---|---|
+| Lowest frequency, GHz | at most 3.90 | 3.462 | 3.396 | 3.561 | CI osc, schematic |
+| Highest frequency, GHz | at least 4.10 | 4.150 | 4.128 | 4.205 | CI osc, schematic |
+| Overlap of adjacent codes, % | at least 20 | 87.9 | 84.4 | 89.3 | CI osc, schematic |
+| Device stress margin, V | at least 0 | 0.138 | 0.229 | 0.047 | CI osc, schematic |
+| Kp at the code nearest 4.0 GHz, MHz/V | | 100.0 | 83.5 | 98.7 | CI osc, schematic |
+| Ki at the code nearest 4.0 GHz, MHz/V | | 85.7 | 88.6 | 79.9 | CI osc, schematic |
+| Static phase error, worst of 20 samples, ps | -50 to 50 | 19.4 (19 of 20 ran) | 18.0 (19 of 20 ran) | -13.2 | CI spe, schematic |
+| Loop bandwidth, MHz | 3 to 5 | 4.24 | 3.56 | 4.36 | CI model (ss), and the model on the constants printed by loop (tt, ff) |
+| Phase margin, degrees | at least 55 | 64.5 | 64.9 | 64.2 | as above, model |
+| Supply ripple jitter, ps pp | at most 3 | | 7.71 (missed) | | CI model, model |
+| Pushing at 20 MHz, MHz/V | share 14 | | 115.9 | | CI model, schematic |
+| Settled phase error, ps | -50 to 50 | -0.78 | | | loop scratch, schematic and behavioural oscillator |
+| Settled wander, ps | at most 10 | 0.03 | | | loop scratch, as above |
+| Phase step, model against transistors, % | at most 20 | 2.1 | | | loop scratch and model |
+| First comparison error after wake, ps | budget 300 | | -155 to +282 | | CI relock at 125 C, schematic |
+| Integral node droop in 50 us of standby, mV | budget 2 | | 1.33 | | CI relock at 125 C, schematic |
+
+The static phase error row is listed in `signoff/pending`, because one sample at tt and one at ss stop before their lock runs start (see `doc/failures/spe-operating-point-miss.md`). The ripple row is listed there too, because the oscillator's pushing through the drain's centre tap is eight times its share. No whole model run at tt had finished when this table was written, so random jitter is left blank here, as are the other cells that no finished run gave. CI repeats every row at every corner it names.
+
+![Tuning of every code](doc/plots/tuning_curves.png)
+
+![Lock from a 1 ns error](doc/plots/lock_transient.png)
 
 ## 3. Registers
 
