@@ -41,17 +41,18 @@ They were taken from three kinds of run of the committed configuration: the `osc
 | Kp at the code nearest 4.0 GHz, MHz/V | | 100.0 | 83.5 | 98.7 | CI osc, schematic |
 | Ki at the code nearest 4.0 GHz, MHz/V | | 85.7 | 88.6 | 79.9 | CI osc, schematic |
 | Static phase error, worst of 20 samples, ps | -50 to 50 | 19.4 (19 of 20 ran) | 18.0 (19 of 20 ran) | -13.2 | CI spe, schematic |
-| Loop bandwidth, MHz | 3 to 5 | 4.24 | 3.56 | 4.36 | CI model (ss), and the model on the constants printed by loop (tt, ff) |
-| Phase margin, degrees | at least 55 | 64.5 | 64.9 | 64.2 | as above, model |
-| Supply ripple jitter, ps pp | at most 3 | | 7.71 (missed) | | CI model, model |
-| Pushing at 20 MHz, MHz/V | share 14 | | 115.9 | | CI model, schematic |
+| Loop bandwidth, MHz | 3 to 5 | 4.24 | 3.56 | 4.36 | CI model, model |
+| Phase margin, degrees | at least 55 | 64.5 | 64.9 | 64.2 | CI model, model |
+| Random jitter, 10 kHz to 100 MHz, ps rms (estimate) | at most 1.5 at tt | 0.79 | | | CI model, model |
+| Supply ripple jitter, ps pp | at most 3 | 7.79 (missed) | 7.71 (missed) | 5.67 (missed) | CI model, model |
+| Pushing at 20 MHz, MHz/V | share 14 | 114.1 | 115.9 | 79.6 | CI model, schematic |
 | Settled phase error, ps | -50 to 50 | -0.78 | | | loop scratch, schematic and behavioural oscillator |
 | Settled wander, ps | at most 10 | 0.03 | | | loop scratch, as above |
 | Phase step, model against transistors, % | at most 20 | 2.1 | | | loop scratch and model |
 | First comparison error after wake, ps | budget 300 | | -155 to +282 | | CI relock at 125 C, schematic |
 | Integral node droop in 50 us of standby, mV | budget 2 | | 1.33 | | CI relock at 125 C, schematic |
 
-The static phase error row is listed in `signoff/pending`, because one sample at tt and one at ss stop before their lock runs start (see `doc/failures/spe-operating-point-miss.md`). The ripple row is listed there too, because the oscillator's pushing through the drain's centre tap is eight times its share. No whole model run at tt had finished when this table was written, so random jitter is left blank here, as are the other cells that no finished run gave. CI repeats every row at every corner it names.
+The static phase error row is listed in `signoff/pending`, because one sample at tt and one at ss stop before their lock runs start (see `doc/failures/spe-operating-point-miss.md`). The ripple row is listed there too, because the oscillator's pushing through the drain's centre tap is eight times its share. The random jitter estimate at tt splits into 0.47 ps from vref and the filter resistor, 0.45 ps from the pumps, 0.39 ps from the output converter, 0.19 ps from the detector and feedback path, 0.16 ps from the oscillator and 0.01 ps from vgate. Cells that no finished run gave are left blank, and CI repeats every row at every corner it names.
 
 ![Tuning of every code](doc/plots/tuning_curves.png)
 
