@@ -30,7 +30,7 @@ The bias cell, vref, vmid, vgate and both pumps stay on `en` in standby, and onl
 
 The figures below come from schematic simulations with the kit's devices, junction areas and estimated wire loads, or from the phase-domain model fed by those simulations at the same corner, as each row says. None comes from an extracted layout yet. Random jitter is an estimate from simulated sensitivities and device noise.
 
-They were taken from three kinds of run of the committed configuration: the `osc`, `model`, `spe` and `relock` benches of a whole `signoff run` of `.ci/run` on a clean clone (named CI below, which includes the `[[fault]]` entries that are now left out), a recorded `signoff sim ... loop --corner tt,ss,ff` (named loop), and a scratch `signoff sim ... loop --corner tt` whose bench ran past its time limit but whose settling and phase step runs had finished (named loop scratch). A blank cell was not measured in those runs.
+They were taken from three kinds of run of the committed configuration: the `osc`, `model`, `spe` and `relock` benches of a whole `signoff run` of `.ci/run` on a clean clone (named CI below, which includes the `[[fault]]` entries that are now left out), a `signoff sim ... loop --corner tt,ss,ff` still running when this table was written (named loop), and a scratch `signoff sim ... loop --corner tt` that ran past its time limit (named loop scratch). The loop figures were read from the finished settling and phase step runs of those two with the bench's own measurement code, because neither bench had printed them. A blank cell was not measured in those runs. The CI run, with both circuit faults still in, had taken 66 minutes before its loop bench started, so the whole sign-off is well over its 60-minute aim (listed as `ci_time` in `signoff/pending`).
 
 | Row | Limit | tt | ss | ff | Run, view |
 |---|---|---|---|---|---|
@@ -46,11 +46,12 @@ They were taken from three kinds of run of the committed configuration: the `osc
 | Random jitter, 10 kHz to 100 MHz, ps rms (estimate) | at most 1.5 at tt | 0.79 | | | CI model, model |
 | Supply ripple jitter, ps pp | at most 3 | 7.79 (missed) | 7.71 (missed) | 5.67 (missed) | CI model, model |
 | Pushing at 20 MHz, MHz/V | share 14 | 114.1 | 115.9 | 79.6 | CI model, schematic |
-| Settled phase error, ps | -50 to 50 | -0.78 | | | loop scratch, schematic and behavioural oscillator |
-| Settled wander, ps | at most 10 | 0.03 | | | loop scratch, as above |
+| Settled phase error, ps | -50 to 50 | -0.78 | 4.46 | | loop scratch (tt), loop (ss), schematic and behavioural oscillator |
+| Settled wander, ps | at most 10 | 0.03 | 0.19 | | as above |
 | Phase step, model against transistors, % | at most 20 | 2.1 | | | loop scratch and model |
-| First comparison error after wake, ps | budget 300 | | -155 to +282 | | CI relock at 125 C, schematic |
-| Integral node droop in 50 us of standby, mV | budget 2 | | 1.33 | | CI relock at 125 C, schematic |
+| First comparison error after wake, ps | budget 300 | -226 to +212 | -155 to +282 | | CI relock at 125 C, schematic |
+| Integral node droop in 50 us of standby, mV | budget 2 | 1.47 | 1.33 | | CI relock at 125 C, schematic |
+| Relock error from 1 us to 2 us after wake, ps | at most 10 | | 0.66 | | CI relock at 125 C, model fed by the transistor wake |
 
 The static phase error row is listed in `signoff/pending`, because one sample at tt and one at ss stop before their lock runs start (see `doc/failures/spe-operating-point-miss.md`). The ripple row is listed there too, because the oscillator's pushing through the drain's centre tap is eight times its share. The random jitter estimate at tt splits into 0.47 ps from vref and the filter resistor, 0.45 ps from the pumps, 0.39 ps from the output converter, 0.19 ps from the detector and feedback path, 0.16 ps from the oscillator and 0.01 ps from vgate. Cells that no finished run gave are left blank, and CI repeats every row at every corner it names.
 
