@@ -49,9 +49,9 @@ They were taken from three kinds of run of the committed configuration: the `osc
 | Settled phase error, ps | -50 to 50 | -0.78 | 4.46 | | loop scratch (tt), loop (ss), schematic and behavioural oscillator |
 | Settled wander, ps | at most 10 | 0.03 | 0.19 | | as above |
 | Phase step, model against transistors, % | at most 20 | 2.1 | | | loop scratch and model |
-| First comparison error after wake, ps | budget 300 | -226 to +212 | -155 to +282 | | CI relock at 125 C, schematic |
-| Integral node droop in 50 us of standby, mV | budget 2 | 1.47 | 1.33 | | CI relock at 125 C, schematic |
-| Relock error from 1 us to 2 us after wake, ps | at most 10 | | 0.66 | | CI relock at 125 C, model fed by the transistor wake |
+| First comparison error after wake, ps | budget 300 | -226 to +212 | -155 to +282 | -217 to +221 | CI relock at 125 C, schematic |
+| Integral node droop in 50 us of standby, mV | budget 2 | 1.47 | 1.33 | 1.66 | CI relock at 125 C, schematic |
+| Relock error from 1 us to 2 us after wake, ps | at most 10 | 0.32 | 0.66 | | CI relock at 125 C, model fed by the transistor wake |
 
 The static phase error row is listed in `signoff/pending`, because one sample at tt and one at ss stop before their lock runs start (see `doc/failures/spe-operating-point-miss.md`). The ripple row is listed there too, because the oscillator's pushing through the drain's centre tap is eight times its share. The random jitter estimate at tt splits into 0.47 ps from vref and the filter resistor, 0.45 ps from the pumps, 0.39 ps from the output converter, 0.19 ps from the detector and feedback path, 0.16 ps from the oscillator and 0.01 ps from vgate. Cells that no finished run gave are left blank, and CI repeats every row at every corner it names.
 
