@@ -160,6 +160,14 @@ def bias_lines():
             "xbufdiode ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=24 l=1 nf=6 ad=3.48 as=4.06 pd=25.38 ps=29.44"]
 
 
+def pump_drive_lines(corner):
+    """UP and DN off at the detector's levels on vdd_clk, through the drivers' resistance."""
+    level = 0.875 * corner.vdd
+    return ["vupd upd 0 0", f"vupbd upbd 0 {level:.4f}", "vdnd dnd 0 0", f"vdnbd dnbd 0 {level:.4f}",
+            f"rup upd up {PUMP_DRIVE_OHMS}", f"rupb upbd up_b {PUMP_DRIVE_OHMS}",
+            f"rdn dnd dn {PUMP_DRIVE_OHMS}", f"rdnb dnbd dn_b {PUMP_DRIVE_OHMS}"]
+
+
 def pump_deck(corner):
     level = 0.875 * corner.vdd
     for node in ("xp", "xi"):
@@ -169,9 +177,7 @@ def pump_deck(corner):
         "ven en 0 {vdd}",
         *bias_lines(),
         "* detector levels on vdd_clk through the drivers' resistance",
-        "vupd upd 0 0", f"vupbd upbd 0 {level:.4f}", "vdnd dnd 0 0", f"vdnbd dnbd 0 {level:.4f}",
-        f"rup upd up {PUMP_DRIVE_OHMS}", f"rupb upbd up_b {PUMP_DRIVE_OHMS}",
-        f"rdn dnd dn {PUMP_DRIVE_OHMS}", f"rdnb dnbd dn_b {PUMP_DRIVE_OHMS}",
+        *pump_drive_lines(corner),
         instance(corner, "cp", "xcp", {"vdd": "vdd", "vss": "0", "en": "en", "up": "up", "up_b": "up_b",
                                        "dn": "dn", "dn_b": "dn_b", "ib_cp": "ib_cp",
                                        "out_p": "out_p", "out_i": "out_i"}),
@@ -1016,16 +1022,13 @@ HOLD_POINTS = 500
 
 
 def hold_deck(corner, seconds, vint, table):
-    level = 0.875 * corner.vdd
     step = seconds / HOLD_POINTS
     body = [
         "vdd vdd 0 {vdd}",
         "ven en 0 {vdd}",
         *bias_lines(),
         "* pumps on and idle, as in standby",
-        "vupd upd 0 0", f"vupbd upbd 0 {level:.4f}", "vdnd dnd 0 0", f"vdnbd dnbd 0 {level:.4f}",
-        f"rup upd up {PUMP_DRIVE_OHMS}", f"rupb upbd up_b {PUMP_DRIVE_OHMS}",
-        f"rdn dnd dn {PUMP_DRIVE_OHMS}", f"rdnb dnbd dn_b {PUMP_DRIVE_OHMS}",
+        *pump_drive_lines(corner),
         instance(corner, "cp", "xcp", {"vdd": "vdd", "vss": "0", "en": "en", "up": "up", "up_b": "up_b",
                                        "dn": "dn", "dn_b": "dn_b", "ib_cp": "ib_cp",
                                        "out_p": "vp", "out_i": "out_i"}),
