@@ -244,7 +244,9 @@ findings, their fixes and what covers each now.
      - The first feedback edge after release was 0.84 ns late at tt and 0.90 ns at ss.
      - high
      - The preset count and a matched delay in the release path cancel the fixed latency.
-     - ``relock`` prints the worst early and late first errors at every corner.
+     - ``relock`` prints bounds on the worst early and late first errors at every corner. The
+       first error falls one ps for each ps of oscillator phase and wraps once a period, so four
+       phase points bound it to within a quarter period on each side.
    * - R21
      - The ripple shares, with the measured vref and divider common-mode paths, reached 4.65 ps
        at ss, and pushing was not measured.
@@ -257,7 +259,8 @@ findings, their fixes and what covers each now.
        a slope that dead pumps also give.
      - high
      - The run goes on until the mean of the last 16 errors is within 2 ps of the 16 before, up to
-       a cap, and the sign is judged against an open-loop twin, late and early.
+       a cap. The sign is judged on the steps of vp and vint across the first comparison, which
+       must both rise in the late case and both fall in the early one, so each pump is tested.
      - ``loop`` and its tests.
    * - R23
      - The benches waived every cosh overflow, skipped unrated devices and the start-up in the

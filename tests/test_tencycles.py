@@ -13,60 +13,71 @@ from pllbench.measure import MeasureError
 PS = 1e-12
 
 
-def drift(first, step, count=10):
-    return first + step * np.arange(count)
-
-
 # ------------------------------------------------------------------------------
-# Correction against the open-loop twin
+# Correction across the first comparison
 # ------------------------------------------------------------------------------
 
-def test_late_start_pulled_early_corrects():
-    twin = drift(100 * PS, 2 * PS)
-    closed = twin - np.linspace(0, 40 * PS, 10)
-    sign, pull = tencycles.correction(closed, twin)
+REF = 26e-9
+TIME = np.linspace(20e-9, 30e-9, 2001)
+
+
+def stepped(size, at, drift=0.0, ripple=0.0):
+    """A node at 0.9 V that drifts, carries a 4 GHz ripple and steps by size at the given time."""
+    return 0.9 + drift * (TIME - TIME[0]) + size * (TIME >= at) + ripple * np.sin(2 * math.pi * 4e9 * TIME)
+
+
+def test_late_start_steps_both_nodes_up():
+    vp, vint = stepped(50e-3, REF + 50 * PS), stepped(4e-3, REF + 50 * PS)
+    sign, steps = tencycles.correction(TIME, vp, vint, REF, REF + 100 * PS)
     assert sign == 1
-    assert pull == pytest.approx(-40 * PS, abs=1e-16)
+    assert steps == pytest.approx([50e-3, 4e-3], abs=1e-6)
 
 
-def test_early_start_pulled_late_corrects():
-    twin = drift(-100 * PS, -2 * PS)
-    closed = twin + np.linspace(0, 40 * PS, 10)
-    sign, pull = tencycles.correction(closed, twin)
+def test_oscillator_ripple_averages_out():
+    vp, vint = stepped(50e-3, REF + 50 * PS, ripple=50e-3), stepped(4e-3, REF + 50 * PS, ripple=4e-3)
+    sign, steps = tencycles.correction(TIME, vp, vint, REF, REF + 100 * PS)
     assert sign == 1
-    assert pull == pytest.approx(40 * PS, abs=1e-16)
+    assert steps == pytest.approx([50e-3, 4e-3], abs=2e-4)
 
 
-def test_dead_pumps_read_no_correction():
-    # A start error that drifts toward zero on its own is no correction.
-    twin = drift(100 * PS, -5 * PS)
-    sign, pull = tencycles.correction(twin.copy(), twin)
-    assert sign == -1
-    assert pull == 0
+def test_early_start_steps_both_nodes_down():
+    vp, vint = stepped(-50e-3, REF + 50 * PS), stepped(-4e-3, REF + 50 * PS)
+    sign, steps = tencycles.correction(TIME, vp, vint, REF, REF - 100 * PS)
+    assert sign == 1
+    assert steps == pytest.approx([-50e-3, -4e-3], abs=1e-6)
 
 
-def test_wrong_way_and_too_small_pulls_fail():
-    twin = drift(100 * PS, 0.0)
-    assert tencycles.correction(twin + np.linspace(0, 40 * PS, 10), twin)[0] == -1
-    assert tencycles.correction(twin - np.linspace(0, 5 * PS, 10), twin)[0] == -1
-    early = drift(-100 * PS, 0.0)
-    assert tencycles.correction(early - np.linspace(0, 40 * PS, 10), early)[0] == -1
+def test_swapped_or_dead_pumps_read_no_correction():
+    up, down, flat = stepped(50e-3, REF), stepped(-50e-3, REF), stepped(0.0, REF, drift=1e5)
+    small_up, small_down = stepped(4e-3, REF), stepped(-4e-3, REF)
+    # swapped: a late start that lowers both nodes, an early one that raises them
+    assert tencycles.correction(TIME, down, small_down, REF, REF + 100 * PS)[0] == -1
+    assert tencycles.correction(TIME, up, small_up, REF, REF - 100 * PS)[0] == -1
+    # a dead integral pump, then a dead proportional pump, in either case
+    assert tencycles.correction(TIME, up, flat, REF, REF + 100 * PS)[0] == -1
+    assert tencycles.correction(TIME, flat, small_up, REF, REF + 100 * PS)[0] == -1
+    assert tencycles.correction(TIME, down, flat, REF, REF - 100 * PS)[0] == -1
+    # a step a little under either floor
+    assert tencycles.correction(TIME, stepped(9e-3, REF), small_up, REF, REF + 100 * PS)[0] == -1
+    assert tencycles.correction(TIME, up, stepped(0.9e-3, REF), REF, REF + 100 * PS)[0] == -1
 
 
 def test_correction_rejects_bad_input():
-    twin = drift(100 * PS, 0.0)
+    vp, vint = stepped(50e-3, REF), stepped(4e-3, REF)
     with pytest.raises(MeasureError):
-        tencycles.correction(twin[:2], twin[:2])
+        tencycles.correction(TIME, vp, vint, REF, REF)
     with pytest.raises(MeasureError):
-        tencycles.correction(twin, twin[:9])
+        tencycles.correction(TIME, vp, vint, TIME[0], TIME[0] + 100 * PS)
     with pytest.raises(MeasureError):
-        tencycles.correction(twin + 20 * PS, twin)
+        tencycles.correction(TIME, vp, vint, TIME[-1] - 0.5e-9, TIME[-1] - 0.4e-9)
     with pytest.raises(MeasureError):
-        tencycles.correction(np.zeros(10), np.zeros(10))
-    broken = twin.copy()
-    broken[4] = math.nan
+        tencycles.correction(TIME, vp[:-1], vint, REF, REF + 100 * PS)
+    broken = vint.copy()
+    broken[1000] = math.nan
     with pytest.raises(MeasureError):
-        tencycles.correction(broken, twin)
+        tencycles.correction(TIME, vp, broken, REF, REF + 100 * PS)
+    with pytest.raises(MeasureError):
+        tencycles.correction(TIME, vp, vint, REF, math.nan)
 
 
 # ------------------------------------------------------------------------------
@@ -99,7 +110,7 @@ def test_reference_wave_rejects_overlapping_pulses():
 # ------------------------------------------------------------------------------
 
 def case(sign, start, ratio=32):
-    return {"errors": np.full(10, 100 * PS), "twin": np.full(10, 100 * PS), "sign": sign, "pull": -30 * PS,
+    return {"errors": np.full(10, 100 * PS), "sign": sign, "steps": [50e-3, 4e-3],
             "start": start, "ratio": ratio, "counts": [ratio] * 10, "power": 0.0267}
 
 

@@ -115,19 +115,23 @@ def test_wake_figures_run_outside_its_window_fails():
             wake.wake_figures(wake_data(release, 100 * PS, 100 * PS, run_at, 0.1), 1.8, release)
 
 
-def test_extremes_in_either_order():
-    values = [120 * PS, -240 * PS, 30 * PS, 260 * PS, -10 * PS]
-    assert wake.extremes(values) == pytest.approx((-240 * PS, 260 * PS))
-    assert wake.extremes(values[::-1]) == pytest.approx((-240 * PS, 260 * PS))
+def test_extremes_bound_the_sawtooth_in_either_order():
+    values = [220 * PS, 95 * PS, -30 * PS, -155 * PS]
+    assert wake.extremes(values) == pytest.approx((-280 * PS, 345 * PS))
+    assert wake.extremes(values[::-1]) == pytest.approx((-280 * PS, 345 * PS))
     with pytest.raises(MeasureError):
         wake.extremes([])
     with pytest.raises(MeasureError):
+        wake.extremes([10 * PS])
+    with pytest.raises(MeasureError):
         wake.extremes([1 * PS, math.nan])
+    with pytest.raises(MeasureError):
+        wake.extremes([-260 * PS, 250 * PS])
 
 
 def test_phases_cover_one_clock_period():
-    offsets = wake.phases(8)
-    assert offsets == pytest.approx([index * 62.5 * PS for index in range(8)])
+    offsets = wake.phases(4)
+    assert offsets == pytest.approx([index * 125 * PS for index in range(4)])
     with pytest.raises(MeasureError):
         wake.phases(0)
 

@@ -38,7 +38,9 @@ SETTLE_CAP = 400
 PHASE_STEP = 0.2e-9
 FREQUENCY_STEP = 0.005
 STEP_LEAD = 4
-STEP_CYCLES = 160
+# The integral zero's time constant is about 22 cycles, so the response is
+# followed over five of them and more.
+STEP_CYCLES = 120
 
 # Static-error runs. A loop started near lock still takes hundreds of cycles to
 # come to rest, so the static error is taken as the phase error at which the

@@ -22,9 +22,10 @@ OUTPUT_NETS = ("xclkfb_x_p", "xclkfb_z", "clk_fb")
 # Oscillator fit
 # ------------------------------------------------------------------------------
 
-def fit_oscillator(corner, folder):
-    """Band nearest 4.0 GHz at vmid, then the tuning surface of that band, both loaded."""
-    code, _ = oscillator.search(corner, folder)
+def fit_oscillator(corner, folder, code=None):
+    """Band nearest 4.0 GHz at vmid, unless given, then the tuning surface of that band, both loaded."""
+    if code is None:
+        code, _ = oscillator.search(corner, folder)
     points = [(vint, vp) for vint in oscillator.FIT_VINT for vp in oscillator.FIT_VP]
     found, _, _ = oscillator.sweep(corner, folder, [code], points)
     parameters, residual = oscillator.fit(points, found[code])
@@ -130,9 +131,9 @@ def ripple_paths(found):
     }
 
 
-def measured(corner, folder, with_noise=False, with_ripple=False):
+def measured(corner, folder, with_noise=False, with_ripple=False, code=None):
     """Fit, band, lock vint, the model's parameter set and the raw block figures."""
-    code, surface, residual = fit_oscillator(corner, folder / "osc")
+    code, surface, residual = fit_oscillator(corner, folder / "osc", code)
     vint = oscillator.solve_vint(surface, oscillator.V_P0)
     jobs = loop_jobs(corner, folder, code, vint)
     if with_noise:

@@ -14,18 +14,20 @@ TARGET = 4.0e9
 
 # Each point starts from its own operating point, because a varactor's bias
 # through its poly resistor settles over hundreds of ns after a tuning step.
-# At ss and code 63 the swing still grew by 9 % to 13 % between 3 ns and 5 ns
-# and the frequency read 20 MHz high, so the window opens at 6 ns.
+# The kick below puts about 0.4 pC on the tank, so the swing starts near
+# 1.5 V. At ss and code 63, the slowest point, the swing was within 0.2 %
+# of final by 4 ns, and the frequency read from 4 ns agreed with the one
+# read from 6 ns within 0.2 MHz.
 STEP = 5e-12
-SETTLE = 6e-9
+SETTLE = 4e-9
 WINDOW = 2e-9
 
-# The start-up kick alone leaves about 0.1 V of differential swing, and a
-# running oscillator swings 1.5 V to 2.4 V (differential peak) at the three
-# corners. The divider's input coupling passes about a 3.5th of the drain
-# swing, so the floor still leaves about 0.29 V at its clock pair.
+# A running oscillator swings 1.5 V to 2.4 V (differential peak) at the
+# three corners. The divider's input coupling passes about a 3.5th of the
+# drain swing, so the floor still leaves about 0.29 V at its clock pair.
 AMPLITUDE_FLOOR = 1.0
-# A free ring-down at a coil Q of 10 to 12 falls by more than 60 % a ns.
+# A free ring-down at a coil Q of 10 to 12 falls by more than 60 % a ns, so
+# the kick's own swing is gone long before the window opens.
 # At ss and code 63, a swing 1.5 % short of its final value read 2 MHz high.
 AMPLITUDE_CHANGE = 0.02
 
@@ -124,7 +126,7 @@ def source_lines(code, vint, vp, supply="vdd", enable=True, vint_source=None, vp
     return lines
 
 
-KICK = "ikick d_p d_n pulse(0 200u 0 20p 20p 200p 1)"
+KICK = "ikick d_p d_n pulse(0 2m 0 20p 20p 200p 1)"
 
 
 def control_lines(stop, table, vectors, lets=()):
@@ -242,7 +244,7 @@ def search(corner, folder, vint=V_I0, vp=V_P0):
     return best, seen
 
 
-FIT_VINT = (0.50, 0.675, 0.85, 1.025, 1.20)
+FIT_VINT = (0.50, 0.85, 1.20)
 FIT_VP = (0.70, 0.90, 1.10)
 
 
@@ -503,7 +505,8 @@ BOLTZMANN = 1.380649e-23
 ENABLE_TIME = 2e-9
 ENABLE_EDGE = 50e-12
 ENABLE_OHMS = 200
-STARTUP_STOP = 80e-9
+# The slowest start-up seen, at ss, settled 37 ns after the enable edge.
+STARTUP_STOP = 60e-9
 STARTUP_FINAL = 4e-9
 STARTUP_TOLERANCE = 0.10
 

@@ -27,9 +27,16 @@ TEN_CYCLES = 10
 START_ERROR = 100e-12
 PROBE_TAIL = 2e-9
 
-# A loop that acts moves the tenth comparison by tens of ps against its
-# open-loop twin. Less than this is taken as no correction.
-CORRECTION_FLOOR = 10e-12
+# The first comparison of a 100 ps start error moves vp by about 90 mV and
+# vint by about 6 mV at tt. Both nodes carry an oscillator ripple of about
+# 50 mV and 4 mV through the varactors, so each side of the step is a mean
+# over 1 ns, four oscillator cycles. Less than these floors is taken as no
+# correction.
+VP_FLOOR = 10e-3
+VINT_FLOOR = 1e-3
+STEP_BEFORE = 0.2e-9
+STEP_AFTER = 0.5e-9
+STEP_AVERAGE = 1.0e-9
 
 
 # ==============================================================================
@@ -40,7 +47,7 @@ def top_deck(corner, title, code, vint, edges, release, stop, clkbuf, hold=False
     """pll_top with a running oscillator, armed one reference edge before release.
 
     edges are the rising reference edges. hold keeps the detector off and vint
-    isolated for the whole run, which makes the open-loop twin.
+    isolated for the whole run, which makes the open-loop probe.
     """
     arm = release - PERIOD + ARM_DELAY if arm is None else arm
     bits = oscillator.bands(code)
@@ -168,26 +175,38 @@ def divide_ratio(oscillator_edges, fb):
     return max(counts, key=lambda count: abs(count - RATIO)), counts
 
 
-def correction(closed, open_loop, floor=CORRECTION_FLOOR):
-    """+1 when the loop pulls the error toward zero against its open-loop twin, else -1.
+def window_mean(time, values, start, stop):
+    """Time average of a sampled waveform from start to stop, ends interpolated."""
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    return average(grid, np.interp(grid, time, values))
 
-    Both runs share the start, so their first errors must agree. The pull is
-    the last closed-loop error less the twin's, and it must oppose the first
-    error by at least floor.
+
+def correction(time, vp, vint, ref_edge, fb_edge, floors=(VP_FLOOR, VINT_FLOOR)):
+    """+1 when vp and vint both step the way that the first comparison asks, else -1.
+
+    A late feedback edge asks for a faster oscillator, so both tuning nodes
+    must rise across the comparison, and an early one asks for both to fall.
+    The late case thus tests both UP pumps and the early case both DN pumps.
+    Returns the sign and the steps of vp and vint.
     """
-    closed = np.asarray(closed, dtype=float)
-    open_loop = np.asarray(open_loop, dtype=float)
-    if closed.size < 3 or closed.size != open_loop.size:
-        raise measure.MeasureError("the closed run and its twin need three or more comparisons each, equal in number")
-    if not (np.all(np.isfinite(closed)) and np.all(np.isfinite(open_loop))):
-        raise measure.MeasureError("an error is not a number")
-    if closed[0] == 0:
-        raise measure.MeasureError("the first error is zero, so no correction is owed")
-    if abs(closed[0] - open_loop[0]) > floor / 2:
-        raise measure.MeasureError("the closed run and its twin do not share their first error")
-    pull = float(closed[-1] - open_loop[-1])
-    sign = 1 if pull * closed[0] < 0 and abs(pull) >= floor else -1
-    return sign, pull
+    time = np.asarray(time, dtype=float)
+    error = fb_edge - ref_edge
+    if not (np.isfinite(ref_edge) and np.isfinite(fb_edge)) or error == 0:
+        raise measure.MeasureError("the first comparison has no error, so no correction is owed")
+    before = (min(ref_edge, fb_edge) - STEP_BEFORE - STEP_AVERAGE, min(ref_edge, fb_edge) - STEP_BEFORE)
+    after = (max(ref_edge, fb_edge) + STEP_AFTER, max(ref_edge, fb_edge) + STEP_AFTER + STEP_AVERAGE)
+    if time.size < 2 or before[0] < time[0] or after[1] > time[-1]:
+        raise measure.MeasureError("the run does not span the first comparison")
+    steps = []
+    for values in (vp, vint):
+        values = np.asarray(values, dtype=float)
+        if values.shape != time.shape or not np.all(np.isfinite(values)):
+            raise measure.MeasureError("a tuning node's samples do not match the time axis, or one is not a number")
+        steps.append(window_mean(time, values, *after) - window_mean(time, values, *before))
+    wanted = 1 if error > 0 else -1
+    sign = 1 if all(step * wanted >= floor for step, floor in zip(steps, floors)) else -1
+    return sign, steps
 
 
 # ==============================================================================
@@ -195,12 +214,7 @@ def correction(closed, open_loop, floor=CORRECTION_FLOOR):
 # ==============================================================================
 
 def run(corner, folder, code, vint):
-    """A short open-loop probe, then the open-loop twin and the late and early closed runs side by side.
-
-    The detector is off in the twin, so its feedback edges do not depend on the
-    reference after release. Its own errors against the shifted reference of
-    each case are the twin of that case.
-    """
+    """A short open-loop probe, then the late and early closed runs side by side."""
     folder = Path(folder)
     clkbuf = clkbuf_file(folder, os.environ["PDK_ROOT"])
     release = FIRST_EDGE + RELEASE_EDGE * PERIOD
@@ -218,29 +232,25 @@ def run(corner, folder, code, vint):
     natural = float(comparisons(reference_edges(probe, corner.vdd, release), first, 1)[0])
 
     cases = {"late": natural - START_ERROR, "early": natural + START_ERROR}
-    jobs = {"twin": top_deck(corner, "ten cycles, open-loop twin", code, vint, edges(0.0), release,
-                             stop + START_ERROR, clkbuf, hold=True)}
-    jobs.update({name: top_deck(corner, f"ten cycles, {name}", code, vint, edges(shift), release, stop, clkbuf)
-                 for name, shift in cases.items()})
+    jobs = {name: top_deck(corner, f"ten cycles, {name}", code, vint, edges(shift), release, stop, clkbuf)
+            for name, shift in cases.items()}
     with concurrent.futures.ThreadPoolExecutor(max_workers=spice.WORKERS) as pool:
         futures = {name: pool.submit(run_top, text, folder / name) for name, text in jobs.items()}
         closed = {name: future.result() for name, future in futures.items()}
-    twin_fb = feedback_edges(closed.pop("twin"), release)
 
     found = {"natural": natural}
-    for name, shift in cases.items():
+    for name in cases:
         data = closed[name]
         ref = reference_edges(data, corner.vdd, release)
         fb = feedback_edges(data, release)
         errors = comparisons(ref, fb, TEN_CYCLES)
-        twin_errors = comparisons(ref, twin_fb, TEN_CYCLES)
-        sign, pull = correction(errors, twin_errors)
+        sign, steps = correction(data["time"], data["v(vp)"], data["v(vint)"], ref[0], ref[0] + errors[0])
         oscillator_edges = measure.crossings(data["time"], data["dd"], 0.0, "rise")
         ratio, counts = divide_ratio(oscillator_edges, fb[:TEN_CYCLES + 1])
         window = (data["time"] >= ref[0]) & (data["time"] <= ref[TEN_CYCLES - 1])
         power = -average(data["time"][window], data["i(vdd)"][window]) * corner.vdd
         start = measure.frequency(data["time"], data["dd"], 0.0, start=WARM, stop=release) - oscillator.TARGET
-        found[name] = {"errors": errors, "twin": twin_errors, "sign": sign, "pull": pull, "start": start,
+        found[name] = {"errors": errors, "sign": sign, "steps": steps, "start": start,
                        "ratio": ratio, "counts": counts, "power": power, "data": data}
     return found
 
@@ -259,8 +269,8 @@ def report(found):
         lines += [
             f"{name} start error mhz {case['start'] / 1e6:+.3f}, first error ps {case['errors'][0] * 1e12:+.1f}",
             f"{name} cycle errors ps: " + " ".join(f"{value * 1e12:.1f}" for value in case["errors"]),
-            f"{name} twin errors ps: " + " ".join(f"{value * 1e12:.1f}" for value in case["twin"]),
-            f"correction_pull_{name}_ps = {case['pull'] * 1e12:.1f}",
+            f"correction_vp_step_{name}_mv = {case['steps'][0] * 1e3:.2f}",
+            f"correction_vint_step_{name}_mv = {case['steps'][1] * 1e3:.3f}",
             f"correction_sign_{name} = {case['sign']}",
         ]
     both = 1 if late["sign"] == 1 and early["sign"] == 1 else -1

@@ -20,7 +20,7 @@ from .closedloop import PERIOD
 RELEASE = 6e-9
 ARM = 1.5e-9
 TAIL = 1e-9
-PHASES = 8
+PHASES = 4
 CLOCK_PERIOD = 0.5e-9
 COMPARISONS = 2
 
@@ -177,12 +177,22 @@ def vp_swing(time, vp, start):
     return float(np.max(np.abs(vp[time >= start] - origin)))
 
 
-def extremes(first_errors):
-    """Most early and most late first error over the phase points."""
+def extremes(first_errors, period=CLOCK_PERIOD):
+    """Bounds on the most early and most late first error over the whole period.
+
+    The first error falls by one ps for each ps of phase and wraps once over
+    the 2.0 GHz period, so its values over the period span exactly one
+    period. The most early error then lies above the latest sample less the
+    period, and the most late below the earliest sample plus the period.
+    Sampled errors that span a period or more cannot come from one wrap.
+    """
     values = np.asarray(first_errors, dtype=float)
-    if values.size == 0 or not np.all(np.isfinite(values)):
-        raise measure.MeasureError("no first errors, or one that is not a number")
-    return float(np.min(values)), float(np.max(values))
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise measure.MeasureError("two or more first errors are needed, each a number")
+    if np.max(values) - np.min(values) >= period:
+        raise measure.MeasureError(f"the first errors span {(np.max(values) - np.min(values)) * 1e12:.1f} ps, "
+                                   f"a period or more")
+    return float(np.max(values) - period), float(np.min(values) + period)
 
 
 def sweep(corner, folder, code, vint, count=PHASES, workers=spice.WORKERS, extra=()):

@@ -94,9 +94,9 @@ Every figure is printed by a bench that has just simulated it at that corner. Be
 |---|---|
 | osc | every code of the loaded transistor oscillator at both ends of the tuning window, the 3 by 3 grid at the code nearest 4.0 GHz, start-up, and the stress of every kit device from time zero |
 | model | the band search and tuning fit, filter admittances, pump currents, reset width and feedback delay, the 20 MHz supply ripple paths and pushing, and at typical the noise runs (pumps, vref and resistor, the oscillator's impulse sensitivity and device noise, detector and feedback edges), then the phase-domain model of `model/` |
-| loop | the loop constants of `model`, the settling run until settled, the phase and frequency step runs compared with the model, and ten reference cycles on transistors, late and early, each against an open-loop twin |
+| loop | the loop constants of `model`, the settling run until settled, the phase and frequency step runs compared with the model, and ten reference cycles on transistors, late and early, whose first comparison must step vp and vint the right way |
 | spe | one mismatch sample: gains, loads and rail current from two oscillator twins, and the static error at vint 0.50, 0.85 and 1.20 V in one process |
-| relock | vint droop over 50 us of standby, the transistor wake run swept over one 2.0 GHz period, and the model's relock from the worst early and late first errors |
+| relock | vint droop over 50 us of standby, the transistor wake run at four points over one 2.0 GHz period, and the model's relock from bounds on the worst early and late first errors |
 | logic | the cocotb bench of `pll_ctrl` in Icarus around the plant of `model/plant.py`, and the reset test |
 
 Random jitter and phase noise are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
