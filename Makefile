@@ -7,7 +7,7 @@ CONFIG  := signoff/ticfold.toml
 OSDI    := build/osdi/osc_behav.osdi
 BENCHES := osc model loop spe relock logic
 
-.PHONY: all osdi synth test signoff plots tables clean $(BENCHES)
+.PHONY: all osdi synth test signoff plots tables crossings clean $(BENCHES)
 
 all: osdi synth
 
@@ -50,6 +50,21 @@ tables: $(RUNS)/osc/spec/values.csv
 	$(PYTHON) tb/make_tuning.py --log $(RUNS)/osc/spec/osc/ff/command.log --corner ff --out tests/cases/tuning_fast.csv
 	$(PYTHON) tb/make_tuning.py --table tests/cases/tuning_typical.csv --offset-mhz 600 --out tests/cases/tuning_outside.csv
 	$(PYTHON) tb/make_tuning.py --linear --out tests/cases/tuning_linear.csv
+
+# each block's shortest bench at the crossings, failures kept in the table
+CROSSINGS        := tt,ss_cold,ff_hot_low,ss_rc_low,ff_rc_high
+CROSSING_BENCHES := osc vco_tran cp_match pfd_reset lpf_hold bias_start clk_rail_ac tspc_release divider_tran
+
+crossings: all
+	mkdir -p $(RUNS)/crossings
+	rm -f $(RUNS)/crossings/exits
+	for bench in $(CROSSING_BENCHES); do \
+	    signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j 5 --out $(RUNS)/crossings/$$bench \
+	        > $(RUNS)/crossings/$$bench.log 2>&1; \
+	    echo "$$bench exit $$?" >> $(RUNS)/crossings/exits; \
+	done
+	$(PYTHON) benches/crossings.py $(RUNS)/crossings --out doc/crossings.md \
+	    --run "make crossings on commit $$(git rev-parse --short HEAD)"
 
 # tuning curves and lock transient from `make osc` and `make loop`, phase noise from `make model`
 SIM := build/signoff/ticfold.sim
