@@ -158,7 +158,7 @@ def lock_points(setup):
             for vint in LOCK_VINT]
 
 
-def lock_deck(corner, setup, points, options=""):
+def lock_deck(corner, setup, points, options):
     lines = closedloop.sweep_lines(corner, setup, points, options)
     return spice.deck(corner, "static error near lock at each vint point", "\n".join(lines))
 
@@ -174,7 +174,7 @@ def lock_runs(corner, setup, folder):
     """{vint: table data} of every lock point, and the mismatch marks of every run."""
     found, marks = {}, []
     pending = lock_points(setup)
-    for name, options in (("lock", ""), ("lock_retry", closedloop.RETRY_OPTIONS)):
+    for name, options in (("lock", closedloop.LOCK_OPTIONS), ("lock_retry", closedloop.RETRY_OPTIONS)):
         log = spice.run(lock_deck(corner, setup, pending, options), folder, name)
         marks.extend(closedloop.lock_marks(log, len(pending)))
         missed = []

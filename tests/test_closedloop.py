@@ -198,9 +198,10 @@ def test_sweep_lines_move_the_point_by_alterparam(tmp_path):
     points = [(0.5, 4.02e9, "a.txt"), (0.85, 4.01e9, "b.txt"), (1.2, 3.99e9, "c.txt")]
     lines = closedloop.sweep_lines(fake_corner(tmp_path), setup, points)
     assert lines[0] == ".param lock_vint=0.500000 lock_fit=4.020000e+09"
-    assert ".ic v(vint)={lock_vint} v(out_i)={lock_vint}" in lines
+    assert ".ic v(vint)={lock_vint}" in lines
+    assert not any("v(out_i)=" in line for line in lines)
     assert lines[lines.index(".option method=trap trtol=1") + 1] == ".option trtol=7"
-    assert ".option gminsteps=100" not in lines
+    assert ".option itl2=500" in lines and ".option itl2=5000" not in lines
     model = next(line for line in lines if line.startswith(".model oscfit"))
     assert "f_fit={lock_fit}" in model and "k_p=6.000000e+07" in model
     assert lines.count("run") == 3 and lines.count("reset") == 2
@@ -209,7 +210,8 @@ def test_sweep_lines_move_the_point_by_alterparam(tmp_path):
     for mark in closedloop.LOCK_MARKS:
         assert lines.count(f"print {mark}") == 3
     retry = closedloop.sweep_lines(fake_corner(tmp_path), setup, points[2:], options=closedloop.RETRY_OPTIONS)
-    assert ".option gminsteps=100" in retry and "alterparam" not in " ".join(retry)
+    assert ".option itl2=5000" in retry and ".option itl2=500" not in retry
+    assert "alterparam" not in " ".join(retry)
     assert retry[0] == ".param lock_vint=1.200000 lock_fit=3.990000e+09"
     with pytest.raises(ValueError):
         closedloop.sweep_lines(fake_corner(tmp_path), setup, [])
@@ -219,6 +221,8 @@ def test_loop_lines_keep_numbers_without_expressions(tmp_path):
     setup = closedloop.Setup(SURFACE, {"c_vp": 150e-15, "c_vint": 380e-15}, 4.8e-3)
     lines = closedloop.loop_lines(fake_corner(tmp_path), setup, 23.5, "dc 0", vint=0.85)
     assert ".ic v(vint)=0.850000 v(out_i)=0.850000" in lines
+    alone = closedloop.loop_lines(fake_corner(tmp_path), setup, 23.5, "dc 0", vint=0.85, pin_out=False)
+    assert ".ic v(vint)=0.850000" in alone
     assert "f_fit=4.010000e+09" in next(line for line in lines if line.startswith(".model oscfit"))
 
 
@@ -272,12 +276,23 @@ def test_setup_rejects_missing_loads():
 
 
 def test_check_start_catches_a_missed_initial_condition():
-    data = {"v(vint)": np.array([0.85, 0.84]), "time": np.array([0.0, 1e-9])}
+    data = {"v(vint)": np.array([0.85, 0.84]), "v(vp)": np.array([0.88, 0.90]), "time": np.array([0.0, 1e-9])}
     assert closedloop.check_start(data, 0.85) == pytest.approx(0.85)
-    assert closedloop.check_start({"v(vint)": np.array([0.8515])}, 0.85) == pytest.approx(0.8515)
+    near = {"v(vint)": np.array([0.8515]), "v(vp)": np.array([0.9])}
+    assert closedloop.check_start(near, 0.85) == pytest.approx(0.8515)
     with pytest.raises(MeasureError):
-        closedloop.check_start({"v(vint)": np.array([0.4414])}, 0.85)
+        closedloop.check_start({"v(vint)": np.array([0.4414]), "v(vp)": np.array([0.9])}, 0.85)
     with pytest.raises(MeasureError):
-        closedloop.check_start({"v(vint)": np.array([0.85])}, 0.5)
+        closedloop.check_start({"v(vint)": np.array([0.85]), "v(vp)": np.array([0.9])}, 0.5)
     with pytest.raises(MeasureError):
-        closedloop.check_start({"v(vint)": np.array([np.nan])}, 0.85)
+        closedloop.check_start({"v(vint)": np.array([np.nan]), "v(vp)": np.array([0.9])}, 0.85)
+
+
+def test_check_start_catches_the_bias_low_state():
+    for vp in (0.84, 0.99):
+        assert closedloop.check_start({"v(vint)": np.array([0.5]), "v(vp)": np.array([vp])}, 0.5) == pytest.approx(0.5)
+    for vp in (0.457, 0.476, 1.2, np.nan):
+        with pytest.raises(MeasureError):
+            closedloop.check_start({"v(vint)": np.array([0.5]), "v(vp)": np.array([vp, 0.9])}, 0.5)
+    with pytest.raises(KeyError):
+        closedloop.check_start({"v(vint)": np.array([0.5])}, 0.5)

@@ -61,16 +61,33 @@ SWEEP_USED = 2
 SWEEP_STEP = 40e-12
 SWEEP_TRTOL = 7
 
-# The operating point of a lock run is fragile. Where every stepping method
-# failed (a singular matrix at xrail.ng2), ngspice's transient fallback
-# ignored the .ic and began the run with vint anywhere from 0 V to 1.1 V.
-# Every run is therefore checked to begin at its own vint, and a point that
-# missed is run once more with gminsteps=100. That makes ngspice take spice3
-# gmin stepping in place of the dynamic one, and source stepping then
-# converged at the ss points that the default had missed. Neither setting
-# converged at every point of every corner.
-RETRY_OPTIONS = ".option gminsteps=100"
+# Operating point of the lock runs. Only vint carries the .ic, and out_i
+# follows it through the hold switch. ngspice holds an .ic node that also
+# carries a voltage source's current through a 1e10 S conductance, and
+# pump_i, on the other side of vsense_i, has no conductance of its own with
+# both output switches off. An .ic on out_i therefore left the sense current
+# and pump_i to the rounding of numbers near 1e10 (pump_i jumped between
+# 0 V, 1 V, 2048 V and 32768 V), and Newton did not converge even when
+# node-set to the solution. Every stepping method then failed and the
+# transient fallback ignored the .ic.
+#
+# The replica amplifiers of cp hold di and dp through loops of high gain, and
+# some gmin steps took them hundreds of Newton iterations, against the 50
+# that ngspice allows a step (itl2). At 500, gmin or source stepping converged
+# at all 180 points of the 60 samples of one earlier run. At 5000, gmin
+# stepping alone converged at the 30 of them that had needed source stepping,
+# in about 30 s a point, so that is the retry.
+LOCK_OPTIONS = ".option itl2=500"
+RETRY_OPTIONS = ".option itl2=5000"
 START_TOLERANCE = 2e-3
+
+# Source stepping also left the bias at its second operating point, the core
+# at low current and vref near 0.47 V against 0.84 V to 0.99 V, at 5 of the
+# 11 tt points where it was used, and the run stayed there. The earlier run
+# had begun 13 of its tt points there. A 1 us supply ramp of two of those
+# decks came up at the normal point. vp sits on vref at the operating point,
+# so a run must also begin with vp near the centre of the fitted surface.
+VP_WINDOW = 0.2
 
 VECTORS = ["v(ref)", "v(fb)", "v(vp)", "v(vint)", "v(vref)", "i(vsense_i)"]
 
@@ -117,11 +134,12 @@ class Setup:
             raise measure.MeasureError("tuning loads and rail current must be positive")
 
 
-def loop_lines(corner, setup, start, reference, vint=None, fit=None):
+def loop_lines(corner, setup, start, reference, vint=None, fit=None, pin_out=True):
     """Detector, pumps, filter, bias and rail on transistors around osc_behav.
 
     vint and fit may be given as deck expressions ("{lock_vint}"), so that
-    alterparam can move the lock point between runs of one deck.
+    alterparam can move the lock point between runs of one deck. pin_out
+    puts out_i in the .ic with vint.
     """
     values = {name: f"{value:.6e}" for name, value in setup.parameters.items()}
     if fit is not None:
@@ -157,7 +175,8 @@ def loop_lines(corner, setup, start, reference, vint=None, fit=None):
         lines.append("vpreset preset 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)")
     else:
         start_vint = vint if isinstance(vint, str) else f"{vint:.6f}"
-        lines += ["vpreset preset 0 0", f".ic v(vint)={start_vint} v(out_i)={start_vint}"]
+        pinned = f"v(vint)={start_vint}" + (f" v(out_i)={start_vint}" if pin_out else "")
+        lines += ["vpreset preset 0 0", f".ic {pinned}"]
     return lines
 
 
@@ -303,13 +322,13 @@ def sweep_edges(count):
 # Every lock point runs in one process, moved by alterparam and reset, so
 # that the points of a sample share one mismatch draw. The drawn threshold
 # shifts of both integral pump current sources are printed after each run
-# as the check. Operating-point voltages make poor marks, because the bias
-# start-up at time zero landed in different states at different points.
+# as the check. Operating-point voltages make poor marks, because they move
+# with the lock point.
 LOCK_MARKS = ["@m.xcp.xmusi.msky130_fd_pr__pfet_01v8_lvt[delvto]", "@m.xcp.xmdsi.msky130_fd_pr__nfet_01v8[delvto]"]
 MARK_TOLERANCE = 1e-12
 
 
-def sweep_lines(corner, setup, points, options=""):
+def sweep_lines(corner, setup, points, options=LOCK_OPTIONS):
     """One deck for the reference shift from lock at each (vint, f_fit, table) in turn."""
     if not points:
         raise ValueError("a sweep needs one or more lock points")
@@ -319,7 +338,8 @@ def sweep_lines(corner, setup, points, options=""):
     start = start_cycles(FIRST_EDGE + EDGE / 2 + SWEEP_START)
     first_vint, first_fit, _ = points[0]
     lines = [f".param lock_vint={first_vint:.6f} lock_fit={first_fit:.6e}"]
-    lines += loop_lines(corner, setup, start, reference_pwl(edges, stop), vint="{lock_vint}", fit="{lock_fit}")
+    lines += loop_lines(corner, setup, start, reference_pwl(edges, stop), vint="{lock_vint}", fit="{lock_fit}",
+                        pin_out=False)
     lines.insert(lines.index(".option method=trap trtol=1") + 1, f".option trtol={SWEEP_TRTOL}")
     if options:
         lines.append(options)
@@ -358,12 +378,16 @@ def same_draw(marks, tolerance=MARK_TOLERANCE):
     return spread
 
 
-def check_start(data, vint, tolerance=START_TOLERANCE):
-    """Raise unless the run began with the integral node at its lock point."""
+def check_start(data, vint, tolerance=START_TOLERANCE, window=VP_WINDOW):
+    """Raise unless the run began at its lock point, with vp near the surface's centre."""
     first = float(data["v(vint)"][0])
     if not abs(first - vint) <= tolerance:
         raise measure.MeasureError(f"the run began with vint at {first:.4f} V, not at {vint:.4f} V; "
                                    "the operating point missed its .ic")
+    vp = float(data["v(vp)"][0])
+    if not abs(vp - oscillator.V_P0) <= window:
+        raise measure.MeasureError(f"the run began with vp at {vp:.4f} V, over {window} V from {oscillator.V_P0} V; "
+                                   "the bias is at its second operating point")
     return first
 
 

@@ -84,7 +84,7 @@ python3 -m pip install -r requirements.txt && make loop   # sets up, then runs t
 make test                                                  # builds, then runs the measurement and model tests
 ```
 
-`make signoff` runs the whole sign-off, `make model` (or any bench name) runs one bench at typical, `make tables` writes the logic bench's tuning tables from a recorded osc run at every corner, and `.ci/run` does everything that CI does from a clean clone.
+`make signoff` runs the whole sign-off, `make model` (or any bench name) runs one bench at typical, `make tables` writes the logic bench's tuning tables from a recorded osc run at every corner, `make crossings` runs each block's shortest bench at the crossings of the corners and writes `doc/crossings.md`, and `.ci/run` does everything that CI does from a clean clone.
 
 ## 5. Benches
 
@@ -104,3 +104,5 @@ Random jitter and phase noise are estimates from simulated sensitivities and dev
 ## 6. State of the design
 
 Every analog block is a hand-written subcircuit on the kit's devices, one a file in `circuits/`, with its block benches in `benches/`. What is not met or not built yet stands in `signoff/pending` with its reason, and CI prints that list. Design failures met on the way are kept in `doc/failures/`, and the findings against the plan, with what covers each, in `doc/design_review.rst`.
+
+The crossings run (`doc/crossings.md`) found three cases that are not mended yet. At ff with high capacitors and -40 C the oscillator's top reaches 4.062 GHz, short of 4.10 GHz. At ss and -40 C the rail `vdd_clk` sits at 1.33 V and the divider stops. Kp times the pump current spreads by 1.48 over the crossings, against the 1.3 that the bandwidth window allows. Each has a note in `doc/failures/` and a line in `signoff/pending`.
