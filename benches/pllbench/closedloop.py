@@ -73,10 +73,11 @@ SWEEP_TRTOL = 7
 #
 # The replica amplifiers of cp hold di and dp through loops of high gain, and
 # some gmin steps took them hundreds of Newton iterations, against the 50
-# that ngspice allows a step (itl2). At 500, gmin or source stepping converged
-# at all 180 points of the 60 samples of one earlier run. At 5000, gmin
-# stepping alone converged at the 30 of them that had needed source stepping,
-# in about 30 s a point, so that is the retry.
+# that ngspice allows a step (itl2). With 500, all 180 points of the 60 decks
+# of one earlier run converged, but two points of sample 17 at tt in a later
+# run did not. With 5000, gmin stepping converged at those two and at the 30
+# earlier points that had needed source stepping, in about 30 s a point, so
+# that is the retry.
 LOCK_OPTIONS = ".option itl2=500"
 RETRY_OPTIONS = ".option itl2=5000"
 START_TOLERANCE = 2e-3
