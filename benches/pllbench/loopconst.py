@@ -146,6 +146,13 @@ def reset_width(corner, folder):
 DELAY_STOP = 24e-9
 DELAY_START = 10e-9
 
+# arm is low at the operating point and rises before the first reference
+# edge. With arm high from time zero the TSPC's counter has no DC state of
+# its own, and at ff and 125 C every stepping method failed and the
+# transient operating point ran for over 40 minutes.
+ARM_TIME = 1e-9
+ARM_OHMS = 1000
+
 
 def delay_deck(corner, code, vint, vp):
     """The loaded oscillator with the TSPC divider on the feedback converter, released early."""
@@ -155,7 +162,8 @@ def delay_deck(corner, code, vint, vp):
         "* start-up kick", oscillator.KICK,
         f"vrefsrc refsrc 0 {clock}",
         "rref refsrc ref 200",
-        "varm arm 0 {vdd}",
+        f"varmsrc armsrc 0 pwl(0 0 {ARM_TIME:.3e} 0 {ARM_TIME + EDGE:.3e} {{vdd}})",
+        f"rarm armsrc arm {ARM_OHMS}",
         "vhold hold 0 0",
         "xtspc vdd_clk 0 clk_fb ref arm hold fb run hold_lpf tspc_div16",
         "cw_fb fb 0 20f",
