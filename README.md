@@ -30,34 +30,44 @@ The bias cell, vref, vmid, vgate and both pumps stay on `en` in standby, and onl
 
 The figures below come from schematic simulations with the kit's devices, junction areas and estimated wire loads, or from the phase-domain model fed by those simulations at the same corner, as each row says. None comes from an extracted layout yet. Random jitter is an estimate from simulated sensitivities and device noise.
 
-They were taken from three kinds of run of the committed configuration: the `osc`, `model`, `spe` and `relock` benches of a whole `signoff run` of `.ci/run` on a clean clone (named CI below, which includes the `[[fault]]` entries that are now left out), a `signoff sim ... loop --corner tt,ss,ff` still running when this table was written (named loop), and a scratch `signoff sim ... loop --corner tt` that ran past its time limit (named loop scratch). The loop figures were read from the finished settling and phase step runs of those two with the bench's own measurement code, because neither bench had printed them. A blank cell was not measured in those runs. The CI run, with both circuit faults still in, had taken 66 minutes before its loop bench started, so the whole sign-off is well over its 60-minute aim (listed as `ci_time` in `signoff/pending`).
+Unless a row says otherwise, they were taken from `spec/values.csv` and the bench logs of one whole `signoff run` of `.ci/run` on a clean clone of commit e6a2a8b (named CI below). In that run relock at ff did not finish, because its feedback delay deck never left its operating point. The deck was mended in a later commit, and the relock figures at ff come from `signoff sim ... relock --corner ff` of commit 6c1593e (named relock ff). The benches of that CI run took 80 minutes on eight cores, 60 of them waiting for relock at ff, and its three faults about 20 more. The whole run is estimated at about 75 minutes with the mend and the two faults now in the configuration, over the 60-minute limit (listed as `ci_time` in `signoff/pending`).
 
 | Row | Limit | tt | ss | ff | Run, view |
 |---|---|---|---|---|---|
 | Lowest frequency, GHz | at most 3.90 | 3.462 | 3.396 | 3.561 | CI osc, schematic |
-| Highest frequency, GHz | at least 4.10 | 4.150 | 4.128 | 4.205 | CI osc, schematic |
+| Highest frequency, GHz | at least 4.10 | 4.150 | 4.129 | 4.204 | CI osc, schematic |
 | Overlap of adjacent codes, % | at least 20 | 87.9 | 84.4 | 89.3 | CI osc, schematic |
 | Device stress margin, V | at least 0 | 0.138 | 0.229 | 0.047 | CI osc, schematic |
-| Kp at the code nearest 4.0 GHz, MHz/V | | 100.0 | 83.5 | 98.7 | CI osc, schematic |
+| Kp at the code nearest 4.0 GHz, MHz/V | | 100.0 | 83.6 | 98.7 | CI osc, schematic |
 | Ki at the code nearest 4.0 GHz, MHz/V | | 85.7 | 88.6 | 79.9 | CI osc, schematic |
-| Static phase error, worst of 20 samples, ps | -50 to 50 | 19.4 (19 of 20 ran) | 18.0 (19 of 20 ran) | -13.2 | CI spe, schematic |
-| Loop bandwidth, MHz | 3 to 5 | 4.24 | 3.56 | 4.36 | CI model, model |
-| Phase margin, degrees | at least 55 | 64.5 | 64.9 | 64.2 | CI model, model |
+| Static phase error, 20 samples, ps | -50 to 50 | -7.0 to 16.9 | -4.3 to 19.0 | -12.7 to 9.5 | CI spe, schematic |
+| Loop bandwidth, MHz | 3 to 5 | 4.23 | 3.56 | 4.36 | CI model, model |
+| Phase margin, degrees | at least 55 | 65.0 | 65.1 | 64.7 | CI model, model |
 | Random jitter, 10 kHz to 100 MHz, ps rms (estimate) | at most 1.5 at tt | 0.79 | | | CI model, model |
-| Supply ripple jitter, ps pp | at most 3 | 7.79 (missed) | 7.71 (missed) | 5.67 (missed) | CI model, model |
-| Pushing at 20 MHz, MHz/V | share 14 | 114.1 | 115.9 | 79.6 | CI model, schematic |
-| Settled phase error, ps | -50 to 50 | -0.78 | 4.46 | | loop scratch (tt), loop (ss), schematic and behavioural oscillator |
-| Settled wander, ps | at most 10 | 0.03 | 0.19 | | as above |
-| Phase step, model against transistors, % | at most 20 | 2.1 | | | loop scratch and model |
-| First comparison error after wake, ps | budget 300 | -226 to +212 | -155 to +282 | -217 to +221 | CI relock at 125 C, schematic |
-| Integral node droop in 50 us of standby, mV | budget 2 | 1.47 | 1.33 | 1.66 | CI relock at 125 C, schematic |
-| Relock error from 1 us to 2 us after wake, ps | at most 10 | 0.32 | 0.66 | | CI relock at 125 C, model fed by the transistor wake |
+| Supply ripple jitter, ps pp | at most 3 | 7.66 (missed) | 7.64 (missed) | 5.50 (missed) | CI model, model |
+| Pushing at 20 MHz, MHz/V | share 14 | 112.1 | 115.1 | 77.2 | CI model, schematic |
+| Power in lock, mW | at most 40 at tt | 26.9 | | | CI loop, schematic |
+| Settled phase error, ps | -50 to 50 | -0.81 | 4.39 | -5.04 | CI loop, schematic and behavioural oscillator |
+| Settled wander, ps | at most 10 | 0.04 | 0.24 | 0.00 | CI loop, as above |
+| Oscillator cycles per feedback cycle | 32 | 32 | 32 | 32 | CI loop, ten cycles on transistors |
+| Correction sign, late and early | +1 | +1 | +1 | +1 | CI loop, ten cycles on transistors |
+| Phase step, model against transistors, % | at most 20 | 2.1 | 1.7 | 9.0 | CI loop and model |
+| Frequency step, model against transistors, % | at most 20 | 7.8 | 22.4 (missed) | 27.3 (missed) | CI loop and model |
+| Reference spur, dBc (stretch) | at most -45 | -66.7 | -64.9 | -66.4 | CI loop, schematic and behavioural oscillator |
+| Bounds on the first comparison error after wake, ps | budget 300 | -351 to +274 | -218 to +408 | -280 to +345 | CI relock (tt, ss) and relock ff, at 125 C, schematic |
+| Integral node droop in 50 us of standby, mV | budget 2 | 1.47 | 1.33 | 1.66 | as above |
+| Relock error from 1 us to 2 us after wake, ps | at most 10 | 0.62 | 1.05 | 0.22 | as above, model fed by the transistor wake |
+| Logic bench failures, cases, unknowns after reset | 0, at least 6, 0 | 0, 14, 0 | | | CI logic, RTL |
 
-The static phase error row is listed in `signoff/pending`, because one sample at tt and one at ss stop before their lock runs start (see `doc/failures/spe-operating-point-miss.md`). The ripple row is listed there too, because the oscillator's pushing through the drain's centre tap is eight times its share. The random jitter estimate at tt splits into 0.47 ps from vref and the filter resistor, 0.45 ps from the pumps, 0.39 ps from the output converter, 0.19 ps from the detector and feedback path, 0.16 ps from the oscillator and 0.01 ps from vgate. Cells that no finished run gave are left blank, and CI repeats every row at every corner it names.
+The ripple row and the frequency step row are listed in `signoff/pending` with their causes. Pushing through the drain's centre tap is eight times its share of the ripple budget. The model takes Ki across the whole vint window, while the frequency step moves vint into a steeper part of the varactor's curve at ss and ff. The first comparison error after wake is bounded from four phase points, because it falls one ps for each ps of oscillator phase and wraps once a period, so each bound lies up to a quarter period (125 ps) beyond the worst error itself. The bounds reach +408 ps at ss, over the 300 ps budget. The eight-point sweep of an earlier CI run (commit 00d9965) had put the sampled errors at ss between -155 ps and +282 ps, so whether the budget holds is open (`wake_first_error` in `signoff/pending`). The random jitter estimate at tt splits into 0.47 ps from vref and the filter resistor, 0.44 ps from the pumps, 0.39 ps from the output converter, 0.19 ps from the detector and feedback path, 0.16 ps from the oscillator and 0.01 ps from vgate.
+
+The plots below were made from `signoff sim` runs of commit 41928a4 at tt, the phase noise from the model fed by that corner's block runs.
 
 ![Tuning of every code](doc/plots/tuning_curves.png)
 
 ![Lock from a 1 ns error](doc/plots/lock_transient.png)
+
+![Phase noise by source](doc/plots/phase_noise.png)
 
 ## 3. Registers
 
