@@ -30,7 +30,9 @@ The bias cell, vref, vmid, vgate and both pumps stay on `en` in standby, and onl
 
 The figures below come from schematic simulations with the kit's devices, junction areas and estimated wire loads, or from the phase-domain model fed by those simulations at the same corner, as each row says. None comes from an extracted layout yet. Random jitter is an estimate from simulated sensitivities and device noise.
 
-Unless a row says otherwise, they were taken from `spec/values.csv` and the bench logs of one whole `signoff run` of `.ci/run` on a clean clone of commit e6a2a8b (named CI below). In that run relock at ff did not finish, because its feedback delay deck never left its operating point. The deck was mended in a later commit, and the relock figures at ff come from `signoff sim ... relock --corner ff` of commit 6c1593e (named relock ff). The benches of that CI run took 80 minutes on eight cores, 60 of them waiting for relock at ff, and its three faults about 20 more. The whole run is estimated at about 75 minutes with the mend and the two faults now in the configuration, over the 60-minute limit (listed as `ci_time` in `signoff/pending`).
+Unless a row says otherwise, they were taken from `spec/values.csv` and the bench logs of one whole `signoff run` of `.ci/run` on a clean clone of commit e6a2a8b (named CI below). In that run relock at ff did not finish, because its feedback delay deck never left its operating point. The deck was mended in a later commit, and the relock figures at ff come from `signoff sim ... relock --corner ff` of commit 6c1593e (named relock ff). The benches of that CI run took 80 minutes on eight cores, 60 of them waiting for relock at ff. The whole run is estimated at about 70 minutes with the mend, over the 60-minute limit (listed as `ci_time` in `signoff/pending`).
+
+The configuration plants one fault, in the logic. The two circuit faults were planted in that CI run too: the filter resistor at half its length read a bandwidth of 2.129 MHz at ss, and the detector's slow fb inverter a static error of -156.8 ps in its first sample. Each reruns a whole bench after the sign-off (the model bench at every corner, or 60 spe samples), so both wait in `signoff/pending` until the benches are cut.
 
 | Row | Limit | tt | ss | ff | Run, view |
 |---|---|---|---|---|---|
