@@ -30,7 +30,7 @@ The bias cell, vref, vmid, vgate and both pumps stay on `en` in standby, and onl
 
 The figures below come from schematic simulations with the kit's devices, junction areas and estimated wire loads, or from the phase-domain model fed by those simulations at the same corner, as each row says. None comes from an extracted layout yet. Random jitter is an estimate from simulated sensitivities and device noise.
 
-Unless a row says otherwise, they were taken from `spec/values.csv` and the bench logs of one whole `signoff run` of `.ci/run` on a clean clone of commit e6a2a8b (named CI below). In that run relock at ff did not finish, because its feedback delay deck never left its operating point. The deck was mended in a later commit, and the relock figures at ff come from `signoff sim ... relock --corner ff` of commit 6c1593e (named relock ff). The benches of that CI run took 80 minutes on eight cores, 60 of them waiting for relock at ff. The whole run is estimated at about 70 minutes with the mend, over the 60-minute limit (listed as `ci_time` in `signoff/pending`).
+Unless a row says otherwise, they were taken from `spec/values.csv` and the bench logs of one whole `signoff run` of `.ci/run` on a clean clone of commit e6a2a8b (named CI below). In that run relock at ff did not finish, because its feedback delay deck never left its operating point. The deck was mended in a later commit, and the relock figures at ff come from `signoff sim ... relock --corner ff` of commit 6c1593e (named relock ff). The benches of that CI run took 80 minutes on eight cores, 60 of them waiting for relock at ff, and its fault check 37 minutes more, so the run took 117 minutes in all. The whole run is estimated at about 70 minutes with the mend, over the 60-minute limit (listed as `ci_time` in `signoff/pending`).
 
 The table below gives each row with the run that gave it.
 
@@ -63,7 +63,7 @@ The table below gives each row with the run that gave it.
 
 The ripple row and the frequency step row are listed in `signoff/pending` with their causes. Pushing through the drain's centre tap is eight times its share of the ripple budget. The model takes Ki across the whole vint window, while the frequency step moves vint into a steeper part of the varactor's curve at ss and ff. The first comparison error after wake is bounded from four phase points, because it falls one ps for each ps of oscillator phase and wraps once a period, so each bound lies up to a quarter period (125 ps) beyond the worst error itself. The bounds reach +408 ps at ss, over the 300 ps budget. The eight-point sweep of an earlier CI run (commit 00d9965) had put the sampled errors at ss between -155 ps and +282 ps, so whether the budget holds is open (`wake_first_error` in `signoff/pending`). The random jitter estimate at tt splits into 0.47 ps from vref and the filter resistor, 0.44 ps from the pumps, 0.39 ps from the output converter, 0.19 ps from the detector and feedback path, 0.16 ps from the oscillator and 0.01 ps from vgate.
 
-The configuration plants one fault, in the logic. The two circuit faults were planted in that CI run too: the filter resistor at half its length read a bandwidth of 2.129 MHz at ss, and the detector's slow fb inverter a static error of -156.8 ps in its first sample. Each reruns a whole bench after the sign-off (the model bench at every corner, or 60 spe samples), so both wait in `signoff/pending` until the benches are cut.
+The configuration plants one fault, in the logic. The two circuit faults were planted in that CI run too, and the run counted all three faults caught: the filter resistor at half its length read a bandwidth of 2.129 MHz at ss, and the detector's slow fb inverter a static error of -156.8 ps in its first sample. Each reruns a whole bench after the sign-off (the model bench at every corner, or 60 spe samples), so both wait in `signoff/pending` until the benches are cut.
 
 The plots below were made from `signoff sim` runs of commit 41928a4 at tt, the phase noise from the model fed by that corner's block runs.
 
