@@ -7,8 +7,11 @@ import argparse
 import math
 import re
 import sys
+import tomllib
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = ROOT / "benches" / "crossings.toml"
 CORNERS = ("tt", "ss_cold", "ff_hot_low", "ss_rc_low", "ff_rc_high")
 
 # bench, its log in the run folder, and the figures shown
@@ -82,7 +85,29 @@ def gain_spread(kp, ip):
     return products[high] / products[low], high, low
 
 
-def table(folder, run="make crossings", corners=CORNERS):
+def corner_settings(config=CONFIG):
+    """{name: [[corner]] entry} of a configuration and the files it includes."""
+    config = Path(config)
+    found = {}
+    data = tomllib.loads(config.read_text())
+    included = data.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        found.update(corner_settings(ROOT / name))
+    found.update({corner["name"]: corner for corner in data.get("corner", [])})
+    return found
+
+
+def corner_line(name, settings):
+    """A row of the crossings' table, from the corner's own settings."""
+    if name not in settings:
+        raise CrossingsError(f"the corner {name} is not in the configuration")
+    corner = settings[name]
+    res, cap = corner.get("res", "typical"), corner.get("cap", "typical")
+    passives = res if res == cap else f"res {res}, cap {cap}"
+    return f"| {name} | {corner['process']} | {corner['vdd']:.2f} | {corner['temp']} | {passives} |"
+
+
+def table(folder, run="make crossings", corners=CORNERS, config=CONFIG):
     folder = Path(folder)
     if not folder.is_dir():
         raise CrossingsError(f"{folder} is not a folder")
@@ -94,11 +119,10 @@ def table(folder, run="make crossings", corners=CORNERS):
         "",
         "| Crossing | Process | Supply, V | Temperature, C | Resistors and capacitors |",
         "|---|---|---|---|---|",
-        "| tt | tt | 1.80 | 27 | typical |",
-        "| ss_cold | ss | 1.71 | -40 | high |",
-        "| ff_hot_low | ff | 1.71 | 125 | low |",
-        "| ss_rc_low | ss | 1.71 | 125 | low |",
-        "| ff_rc_high | ff | 1.89 | -40 | high |",
+    ]
+    settings = corner_settings(config)
+    lines += [corner_line(name, settings) for name in corners]
+    lines += [
         "",
         "A cell reads 'no value' where the run failed or did not print the figure; its log is in the run folder.",
         "",

@@ -53,3 +53,11 @@ def test_table_marks_a_missing_run(tmp_path):
 def test_table_of_a_missing_folder_fails(tmp_path):
     with pytest.raises(crossings.CrossingsError):
         crossings.table(tmp_path / "absent")
+
+
+def test_corner_lines_come_from_the_configuration():
+    settings = crossings.corner_settings()
+    assert crossings.corner_line("ss_cold", settings) == "| ss_cold | ss | 1.71 | -40 | high |"
+    assert crossings.corner_line("tt", settings) == "| tt | tt | 1.80 | 27 | typical |"
+    with pytest.raises(crossings.CrossingsError):
+        crossings.corner_line("nocorner", settings)
