@@ -7,7 +7,7 @@ CONFIG  := signoff/ticfold.toml
 OSDI    := build/osdi/osc_behav.osdi
 BENCHES := osc model loop spe relock logic
 
-.PHONY: all osdi synth test signoff plots tables crossings clean $(BENCHES)
+.PHONY: all osdi synth test signoff plots tables crossings drift clean $(BENCHES)
 
 all: osdi synth
 
@@ -65,6 +65,17 @@ crossings: all
 	done
 	$(PYTHON) benches/crossings.py $(RUNS)/crossings --out doc/crossings.md \
 	    --run "make crossings on commit $$(git rev-parse --short HEAD)"
+
+# the band kept at one temperature end, run at the other, for every process corner
+DRIFT_CORNERS := tt_cold,tt_hot,ss_cold,ss,ff,ff_hot
+
+drift: all
+	mkdir -p $(RUNS)/drift
+	rm -f $(RUNS)/drift/exits
+	signoff sim benches/drift.toml drift_osc --corner $(DRIFT_CORNERS) -j 6 --out $(RUNS)/drift/drift_osc \
+	    > $(RUNS)/drift/drift_osc.log 2>&1; echo "drift_osc exit $$?" >> $(RUNS)/drift/exits
+	$(PYTHON) benches/drift.py $(RUNS)/drift --out doc/drift.md \
+	    --run "make drift on commit $$(git rev-parse --short HEAD)"
 
 # tuning curves and lock transient from `make osc` and `make loop`, phase noise from `make model`
 SIM := build/signoff/ticfold.sim

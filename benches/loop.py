@@ -108,14 +108,16 @@ def settle_and_steps(corner, folder, setup):
     return data, errors, mean, spread, cycles, phase, frequency
 
 
-def model_steps(p, cycles):
+def model_steps(p, cycles, tuning):
     """The model's phase and frequency step responses, aligned with the transistor runs.
 
-    The frequency step's first transistor comparison is the first shortened
-    period, which is the model's second.
+    Both run the model's oscillator on the fitted tuning surface about the
+    lock point: the 0.5 % step moves vint by about 0.2 V, over which Ki
+    changes by up to half. The frequency step's first transistor comparison
+    is the first shortened period, which is the model's second.
     """
-    phase = model.phase_step(p, cycles=cycles).errors_s
-    frequency = model.frequency_step(p, cycles=cycles + 1).errors_s[1:]
+    phase = model.phase_step(p, cycles=cycles, tuning=tuning).errors_s
+    frequency = model.frequency_step(p, cycles=cycles + 1, tuning=tuning).errors_s[1:]
     return phase, frequency
 
 
@@ -149,7 +151,10 @@ def run_loop(corner, folder):
     print(f"spur_dbc = {measure.spur_dbc(ripple, closedloop.REFERENCE):.1f}")
 
     # step runs against the model, each from its own lock error
-    expected = model_steps(p, closedloop.STEP_CYCLES)
+    tuning = loopmodel.tuning_at(found["surface"], vint)
+    print(f"step_kp_mhz_per_v = {tuning.kp_hz_per_v / 1e6:.2f}")
+    print(f"step_ki_mhz_per_v = {tuning.ki_hz_per_v / 1e6:.2f}")
+    expected = model_steps(p, closedloop.STEP_CYCLES, tuning)
     for name, (step_errors, swing), predicted in zip(("phase", "frequency"), (phase, frequency), expected):
         response = step_errors - mean
         peak = response[np.argmax(np.abs(response))]

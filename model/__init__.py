@@ -8,10 +8,10 @@ from .noise import jitter, output_phase_noise
 from .parameters import ModelError, Parameters, load, save
 from .report import report
 from .ripple import ripple_pp_ps
-from .transient import frequency_step, phase_step, relock, simulate, wake
+from .transient import Tuning, frequency_step, phase_step, relock, simulate, wake
 
 __all__ = [
-    "ModelError", "Parameters", "agreement_pct", "bandwidth_mhz", "crossover", "filter_for",
+    "ModelError", "Parameters", "Tuning", "agreement_pct", "bandwidth_mhz", "crossover", "filter_for",
     "frequency_step", "jitter", "load", "open_loop", "output_phase_noise", "phase_margin_deg",
     "phase_step", "relock", "report", "ripple_pp_ps", "save", "simulate", "spread", "wake",
 ]

@@ -29,6 +29,36 @@ class Trace:
 
 
 # ------------------------------------------------------------------------------
+# Tuning surface
+# ------------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Tuning:
+    """The oscillator about the lock point, in Hz against v = vp - vref and u = vint - vint0:
+
+    f = f0 + Kp v + Ki u + Kii u^2 + Kpi v u + Kpp v^2
+
+    The loop rows take the gains at full swing; a step run may take the
+    fitted surface of the oscillator, on which vint moves as far as the step
+    asks, at the slope it meets there.
+    """
+
+    kp_hz_per_v:   float
+    ki_hz_per_v:   float
+    kii_hz_per_v2: float = 0.0
+    kpi_hz_per_v2: float = 0.0
+    kpp_hz_per_v2: float = 0.0
+
+    @classmethod
+    def linear(cls, p):
+        return cls(kp_hz_per_v=p.kp_hz_per_v, ki_hz_per_v=p.ki_hz_per_v)
+
+    def frequency(self, f0, v, u):
+        return (f0 + self.kp_hz_per_v * v + self.ki_hz_per_v * u + self.kii_hz_per_v2 * u * u
+                + self.kpi_hz_per_v2 * v * u + self.kpp_hz_per_v2 * v * v)
+
+
+# ------------------------------------------------------------------------------
 # Piecewise-exact state
 # ------------------------------------------------------------------------------
 
@@ -42,31 +72,44 @@ class State:
     pump: int = 0
 
 
-def advance(p, state, dt):
+def advance(p, state, dt, tuning=None):
     """State after dt with the pump currents held, in closed form.
 
-    v(t)     = v_inf + (v0 - v_inf) exp(-t/tau),   v_inf = i_p R
-    u(t)     = u0 + i_i t / Ci
-    theta(t) = theta0 + (f0 + Kp v_inf + Ki u0) t + Kp (v0 - v_inf) tau (1 - exp(-t/tau))
-               + Ki i_i t^2 / (2 Ci)
+    v(t)     = a + b exp(-t/tau),   a = i_p R,  b = v0 - a
+    u(t)     = u0 + s t,            s = i_i / Ci
+    theta(t) = theta0 + integral of f(v, u) over [0, t], term by term:
+
+      int v    = a t + b tau (1 - E)                       E = exp(-t/tau)
+      int u    = u0 t + s t^2 / 2
+      int u^2  = u0^2 t + u0 s t^2 + s^2 t^3 / 3
+      int v u  = a int u + b (u0 tau (1 - E) + s (tau^2 (1 - E) - tau t E))
+      int v^2  = a^2 t + 2 a b tau (1 - E) + b^2 tau (1 - E^2) / 2
     """
-    v_inf = state.pump * p.ip_a * p.r_ohm
-    slope = state.pump * p.ii_a / p.ci_f
-    decay = math.exp(-dt / p.tau_s)
-    theta = (state.theta
-             + (p.oscillator_hz + p.kp_hz_per_v * v_inf + p.ki_hz_per_v * state.u) * dt
-             + p.kp_hz_per_v * (state.v - v_inf) * p.tau_s * (1 - decay)
-             + p.ki_hz_per_v * slope * dt * dt / 2)
-    return State(v=v_inf + (state.v - v_inf) * decay, u=state.u + slope * dt, theta=theta, pump=state.pump)
+    tuning = Tuning.linear(p) if tuning is None else tuning
+    tau = p.tau_s
+    a = state.pump * p.ip_a * p.r_ohm
+    b = state.v - a
+    s = state.pump * p.ii_a / p.ci_f
+    u0 = state.u
+    decay = math.exp(-dt / tau)
+    rise = -math.expm1(-dt / tau)
+    int_v = a * dt + b * tau * rise
+    int_u = u0 * dt + s * dt * dt / 2
+    int_uu = u0 * u0 * dt + u0 * s * dt * dt + s * s * dt ** 3 / 3
+    int_vu = a * int_u + b * (u0 * tau * rise + s * (tau * tau * rise - tau * dt * decay))
+    int_vv = a * a * dt + 2 * a * b * tau * rise + b * b * tau * (1 - decay * decay) / 2
+    theta = (state.theta + p.oscillator_hz * dt + tuning.kp_hz_per_v * int_v + tuning.ki_hz_per_v * int_u
+             + tuning.kii_hz_per_v2 * int_uu + tuning.kpi_hz_per_v2 * int_vu + tuning.kpp_hz_per_v2 * int_vv)
+    return State(v=a + b * decay, u=u0 + s * dt, theta=theta, pump=state.pump)
 
 
-def crossing(p, state, target, limit):
+def crossing(p, state, target, limit, tuning=None):
     """Time within [0, limit] at which theta reaches target, or None."""
     if state.theta >= target:
         return 0.0
-    if advance(p, state, limit).theta < target:
+    if advance(p, state, limit, tuning).theta < target:
         return None
-    return optimize.brentq(lambda dt: advance(p, state, dt).theta - target, 0.0, limit,
+    return optimize.brentq(lambda dt: advance(p, state, dt, tuning).theta - target, 0.0, limit,
                            xtol=1e-20, rtol=4 * np.finfo(float).eps, maxiter=200)
 
 
@@ -74,13 +117,14 @@ def crossing(p, state, target, limit):
 # Event loop
 # ------------------------------------------------------------------------------
 
-def simulate(p, ref_edges, first_fb_s, v0=0.0, u0=0.0):
+def simulate(p, ref_edges, first_fb_s, v0=0.0, u0=0.0, tuning=None):
     """Run the loop over the given reference edges.
 
     The run starts at the earlier of the first reference edge and the
     oscillator edge that makes the first fb edge, with vp - vref = v0 and
     vint - vint0 = u0. The oscillator phase is set so that, with the pumps
-    off, the first fb edge falls at first_fb_s. Returns a Trace.
+    off, the first fb edge falls at first_fb_s. The oscillator follows tuning,
+    or the full-swing gains of p when it is None. Returns a Trace.
 
     Both pumps are on together for reset_s after the later edge, and their
     matched currents cancel, so the overlap is not stepped through.
@@ -95,7 +139,7 @@ def simulate(p, ref_edges, first_fb_s, v0=0.0, u0=0.0):
     start = min(ref_edges[0], first_fb_s - delay)
     state = State(v=v0, u=u0, theta=0.0)
     lead = first_fb_s - delay - start
-    state.theta = -advance(p, state, lead).theta if lead > 0 else 0.0
+    state.theta = -advance(p, state, lead, tuning).theta if lead > 0 else 0.0
     time = start
 
     fb_edges = []
@@ -119,14 +163,14 @@ def simulate(p, ref_edges, first_fb_s, v0=0.0, u0=0.0):
         if pending:
             events.append(pending[0])
         horizon = min(events) if events else time + 4 * p.period_s
-        found = crossing(p, state, next_cycle * ratio, horizon - time)
+        found = crossing(p, state, next_cycle * ratio, horizon - time, tuning)
         if found is not None and time + found <= horizon:
-            state = advance(p, state, found)
+            state = advance(p, state, found, tuning)
             time += found
             pending.append(time + delay)
             next_cycle += 1
         else:
-            state = advance(p, state, horizon - time)
+            state = advance(p, state, horizon - time, tuning)
             time = horizon
             if next_ref < count and time == ref_edges[next_ref]:
                 next_ref += 1
@@ -147,17 +191,17 @@ def simulate(p, ref_edges, first_fb_s, v0=0.0, u0=0.0):
 # Step responses
 # ------------------------------------------------------------------------------
 
-def phase_step(p, step_s=PHASE_STEP_S, cycles=STEP_CYCLES):
+def phase_step(p, step_s=PHASE_STEP_S, cycles=STEP_CYCLES, tuning=None):
     """Reference delayed by step_s from lock. Comparison 0 is the first delayed edge."""
     ref_edges = np.arange(cycles) * p.period_s + step_s
-    return simulate(p, ref_edges, first_fb_s=0.0)
+    return simulate(p, ref_edges, first_fb_s=0.0, tuning=tuning)
 
 
-def frequency_step(p, step=FREQUENCY_STEP, cycles=STEP_CYCLES):
+def frequency_step(p, step=FREQUENCY_STEP, cycles=STEP_CYCLES, tuning=None):
     """Reference frequency raised by the fraction step from lock. Comparison 0
     is the last edge at the old rate, the first to start a shorter period."""
     ref_edges = np.arange(cycles) * p.period_s / (1 + step)
-    return simulate(p, ref_edges, first_fb_s=0.0)
+    return simulate(p, ref_edges, first_fb_s=0.0, tuning=tuning)
 
 
 # ------------------------------------------------------------------------------

@@ -220,9 +220,9 @@ def test_sweep_lines_move_the_point_by_alterparam(tmp_path):
 def test_loop_lines_keep_numbers_without_expressions(tmp_path):
     setup = closedloop.Setup(SURFACE, {"c_vp": 150e-15, "c_vint": 380e-15}, 4.8e-3)
     lines = closedloop.loop_lines(fake_corner(tmp_path), setup, 23.5, "dc 0", vint=0.85)
-    assert ".ic v(vint)=0.850000 v(out_i)=0.850000" in lines
-    alone = closedloop.loop_lines(fake_corner(tmp_path), setup, 23.5, "dc 0", vint=0.85, pin_out=False)
-    assert ".ic v(vint)=0.850000" in alone
+    # vint alone carries the .ic, never out_i beside the sense source
+    assert ".ic v(vint)=0.850000" in lines
+    assert not any("out_i)=" in line for line in lines)
     assert "f_fit=4.010000e+09" in next(line for line in lines if line.startswith(".model oscfit"))
 
 

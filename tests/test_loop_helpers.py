@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from pllbench import closedloop, measure, oscillator, tencycles
+from pllbench import closedloop, loopmodel, measure, oscillator, tencycles
 from pllbench.measure import MeasureError
 
 SURFACE = {"f_fit": 4.01e9, "k_p": 60e6, "k_i": 150e6, "k_ii": -40e6, "k_pi": 5e6, "k_pp": 1e6}
@@ -18,6 +18,16 @@ def test_fit_recovers_a_known_surface():
     for name, value in SURFACE.items():
         assert found[name] == pytest.approx(value, rel=1e-6, abs=1.0)
     assert residual < 1.0
+
+
+@pytest.mark.parametrize("vint, vp", [(0.62, 0.90), (1.05, 0.84)])
+def test_tuning_about_the_lock_point_is_the_surface(vint, vp):
+    tuning = loopmodel.tuning_at(SURFACE, vint, vp)
+    f0 = oscillator.surface(SURFACE, vint, vp)
+    for u, v in ((0.2, 0.0), (-0.3, 0.1), (0.05, -0.15)):
+        assert tuning.frequency(f0, v, u) == pytest.approx(oscillator.surface(SURFACE, vint + u, vp + v), abs=1.0)
+    # Ki falls as vint rises on this surface (k_ii < 0), so the lower point has the steeper Ki
+    assert tuning.ki_hz_per_v == pytest.approx(150e6 - 80e6 * (vint - 0.85) + 5e6 * (vp - 0.90))
 
 
 def test_fit_needs_both_inputs():

@@ -162,6 +162,51 @@ def test_pulse_width_bends_a_large_step():
     assert 1e-13 < difference < 0.1 * 1e-9
 
 
+@pytest.mark.parametrize("pump", [1, -1, 0])
+def test_advance_integrates_the_tuning_surface(pump):
+    from scipy import integrate
+
+    from model import transient
+    p = loop_with()
+    tuning = model.Tuning(kp_hz_per_v=70e6, ki_hz_per_v=120e6, kii_hz_per_v2=60e6, kpi_hz_per_v2=-40e6,
+                          kpp_hz_per_v2=25e6)
+    start = transient.State(v=0.13, u=-0.21, theta=5.0, pump=pump)
+    dt = 3e-9
+    a = pump * p.ip_a * p.r_ohm
+    s = pump * p.ii_a / p.ci_f
+
+    def frequency(t):
+        v = a + (start.v - a) * math.exp(-t / p.tau_s)
+        return tuning.frequency(p.oscillator_hz, v, start.u + s * t)
+
+    cycles, _ = integrate.quad(frequency, 0.0, dt, epsabs=1e-9, epsrel=1e-13)
+    after = transient.advance(p, start, dt, tuning)
+    assert after.theta - start.theta == pytest.approx(cycles, abs=1e-6)
+    assert after.u == pytest.approx(start.u + s * dt)
+    # the surface's terms, not the full-swing gains, set the count: about 0.02 cycles here
+    linear = transient.advance(p, start, dt)
+    assert abs(linear.theta - after.theta) > 1e-3
+
+
+def test_a_linear_tuning_is_the_full_swing_loop():
+    p = loop_with()
+    plain = model.frequency_step(p, cycles=60)
+    same = model.frequency_step(p, cycles=60, tuning=model.Tuning.linear(p))
+    assert np.array_equal(plain.errors_s, same.errors_s)
+
+
+def test_a_steeper_surface_shortens_the_frequency_step():
+    p = loop_with()
+    plain = model.frequency_step(p, cycles=120)
+    # Ki rising with vint: the step meets 90 MHz/V at lock and more above it
+    steeper = model.frequency_step(p, cycles=120, tuning=model.Tuning(kp_hz_per_v=80e6, ki_hz_per_v=90e6,
+                                                                       kii_hz_per_v2=150e6))
+    assert np.max(steeper.errors_s) < np.max(plain.errors_s)
+    # vint moves less, as the surface reaches 20 MHz sooner: 90 u + 150 u^2 = 20 MHz
+    assert steeper.vint_swing_v == pytest.approx((-90 + math.sqrt(90 ** 2 + 4 * 150 * 20)) / 300, rel=0.05)
+    assert steeper.vint_swing_v < plain.vint_swing_v
+
+
 def test_wake_with_no_offset_stays_locked():
     p = loop_with(wake_early_s=0.0, wake_late_s=0.0, hold_droop_v=0.0)
     error, swing = model.relock(p)

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -72,6 +73,22 @@ def test_klu_in_a_noise_log_fails():
         noise.sparse("Using KLU as Direct Linear Solver\n")
     with pytest.raises(Exception):
         noise.sparse("no solver line\n")
+
+
+def test_noise_decks_keep_the_sparse_solver(tmp_path):
+    from types import SimpleNamespace
+
+    from pllbench import spice
+    header, cells = tmp_path / "header.spice", tmp_path / "cells.spice"
+    circuits = Path(__file__).resolve().parents[1] / "circuits"
+    cells.write_text("".join(path.read_text() for path in sorted(circuits.glob("*.sp")) if path.name != "pll_top.sp"))
+    corner = SimpleNamespace(header=header, netlist=cells, vdd=1.8, temp=27.0, name="tt", seed="")
+    assert ".option klu" not in noise.pump_deck(corner)
+    assert ".option klu" not in noise.filter_deck(corner)
+    assert ".option klu" not in spice.deck(corner, "a noise run", "r1 a 0 1k")
+    assert ".option klu" in spice.deck(corner, "a transient", "r1 a 0 1k", solver="klu")
+    with pytest.raises(ValueError):
+        spice.deck(corner, "unknown", "r1 a 0 1k", solver="gauss")
 
 
 def test_flicker_fit_recovers_floor_and_corner():

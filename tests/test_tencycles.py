@@ -139,3 +139,11 @@ def test_report_keeps_sign_of_start_error_and_worst_count():
     assert found["divide_ratio"] == 30
     assert found["release_error_ps"] == pytest.approx(250.0)
     assert found["power_mw"] == pytest.approx(26.7)
+
+
+def test_the_top_deck_takes_klu(tmp_path):
+    from types import SimpleNamespace
+    corner = SimpleNamespace(header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice", vdd=1.8,
+                             temp=27.0, name="tt", seed="")
+    text = tencycles.top_deck(corner, "wake", 7, 0.85, [10e-9, 18e-9], 10e-9, 20e-9, tmp_path / "clkbuf.spice")
+    assert ".option klu" in text.splitlines()

@@ -135,12 +135,12 @@ class Setup:
             raise measure.MeasureError("tuning loads and rail current must be positive")
 
 
-def loop_lines(corner, setup, start, reference, vint=None, fit=None, pin_out=True):
+def loop_lines(corner, setup, start, reference, vint=None, fit=None):
     """Detector, pumps, filter, bias and rail on transistors around osc_behav.
 
     vint and fit may be given as deck expressions ("{lock_vint}"), so that
-    alterparam can move the lock point between runs of one deck. pin_out
-    puts out_i in the .ic with vint.
+    alterparam can move the lock point between runs of one deck. Only vint
+    carries the .ic; out_i follows it through the hold switch.
     """
     values = {name: f"{value:.6e}" for name, value in setup.parameters.items()}
     if fit is not None:
@@ -176,8 +176,7 @@ def loop_lines(corner, setup, start, reference, vint=None, fit=None, pin_out=Tru
         lines.append("vpreset preset 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)")
     else:
         start_vint = vint if isinstance(vint, str) else f"{vint:.6f}"
-        pinned = f"v(vint)={start_vint}" + (f" v(out_i)={start_vint}" if pin_out else "")
-        lines += ["vpreset preset 0 0", f".ic {pinned}"]
+        lines += ["vpreset preset 0 0", f".ic v(vint)={start_vint}"]
     return lines
 
 
@@ -283,14 +282,26 @@ def step_response(data, vdd, step_time):
 
 
 def step_run(corner, folder, setup, kind, vint, error):
-    """A run from lock (vint, phase error) through a reference step; returns (errors, vp swing)."""
+    """A run from lock (vint, phase error) through a reference step; returns (errors, vp swing).
+
+    The operating point is found as for the static-error runs: the .ic on
+    vint alone, more Newton iterations a step, and a retry with more still
+    when the run did not begin at its lock point.
+    """
     edges = step_edges(kind, STEP_CYCLES + 2)
     stop = edges[-1] + PERIOD / 2 + 2 * EDGE
     start = start_cycles(FIRST_EDGE + EDGE / 2 + error)
     lines = loop_lines(corner, setup, start, reference_pwl(edges, stop), vint=vint)
-    data = run_loop(corner, folder, f"{kind}_step", f"{kind} step of the reference from lock",
-                    lines + run_lines(stop, f"{kind}_step.txt"))
-    return step_response(data, corner.vdd, edges[STEP_LEAD])
+    for options in (LOCK_OPTIONS, RETRY_OPTIONS):
+        data = run_loop(corner, folder, f"{kind}_step", f"{kind} step of the reference from lock",
+                        lines + [options] + run_lines(stop, f"{kind}_step.txt"))
+        try:
+            check_start(data, vint)
+        except measure.MeasureError as missed:
+            print(f"# {kind} step: {missed}", flush=True)
+            continue
+        return step_response(data, corner.vdd, edges[STEP_LEAD])
+    raise measure.MeasureError(f"the {kind} step run did not begin at its lock point, vint {vint:.4f} V")
 
 
 def phase_step(corner, folder, setup, vint, error):
@@ -339,8 +350,7 @@ def sweep_lines(corner, setup, points, options=LOCK_OPTIONS):
     start = start_cycles(FIRST_EDGE + EDGE / 2 + SWEEP_START)
     first_vint, first_fit, _ = points[0]
     lines = [f".param lock_vint={first_vint:.6f} lock_fit={first_fit:.6e}"]
-    lines += loop_lines(corner, setup, start, reference_pwl(edges, stop), vint="{lock_vint}", fit="{lock_fit}",
-                        pin_out=False)
+    lines += loop_lines(corner, setup, start, reference_pwl(edges, stop), vint="{lock_vint}", fit="{lock_fit}")
     lines.insert(lines.index(".option method=trap trtol=1") + 1, f".option trtol={SWEEP_TRTOL}")
     if options:
         lines.append(options)

@@ -40,6 +40,20 @@ def full_swing_gains(surface, vint):
     return kp, ki
 
 
+def tuning_at(surface, vint, vp=oscillator.V_P0):
+    """The fitted surface about the lock point (vint, vp), for the model's step runs.
+
+    With di = vint - V_I0 and dp = vp - V_P0, the slopes there are
+    Kp = k_p + k_pi di + 2 k_pp dp and Ki = k_i + 2 k_ii di + k_pi dp, and the
+    second-order terms carry over unchanged.
+    """
+    di, dp = vint - oscillator.V_I0, vp - oscillator.V_P0
+    return model.Tuning(kp_hz_per_v=surface["k_p"] + surface["k_pi"] * di + 2 * surface["k_pp"] * dp,
+                        ki_hz_per_v=surface["k_i"] + 2 * surface["k_ii"] * di + surface["k_pi"] * dp,
+                        kii_hz_per_v2=surface["k_ii"], kpi_hz_per_v2=surface["k_pi"],
+                        kpp_hz_per_v2=surface["k_pp"])
+
+
 # ------------------------------------------------------------------------------
 # Block runs
 # ------------------------------------------------------------------------------

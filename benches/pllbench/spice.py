@@ -49,10 +49,22 @@ class Corner:
                 raise SimulationError(f"{path} does not exist")
 
 
-def deck(corner, title, body, extra_includes=()):
-    """A whole deck: header, cells, any further files, then the body."""
+# KLU took 30 % off a transistor wake run of pll_top and gave the same
+# comparison errors to 1 fs, so the pll_top decks take it. It did not speed up
+# the oscillator or lock decks, where it moved the twin runs' 1 ns frequency
+# reads by some tens of kHz, and it breaks .noise, so every other deck keeps
+# ngspice's own sparse solver.
+SOLVERS = {"klu": ".option klu", "sparse": None}
+
+
+def deck(corner, title, body, extra_includes=(), solver="sparse"):
+    """A whole deck: header, cells, any further files, the solver, then the body."""
+    if solver not in SOLVERS:
+        raise ValueError(f"the solver is klu or sparse, not {solver!r}")
     lines = [f"* {title}", f'.include "{corner.header}"', f'.include "{corner.netlist}"']
     lines += [f'.include "{path}"' for path in extra_includes]
+    if SOLVERS[solver]:
+        lines.append(SOLVERS[solver])
     return "\n".join(lines + [body, ".end", ""])
 
 

@@ -92,7 +92,7 @@ def top_deck(corner, title, code, vint, edges, release, stop, clkbuf, hold=False
         "wrdata top.txt v(ref) v(fb) v(run) v(vp) v(vint) dd i(vdd)",
         ".endc",
     ]
-    return spice.deck(corner, title, "\n".join(body), [TOP, clkbuf])
+    return spice.deck(corner, title, "\n".join(body), [TOP, clkbuf], solver="klu")
 
 
 def reference_wave(edges, stop, high="{vdd}"):
