@@ -50,8 +50,10 @@ class Corner:
 
 
 # KLU took 30 % off a transistor wake run of pll_top and gave the same
-# comparison errors to 1 fs, so the pll_top decks take it. It did not speed up
-# the oscillator or lock decks, where it moved the twin runs' 1 ns frequency
+# comparison errors to 1 fs. On the feedback delay deck it took 14 % off and
+# moved the delay by 3 fs, and on the pushing deck 9 %, moving the pushing by
+# 0.1 %. Those decks and the ripple deck take it. It did not speed up the
+# short oscillator or lock decks, where it moved the twin runs' 1 ns frequency
 # reads by some tens of kHz, and it breaks .noise, so every other deck keeps
 # ngspice's own sparse solver.
 SOLVERS = {"klu": ".option klu", "sparse": None}
