@@ -38,8 +38,8 @@ The table below holds the findings of the first review of the plan.
      - Both gains are taken from a large-signal run at full swing before the loop constants are
        frozen, and the crossover is restored with R and Cp rather than the pump current.
      - ``osc`` prints ``kp_mhz_per_v`` and ``ki_mhz_per_v`` at the code nearest 4.0 GHz, and ``loop``
-       fits its behavioural oscillator to the loaded transistor oscillator at the same corner. The
-       model bench that would take these gains is not built yet.
+       fits its behavioural oscillator to the loaded transistor oscillator at the same corner.
+       ``model`` takes both gains at full swing from its own fit at each corner.
    * - R2
      - At the fast corner the thin-oxide varactors see 2.4 V to 3.3 V, and the core pair's
        drain-to-gate voltage passes 5.5 V once the turns ratio is over 1.6.
@@ -79,59 +79,66 @@ The table below holds the findings of the first review of the plan.
      - high
      - The search keeps the nearer of two codes over a 1024-cycle count window, and the bank step
        and Ki are sized so one code, the residue and the drift fit in half the window.
-     - Not covered yet: the model's drift case and the logic's boundary-count case wait for the
-       model and the logic.
+     - ``make drift`` calibrates each process corner at one temperature end and runs it at the
+       other, outside CI, and writes ``doc/drift.md``. The case holds at ff calibrated hot and run
+       cold, so it is open in ``signoff/pending``. The logic bench's boundary-count case is not
+       built yet.
    * - R7
      - The wake offset through the release flop, clock tree, converter and four TSPC stages is
        0.8 ns to 2 ns, which leaves 10 ps to 16 ps of error at 1 us.
      - high
      - Release is retimed by ref inside ``tspc_div16`` with a preset count, and the detector, pumps
        and hold are enabled only after release.
-     - ``loop`` prints ``release_error_ps``, the first comparison error after a retimed release, at
-       each corner it runs. It read 0.84 ns at tt, over the 0.3 ns budget, so the case is still
-       open. The ``relock`` bench and the logic's enable-order case are not built yet.
+     - ``relock`` prints bounds on the first comparison error after wake at each corner, and its
+       model relock meets the row. The bounds exceed the 0.3 ns budget at every corner (R20), so the
+       case stays open as ``wake_first_error`` in ``signoff/pending``.
    * - R8
      - A standby request during the band search keeps a trial code, and after wake the oscillator
        sits beyond the window and never locks.
      - high
      - A band-valid bit gates standby, and loss of lock after wake falls back to a search.
-     - Not covered yet: the logic and its bench are not built.
+     - The logic bench's case of a standby request before the band is valid, which must wait.
    * - R9
      - A 1 ns start error drives vp out of the pumps' compliance, and a single settling run holds no
        defined frequency step for the model agreement rows.
      - medium
      - The lock rows keep the 1 ns start, and the agreement rows take two runs from lock, a 0.2 ns
        phase step and a 0.5 % frequency step.
-     - The settling run in ``loop`` starts 1 ns late. The two step runs are not built yet.
+     - The settling run in ``loop`` starts 1 ns late, and the two step runs start from lock and are
+       compared with the model (rows ``model_phase_step`` and ``model_frequency_step``).
    * - R10
      - CMOS stages at the slow corner move by about 156 ps/V, so the ripple row fails at every corner
        with the converters on the raw rail.
      - high
      - ``clk_rail`` filters the rail of the converters, TSPC and detector, and the signals stay CML
        up to the last stage.
-     - ``benches/clk_rail_ac.sp`` measures the rejection at 20 MHz. The ripple runs of the converter
-       and TSPC benches and the model's ripple row are not built yet.
+     - ``benches/clk_rail_ac.sp`` measures the rejection at 20 MHz, and ``model`` adds the
+       transistor ripple paths into the ripple row at every corner. The row is still missed
+       (``signoff/pending``).
    * - R11
      - A window rule that allowed each pump 10 % off gives 56 ps of static phase error before any
        mismatch.
      - high
      - UP and DN match within 3 % over the window at 1.71 V, with cascoded pumps and replica
        matching, and a reset delay of about 150 ps at the slow corner.
-     - The block bench of ``cp`` measures the match over the window. The ``spe`` bench with its
-       mismatch samples is not built yet.
+     - The block bench of ``cp`` measures the match over the window, and ``spe`` runs 20 mismatch
+       samples at each corner at three lock points.
    * - R12
      - The integral path adds 2.7 % of gain at crossover, so the top of the spread reaches 5.01 MHz
        and the margin falls to 56.5 degrees.
      - high
      - The crossover is centred at 3.9 MHz with the integral share included.
-     - Not covered yet: the model and its spread sweep are not built.
+     - ``model`` prints the bandwidth and margin with the integral share at every corner, and the
+       spread of its constants (``spread_bandwidth_low_mhz``, ``spread_bandwidth_high_mhz``).
    * - R13
      - Repeating the relock row at every corner inside the model bench, and faults at every corner,
        push sign-off to about 40 minutes.
      - medium
      - Relock gets its own small bench, faults aim at short benches, and each bench's minutes are
        set from measured times.
-     - The CI run prints its own time. The relock bench and the faults are not built yet.
+     - ``relock`` is its own bench, and the faults are patches aimed at the shortest bench that
+       catches each. CI still takes over 60 minutes, so the two circuit faults wait outside the
+       configuration (``ci_time`` in ``signoff/pending``).
 
 3. Second review
 ================
@@ -160,8 +167,8 @@ them with their state.
        in place and measures 1.7 mV pp on vp through vref at tt (about 0.1 ps pp at the outputs)
        and 1.04 ps, 1.61 ps and 0.16 ps pp of delay at tt, ss and ff from the divider input to
        clk_0, mostly from the divider's common-mode ripple. The vp figure was taken with the
-       20 fF bypass and no varactor load, so it is an upper bound. The model that adds both to
-       the ripple row is not built yet.
+       20 fF bypass and no varactor load, so it is an upper bound. ``model`` now measures both on
+       transistors at every corner and adds them to the ripple row.
    * - S2
      - One noiseless wake run samples one oscillator phase against ref, so the first comparison
        error, which can lie anywhere in a 500 ps span, may read small by luck and the relock row can
@@ -172,15 +179,16 @@ them with their state.
        spread.
      - The case holds. ``benches/tspc_release.sp`` swept the clock phase against the releasing ref
        edge and found first-edge offsets spanning -0.155 ns to +0.295 ns at tt, -0.075 ns to
-       +0.375 ns at ss and -0.231 ns to +0.219 ns at ff. The ``relock`` bench that takes the
-       largest early and late errors into the model is not built yet.
+       +0.375 ns at ss and -0.231 ns to +0.219 ns at ff. ``relock`` sweeps the wake over the
+       period at each corner and takes bounds on the early and late errors into the model.
    * - S3
      - The register bus is timed to the internal logic clock, which no port brings out, so a write
        launched from ref can break hold and be captured across two cycles.
      - high
      - The logic clock becomes an output port, the bus setup and hold are specified against it, and
        the flow takes them as its input and output constraints.
-     - Not covered yet: the logic, its bench and the flow are not built.
+     - ``pll_ctrl`` brings out ``clk_logic`` and its bench runs register writes and reads against
+       it. The flow that takes the bus constraints is not built yet.
 
 4. Review of the first loop
 ===========================
@@ -225,7 +233,8 @@ findings, their fixes and what covers each now.
      - A pump trim read from a vint step measures Ki, while the crossover follows Kp.
      - high
      - No trim is used. The replica bias holds Kp within the spread without one.
-     - ``model`` rows at every corner. The crossings run is not done yet (see ``signoff/pending``).
+     - ``model`` rows at every corner. ``make crossings`` found Kp times Ip spreading by 1.48 over
+       the crossings, so the case is open (``signoff/pending``).
    * - R18
      - The settling run ended at -32 ps at tt and ff and -98 ps at ss with no mismatch.
      - high

@@ -98,7 +98,7 @@ python3 -m pip install -r requirements.txt && make loop   # sets up, then runs t
 make test                                                  # builds, then runs the measurement and model tests
 ```
 
-`make signoff` runs the whole sign-off, `make model` (or any bench name) runs one bench at typical, `make tables` writes the logic bench's tuning tables from a recorded osc run at every corner, `make crossings` runs each block's shortest bench at the crossings of the corners and writes `doc/crossings.md`, and `.ci/run` does everything that CI does from a clean clone.
+`make signoff` runs the whole sign-off, `make model` (or any bench name) runs one bench at typical, `make tables` writes the logic bench's tuning tables from a recorded osc run at every corner, `make crossings` runs each block's shortest bench at the crossings of the corners and writes `doc/crossings.md`, `make drift` calibrates each process corner at one temperature end, runs it at the other and writes `doc/drift.md`, and `.ci/run` does everything that CI does from a clean clone.
 
 ## 5. Benches
 
