@@ -158,9 +158,17 @@ def lock_points(setup):
             for vint in LOCK_VINT]
 
 
-def lock_deck(corner, setup, points, options):
-    lines = closedloop.sweep_lines(corner, setup, points, options)
+def lock_deck(corner, setup, points, options, guesses=None):
+    lines = closedloop.sweep_lines(corner, setup, points, options, guesses)
     return spice.deck(corner, "static error near lock at each vint point", "\n".join(lines))
+
+
+def guesses_of(corner, setup, points, folder):
+    """Each lock point's operating point from the guess deck, for the lock deck's .nodeset."""
+    lines = closedloop.guess_lines(corner, setup, points)
+    log = spice.run(spice.deck(corner, "operating point of each lock point, vint held", "\n".join(lines)),
+                    folder, "lock_guess")
+    return closedloop.operating_points(log, len(points))
 
 
 def read_point(folder, point):
@@ -174,8 +182,12 @@ def lock_runs(corner, setup, folder):
     """{vint: table data} of every lock point, and the mismatch marks of every run."""
     found, marks = {}, []
     pending = lock_points(setup)
-    for name, options in (("lock", closedloop.LOCK_OPTIONS), ("lock_retry", closedloop.RETRY_OPTIONS)):
-        log = spice.run(lock_deck(corner, setup, pending, options), folder, name)
+    guesses = guesses_of(corner, setup, pending, folder)
+
+    # The retry keeps the stepping without guesses, as a second way in.
+    for name, options, start in (("lock", closedloop.LOCK_OPTIONS, guesses),
+                                 ("lock_retry", closedloop.RETRY_OPTIONS, None)):
+        log = spice.run(lock_deck(corner, setup, pending, options, start), folder, name)
         marks.extend(closedloop.lock_marks(log, len(pending)))
         missed = []
         for point in pending:

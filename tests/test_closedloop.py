@@ -296,3 +296,79 @@ def test_check_start_catches_the_bias_low_state():
             closedloop.check_start({"v(vint)": np.array([0.5]), "v(vp)": np.array([vp, 0.9])}, 0.5)
     with pytest.raises(KeyError):
         closedloop.check_start({"v(vint)": np.array([0.5])}, 0.5)
+
+
+# ------------------------------------------------------------------------------
+# Operating-point guesses
+# ------------------------------------------------------------------------------
+
+def solution_log(rows):
+    """An ngspice log with one initial transient solution table per {node: voltage} row."""
+    text = ["Note: Transient op started", "Note: Transient op finished successfully"]
+    for row in rows:
+        text += ["", "Initial Transient Solution", "--------------------------", "",
+                 "Node                                   Voltage",
+                 "----                                   -------"]
+        text += [f"{name:<30s}{value:>18}" for name, value in row.items()]
+        text += ["", "", "No. of Data Rows : 3"]
+    return "\n".join(text) + "\n"
+
+
+GUESS = {"vdd": 1.8, "en": 1.8, "xbias.vbp": 1.03577, "vref": 0.844434, "vp": 0.844435,
+         "pump_i": 0.5, "out_i": 0.5, "vint": 0.5, "vguess#branch": -1.2e-12, "vdd#branch": -0.0066}
+
+
+def test_operating_points_read_every_table():
+    rows = [GUESS, dict(GUESS, vint=0.85, pump_i=0.85), dict(GUESS, vint=1.2, vref=0.9)]
+    found = closedloop.operating_points(solution_log(rows), 3)
+    assert [point["vint"] for point in found] == [0.5, 0.85, 1.2]
+    assert found[2]["vref"] == pytest.approx(0.9) and found[0]["vref"] == pytest.approx(0.844434)
+    assert found[0]["vguess#branch"] == pytest.approx(-1.2e-12)
+    assert closedloop.guess_nodes(found, 3) == ["xbias.vbp", "vref", "vp", "pump_i", "out_i"]
+
+
+def test_operating_points_missing_or_garbled_fail():
+    with pytest.raises(MeasureError):
+        closedloop.operating_points(solution_log([GUESS, GUESS]), 3)
+    with pytest.raises(MeasureError):
+        closedloop.operating_points("", 1)
+    with pytest.raises(MeasureError):
+        closedloop.operating_points(solution_log([GUESS]).replace("0.844434", "0.84x", 1), 1)
+    with pytest.raises(MeasureError):
+        closedloop.operating_points(solution_log([GUESS]).replace("0.844434", "nan", 1), 1)
+    with pytest.raises(MeasureError):
+        closedloop.operating_points(solution_log([{}]), 1)
+    with pytest.raises(MeasureError):
+        closedloop.guess_nodes([GUESS, {"vdd": 1.8, "vref": 0.84}], 2)
+    with pytest.raises(MeasureError):
+        closedloop.guess_nodes([GUESS], 2)
+
+
+def test_guess_deck_holds_vint_by_a_source(tmp_path):
+    setup = closedloop.Setup(SURFACE, {"c_vp": 150e-15, "c_vint": 380e-15}, 4.8e-3)
+    points = [(0.5, 4.02e9, "a.txt"), (1.2, 3.99e9, "c.txt")]
+    lines = closedloop.guess_lines(fake_corner(tmp_path), setup, points)
+    assert "vguess vint 0 {lock_vint}" in lines
+    assert not any(line.startswith(".ic") or line.startswith(".nodeset") for line in lines)
+    assert lines.count(f"optran {closedloop.GUESS_OPTRAN}") == 2 and lines.count("run") == 2
+    assert lines.index("alterparam lock_vint=1.200000") < lines.index("reset") < lines.index("echo guess_point 1 vint 1.200000")
+    assert not any(line.startswith("wrdata") for line in lines)
+
+
+def test_sweep_lines_set_each_point_from_its_guess(tmp_path):
+    setup = closedloop.Setup(SURFACE, {"c_vp": 150e-15, "c_vint": 380e-15}, 4.8e-3)
+    points = [(0.5, 4.02e9, "a.txt"), (1.2, 3.99e9, "c.txt")]
+    guesses = [dict(GUESS, vint=0.5, pump_i=0.49), dict(GUESS, vint=1.2, pump_i=1.21)]
+    lines = closedloop.sweep_lines(fake_corner(tmp_path), setup, points, guesses=guesses)
+    nodesets = " ".join(line for line in lines if line.startswith(".nodeset"))
+    assert "v(pump_i)={guess_3}" in nodesets and "v(xbias.vbp)={guess_0}" in nodesets
+    for fixed in closedloop.GUESS_FIXED:
+        assert f"v({fixed})=" not in nodesets
+    assert "#" not in nodesets
+    assert "guess_3=4.900000e-01" in " ".join(line for line in lines if line.startswith(".param"))
+    assert lines.index("alterparam guess_3=1.210000e+00") < lines.index("reset")
+    assert ".ic v(vint)={lock_vint}" in lines
+    plain = closedloop.sweep_lines(fake_corner(tmp_path), setup, points)
+    assert not any(line.startswith(".nodeset") or "guess_" in line for line in plain)
+    with pytest.raises(MeasureError):
+        closedloop.sweep_lines(fake_corner(tmp_path), setup, points, guesses=guesses[:1])

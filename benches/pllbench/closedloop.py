@@ -90,6 +90,21 @@ START_TOLERANCE = 2e-3
 # so a run must also begin with vp near the centre of the fitted surface.
 VP_WINDOW = 0.2
 
+# Operating-point guesses. Newton from the default start never converged at a
+# lock point, and the stepping took 10 s to 20 s a point, two thirds of the
+# run. From within a few millivolts of the solution Newton converges in under
+# ten iterations, but no estimate of the bias and replica nodes, not even the
+# bias read from the twin runs, came that close. A guess deck therefore holds
+# vint with a source and finds each point by ngspice's transient operating
+# point alone (optran over 10 us in 100 ns steps), in about 1000 iterations.
+# Its node voltages become the lock deck's .nodeset, and the lock deck's own
+# Newton run still sets the solution and honours the .ic on vint. The same
+# transient operating point in the lock deck itself drifts off the .ic.
+GUESS_OPTRAN = "0 0 0 100n 10u 0"
+GUESS_STOP   = 10e-12
+GUESS_FIXED  = ("vint", "vdd", "en", "hold", "refsrc", "preset")
+GUESS_WIDTH  = 6
+
 VECTORS = ["v(ref)", "v(fb)", "v(vp)", "v(vint)", "v(vref)", "i(vsense_i)"]
 
 
@@ -284,9 +299,9 @@ def step_response(data, vdd, step_time):
 def step_run(corner, folder, setup, kind, vint, error):
     """A run from lock (vint, phase error) through a reference step; returns (errors, vp swing).
 
-    The operating point is found as for the static-error runs: the .ic on
-    vint alone, more Newton iterations a step, and a retry with more still
-    when the run did not begin at its lock point.
+    The operating point is found with the .ic on vint alone and more Newton
+    iterations a step, as in the static-error runs but with no guess deck,
+    and a retry with more still when the run did not begin at its lock point.
     """
     edges = step_edges(kind, STEP_CYCLES + 2)
     stop = edges[-1] + PERIOD / 2 + 2 * EDGE
@@ -340,8 +355,8 @@ LOCK_MARKS = ["@m.xcp.xmusi.msky130_fd_pr__pfet_01v8_lvt[delvto]", "@m.xcp.xmdsi
 MARK_TOLERANCE = 1e-12
 
 
-def sweep_lines(corner, setup, points, options=LOCK_OPTIONS):
-    """One deck for the reference shift from lock at each (vint, f_fit, table) in turn."""
+def sweep_circuit(corner, setup, points):
+    """Loop lines at the first (vint, f_fit, table) point, with the run's stop time."""
     if not points:
         raise ValueError("a sweep needs one or more lock points")
     count = 2 * SWEEP_FIRST
@@ -352,19 +367,101 @@ def sweep_lines(corner, setup, points, options=LOCK_OPTIONS):
     lines = [f".param lock_vint={first_vint:.6f} lock_fit={first_fit:.6e}"]
     lines += loop_lines(corner, setup, start, reference_pwl(edges, stop), vint="{lock_vint}", fit="{lock_fit}")
     lines.insert(lines.index(".option method=trap trtol=1") + 1, f".option trtol={SWEEP_TRTOL}")
+    return lines, stop
+
+
+def move_lines(vint, fit):
+    return [f"alterparam lock_vint={vint:.6f}", f"alterparam lock_fit={fit:.6e}"]
+
+
+def sweep_lines(corner, setup, points, options=LOCK_OPTIONS, guesses=None):
+    """One deck for the reference shift from lock at each (vint, f_fit, table) in turn.
+
+    guesses, one {node: voltage} a point from the guess deck, become the
+    .nodeset of every run.
+    """
+    lines, stop = sweep_circuit(corner, setup, points)
     if options:
         lines.append(options)
+    nodes = guess_nodes(guesses, len(points)) if guesses is not None else []
+    if nodes:
+        values = [f"guess_{index}={guesses[0][node]:.6e}" for index, node in enumerate(nodes)]
+        settings = [f"v({node})={{guess_{index}}}" for index, node in enumerate(nodes)]
+        for first in range(0, len(nodes), GUESS_WIDTH):
+            lines.append(".param " + " ".join(values[first:first + GUESS_WIDTH]))
+        for first in range(0, len(nodes), GUESS_WIDTH):
+            lines.append(".nodeset " + " ".join(settings[first:first + GUESS_WIDTH]))
 
     names = " ".join(VECTORS)
     lines += [f".save {names} v(excess)", f".tran 5p {stop:.6e} 0 {SWEEP_STEP}",
               ".control", "set wr_singlescale", "set wr_vecnames"]
     for index, (vint, fit, table) in enumerate(points):
         if index:
-            lines += [f"alterparam lock_vint={vint:.6f}", f"alterparam lock_fit={fit:.6e}", "reset"]
+            lines += move_lines(vint, fit)
+            lines += [f"alterparam guess_{number}={guesses[index][node]:.6e}" for number, node in enumerate(nodes)]
+            lines.append("reset")
         lines += ["run", f"echo lock_point {index} vint {vint:.6f}"]
         lines += [f"print {mark}" for mark in LOCK_MARKS]
         lines.append(f"wrdata {table} {names}")
     return lines + [".endc"]
+
+
+# ------------------------------------------------------------------------------
+# Operating-point guesses
+# ------------------------------------------------------------------------------
+
+def guess_lines(corner, setup, points):
+    """One deck that finds each lock point's operating point with vint held by a source."""
+    lines, _ = sweep_circuit(corner, setup, points)
+    held = lines.index(".ic v(vint)={lock_vint}")
+    lines[held] = "vguess vint 0 {lock_vint}"
+    lines += [f".tran 5p {GUESS_STOP:.6e}", ".control"]
+    for index, (vint, fit, _) in enumerate(points):
+        if index:
+            lines += move_lines(vint, fit) + ["reset"]
+        lines += [f"optran {GUESS_OPTRAN}", "run", f"echo guess_point {index} vint {vint:.6f}"]
+    return lines + [".endc"]
+
+
+def operating_points(log, count):
+    """{node: voltage} of each run's initial transient solution in a log, in order."""
+    found = []
+    for block in log.split("Initial Transient Solution")[1:]:
+        rows = block.splitlines()
+        try:
+            first = next(number for number, row in enumerate(rows) if re.match(r"^-+\s+-+\s*$", row)) + 1
+        except StopIteration:
+            raise measure.MeasureError("an initial transient solution has no table") from None
+        voltages = {}
+        for row in rows[first:]:
+            if not row.strip():
+                break
+            words = row.split()
+            if len(words) != 2:
+                raise measure.MeasureError(f"unreadable operating-point row {row.strip()!r}")
+            name, value = words
+            try:
+                voltages[name] = float(value)
+            except ValueError:
+                raise measure.MeasureError(f"unreadable operating-point row {row.strip()!r}") from None
+            if not np.isfinite(voltages[name]):
+                raise measure.MeasureError(f"{name} is not a number at the operating point")
+        if not voltages:
+            raise measure.MeasureError("an initial transient solution is empty")
+        found.append(voltages)
+    if len(found) != count:
+        raise measure.MeasureError(f"the log holds {len(found)} operating points, {count} expected")
+    return found
+
+
+def guess_nodes(guesses, count):
+    """Nodes that every guess sets, less the branches and the nodes that sources or the .ic hold."""
+    if len(guesses) != count:
+        raise measure.MeasureError(f"{len(guesses)} guesses for {count} lock points")
+    nodes = [name for name in guesses[0] if "#" not in name and name not in GUESS_FIXED]
+    if not nodes or any(set(guess) != set(guesses[0]) for guess in guesses):
+        raise measure.MeasureError("the guesses do not set the same nodes")
+    return nodes
 
 
 def lock_marks(log, count):

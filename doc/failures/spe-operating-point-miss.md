@@ -35,4 +35,29 @@ The points that had begun at the bias's second operating point changed by more, 
 
 With the current oscillator setup, `signoff sim` of `spe` at tt ran all 20 samples, and the largest static error was +16.89 ps (sample 14). Sample 17 needed the retry at 0.85 V and 1.20 V, and samples 1 and 8 each had one point rejected at the bias's second operating point and run again.
 
-The step and frequency runs of `loop` still put the `.ic` on out_i and do not check their start.
+The step runs of `loop` now take the same `.ic`, options and start check.
+
+## Operating-point time
+
+With the fix above, every lock point still failed plain Newton and dynamic gmin stepping and reached its operating point only by true gmin or source stepping. That took 10 s to 20 s a point, about two thirds of the lock deck's time, and a sample cost 52 s to 94 s of CPU. Newton itself was not the obstacle. Set by `.nodeset` to a solution, it converged in 7 to 8 iterations, and set to the 0.85 V solution with the integral-pump nodes shifted by hand, in 12 to 45. The window is narrow, though. Estimates of the bias core, vref, vmid, the replica tails and the output nodes missed it whenever the tail of a replica pair was 30 mV to 50 mV off, and so did the bias read from the twin runs, whose mismatch draw moves vref by 28 mV. The pfd, rail and filter nodes were not needed at tt sample 1.
+
+A separate guess deck now finds each lock point's operating point. It is the lock deck with vint held by a voltage source in place of the `.ic`, solved by ngspice's transient operating point alone (`optran 0 0 0 100n 10u 0`) in about 1000 iterations a point and 3 s to 4 s a deck. Every node voltage of its initial transient solution, less vint and the source nodes, becomes a `.nodeset` of the lock deck, moved between points by `alterparam` like the lock point itself. The lock deck keeps its `.ic` on vint, its `itl2=500` and its own Newton solution, and `check_start` still rejects a point that began away from vint or at the bias's second state. The retry deck has no guesses. The same transient operating point inside the lock deck was not used, because it left vint 4 mV to 0.1 V off its `.ic`. A guess deck that fails voids the sample, as any other run does.
+
+Four samples at each corner were run before and after the change, two at a time with one ngspice process a sample. The machine carried other work, with a load of 16 to 21 during the runs before and 4 to 16 during those after, so the CPU figures of the runs before read somewhat high. The table below gives the mean CPU time of a sample and the mean wall time of the lock stage (guess, lock and retry decks).
+
+| Corner | Sample before | Sample after | Lock stage before | Lock stage after |
+|---|---|---|---|---|
+| tt | 75 s | 41 s | 49 s | 16 s |
+| ss | 60 s | 39 s | 38 s | 15 s |
+| ff | 67 s | 46 s | 32 s | 16 s |
+
+Every lock point of the twelve samples converged without stepping, and none went to the retry. Sample 1 at tt, which before had one point at the bias's second state and a retry, began every point at the normal state. The two twin runs, about 25 s of CPU, are now the larger part of a sample.
+
+Of the 36 static errors, 25 were unchanged as printed (to 0.01 ps) and 9 moved by 0.01 ps to 0.64 ps. Two moved by more, as the table below gives.
+
+| Sample | Point | Before | After |
+|---|---|---|---|
+| ff 1 | 0.50 V | -3.03 ps | -6.64 ps |
+| ss 2 | 0.50 V | +8.05 ps | +6.11 ps |
+
+For ff 1 the largest error changed from -3.65 ps to -6.64 ps. Both samples' lock decks, before and after, were run again with a 10 ps step ceiling and trtol=1, and gave the same three errors to 0.01 ps (-3.08, -2.88 and -2.30 ps for ff 1, +7.60, +12.03 and +11.80 ps for ss 2). The moves therefore come from the 40 ps ceiling with trtol=7, not from a different solution. The operating points differed only at floating pfd latch nodes, by up to 0.4 mV at ss 2 and 35 uV at ff 1. At ss 2 a run with reltol=1e-7 gave the values of the run before, so the guess deck leaves those nodes short of their final values and Newton accepts them within reltol. A guess run of 1 ms took 13 s a deck and left ff 1 at -6.51 ps. One of 100 ms brought every node of ss 2 to its tightly converged value, but took 80 s a deck and left ff 1 at -5.82 ps. Leaving the pfd nodes out of the `.nodeset` reproduced ss 2 within 0.02 ps, but at ff 1 Newton then failed and the stepping returned. The sensitivity of the coarse sweep to such differences is the one noted above, and the 40 ps ceiling still needs its own look.
