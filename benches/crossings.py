@@ -147,12 +147,7 @@ def table(folder, run="make crossings", corners=CORNERS, config=CONFIG):
     except CrossingsError as error:
         lines.append(f"The spread of Kp times the pump current could not be given: {error}.")
 
-    exits = folder / "exits"
-    if exits.is_file():
-        lines += ["", "Exit codes of the signoff sim runs:", ""]
-        lines += [f"- {line.strip()}" for line in exits.read_text().splitlines() if line.strip()]
-    else:
-        lines += ["", "The exit codes of the runs were not recorded."]
+    lines += exit_lines(folder)
 
     sim_log = folder / "osc.log"
     if sim_log.is_file():
@@ -165,17 +160,31 @@ def table(folder, run="make crossings", corners=CORNERS, config=CONFIG):
     return "\n".join(lines) + "\n"
 
 
-def main():
+def exit_lines(folder):
+    """The exit codes that a make target recorded beside its runs, as document lines."""
+    exits = Path(folder) / "exits"
+    if not exits.is_file():
+        return ["", "The exit codes of the runs were not recorded."]
+    return (["", "Exit codes of the signoff sim runs:", ""]
+            + [f"- {line.strip()}" for line in exits.read_text().splitlines() if line.strip()])
+
+
+def write_table(make_table, failure, name):
+    """Command line of a table generator: a run folder in, a document out."""
     parser = argparse.ArgumentParser()
     parser.add_argument("folder", type=Path)
     parser.add_argument("--out", type=Path, required=True)
-    parser.add_argument("--run", default="make crossings", help="the run that made the logs, named in the table")
+    parser.add_argument("--run", default=f"make {name}", help="the run that made the logs, named in the table")
     arguments = parser.parse_args()
     try:
-        text = table(arguments.folder, arguments.run)
-    except CrossingsError as error:
-        sys.exit(f"crossings: {error}")
+        text = make_table(arguments.folder, arguments.run)
+    except failure as error:
+        sys.exit(f"{name}: {error}")
     arguments.out.write_text(text)
+
+
+def main():
+    write_table(table, CrossingsError, "crossings")
 
 
 if __name__ == "__main__":

@@ -10,13 +10,13 @@
 # loop must find 4.0 GHz on that code's tuning line (vp at vref) inside the
 # vint window.
 
-import argparse
 import math
 import re
-import sys
 from pathlib import Path
 
 import numpy as np
+
+import crossings
 
 TARGET = 4.0e9
 VMID = 0.85
@@ -140,26 +140,12 @@ def table(folder, run="make drift"):
         shown = "outside" if vint is None else f"{vint:.3f}"
         lines.append(f"| {process} | {first} | {second} | {code} | {shown} | {margin / 1e6:.1f} | "
                      f"{'yes' if margin > 0 else 'no'} |")
-    exits = folder / "exits"
-    if exits.is_file():
-        lines += ["", "Exit codes of the signoff sim runs:", ""]
-        lines += [f"- {line.strip()}" for line in exits.read_text().splitlines() if line.strip()]
-    else:
-        lines += ["", "The exit codes of the runs were not recorded."]
+    lines += crossings.exit_lines(folder)
     return "\n".join(lines) + "\n"
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("folder", type=Path)
-    parser.add_argument("--out", type=Path, required=True)
-    parser.add_argument("--run", default="make drift", help="the run that made the logs, named in the table")
-    arguments = parser.parse_args()
-    try:
-        text = table(arguments.folder, arguments.run)
-    except DriftError as error:
-        sys.exit(f"drift: {error}")
-    arguments.out.write_text(text)
+    crossings.write_table(table, DriftError, "drift")
 
 
 if __name__ == "__main__":

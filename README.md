@@ -109,7 +109,7 @@ Every figure is printed by a bench that has just simulated it at that corner. Be
 | osc | every code of the loaded transistor oscillator at both ends of the tuning window, the 3 by 3 grid at the code nearest 4.0 GHz, start-up, and the stress of every kit device from time zero |
 | model | the band search and tuning fit, filter admittances, pump currents, reset width and feedback delay, the 20 MHz supply ripple paths and pushing, and at typical the noise runs (pumps, vref and resistor, the oscillator's impulse sensitivity and device noise, detector and feedback edges), then the phase-domain model of `model/` |
 | loop | the loop constants of `model`, the settling run until settled, the phase and frequency step runs compared with the model, and ten reference cycles on transistors, late and early, whose first comparison must step vp and vint the right way |
-| spe | one mismatch sample: gains, loads and rail current from two oscillator twins, and the static error at vint 0.50, 0.85 and 1.20 V in one process |
+| spe | one mismatch sample: gains, loads and rail current from two oscillator twins, each lock point's operating point found first with vint held, and the static error at vint 0.50, 0.85 and 1.20 V in one process |
 | relock | vint droop over 50 us of standby, the transistor wake run at four points over one 2.0 GHz period, and the model's relock from bounds on the worst early and late first errors |
 | logic | the cocotb bench of `pll_ctrl` in Icarus around the plant of `model/plant.py`, and the reset test |
 
@@ -120,3 +120,5 @@ Random jitter and phase noise are estimates from simulated sensitivities and dev
 Every analog block is a hand-written subcircuit on the kit's devices, one a file in `circuits/`, with its block benches in `benches/`. What is not met or not built yet stands in `signoff/pending` with its reason, and CI prints that list. Design failures met on the way are kept in `doc/failures/`, and the findings against the plan, with what covers each, in `doc/design_review.rst`.
 
 The crossings run (`doc/crossings.md`) found three cases that are not mended yet. At ff with high capacitors and -40 C the oscillator's top reaches 4.062 GHz, short of 4.10 GHz. At ss and -40 C the rail `vdd_clk` sits at 1.33 V and the divider stops. Kp times the pump current spreads by 1.48 over the crossings, against the 1.3 that the bandwidth window allows. Each has a note in `doc/failures/` and a line in `signoff/pending`.
+
+The drift run (`doc/drift.md`, `make drift` on commit a1d12d6, schematic) calibrates each process corner at one temperature end and runs it at the other. Five of the six cases keep 4.0 GHz inside the vint window. At ff, the band kept at 125 C and 1.71 V needs vint below the window at -40 C and 1.89 V, by 15 MHz, because vmid sits only 12 MHz above the bottom of the window at ff. It has a note in `doc/failures/` and stands in `signoff/pending` as `model_drift`.
