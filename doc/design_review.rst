@@ -136,9 +136,9 @@ The table below holds the findings of the first review of the plan.
      - medium
      - Relock gets its own small bench, faults aim at short benches, and each bench's minutes are
        set from measured times.
-     - ``relock`` is its own bench, and the faults are patches aimed at the shortest bench that
-       catches each. CI still takes over 60 minutes, so the two circuit faults wait outside the
-       configuration (``ci_time`` in ``signoff/pending``).
+     - ``relock`` is its own bench, and the three faults are patches aimed at the shortest bench
+       that catches each. The CI run of commit 5746bff took 68 minutes, 15 of them for the faults,
+       so the case is still open (``ci_time`` in ``signoff/pending``).
 
 3. Second review
 ================

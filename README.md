@@ -30,7 +30,7 @@ The bias cell, vref, vmid, vgate and both pumps stay on `en` in standby, and onl
 
 The figures below come from schematic simulations with the kit's devices, junction areas and estimated wire loads, or from the phase-domain model fed by those simulations at the same corner, as each row says. None comes from an extracted layout yet. Random jitter is an estimate from simulated sensitivities and device noise.
 
-Unless a row says otherwise, they were taken from `spec/values.csv` and the bench logs of one whole `signoff run` of `.ci/run` on a clean clone of commit e6a2a8b (named CI below). In that run relock at ff did not finish, because its feedback delay deck never left its operating point. The deck was mended in a later commit, and the relock figures at ff come from `signoff sim ... relock --corner ff` of commit 6c1593e (named relock ff). The benches of that CI run took 80 minutes on eight cores, 60 of them waiting for relock at ff, and its fault check 37 minutes more, so the run took 117 minutes in all. The whole run is estimated at about 70 minutes with the mend, over the 60-minute limit (listed as `ci_time` in `signoff/pending`).
+Every figure was taken from `spec/values.csv` and the bench logs of one whole `signoff run` of `.ci/run` on a clean clone of commit 5746bff (named CI below), on eight cores. The run took 68 minutes: 53 for the benches, 15 for the fault check and the rest for the build and the tests. That is over the 60-minute limit, so it stands as `ci_time` in `signoff/pending`.
 
 The table below gives each row with the run that gave it.
 
@@ -42,28 +42,28 @@ The table below gives each row with the run that gave it.
 | Device stress margin, V | at least 0 | 0.138 | 0.229 | 0.047 | CI osc, schematic |
 | Kp at the code nearest 4.0 GHz, MHz/V | | 100.0 | 83.6 | 98.7 | CI osc, schematic |
 | Ki at the code nearest 4.0 GHz, MHz/V | | 85.7 | 88.6 | 79.9 | CI osc, schematic |
-| Static phase error, 20 samples, ps | -50 to 50 | -7.0 to 16.9 | -4.3 to 19.0 | -12.7 to 9.5 | CI spe, schematic |
+| Static phase error, 20 samples, ps | -50 to 50 | -7.1 to 16.9 | -4.3 to 18.9 | -12.7 to 9.5 | CI spe, schematic |
 | Loop bandwidth, MHz | 3 to 5 | 4.23 | 3.56 | 4.36 | CI model, model |
 | Phase margin, degrees | at least 55 | 65.0 | 65.1 | 64.7 | CI model, model |
 | Random jitter, 10 kHz to 100 MHz, ps rms (estimate) | at most 1.5 at tt | 0.79 | | | CI model, model |
-| Supply ripple jitter, ps pp | at most 3 | 7.66 (missed) | 7.64 (missed) | 5.50 (missed) | CI model, model |
-| Pushing at 20 MHz, MHz/V | share 14 | 112.1 | 115.1 | 77.2 | CI model, schematic |
+| Supply ripple jitter, ps pp | at most 3 | 7.65 (missed) | 7.64 (missed) | 5.50 (missed) | CI model, model |
+| Pushing at 20 MHz, MHz/V | share 14 | 112.0 | 115.1 | 77.2 | CI model, schematic |
 | Power in lock, mW | at most 40 at tt | 26.9 | | | CI loop, schematic |
 | Settled phase error, ps | -50 to 50 | -0.81 | 4.39 | -5.04 | CI loop, schematic and behavioural oscillator |
 | Settled wander, ps | at most 10 | 0.04 | 0.24 | 0.00 | CI loop, as above |
 | Oscillator cycles per feedback cycle | 32 | 32 | 32 | 32 | CI loop, ten cycles on transistors |
 | Correction sign, late and early | +1 | +1 | +1 | +1 | CI loop, ten cycles on transistors |
-| Phase step, model against transistors, % | at most 20 | 2.1 | 1.7 | 9.0 | CI loop and model |
-| Frequency step, model against transistors, % | at most 20 | 7.8 | 22.4 (missed) | 27.3 (missed) | CI loop and model |
+| Phase step, model against transistors, % | at most 20 | 1.7 | 2.1 | 2.5 | CI loop and model |
+| Frequency step, model against transistors, % | at most 20 | 6.2 | 13.1 | 5.9 | CI loop and model |
 | Reference spur, dBc (stretch) | at most -45 | -66.7 | -64.9 | -66.4 | CI loop, schematic and behavioural oscillator |
-| Bounds on the first comparison error after wake, ps | budget 300 | -351 to +274 | -218 to +408 | -280 to +345 | CI relock (tt, ss) and relock ff, at 125 C, schematic |
+| Bounds on the first comparison error after wake, ps | budget 300 | -351 to +274 | -218 to +408 | -280 to +345 | CI relock at 125 C, schematic |
 | Integral node droop in 50 us of standby, mV | budget 2 | 1.47 | 1.33 | 1.66 | as above |
 | Relock error from 1 us to 2 us after wake, ps | at most 10 | 0.62 | 1.05 | 0.22 | as above, model fed by the transistor wake |
 | Logic bench failures, cases, unknowns after reset | 0, at least 6, 0 | 0, 14, 0 | | | CI logic, RTL |
 
-The ripple row and the frequency step row are listed in `signoff/pending` with their causes. Pushing through the drain's centre tap is eight times its share of the ripple budget. The model takes Ki across the whole vint window, while the frequency step moves vint into a steeper part of the varactor's curve at ss and ff. The first comparison error after wake is bounded from four phase points, because it falls one ps for each ps of oscillator phase and wraps once a period, so each bound lies up to a quarter period (125 ps) beyond the worst error itself. The bounds reach +408 ps at ss, over the 300 ps budget. The eight-point sweep of an earlier CI run (commit 00d9965) had put the sampled errors at ss between -155 ps and +282 ps, so whether the budget holds is open (`wake_first_error` in `signoff/pending`). The random jitter estimate at tt splits into 0.47 ps from vref and the filter resistor, 0.44 ps from the pumps, 0.39 ps from the output converter, 0.19 ps from the detector and feedback path, 0.16 ps from the oscillator and 0.01 ps from vgate.
+The ripple row is listed in `signoff/pending` with its cause: pushing through the drain's centre tap is eight times its share of the ripple budget. The step rows run the model's oscillator on the fitted tuning surface about the lock point, because the frequency step moves vint into a steeper part of the varactor's curve at ss and ff, where Ki at full swing had left the model 22 % and 27 % off. The first comparison error after wake is bounded from four phase points, because it falls one ps for each ps of oscillator phase and wraps once a period, so each bound lies up to a quarter period (125 ps) beyond the worst error itself. The bounds reach +408 ps at ss, over the 300 ps budget. The eight-point sweep of an earlier CI run (commit 00d9965) had put the sampled errors at ss between -155 ps and +282 ps, so whether the budget holds is open (`wake_first_error` in `signoff/pending`). The random jitter estimate at tt splits into 0.47 ps from vref and the filter resistor, 0.44 ps from the pumps, 0.39 ps from the output converter, 0.19 ps from the detector and feedback path, 0.16 ps from the oscillator and 0.01 ps from vgate.
 
-The configuration plants one fault, in the logic. The two circuit faults were planted in that CI run too, and the run counted all three faults caught: the filter resistor at half its length read a bandwidth of 2.129 MHz at ss, and the detector's slow fb inverter a static error of -156.8 ps in its first sample. Each reruns a whole bench after the sign-off (the model bench at every corner, or 60 spe samples), so both wait in `signoff/pending` until the benches are cut.
+The configuration plants three faults, and the CI run caught all three. The logic's band search stepping the wrong way left 22 failed checks in the logic bench. The detector's fb input inverter drawn at a 1 um channel moved every static phase error sample to between -190.2 ps and -103.8 ps. The filter resistor drawn at half its length put the bandwidth at 2.129 MHz at ss and under 3 MHz at every corner.
 
 The plots below were made from `signoff sim` runs of commit 41928a4 at tt, the phase noise from the model fed by that corner's block runs.
 
