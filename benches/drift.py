@@ -17,6 +17,7 @@ from pathlib import Path
 import numpy as np
 
 import crossings
+from pllbench import wake
 
 TARGET = 4.0e9
 VMID = 0.85
@@ -65,21 +66,13 @@ def calibrated(lines, target=TARGET, resolution=RESOLUTION):
 
 def vint_for(points, target=TARGET):
     """vint on the parabola through the three points where it meets target, or None outside the window."""
-    vints = np.array(sorted(points))
-    values = np.array([points[vint] for vint in vints])
+    vints = sorted(points)
+    values = [points[vint] for vint in vints]
     if np.any(np.diff(values) <= 0):
         raise DriftError("the frequency does not rise with vint")
     if not values[0] <= target <= values[-1]:
         return None
-    curve = np.polyfit(vints, values - target, 2)
-    low, high = vints[0], vints[-1]
-    for _ in range(60):
-        middle = (low + high) / 2
-        if np.polyval(curve, middle) < 0:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2
+    return wake.vint_for([(vint, points[vint]) for vint in vints], target)
 
 
 def run_at(lines, code, target=TARGET):
