@@ -134,6 +134,7 @@ def simulate(p, ref_edges, first_fb_s, v0=0.0, u0=0.0, tuning=None):
         raise ModelError("reference edges must rise strictly")
     ratio = p.ratio
     delay = p.loop_delay_s
+    tuning = Tuning.linear(p) if tuning is None else tuning
 
     # Oscillator phase at the start
     start = min(ref_edges[0], first_fb_s - delay)
