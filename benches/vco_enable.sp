@@ -45,8 +45,8 @@ ikick  d_n    d_p  pulse(0 100u 2.3n 20p 20p 50p 4n)
 * ------------------------------------------------------------------------------
 * Oscillator, tank and divider input load
 * ------------------------------------------------------------------------------
-xvco   vdd vss en b5 b4 b3 b2 b1 b0 vp vint vg ib d_p d_n g_p g_n ct_g vco
-xtank  d_p d_n g_p g_n vdd ct_g vss tank
+xvco   vdd vss en b5 b4 b3 b2 b1 b0 vp vint vg ib d_p d_n g_p g_n ct_g ct_d vco
+xtank  d_p d_n g_p g_n ct_d ct_g vss tank
 cldp   d_p    0    30f
 cldn   d_n    0    30f
 

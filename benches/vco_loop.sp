@@ -54,8 +54,8 @@ iin    0      gt_n dc 0 ac {iinj} 180
 * ------------------------------------------------------------------------------
 * Oscillator, tank and divider input load
 * ------------------------------------------------------------------------------
-xvco   vdd vss en b5 b4 b3 b2 b1 b0 vp vint vg ib d_p d_n g_p g_n ct_g vco
-xtank  d_p d_n gt_p gt_n vdd ct_g vss tank
+xvco   vdd vss en b5 b4 b3 b2 b1 b0 vp vint vg ib d_p d_n g_p g_n ct_g ct_d vco
+xtank  d_p d_n gt_p gt_n ct_d ct_g vss tank
 cldp   d_p    0    30f
 cldn   d_n    0    30f
 

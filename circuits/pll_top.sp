@@ -28,8 +28,8 @@ xlpf    vdd vss vp out_i vref vmid hold_lpf preset vp vint lpf
 * Oscillator
 * ==============================================================================
 
-xvco    vdd vss vco_en band5 band4 band3 band2 band1 band0 vp vint vgate ib_vco d_p d_n g_p g_n ct_g vco
-xtank   d_p d_n g_p g_n vdd ct_g vss tank
+xvco    vdd vss vco_en band5 band4 band3 band2 band1 band0 vp vint vgate ib_vco d_p d_n g_p g_n ct_g ct_d vco
+xtank   d_p d_n g_p g_n ct_d ct_g vss tank
 
 * ==============================================================================
 * Quadrature divider and converters

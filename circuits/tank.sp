@@ -18,8 +18,12 @@
 * times the first at tt with the oscillator's capacitances (tank_ac), the
 * class-F condition of "A 0.07mm2 18.7-to-28.5GHz Dual-Mode Class-F VCO with
 * Compact Harmonic Shaping Topology", section II.A.
-.param lpri   = 5.5n
-.param lsec   = 1.0n
+* Both coils are 0.933 of their first values, which lifts every band by
+* 3.5 % at the same ratio. The drain follower had lowered the bands by about
+* 1.8 %, and the top of the range missed 4.10 GHz at ss and at ff with high
+* capacitors.
+.param lpri   = 5.13n
+.param lsec   = 0.933n
 .param kh     = 0.5
 .param kl     = 0.75
 .param ku     = 0.35

@@ -2,14 +2,15 @@
 * vco.sp : class-F core, switched bank and varactors
 * ------------------------------------------------------------------------------
 
-* The primary's centre tap (ct_d) is on vdd at the top level and carries the
-* core current. The secondary's tap (ct_g) is fed here through an RC from
-* vdd, so the core gates sit at vdd for DC, which leaves the tail about 0.6 V,
-* but do not follow ripple on the rail. vgate and vref are too low to bias the
-* 5 V pair above its tail.
+* The primary's centre tap (ct_d) carries the core current from a native
+* follower whose gate is an RC-filtered copy of vdd, so 20 MHz ripple on the
+* rail reaches the drains about 20 dB down. The secondary's tap (ct_g) is fed
+* through an RC from vdd, so the core gates sit at vdd for DC, which leaves
+* the tail about 0.6 V, but do not follow ripple on the rail. vgate and vref
+* are too low to bias the 5 V pair above its tail.
 
 .subckt vco vdd vss en band5 band4 band3 band2 band1 band0 vp vint vgate ib_vco
-+ d_p d_n g_p g_n ct_g
++ d_p d_n g_p g_n ct_g ct_d
 
 * ------------------------------------------------------------------------------
 * Core pair
@@ -277,6 +278,27 @@ xrct     vdd    ct_g   vss          sky130_fd_pr__res_xhigh_po w=0.35 l=35
 xcct     ct_g   vss                 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * ------------------------------------------------------------------------------
+* Drain supply
+* ------------------------------------------------------------------------------
+* With raw vdd on ct_d the oscillator pushed 110 MHz/V at 20 MHz, most of it
+* through the drains' common mode. The follower drops about 0.39 V, which
+* costs about a third of the swing. Its gate and drain share a potential, so
+* it stays saturated only by its threshold, and a wider device with less drop
+* left the 2f0 common-mode swing on ct_d pushing it into triode (64 MHz/V).
+xreg     vdd    ct_ref ct_d   vss   sky130_fd_pr__nfet_03v3_nvt   w=800  l=0.8  nf=80 ad=116 as=118.9 pd=823.2 ps=843.8
+
+* gate filter, 240 kohm and 9.5 pF, corner near 70 kHz
+xrref    vdd    ct_ref vss          sky130_fd_pr__res_xhigh_po w=0.35 l=35
+xcref0   ct_ref vss                 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcref1   ct_ref vss                 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcref2   ct_ref vss                 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcref3   ct_ref vss                 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcref4   ct_ref vss                 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* return for the drains' 2f0 common-mode current
+xcdec    ct_d   vss                 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
 * estimated routing to the coil and to the loop filter
@@ -285,6 +307,7 @@ cwdn     d_n    vss    10f
 cwgp     g_p    vss    10f
 cwgn     g_n    vss    10f
 cwt      tail   vss    5f
+cwct     ct_d   vss    10f
 cwvi     vint   vss    10f
 cwvp     vp     vss    10f
 

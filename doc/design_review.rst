@@ -113,8 +113,8 @@ The table below holds the findings of the first review of the plan.
      - ``clk_rail`` filters the rail of the converters, TSPC and detector, and the signals stay CML
        up to the last stage.
      - ``benches/clk_rail_ac.sp`` measures the rejection at 20 MHz, and ``model`` adds the
-       transistor ripple paths into the ripple row at every corner. The row is still missed
-       (``signoff/pending``).
+       transistor ripple paths into the ripple row at every corner. The row is met since the
+       drain tap moved to a shielded supply (R21).
    * - R11
      - A window rule that allowed each pump 10 % off gives 56 ps of static phase error before any
        mismatch.
@@ -261,8 +261,12 @@ findings, their fixes and what covers each now.
        at ss, and pushing was not measured.
      - high
      - The secondary's centre tap is fed through an RC, and the divider's common-mode path was
-       reduced. Pushing is measured.
-     - ``model`` ripple row from transistor transfers at every corner.
+       reduced. Pushing is measured. It was 112, 115 and 77 MHz/V through the primary's centre
+       tap on raw vdd, so that tap is now fed by a native follower from a filtered copy of vdd,
+       and the coils were scaled to lift the bands back.
+     - ``model`` ripple row from transistor transfers at every corner: 1.54, 1.65 and 1.50 ps pp
+       at tt, ss and ff with pushing of 19.9, 12.7 and 17.1 MHz/V (``signoff sim`` runs of the
+       model bench, schematic), against 7.65, 7.64 and 5.50 ps pp on raw vdd.
    * - R22
      - The settling run stopped at 200 cycles whatever the error did, and the correction sign was
        a slope that dead pumps also give.

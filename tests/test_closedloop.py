@@ -180,7 +180,7 @@ def test_centred_surface_meets_the_target():
 # Lock points in one deck
 # ------------------------------------------------------------------------------
 
-VCO_PORTS = "vdd vss en band5 band4 band3 band2 band1 band0 vp vint vgate ib_vco d_p d_n g_p g_n ct_g"
+VCO_PORTS = "vdd vss en band5 band4 band3 band2 band1 band0 vp vint vgate ib_vco d_p d_n g_p g_n ct_g ct_d"
 TANK_PORTS = "d_p d_n g_p g_n ct_d ct_g vss"
 
 

@@ -23,6 +23,11 @@ NEW_CELLS = f""".subckt vco {VCO_PORTS} ct_g
 .subckt tank d_p d_n g_p g_n ct_d ct_g vss
 .ends tank
 """
+SHIELDED_CELLS = f""".subckt vco {VCO_PORTS} ct_g ct_d
+.ends vco
+.subckt tank d_p d_n g_p g_n ct_d ct_g vss
+.ends tank
+"""
 
 
 def corner_with(tmp_path, cells, temp=27.0, seed=""):
@@ -47,6 +52,12 @@ def test_new_port_order_feeds_the_secondary_tap_from_the_oscillator(tmp_path):
     assert " ".join(tank) == "d_p d_n g_p g_n vdd ct_g 0"
     lines = oscillator.stage_lines(corner_with(tmp_path, NEW_CELLS), loaded=False)
     assert "xtank d_p d_n g_p g_n vdd ct_g 0 tank" in lines
+
+
+def test_shielded_drain_tap_comes_from_the_oscillator(tmp_path):
+    vco, tank = oscillator.connections(corner_with(tmp_path, SHIELDED_CELLS))
+    assert " ".join(vco[-6:]) == "d_p d_n g_p g_n ct_g ct_d"
+    assert " ".join(tank) == "d_p d_n g_p g_n ct_d ct_g 0"
 
 
 def test_unknown_port_fails(tmp_path):

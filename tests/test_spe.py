@@ -80,7 +80,7 @@ def test_twin_reading_short_swing_or_run_fails():
 def test_twin_decks_step_both_ways(tmp_path):
     (tmp_path / "header.spice").write_text("* header\n")
     (tmp_path / "netlist.spice").write_text(
-        ".subckt vco vdd vss en band5 band4 band3 band2 band1 band0 vp vint vgate ib_vco d_p d_n g_p g_n ct_g\n.ends\n"
+        ".subckt vco vdd vss en band5 band4 band3 band2 band1 band0 vp vint vgate ib_vco d_p d_n g_p g_n ct_g ct_d\n.ends\n"
         ".subckt tank d_p d_n g_p g_n ct_d ct_g vss\n.ends\n")
     corner = spice.Corner({"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27",
                            "SIGNOFF_HEADER": str(tmp_path / "header.spice"),

@@ -55,15 +55,15 @@ def diode(name, node):
 def connections(corner):
     """Outer nodes of xvco and xtank, by the port names of the cells in the netlist.
 
-    The tank's ct_g goes to the oscillator's own centre-tap feed where the vco
-    cell has a ct_g port, and to vdd where it has none.
+    Each of the tank's centre taps goes to the oscillator's own feed where the
+    vco cell has a port of that name, and to vdd where it has none.
     """
     text = corner.netlist.read_text()
     vco_ports = netlist.ports(text, "vco")
     tank_ports = netlist.ports(text, "tank")
-    centre = "ct_g" if "ct_g" in vco_ports else "vdd"
-    vco_nodes = {"vss": "0", "en": "vco_en", "ct_g": centre}
-    tank_nodes = {"vss": "0", "ct_d": "vdd", "ct_g": centre}
+    taps = {tap: tap if tap in vco_ports else "vdd" for tap in ("ct_d", "ct_g")}
+    vco_nodes = {"vss": "0", "en": "vco_en", **taps}
+    tank_nodes = {"vss": "0", **taps}
     known = {"vdd", "band5", "band4", "band3", "band2", "band1", "band0", "vp", "vint", "vgate", "ib_vco",
              "d_p", "d_n", "g_p", "g_n"}
     for cell, ports, fixed in (("vco", vco_ports, vco_nodes), ("tank", tank_ports, tank_nodes)):

@@ -200,10 +200,14 @@ def deck(corner, victim, sinks=(0.0, 0.0), clkbuf=None):
         body += [f"isink_rippled vdd_clk 0 dc {sinks[0]:.6e}",
                  f"isink_quiet vdd_quiet_clk 0 dc {sinks[1]:.6e}"]
 
+    # The drive sits on the divider's supply, raw vdd in the first run. The
+    # oscillator's own drain tap is fed by a follower that passes about a tenth
+    # of the ripple, so this overstates the common-mode ripple at the
+    # divider's input.
     drain_centre = divider["supply"]
     body += [
         "",
-        "* drain-like drive about the supply the tank's centre tap sits on",
+        "* drain-like drive",
         f"vdrain_p drain_p {drain_centre} sin(0 {DRIVE_SWING} {DRIVE:.6g} 0 0 0)",
         f"vdrain_n drain_n {drain_centre} sin(0 {DRIVE_SWING} {DRIVE:.6g} 0 0 180)",
         f"rdrain_p drain_p ck_p {SOURCE_OHMS}",
