@@ -6,8 +6,14 @@ clk_rail_ac : DC level, supply rejection and impedance of clk_rail
 Vsup vdd 0 dc {vdd} ac 0
 
 * load bias, about 60 uA from a poly resistor into a diode
-XRL vdd nbl 0 sky130_fd_pr__res_high_po w=1.41 l=76
-XML0 nbl nbl 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRL vdd nbd 0 sky130_fd_pr__res_high_po w=1.41 l=76
+XML0 nbd nbd 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* The diode follows vdd ripple about 26 dB down, and the loads would turn it
+* into a current that no CMOS stage on vdd_clk draws. 100 kohm and 20 pF take
+* it off the load gates, which then sit near 60 dB under vdd at 20 MHz.
+XRLF nbd nbl 0 sky130_fd_pr__res_high_po w=0.35 l=102
+XCLF nbl 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * 6 mA case
 X6 vdd 0 rail6 clk_rail

@@ -4,7 +4,7 @@ cp_match: pump currents, matching and pulse charge against output voltage
 * ------------------------------------------------------------------------------
 
 .option method=trap
-.param vclk = {0.875*vdd}
+.param vclk = {0.866*vdd}
 
 * supplies and bias
 vsup  vdd   0 {vdd}

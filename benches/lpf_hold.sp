@@ -13,7 +13,7 @@ vsup  vdd   0 {vdd}
 vref  vref  0 0.9
 vmid  vmid  0 0.85
 iib   vdd   ib 50u
-vclkr vdd_clk 0 {0.875*vdd}
+vclkr vdd_clk 0 {0.866*vdd}
 
 * pump idle, then disabled together with hold at 1 us
 ven   en    0 pwl(0 {vdd} 1u {vdd} 1.0001u 0)

@@ -4,7 +4,7 @@ pfd_reset: detector reset width, linearity and delay asymmetry into the pump loa
 * ------------------------------------------------------------------------------
 
 .option method=trap
-.param vclk = {0.875*vdd}
+.param vclk = {0.866*vdd}
 .param skew = 0
 .param period = 8n
 .param unlike = 0
