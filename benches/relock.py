@@ -40,8 +40,9 @@ def main():
     # the model's block runs go on beside the hold, start-up and wake runs
     startup = oscillator.startup_job(corner, code, vint, oscillator.V_P0)
     hold = ("hold", wake.droop_deck(corner, code, vint))
+    # The lock-point search has run this band at the fit's centre point.
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        blocks = pool.submit(loopmodel.measured, corner, folder / "model", code=code)
+        blocks = pool.submit(loopmodel.measured, corner, folder / "model", code=code, centre=frequency)
         points = wake.sweep(corner, folder / "wake", code, vint, extra=[hold, startup])
         found = blocks.result()
     droop = wake.hold_droop(folder / "wake")

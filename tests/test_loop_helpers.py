@@ -38,6 +38,44 @@ def test_fit_needs_both_inputs():
         oscillator.fit(points[:3], [4e9] * 3)
 
 
+def fake_sweep(runs):
+    """A sweep that answers from SURFACE and keeps the points it was asked to run."""
+    def sweep(corner, folder, codes, points, loaded=True, probed=()):
+        runs.extend(points)
+        return {codes[0]: [oscillator.surface(SURFACE, vint, vp) for vint, vp in points]}, {}, []
+    return sweep
+
+
+def test_fit_takes_a_known_centre_and_runs_the_other_eight(monkeypatch):
+    runs = []
+    monkeypatch.setattr(oscillator, "sweep", fake_sweep(runs))
+    centre = oscillator.surface(SURFACE, oscillator.V_I0, oscillator.V_P0)
+    code, found, residual = loopmodel.fit_oscillator(None, None, code=12, centre=centre)
+    assert code == 12 and len(runs) == 8
+    assert (oscillator.V_I0, oscillator.V_P0) not in runs
+    assert found["k_i"] == pytest.approx(SURFACE["k_i"], rel=1e-6)
+    assert residual < 1.0
+
+    # a centre 20 MHz off must show in the fit, not be dropped
+    _, moved, residual = loopmodel.fit_oscillator(None, None, code=12, centre=centre + 20e6)
+    assert residual > 5e6
+    assert moved["f_fit"] > found["f_fit"] + 5e6
+
+
+def test_fit_runs_the_centre_when_none_is_known(monkeypatch):
+    runs = []
+    monkeypatch.setattr(oscillator, "sweep", fake_sweep(runs))
+    loopmodel.fit_oscillator(None, None, code=12)
+    assert len(runs) == 9 and (oscillator.V_I0, oscillator.V_P0) in runs
+
+
+@pytest.mark.parametrize("centre", [float("nan"), 0.0, -4e9])
+def test_fit_rejects_a_garbled_centre(monkeypatch, centre):
+    monkeypatch.setattr(oscillator, "sweep", fake_sweep([]))
+    with pytest.raises(MeasureError):
+        loopmodel.fit_oscillator(None, None, code=12, centre=centre)
+
+
 def test_solve_vint_meets_the_target():
     vint = oscillator.solve_vint(SURFACE, 0.9)
     assert oscillator.surface(SURFACE, vint, 0.9) == pytest.approx(4.0e9, abs=1e3)
@@ -182,6 +220,15 @@ def test_ten_cycle_worst_count_in_either_order():
         fb = tencycles.feedback_edges(data, RELEASE)
         oscillator_edges = measure.crossings(data["time"], data["dd"], 0.0, "rise")
         assert tencycles.divide_ratio(oscillator_edges, fb[:11]) == (worst, counts)
+
+
+def test_ten_counts_need_the_eleventh_feedback_edge():
+    data = ten_data([32, 32, 33, 32, 32, 32, 32, 32, 32, 31])
+    fb = tencycles.feedback_edges(data, RELEASE)
+    oscillator_edges = measure.crossings(data["time"], data["dd"], 0.0, "rise")
+    assert tencycles.counted_ratio(oscillator_edges, fb) == (33, [32, 32, 33, 32, 32, 32, 32, 32, 32, 31])
+    with pytest.raises(MeasureError):
+        tencycles.counted_ratio(oscillator_edges, fb[:10])
 
 
 def test_ten_cycle_missing_feedback_edge_fails():

@@ -17,7 +17,7 @@ from . import measure, oscillator, spice
 R_FREQUENCY = 10e3
 CP_FREQUENCY = 50e6
 CI_FREQUENCY = 1e6
-VCLK_SHARE = 0.875
+VCLK_SHARE = 0.866
 
 
 def filter_deck(corner):
@@ -81,7 +81,9 @@ def filter_values(corner, folder):
 REFERENCE_PERIOD = 8e-9
 EDGE = 50e-12
 FIRST = 2e-9
-PULSES = 3
+# The first pulse runs 4 ps to 10 ps long, and the second and third agreed
+# within 0.03 ps at every corner, so two pulses are run.
+PULSES = 2
 
 
 def reset_deck(corner):
@@ -143,7 +145,11 @@ def reset_width(corner, folder):
 # Feedback delay
 # ------------------------------------------------------------------------------
 
-DELAY_STOP = 24e-9
+# Edges from 10 ns on, which take in two fb edges at tt and ss and one at
+# ff. A run to 24 ns took in no further fb edge and moved the delay by
+# under 0.2 ps, inside its spread of 0.3 ps to 0.8 ps over windows that
+# start anywhere from 6 ns to 14 ns.
+DELAY_STOP = 20e-9
 DELAY_START = 10e-9
 
 # arm is low at the operating point and rises before the first reference

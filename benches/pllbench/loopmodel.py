@@ -7,7 +7,7 @@ import math
 
 import model
 
-from . import loopconst, noise, oscillator, ripple
+from . import loopconst, measure, noise, oscillator, ripple
 
 # Full-swing points of the gains, as in the osc bench
 VP_LOW, VP_HIGH = 0.70, 1.10
@@ -22,13 +22,23 @@ OUTPUT_NETS = ("xclkfb_x_p", "xclkfb_z", "clk_fb")
 # Oscillator fit
 # ------------------------------------------------------------------------------
 
-def fit_oscillator(corner, folder, code=None):
-    """Band nearest 4.0 GHz at vmid, unless given, then the tuning surface of that band, both loaded."""
+def fit_oscillator(corner, folder, code=None, centre=None):
+    """Band nearest 4.0 GHz at vmid, unless given, then the tuning surface of that band, both loaded.
+
+    centre is the band's frequency at (V_I0, V_P0) where this bench has
+    already run that point, as the band search does.
+    """
     if code is None:
-        code, _ = oscillator.search(corner, folder)
+        code, seen = oscillator.search(corner, folder)
+        centre = seen[code]
+    if centre is not None and not (math.isfinite(centre) and centre > 0):
+        raise measure.MeasureError(f"the centre frequency {centre!r} is not a positive number")
     points = [(vint, vp) for vint in oscillator.FIT_VINT for vp in oscillator.FIT_VP]
-    found, _, _ = oscillator.sweep(corner, folder, [code], points)
-    parameters, residual = oscillator.fit(points, found[code])
+    known = {} if centre is None else {(oscillator.V_I0, oscillator.V_P0): centre}
+    pending = [point for point in points if point not in known]
+    found, _, _ = oscillator.sweep(corner, folder, [code], pending)
+    known.update(zip(pending, found[code]))
+    parameters, residual = oscillator.fit(points, [known[point] for point in points])
     return code, parameters, residual
 
 
@@ -145,9 +155,9 @@ def ripple_paths(found):
     }
 
 
-def measured(corner, folder, with_noise=False, with_ripple=False, code=None):
+def measured(corner, folder, with_noise=False, with_ripple=False, code=None, centre=None):
     """Fit, band, lock vint, the model's parameter set and the raw block figures."""
-    code, surface, residual = fit_oscillator(corner, folder / "osc", code)
+    code, surface, residual = fit_oscillator(corner, folder / "osc", code, centre)
     vint = oscillator.solve_vint(surface, oscillator.V_P0)
     jobs = loop_jobs(corner, folder, code, vint)
     if with_noise:

@@ -6,6 +6,7 @@ import concurrent.futures
 import os
 import re
 import subprocess
+import tempfile
 import threading
 import time
 from pathlib import Path
@@ -77,14 +78,35 @@ def run(text, folder, name):
     path = folder / f"{name}.sp"
     path.write_text(text)
     began = time.monotonic()
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
+    returncode, log, cpu = execute(["ngspice", "-b", path.name], folder)
     (folder / f"{name}.log").write_text(log)
-    reasons = failures(log, done.returncode)
-    echo(name, log, time.monotonic() - began, reasons)
+    reasons = failures(log, returncode)
+    echo(name, log, time.monotonic() - began, reasons, cpu)
     if reasons:
         raise SimulationError(f"ngspice failed on {path}: {reasons[0]}")
     return log
+
+
+def execute(command, folder):
+    """Run command in folder; returns its exit code, stdout then stderr, and its own CPU seconds.
+
+    The child is reaped with wait4, so its CPU time is its own even while
+    other workers' runs end in the same process.
+    """
+    with tempfile.TemporaryFile() as out, tempfile.TemporaryFile() as err:
+        process = subprocess.Popen(command, cwd=folder, stdout=out, stderr=err)
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        except BaseException:
+            process.kill()
+            process.wait()
+            raise
+        process.returncode = os.waitstatus_to_exitcode(status)
+        text = []
+        for handle in (out, err):
+            handle.seek(0)
+            text.append(handle.read().decode())
+    return process.returncode, "".join(text), usage.ru_utime + usage.ru_stime
 
 
 def failures(log, returncode=0):
@@ -125,14 +147,17 @@ def summary(log, limit=ECHO_LINES, width=ECHO_WIDTH):
     return kept
 
 
-def echo(name, log, seconds, reasons=()):
+def echo(name, log, seconds, reasons=(), cpu=None):
     """Print a run's log summary on stdout, the lines that void it first.
 
     Every line starts with '#', so that no figure is read from it.
     """
     status = "FAILED" if reasons else "ok"
     shown = list(dict.fromkeys(reasons))[:ECHO_LINES] + summary(log)
-    lines = [f"# ngspice {name}: {status} in {seconds:.0f} s"] + [f"#   {line[:ECHO_WIDTH]}" for line in shown]
+    head = f"# ngspice {name}: {status} in {seconds:.0f} s"
+    if cpu is not None:
+        head += f", cpu {cpu:.1f} s"
+    lines = [head] + [f"#   {line[:ECHO_WIDTH]}" for line in shown]
     with _PRINT:
         print("\n".join(lines), flush=True)
 

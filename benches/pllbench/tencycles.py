@@ -22,10 +22,19 @@ STEP = 5e-12
 ARM_DELAY = 1e-9
 ARM_OHMS = 1000
 
-RELEASE_EDGE = 2
+# Release on the second reference edge, at 10 ns. The oscillator holds its
+# swing and frequency from about 4 ns, and the start error is read over the
+# eight cycles from WARM. The probe stops 1 ns after its comparison, past a
+# first feedback edge that lay within 160 ps of it at every corner.
+RELEASE_EDGE = 1
 TEN_CYCLES = 10
 START_ERROR = 100e-12
-PROBE_TAIL = 2e-9
+PROBE_TAIL = 1e-9
+
+# The closed runs stop 1 ns after the eleventh reference period. The
+# eleventh fb edge, which ends the tenth count, came at most 351 ps after
+# that period at any corner, and no figure reads past it.
+CLOSED_TAIL = 1e-9
 
 # The first comparison of a 100 ps start error moves vp by about 90 mV and
 # vint by about 6 mV at tt. Both nodes carry an oscillator ripple of about
@@ -175,6 +184,13 @@ def divide_ratio(oscillator_edges, fb):
     return max(counts, key=lambda count: abs(count - RATIO)), counts
 
 
+def counted_ratio(oscillator_edges, fb, count=TEN_CYCLES):
+    """divide_ratio over the first count feedback cycles, which must all be in the run."""
+    if len(fb) < count + 1:
+        raise measure.MeasureError(f"{len(fb)} feedback edges after release, {count + 1} needed for {count} counts")
+    return divide_ratio(oscillator_edges, fb[:count + 1])
+
+
 def window_mean(time, values, start, stop):
     """Time average of a sampled waveform from start to stop, ends interpolated."""
     inside = (time > start) & (time < stop)
@@ -218,7 +234,7 @@ def run(corner, folder, code, vint):
     folder = Path(folder)
     clkbuf = clkbuf_file(folder, os.environ["PDK_ROOT"])
     release = FIRST_EDGE + RELEASE_EDGE * PERIOD
-    stop = release + (TEN_CYCLES + 1.3) * PERIOD + START_ERROR
+    stop = release + (TEN_CYCLES + 1) * PERIOD + CLOSED_TAIL
     before = [FIRST_EDGE + index * PERIOD for index in range(RELEASE_EDGE + 1)]
 
     def edges(shift):
@@ -246,7 +262,7 @@ def run(corner, folder, code, vint):
         errors = comparisons(ref, fb, TEN_CYCLES)
         sign, steps = correction(data["time"], data["v(vp)"], data["v(vint)"], ref[0], ref[0] + errors[0])
         oscillator_edges = measure.crossings(data["time"], data["dd"], 0.0, "rise")
-        ratio, counts = divide_ratio(oscillator_edges, fb[:TEN_CYCLES + 1])
+        ratio, counts = counted_ratio(oscillator_edges, fb)
         window = (data["time"] >= ref[0]) & (data["time"] <= ref[TEN_CYCLES - 1])
         power = -average(data["time"][window], data["i(vdd)"][window]) * corner.vdd
         start = measure.frequency(data["time"], data["dd"], 0.0, start=WARM, stop=release) - oscillator.TARGET
