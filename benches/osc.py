@@ -21,15 +21,6 @@ CENTRE = (oscillator.V_I0, oscillator.V_P0)
 # CPU a corner on the loaded oscillator, so it runs with --grid outside CI.
 WINDOW_ENDS = [(0.50, 0.70), (1.20, 1.10)]
 
-# This bench reads 1.5 ns from SETTLE, five cycles or more, at least two in
-# each half of the amplitude check. Over the 128 window-end runs of each
-# corner, ending at 5.5 ns in place of 6 ns moved a code's range end by at
-# most 0.11 MHz, against 0.14 MHz to 0.26 MHz for moving the 1.5 ns window
-# from 4.0 ns to 4.5 ns. A 1 ns window leaves too few cycles in a half at
-# the low end of the band. The fits of the loop benches keep 2 ns, because
-# their lock vint feeds runs that follow it closely.
-WINDOW = 1.5e-9
-
 
 def main():
     parser = argparse.ArgumentParser()
@@ -44,7 +35,7 @@ def main():
     nodes = oscillator.stress_nodes(devices)
 
     # every code, loaded
-    jobs, tables = oscillator.sweep_jobs(corner, oscillator.CODES, points, probed=ends, nodes=nodes, window=WINDOW)
+    jobs, tables = oscillator.sweep_jobs(corner, oscillator.CODES, points, probed=ends, nodes=nodes)
     spice.run_many(jobs, folder)
     found = {code: [oscillator.frequency_of(folder, table) for table in names] for code, names in tables.items()}
     ranges = {code: (min(values), max(values)) for code, values in found.items()}
@@ -58,8 +49,8 @@ def main():
     values = {point: value for point, value in zip(points, found[nearest]) if point in GRID}
     pending = [point for point in GRID if point not in values]
     startup_name, startup_text = oscillator.startup_job(corner, nearest, *CENTRE, probes=nodes)
-    grid_jobs, grid_tables = oscillator.sweep_jobs(corner, [nearest], pending, window=WINDOW)
-    bare_jobs, bare_tables = oscillator.sweep_jobs(corner, [nearest], [CENTRE], loaded=False, window=WINDOW)
+    grid_jobs, grid_tables = oscillator.sweep_jobs(corner, [nearest], pending)
+    bare_jobs, bare_tables = oscillator.sweep_jobs(corner, [nearest], [CENTRE], loaded=False)
     spice.run_many([(startup_name, startup_text)] + grid_jobs + bare_jobs, centre)
 
     values.update({point: oscillator.frequency_of(centre, table) for point, table in zip(pending, grid_tables[nearest])})

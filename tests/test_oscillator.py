@@ -268,36 +268,8 @@ def test_noise_source_is_seeded_and_sized(tmp_path):
     words = " ".join(row.lstrip("+ ").rstrip(" )") for row in rows).split()
     values = np.array([float(word) for word in words[1::2]])
     sigma = math.sqrt(4 * 1.380649e-23 * 300.15 / oscillator.NOISE_OHMS / (2 * oscillator.NOISE_STEP))
-    assert values.size == 2002
-    assert values[-1] == 0.0
-    assert np.std(values[:-1]) == pytest.approx(sigma, rel=0.1)
-
-
-def noise_points(text):
-    rows = text.splitlines()[1:]
-    words = " ".join(row.lstrip("+ ").rstrip(" )") for row in rows).split()
-    return np.array([float(word) for word in words[0::2]]), np.array([float(word) for word in words[1::2]])
-
-
-def test_noise_source_ends_at_zero_and_keeps_its_early_draws(tmp_path):
-    corner = corner_with(tmp_path, NEW_CELLS, temp=27.0, seed="7")
-    short_times, short = noise_points(oscillator.noise_source(corner, 5e-9))
-    long_times, long = noise_points(oscillator.noise_source(corner, 20e-9))
-    assert short_times[-2] == pytest.approx(5e-9) and short_times[-1] == pytest.approx(5.01e-9)
-    assert short[-1] == 0.0 and long[-1] == 0.0
-    assert np.array_equal(short[:-1], long[:short.size - 1])
-    assert np.all(np.diff(short_times) > 0)
-
-
-def test_startup_noise_stops_before_the_run(tmp_path):
-    corner = corner_with(tmp_path, NEW_CELLS, temp=27.0, seed="7")
-    corner.header = tmp_path / "header.spice"
-    _, text = oscillator.startup_job(corner, 12, 0.85, 0.9)
-    start = text.index("inoise d_p d_n pwl(")
-    times, values = noise_points(text[start:text.index(" )", start) + 2])
-    assert times[-1] == pytest.approx(oscillator.NOISE_STOP + oscillator.NOISE_STEP)
-    assert values[-1] == 0.0
-    assert "tran 5e-12 6.200000e-08" in text
+    assert values.size == 2001
+    assert np.std(values) == pytest.approx(sigma, rel=0.1)
 
 
 def test_supply_moves_every_logic_level():

@@ -81,8 +81,8 @@ def filter_values(corner, folder):
 REFERENCE_PERIOD = 8e-9
 EDGE = 50e-12
 FIRST = 2e-9
-# The first pulse runs 4 ps to 10 ps long, and the second and third agreed
-# within 0.03 ps at every corner, so two pulses are run.
+# The first pulse is 4 ps to 10 ps wider than the next, and the second and
+# third agreed within 0.03 ps at every corner, so two pulses are run.
 PULSES = 2
 
 

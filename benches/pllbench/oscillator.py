@@ -141,7 +141,7 @@ def control_lines(stop, table, vectors, lets=()):
 # Frequency at one point
 # ------------------------------------------------------------------------------
 
-def deck(corner, name, code, point, loaded=True, probes=(), window=WINDOW):
+def deck(corner, name, code, point, loaded=True, probes=()):
     """A deck that runs one (vint, vp) point at one code and writes its table.
 
     Each point runs in a process of its own. Run after run in one process,
@@ -151,7 +151,7 @@ def deck(corner, name, code, point, loaded=True, probes=(), window=WINDOW):
     vint, vp = point
     table = f"{name}.txt"
     body = source_lines(code, vint, vp) + stage_lines(corner, loaded) + ["* start-up kick", KICK]
-    body += control_lines(SETTLE + window, table, ["dd"] + [f"v({node})" for node in probes])
+    body += control_lines(SETTLE + WINDOW, table, ["dd"] + [f"v({node})" for node in probes])
     return spice.deck(corner, f"oscillator at code {code}, vint {vint} V, vp {vp} V", "\n".join(body)), table
 
 
@@ -166,13 +166,13 @@ def frequency_of(folder, table, start=SETTLE, stop=None):
     return running(data["time"], data["dd"], start, data["time"][-1] if stop is None else stop)
 
 
-def sweep_jobs(corner, codes, points, loaded=True, probed=(), nodes=(), window=WINDOW):
+def sweep_jobs(corner, codes, points, loaded=True, probed=(), nodes=()):
     jobs, tables = [], {}
     for code in codes:
         tables[code] = []
         for index, point in enumerate(points):
             name = f"{'osc' if loaded else 'bare'}_{code:02d}_{index}"
-            text, table = deck(corner, name, code, point, loaded, nodes if code in probed else (), window)
+            text, table = deck(corner, name, code, point, loaded, nodes if code in probed else ())
             jobs.append((name, text))
             tables[code].append(table)
     return jobs, tables
@@ -502,13 +502,6 @@ NOISE_OHMS = 1500
 NOISE_STEP = 10e-12
 BOLTZMANN = 1.380649e-23
 
-# The noise ends at 32 ns. Each corner of its PWL cuts the time step to a
-# tenth for a first-order step, so the noise more than doubled the time
-# points while it ran. By 32 ns the swing at ss, the slowest start, is past
-# 3 V peak-to-peak and far above the noise. Ending it there moved the
-# start-up by 0.006 ns at ss and 0.01 ns at tt.
-NOISE_STOP = 32e-9
-
 ENABLE_TIME = 2e-9
 ENABLE_EDGE = 50e-12
 ENABLE_OHMS = 200
@@ -519,14 +512,12 @@ STARTUP_TOLERANCE = 0.10
 
 
 def noise_source(corner, stop):
-    """Seeded tank noise from time zero to stop, then zero."""
     seed = int(corner.seed) if corner.seed.strip().isdigit() else 1
     generator = np.random.default_rng(seed)
     sigma = math.sqrt(4 * BOLTZMANN * (corner.temp + 273.15) / NOISE_OHMS / (2 * NOISE_STEP))
     times = np.arange(int(round(stop / NOISE_STEP)) + 1) * NOISE_STEP
     values = generator.normal(0.0, sigma, times.size)
     pairs = [f"{time:.4e} {value:.4e}" for time, value in zip(times, values)]
-    pairs.append(f"{times[-1] + NOISE_STEP:.4e} {0.0:.4e}")
     rows = [" ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8)]
     return "inoise d_p d_n pwl(\n+ " + "\n+ ".join(rows) + " )"
 
@@ -538,7 +529,7 @@ def startup_job(corner, code, vint, vp, probes=()):
     body += [f"vensource vco_en_source 0 pwl(0 0 {ENABLE_TIME:.4e} 0 {ENABLE_TIME + ENABLE_EDGE:.4e} {{vdd}})",
              f"renable vco_en_source vco_en {ENABLE_OHMS}",
              "cwire_enable vco_en 0 20f"]
-    body += stage_lines(corner) + ["* tank noise", noise_source(corner, min(stop, NOISE_STOP))]
+    body += stage_lines(corner) + ["* tank noise", noise_source(corner, stop)]
     body += control_lines(stop, f"{name}.txt", ["dd"] + [f"v({node})" for node in probes])
     return name, spice.deck(corner, f"oscillator start-up at code {code}", "\n".join(body))
 

@@ -24,8 +24,10 @@ ARM_OHMS = 1000
 
 # Release on the second reference edge, at 10 ns. The oscillator holds its
 # swing and frequency from about 4 ns, and the start error is read over the
-# eight cycles from WARM. The probe stops 1 ns after its comparison, past a
-# first feedback edge that lay within 160 ps of it at every corner.
+# eight cycles from WARM. A release at 18 ns gave the same count and signs,
+# and power within 0.005 mW, at tt and ss. The probe stops 1 ns after its
+# comparison, past a first feedback edge that lay within 160 ps of it at
+# every corner.
 RELEASE_EDGE = 1
 TEN_CYCLES = 10
 START_ERROR = 100e-12
