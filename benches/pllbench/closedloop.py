@@ -96,11 +96,15 @@ VP_WINDOW = 0.2
 # ten iterations, but no estimate of the bias and replica nodes, not even the
 # bias read from the twin runs, came that close. A guess deck therefore holds
 # vint with a source and finds each point by ngspice's transient operating
-# point alone (optran over 10 us in 100 ns steps), in about 1000 iterations.
+# point alone (optran in 100 ns steps), in about 1000 iterations.
 # Its node voltages become the lock deck's .nodeset, and the lock deck's own
 # Newton run still sets the solution and honours the .ic on vint. The same
 # transient operating point in the lock deck itself drifts off the .ic.
-GUESS_OPTRAN = "0 0 0 100n 10u 0"
+# clk_rail's servos take up to 16 us to bring vdd_clk up from zero. Over
+# 10 us the guess left vdd_clk at 1.42 V against 1.56 V at tt, the lock
+# deck's Newton run then failed, and source stepping left the bias at its
+# second operating point, so the transient runs to 40 us.
+GUESS_OPTRAN = "0 0 0 100n 40u 0"
 GUESS_STOP   = 10e-12
 GUESS_FIXED  = ("vint", "vdd", "en", "hold", "refsrc", "preset")
 GUESS_WIDTH  = 6
