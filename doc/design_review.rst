@@ -264,9 +264,9 @@ findings, their fixes and what covers each now.
        reduced. Pushing is measured. It was 112, 115 and 77 MHz/V through the primary's centre
        tap on raw vdd, so that tap is now fed by a native follower from a filtered copy of vdd,
        and the coils were scaled to lift the bands back.
-     - ``model`` ripple row from transistor transfers at every corner: 1.54, 1.65 and 1.50 ps pp
-       at tt, ss and ff with pushing of 19.9, 12.7 and 17.1 MHz/V (``signoff sim`` runs of the
-       model bench, schematic), against 7.65, 7.64 and 5.50 ps pp on raw vdd.
+     - ``model`` ripple row from transistor transfers at every corner: 1.50, 1.21 and 1.43 ps pp
+       at tt, ss and ff with pushing of 19.9, 12.7 and 17.4 MHz/V (CI run of commit f2e7e9f,
+       schematic), against 7.65, 7.64 and 5.50 ps pp on raw vdd.
    * - R22
      - The settling run stopped at 200 cycles whatever the error did, and the correction sign was
        a slope that dead pumps also give.

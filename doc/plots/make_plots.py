@@ -33,11 +33,15 @@ def tuning_curves(folder, output, label):
     left.set_title("Range of each code over the window")
     left.grid(True, linewidth=0.3)
 
+    # the bench takes two grid points from the code's own window-end runs
     grid = folder / "centre"
     code = int(next(grid.glob("osc_*_0.txt")).name.split("_")[1])
+    pending = [point for point in GRID if point not in WINDOW_ENDS]
+    tables = {point: (folder, f"osc_{code:02d}_{index}.txt") for index, point in enumerate(WINDOW_ENDS)}
+    tables.update({point: (grid, f"osc_{code:02d}_{index}.txt") for index, point in enumerate(pending)})
     for vp in VP:
-        curve = [(vint, oscillator.frequency_of(grid, f"osc_{code:02d}_{index}.txt") / 1e9)
-                 for index, (vint, point_vp) in enumerate(GRID) if point_vp == vp]
+        curve = [(vint, oscillator.frequency_of(*tables[(vint, point_vp)]) / 1e9)
+                 for vint, point_vp in GRID if point_vp == vp]
         right.plot(*zip(*curve), marker="o", label=f"vp {vp:.2f} V")
     right.set_xlabel("vint (V)")
     right.set_title(f"Code {code}")

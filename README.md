@@ -24,48 +24,48 @@ Ticfold is a 4.0 GHz charge-pump PLL on SKY130 at 1.8 V (1.71 V to 1.89 V, -40 C
        bias: bandgap currents (ib_cp, ib_cml, ib_buf, ib_vco), vref 0.90 V, vmid 0.85 V, vgate about 1.3 V
 ```
 
-The bias cell, vref, vmid, vgate and both pumps stay on `en` in standby, and only the oscillator stops on `vco_en`. `tspc_div16` retimes the release on `ref`, cancels its own latency with a preset count and a matched delay, and raises `run` on the reference's falling edge after release. `run` enables the detector and closes the filter's hold, so the first comparison is the pair of edges one reference period after release.
+The oscillator's drain centre tap runs from a native follower on a filtered copy of vdd, and `clk_rail` feeds the detector, divider, converters and TSPC at 0.866 vdd through two native followers whose gates are set by slow servos. The bias cell, vref, vmid, vgate and both pumps stay on `en` in standby, and only the oscillator stops on `vco_en`. `tspc_div16` retimes the release on `ref`, cancels its own latency with a preset count and a matched delay, and raises `run` on the reference's falling edge after release. `run` enables the detector and closes the filter's hold, so the first comparison is the pair of edges one reference period after release.
 
 ## 2. Results
 
 The figures below come from schematic simulations with the kit's devices, junction areas and estimated wire loads, or from the phase-domain model fed by those simulations at the same corner, as each row says. None comes from an extracted layout yet. Random jitter is an estimate from simulated sensitivities and device noise.
 
-Every figure was taken from `spec/values.csv` and the bench logs of one whole `signoff run` of `.ci/run` on a clean clone of commit 5746bff (named CI below), on eight cores. The run took 68 minutes: 53 for the benches, 15 for the fault check and the rest for the build and the tests. That is over the 60-minute limit, so it stands as `ci_time` in `signoff/pending`.
+Every figure was taken from the bench logs of one whole `signoff run` of `.ci/run` on a clean clone of commit f2e7e9f (named CI below), on eight cores shared with other runs. That run ended in SIGNOFF FAIL. One static phase error sample at tt (sample 8) gave no value, because its operating-point guess had stopped before `clk_rail`'s servos settled, and its lock deck then ran past the bench's 10 minutes. The guess now runs 40 us (commit 7ba3a5d), and the static phase error rows below come from `signoff sim` runs of the spe bench at that commit, all 20 samples at each corner. The whole CI has not been run again since. The spec check took 70 minutes, which alone is over the 60-minute limit for the whole run, so it stands as `ci_time` in `signoff/pending`.
 
 The table below gives each row with the run that gave it.
 
 | Row | Limit | tt | ss | ff | Run, view |
 |---|---|---|---|---|---|
-| Lowest frequency, GHz | at most 3.90 | 3.462 | 3.396 | 3.561 | CI osc, schematic |
-| Highest frequency, GHz | at least 4.10 | 4.150 | 4.129 | 4.204 | CI osc, schematic |
-| Overlap of adjacent codes, % | at least 20 | 87.9 | 84.4 | 89.3 | CI osc, schematic |
+| Lowest frequency, GHz | at most 3.90 | 3.529 | 3.457 | 3.637 | CI osc, schematic |
+| Highest frequency, GHz | at least 4.10 | 4.236 | 4.224 | 4.272 | CI osc, schematic |
+| Overlap of adjacent codes, % | at least 20 | 89.2 | 87.1 | 89.2 | CI osc, schematic |
 | Device stress margin, V | at least 0 | 0.138 | 0.229 | 0.047 | CI osc, schematic |
-| Kp at the code nearest 4.0 GHz, MHz/V | | 100.0 | 83.6 | 98.7 | CI osc, schematic |
-| Ki at the code nearest 4.0 GHz, MHz/V | | 85.7 | 88.6 | 79.9 | CI osc, schematic |
-| Static phase error, 20 samples, ps | -50 to 50 | -7.1 to 16.9 | -4.3 to 18.9 | -12.7 to 9.5 | CI spe, schematic |
-| Loop bandwidth, MHz | 3 to 5 | 4.23 | 3.56 | 4.36 | CI model, model |
-| Phase margin, degrees | at least 55 | 65.0 | 65.1 | 64.7 | CI model, model |
-| Random jitter, 10 kHz to 100 MHz, ps rms (estimate) | at most 1.5 at tt | 0.79 | | | CI model, model |
-| Supply ripple jitter, ps pp | at most 3 | 7.65 (missed) | 7.64 (missed) | 5.50 (missed) | CI model, model |
-| Pushing at 20 MHz, MHz/V | share 14 | 112.0 | 115.1 | 77.2 | CI model, schematic |
-| Power in lock, mW | at most 40 at tt | 26.9 | | | CI loop, schematic |
-| Settled phase error, ps | -50 to 50 | -0.81 | 4.39 | -5.04 | CI loop, schematic and behavioural oscillator |
-| Settled wander, ps | at most 10 | 0.04 | 0.24 | 0.00 | CI loop, as above |
+| Kp at the code nearest 4.0 GHz, MHz/V | | 105.2 | 103.8 | 84.6 | CI osc, schematic |
+| Ki at the code nearest 4.0 GHz, MHz/V | | 87.7 | 95.7 | 74.9 | CI osc, schematic |
+| Static phase error, 20 samples, ps | -50 to 50 | -8.4 to 16.3 | -7.2 to 22.1 | -11.2 to 5.5 | spe at 7ba3a5d, schematic |
+| Loop bandwidth, MHz | 3 to 5 | 4.49 | 4.30 | 3.88 | CI model, model |
+| Phase margin, degrees | at least 55 | 64.8 | 65.1 | 63.6 | CI model, model |
+| Random jitter, 10 kHz to 100 MHz, ps rms (estimate) | at most 1.5 at tt | 0.84 | | | CI model, model |
+| Supply ripple jitter, ps pp | at most 3 | 1.50 | 1.21 | 1.43 | CI model, model |
+| Pushing at 20 MHz, MHz/V | share 14 | 19.9 | 12.7 | 17.4 | CI model, schematic |
+| Power in lock, mW | at most 40 at tt | 27.6 | | | CI loop, schematic |
+| Settled phase error, ps | -50 to 50 | -0.85 | 3.88 | -5.55 | CI loop, schematic and behavioural oscillator |
+| Settled wander, ps | at most 10 | 0.06 | 0.26 | 0.01 | CI loop, as above |
 | Oscillator cycles per feedback cycle | 32 | 32 | 32 | 32 | CI loop, ten cycles on transistors |
 | Correction sign, late and early | +1 | +1 | +1 | +1 | CI loop, ten cycles on transistors |
-| Phase step, model against transistors, % | at most 20 | 1.7 | 2.1 | 2.5 | CI loop and model |
-| Frequency step, model against transistors, % | at most 20 | 6.2 | 13.1 | 5.9 | CI loop and model |
-| Reference spur, dBc (stretch) | at most -45 | -66.7 | -64.9 | -66.4 | CI loop, schematic and behavioural oscillator |
-| Bounds on the first comparison error after wake, ps | budget 300 | -351 to +274 | -218 to +408 | -280 to +345 | CI relock at 125 C, schematic |
-| Integral node droop in 50 us of standby, mV | budget 2 | 1.47 | 1.33 | 1.66 | as above |
-| Relock error from 1 us to 2 us after wake, ps | at most 10 | 0.62 | 1.05 | 0.22 | as above, model fed by the transistor wake |
+| Phase step, model against transistors, % | at most 20 | 1.7 | 2.2 | 2.8 | CI loop and model |
+| Frequency step, model against transistors, % | at most 20 | 6.0 | 10.5 | 6.2 | CI loop and model |
+| Reference spur, dBc (stretch) | at most -45 | -65.0 | -62.6 | -71.1 | CI loop, schematic and behavioural oscillator |
+| Bounds on the first comparison error after wake, ps | budget 300 | -346 to +279 | -208 to +417 | -290 to +334 | CI relock at 125 C, schematic |
+| Integral node droop in 50 us of standby, mV | budget 2 | 1.47 | 1.32 | 1.66 | as above |
+| Relock error from 1 us to 2 us after wake, ps | at most 10 | 0.73 | 1.53 | 0.14 | as above, model fed by the transistor wake |
 | Logic bench failures, cases, unknowns after reset | 0, at least 6, 0 | 0, 14, 0 | | | CI logic, RTL |
 
-The ripple row is listed in `signoff/pending` with its cause: pushing through the drain's centre tap is eight times its share of the ripple budget. The step rows run the model's oscillator on the fitted tuning surface about the lock point, because the frequency step moves vint into a steeper part of the varactor's curve at ss and ff, where Ki at full swing had left the model 22 % and 27 % off. The first comparison error after wake is bounded from four phase points, because it falls one ps for each ps of oscillator phase and wraps once a period, so each bound lies up to a quarter period (125 ps) beyond the worst error itself. The bounds reach +408 ps at ss, over the 300 ps budget. The eight-point sweep of an earlier CI run (commit 00d9965) had put the sampled errors at ss between -155 ps and +282 ps, so whether the budget holds is open (`wake_first_error` in `signoff/pending`). The random jitter estimate at tt splits into 0.47 ps from vref and the filter resistor, 0.44 ps from the pumps, 0.39 ps from the output converter, 0.19 ps from the detector and feedback path, 0.16 ps from the oscillator and 0.01 ps from vgate.
+The ripple row is met since the oscillator's drain centre tap moved to the shielded supply. Its largest shares at ss are the feedback path (1.28 ps), pushing (0.85 ps) and the output path (0.77 ps). The step rows run the model's oscillator on the fitted tuning surface about the lock point, because the frequency step moves vint into a steeper part of the varactor's curve at ss and ff. The first comparison error after wake is bounded from four phase points, because it falls one ps for each ps of oscillator phase and wraps once a period, so each bound lies up to a quarter period (125 ps) beyond the worst error itself. The bounds reach +417 ps at ss, over the 300 ps budget, so whether the budget holds is open (`wake_first_error` in `signoff/pending`). The random jitter estimate at tt splits into 0.48 ps from vref and the filter resistor, 0.46 ps from the pumps, 0.40 ps from the output converter, 0.23 ps from the oscillator, 0.21 ps from the detector and feedback path and 0.01 ps from vgate.
 
-The configuration plants three faults, and the CI run caught all three. The logic's band search stepping the wrong way left 22 failed checks in the logic bench. The detector's fb input inverter drawn at a 1 um channel moved every static phase error sample to between -190.2 ps and -103.8 ps. The filter resistor drawn at half its length put the bandwidth at 2.129 MHz at ss and under 3 MHz at every corner.
+The configuration plants three faults. The fault check of the CI run of f2e7e9f had not ended when this section was written, and its partial runs read as follows. The logic's band search stepping the wrong way left 22 failed checks in the logic bench. The filter resistor drawn at half its length put the bandwidth at 2.466 MHz and 2.623 MHz at the two corners that had finished, under 3 MHz. The detector's fb input inverter drawn at a 1 um channel put the first 27 static phase error samples between -200.3 ps and -140.6 ps. The CI run of commit 5746bff caught all three.
 
-The plots below were made from `signoff sim` runs of commit 41928a4 at tt, the phase noise from the model fed by that corner's block runs.
+The plots below were made from the CI run's folders at tt, the phase noise from the model fed by that corner's block runs.
 
 ![Tuning of every code](doc/plots/tuning_curves.png)
 
@@ -119,6 +119,8 @@ Random jitter and phase noise are estimates from simulated sensitivities and dev
 
 Every analog block is a hand-written subcircuit on the kit's devices, one a file in `circuits/`, with its block benches in `benches/`. What is not met or not built yet stands in `signoff/pending` with its reason, and CI prints that list. Design failures met on the way are kept in `doc/failures/`, and the findings against the plan, with what covers each, in `doc/design_review.rst`.
 
-The crossings run (`doc/crossings.md`) found three cases that are not mended yet. At ff with high capacitors and -40 C the oscillator's top reaches 4.062 GHz, short of 4.10 GHz. At ss and -40 C the rail `vdd_clk` sits at 1.33 V and the divider stops. Kp times the pump current spreads by 1.48 over the crossings, against the 1.3 that the bandwidth window allows. Each has a note in `doc/failures/` and a line in `signoff/pending`.
+The crossings run (`doc/crossings.md`, commit 41928a4) found four cases. Two are mended and have not been run again at the crossings. The oscillator's top reached 4.062 GHz at ff with high capacitors and -40 C, and the coils now lift every band by 3.5 %. The rail's rejection at 20 MHz fell to 10 dB at ff, 125 C and 1.71 V, and `clk_rail` now sets its followers' gates with slow servos, which hold `vdd_clk` at 0.866 vdd with at least 22.7 dB of rejection at every corner and crossing (its block bench, schematic). Two are not mended. At ss and -40 C the converters and the divide-by-16 stop, because their output inverters need about 1.65 V there and the rail gives 1.47 V. Kp times the pump current spreads by 1.48 over the crossings, against the 1.3 that the bandwidth window allows. Each has a note in `doc/failures/` and a line in `signoff/pending`.
 
-The drift run (`doc/drift.md`, `make drift` on commit a1d12d6, schematic) calibrates each process corner at one temperature end and runs it at the other. Five of the six cases keep 4.0 GHz inside the vint window. At ff, the band kept at 125 C and 1.71 V needs vint below the window at -40 C and 1.89 V, by 15 MHz, because vmid sits only 12 MHz above the bottom of the window at ff. It has a note in `doc/failures/` and stands in `signoff/pending` as `model_drift`.
+The oscillator's drain centre tap is fed by a native follower whose gate is an RC-filtered copy of vdd. On raw vdd the oscillator pushed 112, 115 and 77 MHz/V at 20 MHz at tt, ss and ff, and the ripple row read 7.65, 7.64 and 5.50 ps pp (CI run of commit 5746bff). The follower costs 0.39 V of drain headroom and about a third of the swing, and it was kept because the ripple row is met with it and missed without it.
+
+The drift run (`doc/drift.md`, `make drift` on commit a1d12d6, before the follower and the coil change, schematic) calibrates each process corner at one temperature end and runs it at the other. Five of the six cases keep 4.0 GHz inside the vint window. At ff, the band kept at 125 C and 1.71 V needs vint below the window at -40 C and 1.89 V, by 15 MHz, because vmid sits only 12 MHz above the bottom of the window at ff. It has a note in `doc/failures/` and stands in `signoff/pending` as `model_drift`.
