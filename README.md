@@ -63,7 +63,7 @@ The table below gives each row with the run that gave it.
 
 The ripple row is met since the oscillator's drain centre tap moved to the shielded supply. Its largest shares at ss are the feedback path (1.28 ps), pushing (0.85 ps) and the output path (0.77 ps). The step rows run the model's oscillator on the fitted tuning surface about the lock point, because the frequency step moves vint into a steeper part of the varactor's curve at ss and ff. The first comparison error after wake is bounded from four phase points, because it falls one ps for each ps of oscillator phase and wraps once a period, so each bound lies up to a quarter period (125 ps) beyond the worst error itself. The bounds reach +417 ps at ss, over the 300 ps budget, so whether the budget holds is open (`wake_first_error` in `signoff/pending`). The random jitter estimate at tt splits into 0.48 ps from vref and the filter resistor, 0.46 ps from the pumps, 0.40 ps from the output converter, 0.23 ps from the oscillator, 0.21 ps from the detector and feedback path and 0.01 ps from vgate.
 
-The configuration plants three faults. The fault check of the CI run of f2e7e9f had not ended when this section was written, and its partial runs read as follows. The logic's band search stepping the wrong way left 22 failed checks in the logic bench. The filter resistor drawn at half its length put the bandwidth at 2.466 MHz and 2.623 MHz at the two corners that had finished, under 3 MHz. The detector's fb input inverter drawn at a 1 um channel put the first 27 static phase error samples between -200.3 ps and -140.6 ps. The CI run of commit 5746bff caught all three.
+The configuration plants three faults. The fault check of the CI run of f2e7e9f had not ended when this section was written, and its runs read as follows. The logic's band search stepping the wrong way left 22 failed checks in the logic bench. The filter resistor drawn at half its length put the bandwidth at 2.623, 2.466 and 2.461 MHz at tt, ss and ff, under 3 MHz at every corner. The detector's fb input inverter drawn at a 1 um channel put the first 51 of 60 static phase error samples between -200.3 ps and -103.2 ps. The CI run of commit 5746bff caught all three.
 
 The plots below were made from the CI run's folders at tt, the phase noise from the model fed by that corner's block runs.
 
