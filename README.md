@@ -30,7 +30,7 @@ The oscillator's drain centre tap runs from a native follower on a filtered copy
 
 The figures below come from schematic simulations with the kit's devices, junction areas and estimated wire loads, or from the phase-domain model fed by those simulations at the same corner, as each row says. None comes from an extracted layout yet. Random jitter is an estimate from simulated sensitivities and device noise.
 
-Every figure was taken from the bench logs of one whole `signoff run` of `.ci/run` on a clean clone of commit f2e7e9f (named CI below), on eight cores shared with other runs. That run ended in SIGNOFF FAIL. One static phase error sample at tt (sample 8) gave no value, because its operating-point guess had stopped before `clk_rail`'s servos settled, and its lock deck then ran past the bench's 10 minutes. The guess now runs 40 us (commit 7ba3a5d), and the static phase error rows below come from `signoff sim` runs of the spe bench at that commit, all 20 samples at each corner. The whole CI has not been run again since. The spec check took 70 minutes, which alone is over the 60-minute limit for the whole run, so it stands as `ci_time` in `signoff/pending`.
+Every figure was taken from the bench logs of one whole `signoff run` of `.ci/run` on a clean clone of commit f2e7e9f (named CI below), on eight cores shared with other runs. That run ended in SIGNOFF FAIL. One static phase error sample at tt (sample 8) gave no value, because its operating-point guess had stopped before `clk_rail`'s servos settled, and its lock deck then ran past the bench's 10 minutes. The guess now runs 40 us (commit 7ba3a5d), and the static phase error rows below come from `signoff sim` runs of the spe bench at that commit, all 20 samples at each corner. The whole CI has not been run again since. The spec check took 70 minutes and the whole run 111, so it stands as `ci_time` in `signoff/pending`.
 
 The table below gives each row with the run that gave it.
 
@@ -63,7 +63,7 @@ The table below gives each row with the run that gave it.
 
 The ripple row is met since the oscillator's drain centre tap moved to the shielded supply. Its largest shares at ss are the feedback path (1.28 ps), pushing (0.85 ps) and the output path (0.77 ps). The step rows run the model's oscillator on the fitted tuning surface about the lock point, because the frequency step moves vint into a steeper part of the varactor's curve at ss and ff. The first comparison error after wake is bounded from four phase points, because it falls one ps for each ps of oscillator phase and wraps once a period, so each bound lies up to a quarter period (125 ps) beyond the worst error itself. The bounds reach +417 ps at ss, over the 300 ps budget, so whether the budget holds is open (`wake_first_error` in `signoff/pending`). The random jitter estimate at tt splits into 0.48 ps from vref and the filter resistor, 0.46 ps from the pumps, 0.40 ps from the output converter, 0.23 ps from the oscillator, 0.21 ps from the detector and feedback path and 0.01 ps from vgate.
 
-The configuration plants three faults. The fault check of the CI run of f2e7e9f had not ended when this section was written, and its runs read as follows. The logic's band search stepping the wrong way left 22 failed checks in the logic bench. The filter resistor drawn at half its length put the bandwidth at 2.623, 2.466 and 2.461 MHz at tt, ss and ff, under 3 MHz at every corner. The detector's fb input inverter drawn at a 1 um channel put the first 51 of 60 static phase error samples between -200.3 ps and -103.2 ps. The CI run of commit 5746bff caught all three.
+The configuration plants three faults. The fault check of the CI run of f2e7e9f (41 minutes) failed fault_circuit only because the static phase error row had already failed without the fault, at tt sample 8. Its runs read as follows. The logic's band search stepping the wrong way left 22 failed checks in the logic bench. The filter resistor drawn at half its length put the bandwidth at 2.623, 2.466 and 2.461 MHz at tt, ss and ff, under 3 MHz at every corner. The detector's fb input inverter drawn at a 1 um channel put all 60 static phase error samples between -200.3 ps and -103.2 ps. The CI run of commit 5746bff caught all three.
 
 The plots below were made from the CI run's folders at tt, the phase noise from the model fed by that corner's block runs.
 
