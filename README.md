@@ -30,7 +30,7 @@ The oscillator's drain centre tap runs from a native follower on a filtered copy
 
 The figures below come from schematic simulations with the kit's devices, junction areas and estimated wire loads, or from the phase-domain model fed by those simulations at the same corner, as each row says. None comes from an extracted layout yet. Random jitter is an estimate from simulated sensitivities and device noise.
 
-Every figure was taken from the bench logs of one whole `signoff run` of `.ci/run` on a clean clone of commit f2e7e9f (named CI below), on eight cores shared with other runs. That run ended in SIGNOFF FAIL. One static phase error sample at tt (sample 8) gave no value, because its operating-point guess had stopped before `clk_rail`'s servos settled, and its lock deck then ran past the bench's 10 minutes. The guess now runs 40 us (commit 7ba3a5d), and the static phase error rows below come from `signoff sim` runs of the spe bench at that commit, all 20 samples at each corner. The whole CI has not been run again since. The spec check took 70 minutes and the whole run 111, so it stands as `ci_time` in `signoff/pending`.
+Every figure was taken from the bench logs of one whole `signoff run` of `.ci/run` on a clean clone of commit f2e7e9f (named CI below), on eight cores shared with other runs. That run ended in SIGNOFF FAIL. One static phase error sample at tt (sample 8) gave no value, because its operating-point guess had stopped before `clk_rail`'s servos settled, and its lock deck then ran past the bench's 10 minutes. The guess now runs 40 us (commit 7ba3a5d), and the static phase error rows below come from `signoff sim` runs of the spe bench at that commit, all 20 samples at each corner. The whole CI has not been run again since. The spec check took 70 minutes and the whole run 111 minutes, so it stands as `ci_time` in `signoff/pending`.
 
 The table below gives each row with the run that gave it.
 
