@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, netlist, oscillator, spice
+from .loopconst import VCLK_SHARE
 
 # ngspice has no periodic noise analysis, and its devices make no noise in a
 # transient. Every figure here is therefore an estimate, formed from small-signal
@@ -162,14 +163,14 @@ def bias_lines():
 
 def pump_drive_lines(corner):
     """UP and DN off at the detector's levels on vdd_clk, through the drivers' resistance."""
-    level = 0.866 * corner.vdd
+    level = VCLK_SHARE * corner.vdd
     return ["vupd upd 0 0", f"vupbd upbd 0 {level:.4f}", "vdnd dnd 0 0", f"vdnbd dnbd 0 {level:.4f}",
             f"rup upd up {PUMP_DRIVE_OHMS}", f"rupb upbd up_b {PUMP_DRIVE_OHMS}",
             f"rdn dnd dn {PUMP_DRIVE_OHMS}", f"rdnb dnbd dn_b {PUMP_DRIVE_OHMS}"]
 
 
 def pump_deck(corner):
-    level = 0.866 * corner.vdd
+    level = VCLK_SHARE * corner.vdd
     for node in ("xp", "xi"):
         require_node(corner, "cp", node)
     body = [
@@ -841,9 +842,9 @@ def path_lines(corner):
         "xclkfb vdd_clk 0 ib_buf i_p i_n clk_fb cml2cmos",
         "cwire_clkfb clk_fb 0 15f",
         "* reference from a CMOS driver through its resistance",
-        f"vrefd refd 0 pulse(0 {{0.866*vdd}} 1n 50p 50p {0.5 / REFERENCE - 50e-12:.6e} {1 / REFERENCE:.6e})",
+        f"vrefd refd 0 pulse(0 {{{VCLK_SHARE}*vdd}} 1n 50p 50p {0.5 / REFERENCE - 50e-12:.6e} {1 / REFERENCE:.6e})",
         "rref refd ref 200", "cwire_ref ref 0 20f",
-        f"varm armd 0 pwl(0 0 {ARM_TIME:.4e} 0 {ARM_TIME + 50e-12:.4e} {{0.866*vdd}})",
+        f"varm armd 0 pwl(0 0 {ARM_TIME:.4e} 0 {ARM_TIME + 50e-12:.4e} {{{VCLK_SHARE}*vdd}})",
         "rarm armd arm 200",
         "vholdin hold 0 0",
         instance(corner, "tspc_div16", "xtspc", {"vdd_clk": "vdd_clk", "vss": "0", "clk": "clk_fb", "ref": "ref",
@@ -968,12 +969,12 @@ def detector_noise(corner, folder):
 
     # The first comparison after release meets an UP pulse that has waited
     # since before release, so the last fb edge of the run is taken.
-    fb = measure.crossings(time, data["v(fb)"], corner.vdd * 0.866 / 2, "rise")
+    fb = measure.crossings(time, data["v(fb)"], corner.vdd * VCLK_SHARE / 2, "rise")
     fb = fb[fb > ARM_TIME]
     if fb.size < 2:
         raise NoiseError("the divider gave fewer than two feedback edges after release")
     comparison = float(fb[-1])
-    reference = measure.crossings(time, data["v(ref)"], corner.vdd * 0.866 / 2, "rise")
+    reference = measure.crossings(time, data["v(ref)"], corner.vdd * VCLK_SHARE / 2, "rise")
     reference = reference[np.abs(reference - comparison) < 0.5 / REFERENCE]
     if reference.size == 0:
         raise NoiseError("no reference edge lies near the first feedback edge")
@@ -990,7 +991,7 @@ def detector_noise(corner, folder):
                 window, last = (float(reference[0]) - 20e-12, float(reference[0]) + EDGE_WINDOW), False
             else:
                 window, last = (comparison - 20e-12, comparison + EDGE_WINDOW), False
-            floor = CML_FLOOR if name in CML_NETS else corner.vdd * 0.866 / 2
+            floor = CML_FLOOR if name in CML_NETS else corner.vdd * VCLK_SHARE / 2
             moment, slope, swing = edge_moment(time, data[f"v({name})"], *window, floor=floor, last=last)
             edges[name] = (slope, swing)
             moments[name] = {other: float(np.interp(moment, time, data[f"v({other})"]))
