@@ -52,14 +52,14 @@ tables: $(RUNS)/osc/spec/values.csv
 	$(PYTHON) tb/make_tuning.py --linear --out tests/cases/tuning_linear.csv
 
 # each block's shortest bench at the crossings, failures kept in the table
-CROSSINGS        := tt,ss_cold,ff_hot_low,ss_rc_low,ff_rc_high
+CROSSINGS        := tt,ss_cold,ss_cold_rc_high,ff_hot_low,ss_rc_low,ff_rc_high
 CROSSING_BENCHES := osc vco_tran cp_match pfd_reset lpf_hold bias_start clk_rail_ac tspc_release divider_tran
 
 crossings: all
 	mkdir -p $(RUNS)/crossings
 	rm -f $(RUNS)/crossings/exits
 	for bench in $(CROSSING_BENCHES); do \
-	    signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j 5 --out $(RUNS)/crossings/$$bench \
+	    signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j 6 --out $(RUNS)/crossings/$$bench \
 	        > $(RUNS)/crossings/$$bench.log 2>&1; \
 	    echo "$$bench exit $$?" >> $(RUNS)/crossings/exits; \
 	done

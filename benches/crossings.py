@@ -12,7 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "benches" / "crossings.toml"
-CORNERS = ("tt", "ss_cold", "ff_hot_low", "ss_rc_low", "ff_rc_high")
+CORNERS = ("tt", "ss_cold", "ss_cold_rc_high", "ff_hot_low", "ss_rc_low", "ff_rc_high")
 
 # bench, its log in the run folder, and the figures shown
 FIGURES = {
