@@ -44,7 +44,7 @@ def test_table_marks_a_missing_run(tmp_path):
     write_log(tmp_path, "cp_match", "ss_cold", "p_up_ua_090 = 400\n")
     (tmp_path / "osc.log").write_text("row osc_low_edge, met on the schematic: 3.46 GHz (at most 3.9) at tt\n")
     text = crossings.table(tmp_path)
-    assert "| osc | kp_mhz_per_v | 100 | 80 | no value | no value | no value |" in text
+    assert "| osc | kp_mhz_per_v | 100 | 80 | no value | no value | no value | no value |" in text
     assert "| osc | f_low_ghz | 3.46 | no value |" in text
     assert "spreads by 1.562 over the crossings (tt highest, ss_cold lowest)" in text
     assert "- osc_low_edge: met on the schematic" in text
@@ -57,7 +57,8 @@ def test_table_of_a_missing_folder_fails(tmp_path):
 
 def test_corner_lines_come_from_the_configuration():
     settings = crossings.corner_settings()
-    assert crossings.corner_line("ss_cold", settings) == "| ss_cold | ss | 1.71 | -40 | high |"
+    assert crossings.corner_line("ss_cold", settings) == "| ss_cold | ss | 1.71 | -40 | low |"
+    assert crossings.corner_line("ss_cold_rc_high", settings) == "| ss_cold_rc_high | ss | 1.71 | -40 | high |"
     assert crossings.corner_line("tt", settings) == "| tt | tt | 1.80 | 27 | typical |"
     with pytest.raises(crossings.CrossingsError):
         crossings.corner_line("nocorner", settings)
