@@ -12,6 +12,8 @@ import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
+from pllbench import spice
+
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "tb"
 SOURCES = [ROOT / "rtl" / "pll_ctrl.sv"]
@@ -160,6 +162,7 @@ def main():
     print(f"failures = {sum(failures for _, _, failures, _ in rows)}")
     print(f"cases = {len(rows)}")
     print(f"reset_unknowns = {unknowns}")
+    spice.print_cpu()
 
 
 if __name__ == "__main__":

@@ -177,6 +177,7 @@ def main():
         run_model(corner, corner.folder / "model")
     else:
         run_loop(corner, corner.folder / "loop")
+    spice.print_cpu()
 
 
 if __name__ == "__main__":

@@ -79,6 +79,7 @@ def main():
     for code in oscillator.CODES:
         print(f"code_{code}_low_ghz = {ranges[code][0] / 1e9:.5f}")
         print(f"code_{code}_high_ghz = {ranges[code][1] / 1e9:.5f}")
+    spice.print_cpu()
 
 
 if __name__ == "__main__":

@@ -65,6 +65,7 @@ def main():
     error, model_swing = model_relock(found, droop, early, late, startup_s)
     print(f"model_vp_swing_v = {model_swing:.4f}")
     print(f"error_ps = {error * 1e12:.3f}")
+    spice.print_cpu()
 
 
 if __name__ == "__main__":

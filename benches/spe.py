@@ -3,7 +3,6 @@
 # spe.py : static phase error at three lock points, one sample
 # ------------------------------------------------------------------------------
 
-import resource
 import sys
 import time
 from pathlib import Path
@@ -219,9 +218,8 @@ def main():
     for vint, error in zip(LOCK_VINT, errors):
         print(f"error_{round(vint * 100):03d}_ps = {error * 1e12:.2f}")
     print(f"error_ps = {largest(errors) * 1e12:.2f}")
-    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    cpu = sum(usage.ru_utime + usage.ru_stime for usage in used)
-    print(f"# sample seconds {time.monotonic() - began:.1f} wall, {cpu:.1f} CPU")
+    print(f"# sample seconds {time.monotonic() - began:.1f} wall")
+    spice.print_cpu()
 
 
 if __name__ == "__main__":

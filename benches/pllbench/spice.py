@@ -5,6 +5,7 @@
 import concurrent.futures
 import os
 import re
+import resource
 import subprocess
 import tempfile
 import threading
@@ -160,6 +161,17 @@ def echo(name, log, seconds, reasons=(), cpu=None):
     lines = [head] + [f"#   {line[:ECHO_WIDTH]}" for line in shown]
     with _PRINT:
         print("\n".join(lines), flush=True)
+
+
+def cpu_seconds():
+    """CPU seconds of this process and of every child it has reaped."""
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(usage.ru_utime + usage.ru_stime for usage in used)
+
+
+def print_cpu():
+    """The bench's own total, as a figure, after every run it made."""
+    print(f"cpu_s = {cpu_seconds():.1f}", flush=True)
 
 
 def run_many(jobs, folder, workers=WORKERS):
