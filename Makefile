@@ -7,7 +7,7 @@ CONFIG  := signoff/ticfold.toml
 OSDI    := build/osdi/osc_behav.osdi
 BENCHES := osc model loop spe relock logic
 
-.PHONY: all osdi synth test signoff plots tables crossings drift clean $(BENCHES)
+.PHONY: all osdi synth test signoff plots tables crossings drift cputable clean $(BENCHES)
 
 all: osdi synth
 
@@ -76,6 +76,11 @@ drift: all
 	    > $(RUNS)/drift/drift_osc.log 2>&1; echo "drift_osc exit $$?" >> $(RUNS)/drift/exits
 	$(PYTHON) benches/drift.py $(RUNS)/drift --out doc/drift.md \
 	    --run "make drift on commit $$(git rev-parse --short HEAD)"
+
+# CPU seconds by bench and corner of the last `make signoff` or CI run
+CPU_RUN ?= build/signoff/ticfold
+cputable:
+	$(PYTHON) benches/cputable.py $(CPU_RUN) --out doc/cpu.md --run "$(or $(RUN),the sign-off run in $(CPU_RUN))"
 
 # tuning curves and lock transient from `make osc` and `make loop`, phase noise from `make model`
 SIM := build/signoff/ticfold.sim
