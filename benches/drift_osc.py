@@ -15,10 +15,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from pllbench import oscillator, spice  # noqa: E402
 
 VINT = (0.50, 0.85, 1.20)
-# About 14 MHz a code; a drift of 165 C and 0.18 V is expected to move the
-# band by under 10 codes, and drift.py fails when the other end's code lies
-# outside the codes run here.
-SPAN = 12
+# Codes lie about 10 MHz apart near 4.0 GHz, and the band moves by under two
+# codes between the temperature ends. drift.py fails when a kept code, or its
+# line at the other end, lies outside the codes run here.
+SPAN = 6
 
 
 def main():

@@ -240,8 +240,8 @@ xg0      r0     band0  vgate  vgate sky130_fd_pr__pfet_01v8       w=0.42 l=0.15 
 * ------------------------------------------------------------------------------
 * Varactors
 * ------------------------------------------------------------------------------
-* Thin-oxide varactors, each coupled through a MIM and biased at vgate on the
-* coupled side (c0) through 240 kohm. The well (c1) takes vint or vp, so a
+* Thin-oxide varactors, each coupled through a MIM and biased on the coupled
+* side (c0) through 240 kohm. The well (c1) takes vint or vp, so a
 * higher control voltage lowers the capacitance and raises the frequency.
 * Fingers are 0.25 um long and 1 um wide because the kit model's gate and
 * well resistance give a Q under 3 at 4 GHz for long or wide fingers. vm is
@@ -250,15 +250,40 @@ xg0      r0     band0  vgate  vgate sky130_fd_pr__pfet_01v8       w=0.42 l=0.15 
 * 1.6 um row pitch inside 0.4 um of well margin. The combined models carry the
 * n-well to substrate junction as diode_pd2nw, with area and perimeter in um.
 
-* vint group, 160 fingers a side, 800 fF coupling
-xcip     g_p    vip                 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xvip     vip    vint   vss          sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=160
+* The integral varactor is split into two groups whose coupled sides sit
+* about 0.45 V apart, so that one group is on the steep part of its C-V curve
+* where the other is flat. With the whole group at vgate the lower half of
+* the window tuned only 5 MHz at ff and -40 C, too little for the band's
+* drift after calibration. Group A is the larger because at ss, where the
+* curve's midpoint is highest, it carries the top of the window.
+
+* vint group A at vgate, 128 fingers a side, 640 fF coupling
+xcip     g_p    vip                 sky130_fd_pr__cap_mim_m3_1 w=17.89 l=17.89
+xvip     vip    vint   vss          sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=128
 xrip     vip    vgate  vss          sky130_fd_pr__res_xhigh_po w=0.35 l=35
-xcin     g_n    vin                 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xvin     vin    vint   vss          sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=160
+xcin     g_n    vin                 sky130_fd_pr__cap_mim_m3_1 w=17.89 l=17.89
+xvin     vin    vint   vss          sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=128
 xrin     vin    vgate  vss          sky130_fd_pr__res_xhigh_po w=0.35 l=35
-xwip     vss    vint                sky130_fd_pr__model__parasitic__diode_pd2nw area=242 perim=62.4
-xwin     vss    vint                sky130_fd_pr__model__parasitic__diode_pd2nw area=242 perim=62.4
+
+* vint group B at vlow, 80 fingers a side, 400 fF coupling
+xcilp    g_p    vilp                sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14
+xvilp    vilp   vint   vss          sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=80
+xrilp    vilp   vlow   vss          sky130_fd_pr__res_xhigh_po w=0.35 l=35
+xciln    g_n    viln                sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14
+xviln    viln   vint   vss          sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=80
+xriln    viln   vlow   vss          sky130_fd_pr__res_xhigh_po w=0.35 l=35
+
+* Both groups of a side share one well, 208 fingers.
+xwip     vss    vint                sky130_fd_pr__model__parasitic__diode_pd2nw area=311.0 perim=72.0
+xwin     vss    vint                sky130_fd_pr__model__parasitic__diode_pd2nw area=311.0 perim=72.0
+
+* vlow is three quarters of the tail diode's gate (0.81 V to 0.91 V over
+* the corners), from a divider of about 1.7 Mohm that takes about 0.7 uA of
+* the 50 uA in ib_vco. It falls by about 50 mV from -40 C to 125 C, as vgate
+* does.
+xrlow1   ib_vco vlow   vss          sky130_fd_pr__res_xhigh_po w=0.35 l=70
+xrlow2   vlow   vss    vss          sky130_fd_pr__res_xhigh_po w=0.35 l=210
+xclow    vlow   vss                 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * vp group, 144 fingers a side, 720 fF coupling, sized for Kp at ss
 xcpp     g_p    vpp                 sky130_fd_pr__cap_mim_m3_1 w=19 l=19
@@ -309,6 +334,7 @@ cwgn     g_n    vss    10f
 cwt      tail   vss    5f
 cwct     ct_d   vss    10f
 cwvi     vint   vss    10f
+cwvl     vlow   vss    5f
 cwvp     vp     vss    10f
 
 .ends vco

@@ -42,6 +42,14 @@ def test_a_line_that_drifted_past_the_window_is_outside():
     assert margin == pytest.approx(22.5e6, rel=1e-4)
 
 
+def test_a_margin_under_one_count_is_not_inside():
+    assert drift.inside(4.0e6) and not drift.inside(3.8e6)
+    assert not drift.inside(-4.0e6)
+    # 2 MHz short of one count at the hot end: the table says no
+    lines = drift.lines_of(line_log(shift_hz=-(52.5e6 - 2e6)))
+    assert drift.run_at(lines, 10)[1] == pytest.approx(2e6, rel=1e-3)
+
+
 def test_codes_within_the_count_resolution_are_all_candidates():
     # code 10 sits 3 MHz above 4.0 GHz and code 11 11 MHz below, 8 MHz further: code 10 alone
     lines = drift.lines_of(line_log(shift_hz=3e6))
@@ -87,6 +95,9 @@ def test_table_marks_a_missing_run(tmp_path):
     text = drift.table(tmp_path, run="a test")
     assert "| tt | tt_cold | tt_hot | 10 | 0.983 | 32.5 | yes |" in text
     assert "| ss | ss_cold | ss | no value | no value | no value | not run |" in text
+    write(tmp_path, "ff", line_log())
+    write(tmp_path, "ff_hot", line_log(shift_hz=-50e6))
+    assert "| ff | ff | ff_hot | 10 | 1.183 | 2.5 | no |" in drift.table(tmp_path, run="a test")
     assert "The exit codes of the runs were not recorded." in text
     with pytest.raises(drift.DriftError):
         drift.table(tmp_path / "nothing")
