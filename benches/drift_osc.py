@@ -16,9 +16,10 @@ from pllbench import oscillator, spice  # noqa: E402
 
 VINT = (0.50, 0.85, 1.20)
 # Codes lie about 10 MHz apart near 4.0 GHz, and the band moves by under two
-# codes between the temperature ends. drift.py fails when a kept code, or its
-# line at the other end, lies outside the codes run here.
-SPAN = 6
+# codes between the temperature ends, so the codes that either end of a pair
+# can keep lie within three of each end's own search. drift.py fails when a
+# kept code, or its line at the other end, lies outside the codes run here.
+SPAN = 3
 
 
 def main():
