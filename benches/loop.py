@@ -6,8 +6,12 @@
 import argparse
 import cmath
 import concurrent.futures
+import contextlib
+import heapq
+import itertools
 import math
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -92,20 +96,66 @@ def run_model(corner, folder):
 # Loop bench
 # ------------------------------------------------------------------------------
 
+class Slots:
+    """A fixed number of ngspice processes, handed out by priority, then in order of asking."""
+
+    def __init__(self, count):
+        self.free = count
+        self.waiting = []
+        self.tickets = itertools.count()
+        self.condition = threading.Condition()
+
+    @contextlib.contextmanager
+    def held(self, priority):
+        ticket = (priority, next(self.tickets))
+        with self.condition:
+            heapq.heappush(self.waiting, ticket)
+            self.condition.wait_for(lambda: self.free > 0 and self.waiting[0] == ticket)
+            heapq.heappop(self.waiting)
+            self.free -= 1
+            self.condition.notify_all()
+        try:
+            yield
+        finally:
+            with self.condition:
+                self.free += 1
+                self.condition.notify_all()
+
+
+# The ten transistor cycles are the longest chain, so their runs go first,
+# then the settling run, then the step runs that start from its lock.
+TEN_FIRST, SETTLE_NEXT, STEPS_LAST = 0, 1, 2
+
+
 def lock_setup(corner, folder, code, surface, vint, found):
     """Tuning-node loads from the model's block runs, and the converter rail current."""
     rail = oscillator.rail_current(corner, folder / "rail", code, vint, oscillator.V_P0)
     return closedloop.Setup(surface, found["loads"], rail)
 
 
-def settle_and_steps(corner, folder, setup):
-    """The settling run, then both step runs from the lock it reached."""
-    data, errors, mean, spread, cycles = closedloop.settle(corner, folder / "settle", setup)
-    tail = data["time"] >= data["time"][-1] - closedloop.LAST * closedloop.PERIOD
-    vint = float(np.mean(data["v(vint)"][tail]))
-    phase = closedloop.phase_step(corner, folder / "phase", setup, vint, mean)
-    frequency = closedloop.frequency_step(corner, folder / "frequency", setup, vint, mean)
-    return data, errors, mean, spread, cycles, phase, frequency
+def loop_runs(corner, folder, setup, ten):
+    """Settling, both steps and the ten cycles, each task holding one ngspice process at a time."""
+    slots = Slots(1 + spice.WORKERS)
+
+    def held(priority, function, *arguments):
+        with slots.held(priority):
+            return function(*arguments)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=6) as pool:
+        tuned = pool.submit(held, TEN_FIRST, ten.tune)
+        settled = pool.submit(held, SETTLE_NEXT, closedloop.settle, corner, folder / "settle", setup)
+
+        tuned.result()
+        closed = {name: pool.submit(held, TEN_FIRST, ten.closed, name) for name in ten.cases()}
+
+        data, errors, mean, spread, cycles = settled.result()
+        tail = data["time"] >= data["time"][-1] - closedloop.LAST * closedloop.PERIOD
+        vint = float(np.mean(data["v(vint)"][tail]))
+        steps = [pool.submit(held, STEPS_LAST, function, corner, folder / name, setup, vint, mean)
+                 for name, function in (("phase", closedloop.phase_step), ("frequency", closedloop.frequency_step))]
+
+        settle = (data, errors, mean, spread, cycles)
+        return settle, [step.result() for step in steps], ten.figures({name: run.result() for name, run in closed.items()})
 
 
 def model_steps(p, cycles, tuning):
@@ -125,15 +175,12 @@ def run_loop(corner, folder):
     found = loopmodel.measured(corner, folder)
     p, code, vint = found["parameters"], found["code"], found["vint"]
     print_constants(found)
+    tuning = loopmodel.tuning_at(found["surface"], vint)
     setup = lock_setup(corner, folder, code, found["surface"], vint, found["found"])
     print(f"rail_current_ma = {setup.rail_current * 1e3:.3f}")
 
-    # the behavioural loop runs and the transistor cycles are independent
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        looped = pool.submit(settle_and_steps, corner, folder, setup)
-        transistor = pool.submit(tencycles.run, corner, folder / "ten", code, vint)
-        data, errors, mean, spread, cycles, phase, frequency = looped.result()
-        ten = transistor.result()
+    ten = tencycles.Runs(corner, folder / "ten", code, vint, tuning.ki_hz_per_v)
+    (data, errors, mean, spread, cycles), (phase, frequency), transistor = loop_runs(corner, folder, setup, ten)
 
     # settling
     print(f"settle_cycles = {cycles}")
@@ -151,7 +198,6 @@ def run_loop(corner, folder):
     print(f"spur_dbc = {measure.spur_dbc(ripple, closedloop.REFERENCE):.1f}")
 
     # step runs against the model, each from its own lock error
-    tuning = loopmodel.tuning_at(found["surface"], vint)
     print(f"step_kp_mhz_per_v = {tuning.kp_hz_per_v / 1e6:.2f}")
     print(f"step_ki_mhz_per_v = {tuning.ki_hz_per_v / 1e6:.2f}")
     expected = model_steps(p, closedloop.STEP_CYCLES, tuning)
@@ -162,10 +208,10 @@ def run_loop(corner, folder):
         print(f"{name}_step_peak_error_ps = {peak * 1e12:.1f}")
         print(f"{name}_step_error_pct = {model.agreement_pct(predicted, response):.2f}")
 
-    # ten transistor cycles
-    print(f"start_vint_v = {vint:.4f}")
-    for line in tencycles.report(ten):
+    # ten transistor cycles, started in lock
+    for line in tencycles.report(transistor):
         print(line)
+    tencycles.check_start(tencycles.worst_start(transistor))
 
 
 def main():

@@ -69,10 +69,11 @@ The table below holds the findings of the first review of the plan.
      - An unloaded oscillator bench misses about 50 MHz of divider pull, so the ten-cycle run would
        start about 100 ps a cycle off lock and could read the wrong correction sign.
      - high
-     - ``osc`` is loaded by the divider and its six converters, with vp points around vref, and vint
-       for the ten cycles is solved on the loaded oscillator.
+     - ``osc`` is loaded by the divider and its six converters, with vp points around vref. vint for
+       the ten cycles is solved on the loaded oscillator, then corrected on the top-level deck that
+       the ten cycles run, from that deck's own frequency error and the local Ki.
      - ``osc`` prints ``load_pull_mhz`` against the same code unloaded, and ``loop`` prints
-       ``start_error_mhz``, which must stay under 5 MHz.
+       ``start_error_mhz`` and fails when it exceeds 5 MHz at any corner.
    * - R6
      - Calibrated cold at high supply and run hot at low supply, drift, search residue and pushing
        need more than the tuning window, and lock is lost.

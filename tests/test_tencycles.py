@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -114,6 +115,11 @@ def case(sign, start, ratio=32):
             "start": start, "ratio": ratio, "counts": [ratio] * 10, "power": 0.0267}
 
 
+def found_of(late, early, natural=250 * PS):
+    return {"natural": natural, "vint": 0.7756, "probes": [(0.85, 6.7e6), (0.7756, 0.2e6)],
+            "late": late, "early": early}
+
+
 def figures(lines):
     found = {}
     for line in lines:
@@ -125,7 +131,7 @@ def figures(lines):
 
 def test_report_needs_both_cases_for_the_sign():
     for late, early, both in ((1, 1, 1), (1, -1, -1), (-1, 1, -1), (-1, -1, -1)):
-        found = figures(tencycles.report({"natural": 250 * PS, "late": case(late, 1e6), "early": case(early, 1e6)}))
+        found = figures(tencycles.report(found_of(case(late, 1e6), case(early, 1e6))))
         assert found["correction_sign"] == both
         assert found["correction_sign_late"] == late
         assert found["correction_sign_early"] == early
@@ -133,12 +139,102 @@ def test_report_needs_both_cases_for_the_sign():
 
 def test_report_keeps_sign_of_start_error_and_worst_count():
     for late, early in ((-2.25e6, 1.0e6), (1.0e6, -2.25e6)):
-        found = figures(tencycles.report({"natural": 250 * PS, "late": case(1, late, 33), "early": case(1, early, 31)}))
+        found = figures(tencycles.report(found_of(case(1, late, 33), case(1, early, 31))))
         assert found["start_error_mhz"] == pytest.approx(-2.25)
-    found = figures(tencycles.report({"natural": 250 * PS, "late": case(1, 0.0, 32), "early": case(1, 0.0, 30)}))
+    found = figures(tencycles.report(found_of(case(1, 0.0, 32), case(1, 0.0, 30))))
     assert found["divide_ratio"] == 30
     assert found["release_error_ps"] == pytest.approx(250.0)
     assert found["power_mw"] == pytest.approx(26.7)
+    assert found["fit_start_error_mhz"] == pytest.approx(6.7)
+    assert found["start_vint_v"] == pytest.approx(0.7756)
+
+
+# ------------------------------------------------------------------------------
+# Start in lock
+# ------------------------------------------------------------------------------
+
+TARGET = 4.0e9
+
+
+def test_correction_moves_vint_against_the_error():
+    assert tencycles.corrected_vint(0.85, 6.7e6, 90e6) == pytest.approx(0.85 - 6.7 / 90, abs=1e-12)
+    assert tencycles.corrected_vint(0.85, -4.5e6, 90e6) == pytest.approx(0.90, abs=1e-12)
+
+
+@pytest.mark.parametrize("vint, error, ki", [(0.85, 6.7e6, 0.0), (0.85, 6.7e6, -90e6), (0.85, math.nan, 90e6),
+                                             (math.nan, 6.7e6, 90e6), (0.85, 6.7e6, math.inf)])
+def test_correction_rejects_bad_input(vint, error, ki):
+    with pytest.raises(MeasureError):
+        tencycles.corrected_vint(vint, error, ki)
+
+
+def test_start_error_reads_the_warm_cycles():
+    release = closedloop.FIRST_EDGE + tencycles.RELEASE_EDGE * closedloop.PERIOD
+    time = np.arange(0.0, release + 1e-12, 1e-12)
+    # 20 MHz off before WARM, 6.7 MHz off over the window that counts
+    frequency = np.where(time < tencycles.WARM, TARGET + 20e6, TARGET + 6.7e6)
+    phase = 2 * math.pi * np.cumsum(frequency) * 1e-12
+    data = {"time": time, "dd": np.sin(phase)}
+    assert tencycles.start_error(data, release) == pytest.approx(6.7e6, abs=0.1e6)
+    data["dd"] = np.sin(2 * math.pi * (TARGET - 3e6) * time)
+    assert tencycles.start_error(data, release) == pytest.approx(-3e6, abs=0.1e6)
+    with pytest.raises(MeasureError):
+        tencycles.start_error({"time": time, "dd": np.zeros_like(time)}, release)
+
+
+def test_start_limit():
+    assert tencycles.check_start(4.9e6) == 4.9e6
+    assert tencycles.check_start(-4.9e6) == -4.9e6
+    for error in (5.1e6, -5.1e6, math.nan):
+        with pytest.raises(MeasureError):
+            tencycles.check_start(error)
+
+
+def test_worst_start_in_both_orders():
+    for late, early in ((-6.0e6, 2.0e6), (2.0e6, -6.0e6)):
+        assert tencycles.worst_start({"late": case(1, late), "early": case(1, early)}) == -6.0e6
+
+
+class Deck:
+    """The top deck's start error as a straight line of vint, with the probes it was asked for."""
+
+    def __init__(self, offset, ki):
+        self.offset, self.ki, self.asked = offset, ki, []
+
+    def probe(self, vint, full):
+        self.asked.append((vint, full))
+        return self.offset + self.ki * (vint - 0.85), (250 * PS if full else None)
+
+
+def tuned_runs(monkeypatch, offset, deck_ki, fit_ki):
+    monkeypatch.setattr(tencycles, "clkbuf_file", lambda folder, root: Path(folder) / "clkbuf_16.spice")
+    monkeypatch.setenv("PDK_ROOT", "nokit")
+    runs = tencycles.Runs(None, "ten", 12, 0.85, fit_ki)
+    deck = Deck(offset, deck_ki)
+    monkeypatch.setattr(runs, "probe", deck.probe)
+    return runs, deck
+
+
+def test_tune_takes_one_newton_step(monkeypatch):
+    runs, deck = tuned_runs(monkeypatch, 6.7e6, 90e6, 90e6)
+    assert runs.tune() == pytest.approx(0.85 - 6.7 / 90, abs=1e-9)
+    assert [full for _, full in deck.asked] == [False, True]
+    assert runs.natural == pytest.approx(250 * PS)
+    assert runs.cases() == pytest.approx({"late": 150 * PS, "early": 350 * PS})
+
+
+def test_tune_takes_a_second_step_when_ki_is_off(monkeypatch):
+    # a fit Ki a third above the deck's leaves a quarter of the error after the first step
+    runs, deck = tuned_runs(monkeypatch, -10e6, 90e6, 120e6)
+    vint = runs.tune()
+    assert [full for _, full in deck.asked] == [False, True, True]
+    assert abs(deck.probe(vint, True)[0]) < tencycles.START_AIM
+
+
+def test_tune_keeps_a_start_already_in_lock(monkeypatch):
+    runs, deck = tuned_runs(monkeypatch, 0.4e6, 90e6, 90e6)
+    assert runs.tune() == 0.85
+    assert deck.asked == [(0.85, False), (0.85, True)]
 
 
 def test_the_top_deck_takes_klu(tmp_path):

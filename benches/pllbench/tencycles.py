@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import concurrent.futures
+import math
 import os
 from pathlib import Path
 
@@ -32,6 +33,16 @@ RELEASE_EDGE = 1
 TEN_CYCLES = 10
 START_ERROR = 100e-12
 PROBE_TAIL = 1e-9
+
+# The oscillator in pll_top runs several MHz from the loaded oscillator of
+# the fit (6.7 MHz at tt, 10.1 MHz at ff), so vint is corrected on this deck
+# itself. A probe that stops at release reads the start error, a Newton step
+# with the fit's local Ki moves vint, and a full probe at the new vint reads
+# the error again and the natural first comparison. A further step is taken
+# only past START_AIM, and the bench fails past START_LIMIT.
+START_LIMIT = 5e6
+START_AIM = 1e6
+CORRECTIONS = 2
 
 # The closed runs stop 1 ns after the eleventh reference period. The
 # eleventh fb edge, which ends the tenth count, came at most 351 ps after
@@ -228,57 +239,131 @@ def correction(time, vp, vint, ref_edge, fb_edge, floors=(VP_FLOOR, VINT_FLOOR))
 
 
 # ==============================================================================
-# Runs
+# Start in lock
 # ==============================================================================
 
-def run(corner, folder, code, vint):
-    """A short open-loop probe, then the late and early closed runs side by side."""
-    folder = Path(folder)
-    clkbuf = clkbuf_file(folder, os.environ["PDK_ROOT"])
-    release = FIRST_EDGE + RELEASE_EDGE * PERIOD
-    stop = release + (TEN_CYCLES + 1) * PERIOD + CLOSED_TAIL
-    before = [FIRST_EDGE + index * PERIOD for index in range(RELEASE_EDGE + 1)]
+def corrected_vint(vint, error, ki):
+    """vint less one Newton step, the start error over the local Ki."""
+    if not (math.isfinite(vint) and math.isfinite(error)):
+        raise measure.MeasureError("the start error or vint is not a number")
+    if not (math.isfinite(ki) and ki > 0):
+        raise measure.MeasureError(f"Ki of {ki!r} Hz/V gives no correction")
+    return vint - error / ki
 
-    def edges(shift):
-        return before + [release + shift + index * PERIOD for index in range(1, TEN_CYCLES + 3)]
 
-    probe = run_top(top_deck(corner, "ten cycles, open-loop probe", code, vint, edges(0.0), release,
-                             release + PERIOD + PROBE_TAIL, clkbuf, hold=True), folder / "probe")
-    first = feedback_edges(probe, release)
-    if first.size == 0:
-        raise measure.MeasureError("no feedback edge one period after release")
-    natural = float(comparisons(reference_edges(probe, corner.vdd, release), first, 1)[0])
+def start_error(data, release):
+    """The oscillator's frequency less the target over the cycles from WARM to release."""
+    return measure.frequency(data["time"], data["dd"], 0.0, start=WARM, stop=release) - oscillator.TARGET
 
-    cases = {"late": natural - START_ERROR, "early": natural + START_ERROR}
-    jobs = {name: top_deck(corner, f"ten cycles, {name}", code, vint, edges(shift), release, stop, clkbuf)
-            for name, shift in cases.items()}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=spice.WORKERS) as pool:
-        futures = {name: pool.submit(run_top, text, folder / name) for name, text in jobs.items()}
-        closed = {name: future.result() for name, future in futures.items()}
 
-    found = {"natural": natural}
-    for name in cases:
-        data = closed[name]
-        ref = reference_edges(data, corner.vdd, release)
-        fb = feedback_edges(data, release)
-        errors = comparisons(ref, fb, TEN_CYCLES)
-        sign, steps = correction(data["time"], data["v(vp)"], data["v(vint)"], ref[0], ref[0] + errors[0])
-        oscillator_edges = measure.crossings(data["time"], data["dd"], 0.0, "rise")
-        ratio, counts = counted_ratio(oscillator_edges, fb)
-        window = (data["time"] >= ref[0]) & (data["time"] <= ref[TEN_CYCLES - 1])
-        power = -average(data["time"][window], data["i(vdd)"][window]) * corner.vdd
-        start = measure.frequency(data["time"], data["dd"], 0.0, start=WARM, stop=release) - oscillator.TARGET
-        found[name] = {"errors": errors, "sign": sign, "steps": steps, "start": start,
-                       "ratio": ratio, "counts": counts, "power": power, "data": data}
-    return found
+def check_start(error, limit=START_LIMIT):
+    """Raise when the ten cycles began further than limit from the target frequency."""
+    if not math.isfinite(error):
+        raise measure.MeasureError("the start error is not a number")
+    if abs(error) > limit:
+        raise measure.MeasureError(f"the ten cycles began {error / 1e6:+.3f} MHz off, "
+                                   f"past the {limit / 1e6:.0f} MHz allowed")
+    return error
+
+
+class Runs:
+    """The ten-cycle runs of one corner, in the order that the loop bench schedules them."""
+
+    def __init__(self, corner, folder, code, vint, ki):
+        self.corner, self.folder, self.code = corner, Path(folder), code
+        self.fit_vint, self.ki = float(vint), float(ki)
+        self.release = FIRST_EDGE + RELEASE_EDGE * PERIOD
+        self.stop = self.release + (TEN_CYCLES + 1) * PERIOD + CLOSED_TAIL
+        self.clkbuf = clkbuf_file(self.folder, os.environ["PDK_ROOT"])
+        self.vint = self.natural = None
+        self.probes = []
+
+    def edges(self, shift):
+        before = [FIRST_EDGE + index * PERIOD for index in range(RELEASE_EDGE + 1)]
+        return before + [self.release + shift + index * PERIOD for index in range(1, TEN_CYCLES + 3)]
+
+    def probe(self, vint, full):
+        """Open-loop run at vint; the start error, and the natural first comparison when full."""
+        number = len(self.probes)
+        stop = self.release + PERIOD + PROBE_TAIL if full else self.release
+        text = top_deck(self.corner, f"ten cycles, open-loop probe {number}", self.code, vint, self.edges(0.0),
+                        self.release, stop, self.clkbuf, hold=True)
+        data = run_top(text, self.folder / f"probe_{number}")
+        error = start_error(data, self.release)
+        self.probes.append((vint, error))
+        if not full:
+            return error, None
+        first = feedback_edges(data, self.release)
+        if first.size == 0:
+            raise measure.MeasureError("no feedback edge one period after release")
+        natural = float(comparisons(reference_edges(data, self.corner.vdd, self.release), first, 1)[0])
+        return error, natural
+
+    def tune(self):
+        """Correct vint on this deck until the start error is within START_AIM."""
+        vint = self.fit_vint
+        error, natural = self.probe(vint, full=False)
+        for _ in range(CORRECTIONS):
+            if natural is not None and abs(error) <= START_AIM:
+                break
+            if abs(error) > START_AIM:
+                vint = corrected_vint(vint, error, self.ki)
+            error, natural = self.probe(vint, full=True)
+        self.vint, self.natural = vint, natural
+        return vint
+
+    def cases(self):
+        return {"late": self.natural - START_ERROR, "early": self.natural + START_ERROR}
+
+    def closed(self, name):
+        """One closed run of ten cycles, late or early, at the tuned vint."""
+        if self.vint is None:
+            raise measure.MeasureError("the closed runs need a tuned vint")
+        shift = self.cases()[name]
+        text = top_deck(self.corner, f"ten cycles, {name}", self.code, self.vint, self.edges(shift),
+                        self.release, self.stop, self.clkbuf)
+        return run_top(text, self.folder / name)
+
+    def figures(self, closed):
+        """The report's dictionary from the late and early runs."""
+        found = {"natural": self.natural, "vint": self.vint, "probes": list(self.probes)}
+        for name, data in closed.items():
+            found[name] = case_figures(data, self.corner.vdd, self.release)
+        return found
+
+
+def case_figures(data, vdd, release):
+    ref = reference_edges(data, vdd, release)
+    fb = feedback_edges(data, release)
+    errors = comparisons(ref, fb, TEN_CYCLES)
+    sign, steps = correction(data["time"], data["v(vp)"], data["v(vint)"], ref[0], ref[0] + errors[0])
+    oscillator_edges = measure.crossings(data["time"], data["dd"], 0.0, "rise")
+    ratio, counts = counted_ratio(oscillator_edges, fb)
+    window = (data["time"] >= ref[0]) & (data["time"] <= ref[TEN_CYCLES - 1])
+    power = -average(data["time"][window], data["i(vdd)"][window]) * vdd
+    return {"errors": errors, "sign": sign, "steps": steps, "start": start_error(data, release),
+            "ratio": ratio, "counts": counts, "power": power, "data": data}
+
+
+# ==============================================================================
+# Report
+# ==============================================================================
+
+def worst_start(found):
+    """The start error of the late or early run further from zero."""
+    return max((found["late"]["start"], found["early"]["start"]), key=abs)
 
 
 def report(found):
     """The figures of the ten cycles as name = value lines, and the cycle errors as notes."""
     late, early = found["late"], found["early"]
     ratio = max((late["ratio"], early["ratio"]), key=lambda count: abs(count - RATIO))
-    start = max((late["start"], early["start"]), key=abs)
-    lines = [
+    start = worst_start(found)
+    lines = [f"probe {index} vint {vint:.4f} V, start error mhz {error / 1e6:+.3f}"
+             for index, (vint, error) in enumerate(found["probes"])]
+    lines += [
+        f"fit_start_error_mhz = {found['probes'][0][1] / 1e6:+.3f}",
+        f"start_vint_v = {found['vint']:.4f}",
         f"start_error_mhz = {start / 1e6:+.3f}",
         f"release_error_ps = {found['natural'] * 1e12:.1f}",
         f"divide_ratio = {ratio}",
