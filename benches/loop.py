@@ -142,10 +142,12 @@ def loop_runs(corner, folder, setup, ten):
             return function(*arguments)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=6) as pool:
-        tuned = pool.submit(held, TEN_FIRST, ten.tune)
+        points = ten.first_points()
+        probes = [pool.submit(held, TEN_FIRST, ten.probe, vint, False, number) for number, vint in enumerate(points)]
         settled = pool.submit(held, SETTLE_NEXT, closedloop.settle, corner, folder / "settle", setup)
 
-        tuned.result()
+        first = [(vint, probe.result()[0]) for vint, probe in zip(points, probes)]
+        pool.submit(held, TEN_FIRST, ten.tune, first).result()
         closed = {name: pool.submit(held, TEN_FIRST, ten.closed, name) for name in ten.cases()}
 
         data, errors, mean, spread, cycles = settled.result()
@@ -179,7 +181,7 @@ def run_loop(corner, folder):
     setup = lock_setup(corner, folder, code, found["surface"], vint, found["found"])
     print(f"rail_current_ma = {setup.rail_current * 1e3:.3f}")
 
-    ten = tencycles.Runs(corner, folder / "ten", code, vint, tuning.ki_hz_per_v)
+    ten = tencycles.Runs(corner, folder / "ten", code, vint)
     (data, errors, mean, spread, cycles), (phase, frequency), transistor = loop_runs(corner, folder, setup, ten)
 
     # settling

@@ -201,40 +201,78 @@ class Deck:
     def __init__(self, offset, ki):
         self.offset, self.ki, self.asked = offset, ki, []
 
-    def probe(self, vint, full):
-        self.asked.append((vint, full))
+    def probe(self, vint, full, number):
+        self.asked.append((number, vint, full))
         return self.offset + self.ki * (vint - 0.85), (250 * PS if full else None)
 
 
-def tuned_runs(monkeypatch, offset, deck_ki, fit_ki):
+def tuned(monkeypatch, offset, ki, vint=0.85):
+    """Runs tuned against a Deck, the two short probes first, as the loop bench runs them."""
     monkeypatch.setattr(tencycles, "clkbuf_file", lambda folder, root: Path(folder) / "clkbuf_16.spice")
     monkeypatch.setenv("PDK_ROOT", "nokit")
-    runs = tencycles.Runs(None, "ten", 12, 0.85, fit_ki)
-    deck = Deck(offset, deck_ki)
+    runs = tencycles.Runs(None, "ten", 12, vint)
+    deck = Deck(offset, ki)
     monkeypatch.setattr(runs, "probe", deck.probe)
+    points = runs.first_points()
+    runs.tune([(point, runs.probe(point, False, number)[0]) for number, point in enumerate(points)])
     return runs, deck
 
 
-def test_tune_takes_one_newton_step(monkeypatch):
-    runs, deck = tuned_runs(monkeypatch, 6.7e6, 90e6, 90e6)
-    assert runs.tune() == pytest.approx(0.85 - 6.7 / 90, abs=1e-9)
-    assert [full for _, full in deck.asked] == [False, True]
+def test_first_points_step_toward_vmid(monkeypatch):
+    runs, _ = tuned(monkeypatch, 0.0, 135e6, vint=0.70)
+    assert runs.first_points() == pytest.approx([0.70, 0.74])
+    runs, _ = tuned(monkeypatch, 0.0, 135e6, vint=1.05)
+    assert runs.first_points() == pytest.approx([1.05, 1.01])
+
+
+def test_tune_takes_the_deck_slope(monkeypatch):
+    runs, deck = tuned(monkeypatch, -6.7e6, 135e6, vint=0.85)
+    assert [full for _, _, full in deck.asked] == [False, False, True]
+    assert runs.vint == pytest.approx(0.85 + 6.7 / 135, abs=1e-9)
+    assert abs(runs.probes[-1][1]) < 1.0
     assert runs.natural == pytest.approx(250 * PS)
     assert runs.cases() == pytest.approx({"late": 150 * PS, "early": 350 * PS})
+    # a fast start lowers vint
+    runs, _ = tuned(monkeypatch, 10.1e6, 135e6, vint=0.85)
+    assert runs.vint == pytest.approx(0.85 - 10.1 / 135, abs=1e-9)
 
 
-def test_tune_takes_a_second_step_when_ki_is_off(monkeypatch):
-    # a fit Ki a third above the deck's leaves a quarter of the error after the first step
-    runs, deck = tuned_runs(monkeypatch, -10e6, 90e6, 120e6)
-    vint = runs.tune()
-    assert [full for _, full in deck.asked] == [False, True, True]
-    assert abs(deck.probe(vint, True)[0]) < tencycles.START_AIM
+def test_tune_steps_again_on_a_curved_deck(monkeypatch):
+    # the first step lands 3.5 MHz past the target, the second within the aim
+    class Curved(Deck):
+        def probe(self, vint, full, number):
+            self.asked.append((number, vint, full))
+            return -10e6 + 80e6 * (vint - 0.85) + 800e6 * (vint - 0.85) ** 2, (250 * PS if full else None)
+
+    monkeypatch.setattr(tencycles, "clkbuf_file", lambda folder, root: Path(folder) / "clkbuf_16.spice")
+    monkeypatch.setenv("PDK_ROOT", "nokit")
+    runs = tencycles.Runs(None, "ten", 12, 0.85)
+    deck = Curved(0.0, 0.0)
+    monkeypatch.setattr(runs, "probe", deck.probe)
+    runs.tune([(point, runs.probe(point, False, number)[0]) for number, point in enumerate(runs.first_points())])
+    assert [number for number, _, _ in deck.asked] == [0, 1, 2, 3]
+    assert abs(runs.probes[-1][1]) < tencycles.START_AIM
+    assert len(runs.probes) == 4
 
 
 def test_tune_keeps_a_start_already_in_lock(monkeypatch):
-    runs, deck = tuned_runs(monkeypatch, 0.4e6, 90e6, 90e6)
-    assert runs.tune() == 0.85
-    assert deck.asked == [(0.85, False), (0.85, True)]
+    runs, deck = tuned(monkeypatch, 0.4e6, 135e6)
+    assert runs.vint == 0.85
+    assert deck.asked[-1] == (2, 0.85, True)
+
+
+def test_slope_of_two_probes():
+    assert tencycles.slope([(0.90, 4.0e6), (0.85, -2.75e6)]) == pytest.approx(135e6, rel=1e-9)
+    assert tencycles.slope([(0.85, -2.75e6), (0.90, 4.0e6)]) == pytest.approx(135e6, rel=1e-9)
+    with pytest.raises(MeasureError):
+        tencycles.slope([(0.85, -6.7e6), (0.85, -6.6e6)])
+
+
+def test_tune_fails_on_a_deck_that_does_not_tune(monkeypatch):
+    with pytest.raises(MeasureError):
+        tuned(monkeypatch, -6.7e6, -135e6)
+    with pytest.raises(MeasureError):
+        tuned(monkeypatch, -6.7e6, 0.0)
 
 
 def test_the_top_deck_takes_klu(tmp_path):

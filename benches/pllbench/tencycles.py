@@ -36,13 +36,16 @@ PROBE_TAIL = 1e-9
 
 # The oscillator in pll_top runs several MHz from the loaded oscillator of
 # the fit (6.7 MHz at tt, 10.1 MHz at ff), so vint is corrected on this deck
-# itself. A probe that stops at release reads the start error, a Newton step
-# with the fit's local Ki moves vint, and a full probe at the new vint reads
-# the error again and the natural first comparison. A further step is taken
-# only past START_AIM, and the bench fails past START_LIMIT.
+# itself. Two probes that stop at release, at the fit's vint and 40 mV
+# toward vmid, give the deck's own slope, and a Newton step moves vint. A
+# full probe at the new vint reads the error again and the natural first
+# comparison. A further step is taken only past START_AIM, and the bench
+# fails past START_LIMIT. At tt the deck's slope was about 135 MHz/V, where
+# the fit's local Ki was 82 MHz/V, so the fit's Ki is not used.
 START_LIMIT = 5e6
 START_AIM = 1e6
 CORRECTIONS = 2
+SLOPE_STEP = 0.04
 
 # The closed runs stop 1 ns after the eleventh reference period. The
 # eleventh fb edge, which ends the tenth count, came at most 351 ps after
@@ -251,6 +254,14 @@ def corrected_vint(vint, error, ki):
     return vint - error / ki
 
 
+def slope(points):
+    """The deck's own Ki, from two (vint, start error) points."""
+    (first_vint, first_error), (second_vint, second_error) = points
+    if first_vint == second_vint:
+        raise measure.MeasureError("two probes at one vint give no slope")
+    return (second_error - first_error) / (second_vint - first_vint)
+
+
 def start_error(data, release):
     """The oscillator's frequency less the target over the cycles from WARM to release."""
     return measure.frequency(data["time"], data["dd"], 0.0, start=WARM, stop=release) - oscillator.TARGET
@@ -269,9 +280,9 @@ def check_start(error, limit=START_LIMIT):
 class Runs:
     """The ten-cycle runs of one corner, in the order that the loop bench schedules them."""
 
-    def __init__(self, corner, folder, code, vint, ki):
+    def __init__(self, corner, folder, code, vint):
         self.corner, self.folder, self.code = corner, Path(folder), code
-        self.fit_vint, self.ki = float(vint), float(ki)
+        self.fit_vint = float(vint)
         self.release = FIRST_EDGE + RELEASE_EDGE * PERIOD
         self.stop = self.release + (TEN_CYCLES + 1) * PERIOD + CLOSED_TAIL
         self.clkbuf = clkbuf_file(self.folder, os.environ["PDK_ROOT"])
@@ -282,15 +293,18 @@ class Runs:
         before = [FIRST_EDGE + index * PERIOD for index in range(RELEASE_EDGE + 1)]
         return before + [self.release + shift + index * PERIOD for index in range(1, TEN_CYCLES + 3)]
 
-    def probe(self, vint, full):
+    def first_points(self):
+        """The fit's vint and a second point SLOPE_STEP toward vmid, for the deck's own slope."""
+        step = SLOPE_STEP if self.fit_vint <= oscillator.V_I0 else -SLOPE_STEP
+        return [self.fit_vint, self.fit_vint + step]
+
+    def probe(self, vint, full, number):
         """Open-loop run at vint; the start error, and the natural first comparison when full."""
-        number = len(self.probes)
         stop = self.release + PERIOD + PROBE_TAIL if full else self.release
         text = top_deck(self.corner, f"ten cycles, open-loop probe {number}", self.code, vint, self.edges(0.0),
                         self.release, stop, self.clkbuf, hold=True)
         data = run_top(text, self.folder / f"probe_{number}")
         error = start_error(data, self.release)
-        self.probes.append((vint, error))
         if not full:
             return error, None
         first = feedback_edges(data, self.release)
@@ -299,16 +313,19 @@ class Runs:
         natural = float(comparisons(reference_edges(data, self.corner.vdd, self.release), first, 1)[0])
         return error, natural
 
-    def tune(self):
-        """Correct vint on this deck until the start error is within START_AIM."""
-        vint = self.fit_vint
-        error, natural = self.probe(vint, full=False)
+    def tune(self, first):
+        """From the (vint, error) of the short probes, step vint until a full probe is within START_AIM."""
+        self.probes = list(first)
+        error = natural = None
         for _ in range(CORRECTIONS):
-            if natural is not None and abs(error) <= START_AIM:
-                break
+            nearest = sorted(self.probes, key=lambda point: abs(point[1]))
+            vint, error = nearest[0]
             if abs(error) > START_AIM:
-                vint = corrected_vint(vint, error, self.ki)
-            error, natural = self.probe(vint, full=True)
+                vint = corrected_vint(vint, error, slope(nearest[:2]))
+            error, natural = self.probe(vint, True, len(self.probes))
+            self.probes.append((vint, error))
+            if abs(error) <= START_AIM:
+                break
         self.vint, self.natural = vint, natural
         return vint
 
