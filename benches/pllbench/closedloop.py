@@ -23,13 +23,24 @@ FB_SHARP = 94
 
 FIRST_EDGE = 2e-9
 START_ERROR = 1e-9
-# A 100 ps ceiling left about 20 ps of numerical scatter on the edges, 20 ps leaves none.
+# A 100 ps ceiling left about 20 ps of numerical scatter on the edges. At tt
+# a 10 ps ceiling moved the settled error from -0.85 ps to -0.94 ps, within
+# the 0.06 ps to 0.20 ps by which its last two 16-cycle means still differ,
+# and left the spur at -65.0 dBc, at 1.7 times the CPU. Against a 10 ps run
+# the phase step's response moved by at most 0.22 ps (0.11 % of its peak) at
+# 20 ps and 0.36 ps at 40 ps, and the frequency step was not compared. 40 ps
+# took only 16 % off that run, because the reference and feedback edges set
+# most of the steps, so 20 ps is kept.
 SETTLE_STEP = 20e-12
 LAST = 16
 SETTLE_TOLERANCE = 2e-12
 
 # ngspice cannot carry a transient on from where it stopped, so a run that has
 # not settled is repeated from the start with more cycles, up to the cap.
+# The first run keeps 200 cycles. At tt the 2 ps test first passed at 112
+# cycles, where the mean error was -3.6 ps and the wander 1.1 ps, against
+# -0.85 ps and 0.06 ps at 200, so a shorter first run would move both rows
+# by more than their spread.
 SETTLE_CYCLES = 200
 SETTLE_MORE = 200
 SETTLE_CAP = 400
