@@ -2,7 +2,6 @@
 # tencycles.py : ten reference cycles of the loop on transistors
 # ------------------------------------------------------------------------------
 
-import concurrent.futures
 import math
 import os
 from pathlib import Path
