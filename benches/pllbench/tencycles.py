@@ -39,8 +39,8 @@ PROBE_TAIL = 1e-9
 # toward vmid, give the deck's own slope, and a Newton step moves vint. A
 # full probe at the new vint reads the error again and the natural first
 # comparison. A further step is taken only past START_AIM, and the bench
-# fails past START_LIMIT. At tt the deck's slope was about 135 MHz/V, where
-# the fit's local Ki was 82 MHz/V, so the fit's Ki is not used.
+# fails past START_LIMIT. At tt the deck's slope was 121 MHz/V to 131 MHz/V
+# where the fit's local Ki was 82 MHz/V, so the fit's Ki is not used.
 START_LIMIT = 5e6
 START_AIM = 1e6
 CORRECTIONS = 2

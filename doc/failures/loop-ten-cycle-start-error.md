@@ -6,7 +6,7 @@ The fit's oscillator and the top-level deck differ in more than the divider load
 
 - vp starts at its `.ic` of 0.90 V and falls to 0.875 V within 2 ns of the kick, then creeps back toward vref by about 0.8 mV a ns. This alone costs about 2.7 MHz at the Kp of 107 MHz/V.
 - vint falls 2 mV below its `.ic` as the varactors' coupled nodes take their share of charge.
-- The start error moves with vint by about 135 MHz/V on this deck, while the fit gives a local Ki of 82 MHz/V there and a full-swing Ki of 89 MHz/V. A Newton step with the full-swing Ki moved the error from -6.69 MHz to +3.20 MHz, and a second one to -1.93 MHz.
+- The start error moves with vint by 121 MHz/V to 131 MHz/V on this deck, while the fit gives a local Ki of 82 MHz/V there and a full-swing Ki of 89 MHz/V. A Newton step with the full-swing Ki moved the error from -6.69 MHz to +3.20 MHz, and a second one to -1.93 MHz.
 
 The rest of the offset was not traced to a single cause.
 
