@@ -25,19 +25,56 @@ XCP    vp    vss  sky130_fd_pr__cap_mim_m3_1 w=2    l=2      $ small bypass, the
 * Integral path
 * ==============================================================================
 
-* hold complement
-XMHP  hold_b hold   vdd  vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
-XMHN  hold_b hold   vss  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum logic
+* ------------------------------------------------------------------------------
+* Hold level shifter
+* ------------------------------------------------------------------------------
 
-* Hold switch. While held, out_i is clamped to vmid, so both terminals of the
-* switch stay inside the tuning window and both devices are off by at least 0.5 V
-* of gate drive, which keeps vint leakage under 200 pA at 125 C. At half
-* this width out_i swung about 0.17 V away from vint during each pulse, which
-* at the bottom of the window leaves the range where the pumps are matched, and
-* the static error at ss reached -29 ps at vint 0.5 V.
+* hold arrives from tspc_div16 at vdd_clk level (1.47 V at 1.71 V), which would
+* leave the hold PMOS only 0.28 V off at vint 1.20 V. It is shifted to vdd here.
+* The input inverter's PMOS sees at most 0.26 V of gate drive while hold is
+* high, so it is long to keep its leakage small.
+XMLIP hold_n  hold    vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, weakly on while hold is high
+XMLIN hold_n  hold    vss  vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overpowers XMLIP
+XMLN1 shift_b hold    vss  vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 3 times the latch PMOS
+XMLN2 shift   hold_n  vss  vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 3 times the latch PMOS
+XMLP1 shift_b shift   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, latch
+XMLP2 shift   shift_b vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, latch
+
+* hold_h drives XMTP and the follower switch, hold_b drives XMTN one inverter
+* later, as before the shift
+XMHHP hold_h  shift_b vdd  vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives XMTP
+XMHHN hold_h  shift_b vss  vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives XMTP
+XMHP  hold_b  hold_h  vdd  vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+XMHN  hold_b  hold_h  vss  vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum logic
+
+* ------------------------------------------------------------------------------
+* Hold switch
+* ------------------------------------------------------------------------------
+
+* With hold_h at vdd and hold_b at vss, both devices are off by at least 0.5 V
+* over the window (vint 0.50 V to 1.20 V at vdd 1.71 V). At half this width
+* out_i swung about 0.17 V away from vint during each pulse, which at the
+* bottom of the window leaves the range where the pumps are matched, and the
+* static error at ss reached -29 ps at vint 0.5 V.
 XMTN  out_i hold_b  vint vss sky130_fd_pr__nfet_01v8 w=8   l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ out_i must stay near vint while the pumps are on
-XMTP  out_i hold    vint vdd sky130_fd_pr__pfet_01v8 w=16  l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice XMTN, cancels channel charge
-XMCL  out_i hold    vmid vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp needs no speed
+XMTP  out_i hold_h  vint vdd sky130_fd_pr__pfet_01v8 w=16  l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice XMTN, cancels channel charge
+
+* ------------------------------------------------------------------------------
+* Standby follower
+* ------------------------------------------------------------------------------
+
+* out_i is held at a copy of vint while held, so the switch sees no drain to
+* source voltage in standby and closing it at wake shares no charge. The
+* follower runs all the time, so follow is already at vint when hold rises,
+* and it only reaches out_i through XMSN and XMSP.
+XMFA  fol_m   vint    fol_t vss sky130_fd_pr__nfet_01v8_lvt w=4    l=2   ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, works down to 0.4 V input
+XMFB  follow  follow  fol_t vss sky130_fd_pr__nfet_01v8_lvt w=4    l=2   ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMFA
+XMFT  fol_t   vref    vss   vss sky130_fd_pr__nfet_01v8     w=0.5  l=4   ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about 1 uA from vref, no bias port
+XMFP  fol_m   fol_m   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=2   ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
+XMFQ  follow  fol_m   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=2   ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
+XCF   follow  vss     sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF, dominant pole below the mirror pole
+XMSN  out_i   hold_h  follow vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ carries only leakage
+XMSP  out_i   hold_b  follow vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries only leakage
 
 * preset to vmid
 XMPR  vint  preset  vmid vss sky130_fd_pr__nfet_01v8 w=10  l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ settles 30 pF to 1 mV in about 0.15 us at tt
