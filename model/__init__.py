@@ -7,11 +7,13 @@ from .loop import bandwidth_mhz, crossover, filter_for, open_loop, phase_margin_
 from .noise import jitter, output_phase_noise
 from .parameters import ModelError, Parameters, load, save
 from .report import report
+from .timeline import WakeTimeline
+from .timeline import read as read_timeline
 from .ripple import ripple_pp_ps
 from .transient import Tuning, frequency_step, phase_step, relock, simulate, wake
 
 __all__ = [
-    "ModelError", "Parameters", "Tuning", "agreement_pct", "bandwidth_mhz", "crossover", "filter_for",
+    "ModelError", "Parameters", "Tuning", "WakeTimeline", "agreement_pct", "bandwidth_mhz", "crossover", "filter_for",
     "frequency_step", "jitter", "load", "open_loop", "output_phase_noise", "phase_margin_deg",
-    "phase_step", "relock", "report", "ripple_pp_ps", "save", "simulate", "spread", "wake",
+    "phase_step", "read_timeline", "relock", "report", "ripple_pp_ps", "save", "simulate", "spread", "wake",
 ]

@@ -26,7 +26,7 @@ PHASORS = (
 # Groups that only some figures need, so a set may leave them out
 NOISE = ("ip_noise_a_per_rthz", "ii_noise_a_per_rthz", "pump_flicker_corner_hz", "vp_noise_v_per_rthz",
          "vgate_noise_v_per_rthz", "oscillator_noise_dbc_per_hz", "detector_jitter_s", "output_jitter_s")
-STANDBY = ("hold_droop_v", "wake_early_s", "wake_late_s", "startup_s")
+STANDBY = ("hold_droop_v", "wake_early_s", "wake_late_s", "startup_s", "release_s")
 OPTIONAL = NOISE + PHASORS + STANDBY
 
 # Fields that must be strictly positive
@@ -94,6 +94,8 @@ class Parameters:
     wake_early_s:   float = None
     wake_late_s:    float = None
     startup_s:      float = None
+    # divider release after the wake request, from the logic's timeline
+    release_s:      float = None
 
     # ------------------------------------------------------------------------------
     # Frequency plan and ripple test
@@ -130,11 +132,13 @@ class Parameters:
                 raise ModelError(f"{name} must be positive")
         for name in ("loop_delay_s", "ip_noise_a_per_rthz", "ii_noise_a_per_rthz", "pump_flicker_corner_hz",
                      "vp_noise_v_per_rthz", "vgate_noise_v_per_rthz", "detector_jitter_s", "output_jitter_s",
-                     "startup_s"):
+                     "startup_s", "release_s"):
             if getattr(self, name) is not None and getattr(self, name) < 0:
                 raise ModelError(f"{name} must not be negative")
         if None not in (self.wake_early_s, self.wake_late_s) and self.wake_early_s > self.wake_late_s:
             raise ModelError("wake_early_s lies after wake_late_s")
+        if None not in (self.startup_s, self.release_s) and self.release_s < self.startup_s:
+            raise ModelError("the divider is released before the oscillator has started")
 
         if self.oscillator_noise_dbc_per_hz is None:
             return

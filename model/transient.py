@@ -212,15 +212,16 @@ def frequency_step(p, step=FREQUENCY_STEP, cycles=STEP_CYCLES, tuning=None):
 def wake(p, first_error_s, stop_s=RELOCK_STOP_S):
     """Wake request at t = 0 after the hold has drooped by hold_droop_v.
 
-    The request falls on a reference edge. The divider is released on the
-    first reference edge after the start-up time, and the first comparison is one reference period later, with the
-    given error. The detector and pumps are off until then, so vp sits at vref.
+    The divider is released at release_s, which the logic's timeline sets,
+    and the first comparison is one reference period later, with the given
+    error. The detector and pumps are off until then, so vp sits at vref.
     """
     p.standby()
     period = p.period_s
-    release = math.floor(p.startup_s / period + 1) * period
-    first = release + period
+    first = p.release_s + period
     count = int(math.floor((stop_s - first) / period)) + 1
+    if count < 1:
+        raise ModelError("the first comparison after wake falls after the end of the run")
     ref_edges = first + np.arange(count) * period
     return simulate(p, ref_edges, first_fb_s=first + first_error_s, u0=-p.hold_droop_v)
 

@@ -22,7 +22,7 @@ BASE = dict(
     detector_jitter_s=0.0, output_jitter_s=0.0,
     pushing_hz_per_v=0, vdd_clk_per_vdd=0, output_delay_s_per_v_clk=0, output_delay_s_per_v=0,
     feedback_delay_s_per_v_clk=0, divider_delay_s_per_v=0, vp_per_vdd=0,
-    hold_droop_v=0.0, wake_early_s=0.0, wake_late_s=0.0, startup_s=100e-9,
+    hold_droop_v=0.0, wake_early_s=0.0, wake_late_s=0.0, startup_s=40e-9, release_s=152e-9,
 )
 
 
@@ -228,6 +228,13 @@ def test_relock_takes_the_worse_first_error_in_either_order():
         assert swing == pytest.approx(only.vp_swing_v)
 
 
+def test_wake_compares_one_period_after_the_release():
+    assert model.wake(loop_with(), 0.0).edges_s[0] == pytest.approx(160e-9)
+    assert model.wake(loop_with(release_s=200e-9), 0.0).edges_s[0] == pytest.approx(208e-9)
+    with pytest.raises(ModelError):
+        loop_with(startup_s=160e-9, release_s=152e-9)
+
+
 def test_droop_leaves_the_oscillator_slow():
     trace = model.wake(loop_with(hold_droop_v=2e-3), 0.0)
     # 2 mV under vint0 with 90 MHz/V is 180 kHz slow, so fb comes late
@@ -379,7 +386,7 @@ def test_report_lines():
 
 def test_relock_needs_the_standby_figures():
     loop_only = {name: value for name, value in BASE.items()
-                 if name not in ("hold_droop_v", "wake_early_s", "wake_late_s", "startup_s")}
+                 if name not in ("hold_droop_v", "wake_early_s", "wake_late_s", "startup_s", "release_s")}
     p = Parameters(**loop_only)
     assert model.bandwidth_mhz(p) > 0
     with pytest.raises(ModelError):
