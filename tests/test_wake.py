@@ -77,10 +77,11 @@ def ramp(time, at, low, high, edge=50e-12):
     return np.clip((time - at) / edge, 0, 1) * (high - low) + low
 
 
-def wake_data(release, first, second, run_at, vp_step, vdd=1.8):
+def wake_data(release, first, second, run_at, vp_step, vdd=1.8, vint_step=0.0):
     """Reference edges at release and one and two periods on, fb edges late by
     first and second, run rising at run_at after release, vp stepping by vp_step
-    at the first comparison."""
+    at the first comparison, and vint by vint_step 0.2 ns after run rose, under
+    a 4 mV ripple at 4.0 GHz."""
     time = np.arange(0, release + 2 * PERIOD + 1e-9, 5e-12)
     ref = np.zeros_like(time)
     for edge in (release, release + PERIOD, release + 2 * PERIOD):
@@ -90,22 +91,37 @@ def wake_data(release, first, second, run_at, vp_step, vdd=1.8):
         fb -= ramp(time, edge + error - 4e-9, 0, 1.5) - ramp(time, edge + error, 0, 1.5)
     run = ramp(time, release + run_at, 0, 1.5)
     vp = 0.9 + ramp(time, release + PERIOD, 0, vp_step, edge=0.2e-9)
-    return {"time": time, "v(ref)": ref, "v(fb)": fb, "v(run)": run, "v(vp)": vp}
+    vint = 0.85 + ramp(time, release + run_at + 0.2e-9, 0, vint_step, edge=0.1e-9) + 2e-3 * np.sin(2 * np.pi * 4e9 * time)
+    return {"time": time, "v(ref)": ref, "v(fb)": fb, "v(run)": run, "v(vp)": vp, "v(vint)": vint}
 
 
 def test_wake_figures_known_answer():
     release = 6e-9
-    errors, swing, run = wake.wake_figures(wake_data(release, 180 * PS, 150 * PS, 4.2e-9, 0.3), 1.8, release)
+    data = wake_data(release, 180 * PS, 150 * PS, 4.2e-9, 0.3, vint_step=1.5e-3)
+    errors, swing, run, step = wake.wake_figures(data, 1.8, release)
     assert errors == pytest.approx([180 * PS, 150 * PS], abs=0.5 * PS)
     assert swing == pytest.approx(0.3, abs=1e-6)
     assert run == pytest.approx(4.2e-9 + 25e-12, abs=1 * PS)
+    assert step == pytest.approx(1.5e-3, abs=0.05e-3)
 
 
 def test_wake_figures_early_edge_and_falling_vp():
     release = 6.1e-9
-    errors, swing, _ = wake.wake_figures(wake_data(release, -230 * PS, -120 * PS, 4.2e-9, -0.4), 1.8, release)
+    data = wake_data(release, -230 * PS, -120 * PS, 4.2e-9, -0.4, vint_step=-0.7e-3)
+    errors, swing, _, step = wake.wake_figures(data, 1.8, release)
     assert errors == pytest.approx([-230 * PS, -120 * PS], abs=0.5 * PS)
     assert swing == pytest.approx(0.4, abs=1e-6)
+    assert step == pytest.approx(-0.7e-3, abs=0.05e-3)
+
+
+def test_hold_step_needs_both_windows():
+    time = np.linspace(0, 10e-9, 2001)
+    vint = np.full_like(time, 0.85)
+    assert wake.hold_step(time, vint, 5e-9) == pytest.approx(0.0, abs=1e-12)
+    with pytest.raises(MeasureError):
+        wake.hold_step(time, vint, 0.5e-9)
+    with pytest.raises(MeasureError):
+        wake.hold_step(time, vint, 9e-9)
 
 
 def test_wake_figures_run_outside_its_window_fails():
@@ -129,11 +145,97 @@ def test_extremes_bound_the_sawtooth_in_either_order():
         wake.extremes([-260 * PS, 250 * PS])
 
 
-def test_phases_cover_one_clock_period():
-    offsets = wake.phases(4)
-    assert offsets == pytest.approx([index * 125 * PS for index in range(4)])
+# ------------------------------------------------------------------------------
+# Phase search
+# ------------------------------------------------------------------------------
+
+def sawtooth(wrap, top):
+    """First error that falls one ps per ps of phase and jumps up to top at wrap."""
+    def error(phase):
+        return top - ((phase - wrap) % (500 * PS))
+    return error
+
+
+def test_wraps_between_a_fall_and_a_jump():
+    assert wake.wraps_between((0.0, 100 * PS), (250 * PS, -150 * PS)) == 0
+    assert wake.wraps_between((0.0, -100 * PS), (250 * PS, 150 * PS)) == 1
     with pytest.raises(MeasureError):
-        wake.phases(0)
+        wake.wraps_between((0.0, 100 * PS), (250 * PS, 100 * PS))
+    with pytest.raises(MeasureError):
+        wake.wraps_between((250 * PS, 0.0), (0.0, 0.0))
+
+
+def test_bracket_finds_the_wrap_in_either_half():
+    for wrap in (130 * PS, 370 * PS):
+        error = sawtooth(wrap, 280 * PS)
+        samples = {phase: error(phase) for phase in (0.0, 250 * PS)}
+        before, after = wake.bracket(samples)
+        assert before[0] < wrap < after[0]
+        assert after[0] - before[0] == pytest.approx(250 * PS)
+        assert wake.bracket(dict(reversed(list(samples.items())))) == (before, after)
+
+
+def test_bracket_of_garbled_samples_fails():
+    with pytest.raises(MeasureError):
+        wake.bracket({0.0: 100 * PS})
+    with pytest.raises(MeasureError):
+        wake.bracket({0.0: 100 * PS, 250 * PS: math.nan})
+    with pytest.raises(MeasureError):
+        wake.bracket({0.0: 100 * PS, 600 * PS: -150 * PS})
+    with pytest.raises(MeasureError):
+        wake.bracket({0.0: 100 * PS, 250 * PS: 100 * PS})
+
+
+def run_counter(error):
+    calls = []
+
+    def run_phases(phases):
+        calls.append(list(phases))
+        return [error(phase) for phase in phases]
+    return run_phases, calls
+
+
+def test_search_shows_a_met_budget_tightly():
+    # worst errors +260 and -240 ps, wrap at 310 ps
+    run_phases, calls = run_counter(sawtooth(310 * PS, 260 * PS))
+    samples, (before, after), outcome = wake.search(run_phases)
+    early, late = wake.extremes(list(samples.values()))
+    assert outcome == "met"
+    assert calls[0] == [0.0, 250 * PS] and all(len(call) == 1 for call in calls[1:])
+    assert before[0] < 310 * PS < after[0]
+    assert -240 * PS - (after[0] - before[0]) <= early <= -240 * PS
+    assert 260 * PS <= late <= 260 * PS + (after[0] - before[0])
+
+
+def test_search_shows_a_miss_on_either_side():
+    # worst late +340 ps, then worst early -330 ps
+    run_phases, _ = run_counter(sawtooth(60 * PS, 340 * PS))
+    samples, _, outcome = wake.search(run_phases)
+    assert outcome == "missed"
+    assert max(samples.values()) > 300 * PS
+    run_phases, _ = run_counter(sawtooth(200 * PS, 170 * PS))
+    samples, _, outcome = wake.search(run_phases)
+    assert outcome == "missed"
+    assert min(samples.values()) < -300 * PS
+
+
+def test_search_stops_at_its_run_cap_when_undecided():
+    # worst late exactly at the budget, so no bracket decides it
+    run_phases, calls = run_counter(sawtooth(123 * PS, 300 * PS))
+    samples, (before, after), outcome = wake.search(run_phases, width=0.0, runs=6)
+    assert len(samples) == 6
+    assert outcome == "open"
+    assert after[0] - before[0] == pytest.approx(250 * PS / 16)
+
+
+def test_worst_keeps_sign_in_either_order():
+    assert wake.worst([0.4e-3, -1.2e-3, 0.9e-3]) == -1.2e-3
+    assert wake.worst([0.9e-3, -1.2e-3, 0.4e-3][::-1]) == -1.2e-3
+    assert wake.worst([-0.3e-3, 1.6e-3]) == 1.6e-3
+    with pytest.raises(MeasureError):
+        wake.worst([])
+    with pytest.raises(MeasureError):
+        wake.worst([1e-3, math.nan])
 
 
 def test_vp_swing_start_outside_fails():
@@ -169,4 +271,4 @@ def test_droop_window_and_garbled_input_fail():
 
 def test_hold_droop_missing_table_fails(tmp_path):
     with pytest.raises(Exception):
-        wake.hold_droop(tmp_path)
+        wake.hold_droop(tmp_path, 0.85)

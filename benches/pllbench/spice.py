@@ -18,6 +18,10 @@ import numpy as np
 # count on a shared machine, and the figures do not depend on it.
 WORKERS = int(os.environ.get("PLLBENCH_WORKERS", "3"))
 
+# Every ngspice process passes this gate, so that pools nested in a bench
+# never run more than WORKERS at once.
+_GATE = threading.BoundedSemaphore(max(WORKERS, 1))
+
 # Any of these in a log voids the run. Nothing is let pass, whatever the
 # stage of the run at which it was printed.
 FATAL = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
@@ -94,7 +98,7 @@ def execute(command, folder):
     The child is reaped with wait4, so its CPU time is its own even while
     other workers' runs end in the same process.
     """
-    with tempfile.TemporaryFile() as out, tempfile.TemporaryFile() as err:
+    with _GATE, tempfile.TemporaryFile() as out, tempfile.TemporaryFile() as err:
         process = subprocess.Popen(command, cwd=folder, stdout=out, stderr=err)
         try:
             _, status, usage = os.wait4(process.pid, 0)

@@ -20,9 +20,30 @@ from .closedloop import PERIOD
 RELEASE = 6e-9
 ARM = 1.5e-9
 TAIL = 1e-9
-PHASES = 4
 CLOCK_PERIOD = 0.5e-9
 COMPARISONS = 2
+
+# Phase search. The first error falls one ps per ps of reference delay and
+# jumps up by one 2.0 GHz period at a single phase, so the worst early and late
+# errors sit on either side of that jump. Two runs half a period apart show
+# which half holds it, and each further run halves the bracket.
+SEARCH_START = (0.0, CLOCK_PERIOD / 2)
+SEARCH_WIDTH = 16e-12
+SEARCH_RUNS = 6
+SLOPE_TOLERANCE = 100e-12
+FIRST_ERROR_BUDGET = 300e-12
+
+# Window ends for the droop and the wake, beside the lock point. The oscillator
+# runs off 4.0 GHz there, so those wakes stop before the first comparison and
+# give only the step of vint as hold opens.
+WINDOW_VINT = (0.50, 1.20)
+OPENING_STOP = 7e-9
+
+# vint across the closing of hold, each side a mean over four oscillator
+# cycles. The after window ends over 1 ns before the first pump pulse can
+# start, even for a first error of -300 ps.
+STEP_BEFORE = (-1.25e-9, -0.25e-9)
+STEP_AFTER = (1.5e-9, 2.5e-9)
 
 # Lock point search
 PROBE_CODES = (8, 24, 40, 56)
@@ -125,23 +146,17 @@ def lock_point(corner, folder):
 # Wake runs
 # ==============================================================================
 
-def phases(count=PHASES):
-    """Reference delays spread evenly over one 2.0 GHz period."""
-    if count < 1:
-        raise measure.MeasureError("at least one phase point is needed")
-    return [index * CLOCK_PERIOD / count for index in range(count)]
-
-
-def wake_deck(corner, code, vint, phase, clkbuf):
+def wake_deck(corner, code, vint, phase, clkbuf, comparisons=COMPARISONS):
     release = RELEASE + phase
-    stop = release + COMPARISONS * PERIOD + TAIL
-    edges = [release + index * PERIOD for index in range(COMPARISONS + 1)]
+    stop = release + comparisons * PERIOD + TAIL if comparisons else release + OPENING_STOP
+    edges = [release + index * PERIOD for index in range(comparisons + 1)]
     return tencycles.top_deck(corner, f"wake with the reference {phase * 1e12:.1f} ps late", code, vint,
                               edges, release, stop, clkbuf, arm=ARM)
 
 
 def wake_figures(data, vdd, release):
-    """First and second comparison errors, vp swing from release, and when run rose.
+    """First and second comparison errors, vp swing from release, when run rose,
+    and the step of vint as hold opened.
 
     run must rise on the falling reference edge after release, that is between
     half a period and one period after it.
@@ -151,11 +166,27 @@ def wake_figures(data, vdd, release):
     fb = tencycles.feedback_edges(data, release)
     errors = tencycles.comparisons(ref, fb, COMPARISONS)
     swing = vp_swing(time, data["v(vp)"], release)
-    run = measure.crossings(time, data["v(run)"], float(np.max(data["v(run)"])) / 2, "rise")
+    run = run_rise(data, release)
+    step = hold_step(time, data["v(vint)"], release + run)
+    return errors, swing, run, step
+
+
+def run_rise(data, release):
+    """When run rose after release, which must be on the falling reference edge after it."""
+    run = measure.crossings(data["time"], data["v(run)"], float(np.max(data["v(run)"])) / 2, "rise")
     run = run[run > release]
     if run.size == 0 or not (PERIOD / 2 < run[0] - release < PERIOD):
         raise measure.MeasureError("run did not rise on the falling reference edge after release")
-    return errors, swing, run[0] - release
+    return run[0] - release
+
+
+def hold_step(time, vint, run, before=STEP_BEFORE, after=STEP_AFTER):
+    """Mean of vint after run rose less its mean before, over the two windows about run."""
+    time, vint = waveform(time, vint)
+    if run + before[0] < time[0] or run + after[1] > time[-1]:
+        raise measure.MeasureError("the run does not span both windows about the opening of hold")
+    means = [tencycles.window_mean(time, vint, run + start, run + stop) for start, stop in (before, after)]
+    return means[1] - means[0]
 
 
 def waveform(time, value):
@@ -195,36 +226,128 @@ def extremes(first_errors, period=CLOCK_PERIOD):
     return float(np.max(values) - period), float(np.min(values) + period)
 
 
-def sweep(corner, folder, code, vint, count=PHASES, workers=spice.WORKERS, extra=()):
-    """Wake runs over one 2.0 GHz period of oscillator phase.
+def wraps_between(first, second, period=CLOCK_PERIOD, tolerance=SLOPE_TOLERANCE):
+    """1 if the error jumps by a period from the (phase, error) sample first to the later second, else 0.
 
-    extra holds further (name, deck) jobs that share the pool. They start
-    first, so that the longer of them overlaps the wake runs.
+    Without a jump the error falls by the phase step. A step that matches
+    neither case means the error does not follow the phase, and raises.
     """
+    (phase_a, error_a), (phase_b, error_b) = first, second
+    if not phase_b > phase_a:
+        raise measure.MeasureError("the second sample must lie at a later phase")
+    rise = error_b - error_a + (phase_b - phase_a)
+    for jumps in (0, 1):
+        if abs(rise - jumps * period) <= tolerance:
+            return jumps
+    raise measure.MeasureError(f"the first error moved by {(error_b - error_a) * 1e12:+.1f} ps over "
+                               f"{(phase_b - phase_a) * 1e12:.1f} ps of phase, neither a fall nor one wrap")
+
+
+def bracket(samples, period=CLOCK_PERIOD):
+    """The pair of neighbouring phases between which the error wraps, as ((phase, error), (phase, error)).
+
+    samples maps phases in [0, period) to first errors. The first sample is
+    taken again one period later, since the error repeats every period.
+    Exactly one neighbouring pair around the period must wrap.
+    """
+    points = sorted(samples.items())
+    if len(points) < 2 or not all(np.isfinite(value) for pair in points for value in pair):
+        raise measure.MeasureError("two or more (phase, first error) samples are needed, each a number")
+    if points[0][0] < 0 or points[-1][0] >= period:
+        raise measure.MeasureError("a sampled phase lies outside one period")
+    points.append((points[0][0] + period, points[0][1]))
+    found = [(first, second) for first, second in zip(points, points[1:]) if wraps_between(first, second, period)]
+    if len(found) != 1:
+        raise measure.MeasureError(f"the first error wraps {len(found)} times over the period, not once")
+    return found[0]
+
+
+def verdict(samples, early, late, budget=FIRST_ERROR_BUDGET):
+    """'missed' if a sampled first error lies outside the budget, 'met' if both bounds lie inside, else 'open'."""
+    if any(abs(error) > budget for error in samples.values()):
+        return "missed"
+    if -budget <= early and late <= budget:
+        return "met"
+    return "open"
+
+
+def search(run_phases, start=SEARCH_START, width=SEARCH_WIDTH, runs=SEARCH_RUNS, period=CLOCK_PERIOD,
+           budget=FIRST_ERROR_BUDGET):
+    """First errors sampled where they wrap, until the budget is decided or the bracket is width wide.
+
+    run_phases takes a list of phases and returns their first errors. The
+    two start phases run together, every later run alone at the middle of
+    the bracket, and the search stops after runs runs in all. Returns the
+    samples, the bracket and the verdict.
+    """
+    phases = list(start)
+    samples = dict(zip(phases, run_phases(phases)))
+    while True:
+        before, after = bracket(samples, period)
+        early, late = extremes(list(samples.values()), period)
+        outcome = verdict(samples, early, late, budget)
+        if outcome != "open" or after[0] - before[0] <= width or len(samples) >= runs:
+            return samples, (before, after), outcome
+        middle = ((before[0] + after[0]) / 2) % period
+        if middle in samples:
+            raise measure.MeasureError("the bracket cannot be halved further")
+        samples[middle] = run_phases([middle])[0]
+
+
+def worst(values):
+    """The value of largest magnitude, the first of equals."""
+    values = [float(value) for value in values]
+    if not values or not all(np.isfinite(values)):
+        raise measure.MeasureError("a worst needs one or more values, each a number")
+    return max(values, key=abs)
+
+
+def wake_runs(corner, folder, code, vint, phases, clkbuf):
+    """Wake runs at the given reference delays, side by side; returns their figures in order."""
     folder = Path(folder)
-    clkbuf = tencycles.clkbuf_file(folder, os.environ["PDK_ROOT"])
-    offsets = phases(count)
-    jobs = [(f"wake_{index}", wake_deck(corner, code, vint, phase, clkbuf)) for index, phase in enumerate(offsets)]
-    names = [name for name, _ in jobs]
-    jobs = list(extra) + jobs
-
-    def one(name, text):
-        spice.run(text, folder / name, "top")
-
-    pool = concurrent.futures.ThreadPoolExecutor(max_workers=workers)
-    try:
-        futures = [pool.submit(one, name, text) for name, text in jobs]
-        for future in futures:
+    jobs = [(run_name(vint, phase), wake_deck(corner, code, vint, phase, clkbuf)) for phase in phases]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(len(jobs), 1)) as pool:
+        for future in [pool.submit(spice.run, text, folder / name, "top") for name, text in jobs]:
             future.result()
-    finally:
-        pool.shutdown(wait=True, cancel_futures=True)
-
     points = []
-    for name, phase in zip(names, offsets):
+    for (name, _), phase in zip(jobs, phases):
         data = spice.table(folder / name / "top.txt", tencycles.COLUMNS)
-        errors, swing, run = wake_figures(data, corner.vdd, RELEASE + phase)
-        points.append({"phase": phase, "errors": errors, "swing": swing, "run": run})
+        errors, swing, run, step = wake_figures(data, corner.vdd, RELEASE + phase)
+        points.append({"vint": vint, "phase": phase, "errors": errors, "swing": swing, "run": run, "step": step})
     return points
+
+
+def run_name(vint, phase):
+    return f"wake_{vint * 1000:04.0f}mv_{phase * 1e12:05.1f}ps"
+
+
+def opening_runs(corner, folder, code, vints, clkbuf, phase=0.0):
+    """Short wake runs through the opening of hold at each vint; returns [(vint, step)]."""
+    folder = Path(folder)
+    jobs = [(f"opening_{vint * 1000:04.0f}mv", wake_deck(corner, code, vint, phase, clkbuf, comparisons=0))
+            for vint in vints]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(len(jobs), 1)) as pool:
+        for future in [pool.submit(spice.run, text, folder / name, "top") for name, text in jobs]:
+            future.result()
+    found = []
+    for (name, _), vint in zip(jobs, vints):
+        data = spice.table(folder / name / "top.txt", tencycles.COLUMNS)
+        release = RELEASE + phase
+        found.append((vint, hold_step(data["time"], data["v(vint)"], release + run_rise(data, release))))
+    return found
+
+
+def phase_search(corner, folder, code, vint, clkbuf):
+    """The wrap search at the lock point; returns its runs' figures in phase order, and the verdict."""
+    found = {}
+
+    def run_phases(phases):
+        points = wake_runs(corner, folder, code, vint, phases, clkbuf)
+        found.update({point["phase"]: point for point in points})
+        return [point["errors"][0] for point in points]
+
+    _, _, outcome = search(run_phases)
+    return [found[phase] for phase in sorted(found)], outcome
 
 
 # ==============================================================================
@@ -281,8 +404,12 @@ def droop(time, vint, start=HOLD_SETTLE, seconds=HOLD_SECONDS):
     return float(np.interp(start, time, vint) - np.interp(stop, time, vint))
 
 
-def hold_droop(folder):
-    data = spice.table(Path(folder) / "hold" / "hold.txt", ["time", "v(vint)", "v(run)"])
+def droop_name(vint):
+    return f"hold_{vint * 1000:04.0f}mv"
+
+
+def hold_droop(folder, vint):
+    data = spice.table(Path(folder) / droop_name(vint) / "hold.txt", ["time", "v(vint)", "v(run)"])
     if float(np.max(data["v(run)"])) > 0.1:
         raise measure.MeasureError("run rose during the hold")
     return droop(data["time"], data["v(vint)"])
