@@ -53,7 +53,7 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs) + 3) as pool:
         blocks = pool.submit(loopmodel.measured, corner, folder / "model", code=code, centre=frequency)
         others = [pool.submit(spice.run, text, runs / name, "top") for name, text in jobs]
-        ends = pool.submit(wake.opening_runs, corner, runs, code, wake.WINDOW_VINT, clkbuf)
+        ends = pool.submit(wake.hold_end_runs, corner, runs, code, wake.WINDOW_VINT, clkbuf)
         points, outcome = wake.phase_search(corner, runs, code, vint, clkbuf)
         window = ends.result()
         for future in others:
@@ -71,7 +71,7 @@ def main():
 
     # window ends
     for each, value in window:
-        print(f"vint step as hold opened at vint {each:.2f} V: {value * 1e3:+.3f} mV")
+        print(f"vint step at the end of hold at vint {each:.2f} V: {value * 1e3:+.3f} mV")
     step = wake.worst([point["step"] for point in points] + [value for _, value in window])
 
     # droop at each vint

@@ -37,7 +37,7 @@ FIRST_ERROR_BUDGET = 300e-12
 # runs off 4.0 GHz there, so those wakes stop before the first comparison and
 # give only the step of vint as hold opens.
 WINDOW_VINT = (0.50, 1.20)
-OPENING_STOP = 7e-9
+HOLD_END_STOP = 7e-9
 
 # vint across the closing of hold, each side a mean over four oscillator
 # cycles. The after window ends over 1 ns before the first pump pulse can
@@ -148,7 +148,7 @@ def lock_point(corner, folder):
 
 def wake_deck(corner, code, vint, phase, clkbuf, comparisons=COMPARISONS):
     release = RELEASE + phase
-    stop = release + comparisons * PERIOD + TAIL if comparisons else release + OPENING_STOP
+    stop = release + comparisons * PERIOD + TAIL if comparisons else release + HOLD_END_STOP
     edges = [release + index * PERIOD for index in range(comparisons + 1)]
     return tencycles.top_deck(corner, f"wake with the reference {phase * 1e12:.1f} ps late", code, vint,
                               edges, release, stop, clkbuf, arm=ARM)
@@ -156,7 +156,7 @@ def wake_deck(corner, code, vint, phase, clkbuf, comparisons=COMPARISONS):
 
 def wake_figures(data, vdd, release):
     """First and second comparison errors, vp swing from release, when run rose,
-    and the step of vint as hold opened.
+    and the step of vint at the end of hold.
 
     run must rise on the falling reference edge after release, that is between
     half a period and one period after it.
@@ -184,7 +184,7 @@ def hold_step(time, vint, run, before=STEP_BEFORE, after=STEP_AFTER):
     """Mean of vint after run rose less its mean before, over the two windows about run."""
     time, vint = waveform(time, vint)
     if run + before[0] < time[0] or run + after[1] > time[-1]:
-        raise measure.MeasureError("the run does not span both windows about the opening of hold")
+        raise measure.MeasureError("the run does not span both windows about the end of hold")
     means = [tencycles.window_mean(time, vint, run + start, run + stop) for start, stop in (before, after)]
     return means[1] - means[0]
 
@@ -321,10 +321,10 @@ def run_name(vint, phase):
     return f"wake_{vint * 1000:04.0f}mv_{phase * 1e12:05.1f}ps"
 
 
-def opening_runs(corner, folder, code, vints, clkbuf, phase=0.0):
-    """Short wake runs through the opening of hold at each vint; returns [(vint, step)]."""
+def hold_end_runs(corner, folder, code, vints, clkbuf, phase=0.0):
+    """Short wake runs through the end of hold at each vint; returns [(vint, step)]."""
     folder = Path(folder)
-    jobs = [(f"opening_{vint * 1000:04.0f}mv", wake_deck(corner, code, vint, phase, clkbuf, comparisons=0))
+    jobs = [(f"hold_end_{vint * 1000:04.0f}mv", wake_deck(corner, code, vint, phase, clkbuf, comparisons=0))
             for vint in vints]
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(len(jobs), 1)) as pool:
         for future in [pool.submit(spice.run, text, folder / name, "top") for name, text in jobs]:
