@@ -23,6 +23,11 @@ TAIL = 1e-9
 CLOCK_PERIOD = 0.5e-9
 COMPARISONS = 2
 
+# The wake decks keep the 5 ps step ceiling of the ten-cycle decks. At tt and
+# 125 C a 10 ps ceiling moved the first error by +21 ps and the second by
+# +29 ps, and a 10 ps ceiling with trtol=7 by +41 ps, so no run here is made
+# cheaper by a coarser step.
+
 # Phase search. The first error falls one ps per ps of reference delay and
 # jumps up by one 2.0 GHz period at a single phase, so the worst early and late
 # errors sit on either side of that jump. Two runs half a period apart show
@@ -35,11 +40,11 @@ FIRST_ERROR_BUDGET = 300e-12
 
 # Window ends for the droop and the wake, beside the lock point. The oscillator
 # runs off 4.0 GHz there, so those wakes stop before the first comparison and
-# give only the step of vint as hold opens.
+# give only the step of vint at the end of hold.
 WINDOW_VINT = (0.50, 1.20)
 HOLD_END_STOP = 7e-9
 
-# vint across the closing of hold, each side a mean over four oscillator
+# vint across the end of hold, each side a mean over four oscillator
 # cycles. The after window ends over 1 ns before the first pump pulse can
 # start, even for a first error of -300 ps.
 STEP_BEFORE = (-1.25e-9, -0.25e-9)
