@@ -24,9 +24,10 @@ CLOCK_PERIOD = 0.5e-9
 COMPARISONS = 2
 
 # The wake decks keep the 5 ps step ceiling of the ten-cycle decks. At tt and
-# 125 C a 10 ps ceiling moved the first error by +21 ps and the second by
-# +29 ps, and a 10 ps ceiling with trtol=7 by +41 ps, so no run here is made
-# cheaper by a coarser step.
+# 125 C, with vint held, a 10 ps ceiling moved the first error by +21 ps and a
+# 2.5 ps ceiling by -9 ps, about as trapezoidal warping of the tank frequency
+# predicts. The osc runs that solve vint share that warping at their own 5 ps
+# step, so the step is changed only together with theirs.
 
 # Phase search. The first error falls one ps per ps of reference delay and
 # jumps up by one 2.0 GHz period at a single phase, so the worst early and late
