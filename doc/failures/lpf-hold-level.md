@@ -10,3 +10,11 @@ A deck of `cp` and `lpf` alone at tt and 125 C, with hold driven at 0.866 vdd, g
 |---|---|---|---|
 | Droop in 50 us of standby | 1.446 mV | 1.463 mV | 1.524 mV |
 | Step of vint at the end of hold | +0.741 mV | +0.224 mV | -0.623 mV |
+
+At the other corners, `relock` at 125 C gave the worst figures below over vint 0.50 V, the lock point and 1.20 V.
+
+| Corner | Worst droop in 50 us | Worst step at the end of hold |
+|---|---|---|
+| ss | 1.364 mV (1.20 V) | +0.581 mV (0.50 V) |
+| ff | 1.713 mV (1.20 V) | +0.919 mV (0.50 V) |
+| ss_cold | 1.708 mV (1.20 V) | +0.744 mV (0.50 V) |
