@@ -135,7 +135,8 @@ def lock_setup(corner, folder, code, surface, vint, found):
 
 def loop_runs(corner, folder, setup, ten):
     """Settling, both steps and the ten cycles, each task holding one ngspice process at a time."""
-    slots = Slots(1 + spice.WORKERS)
+    # as many slots as spice's own gate lets through, so that priority decides
+    slots = Slots(spice.WORKERS)
 
     def held(priority, function, *arguments):
         with slots.held(priority):
