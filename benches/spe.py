@@ -3,6 +3,7 @@
 # spe.py : static phase error at three lock points, one sample
 # ------------------------------------------------------------------------------
 
+import argparse
 import sys
 import time
 from pathlib import Path
@@ -157,8 +158,40 @@ def lock_points(setup):
             for vint in LOCK_VINT]
 
 
-def lock_deck(corner, setup, points, options, guesses=None):
-    lines = closedloop.sweep_lines(corner, setup, points, options, guesses)
+# ------------------------------------------------------------------------------
+# Lock deck time step
+# ------------------------------------------------------------------------------
+
+LOCK_STEP = closedloop.SWEEP_STEP
+LOCK_TRTOL = closedloop.SWEEP_TRTOL
+
+
+class Stepping:
+    """Time-step ceiling (s) and trtol of the lock deck."""
+
+    def __init__(self, step=LOCK_STEP, trtol=LOCK_TRTOL):
+        if not (step > 0 and trtol > 0):
+            raise ValueError(f"step {step} and trtol {trtol} must both be positive")
+        self.step = step
+        self.trtol = trtol
+
+    @classmethod
+    def parse(cls, text):
+        """'STEP_PS:TRTOL', for example '40:7'."""
+        try:
+            step, trtol = text.split(":")
+            return cls(float(step) * 1e-12, float(trtol))
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"{text!r} is not STEP_PS:TRTOL") from None
+
+    @property
+    def tag(self):
+        return f"s{self.step * 1e12:g}t{self.trtol:g}".replace(".", "p")
+
+
+def lock_deck(corner, setup, points, options, guesses=None, stepping=None):
+    stepping = stepping or Stepping()
+    lines = closedloop.sweep_lines(corner, setup, points, options, guesses, stepping.step, stepping.trtol)
     return spice.deck(corner, "static error near lock at each vint point", "\n".join(lines))
 
 
@@ -177,16 +210,17 @@ def read_point(folder, point):
     return data
 
 
-def lock_runs(corner, setup, folder):
+def lock_runs(corner, setup, folder, stepping=None, guesses=None):
     """{vint: table data} of every lock point, and the mismatch marks of every run."""
     found, marks = {}, []
     pending = lock_points(setup)
-    guesses = guesses_of(corner, setup, pending, folder)
+    if guesses is None:
+        guesses = guesses_of(corner, setup, pending, folder)
 
     # The retry keeps the stepping without guesses, as a second way in.
     for name, options, start in (("lock", closedloop.LOCK_OPTIONS, guesses),
                                  ("lock_retry", closedloop.RETRY_OPTIONS, None)):
-        log = spice.run(lock_deck(corner, setup, pending, options, start), folder, name)
+        log = spice.run(lock_deck(corner, setup, pending, options, start, stepping), folder, name)
         marks.extend(closedloop.lock_marks(log, len(pending)))
         missed = []
         for point in pending:
@@ -201,17 +235,60 @@ def lock_runs(corner, setup, folder):
     raise measure.MeasureError(f"no run began at vint {', '.join(f'{point[0]:.2f} V' for point in pending)}")
 
 
-def main():
+def sample_errors(corner, runs, marks):
+    spread = closedloop.same_draw(marks)
+    print(f"# lock points share one mismatch draw, marks within {spread:.1e}")
+    return [closedloop.static_error(runs[vint], corner.vdd) for vint in LOCK_VINT]
+
+
+def largest_shift(errors, reference):
+    """The largest move of any lock point's error from the reference setting's, with its sign."""
+    if len(errors) != len(reference) or not errors:
+        raise measure.MeasureError(f"{len(errors)} errors against {len(reference)} reference errors")
+    return largest([error - base for error, base in zip(errors, reference)])
+
+
+# ------------------------------------------------------------------------------
+# Step convergence
+# ------------------------------------------------------------------------------
+
+def compare(corner, setup, folder, settings):
+    """Errors of one sample under each stepping, against the first, which is the tight run."""
+    points = lock_points(setup)
+    guesses = guesses_of(corner, setup, points, folder / "lock")
+    reference = None
+    for stepping in settings:
+        before = spice.cpu_seconds()
+        runs, marks = lock_runs(corner, setup, folder / f"lock_{stepping.tag}", stepping, guesses)
+        errors = sample_errors(corner, runs, marks)
+        for vint, error in zip(LOCK_VINT, errors):
+            print(f"error_{round(vint * 100):03d}_ps_{stepping.tag} = {error * 1e12:.3f}")
+        if reference is None:
+            reference = errors
+        else:
+            print(f"shift_ps_{stepping.tag} = {largest_shift(errors, reference) * 1e12:.3f}")
+        print(f"lock_cpu_s_{stepping.tag} = {spice.cpu_seconds() - before:.1f}")
+    spice.print_cpu()
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="static phase error of one sample")
+    parser.add_argument("--compare", nargs="+", type=Stepping.parse, metavar="STEP_PS:TRTOL",
+                        help="run the lock deck at each setting, the first being the tight reference")
+    arguments = parser.parse_args(argv)
+
     began = time.monotonic()
     corner = spice.Corner()
     folder = corner.folder / "spe"
 
     setup = oscillator_setup(corner, folder / "osc")
 
+    if arguments.compare:
+        compare(corner, setup, folder, arguments.compare)
+        return
+
     runs, marks = lock_runs(corner, setup, folder / "lock")
-    spread = closedloop.same_draw(marks)
-    print(f"# lock points share one mismatch draw, marks within {spread:.1e}")
-    errors = [closedloop.static_error(runs[vint], corner.vdd) for vint in LOCK_VINT]
+    errors = sample_errors(corner, runs, marks)
 
     print(f"kp_mhz_per_v = {setup.parameters['k_p'] / 1e6:.2f}")
     print(f"ki_mhz_per_v = {setup.parameters['k_i'] / 1e6:.2f}")

@@ -150,3 +150,52 @@ def test_largest_keeps_the_sign():
 
 def test_point_names():
     assert [spe.point_name(vint) for vint in spe.LOCK_VINT] == ["lock_050", "lock_085", "lock_120"]
+
+
+# ------------------------------------------------------------------------------
+# Lock deck stepping
+# ------------------------------------------------------------------------------
+
+def test_stepping_parse_and_tag():
+    tight = spe.Stepping.parse("2.5:1")
+    assert tight.step == pytest.approx(2.5e-12)
+    assert tight.trtol == 1
+    assert tight.tag == "s2p5t1"
+    assert spe.Stepping.parse("40:7").tag == "s40t7"
+    assert spe.Stepping.parse("7:40").step == pytest.approx(7e-12)
+
+
+@pytest.mark.parametrize("text", ["40", "40:7:1", "ps:7", "", "0:7", "40:-1"])
+def test_stepping_garbled_fails(text):
+    with pytest.raises(Exception):
+        spe.Stepping.parse(text)
+
+
+def test_lock_deck_takes_the_stepping(tmp_path):
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "netlist.spice").write_text(
+        ".subckt vco vdd vss en band5 band4 band3 band2 band1 band0 vp vint vgate ib_vco d_p d_n g_p g_n ct_g ct_d\n.ends\n"
+        ".subckt tank d_p d_n g_p g_n ct_d ct_g vss\n.ends\n")
+    corner = spice.Corner({"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27",
+                           "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+                           "SIGNOFF_NETLIST": str(tmp_path / "netlist.spice"), "SIGNOFF_DIR": str(tmp_path)})
+    surface = {"f_fit": 4.0e9, "k_p": 60e6, "k_i": 50e6, "k_ii": 0.0, "k_pi": 0.0, "k_pp": 0.0}
+    setup = spe.closedloop.Setup(surface, {"c_vp": 150e-15, "c_vint": 380e-15}, 4.8e-3)
+    points = spe.lock_points(setup)
+    text = spe.lock_deck(corner, setup, points, spe.closedloop.LOCK_OPTIONS, stepping=spe.Stepping(10e-12, 1))
+    assert ".option trtol=1" in text.splitlines()
+    assert any(line.startswith(".tran 5p") and line.endswith(" 0 1.000e-11") for line in text.splitlines())
+    default = spe.lock_deck(corner, setup, points, spe.closedloop.LOCK_OPTIONS)
+    assert f".option trtol={spe.LOCK_TRTOL:g}" in default.splitlines()
+    assert any(line.endswith(f" 0 {spe.LOCK_STEP:.3e}") for line in default.splitlines() if line.startswith(".tran 5p"))
+
+
+def test_largest_shift_keeps_the_sign():
+    reference = [1e-12, 2e-12, 3e-12]
+    assert spe.largest_shift([1.5e-12, 0.5e-12, 3.2e-12], reference) == pytest.approx(-1.5e-12)
+    assert spe.largest_shift([1.2e-12, 2e-12, 4.9e-12], reference) == pytest.approx(1.9e-12)
+    assert spe.largest_shift(reference, [1.2e-12, 2e-12, 4.9e-12]) == pytest.approx(-1.9e-12)
+    with pytest.raises(MeasureError):
+        spe.largest_shift([1e-12, 2e-12], reference)
+    with pytest.raises(MeasureError):
+        spe.largest_shift([], [])

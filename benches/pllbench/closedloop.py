@@ -359,7 +359,7 @@ LOCK_MARKS = ["@m.xcp.xmusi.msky130_fd_pr__pfet_01v8_lvt[delvto]", "@m.xcp.xmdsi
 MARK_TOLERANCE = 1e-12
 
 
-def sweep_circuit(corner, setup, points):
+def sweep_circuit(corner, setup, points, trtol=SWEEP_TRTOL):
     """Loop lines at the first (vint, f_fit, table) point, with the run's stop time."""
     if not points:
         raise ValueError("a sweep needs one or more lock points")
@@ -370,7 +370,7 @@ def sweep_circuit(corner, setup, points):
     first_vint, first_fit, _ = points[0]
     lines = [f".param lock_vint={first_vint:.6f} lock_fit={first_fit:.6e}"]
     lines += loop_lines(corner, setup, start, reference_pwl(edges, stop), vint="{lock_vint}", fit="{lock_fit}")
-    lines.insert(lines.index(".option method=trap trtol=1") + 1, f".option trtol={SWEEP_TRTOL}")
+    lines.insert(lines.index(".option method=trap trtol=1") + 1, f".option trtol={trtol:g}")
     return lines, stop
 
 
@@ -378,13 +378,13 @@ def move_lines(vint, fit):
     return [f"alterparam lock_vint={vint:.6f}", f"alterparam lock_fit={fit:.6e}"]
 
 
-def sweep_lines(corner, setup, points, options=LOCK_OPTIONS, guesses=None):
+def sweep_lines(corner, setup, points, options=LOCK_OPTIONS, guesses=None, step=SWEEP_STEP, trtol=SWEEP_TRTOL):
     """One deck for the reference shift from lock at each (vint, f_fit, table) in turn.
 
     guesses, one {node: voltage} a point from the guess deck, become the
-    .nodeset of every run.
+    .nodeset of every run. step is the time-step ceiling.
     """
-    lines, stop = sweep_circuit(corner, setup, points)
+    lines, stop = sweep_circuit(corner, setup, points, trtol)
     if options:
         lines.append(options)
     nodes = guess_nodes(guesses, len(points)) if guesses is not None else []
@@ -397,7 +397,7 @@ def sweep_lines(corner, setup, points, options=LOCK_OPTIONS, guesses=None):
             lines.append(".nodeset " + " ".join(settings[first:first + GUESS_WIDTH]))
 
     names = " ".join(VECTORS)
-    lines += [f".save {names} v(excess)", f".tran 5p {stop:.6e} 0 {SWEEP_STEP}",
+    lines += [f".save {names} v(excess)", f".tran 5p {stop:.6e} 0 {step:.3e}",
               ".control", "set wr_singlescale", "set wr_vecnames"]
     for index, (vint, fit, table) in enumerate(points):
         if index:
