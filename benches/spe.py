@@ -162,8 +162,11 @@ def lock_points(setup):
 # Lock deck time step
 # ------------------------------------------------------------------------------
 
-LOCK_STEP = closedloop.SWEEP_STEP
-LOCK_TRTOL = closedloop.SWEEP_TRTOL
+# Against a 2 ps ceiling with trtol=1, a 40 ps ceiling with trtol=7 moved a
+# lock point's error by up to 5.9 ps, and with trtol=1 by at most 0.33 ps for
+# about the same CPU time. trtol sets the error here, not the ceiling.
+LOCK_STEP = 40e-12
+LOCK_TRTOL = 1
 
 
 class Stepping:

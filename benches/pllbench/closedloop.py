@@ -56,8 +56,8 @@ SWEEP_USED = 2
 # -2.60, -0.77 and 0.81 ps at the three lock points, three cycles and 40 ps
 # gave -2.58, -0.73 and 1.03 ps in 40 % less time. The run stops half a
 # period after the last reference edge, which only needs its feedback edge.
-# trtol is let back to ngspice's default of 7 in these runs only, which
-# moved the first point by 0.08 ps and took a quarter off its time.
+# The spe bench passes its own step ceiling and trtol, which it sets from a
+# convergence run against a tight step. These are the defaults of the deck.
 SWEEP_STEP = 40e-12
 SWEEP_TRTOL = 7
 
