@@ -84,6 +84,12 @@ XMS5 nsx vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=
 XMS3 vbp start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * vbc needs vbn, which needs the cascodes on, so start pulls vbc down as well
 XMS4 vbc start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Under mismatch of the core mirror and R2 pair, a state with the PNPs nearly
+* off (core near 30 uA, vref near 0.47 V) can hold against the amplifier, and
+* pulling vbp harder does not break it. XMS8 pulls nb down while start is up,
+* which moves the amplifier input on R2 alone and takes most draws out of that
+* state. Once start is released it leaks nanoamps into the low-impedance nb.
+XMS8 nb start vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
 * Cascode and NMOS bias
