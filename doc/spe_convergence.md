@@ -39,3 +39,13 @@ The errors of the reference and of the chosen setting at each lock point are giv
 | 2 | 40 ps, trtol=1 | -0.819 | 1.751 | 3.022 |
 
 The 5 ps and 10 ps runs with trtol=1 stay within 0.1 ps of the reference, so the reference itself has converged to about that. trtol sets the error at this ceiling, and the ceiling hardly matters once trtol is 1. The cheapest setting under 1 ps at both samples is the 40 ps ceiling with trtol=1, at about the CPU time of the old setting. The old setting moved sample 2 at vint 1.20 V by 5.9 ps.
+
+## 4. Sign-off samples
+
+With the new setting, `PLLBENCH_WORKERS=1 signoff sim signoff/ticfold.toml spe --corner tt -j 2 --out build/runs/spe_tt_final` ran the 20 samples of the static phase error row at tt at commit 65ab4fe, which includes the bias start-up change of that series. The row was met, with the figures below. The ss and ff samples were not run again.
+
+| Figure | Value |
+|---|---|
+| Static phase error, 20 samples | -13.59 ps (sample 17) to 10.15 ps |
+| CPU a sample | 55.4 s to 82.5 s |
+| CPU of the 20 samples | 1331 s |
