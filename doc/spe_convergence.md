@@ -42,7 +42,7 @@ The 5 ps and 10 ps runs with trtol=1 stay within 0.1 ps of the reference, so the
 
 ## 4. Sign-off samples
 
-With the new setting, `PLLBENCH_WORKERS=1 signoff sim signoff/ticfold.toml spe --corner tt -j 2 --out build/runs/spe_tt_final` ran the 20 samples of the static phase error row at tt at commit 65ab4fe, which includes the bias start-up change of that series. The row was met, with the figures below. The ss and ff samples were not run again.
+With the new setting, `PLLBENCH_WORKERS=1 signoff sim signoff/ticfold.toml spe --corner tt -j 2 --out build/runs/spe_tt_final` ran the 20 samples of the static phase error row at tt with the bench and circuit files of commit 65ab4fe, the bias start-up change included. The row was met, with the figures below. The ss and ff samples were not run again.
 
 | Figure | Value |
 |---|---|
