@@ -73,23 +73,30 @@ XCC1 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * ------------------------------------------------------------------------------
 * Start-up
 * ------------------------------------------------------------------------------
-* A weak pull-up holds start high and start pulls vbp and vbc down. start is
-* released only when the core carries current and na has risen to the level at
-* which the amplifier's NMOS inputs conduct, so the state with both PNPs off and
-* the amplifier starved cannot hold.
-XMS1 start en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* same device type as the amplifier inputs, so the threshold tracks them
-XMS2 start na nsx vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS5 nsx vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS3 vbp start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* A weak pull-up holds start high and start pulls vbp and vbc down until R1
+* carries current. R1 is dead in the low state (core near 25 uA, PNPs nearly
+* off, nb equal to nq), and carries VT*ln(8)/R1 at the normal point. A release
+* taken from na alone sits too close to the low state's own na at -40 C.
+XMS1  start en_b vdd  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=4   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMS2  start nso  nsx  vss sky130_fd_pr__nfet_01v8_lvt w=4    l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* no pull-down on start before vbn is up, so a dead core is always kicked
+XMS5  nsx   vbn  vss  vss sky130_fd_pr__nfet_01v8     w=4    l=2   ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS3  vbp   start vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.12 as=0.12 pd=1.42 ps=1.42
 * vbc needs vbn, which needs the cascodes on, so start pulls vbc down as well
-XMS4 vbc start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* Under mismatch of the core mirror and R2 pair, a state with the PNPs nearly
-* off (core near 30 uA, vref near 0.47 V) can hold against the amplifier, and
-* pulling vbp harder does not break it. XMS8 pulls nb down while start is up,
-* which moves the amplifier input on R2 alone and takes most draws out of that
-* state. Once start is released it leaks nanoamps into the low-impedance nb.
-XMS8 nb start vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS4  vbc   start vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* R1 current comparator
+* The nq input is drawn twice as wide and both inputs run in weak inversion, so
+* the trip point is n*VT*ln(2), about half of VT*ln(8) and PTAT like it. nso
+* rises and releases start only once nb - nq exceeds it.
+XMS6  nsd   nb   nst  vss sky130_fd_pr__nfet_01v8_lvt w=8    l=1   ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMS7  nso   nq   nst  vss sky130_fd_pr__nfet_01v8_lvt w=16   l=1   ad=4.64 as=4.64 pd=32.58 ps=32.58
+* The tail follows vbn and rises several times over while start is up. Its
+* loads are drawn strong enough to carry that, to avoid the pair collapsing
+* into triode and holding start up.
+XMS9  nst   vbn  vss  vss sky130_fd_pr__nfet_01v8     w=1    l=8   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS10 nsd   nsd  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=4    l=2   ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS11 nso   nsd  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=4    l=2   ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ------------------------------------------------------------------------------
 * Cascode and NMOS bias
