@@ -32,6 +32,18 @@ The normal point is unchanged. The deck of sample 1 of each corner was run witho
 
 Once started, XMS3 and XMS4 carry only leakage (15 pA at most, at ss 125 C), so no current is injected into the core. The XMS1 pull-up current flows through XMS2 and XMS5 to vss, and the comparator draws under 1 uA. Neither path touches the core nodes, because the comparator senses nb and nq on gates only.
 
+The `bias_start` bench of the crossing corners was run in `build/runs/bias_start_r1sense` (tt, ss_cold, ss_cold_rc_high, ff_hot_low, ss_rc_low, ff_rc_high, no mismatch). The table below compares it with the crossing table of the cell before the change, at the corners both runs hold.
+
+| Corner | ib_cp (uA) | vref (V) | t_start before (us) | t_start after (us) |
+|---|---|---|---|---|
+| tt | 50.11 | 0.904 | 0.819 | 0.741 |
+| ss_cold_rc_high | 45.46 | 0.887 | 0.829 | 0.827 |
+| ff_hot_low | 54.52 | 0.909 | 0.929 | 0.799 |
+| ss_rc_low | 55.51 | 0.898 | 0.966 | 0.777 |
+| ff_rc_high | 44.73 | 0.904 | 0.707 | 0.707 |
+
+ib_cp and vref were the same in both runs. At ss_cold (low passives) the new run gave 60.7 uA, 0.889 V and 0.818 us.
+
 ## 6. Result
 
 The `bias_ramp` bench was run with 20 mismatch samples at every corner, in `build/runs/bias_ramp_r1sense_cold2` (ff, ss_cold) and `build/runs/bias_ramp_r1sense_warm` (tt, ss). Every sample prints vref after both ramps, and all 160 values lie within the row's limits of 0.80 V to 1.00 V. The table below gives the spread of both ramps together at each corner.
