@@ -32,7 +32,7 @@ The normal point is unchanged. The deck of sample 1 of each corner was run witho
 
 Once started, XMS3 and XMS4 carry only leakage (15 pA at most, at ss 125 C), so no current is injected into the core. The XMS1 pull-up current flows through XMS2 and XMS5 to vss, and the comparator draws under 1 uA. Neither path touches the core nodes, because the comparator senses nb and nq on gates only.
 
-The `bias_start` bench of the crossing corners was run in `build/runs/bias_start_r1sense` (tt, ss_cold, ss_cold_rc_high, ff_hot_low, ss_rc_low, ff_rc_high, no mismatch). The table below compares it with the crossing table of the cell before the change, at the corners both runs hold.
+The `bias_start` bench of the crossing corners was run in `build/runs/bias_start_r1sense` (tt, ss_cold, ss_cold_rc_high, ff_hot_low, ss_rc_low, ff_rc_high, no mismatch). The table below compares it with the project's crossing table, which was made with the na release before XMS8 was added, at the corners both runs hold.
 
 | Corner | ib_cp (uA) | vref (V) | t_start before (us) | t_start after (us) |
 |---|---|---|---|---|
