@@ -17,9 +17,19 @@ GRID = [(vint, vp) for vint in VINT for vp in VP]
 CENTRE = (oscillator.V_I0, oscillator.V_P0)
 
 # Frequency rises with both vint and vp, so these two points bound a code's
-# range over the window. The whole grid at every code costs about an hour of
-# CPU a corner on the loaded oscillator, so it runs with --grid outside CI.
+# range over the window. The whole grid at every code runs with --grid
+# outside CI (make osc_grid).
 WINDOW_ENDS = [(0.50, 0.70), (1.20, 1.10)]
+
+
+def vp_rails(corner):
+    """Stress points of the end codes with vp at ground and at vdd.
+
+    Lock and wake transients take vp well outside the window. The pump's
+    output stages are the only drivers of vp and sit between ground and vdd,
+    so the rails bound every value the loop can reach.
+    """
+    return [(VINT[0], 0.0), (VINT[-1], corner.vdd)]
 
 
 def main():
@@ -34,11 +44,17 @@ def main():
     devices = oscillator.stress_devices(corner)
     nodes = oscillator.stress_nodes(devices)
 
-    # every code, loaded
-    jobs, tables = oscillator.sweep_jobs(corner, oscillator.CODES, points, probed=ends, nodes=nodes)
-    spice.run_many(jobs, folder)
-    found = {code: [oscillator.frequency_of(folder, table) for table in names] for code, names in tables.items()}
+    # every code, loaded, and the end codes at the vp rails
+    settle = oscillator.SHORT_SETTLE
+    jobs, tables = oscillator.sweep_jobs(corner, oscillator.CODES, points, probed=ends, nodes=nodes, settle=settle)
+    rail_jobs, rail_tables = oscillator.sweep_jobs(corner, ends, vp_rails(corner), probed=ends, nodes=nodes,
+                                                   prefix="vprail")
+    spice.run_many(rail_jobs + jobs, folder)
+    found = oscillator.read_sweep(folder, tables, settle)
     ranges = {code: (min(values), max(values)) for code, values in found.items()}
+
+    # A rail point counts only while the oscillator runs, so its swing is checked.
+    oscillator.read_sweep(folder, rail_tables, settle)
 
     # code nearest 4.0 GHz: grid, bare and start-up; pushing belongs to the model bench
     middle = {code: (low * high) ** 0.5 for code, (low, high) in ranges.items()}
@@ -49,27 +65,31 @@ def main():
     values = {point: value for point, value in zip(points, found[nearest]) if point in GRID}
     pending = [point for point in GRID if point not in values]
     startup_name, startup_text = oscillator.startup_job(corner, nearest, *CENTRE, probes=nodes)
-    grid_jobs, grid_tables = oscillator.sweep_jobs(corner, [nearest], pending)
-    bare_jobs, bare_tables = oscillator.sweep_jobs(corner, [nearest], [CENTRE], loaded=False)
+    grid_jobs, grid_tables = oscillator.sweep_jobs(corner, [nearest], pending, settle=settle)
+    bare_jobs, bare_tables = oscillator.sweep_jobs(corner, [nearest], [CENTRE], loaded=False, settle=settle)
     spice.run_many([(startup_name, startup_text)] + grid_jobs + bare_jobs, centre)
 
-    values.update({point: oscillator.frequency_of(centre, table) for point, table in zip(pending, grid_tables[nearest])})
-    bare = oscillator.frequency_of(centre, bare_tables[nearest][0])
+    values.update(zip(pending, oscillator.read_sweep(centre, grid_tables, settle)[nearest]))
+    bare = oscillator.read_sweep(centre, bare_tables, settle)[nearest][0]
     kp = (values[(0.85, 1.10)] - values[(0.85, 0.70)]) / 0.40
     ki = (values[(1.20, 0.90)] - values[(0.50, 0.90)]) / 0.70
     every = [value for values_of_code in found.values() for value in values_of_code] + list(values.values())
     startup = oscillator.read_startup(centre, startup_name)
 
-    # stress over both end codes and the start-up, each from time zero
-    margin, device = oscillator.stress(folder, [table for code in ends for table in tables[code]], devices)
+    # stress over the end codes and the start-up, each from time zero
+    window_margin = oscillator.stress(folder, [table for code in ends for table in tables[code]], devices)
+    rail_margin = oscillator.stress(folder, [table for code in ends for table in rail_tables[code]], devices)
     startup_margin = oscillator.stress(centre, [f"{startup_name}.txt"], devices)
-    margin, device = min((margin, device), startup_margin, key=lambda pair: pair[0])
+    margin, device = min(window_margin, rail_margin, startup_margin, key=lambda pair: pair[0])
+    low_rail, high_rail = vp_rails(corner)
 
     print(f"f_low_ghz = {min(every) / 1e9:.5f}")
     print(f"f_high_ghz = {max(every) / 1e9:.5f}")
     print(f"overlap_pct = {measure.code_overlap(ranges):.2f}")
     print(f"stress_margin_v = {margin:.4f}")
     print(f"stress device {device}")
+    print(f"# stress margin {window_margin[0]:.4f} V in the window, {rail_margin[0]:.4f} V with vp at "
+          f"{low_rail[1]:.2f} V and {high_rail[1]:.2f} V ({rail_margin[1]}), {startup_margin[0]:.4f} V at start-up")
     print(f"kp_mhz_per_v = {kp / 1e6:.2f}")
     print(f"ki_mhz_per_v = {ki / 1e6:.2f}")
     print(f"centre_code = {nearest}")

@@ -74,6 +74,64 @@ def test_rail_sense_sits_between_rail_and_converters(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Sweep windows
+# ------------------------------------------------------------------------------
+
+def ramp_run(path, start, slope, amplitude=1.6, stop=6e-9):
+    """A steady swing whose frequency rises by slope (Hz/s) from start, written as a run table."""
+    time = np.linspace(0, stop, 120001)
+    phase = 2 * math.pi * (start * time + slope * time ** 2 / 2)
+    write_table(path, {"time": time, "dd": amplitude * np.sin(phase)})
+
+
+def test_short_settle_reads_its_own_window(tmp_path):
+    ramp_run(tmp_path / "osc_07_0.txt", 4.00e9, 10e6 / 1e-9)
+    ramp_run(tmp_path / "osc_07_1.txt", 4.20e9, -10e6 / 1e-9)
+    tables = {7: ["osc_07_0.txt", "osc_07_1.txt"]}
+    short = oscillator.read_sweep(tmp_path, tables, oscillator.SHORT_SETTLE)[7]
+    full = oscillator.read_sweep(tmp_path, tables, oscillator.SETTLE)[7]
+    middle = oscillator.SHORT_SETTLE + oscillator.WINDOW / 2
+    assert short == pytest.approx([4.00e9 + 10e6 * middle / 1e-9, 4.20e9 - 10e6 * middle / 1e-9], abs=2e6)
+    assert full[0] - short[0] == pytest.approx(10e6 * (oscillator.SETTLE - oscillator.SHORT_SETTLE) / 1e-9, abs=2e6)
+    assert full[1] - short[1] == pytest.approx(-10e6 * (oscillator.SETTLE - oscillator.SHORT_SETTLE) / 1e-9, abs=2e6)
+
+
+def test_short_settle_on_a_growing_swing_fails(tmp_path):
+    time = np.linspace(0, 6e-9, 120001)
+    dd = (0.8 + 0.5 * time / 1e-9) * np.sin(2 * math.pi * 4e9 * time)
+    write_table(tmp_path / "osc_00_0.txt", {"time": time, "dd": dd})
+    with pytest.raises(MeasureError):
+        oscillator.read_sweep(tmp_path, {0: ["osc_00_0.txt"]}, oscillator.SHORT_SETTLE)
+
+
+def test_short_settle_on_a_missing_table_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        oscillator.read_sweep(tmp_path, {0: ["osc_00_0.txt"]}, oscillator.SHORT_SETTLE)
+
+
+def test_probed_codes_run_from_rest_for_the_whole_settle(tmp_path):
+    corner = corner_with(tmp_path, NEW_CELLS)
+    corner.header = tmp_path / "header.spice"
+    jobs, tables = oscillator.sweep_jobs(corner, [0, 1, 63], [(0.5, 0.7)], probed=(0, 63), nodes=["d_p"],
+                                         settle=oscillator.SHORT_SETTLE)
+    stops = {name: float(next(line for line in text.splitlines() if line.startswith("tran")).split()[2])
+             for name, text in jobs}
+    assert stops["osc_00_0"] == pytest.approx(oscillator.SETTLE + oscillator.WINDOW)
+    assert stops["osc_63_0"] == pytest.approx(oscillator.SETTLE + oscillator.WINDOW)
+    assert stops["osc_01_0"] == pytest.approx(oscillator.SHORT_SETTLE + oscillator.WINDOW)
+    assert all("ikick" in text for _, text in jobs)
+    assert tables == {0: ["osc_00_0.txt"], 1: ["osc_01_0.txt"], 63: ["osc_63_0.txt"]}
+
+
+def test_vp_rails_reach_both_supply_rails(tmp_path):
+    import osc
+
+    corner = corner_with(tmp_path, NEW_CELLS)
+    corner.vdd = 1.71
+    assert osc.vp_rails(corner) == [(0.50, 0.0), (1.20, 1.71)]
+
+
+# ------------------------------------------------------------------------------
 # Tuning loads
 # ------------------------------------------------------------------------------
 

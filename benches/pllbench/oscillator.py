@@ -18,9 +18,20 @@ TARGET = 4.0e9
 # 1.5 V. At ss and code 63, the slowest point, the swing was within 0.2 %
 # of final by 4 ns, and the frequency read from 4 ns agreed with the one
 # read from 6 ns within 0.2 MHz.
+# The step is bounded by the truncation error above 5 ps. Runs at 7.5 and
+# 10 ps took as much CPU and read 1.6 MHz lower at tt, code 0.
 STEP = 5e-12
 SETTLE = 4e-9
 WINDOW = 2e-9
+
+# The osc bench reads its frequencies from 3 ns. At ss and code 63 the swing
+# still grew by 2.9 % over 2 ns to 4 ns, and the read from 3 ns sat 0.3 MHz
+# above the one from 4 ns. At code 0 the frequency creeps up instead, as the
+# mean of every off bank node settles through 240 kohm, by up to 0.8 MHz a
+# ns at ff, so a read from 4 ns is not settled either. Starting those nodes
+# from the levels of a running code 0 moved code 31 by 1.9 MHz, because each
+# off node's level depends on the code.
+SHORT_SETTLE = 3e-9
 
 # A running oscillator swings 1.5 V to 2.4 V (differential peak) at the
 # three corners. The divider's input coupling passes about a 3.5th of the
@@ -141,7 +152,7 @@ def control_lines(stop, table, vectors, lets=()):
 # Frequency at one point
 # ------------------------------------------------------------------------------
 
-def deck(corner, name, code, point, loaded=True, probes=()):
+def deck(corner, name, code, point, loaded=True, probes=(), stop=SETTLE + WINDOW):
     """A deck that runs one (vint, vp) point at one code and writes its table.
 
     Each point runs in a process of its own. Run after run in one process,
@@ -151,7 +162,7 @@ def deck(corner, name, code, point, loaded=True, probes=()):
     vint, vp = point
     table = f"{name}.txt"
     body = source_lines(code, vint, vp) + stage_lines(corner, loaded) + ["* start-up kick", KICK]
-    body += control_lines(SETTLE + WINDOW, table, ["dd"] + [f"v({node})" for node in probes])
+    body += control_lines(stop, table, ["dd"] + [f"v({node})" for node in probes])
     return spice.deck(corner, f"oscillator at code {code}, vint {vint} V, vp {vp} V", "\n".join(body)), table
 
 
@@ -166,25 +177,38 @@ def frequency_of(folder, table, start=SETTLE, stop=None):
     return running(data["time"], data["dd"], start, data["time"][-1] if stop is None else stop)
 
 
-def sweep_jobs(corner, codes, points, loaded=True, probed=(), nodes=()):
+def sweep_jobs(corner, codes, points, loaded=True, probed=(), nodes=(), settle=SETTLE, prefix=None):
+    """Decks of every point at every code, and {code: tables}.
+
+    A probed code always runs SETTLE + WINDOW from rest, because its stress
+    is read over the whole run, start-up included.
+    """
+    prefix = prefix or ("osc" if loaded else "bare")
     jobs, tables = [], {}
     for code in codes:
         tables[code] = []
         for index, point in enumerate(points):
-            name = f"{'osc' if loaded else 'bare'}_{code:02d}_{index}"
-            text, table = deck(corner, name, code, point, loaded, nodes if code in probed else ())
+            name = f"{prefix}_{code:02d}_{index}"
+            probes = nodes if code in probed else ()
+            stop = max(settle, SETTLE) + WINDOW if probes else settle + WINDOW
+            text, table = deck(corner, name, code, point, loaded, probes, stop)
             jobs.append((name, text))
             tables[code].append(table)
     return jobs, tables
 
 
-def sweep(corner, folder, codes, points, loaded=True, probed=()):
+def read_sweep(folder, tables, settle=SETTLE):
+    """{code: [frequency at each point]}, each read over [settle, settle + WINDOW]."""
+    return {code: [frequency_of(folder, table, settle, settle + WINDOW) for table in names]
+            for code, names in tables.items()}
+
+
+def sweep(corner, folder, codes, points, loaded=True, probed=(), settle=SETTLE):
     """{code: [frequency at each point]}, and {code: tables} for the probed codes."""
     devices = stress_devices(corner, loaded) if probed else []
-    jobs, tables = sweep_jobs(corner, codes, points, loaded, probed, stress_nodes(devices))
+    jobs, tables = sweep_jobs(corner, codes, points, loaded, probed, stress_nodes(devices), settle)
     spice.run_many(jobs, folder)
-    found = {code: [frequency_of(folder, table) for table in names] for code, names in tables.items()}
-    return found, {code: tables[code] for code in probed}, devices
+    return read_sweep(folder, tables, settle), {code: tables[code] for code in probed}, devices
 
 
 # ------------------------------------------------------------------------------
