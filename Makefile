@@ -7,7 +7,7 @@ CONFIG  := signoff/ticfold.toml
 OSDI    := build/osdi/osc_behav.osdi
 BENCHES := osc model loop spe relock logic
 
-.PHONY: all osdi synth test signoff plots tables crossings drift clean $(BENCHES)
+.PHONY: all osdi synth test signoff plots tables crossings drift osc_grid clean $(BENCHES)
 
 all: osdi synth
 
@@ -65,6 +65,14 @@ crossings: all
 	done
 	$(PYTHON) benches/crossings.py $(RUNS)/crossings --out doc/crossings.md \
 	    --run "make crossings on commit $$(git rev-parse --short HEAD)"
+
+# osc with every code at every grid point, one corner after the other
+GRID_CORNERS := tt,ss,ff,ss_cold
+GRID_WORKERS ?= 2
+
+osc_grid: all
+	PLLBENCH_WORKERS=$(GRID_WORKERS) signoff sim benches/osc_grid.toml osc --corner $(GRID_CORNERS) -j 1 \
+	    --out $(RUNS)/osc_grid
 
 # the band kept at one temperature end, run at the other, for every process corner
 DRIFT_CORNERS := tt_cold,tt_hot,ss_cold,ss,ff,ff_hot
