@@ -51,14 +51,14 @@ Starting the off bank nodes with `.ic` at the levels that a running code 0 had a
 
 The lock transient drives vp from 0.68 V to 1.6 V, and a wake swings it by 0.43 V, both outside the 0.70 V to 1.10 V of the tuning window. The output stages of the pump are the only drivers of vp and sit between ground and vdd, so the end codes are also run from rest with vp at 0 V (vint 0.50 V) and at the corner's vdd (vint 1.20 V). These runs enter the stress margin, and each must show a running oscillator.
 
-The least margins of the rail runs are given below. The tt figure comes from the whole bench, the others from single rail runs of the end codes (at ff and ss_cold code 63 with vp at vdd was not among them).
+The least margins of the rail runs are given below. The tt and ss_cold figures come from the whole bench, the others from single rail runs of the end codes (at ff code 63 with vp at vdd was not among them).
 
 | Corner | Margin, V | Device |
 |---|---|---|
 | tt | 0.142 | xvco.xg5, band5 to r5 |
 | ss | 0.236 | xvco.xg5, band5 to r5 |
 | ff | 0.052 | xvco.xg5, band5 to r5 |
-| ss_cold | 0.232 | xvco.xg5, band5 to r5 |
+| ss_cold | 0.230 | xvco.xg5, band5 to r5 |
 
 The varactor on vp is not the limiting device. At tt and code 0 with vp at 0 V it sees at most 1.58 V against its 2.0 V rating.
 
@@ -69,7 +69,7 @@ The whole bench was run with two workers before and after the change, on a machi
 | Corner | Before, CPU-s | After, CPU-s |
 |---|---|---|
 | tt | 2157 | 2049 |
-| ss_cold | | |
+| ss_cold | not run | 1928 |
 
 The figures of the two runs at tt are compared below. The 128 code figures moved by -0.24 MHz to +0.16 MHz.
 
