@@ -2,7 +2,7 @@
 
 ## 1. Runs
 
-Every run of the osc bench is a transient of the loaded oscillator with its bias, divider, rail and converters, started from its own operating point by a 0.4 pC kick across the drains. Each run is a separate ngspice process with a 5 ps step ceiling. A frequency is the mean over the rising crossings of the differential drain voltage in a 2 ns window, and it is taken only where the swing stays above 1.0 V and moves by less than 2 % between the halves of the window.
+Every run of the osc bench is a transient of the oscillator with its bias and, unless noted, the divider, rail and converters that load it. A run starts from its own operating point with a 0.4 pC kick across the drains, except the start-up run, which is enabled at 2 ns and grows from the noise of the tank's loss. Each run is a separate ngspice process with a 5 ps step ceiling. A frequency is the mean over the rising crossings of the differential drain voltage in a 2 ns window, and it is taken only where the swing stays above 1.0 V and moves by less than 2 % between the halves of the window.
 
 The runs of one corner are listed below.
 
