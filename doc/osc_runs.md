@@ -69,21 +69,23 @@ The whole bench was run with two workers before and after the change, on a machi
 | Corner | Before, CPU-s | After, CPU-s |
 |---|---|---|
 | tt | 2157 | 2049 |
-| ss_cold | not run | 1928 |
+| ss_cold | 1668 | 1928 |
 
-The figures of the two runs at tt are compared below. The 128 code figures moved by -0.24 MHz to +0.16 MHz.
+At ss_cold the run after the change took more CPU than the run before it, so at this load the saving of the shorter runs (a sixth of each transient) is not visible in the totals.
 
-| Figure | Before | After |
-|---|---|---|
-| f_low_ghz | 3.52910 | 3.52914 |
-| f_high_ghz | 4.23638 | 4.23618 |
-| overlap_pct | 89.15 | 89.16 |
-| stress_margin_v | 0.1380 | 0.1380 |
-| kp_mhz_per_v | 105.23 | 105.23 |
-| ki_mhz_per_v | 87.73 | 87.71 |
-| centre_f_ghz | 3.98067 | 3.98063 |
-| load_pull_mhz | -113.16 | -113.20 |
-| startup_ns | 31.66 | 31.66 |
+The figures of the runs are compared below. The 128 code figures moved by -0.24 MHz to +0.16 MHz at tt, and by -0.76 MHz to -0.07 MHz at ss_cold (mean -0.32 MHz), where the fast codes still drift upward after 3 ns.
+
+| Figure | tt before | tt after | ss_cold before | ss_cold after |
+|---|---|---|---|---|
+| f_low_ghz | 3.52910 | 3.52914 | 3.69938 | 3.69929 |
+| f_high_ghz | 4.23638 | 4.23618 | 4.36548 | 4.36479 |
+| overlap_pct | 89.15 | 89.16 | 90.15 | 90.15 |
+| stress_margin_v | 0.1380 | 0.1380 | 0.2260 | 0.2260 |
+| kp_mhz_per_v | 105.23 | 105.23 | 93.88 | 93.81 |
+| ki_mhz_per_v | 87.73 | 87.71 | 79.03 | 78.91 |
+| centre_f_ghz | 3.98067 | 3.98063 | 3.98624 | 3.98597 |
+| load_pull_mhz | -113.16 | -113.20 | -100.56 | -100.63 |
+| startup_ns | 31.66 | 31.66 | 32.91 | 32.91 |
 
 ## 6. Whole grid
 
