@@ -40,25 +40,62 @@ def print_constants(found):
     print(f"loop_delay_ps = {p.loop_delay_s * 1e12:.1f}")
 
 
-def print_ripple(p):
+def lock_name(vint):
+    return f"lock_{round(vint * 100):03d}"
+
+
+def print_lock_points(sets, found):
+    label, value = found["worst_bandwidth"]
+    print(f"bandwidth_mhz = {value / 1e6:.3f}")
+    print(f"bandwidth_vint_v = {label:.2f}")
+    label, value = found["worst_margin"]
+    print(f"phase_margin_deg = {value:.2f}")
+    print(f"phase_margin_vint_v = {label:.2f}")
+    for vint, p in sets.items():
+        name = lock_name(vint)
+        print(f"{name}_kp_mhz_per_v = {p.kp_hz_per_v / 1e6:.2f}")
+        print(f"{name}_ki_mhz_per_v = {p.ki_hz_per_v / 1e6:.2f}")
+        print(f"{name}_bandwidth_mhz = {found['bandwidth_hz'][vint] / 1e6:.3f}")
+        print(f"{name}_phase_margin_deg = {found['phase_margin_deg'][vint]:.2f}")
+
+
+def print_spread(p):
+    worst = model.spread(p)
+    print(f"spread_bandwidth_low_mhz = {worst['bandwidth_low_mhz']:.3f}")
+    print(f"spread_bandwidth_high_mhz = {worst['bandwidth_high_mhz']:.3f}")
+    print(f"spread_margin_deg = {worst['phase_margin_low_deg']:.2f}")
+
+
+def print_ripple(sets):
+    paths = {vint: model.ripple_pp_ps(p) for vint, p in sets.items()}
+    vint, total = model.highest({vint: shares["total"] for vint, shares in paths.items()}, "ripple jitter")
+    p = sets[vint]
     print(f"pushing_mhz_per_v = {abs(p.pushing_hz_per_v) / 1e6:.3f}")
     print(f"pushing_phase_deg = {math.degrees(cmath.phase(p.pushing_hz_per_v)):.1f}")
-    paths = model.ripple_pp_ps(p)
-    print(f"ripple_jitter_pp_ps = {paths['total']:.4f}")
-    for name in sorted(set(paths) - {"total"}):
-        print(f"ripple_share_{name}_pp_ps = {paths[name]:.4f}")
+    print(f"ripple_jitter_pp_ps = {total:.4f}")
+    print(f"ripple_vint_v = {vint:.2f}")
+    for name in sorted(set(paths[vint]) - {"total"}):
+        print(f"ripple_share_{name}_pp_ps = {paths[vint][name]:.4f}")
+    for each, shares in paths.items():
+        print(f"{lock_name(each)}_ripple_jitter_pp_ps = {shares['total']:.4f}")
 
 
-def print_noise(p):
+def print_noise(sets):
     print("# random jitter is an estimate from simulated sensitivities and device noise")
+    shares = {vint: model.jitter(p) for vint, p in sets.items()}
+    vint, total = model.highest({vint: each["total"] for vint, each in shares.items()}, "jitter")
+    p = sets[vint]
     print(f"vp_noise_nv_per_rthz = {p.vp_noise_v_per_rthz * 1e9:.2f}")
     print(f"detector_jitter_ps = {p.detector_jitter_s * 1e12:.3f}")
     for offset, level in p.oscillator_noise_dbc_per_hz:
         print(f"oscillator_dbc_at_{offset / 1e3:.0f}khz = {level:.2f}")
-    shares = model.jitter(p)
-    print(f"jitter_ps = {shares['total']:.4f}")
-    for name in sorted(set(shares) - {"total"}):
-        print(f"jitter_share_{name}_ps = {shares[name]:.4f}")
+    print(f"jitter_ps = {total:.4f}")
+    print(f"jitter_vint_v = {vint:.2f}")
+    for name in sorted(set(shares[vint]) - {"total"}):
+        print(f"jitter_share_{name}_ps = {shares[vint][name]:.4f}")
+    for each, found in shares.items():
+        print(f"{lock_name(each)}_jitter_ps = {found['total']:.4f}")
+    return vint
 
 
 # ------------------------------------------------------------------------------
@@ -69,23 +106,29 @@ def print_noise(p):
 # are the dearest part of the bench, so they run there only.
 NOISE_CORNERS = ("tt",)
 
+# the specification's loop bandwidth row
+BANDWIDTH_LOW_HZ = 3e6
+BANDWIDTH_HIGH_HZ = 5e6
+
 
 def run_model(corner, folder):
     with_noise = corner.name in NOISE_CORNERS
     found = loopmodel.measured(corner, folder, with_noise=with_noise, with_ripple=True)
-    p = found["parameters"]
-    model.save(p, corner.folder / "model.json")
     print_constants(found)
-    fc, margin = model.crossover(p)
-    print(f"bandwidth_mhz = {fc / 1e6:.3f}")
-    print(f"phase_margin_deg = {margin:.2f}")
-    worst = model.spread(p)
-    print(f"spread_bandwidth_low_mhz = {worst['bandwidth_low_mhz']:.3f}")
-    print(f"spread_bandwidth_high_mhz = {worst['bandwidth_high_mhz']:.3f}")
-    print(f"spread_margin_deg = {worst['phase_margin_low_deg']:.2f}")
-    print_ripple(p)
+
+    # Each row is taken at its worst lock point of the window. The bandwidth's
+    # worst is the crossover nearest either limit, the margin's the lowest,
+    # and the ripple's and jitter's the largest.
+    sets = loopmodel.lock_point_sets(found["parameters"], found["surface"])
+    worst = model.lock_points(sets, BANDWIDTH_LOW_HZ, BANDWIDTH_HIGH_HZ)
+    print_lock_points(sets, worst)
+    saved = worst["worst_margin"][0]
+    print_spread(sets[saved])
+    print_ripple(sets)
     if with_noise:
-        print_noise(p)
+        saved = print_noise(sets)
+    model.save(sets[saved], corner.folder / "model.json")
+    print(f"saved_set_vint_v = {saved:.2f}")
 
 
 # ------------------------------------------------------------------------------

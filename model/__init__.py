@@ -9,9 +9,11 @@ from .parameters import ModelError, Parameters, load, save
 from .report import report
 from .ripple import ripple_pp_ps
 from .transient import Tuning, frequency_step, phase_step, relock, simulate, wake
+from .worst import highest, lock_points, lowest, nearest_limit
 
 __all__ = [
     "ModelError", "Parameters", "Tuning", "agreement_pct", "bandwidth_mhz", "crossover", "filter_for",
-    "frequency_step", "jitter", "load", "open_loop", "output_phase_noise", "phase_margin_deg",
-    "phase_step", "relock", "report", "ripple_pp_ps", "save", "simulate", "spread", "wake",
+    "frequency_step", "highest", "jitter", "load", "lock_points", "lowest", "nearest_limit", "open_loop",
+    "output_phase_noise", "phase_margin_deg", "phase_step", "relock", "report", "ripple_pp_ps", "save",
+    "simulate", "spread", "wake",
 ]

@@ -64,6 +64,20 @@ def tuning_at(surface, vint, vp=oscillator.V_P0):
                         kpp_hz_per_v2=surface["k_pp"])
 
 
+# The loop rows are read at the window's two ends and its centre, because the
+# integral curve's local slope runs from about 43 MHz/V to 130 MHz/V over it.
+LOCK_VINT = (VINT_LOW, oscillator.V_I0, VINT_HIGH)
+
+
+def lock_point_sets(p, surface, points=LOCK_VINT):
+    """{vint: p with Kp and Ki replaced by the surface's local slopes at (vint, V_P0)}."""
+    sets = {}
+    for vint in points:
+        tuning = tuning_at(surface, vint)
+        sets[vint] = p.replace(kp_hz_per_v=tuning.kp_hz_per_v, ki_hz_per_v=tuning.ki_hz_per_v)
+    return sets
+
+
 # ------------------------------------------------------------------------------
 # Block runs
 # ------------------------------------------------------------------------------
