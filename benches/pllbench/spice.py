@@ -18,6 +18,10 @@ import numpy as np
 # count on a shared machine, and the figures do not depend on it.
 WORKERS = int(os.environ.get("PLLBENCH_WORKERS", "3"))
 
+# Block runs go side by side in threads, each with a pool of its own, so the
+# count is held here for the whole process and not by any one pool.
+_SLOTS = threading.BoundedSemaphore(WORKERS)
+
 # Any of these in a log voids the run. Nothing is let pass, whatever the
 # stage of the run at which it was printed.
 FATAL = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
@@ -78,8 +82,9 @@ def run(text, folder, name):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(text)
-    began = time.monotonic()
-    returncode, log, cpu = execute(["ngspice", "-b", path.name], folder)
+    with _SLOTS:
+        began = time.monotonic()
+        returncode, log, cpu = execute(["ngspice", "-b", path.name], folder)
     (folder / f"{name}.log").write_text(log)
     reasons = failures(log, returncode)
     echo(name, log, time.monotonic() - began, reasons, cpu)
