@@ -57,7 +57,7 @@ XMUDP dp    up    bp      vdd     sky130_fd_pr__pfet_01v8     w=32   l=0.15 nf=4
 XMDOP out_p dn    cnp     vss     sky130_fd_pr__nfet_01v8     w=32   l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ gate load equal to the UP pair
 XMDDP dp    dn_b  cnp     vss     sky130_fd_pr__nfet_01v8     w=32   l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ matches XMDOP
 XMDCP cnp   vbnc  ep      vss     sky130_fd_pr__nfet_01v8_lvt w=40   l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ lvt cascode for 0.5 V output
-XMDSP ep    ib_cp vss     vss     sky130_fd_pr__nfet_01v8     w=90   l=0.5  nf=9 ad=14.5 as=14.5 pd=102.9 ps=102.9 $ 500 uA, ratio 11.25 restores the loss at 0.2 V drain
+XMDSP ep    ib_cp vss     vss     sky130_fd_pr__nfet_01v8     w=110  l=0.5  nf=11 ad=17.4 as=17.4 pd=123.48 ps=123.48 $ 611 uA, ratio 13.75 (11.25 restores the loss at 0.2 V drain), lifts the pole against fc
 
 * replica amplifier: dummy node follows out_p through the UP gate
 XMNAP nap   dp    tnp     vss     sky130_fd_pr__nfet_01v8_lvt w=10   l=0.5  ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, works down to 0.4 V input

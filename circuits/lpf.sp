@@ -14,11 +14,12 @@
 
 * out_p and vp are one net, joined by a metal strap
 Rstrap out_p vp   sky130_fd_pr__res_generic_m3 w=1 l=2
-* Refitted to the oscillator's measured gains at tt (Kp 100 MHz/V, Ki 86 MHz/V)
-* for a 4.2 MHz crossover, so that ss (Kp 83 MHz/V) stays near 3.5 MHz. The vp
-* varactor group brings about 0.5 pF of its own, which with the pump junctions
-* already puts the pole at 4 fc, so the bypass is a small MIM.
-XR1    vp    vref vss sky130_fd_pr__res_high_po w=1.41 l=70.3 $ 16.3 kohm, same type and width as the bias resistor
+* Set with the proportional pump at 611 uA so that the crossover at every lock
+* point of the window, vint 0.50 V to 1.20 V, sits inside 3 MHz to 5 MHz from
+* tt (Kp 107 MHz/V) down to slow and cold (Kp near 81 MHz/V). The vp varactor
+* group brings about 0.5 pF of its own, which with the pump junctions puts the
+* pole above 4 fc, so the bypass is a small MIM.
+XR1    vp    vref vss sky130_fd_pr__res_high_po w=1.41 l=55.0 $ 12.8 kohm, same type and width as the bias resistor
 XCP    vp    vss  sky130_fd_pr__cap_mim_m3_1 w=2    l=2      $ small bypass, the varactor sets the pole
 
 * ==============================================================================
