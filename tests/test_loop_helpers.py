@@ -239,3 +239,48 @@ def test_ten_cycle_missing_feedback_edge_fails():
         tencycles.comparisons(ref, fb, 10)
     # the edges before the missing one still compare
     assert np.allclose(tencycles.comparisons(ref, fb, 5), 100e-12, atol=1e-15)
+
+
+# ------------------------------------------------------------------------------
+# Band search
+# ------------------------------------------------------------------------------
+
+def band_sweep(frequencies, runs):
+    def sweep(corner, folder, codes, points, loaded=True, probed=()):
+        runs.append(codes[0])
+        return {codes[0]: [frequencies[codes[0]]]}, {}, []
+    return sweep
+
+
+@pytest.mark.parametrize("top, step, bend", [(4.45e9, 14e6, 0.0), (4.20e9, 9e6, 0.2), (4.90e9, 20e6, -0.15),
+                                             (3.95e9, 14e6, 0.0), (4.95e9, 14e6, 0.0)])
+def test_band_search_keeps_the_binary_search_code_with_fewer_runs(monkeypatch, top, step, bend):
+    frequencies = [top - step * code * (1 + bend * code / 63) for code in oscillator.CODES]
+    binary, secant = [], []
+    monkeypatch.setattr(oscillator, "sweep", band_sweep(frequencies, binary))
+    expected, _ = oscillator.search(None, None)
+    monkeypatch.setattr(oscillator, "sweep", band_sweep(frequencies, secant))
+    code, seen = loopmodel.search_band(None, None)
+    assert code == expected
+    assert len(set(secant)) <= len(set(binary))
+    assert seen[code] == frequencies[code]
+    # the kept code is the nearer of the two that bracket 4.0 GHz
+    if 0 < code < 63:
+        assert abs(frequencies[code] - 4.0e9) <= min(abs(frequencies[code - 1] - 4.0e9),
+                                                     abs(frequencies[code + 1] - 4.0e9))
+
+
+def test_band_search_nearer_code_in_both_orders(monkeypatch):
+    # 4.0 GHz lies 3 MHz above code 20 in one case and 3 MHz below code 19 in the other
+    for offset, expected in ((3e6, 20), (11e6, 19)):
+        frequencies = [4.0e9 - offset + 14e6 * (20 - code) for code in oscillator.CODES]
+        monkeypatch.setattr(oscillator, "sweep", band_sweep(frequencies, []))
+        assert loopmodel.search_band(None, None)[0] == expected
+
+
+def test_band_search_fails_when_a_run_fails(monkeypatch):
+    def sweep(corner, folder, codes, points, loaded=True, probed=()):
+        raise MeasureError("the table was not written")
+    monkeypatch.setattr(oscillator, "sweep", sweep)
+    with pytest.raises(MeasureError):
+        loopmodel.search_band(None, None)

@@ -22,6 +22,55 @@ OUTPUT_NETS = ("xclkfb_x_p", "xclkfb_z", "clk_fb")
 # Oscillator fit
 # ------------------------------------------------------------------------------
 
+# A code moves the band by about 14 MHz, which seeds the first secant step.
+CODE_STEP_HZ = -14e6
+
+
+def next_probe(low, high, seen, target=oscillator.TARGET):
+    """The code to run next inside the open bracket (low, high), by a secant
+    through the nearest codes already run, or by halving while fewer than one is known."""
+    known = sorted(seen)
+    if not known:
+        return (low + high) // 2
+    if len(known) == 1:
+        code = known[0]
+        estimate = code + (target - seen[code]) / CODE_STEP_HZ
+    else:
+        first, second = sorted(known, key=lambda code: abs(seen[code] - target))[:2]
+        slope = (seen[second] - seen[first]) / (second - first)
+        if not slope < 0:
+            return (low + high) // 2
+        estimate = first + (target - seen[first]) / slope
+    return min(max(int(round(estimate)), low + 1), high - 1)
+
+
+def search_band(corner, folder, vint=oscillator.V_I0, vp=oscillator.V_P0, target=oscillator.TARGET):
+    """The code of the logic's binary search, with the runs placed by secant steps.
+
+    The bracket is narrowed exactly as in oscillator.search, a code above
+    target moving the low end up, so the result is the same code. Only the
+    choice of the code to run inside the bracket differs, which at about
+    14 MHz a code finds the bracket in three or four runs instead of six.
+    """
+    low, high = 0, len(oscillator.CODES) - 1
+    seen = {}
+
+    def at(code):
+        if code not in seen:
+            found, _, _ = oscillator.sweep(corner, folder, [code], [(vint, vp)])
+            seen[code] = found[code][0]
+        return seen[code]
+
+    while high - low > 1:
+        probe = next_probe(low, high, seen, target)
+        if at(probe) > target:
+            low = probe
+        else:
+            high = probe
+    best = min((low, high), key=lambda code: abs(at(code) - target))
+    return best, seen
+
+
 def fit_oscillator(corner, folder, code=None, centre=None):
     """Band nearest 4.0 GHz at vmid, unless given, then the tuning surface of that band, both loaded.
 
@@ -29,7 +78,7 @@ def fit_oscillator(corner, folder, code=None, centre=None):
     already run that point, as the band search does.
     """
     if code is None:
-        code, seen = oscillator.search(corner, folder)
+        code, seen = search_band(corner, folder)
         centre = seen[code]
     if centre is not None and not (math.isfinite(centre) and centre > 0):
         raise measure.MeasureError(f"the centre frequency {centre!r} is not a positive number")
