@@ -24,7 +24,15 @@ SOURCE_OHMS  = 100
 REFERENCE    = 125e6
 SETTLE       = 30e-9
 CYCLES       = 2.5
-STEP         = 5e-12
+STEP         = 10e-12
+
+# Step
+# The whole-supply run at tt, read against its twin at a 5 ps step, moved the
+# ripple total from 1.4953 ps to 1.4981 ps. clk_0's delay moved by 1.0 %, fb's
+# by 0.3 % and the rail, vref and vp phasors by 0.03 % or less, while the run
+# fell from 472 to 266 CPU-s. Moving the window's start from 30 ns to 25 ns
+# moved clk_0 and vdd_clk by more than that, so the step is not what limits
+# these figures.
 
 OUTPUT_PERIOD   = 2 / DRIVE
 FEEDBACK_PERIOD = 32 / DRIVE
