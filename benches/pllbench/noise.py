@@ -347,9 +347,9 @@ KICKED = {
 KICK_CHARGE = {"drain": 5e-15, "gate": 5e-15, "tail": 2e-15}
 KICK_WIDTH = 1e-12
 KICKS = 20
-KICK_CYCLES = 4
+KICK_CYCLES = 3.5
 ISF_STEP = 2.5e-12
-ISF_SETTLE = 4e-9
+ISF_SETTLE = 2.5e-9
 
 # Step and kick count
 # ISF_STEP and KICKS were set from the runs below, at tt with code 32,
@@ -379,7 +379,15 @@ ISF_SETTLE = 4e-9
 
 # The phase after a kick is read over the last 1.5 cycles before the next
 # one. The amplitude has recovered to within about 2 % of the phase step by then.
-READ_FROM = 2.5
+READ_FROM = 2.0
+
+# Kick spacing and settling
+# The runs above kicked every 4 cycles and read from 2.5 cycles. Re-reading the
+# tt runs of those settings over 2.0 to 3.5 cycles after each kick moved the
+# ISF rms by 1.1 % at most, the dc by 0.7 % of the rms and L by 0.16 dB, so
+# kicks now come every 3.5 cycles. The twin's swing at tt was within 0.03 % of
+# its 4 ns value from 2 ns on, so the first kick follows 2.5 ns of settling.
+# Together these take about a sixth off each run.
 TWIN_SPREAD = 1e-3
 BIAS_POINTS = 8
 
