@@ -326,3 +326,18 @@ def test_an_edge_under_the_swing_floor_fails():
     value = 0.05 * np.sin(2 * math.pi * time / 0.2e-9)
     with pytest.raises(NoiseError):
         noise.edge_moment(time, value, 0.0, 1e-9, floor=0.8)
+
+
+def test_phase_track_at_a_run_that_ends_between_twin_and_copy():
+    time = np.linspace(0, 20 * PERIOD + 0.3e-12, 40001)
+    delay = 1e-12
+    twin = np.sin(2 * math.pi * time / PERIOD)
+    kicked = np.sin(2 * math.pi * (time - np.where(time > 10 * PERIOD, delay, 0.0)) / PERIOD)
+    times, phases = noise.phase_track(time, twin, kicked, PERIOD)
+    assert times[-1] < 20 * PERIOD - PERIOD / 2
+    assert phases[times > 11 * PERIOD] == pytest.approx(-2 * math.pi * delay / PERIOD, rel=1e-3)
+
+    # a crossing missing inside the run still fails
+    gap = (time > 14.95 * PERIOD) & (time < 16.05 * PERIOD)
+    with pytest.raises(NoiseError):
+        noise.phase_track(time, twin, np.where(gap, -1.0, kicked), PERIOD)

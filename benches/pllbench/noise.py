@@ -387,7 +387,9 @@ READ_FROM = 2.0
 # ISF rms by 1.1 % at most, the dc by 0.7 % of the rms and L by 0.16 dB, so
 # kicks now come every 3.5 cycles. The twin's swing at tt was within 0.03 % of
 # its 4 ns value from 2 ns on, so the first kick follows 2.5 ns of settling.
-# Together these take about a sixth off each run.
+# Together these take about a sixth off each run. A tt run at these settings,
+# read with the earlier run's device noise, gave the ISF rms within 1.3 % and
+# L within 0.23 dB of the runs at 4 cycles.
 TWIN_SPREAD = 1e-3
 BIAS_POINTS = 8
 
@@ -451,13 +453,17 @@ def kick_times(edge, period, kicks=KICKS, cycles=KICK_CYCLES):
 def phase_track(time, reference, kicked, period, start=0.0):
     """(times, phase in rad) of the kicked copy against its twin, from every zero crossing after start.
 
-    A later crossing is a phase lag, so it reads negative.
+    A later crossing is a phase lag, so it reads negative. The twin's
+    crossings in the last half period are left out, because a run that ends
+    just after one of them can end just before the copy's.
     """
     times, phases = [], []
+    stop = time[-1] - period / 2
     for edge in ("rise", "fall"):
         twin = measure.crossings(time, reference, 0.0, edge)
         copy = measure.crossings(time, kicked, 0.0, edge)
-        twin, copy = twin[twin > start], copy[copy > start]
+        twin = twin[(twin > start) & (twin < stop)]
+        copy = copy[copy > start][:twin.size]
         if twin.size != copy.size or twin.size == 0:
             raise NoiseError("the kicked copy and its twin do not cross zero equally often")
         shift = copy - twin
