@@ -114,7 +114,9 @@ def tuning_at(surface, vint, vp=oscillator.V_P0):
 
 
 # The loop rows are read at the window's two ends and its centre, because the
-# integral curve's local slope runs from about 43 MHz/V to 130 MHz/V over it.
+# integral curve's local slope changes several times over across it. Only the
+# gains move between the points. The tuning-node loads stay those measured at
+# the corner's own lock point, where c_vint is a few percent of Ci.
 LOCK_VINT = (VINT_LOW, oscillator.V_I0, VINT_HIGH)
 
 
