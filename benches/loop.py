@@ -44,7 +44,7 @@ def lock_name(vint):
     return f"lock_{round(vint * 100):03d}"
 
 
-def print_lock_points(sets, found):
+def print_lock_points(sets, found, surface):
     label, value = found["worst_bandwidth"]
     print(f"bandwidth_mhz = {value / 1e6:.3f}")
     print(f"bandwidth_vint_v = {label:.2f}")
@@ -55,6 +55,7 @@ def print_lock_points(sets, found):
         name = lock_name(vint)
         print(f"{name}_kp_mhz_per_v = {p.kp_hz_per_v / 1e6:.2f}")
         print(f"{name}_ki_mhz_per_v = {p.ki_hz_per_v / 1e6:.2f}")
+        print(f"{name}_ki_fit_mhz_per_v = {loopmodel.tuning_at(surface, vint).ki_hz_per_v / 1e6:.2f}")
         print(f"{name}_bandwidth_mhz = {found['bandwidth_hz'][vint] / 1e6:.3f}")
         print(f"{name}_phase_margin_deg = {found['phase_margin_deg'][vint]:.2f}")
 
@@ -121,7 +122,7 @@ def run_model(corner, folder):
     # and the ripple's and jitter's the largest.
     sets = loopmodel.lock_point_sets(found["parameters"], found["surface"])
     worst = model.lock_points(sets, BANDWIDTH_LOW_HZ, BANDWIDTH_HIGH_HZ)
-    print_lock_points(sets, worst)
+    print_lock_points(sets, worst, found["surface"])
     saved = worst["worst_margin"][0]
     print_spread(sets[saved])
     print_ripple(sets)

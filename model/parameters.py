@@ -29,9 +29,10 @@ NOISE = ("ip_noise_a_per_rthz", "ii_noise_a_per_rthz", "pump_flicker_corner_hz",
 STANDBY = ("hold_droop_v", "wake_early_s", "wake_late_s", "startup_s")
 OPTIONAL = NOISE + PHASORS + STANDBY
 
-# Fields that must be strictly positive
+# Fields that must be strictly positive. Ki may be zero, at a lock point on
+# the flat end of the integral curve.
 POSITIVE = (
-    "reference_hz", "ratio", "kp_hz_per_v", "ki_hz_per_v", "ip_a", "ii_a",
+    "reference_hz", "ratio", "kp_hz_per_v", "ip_a", "ii_a",
     "r_ohm", "cp_f", "ci_f", "reset_s", "ripple_hz", "ripple_pp_v",
 )
 
@@ -128,7 +129,7 @@ class Parameters:
         for name in POSITIVE:
             if getattr(self, name) is None or getattr(self, name) <= 0:
                 raise ModelError(f"{name} must be positive")
-        for name in ("loop_delay_s", "ip_noise_a_per_rthz", "ii_noise_a_per_rthz", "pump_flicker_corner_hz",
+        for name in ("ki_hz_per_v", "loop_delay_s", "ip_noise_a_per_rthz", "ii_noise_a_per_rthz", "pump_flicker_corner_hz",
                      "vp_noise_v_per_rthz", "vgate_noise_v_per_rthz", "detector_jitter_s", "output_jitter_s",
                      "startup_s"):
             if getattr(self, name) is not None and getattr(self, name) < 0:

@@ -75,10 +75,22 @@ def test_local_gains_follow_the_surface():
     assert sets[1.20].ki_hz_per_v == pytest.approx(130.4e6)
 
 
-def test_a_surface_that_folds_back_fails():
+def test_a_surface_that_folds_back_gives_no_integral_gain():
+    p = Parameters(**LOOP)
+    for k_ii in (200e6, -200e6):
+        sets = loopmodel.lock_point_sets(p, dict(SURFACE, k_ii=k_ii))
+        folded, steep = (0.50, 1.20) if k_ii > 0 else (1.20, 0.50)
+        assert sets[folded].ki_hz_per_v == 0.0
+        assert sets[steep].ki_hz_per_v == pytest.approx(87e6 + 140e6)
+        # with no integral path the crossover is the proportional path's alone, and lowest
+        found = model.lock_points(sets, 3e6, 5e6)
+        assert found["bandwidth_hz"][folded] < found["bandwidth_hz"][0.85] < found["bandwidth_hz"][steep]
+
+
+def test_a_surface_with_no_proportional_gain_fails():
     p = Parameters(**LOOP)
     with pytest.raises(ModelError):
-        loopmodel.lock_point_sets(p, dict(SURFACE, k_ii=-200e6))
+        loopmodel.lock_point_sets(p, dict(SURFACE, k_pi=-400e6))
 
 
 def test_lock_points_pick_each_worst_in_both_orders():

@@ -121,11 +121,16 @@ LOCK_VINT = (VINT_LOW, oscillator.V_I0, VINT_HIGH)
 
 
 def lock_point_sets(p, surface, points=LOCK_VINT):
-    """{vint: p with Kp and Ki replaced by the surface's local slopes at (vint, V_P0)}."""
+    """{vint: p with Kp and Ki replaced by the surface's local slopes at (vint, V_P0)}.
+
+    The quadratic in vint can turn below zero at the flat end of the integral
+    curve, which a varactor cannot do, so Ki is then taken as zero. That gives
+    the lowest crossover the point can have. Kp must stay positive.
+    """
     sets = {}
     for vint in points:
         tuning = tuning_at(surface, vint)
-        sets[vint] = p.replace(kp_hz_per_v=tuning.kp_hz_per_v, ki_hz_per_v=tuning.ki_hz_per_v)
+        sets[vint] = p.replace(kp_hz_per_v=tuning.kp_hz_per_v, ki_hz_per_v=max(tuning.ki_hz_per_v, 0.0))
     return sets
 
 
