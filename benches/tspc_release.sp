@@ -9,7 +9,8 @@ tspc_release : divide-by-16 release offset over the clk phase
 * ------------------------------------------------------------------------------
 
 .option method=trap
-.param vclk   = 1.55
+* vdd_clk 20 mV under clk_rail's level at its heaviest load (1.45 V at 1.71 V)
+.param vclk   = {0.848*vdd}
 .param tclk0  = 0
 .param tref0  = 5.1n
 
