@@ -92,7 +92,7 @@ xmrel_p   release    release_b  vdd_clk   vdd_clk  sky130_fd_pr__pfet_01v8 w=2.6
 * straight from the sampling flop. The rising clk edge 0.75 ns after the
 * sampling clk fall is the first count, and fb rises 14 counts after it.
 * The line, the sampling flop, q1 and the setup of stage 2 must all fit in
-* those 0.75 ns, which is the tightest path at slow and cold.
+* those 0.75 ns, the divider's tightest path on a low rail.
 
 * stage 1
 xmj1_1    n1_j1      x8         vdd_clk   vdd_clk  sky130_fd_pr__pfet_01v8_lvt w=2.25 l=0.35 ad=0.6525 as=0.6525 pd=5.08 ps=5.08

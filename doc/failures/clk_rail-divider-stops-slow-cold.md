@@ -23,4 +23,19 @@ The same deck with `vdd_clk` from an ideal source gave the results below.
 
 A follower rail cannot give 1.65 V from 1.71 V, since the native gate would have to sit above vdd. A PMOS pass device was not tried, because with 60 mV across it it sits in triode and passes the ripple. A scratch copy of the converter with low-threshold inverters (nfet_01v8_lvt, and pfet_01v8_lvt at l=0.35 and twice the width) switched fully on the new rail, with 49.9 % duty and all four phases found. The divide-by-16 then released 2.16 ns late and its second edge fell outside the run, so it needs the same treatment.
 
-Not yet fixed. The converters' output stages and the divide-by-16 must work from about 1.45 V at ss and -40 C, which the rail now guarantees. The crossing stays in `signoff/pending`.
+## Fix
+
+Both inverters of every converter are now low-threshold (nfet_01v8_lvt at l=0.15, pfet_01v8_lvt at l=0.35). The first stage is 3 um and 18 um and the driver 6 um and 33 um. With the first stage at the earlier 2 um and 6 um ratio the driver's gate load kept z's swing small, so the duty moved with the driver's trip point. A scratch run with only the first stage low-threshold gave 21.6 % duty at ss and -40 C, and a driver PMOS of 30 um put the feedback copy at 40.9 % and made the divide-by-16 count 34. The divide-by-16 needed low-threshold stages as well, which the note on its first count slipping on a 1.45 V rail describes.
+
+The table below gives `benches/divider_tran.sp` with the regular-threshold stages and with the fix.
+
+| Stages, corner | Quadrature error, degrees | Duty of clk_0, % | Duty of the feedback copy, % | Drain to clk_0, ps | First error, ns |
+|---|---|---|---|---|---|
+| regular, tt | 0.104 | 49.1 | 50.1 | 270.9 | +0.047 |
+| regular, ss 125 C | 0.110 | 48.3 | 49.0 | 307.5 | +0.199 |
+| regular, ff -40 C | 0.097 | 51.1 | 51.6 | 216.7 | -0.056 |
+| regular, ss -40 C | no edge | no edge | no edge | no edge | no edge |
+| low-threshold, tt | 0.133 | 52.3 | 50.7 | 268.5 | +0.030 |
+| low-threshold, ss -40 C | 0.083 | 50.0 | 48.9 | 289.8 | +0.088 |
+
+Both versions divide by 32 wherever an edge was found. The runs were scratch copies of the deck with the corner's models, and the ss -40 C row of the regular version is the `signoff sim` run at `ss_cold`. The fixed version has not yet been run at ss 125 C or ff -40 C with its final sizes. An earlier sizing with a 36 um driver PMOS gave a duty of 53.1 % at ss 125 C and 54.6 % at ff -40 C, so the duty now spreads wider over the corners than before and may reach about 53 % at ff. The six converters take 12.4 mW at tt against 9.5 mW before, and the divide-by-16 0.63 mW against 0.53 mW. The larger load pulls `vdd_clk` to 1.464 V at ss and -40 C in this deck, still above the 1.45 V that the stages are sized for.
