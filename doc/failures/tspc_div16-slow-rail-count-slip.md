@@ -28,4 +28,4 @@ The release chain measured in scratch runs of the release deck at the first clk 
 | tt, 1.526 V | 281 | 96 | 45 | 328 | +0.035 |
 | ss 125 C, 1.45 V | 349 | 134 | 71 | 196 | +0.094 |
 
-The release windows over the ten phases are in the crossings table.
+The ten-phase release bench has not yet been run with the final sizing. `make crossings` runs it at tt, at both slow and cold crossings and at the hot and fast ones.
