@@ -39,3 +39,18 @@ The table below gives `benches/divider_tran.sp` with the regular-threshold stage
 | low-threshold, ss -40 C | 0.083 | 50.0 | 48.9 | 289.8 | +0.088 |
 
 Both versions divide by 32 wherever an edge was found. The runs were scratch copies of the deck with the corner's models, and the ss -40 C row of the regular version is the `signoff sim` run at `ss_cold`. The fixed version has not yet been run at ss 125 C or ff -40 C with its final sizes. An earlier sizing with a 36 um driver PMOS gave a duty of 53.1 % at ss 125 C and 54.6 % at ff -40 C, so the duty now spreads wider over the corners than before and may reach about 53 % at ff. The six converters take 12.4 mW at tt against 9.5 mW before, and the divide-by-16 0.63 mW against 0.53 mW. The larger load pulls `vdd_clk` to 1.464 V at ss and -40 C in this deck, still above the 1.45 V that the stages are sized for.
+
+The loop bench then ran at `ss_cold` (`signoff sim` of commit 9917d6a, 2744 CPU-s). Its feedback-delay deck found the edges again (loop delay 233.4 ps), and the rows below were met.
+
+| Row | Limit | ss_cold |
+|---|---|---|
+| Settled phase error, ps | -50 to 50 | 12.09 |
+| Settled wander, ps | at most 10 | 0.047 |
+| Oscillator cycles per feedback cycle | 32 | 32 |
+| Correction sign, late and early | +1 | +1 |
+| Phase step, model against transistors, % | at most 20 | 1.72 |
+| Frequency step, model against transistors, % | at most 20 | 9.19 |
+| Reference spur, dBc | at most -45 | -59.1 |
+| Power in lock, mW | at most 40 | 29.9 |
+
+The first comparison after release in the ten transistor cycles came 139 ps late. The model bench, which gives the ripple shares of the output and feedback paths, has not been run with the new stages.
