@@ -111,11 +111,6 @@ def print_noise(sets):
 # are the dearest part of the bench, so they run there only.
 NOISE_CORNERS = ("tt",)
 
-# the specification's loop bandwidth row
-BANDWIDTH_LOW_HZ = 3e6
-BANDWIDTH_HIGH_HZ = 5e6
-
-
 def run_model(corner, folder):
     with_noise = corner.name in NOISE_CORNERS
     found = loopmodel.measured(corner, folder, with_noise=with_noise, with_ripple=True)
@@ -124,8 +119,8 @@ def run_model(corner, folder):
     # Each row is taken at its worst lock point of the window. The bandwidth's
     # worst is the crossover nearest either limit, the margin's the lowest,
     # and the ripple's and jitter's the largest.
-    sets = loopmodel.lock_point_sets(found["parameters"], found["surface"])
-    worst = model.lock_points(sets, BANDWIDTH_LOW_HZ, BANDWIDTH_HIGH_HZ)
+    worst = loopmodel.worst_lock_point(found)
+    sets = worst["sets"]
     print_lock_points(sets, worst, found["surface"])
     saved = worst["worst_margin"][0]
     print_spread(sets[saved])

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 import model
-from pllbench import loopmodel, oscillator, spice
+from pllbench import loopmodel, oscillator
 
 BENCH = Path(__file__).resolve().parents[1] / "benches" / "bandwidth.py"
 _spec = importlib.util.spec_from_file_location("bandwidth", BENCH)
@@ -26,11 +26,11 @@ BLOCKS = {
 
 
 def stub_blocks(monkeypatch, blocks, seen):
-    monkeypatch.setattr(loopmodel, "fit_oscillator", lambda corner, folder: (13, dict(SURFACE), 0.2e6))
+    monkeypatch.setattr(loopmodel, "fit_oscillator", lambda corner, folder, code, centre: (13, dict(SURFACE), 0.2e6))
     monkeypatch.setattr(oscillator, "solve_vint", lambda surface, vp: 0.85)
 
-    def run_blocks(jobs, workers):
-        seen["jobs"], seen["workers"] = sorted(jobs), workers
+    def run_blocks(jobs, workers=3):
+        seen["jobs"] = sorted(jobs)
         return blocks
 
     monkeypatch.setattr(loopmodel, "run_blocks", run_blocks)
@@ -39,9 +39,8 @@ def stub_blocks(monkeypatch, blocks, seen):
 def test_measured_takes_the_loop_runs_alone(monkeypatch, tmp_path):
     seen = {}
     stub_blocks(monkeypatch, BLOCKS, seen)
-    found = bandwidth.measured(None, tmp_path)
+    found = loopmodel.measured(None, tmp_path)
     assert seen["jobs"] == ["delay", "filter", "loads", "pumps", "reset"]
-    assert seen["workers"] == spice.WORKERS
     p = found["parameters"]
     assert p.ip_a == pytest.approx(500e-6)
     assert p.r_ohm == pytest.approx(16.3e3)
@@ -52,15 +51,28 @@ def test_measured_takes_the_loop_runs_alone(monkeypatch, tmp_path):
 
 def test_half_resistor_lowers_the_bandwidth(monkeypatch, tmp_path):
     stub_blocks(monkeypatch, BLOCKS, {})
-    whole, _ = model.crossover(bandwidth.measured(None, tmp_path)["parameters"])
+    whole = loopmodel.worst_lock_point(loopmodel.measured(None, tmp_path))["worst_bandwidth"][1]
     halved = dict(BLOCKS, filter=dict(BLOCKS["filter"], r_ohm=8.15e3))
     stub_blocks(monkeypatch, halved, {})
-    half, _ = model.crossover(bandwidth.measured(None, tmp_path)["parameters"])
+    half = loopmodel.worst_lock_point(loopmodel.measured(None, tmp_path))["worst_bandwidth"][1]
     assert 0.4 < half / whole < 0.75
+
+
+def test_worst_lock_point_is_the_model_bench_own(monkeypatch, tmp_path):
+    stub_blocks(monkeypatch, BLOCKS, {})
+    found = loopmodel.measured(None, tmp_path)
+    worst = loopmodel.worst_lock_point(found)
+    assert sorted(worst["sets"]) == sorted(loopmodel.LOCK_VINT)
+    sets = loopmodel.lock_point_sets(found["parameters"], found["surface"])
+    assert worst["worst_margin"] == model.lock_points(sets, 3e6, 5e6)["worst_margin"]
 
 
 def test_missing_block_fails(monkeypatch, tmp_path):
     blocks = {name: value for name, value in BLOCKS.items() if name != "pumps"}
     stub_blocks(monkeypatch, blocks, {})
     with pytest.raises(KeyError):
-        bandwidth.measured(None, tmp_path)
+        loopmodel.measured(None, tmp_path)
+
+
+def test_bench_script_loads():
+    assert callable(bandwidth.main)

@@ -120,6 +120,12 @@ def tuning_at(surface, vint, vp=oscillator.V_P0):
 LOCK_VINT = (VINT_LOW, oscillator.V_I0, VINT_HIGH)
 
 
+# the specification's loop bandwidth row, whose worst lock point is the
+# crossover nearest either limit
+BANDWIDTH_LOW_HZ = 3e6
+BANDWIDTH_HIGH_HZ = 5e6
+
+
 def lock_point_sets(p, surface, points=LOCK_VINT):
     """{vint: p with Kp and Ki replaced by the surface's local slopes at (vint, V_P0)}.
 
@@ -132,6 +138,12 @@ def lock_point_sets(p, surface, points=LOCK_VINT):
         tuning = tuning_at(surface, vint)
         sets[vint] = p.replace(kp_hz_per_v=tuning.kp_hz_per_v, ki_hz_per_v=max(tuning.ki_hz_per_v, 0.0))
     return sets
+
+
+def worst_lock_point(found, points=LOCK_VINT):
+    """Sets of each lock point of a measured() result, and the worst crossover and margin."""
+    sets = lock_point_sets(found["parameters"], found["surface"], points)
+    return dict(model.lock_points(sets, BANDWIDTH_LOW_HZ, BANDWIDTH_HIGH_HZ), sets=sets)
 
 
 # ------------------------------------------------------------------------------
