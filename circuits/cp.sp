@@ -88,7 +88,7 @@ XMUDI di    up    bi      vdd     sky130_fd_pr__pfet_01v8     w=32   l=0.15 nf=4
 XMDOI out_i dn    cni     vss     sky130_fd_pr__nfet_01v8     w=32   l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ gate load equal to the UP pair
 XMDDI di    dn_b  cni     vss     sky130_fd_pr__nfet_01v8     w=32   l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ matches XMDOI
 XMDCI cni   vbnc  ei      vss     sky130_fd_pr__nfet_01v8_lvt w=40   l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ lvt cascode for 0.5 V output
-XMDSI ei    ib_cp vss     vss     sky130_fd_pr__nfet_01v8     w=90   l=0.5  nf=9 ad=14.5 as=14.5 pd=102.9 ps=102.9 $ 500 uA, ratio 11.25 restores the loss at 0.2 V drain
+XMDSI ei    ib_cp vss     vss     sky130_fd_pr__nfet_01v8     w=67.5 l=0.5  nf=9 ad=10.88 as=10.88 pd=77.9 ps=77.9 $ 375 uA, ratio 8.44; holds the zero under fc/3 at vint 1.20 V, where Ki is steepest
 
 * replica amplifier
 XMNAI nai   di    tni     vss     sky130_fd_pr__nfet_01v8_lvt w=10   l=0.5  ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, works down to 0.4 V input

@@ -290,3 +290,104 @@ findings, their fixes and what covers each now.
      - The wake run starts from the running oscillator, and the start-up time comes from its own
        block run inside ``relock``.
      - The CI run prints its own time, and each bench's minutes are set from measured times.
+
+5. Review of the second loop
+============================
+
+The second loop was reviewed in the same way, with the crossings run and a timed sign-off on a
+clean clone. The table below keeps the findings, their fixes and what covers each now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R25
+     - At ss, 1.71 V and -40 C the converters' and divide-by-16's regular-threshold stages need
+       about 1.65 V to switch at 2 GHz and ``vdd_clk`` gives 1.47 V, so the feedback clock stops and
+       the loop cannot lock.
+     - high
+     - Both converter inverters and every NMOS of ``tspc_div16`` are low-threshold, with
+       low-threshold PMOS in the counter's stacks, so the clock path runs from 1.45 V. A fourth
+       sign-off corner ``ss_cold`` (ss, 1.71 V, -40 C, low passives) holds every row that names no
+       corners.
+     - Every row at ``ss_cold`` in the sign-off. The loop bench at ``ss_cold`` finds a feedback
+       delay of 233 ps and locks to 12.1 ps (bench run on the clock-stage change, schematic).
+   * - R26
+     - ff calibrated at 125 C and 1.71 V and run at -40 C and 1.89 V needs vint 15 MHz below the
+       window, because the integral curve is flat at low vint.
+     - high
+     - The integral varactor is split into two groups, one biased at vgate and a smaller one at
+       ``vlow`` (three quarters of the tail mirror's gate, about 0.45 V below vgate), so the curve
+       is near linear over the window.
+     - ``make drift``: every process corner in both directions stays inside the window with at
+       least 15.5 MHz to spare (``doc/drift.md``, schematic).
+   * - R27
+     - The model took Ki as the chord over the window, while the local slope at the centre code
+       ran from about 43 to 130 MHz/V, so margin at the steep end was overstated.
+     - high
+     - ``model`` takes bandwidth and margin at lock points vint 0.50, 0.85 and 1.20 V, each with the
+       local Kp and Ki of the fitted surface, and prints the worst with its lock point. The
+       bandwidth's worst is the crossover nearest either limit.
+     - ``model`` and ``bandwidth`` rows at the four corners, and the tests of the worst pick.
+   * - R28
+     - Device stress was checked with vp from 0.70 V to 1.10 V only, while the lock transient drives
+       vp from 0.68 V to 1.6 V.
+     - high
+     - The end codes also run from rest with vp at 0 V and at vdd, the whole range that the pump's
+       output stages can drive.
+     - ``osc`` stress margin, which takes these runs. At tt the least margin stays 0.142 V, on a
+       bank switch, and the vp varactor sees at most 1.58 V.
+   * - R29
+     - The hold PMOS took its gate from ``vdd_clk``, so at vint 1.20 V it was off by only 0.28 V at
+       125 C. On wake out_i sat at vmid while vint did not.
+     - high
+     - ``hold`` is level-shifted to vdd inside the filter, so both hold devices are off by at least
+       0.50 V over the window at 1.71 V. In standby a follower of vint holds out_i, so the step of
+       vint when hold ends fell from about 3 mV to under 1 mV.
+     - ``relock`` prints the droop at vint 0.50 V, the lock point and 1.20 V, and the vint step at
+       both window ends, and takes the worst.
+   * - R30
+     - The model released the divider one reference edge after start-up (first comparison near
+       48 ns), while the logic's synchroniser, wake wait and retiming put it near 150 ns.
+     - medium
+     - The model reads the synchroniser depth, the wake wait and the logic clock's division from
+       ``pll_ctrl.sv`` and releases at 152 ns, with the first comparison at 160 ns. It fails if the
+       oscillator's start-up exceeds the wait.
+     - ``relock`` model run, and the tests of the timeline reader, which fail on a missing constant.
+   * - R31
+     - The whole sign-off took 93 minutes on eight cores at three corners, and the fourth corner,
+       the drawn divider and the flow still had to fit in CI's 120 minutes.
+     - high
+     - Every bench prints its CPU seconds. Faults point at short block benches with rows of the
+       project's own (detector offset, 18 CPU-s a corner, and the model's bandwidth without its
+       noise and ripple runs). Reads, steps and search runs were cut where convergence runs allowed.
+     - The timed CI run and its CPU table in the README. The 60-minute aim is not met, so
+       ``ci_time`` stays in ``signoff/pending``.
+   * - R32
+     - Kp spreads from 81 to 116 MHz/V over the crossings while ``Ip * R`` tracks, so a crossover of
+       4.49 MHz at tt leaves the fast end near 5 MHz.
+     - medium
+     - The proportional pump is 611 uA and the filter resistor 12.8 kohm, which lifts the pole and
+       centres the crossover range of the lock points on the window rather than tt's centre point
+       alone.
+     - ``model`` and ``bandwidth`` rows at the four corners.
+   * - R33
+     - The ten transistor cycles started 6.7 MHz off at tt and 10.1 MHz at ff, and nothing checked
+       it.
+     - medium
+     - Two short probes of the top-level deck give its own slope, and one correction of vint
+       follows. The bench fails past 5 MHz.
+     - ``loop`` prints ``start_error_mhz`` at every corner (0.29 MHz at tt, bench run) and fails
+       past 5 MHz.
+   * - R34
+     - After a 50 us supply ramp 19 of 80 mismatch samples stayed in the bias's low state (vref
+       near 0.47 V), because the start-up let go at about the level of that state.
+     - high
+     - The start-up releases on the current in R1, through a small comparator whose trip point is
+       about half the normal drop across R1, and is off once the core has started.
+     - ``bias_ramp`` row, 20 samples at the four corners, from a 1 us and a 50 us ramp.

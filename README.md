@@ -106,12 +106,17 @@ Every figure is printed by a bench that has just simulated it at that corner. Be
 
 | Bench | What it runs |
 |---|---|
-| osc | every code of the loaded transistor oscillator at both ends of the tuning window, the 3 by 3 grid at the code nearest 4.0 GHz, start-up, and the stress of every kit device from time zero |
-| model | the band search and tuning fit, filter admittances, pump currents, reset width and feedback delay, the 20 MHz supply ripple paths and pushing, and at typical the noise runs (pumps, vref and resistor, the oscillator's impulse sensitivity and device noise, detector and feedback edges), then the phase-domain model of `model/` |
-| loop | the loop constants of `model`, the settling run until settled, the phase and frequency step runs compared with the model, and ten reference cycles on transistors, late and early, whose first comparison must step vp and vint the right way |
+| osc | every code of the loaded transistor oscillator at both ends of the tuning window, the 3 by 3 grid at the code nearest 4.0 GHz, start-up, the end codes from rest with vp at 0 V and at vdd, and the stress of every kit device from time zero |
+| model | the band search and tuning fit, filter admittances, pump currents, reset width and feedback delay, the 20 MHz supply ripple paths and pushing, and at typical the noise runs (pumps, vref and resistor, the oscillator's impulse sensitivity and device noise, detector and feedback edges), then the phase-domain model of `model/` at lock points vint 0.50, 0.85 and 1.20 V, each with its local gains, printing the worst |
+| loop | the loop constants of `model`, the settling run until settled, the phase and frequency step runs compared with the model, and ten reference cycles on transistors, late and early, from vint corrected on the top-level deck itself, whose first comparison must step vp and vint the right way |
 | spe | one mismatch sample: gains, loads and rail current from two oscillator twins, each lock point's operating point found first with vint held, and the static error at vint 0.50, 0.85 and 1.20 V in one process |
-| relock | vint droop over 50 us of standby, the transistor wake run at four points over one 2.0 GHz period, and the model's relock from bounds on the worst early and late first errors |
+| relock | vint droop over 50 us of standby at vint 0.50 V, the lock point and 1.20 V, the step of vint as hold ends at both window ends, the transistor wake run at phases placed by a search for the first error's wrap, and the model's relock on the logic's own wake timeline |
+| bandwidth | the loop constants of `model` without its noise and ripple runs, and the model's bandwidth at the worst lock point (a row of the project's own, which the planted filter fault must break) |
+| pfd_offset | the detector and pumps alone, the skew of ref and fb at which the integral pump's net charge crosses zero, with no mismatch (a row of the project's own, at the static error budget's 10 ps) |
+| bias_ramp | the bias cell from a 1 us and a 50 us supply ramp through 2 ohm, 20 mismatch samples at every corner, vref after each (a row of the project's own) |
 | logic | the cocotb bench of `pll_ctrl` in Icarus around the plant of `model/plant.py`, and the reset test |
+
+Every bench prints `cpu_s`, its own CPU seconds with those of every ngspice run it made, and each run's log line gives that run's CPU.
 
 Random jitter and phase noise are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
