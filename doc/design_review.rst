@@ -333,7 +333,9 @@ clean clone. The table below keeps the findings, their fixes and what covers eac
      - ``model`` takes bandwidth and margin at lock points vint 0.50, 0.85 and 1.20 V, each with the
        local Kp and Ki of the fitted surface, and prints the worst with its lock point. The
        bandwidth's worst is the crossover nearest either limit.
-     - ``model`` and ``bandwidth`` rows at the four corners, and the tests of the worst pick.
+     - ``model`` and ``bandwidth`` rows at the four corners, and the tests of the worst pick. At ff
+       the margin at vint 1.20 V read 53.1 degrees on the split varactor with a 500 uA integral
+       pump, and 58.0 degrees after the pump was cut to 375 uA (bench runs, schematic).
    * - R28
      - Device stress was checked with vp from 0.70 V to 1.10 V only, while the lock transient drives
        vp from 0.68 V to 1.6 V.
@@ -374,7 +376,8 @@ clean clone. The table below keeps the findings, their fixes and what covers eac
      - medium
      - The proportional pump is 611 uA and the filter resistor 12.8 kohm, which lifts the pole and
        centres the crossover range of the lock points on the window rather than tt's centre point
-       alone.
+       alone. The integral pump is 375 uA, so the zero stays well under the crossover at vint
+       1.20 V, where the local Ki is steepest.
      - ``model`` and ``bandwidth`` rows at the four corners.
    * - R33
      - The ten transistor cycles started 6.7 MHz off at tt and 10.1 MHz at ff, and nothing checked
