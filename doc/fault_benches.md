@@ -28,9 +28,9 @@ The loop's static error with no mismatch at tt is -2.6 ps to 1.0 ps over the loc
 
 ## 3. Bandwidth
 
-`bandwidth` makes the model bench's band search, tuning fit, tuning-node loads, filter, pump, reset width and feedback delay runs, and takes the crossover from the same phase-domain model. It leaves out the noise and ripple runs, which do not enter the crossover. Its figure is the model bench's own bandwidth. The pump and delay jobs keep to `PLLBENCH_WORKERS` ngspice processes.
+`bandwidth` makes the model bench's band search, tuning fit, tuning-node loads, filter, pump, reset width and feedback delay runs, and takes the crossover from the same phase-domain model at the same three lock points, printing the one nearest either limit as the model bench does. It leaves out the noise and ripple runs, which do not enter the crossover. Its figure is the model bench's own bandwidth.
 
-The results are given below (run folders `build/runs/bandwidth_<corner>`, and `bandwidth_fault_tt` on a patched copy, with `PLLBENCH_WORKERS=1`).
+The first runs of this bench read the crossover at the corner's own lock point alone, before the lock-point reading and the pump and filter changes (run folders `build/runs/bandwidth_<corner>`, and `bandwidth_fault_tt` on a patched copy, with `PLLBENCH_WORKERS=1`). They are kept below for the fault's effect and the cost, and the sign-off run gives the figures of the present design.
 
 | Corner | Design, MHz | Margin, degrees | fault_circuit_model, MHz | CPU, s |
 |---|---|---|---|---|
@@ -39,7 +39,7 @@ The results are given below (run folders `build/runs/bandwidth_<corner>`, and `b
 | ff      | 3.883    | 63.58 |       | 366 |
 | ss_cold | no value |       |       | 335 before the stop |
 
-At ss_cold the feedback delay run stops because the converter after the CML divider gives no edge at ss and -40 C, which the crossings had already shown. The model bench's bandwidth row meets the same stop, so neither row holds there until the converters are mended, and the fault check of fault_circuit_model fails at ss_cold until then.
+At ss_cold the feedback delay run stopped then, because the converter after the CML divider gave no edge at ss and -40 C. The converters' and the divide-by-16's low-threshold stages have mended that.
 
 ## 4. Cost
 
