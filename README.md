@@ -98,7 +98,7 @@ python3 -m pip install -r requirements.txt && make loop   # sets up, then runs t
 make test                                                  # builds, then runs the measurement and model tests
 ```
 
-`make signoff` runs the whole sign-off, `make model` (or any bench name) runs one bench at typical, `make tables` writes the logic bench's tuning tables from a recorded osc run at every corner, `make crossings` runs each block's shortest bench at the crossings of the corners and writes `doc/crossings.md`, `make drift` calibrates each process corner at one temperature end, runs it at the other and writes `doc/drift.md`, and `.ci/run` does everything that CI does from a clean clone.
+`make signoff` runs the whole sign-off, `make model` (or any bench name) runs one bench at typical, `make tables` writes the logic bench's tuning tables from a recorded osc run at every corner, `make crossings` runs each block's shortest bench at the crossings of the corners and writes `doc/crossings.md`, `make osc_grid` runs every code of the oscillator at the whole 3 by 3 grid, `make cputable` writes the CPU seconds of a sign-off run by bench and corner to `doc/cpu.md`, `make drift` calibrates each process corner at one temperature end, runs it at the other and writes `doc/drift.md`, and `.ci/run` does everything that CI does from a clean clone.
 
 ## 5. Benches
 
@@ -124,8 +124,11 @@ Random jitter and phase noise are estimates from simulated sensitivities and dev
 
 Every analog block is a hand-written subcircuit on the kit's devices, one a file in `circuits/`, with its block benches in `benches/`. What is not met or not built yet stands in `signoff/pending` with its reason, and CI prints that list. Design failures met on the way are kept in `doc/failures/`, and the findings against the plan, with what covers each, in `doc/design_review.rst`.
 
-The crossings run (`doc/crossings.md`, commit 41928a4) found four cases. Two are mended and have not been run again at the crossings. The oscillator's top reached 4.062 GHz at ff with high capacitors and -40 C, and the coils now lift every band by 3.5 %. The rail's rejection at 20 MHz fell to 10 dB at ff, 125 C and 1.71 V, and `clk_rail` now sets its followers' gates with slow servos, which hold `vdd_clk` at 0.866 vdd with at least 22.7 dB of rejection at every corner and crossing (its block bench, schematic). Two are not mended. At ss and -40 C the converters and the divide-by-16 stop, because their output inverters need about 1.65 V there and the rail gives 1.47 V. Kp times the pump current spreads by 1.48 over the crossings, against the 1.3 that the bandwidth window allows. Each has a note in `doc/failures/` and a line in `signoff/pending`.
+The crossings run (`doc/crossings.md`, commit 41928a4) found four cases. The oscillator's top reached 4.062 GHz at ff with high capacitors and -40 C, and the coils now lift every band by 3.5 %. The rail's rejection at 20 MHz fell to 10 dB at ff, 125 C and 1.71 V, and `clk_rail` now sets its followers' gates with slow servos, which hold `vdd_clk` at 0.866 vdd with at least 22.7 dB of rejection at every corner and crossing. At ss and -40 C the converters and the divide-by-16 stopped, because their regular-threshold stages need about 1.65 V there and the rail gives 1.47 V. Both now use low-threshold stages that switch from 1.45 V, and ss and -40 C with low passives is the fourth sign-off corner, `ss_cold`. Kp times the pump current spread by 1.48 over the crossings, against the 1.3 that the bandwidth window allows. The crossings have not been run again since these changes, so the case stands in `signoff/pending`.
+
+The integral varactor is split into two groups, one biased at vgate and a smaller one at an internal level about 0.45 V below it, so the integral curve is flatter over the window. The drift run (`doc/drift.md`, `make drift` on commit 72fd4d8, schematic) calibrates each process corner at one temperature end and runs it at the other, and every case keeps 4.0 GHz inside the vint window with at least 15.5 MHz to spare. The curve is still steeper at the top of the window (local Ki of 49, 112 and 176 MHz/V at vint 0.50, 0.85 and 1.20 V at ff), so the model takes bandwidth and margin at those three lock points and the integral pump runs at 375 uA against the proportional pump's 611 uA.
+
+The hold switch of the filter takes `hold` through a level shifter to vdd, so both hold devices are off by at least 0.5 V over the window, and in standby a follower of vint holds the integral pump's output, so closing hold shares no charge. The bias's start-up releases on the current in its PTAT resistor, so every mismatch sample comes up in the normal state from a slow supply ramp. Each change has a note in `doc/failures/` and a row in `doc/design_review.rst`.
 
 The oscillator's drain centre tap is fed by a native follower whose gate is an RC-filtered copy of vdd. On raw vdd the oscillator pushed 112, 115 and 77 MHz/V at 20 MHz at tt, ss and ff, and the ripple row read 7.65, 7.64 and 5.50 ps pp (CI run of commit 5746bff). The follower costs 0.39 V of drain headroom and about a third of the swing, and it was kept because the ripple row is met with it and missed without it.
 
-The drift run (`doc/drift.md`, `make drift` on commit a1d12d6, before the follower and the coil change, schematic) calibrates each process corner at one temperature end and runs it at the other. Five of the six cases keep 4.0 GHz inside the vint window. At ff, the band kept at 125 C and 1.71 V needs vint below the window at -40 C and 1.89 V, by 15 MHz, because vmid sits only 12 MHz above the bottom of the window at ff. It has a note in `doc/failures/` and stands in `signoff/pending` as `model_drift`.
