@@ -26,13 +26,7 @@ def main():
     print(f"ip_r_v = {p.ip_a * p.r_ohm:.4f}")
 
     # the same worst lock point as the model bench's rows
-    worst = loopmodel.worst_lock_point(found)
-    label, value = worst["worst_bandwidth"]
-    print(f"bandwidth_mhz = {value / 1e6:.3f}")
-    print(f"bandwidth_vint_v = {label:.2f}")
-    label, value = worst["worst_margin"]
-    print(f"phase_margin_deg = {value:.2f}")
-    print(f"phase_margin_vint_v = {label:.2f}")
+    print("\n".join(loopmodel.worst_lines(loopmodel.worst_lock_point(found))))
     spice.print_cpu()
 
 

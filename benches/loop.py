@@ -49,12 +49,7 @@ def lock_name(vint):
 
 
 def print_lock_points(sets, found, surface):
-    label, value = found["worst_bandwidth"]
-    print(f"bandwidth_mhz = {value / 1e6:.3f}")
-    print(f"bandwidth_vint_v = {label:.2f}")
-    label, value = found["worst_margin"]
-    print(f"phase_margin_deg = {value:.2f}")
-    print(f"phase_margin_vint_v = {label:.2f}")
+    print("\n".join(loopmodel.worst_lines(found)))
     for vint, p in sets.items():
         name = lock_name(vint)
         print(f"{name}_kp_mhz_per_v = {p.kp_hz_per_v / 1e6:.2f}")
@@ -71,35 +66,35 @@ def print_spread(p):
     print(f"spread_margin_deg = {worst['phase_margin_low_deg']:.2f}")
 
 
+def print_shares(total_name, share_name, unit, shares, vint, vint_name):
+    """The total and shares at the worst lock point vint, then each lock point's total."""
+    print(f"{total_name}_{unit} = {shares[vint]['total']:.4f}")
+    print(f"{vint_name} = {vint:.2f}")
+    for name in sorted(set(shares[vint]) - {"total"}):
+        print(f"{share_name}_{name}_{unit} = {shares[vint][name]:.4f}")
+    for each, found in shares.items():
+        print(f"{lock_name(each)}_{total_name}_{unit} = {found['total']:.4f}")
+
+
 def print_ripple(sets):
     paths = {vint: model.ripple_pp_ps(p) for vint, p in sets.items()}
-    vint, total = model.highest({vint: shares["total"] for vint, shares in paths.items()}, "ripple jitter")
+    vint, _ = model.highest({vint: shares["total"] for vint, shares in paths.items()}, "ripple jitter")
     p = sets[vint]
     print(f"pushing_mhz_per_v = {abs(p.pushing_hz_per_v) / 1e6:.3f}")
     print(f"pushing_phase_deg = {math.degrees(cmath.phase(p.pushing_hz_per_v)):.1f}")
-    print(f"ripple_jitter_pp_ps = {total:.4f}")
-    print(f"ripple_vint_v = {vint:.2f}")
-    for name in sorted(set(paths[vint]) - {"total"}):
-        print(f"ripple_share_{name}_pp_ps = {paths[vint][name]:.4f}")
-    for each, shares in paths.items():
-        print(f"{lock_name(each)}_ripple_jitter_pp_ps = {shares['total']:.4f}")
+    print_shares("ripple_jitter", "ripple_share", "pp_ps", paths, vint, "ripple_vint_v")
 
 
 def print_noise(sets):
     print("# random jitter is an estimate from simulated sensitivities and device noise")
     shares = {vint: model.jitter(p) for vint, p in sets.items()}
-    vint, total = model.highest({vint: each["total"] for vint, each in shares.items()}, "jitter")
+    vint, _ = model.highest({vint: each["total"] for vint, each in shares.items()}, "jitter")
     p = sets[vint]
     print(f"vp_noise_nv_per_rthz = {p.vp_noise_v_per_rthz * 1e9:.2f}")
     print(f"detector_jitter_ps = {p.detector_jitter_s * 1e12:.3f}")
     for offset, level in p.oscillator_noise_dbc_per_hz:
         print(f"oscillator_dbc_at_{offset / 1e3:.0f}khz = {level:.2f}")
-    print(f"jitter_ps = {total:.4f}")
-    print(f"jitter_vint_v = {vint:.2f}")
-    for name in sorted(set(shares[vint]) - {"total"}):
-        print(f"jitter_share_{name}_ps = {shares[vint][name]:.4f}")
-    for each, found in shares.items():
-        print(f"{lock_name(each)}_jitter_ps = {found['total']:.4f}")
+    print_shares("jitter", "jitter_share", "ps", shares, vint, "jitter_vint_v")
     return vint
 
 

@@ -146,6 +146,13 @@ def worst_lock_point(found, points=LOCK_VINT):
     return dict(model.lock_points(sets, BANDWIDTH_LOW_HZ, BANDWIDTH_HIGH_HZ), sets=sets)
 
 
+def worst_lines(worst):
+    """The bandwidth and margin figures of worst_lock_point(), each with its lock point."""
+    (bandwidth_vint, bandwidth), (margin_vint, margin) = worst["worst_bandwidth"], worst["worst_margin"]
+    return [f"bandwidth_mhz = {bandwidth / 1e6:.3f}", f"bandwidth_vint_v = {bandwidth_vint:.2f}",
+            f"phase_margin_deg = {margin:.2f}", f"phase_margin_vint_v = {margin_vint:.2f}"]
+
+
 # ------------------------------------------------------------------------------
 # Block runs
 # ------------------------------------------------------------------------------
