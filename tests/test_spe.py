@@ -77,14 +77,19 @@ def test_twin_reading_short_swing_or_run_fails():
         spe.twin_reading(cut)
 
 
-def test_twin_decks_step_both_ways(tmp_path):
+def stub_corner(tmp_path):
+    """A corner whose header and netlist hold empty vco and tank cells."""
     (tmp_path / "header.spice").write_text("* header\n")
     (tmp_path / "netlist.spice").write_text(
         ".subckt vco vdd vss en band5 band4 band3 band2 band1 band0 vp vint vgate ib_vco d_p d_n g_p g_n ct_g ct_d\n.ends\n"
         ".subckt tank d_p d_n g_p g_n ct_d ct_g vss\n.ends\n")
-    corner = spice.Corner({"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27",
+    return spice.Corner({"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27",
                            "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
                            "SIGNOFF_NETLIST": str(tmp_path / "netlist.spice"), "SIGNOFF_DIR": str(tmp_path)})
+
+
+def test_twin_decks_step_both_ways(tmp_path):
+    corner = stub_corner(tmp_path)
     (up_name, up), (down_name, down) = spe.twin_jobs(corner)
     assert (up_name, down_name) == ("twin_32_up", "twin_32_down")
     vp_at = f"{spe.TWIN_VP_TIME + 20e-12:.6e}"
@@ -172,13 +177,7 @@ def test_stepping_garbled_fails(text):
 
 
 def test_lock_deck_takes_the_stepping(tmp_path):
-    (tmp_path / "header.spice").write_text("* header\n")
-    (tmp_path / "netlist.spice").write_text(
-        ".subckt vco vdd vss en band5 band4 band3 band2 band1 band0 vp vint vgate ib_vco d_p d_n g_p g_n ct_g ct_d\n.ends\n"
-        ".subckt tank d_p d_n g_p g_n ct_d ct_g vss\n.ends\n")
-    corner = spice.Corner({"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27",
-                           "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
-                           "SIGNOFF_NETLIST": str(tmp_path / "netlist.spice"), "SIGNOFF_DIR": str(tmp_path)})
+    corner = stub_corner(tmp_path)
     surface = {"f_fit": 4.0e9, "k_p": 60e6, "k_i": 50e6, "k_ii": 0.0, "k_pi": 0.0, "k_pp": 0.0}
     setup = spe.closedloop.Setup(surface, {"c_vp": 150e-15, "c_vint": 380e-15}, 4.8e-3)
     points = spe.lock_points(setup)

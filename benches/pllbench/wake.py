@@ -308,13 +308,18 @@ def worst(values):
     return max(values, key=abs)
 
 
+def run_tops(folder, jobs):
+    """Run (name, text) top-level decks side by side, each in a folder of its own."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(len(jobs), 1)) as pool:
+        for future in [pool.submit(spice.run, text, folder / name, "top") for name, text in jobs]:
+            future.result()
+
+
 def wake_runs(corner, folder, code, vint, phases, clkbuf):
     """Wake runs at the given reference delays, side by side; returns their figures in order."""
     folder = Path(folder)
     jobs = [(run_name(vint, phase), wake_deck(corner, code, vint, phase, clkbuf)) for phase in phases]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(len(jobs), 1)) as pool:
-        for future in [pool.submit(spice.run, text, folder / name, "top") for name, text in jobs]:
-            future.result()
+    run_tops(folder, jobs)
     points = []
     for (name, _), phase in zip(jobs, phases):
         data = spice.table(folder / name / "top.txt", tencycles.COLUMNS)
@@ -332,9 +337,7 @@ def hold_end_runs(corner, folder, code, vints, clkbuf, phase=0.0):
     folder = Path(folder)
     jobs = [(f"hold_end_{vint * 1000:04.0f}mv", wake_deck(corner, code, vint, phase, clkbuf, comparisons=0))
             for vint in vints]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(len(jobs), 1)) as pool:
-        for future in [pool.submit(spice.run, text, folder / name, "top") for name, text in jobs]:
-            future.result()
+    run_tops(folder, jobs)
     found = []
     for (name, _), vint in zip(jobs, vints):
         data = spice.table(folder / name / "top.txt", tencycles.COLUMNS)
