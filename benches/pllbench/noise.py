@@ -999,7 +999,11 @@ def detector_noise(corner, folder):
     for group, entries in EDGE_NETS.items():
         for cell, instance_name, net in entries:
             name = edge_net(cell, instance_name, net)
-            if group == "feedback":
+            if group == "feedback" and name == "fb":
+                # fb's own edge is the comparison, so its window runs past it;
+                # cut at the crossing, the edge showed only half its swing
+                window, last = (comparison - divided_period, comparison + EDGE_WINDOW), True
+            elif group == "feedback":
                 window, last = (comparison - divided_period, comparison + 1e-12), True
             elif net in ("yu", "ut", "ua1", "ua2", "up"):
                 window, last = (float(reference[0]) - 20e-12, float(reference[0]) + EDGE_WINDOW), False

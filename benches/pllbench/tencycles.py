@@ -79,9 +79,11 @@ def top_deck(corner, title, code, vint, edges, release, stop, clkbuf, hold=False
     # node, where the kit model's log(cosh()) overflows. Gmin stepping avoids
     # that step. With vp free on the filter, gmin stepping itself overflowed
     # in some runs, so vp is held at vref's nominal value for the operating
-    # point only.
+    # point only. The first timepoints of the running oscillator can need more
+    # than ngspice's ten Newton iterations, and a step cut there fell to the
+    # floor at the varactor's internal node, so itl4 is raised.
     body = [
-        ".option method=trap trtol=1 noopiter",
+        ".option method=trap trtol=1 noopiter itl4=200",
         "vdd vdd 0 {vdd}",
         "vlane lane 0 {vdd}",
         "ven en 0 {vdd}",
