@@ -275,9 +275,11 @@ def test_tune_fails_on_a_deck_that_does_not_tune(monkeypatch):
         tuned(monkeypatch, -6.7e6, 0.0)
 
 
-def test_the_top_deck_takes_klu(tmp_path):
+def test_the_top_deck_takes_the_sparse_solver(tmp_path):
     from types import SimpleNamespace
     corner = SimpleNamespace(header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice", vdd=1.8,
                              temp=27.0, name="tt", seed="")
     text = tencycles.top_deck(corner, "wake", 7, 0.85, [10e-9, 18e-9], 10e-9, 20e-9, tmp_path / "clkbuf.spice")
-    assert ".option klu" in text.splitlines()
+    lines = text.splitlines()
+    assert ".option klu" not in lines
+    assert any(line.startswith(".option") and "itl4=200" in line for line in lines)

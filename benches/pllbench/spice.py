@@ -56,7 +56,9 @@ class Corner:
 
 
 # KLU took 30 % off a transistor wake run of pll_top and gave the same
-# comparison errors to 1 fs. On the feedback delay deck it took 14 % off and
+# comparison errors to 1 fs, but with the split integral varactor its first
+# timepoints failed at ff and at the window ends, so the pll_top decks are
+# back on the sparse solver. On the feedback delay deck it took 14 % off and
 # moved the delay by 3 fs, and on the pushing deck 9 %, moving the pushing by
 # 0.1 %. Those decks and the ripple deck take it. It did not speed up the
 # short oscillator or lock decks, where it moved the twin runs' 1 ns frequency

@@ -81,7 +81,8 @@ def top_deck(corner, title, code, vint, edges, release, stop, clkbuf, hold=False
     # in some runs, so vp is held at vref's nominal value for the operating
     # point only. The first timepoints of the running oscillator can need more
     # than ngspice's ten Newton iterations, and a step cut there fell to the
-    # floor at the varactor's internal node, so itl4 is raised.
+    # floor at a varactor's internal node. With KLU that still happened at ff
+    # and at the relock window ends, so these decks take the sparse solver.
     body = [
         ".option method=trap trtol=1 noopiter itl4=200",
         "vdd vdd 0 {vdd}",
@@ -118,7 +119,7 @@ def top_deck(corner, title, code, vint, edges, release, stop, clkbuf, hold=False
         "wrdata top.txt v(ref) v(fb) v(run) v(vp) v(vint) dd i(vdd)",
         ".endc",
     ]
-    return spice.deck(corner, title, "\n".join(body), [TOP, clkbuf], solver="klu")
+    return spice.deck(corner, title, "\n".join(body), [TOP, clkbuf])
 
 
 def reference_wave(edges, stop, high="{vdd}"):

@@ -30,42 +30,56 @@ The oscillator's drain centre tap runs from a native follower on a filtered copy
 
 The figures below come from schematic simulations with the kit's devices, junction areas and estimated wire loads, or from the phase-domain model fed by those simulations at the same corner, as each row says. None comes from an extracted layout yet. Random jitter is an estimate from simulated sensitivities and device noise.
 
-Every figure was taken from the bench logs of one whole `signoff run` of `.ci/run` on a clean clone of commit f2e7e9f (named CI below), on eight cores shared with other runs. That run ended in SIGNOFF FAIL. One static phase error sample at tt (sample 8) gave no value, because its operating-point guess had stopped before `clk_rail`'s servos settled, and its lock deck then ran past the bench's 10 minutes. The guess now runs 40 us (commit 7ba3a5d), and the static phase error rows below come from `signoff sim` runs of the spe bench at that commit, all 20 samples at each corner. The whole CI has not been run again since. The spec check took 70 minutes and the whole run 111 minutes, so it stands as `ci_time` in `signoff/pending`.
+The run named CI below is one whole `.ci/run` of commit eafa227 on a clean clone with an empty HOME, on eight cores, at the four corners tt, ss, ff and `ss_cold`. It ended in SIGNOFF FAIL. The top-level decks of the loop bench (tt, ff and `ss_cold`) and of the relock bench (every corner) stopped at their first timepoints, where Newton's ten iterations a timepoint did not settle the varactor's internal node, and the model bench at tt stopped in its detector noise read, whose window cut fb's own edge at half its swing. Both are mended (commit feb2eb2), and the rows those benches hold are given from single-bench runs of the mended code, named in the table. The whole CI has not been run again. Its spec phase reached the fault phase after about 89 minutes with those benches ended early, so `ss_cold` is left out of the configuration until a four-corner run fits the CI time (`ci_time` and `ss_cold_corner` in `signoff/pending`).
 
 The table below gives each row with the run that gave it.
 
-| Row | Limit | tt | ss | ff | Run, view |
-|---|---|---|---|---|---|
-| Lowest frequency, GHz | at most 3.90 | 3.529 | 3.457 | 3.637 | CI osc, schematic |
-| Highest frequency, GHz | at least 4.10 | 4.236 | 4.224 | 4.272 | CI osc, schematic |
-| Overlap of adjacent codes, % | at least 20 | 89.2 | 87.1 | 89.2 | CI osc, schematic |
-| Device stress margin, V | at least 0 | 0.138 | 0.229 | 0.047 | CI osc, schematic |
-| Kp at the code nearest 4.0 GHz, MHz/V | | 105.2 | 103.8 | 84.6 | CI osc, schematic |
-| Ki at the code nearest 4.0 GHz, MHz/V | | 87.7 | 95.7 | 74.9 | CI osc, schematic |
-| Static phase error, 20 samples, ps | -50 to 50 | -8.4 to 16.3 | -7.2 to 22.1 | -11.2 to 5.5 | spe at 7ba3a5d, schematic |
-| Loop bandwidth, MHz | 3 to 5 | 4.49 | 4.30 | 3.88 | CI model, model |
-| Phase margin, degrees | at least 55 | 64.8 | 65.1 | 63.6 | CI model, model |
-| Random jitter, 10 kHz to 100 MHz, ps rms (estimate) | at most 1.5 at tt | 0.84 | | | CI model, model |
-| Supply ripple jitter, ps pp | at most 3 | 1.50 | 1.21 | 1.43 | CI model, model |
-| Pushing at 20 MHz, MHz/V | share 14 | 19.9 | 12.7 | 17.4 | CI model, schematic |
-| Power in lock, mW | at most 40 at tt | 27.6 | | | CI loop, schematic |
-| Settled phase error, ps | -50 to 50 | -0.85 | 3.88 | -5.55 | CI loop, schematic and behavioural oscillator |
-| Settled wander, ps | at most 10 | 0.06 | 0.26 | 0.01 | CI loop, as above |
-| Oscillator cycles per feedback cycle | 32 | 32 | 32 | 32 | CI loop, ten cycles on transistors |
-| Correction sign, late and early | +1 | +1 | +1 | +1 | CI loop, ten cycles on transistors |
-| Phase step, model against transistors, % | at most 20 | 1.7 | 2.2 | 2.8 | CI loop and model |
-| Frequency step, model against transistors, % | at most 20 | 6.0 | 10.5 | 6.2 | CI loop and model |
-| Reference spur, dBc (stretch) | at most -45 | -65.0 | -62.6 | -71.1 | CI loop, schematic and behavioural oscillator |
-| Bounds on the first comparison error after wake, ps | budget 300 | -346 to +279 | -208 to +417 | -290 to +334 | CI relock at 125 C, schematic |
-| Integral node droop in 50 us of standby, mV | budget 2 | 1.47 | 1.32 | 1.66 | as above |
-| Relock error from 1 us to 2 us after wake, ps | at most 10 | 0.73 | 1.53 | 0.14 | as above, model fed by the transistor wake |
-| Logic bench failures, cases, unknowns after reset | 0, at least 6, 0 | 0, 14, 0 | | | CI logic, RTL |
+| Row | Limit | tt | ss | ff | ss_cold | Run, view |
+|---|---|---|---|---|---|---|
+| Lowest frequency, GHz | at most 3.90 | 3.505 | 3.442 | 3.603 | 3.675 | CI osc, schematic |
+| Highest frequency, GHz | at least 4.10 | 4.210 | 4.198 | 4.245 | 4.336 | CI osc, schematic |
+| Overlap of adjacent codes, % | at least 20 | 90.5 | 87.4 | 91.7 | 91.1 | CI osc, schematic |
+| Device stress margin, V (vp from 0 V to vdd at the end codes) | at least 0 | 0.138 | 0.229 | 0.047 | 0.226 | CI osc, schematic |
+| Kp, Ki at the code nearest 4.0 GHz (chord), MHz/V | | 106.4, 108.6 | 104.4, 100.4 | 86.4, 110.1 | 94.6, 92.5 | CI osc, schematic |
+| Static phase error, 20 samples, ps | -50 to 50 | -11.8 to 10.5 | -10.1 to 23.9 | -12.8 to 1.3 | | CI spe, schematic |
+| Loop bandwidth at the worst lock point, MHz | 3 to 5 | TT_BW | 4.085 (1.20 V) | 3.422 (0.50 V) | 3.675 (0.50 V) | CI model at ss, ff and ss_cold, TT_RUN, model |
+| Phase margin at the worst lock point, degrees | at least 55 | TT_PM | 68.1 (0.50 V) | 58.0 (1.20 V) | 66.5 (1.20 V) | as above |
+| Random jitter, 10 kHz to 100 MHz, ps rms (estimate) | at most 1.5 at tt | TT_JIT | | | | TT_RUN, model |
+| Supply ripple jitter, ps pp | at most 3 | TT_RIP | 0.67 | 1.38 | 1.99 | as the bandwidth |
+| Pushing at 20 MHz, MHz/V | share 14 | TT_PUSH | 11.1 | 15.8 | 28.3 | as the bandwidth, schematic |
+| Power in lock, mW | at most 40 at tt | TT_POWER | | | | TT_LOOP, schematic |
+| Settled phase error, ps | -50 to 50 | TT_SETTLE | 1.65 | FF_SETTLE | | CI loop at ss, FF_LOOP, schematic and behavioural oscillator |
+| Settled wander, ps | at most 10 | TT_WANDER | 0.67 | FF_WANDER | | as above |
+| Ten cycles: start error, MHz | at most 5 | TT_START | 0.02 | FF_START | | CI loop at ss, FF_LOOP, transistors |
+| Oscillator cycles per feedback cycle | 32 | TT_RATIO | 32 | FF_RATIO | | as above |
+| Correction sign, late and early | +1 | TT_SIGN | +1 | FF_SIGN | | as above |
+| Phase step, model against transistors, % | at most 20 | TT_PSTEP | 2.1 | FF_PSTEP | | as above, and the model |
+| Frequency step, model against transistors, % | at most 20 | TT_FSTEP | 12.0 | FF_FSTEP | | as above, and the model |
+| Relock error from 1 us to 2 us after wake, ps | at most 10 | TT_RELOCK | | | | TT_RELOCK_RUN, model fed by the transistor wake |
+| Logic bench failures, cases, unknowns after reset | 0, at least 6, 0 | 0, 14, 0 | | | | CI logic, RTL |
 
-The ripple row is met since the oscillator's drain centre tap moved to the shielded supply. Its largest shares at ss are the feedback path (1.28 ps), pushing (0.85 ps) and the output path (0.77 ps). The step rows run the model's oscillator on the fitted tuning surface about the lock point, because the frequency step moves vint into a steeper part of the varactor's curve at ss and ff. The first comparison error after wake is bounded from four phase points, because it falls one ps for each ps of oscillator phase and wraps once a period, so each bound lies up to a quarter period (125 ps) beyond the worst error itself. The bounds reach +417 ps at ss, over the 300 ps budget, so whether the budget holds is open (`wake_first_error` in `signoff/pending`). The random jitter estimate at tt splits into 0.48 ps from vref and the filter resistor, 0.46 ps from the pumps, 0.40 ps from the output converter, 0.23 ps from the oscillator, 0.21 ps from the detector and feedback path and 0.01 ps from vgate.
+The worst lock point is the one of vint 0.50, 0.85 and 1.20 V whose crossover lies nearest either limit, or whose margin is lowest, each with the local gains of the fitted tuning surface there. The project's own rows were met in the CI run: the detector offset with no mismatch (`pfd_offset`, limit 10 ps) read -0.22 to 5.98 ps, the bias came up in its normal state in all 80 ramp samples (`bias_ramp`), and the short bandwidth bench read 4.488 MHz at tt.
 
-The configuration plants three faults. The fault check of the CI run of f2e7e9f (41 minutes) failed fault_circuit only because the static phase error row had already failed without the fault, at tt sample 8. Its runs read as follows. The logic's band search stepping the wrong way left 22 failed checks in the logic bench. The filter resistor drawn at half its length put the bandwidth at 2.623, 2.466 and 2.461 MHz at tt, ss and ff, under 3 MHz at every corner. The detector's fb input inverter drawn at a 1 um channel put all 60 static phase error samples between -200.3 ps and -103.2 ps. The CI run of commit 5746bff caught all three.
+The relock bench (bench runs on the hold change, before the varactor split, schematic) found the first comparison error after wake inside the plan's 300 ps at tt (-283 to +279 ps) and ff (-290 to +272 ps), at the limit at ss (up to 308 ps) and over it at ss, 125 C with low passives (+372 ps sampled), with droop of at most 1.71 mV in 50 us at 125 C over the window. It stands as `wake_first_error` in `signoff/pending`.
 
-The plots below were made from the CI run's folders at tt, the phase noise from the model fed by that corner's block runs.
+The configuration plants three faults, each aimed at the shortest bench that holds its row, and the CI run caught all three in 319 s. The logic's band search stepping the wrong way left 22 failed checks in the logic bench. The detector's fb input inverter drawn at a 1 um channel put the detector offset at -191.8 ps to -99.7 ps over the four corners, against 10 ps. The filter resistor drawn at half its length put the short bandwidth bench at 1.96 MHz to 2.32 MHz over the four corners, under 3 MHz. That row now runs at tt alone, where the fault is caught, because the model bench's own bandwidth row holds the same figure at every corner. The whole CI run took 92 minutes: 87 in the spec phase, with the failed benches ended early, and 5 in the faults.
+
+The CPU seconds of each bench by corner in the CI run are given below, as `make cputable` writes them from the `cpu_s` figure that every bench prints. A bench that stopped printed none, so its time is missing from the table. The deck benches `pfd_offset` and `bias_ramp` print no `cpu_s` and take about 18 CPU-s a corner and 5 CPU-s a sample.
+
+| Bench | tt | ff | ff_temp_125 | ss | ss_cold | ss_cold_temp_125 | ss_temp_125 | tt_temp_125 | All |
+|---|---|---|---|---|---|---|---|---|---|
+| bandwidth | 348 | 374 |  | 332 | 351 |  |  |  | 1405 |
+| logic | 97 |  |  |  |  |  |  |  | 97 |
+| loop | 0, 1 without a figure | 0, 1 without a figure |  | 2662 | 0, 1 without a figure |  |  |  | 2662 |
+| model | 0, 1 without a figure | 1195 |  | 1081 | 1181 |  |  |  | 3456 |
+| osc | 2831 | 3171 |  | 2686 | 2889 |  |  |  | 11576 |
+| relock |  |  | 0, 1 without a figure |  |  | 0, 1 without a figure | 0, 1 without a figure | 0, 1 without a figure | 0 |
+| spe | 2010 (20 runs) | 2071 (20 runs) |  | 1824 (20 runs) |  |  |  |  | 5905 |
+| All | 5286 | 6810 | 0 | 8584 | 4420 | 0 | 0 | 0 | 25102 |
+
+Logs without a cpu_s figure, counted as no time: loop at ff, loop at ss_cold, loop at tt, model at tt, relock at ff_temp_125, relock at ss_cold_temp_125, relock at ss_temp_125, relock at tt_temp_125.
+
+The plots below were made from the CI run of commit f2e7e9f at tt, the phase noise from the model fed by that corner's block runs, before the work of this table.
 
 ![Tuning of every code](doc/plots/tuning_curves.png)
 
