@@ -42,11 +42,11 @@ The table below gives each row with the run that gave it.
 | Device stress margin, V (vp from 0 V to vdd at the end codes) | at least 0 | 0.138 | 0.229 | 0.047 | 0.226 | CI osc, schematic |
 | Kp, Ki at the code nearest 4.0 GHz (chord), MHz/V | | 106.4, 108.6 | 104.4, 100.4 | 86.4, 110.1 | 94.6, 92.5 | CI osc, schematic |
 | Static phase error, 20 samples, ps | -50 to 50 | -11.8 to 10.5 | -10.1 to 23.9 | -12.8 to 1.3 | | CI spe, schematic |
-| Loop bandwidth at the worst lock point, MHz | 3 to 5 | TT_BW | 4.085 (1.20 V) | 3.422 (0.50 V) | 3.675 (0.50 V) | CI model at ss, ff and ss_cold, TT_RUN, model |
-| Phase margin at the worst lock point, degrees | at least 55 | TT_PM | 68.1 (0.50 V) | 58.0 (1.20 V) | 66.5 (1.20 V) | as above |
-| Random jitter, 10 kHz to 100 MHz, ps rms (estimate) | at most 1.5 at tt | TT_JIT | | | | TT_RUN, model |
-| Supply ripple jitter, ps pp | at most 3 | TT_RIP | 0.67 | 1.38 | 1.99 | as the bandwidth |
-| Pushing at 20 MHz, MHz/V | share 14 | TT_PUSH | 11.1 | 15.8 | 28.3 | as the bandwidth, schematic |
+| Loop bandwidth at the worst lock point, MHz | 3 to 5 | 4.488 (1.20 V) | 4.085 (1.20 V) | 3.422 (0.50 V) | 3.675 (0.50 V) | CI model at ss, ff and ss_cold, model at tt (`build/runs/final_model_tt`, commit feb2eb2), model |
+| Phase margin at the worst lock point, degrees | at least 55 | 66.1 (1.20 V) | 68.1 (0.50 V) | 58.0 (1.20 V) | 66.5 (1.20 V) | as above |
+| Random jitter, 10 kHz to 100 MHz, ps rms (estimate) | at most 1.5 at tt | 0.83 | | | | model at tt (`build/runs/final_model_tt`, commit feb2eb2), model |
+| Supply ripple jitter, ps pp | at most 3 | 1.39 | 0.67 | 1.38 | 1.99 | as the bandwidth |
+| Pushing at 20 MHz, MHz/V | share 14 | 17.5 | 11.1 | 15.8 | 28.3 | as the bandwidth, schematic |
 | Power in lock, mW | at most 40 at tt | TT_POWER | | | | TT_LOOP, schematic |
 | Settled phase error, ps | -50 to 50 | TT_SETTLE | 1.65 | FF_SETTLE | | CI loop at ss, FF_LOOP, schematic and behavioural oscillator |
 | Settled wander, ps | at most 10 | TT_WANDER | 0.67 | FF_WANDER | | as above |
@@ -55,12 +55,12 @@ The table below gives each row with the run that gave it.
 | Correction sign, late and early | +1 | TT_SIGN | +1 | FF_SIGN | | as above |
 | Phase step, model against transistors, % | at most 20 | TT_PSTEP | 2.1 | FF_PSTEP | | as above, and the model |
 | Frequency step, model against transistors, % | at most 20 | TT_FSTEP | 12.0 | FF_FSTEP | | as above, and the model |
-| Relock error from 1 us to 2 us after wake, ps | at most 10 | TT_RELOCK | | | | TT_RELOCK_RUN, model fed by the transistor wake |
+| Relock error from 1 us to 2 us after wake, ps | at most 10 | 1.38 | | | | relock at tt and 125 C (`build/runs/final_relock_tt`, commit feb2eb2), model fed by the transistor wake |
 | Logic bench failures, cases, unknowns after reset | 0, at least 6, 0 | 0, 14, 0 | | | | CI logic, RTL |
 
 The worst lock point is the one of vint 0.50, 0.85 and 1.20 V whose crossover lies nearest either limit, or whose margin is lowest, each with the local gains of the fitted tuning surface there. The project's own rows were met in the CI run: the detector offset with no mismatch (`pfd_offset`, limit 10 ps) read -0.22 to 5.98 ps, the bias came up in its normal state in all 80 ramp samples (`bias_ramp`), and the short bandwidth bench read 4.488 MHz at tt.
 
-The relock bench (bench runs on the hold change, before the varactor split, schematic) found the first comparison error after wake inside the plan's 300 ps at tt (-283 to +279 ps) and ff (-290 to +272 ps), at the limit at ss (up to 308 ps) and over it at ss, 125 C with low passives (+372 ps sampled), with droop of at most 1.71 mV in 50 us at 125 C over the window. It stands as `wake_first_error` in `signoff/pending`.
+The relock bench at tt and 125 C on the merged design (`build/runs/final_relock_tt`, schematic) found a droop of 1.67, 1.72 and 1.77 mV in 50 us at vint 0.50 V, the lock point and 1.20 V, and bounds of -244 to +287 ps on the first comparison error after wake from five phase points, inside the plan's 300 ps. Bench runs on the hold change alone, before the varactor split, found the bound inside the budget at ff (-290 to +272 ps), at the limit at ss (up to 308 ps) and over it at ss, 125 C with low passives (+372 ps sampled). It stands as `wake_first_error` in `signoff/pending`.
 
 The configuration plants three faults, each aimed at the shortest bench that holds its row, and the CI run caught all three in 319 s. The logic's band search stepping the wrong way left 22 failed checks in the logic bench. The detector's fb input inverter drawn at a 1 um channel put the detector offset at -191.8 ps to -99.7 ps over the four corners, against 10 ps. The filter resistor drawn at half its length put the short bandwidth bench at 1.96 MHz to 2.32 MHz over the four corners, under 3 MHz. That row now runs at tt alone, where the fault is caught, because the model bench's own bandwidth row holds the same figure at every corner. The whole CI run took 92 minutes: 87 in the spec phase, with the failed benches ended early, and 5 in the faults.
 
