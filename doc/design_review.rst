@@ -315,8 +315,10 @@ clean clone. The table below keeps the findings, their fixes and what covers eac
        low-threshold PMOS in the counter's stacks, so the clock path runs from 1.45 V. A fourth
        sign-off corner ``ss_cold`` (ss, 1.71 V, -40 C, low passives) holds every row that names no
        corners.
-     - Every row at ``ss_cold`` in the sign-off. The loop bench at ``ss_cold`` finds a feedback
-       delay of 233 ps and locks to 12.1 ps (bench run on the clock-stage change, schematic).
+     - The loop bench at ``ss_cold`` finds a feedback delay of 233 ps and locks to 12.1 ps (bench
+       run on the clock-stage change, schematic). In the CI run of commit eafa227 the osc, model
+       and bandwidth rows were met at ``ss_cold``. The corner joins the configuration once the
+       four-corner sign-off fits the CI time (``ss_cold_corner`` in ``signoff/pending``).
    * - R26
      - ff calibrated at 125 C and 1.71 V and run at -40 C and 1.89 V needs vint 15 MHz below the
        window, because the integral curve is flat at low vint.
@@ -368,8 +370,10 @@ clean clone. The table below keeps the findings, their fixes and what covers eac
      - Every bench prints its CPU seconds. Faults point at short block benches with rows of the
        project's own (detector offset, 18 CPU-s a corner, and the model's bandwidth without its
        noise and ripple runs). Reads, steps and search runs were cut where convergence runs allowed.
-     - The timed CI run and its CPU table in the README. The 60-minute aim is not met, so
-       ``ci_time`` stays in ``signoff/pending``.
+     - The CI run of commit eafa227 took 92 minutes at four corners, with the loop, relock and
+       model benches at some corners ended early by a solver failure since mended. Its CPU table is
+       in the README. The 60-minute aim is not met, so ``ci_time`` stays in ``signoff/pending`` and
+       ``ss_cold`` is not yet in the configuration.
    * - R32
      - Kp spreads from 81 to 116 MHz/V over the crossings while ``Ip * R`` tracks, so a crossover of
        4.49 MHz at tt leaves the fast end near 5 MHz.
