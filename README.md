@@ -30,7 +30,7 @@ The oscillator's drain centre tap runs from a native follower on a filtered copy
 
 The figures below come from schematic simulations with the kit's devices, junction areas and estimated wire loads, or from the phase-domain model fed by those simulations at the same corner, as each row says. None comes from an extracted layout yet. Random jitter is an estimate from simulated sensitivities and device noise.
 
-The run named CI below is one whole `.ci/run` of commit eafa227 on a clean clone with an empty HOME, on eight cores, at the four corners tt, ss, ff and `ss_cold`. It ended in SIGNOFF FAIL. The top-level decks of the loop bench (tt, ff and `ss_cold`) and of the relock bench (every corner) stopped at their first timepoints, where Newton's ten iterations a timepoint did not settle the varactor's internal node, and the model bench at tt stopped in its detector noise read, whose window cut fb's own edge at half its swing. Both are mended (commit feb2eb2), and the rows those benches hold are given from single-bench runs of the mended code, named in the table. The whole CI has not been run again. Its spec phase reached the fault phase after about 89 minutes with those benches ended early, so `ss_cold` is left out of the configuration until a four-corner run fits the CI time (`ci_time` and `ss_cold_corner` in `signoff/pending`).
+The run named CI below is one whole `.ci/run` of commit eafa227 on a clean clone with an empty HOME, on eight cores, at the four corners tt, ss, ff and `ss_cold`. It ended in SIGNOFF FAIL. The top-level decks of the loop bench (tt, ff and `ss_cold`) and of the relock bench (every corner) stopped at their first timepoints, where Newton's ten iterations a timepoint did not settle the varactor's internal node, and the model bench at tt stopped in its detector noise read, whose window cut fb's own edge at half its swing. Both are mended (commit feb2eb2), and the rows those benches hold are given from single-bench runs of the mended code, named in the table: loop at tt and ff (3512 and 3847 CPU-s, the ten cycles now about 820 CPU-s each on the sparse solver), model at tt and relock at tt and ff (relock at ff read 0.17 ps with a droop of 1.985 mV). The whole CI has not been run again. Its spec phase reached the fault phase after about 89 minutes with those benches ended early, so `ss_cold` is left out of the configuration until a four-corner run fits the CI time (`ci_time` and `ss_cold_corner` in `signoff/pending`).
 
 The table below gives each row with the run that gave it.
 
@@ -47,14 +47,14 @@ The table below gives each row with the run that gave it.
 | Random jitter, 10 kHz to 100 MHz, ps rms (estimate) | at most 1.5 at tt | 0.83 | | | | model at tt (`build/runs/final_model_tt`, commit feb2eb2), model |
 | Supply ripple jitter, ps pp | at most 3 | 1.39 | 0.67 | 1.38 | 1.99 | as the bandwidth |
 | Pushing at 20 MHz, MHz/V | share 14 | 17.5 | 11.1 | 15.8 | 28.3 | as the bandwidth, schematic |
-| Power in lock, mW | at most 40 at tt | TT_POWER | | | | TT_LOOP, schematic |
-| Settled phase error, ps | -50 to 50 | TT_SETTLE | 1.65 | FF_SETTLE | | CI loop at ss, FF_LOOP, schematic and behavioural oscillator |
-| Settled wander, ps | at most 10 | TT_WANDER | 0.67 | FF_WANDER | | as above |
-| Ten cycles: start error, MHz | at most 5 | TT_START | 0.02 | FF_START | | CI loop at ss, FF_LOOP, transistors |
-| Oscillator cycles per feedback cycle | 32 | TT_RATIO | 32 | FF_RATIO | | as above |
-| Correction sign, late and early | +1 | TT_SIGN | +1 | FF_SIGN | | as above |
-| Phase step, model against transistors, % | at most 20 | TT_PSTEP | 2.1 | FF_PSTEP | | as above, and the model |
-| Frequency step, model against transistors, % | at most 20 | TT_FSTEP | 12.0 | FF_FSTEP | | as above, and the model |
+| Power in lock, mW | at most 40 at tt | 30.5 | | | | loop at tt (`build/runs/final2_loop_tt`, commit e5d04b0), schematic |
+| Settled phase error, ps | -50 to 50 | -2.48 | 1.65 | -6.47 | | loop at tt (`build/runs/final2_loop_tt`, commit e5d04b0), CI loop at ss, loop at ff (`build/runs/final2_loop_ff`, commit e5d04b0), schematic and behavioural oscillator |
+| Settled wander, ps | at most 10 | 0.04 | 0.67 | 0.07 | | as above |
+| Ten cycles: start error, MHz | at most 5 | 0.15 | 0.02 | -0.58 | | loop at tt (`build/runs/final2_loop_tt`, commit e5d04b0), CI loop at ss, loop at ff (`build/runs/final2_loop_ff`, commit e5d04b0), transistors |
+| Oscillator cycles per feedback cycle | 32 | 32 | 32 | 32 | | as above |
+| Correction sign, late and early | +1 | +1 | +1 | +1 | | as above |
+| Phase step, model against transistors, % | at most 20 | 1.8 | 2.1 | 2.7 | | as above, and the model |
+| Frequency step, model against transistors, % | at most 20 | 7.0 | 12.0 | 6.1 | | as above, and the model |
 | Relock error from 1 us to 2 us after wake, ps | at most 10 | 1.38 | | | | relock at tt and 125 C (`build/runs/final_relock_tt`, commit feb2eb2), model fed by the transistor wake |
 | Logic bench failures, cases, unknowns after reset | 0, at least 6, 0 | 0, 14, 0 | | | | CI logic, RTL |
 
