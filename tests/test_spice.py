@@ -51,3 +51,111 @@ def test_echo_carries_the_cpu_time(capsys):
     spice.echo("osc_00_0", "Initial Transient Solution\n", 9.4, cpu=8.26)
     first = capsys.readouterr().out.splitlines()[0]
     assert first == "# ngspice osc_00_0: ok in 9 s, cpu 8.3 s"
+
+
+# ------------------------------------------------------------------------------
+# Machine slots
+# ------------------------------------------------------------------------------
+
+def _order_of_grants(tmp_path, levels):
+    """Waiters of these levels queue behind one held slot; the order they get it in."""
+    import threading
+    import time
+
+    slots = spice.Slots(tmp_path / "slots", 1)
+    granted, lock = [], threading.Lock()
+
+    def wait(level, index):
+        with slots.held(level):
+            with lock:
+                granted.append((level, index))
+            time.sleep(0.05)
+
+    with slots.held(0):
+        threads = []
+        for index, level in enumerate(levels):
+            thread = threading.Thread(target=wait, args=(level, index))
+            thread.start()
+            threads.append(thread)
+            time.sleep(0.05)
+    for thread in threads:
+        thread.join()
+    return granted
+
+
+def test_slots_go_by_priority_in_both_orders(tmp_path):
+    assert _order_of_grants(tmp_path / "a", [3, 1]) == [(1, 1), (3, 0)]
+    assert _order_of_grants(tmp_path / "b", [1, 3]) == [(1, 0), (3, 1)]
+
+
+def test_slots_keep_asking_order_within_a_priority(tmp_path):
+    assert _order_of_grants(tmp_path, [2, 2, 1]) == [(1, 2), (2, 0), (2, 1)]
+
+
+def test_slots_never_exceed_their_count(tmp_path):
+    import threading
+    import time
+
+    slots = spice.Slots(tmp_path, 2)
+    busy, most, lock = [0], [0], threading.Lock()
+
+    def task(_):
+        with slots.held(spice.LOWEST):
+            with lock:
+                busy[0] += 1
+                most[0] = max(most[0], busy[0])
+            time.sleep(0.05)
+            with lock:
+                busy[0] -= 1
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=6) as pool:
+        list(pool.map(task, range(12)))
+    assert most[0] == 2
+
+
+def test_a_dead_owners_ticket_is_dropped(tmp_path):
+    import subprocess
+
+    finished = subprocess.run([sys.executable, "-c", "import os; print(os.getpid())"], capture_output=True, text=True)
+    pid = int(finished.stdout)
+    slots = spice.Slots(tmp_path, 1)
+    stale = slots.waiting / f"00-{0:020d}-{pid}-1"
+    stale.touch()
+    with slots.held(spice.LOWEST):
+        pass
+    assert not stale.exists()
+
+
+def test_a_garbled_ticket_fails(tmp_path):
+    slots = spice.Slots(tmp_path, 1)
+    (slots.waiting / "not-a-ticket").touch()
+    with pytest.raises(spice.SimulationError):
+        with slots.held(spice.LOWEST):
+            pass
+
+
+def test_slots_come_from_the_environment(tmp_path):
+    assert spice.machine_slots({}) is None
+    slots = spice.machine_slots({"PLLBENCH_SLOTS_DIR": str(tmp_path), "PLLBENCH_SLOTS": "3"})
+    assert slots.count == 3 and len(list(tmp_path.glob("slot*"))) == 3
+    for count in ("", "x", "-1"):
+        with pytest.raises(spice.SimulationError):
+            spice.machine_slots({"PLLBENCH_SLOTS_DIR": str(tmp_path), "PLLBENCH_SLOTS": count})
+    with pytest.raises(ValueError):
+        spice.machine_slots({"PLLBENCH_SLOTS_DIR": str(tmp_path), "PLLBENCH_SLOTS": "0"})
+
+
+def test_priority_is_the_threads_own(tmp_path):
+    assert spice.current_priority() == spice.PRIORITY
+    with spice.priority(0):
+        assert spice.current_priority() == 0
+        with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+            assert pool.submit(spice.current_priority).result() == spice.PRIORITY
+    assert spice.current_priority() == spice.PRIORITY
+
+
+def test_a_priority_is_a_digit():
+    assert spice._level("0") == 0 and spice._level("9") == 9
+    for text in ("", "10", "-1", "high"):
+        with pytest.raises(spice.SimulationError):
+            spice._level(text)

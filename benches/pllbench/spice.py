@@ -3,6 +3,8 @@
 # ------------------------------------------------------------------------------
 
 import concurrent.futures
+import contextlib
+import fcntl
 import os
 import re
 import resource
@@ -21,6 +23,154 @@ WORKERS = int(os.environ.get("PLLBENCH_WORKERS", "3"))
 # Every ngspice process passes this gate, so that pools nested in a bench
 # never run more than WORKERS at once.
 _GATE = threading.BoundedSemaphore(max(WORKERS, 1))
+
+
+# ------------------------------------------------------------------------------
+# Machine slots
+# ------------------------------------------------------------------------------
+
+# A sign-off starts its benches side by side, and each bench runs up to
+# WORKERS ngspice processes, so the processes outnumbered the cores by three.
+# Under that load an oscillator run took 30 % more CPU than with one process a
+# core. Where PLLBENCH_SLOTS_DIR is set, every ngspice run of every bench
+# first takes one of PLLBENCH_SLOTS slots there, the lowest priority value
+# first. A bench's priority (PLLBENCH_PRIORITY, 0 to 9) is set beside its
+# command, the longest chains lowest, so the many short runs fill the end.
+LOWEST = 9
+
+
+def _level(text):
+    if not text.isdigit() or int(text) > LOWEST:
+        raise SimulationError(f"a priority is a whole number from 0 to {LOWEST}, not {text!r}")
+    return int(text)
+
+
+PRIORITY = _level(os.environ.get("PLLBENCH_PRIORITY", str(LOWEST)))
+POLL_SECONDS = 0.1
+POLL_LONGEST = 2.0
+_LOCAL = threading.local()
+
+
+@contextlib.contextmanager
+def priority(level):
+    """Runs started by this thread inside the block take this priority."""
+    before = getattr(_LOCAL, "level", None)
+    _LOCAL.level = level
+    try:
+        yield
+    finally:
+        _LOCAL.level = before
+
+
+def current_priority():
+    level = getattr(_LOCAL, "level", None)
+    return PRIORITY if level is None else level
+
+
+def _alive(pid):
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        return True
+    return True
+
+
+class Slots:
+    """Lock files shared by the processes of one sign-off, one a core.
+
+    A waiter leaves a ticket named by its priority and the time it asked, and
+    takes a free slot once fewer tickets rank before it than slots are free.
+    A lock held by a process that dies is freed with it, and its ticket is
+    dropped by the next waiter that reads it.
+    """
+
+    def __init__(self, folder, count):
+        if count < 1:
+            raise ValueError(f"a machine pool needs at least one slot, not {count}")
+        self.folder = Path(folder)
+        self.count = count
+        self.waiting = self.folder / "waiting"
+        self.waiting.mkdir(parents=True, exist_ok=True)
+        self.paths = [self.folder / f"slot{index}" for index in range(count)]
+        for path in self.paths:
+            path.touch()
+
+    def rank(self, ticket):
+        """How many live tickets rank before this one; dead owners' tickets are removed."""
+        ahead = 0
+        for other in self.waiting.iterdir():
+            parts = other.name.split("-")
+            if len(parts) != 4 or not all(part.isdigit() for part in parts):
+                raise SimulationError(f"{other} is not a slot ticket")
+            if not _alive(int(parts[2])):
+                other.unlink(missing_ok=True)
+            elif other.name < ticket.name:
+                ahead += 1
+        return ahead
+
+    def _try(self, path):
+        handle = open(path, "a")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            handle.close()
+            return None
+        return handle
+
+    def attempt(self, ticket):
+        """(a held slot's handle or None, tickets ahead); None while better tickets could take every free slot."""
+        ahead = self.rank(ticket)
+        taken = []
+        if ahead < self.count:
+            for path in self.paths:
+                handle = self._try(path)
+                if handle is not None:
+                    taken.append(handle)
+                    if len(taken) > ahead:
+                        break
+        kept = taken.pop() if len(taken) > ahead else None
+        for handle in taken:
+            handle.close()
+        return kept, ahead
+
+    @contextlib.contextmanager
+    def held(self, level):
+        name = f"{level:02d}-{time.time_ns():020d}-{os.getpid()}-{threading.get_native_id()}"
+        ticket = self.waiting / name
+        ticket.touch()
+        try:
+            handle, ahead = self.attempt(ticket)
+            while handle is None:
+                # far back in the queue, look less often
+                time.sleep(min(POLL_LONGEST, POLL_SECONDS * (1 + ahead / self.count)))
+                handle, ahead = self.attempt(ticket)
+        finally:
+            ticket.unlink(missing_ok=True)
+        try:
+            yield
+        finally:
+            handle.close()
+
+
+def machine_slots(environ=None):
+    """The sign-off's shared slots, or None where no folder is given."""
+    environ = os.environ if environ is None else environ
+    folder = environ.get("PLLBENCH_SLOTS_DIR")
+    if not folder:
+        return None
+    count = environ.get("PLLBENCH_SLOTS", "")
+    if not count.isdigit():
+        raise SimulationError(f"PLLBENCH_SLOTS must be a whole number of slots, not {count!r}")
+    return Slots(folder, int(count))
+
+
+_SLOTS = machine_slots()
+
+
+def slot(level):
+    return _SLOTS.held(level) if _SLOTS is not None else contextlib.nullcontext()
 
 # Any of these in a log voids the run. Nothing is let pass, whatever the
 # stage of the run at which it was printed.
@@ -78,14 +228,15 @@ def deck(corner, title, body, extra_includes=(), solver="sparse"):
     return "\n".join(lines + [body, ".end", ""])
 
 
-def run(text, folder, name):
+def run(text, folder, name, level=None):
     """Run one deck in batch mode in folder and echo its log; raises on any error."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(text)
     began = time.monotonic()
-    returncode, log, cpu = execute(["ngspice", "-b", path.name], folder)
+    returncode, log, cpu = execute(["ngspice", "-b", path.name], folder,
+                                   current_priority() if level is None else level)
     (folder / f"{name}.log").write_text(log)
     reasons = failures(log, returncode)
     echo(name, log, time.monotonic() - began, reasons, cpu)
@@ -94,13 +245,14 @@ def run(text, folder, name):
     return log
 
 
-def execute(command, folder):
+def execute(command, folder, level=None):
     """Run command in folder; returns its exit code, stdout then stderr, and its own CPU seconds.
 
     The child is reaped with wait4, so its CPU time is its own even while
     other workers' runs end in the same process.
     """
-    with _GATE, tempfile.TemporaryFile() as out, tempfile.TemporaryFile() as err:
+    level = current_priority() if level is None else level
+    with _GATE, slot(level), tempfile.TemporaryFile() as out, tempfile.TemporaryFile() as err:
         process = subprocess.Popen(command, cwd=folder, stdout=out, stderr=err)
         try:
             _, status, usage = os.wait4(process.pid, 0)
@@ -182,8 +334,9 @@ def print_cpu():
 
 def run_many(jobs, folder, workers=WORKERS):
     """Run (name, text) decks on a fixed pool; returns logs in the order given."""
+    level = current_priority()
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(run, text, folder, name) for name, text in jobs]
+        futures = [pool.submit(run, text, folder, name, level) for name, text in jobs]
         return [future.result() for future in futures]
 
 
