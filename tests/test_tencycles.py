@@ -283,3 +283,4 @@ def test_the_top_deck_takes_the_sparse_solver(tmp_path):
     lines = text.splitlines()
     assert ".option klu" not in lines
     assert any(line.startswith(".option") and "itl4=200" in line for line in lines)
+    assert lines.index("rusage tranpoints traniter trantime") == lines.index("run") + 1

@@ -81,8 +81,11 @@ def top_deck(corner, title, code, vint, edges, release, stop, clkbuf, hold=False
     # in some runs, so vp is held at vref's nominal value for the operating
     # point only. The first timepoints of the running oscillator can need more
     # than ngspice's ten Newton iterations, and a step cut there fell to the
-    # floor at a varactor's internal node. With KLU that still happened at ff
-    # and at the relock window ends, so these decks take the sparse solver.
+    # floor at a varactor's internal node. With KLU that still happened on 7
+    # to 10 of the 37 top-level decks of the CI run under every start tried
+    # (pivot threshold, first step, nodesets of the whole operating point,
+    # source stepping, op by transient), and on none with the sparse solver,
+    # so these decks keep it.
     body = [
         ".option method=trap trtol=1 noopiter itl4=200",
         "vdd vdd 0 {vdd}",
@@ -115,6 +118,7 @@ def top_deck(corner, title, code, vint, edges, release, stop, clkbuf, hold=False
         "set wr_singlescale",
         "set wr_vecnames",
         "run",
+        "rusage tranpoints traniter trantime",
         "let dd = v(xpll.d_p) - v(xpll.d_n)",
         "wrdata top.txt v(ref) v(fb) v(run) v(vp) v(vint) dd i(vdd)",
         ".endc",
