@@ -94,11 +94,35 @@ def test_band_bits_msb_first():
     assert oscillator.bands(45) == [1, 0, 1, 1, 0, 1]
 
 
-def test_settle_start_puts_fb_one_ns_late():
-    cycles = closedloop.settle_start()
-    # first rising fb edge where f0 t + start reaches a whole number of ratios
-    first = (closedloop.RATIO - cycles) / oscillator.TARGET
-    assert first - closedloop.FIRST_EDGE == pytest.approx(closedloop.START_ERROR, abs=1e-15)
+def test_start_cycles_place_the_first_fb_edge():
+    for first in (closedloop.FIRST_EDGE + closedloop.EDGE / 2, closedloop.FIRST_EDGE + 1e-9):
+        cycles = closedloop.start_cycles(first)
+        # first rising fb edge where f0 t + start reaches a whole number of ratios
+        assert (closedloop.RATIO - cycles) / oscillator.TARGET == pytest.approx(first, abs=1e-15)
+
+
+def pwl_corners(text):
+    values = [float(word) for word in text[4:-1].split()]
+    return values[0::2], values[1::2]
+
+
+def test_reference_pwl_stops_after_the_last_rising_edge():
+    edges = [2e-9, 10e-9]
+    times, levels = pwl_corners(closedloop.reference_pwl(edges, 10.5e-9, high="1.8"))
+    assert np.all(np.diff(times) > 0)
+    assert times[-1] == pytest.approx(10.5e-9)
+    assert levels[-1] == 1.8
+    # the first pulse keeps its falling edge, the last one is cut at the stop
+    assert levels.count(0.0) == 4
+    low = closedloop.reference_pwl(edges, 1.5e-9, high="1.8")
+    assert pwl_corners(low)[1] == [0.0, 0.0]
+
+
+def test_reference_pwl_refuses_a_stop_inside_an_edge():
+    with pytest.raises(ValueError):
+        closedloop.reference_pwl([2e-9, 10e-9], 10e-9 + closedloop.EDGE / 2, high="1.8")
+    with pytest.raises(ValueError):
+        closedloop.reference_pwl([2e-9], 2e-9 + closedloop.PERIOD / 2 + closedloop.EDGE / 2, high="1.8")
 
 
 def test_reference_pwl_edges():
@@ -178,6 +202,75 @@ def test_settle_figures_sign_and_missing_edge():
     assert mean == pytest.approx(-50e-12, abs=1e-15)
     with pytest.raises(MeasureError):
         closedloop.settle_figures(settle_data(early, drop=10), 1.8)
+
+
+def locked(data, vint=0.85, vp=oscillator.V_P0):
+    data["v(vint)"] = np.full_like(data["time"], vint)
+    data["v(vp)"] = np.full_like(data["time"], vp)
+    return data
+
+
+class FakeRuns:
+    """Stands in for run_loop, handing out one table a call and keeping each deck."""
+
+    def __init__(self, tables):
+        self.tables = list(tables)
+        self.decks = []
+
+    def __call__(self, corner, folder, name, title, lines):
+        self.decks.append(lines)
+        return self.tables[len(self.decks) - 1]
+
+
+def test_from_lock_retries_a_run_that_missed_its_start(monkeypatch, tmp_path):
+    missed = locked(settle_data([0.0] * 4), vint=0.80)
+    runs = FakeRuns([missed, locked(settle_data([0.0] * 4))])
+    monkeypatch.setattr(closedloop, "run_loop", runs)
+    data = closedloop.from_lock(None, tmp_path, "settle", "run", ["circuit"], ["control"], 0.85)
+    assert data["v(vint)"][0] == pytest.approx(0.85)
+    assert runs.decks == [["circuit", closedloop.LOCK_OPTIONS, "control"],
+                          ["circuit", closedloop.RETRY_OPTIONS, "control"]]
+
+
+def test_from_lock_fails_when_every_start_is_missed(monkeypatch, tmp_path):
+    wrong_vp = locked(settle_data([0.0] * 4), vp=oscillator.V_P0 - 0.4)
+    runs = FakeRuns([locked(settle_data([0.0] * 4), vint=0.80), wrong_vp])
+    monkeypatch.setattr(closedloop, "run_loop", runs)
+    with pytest.raises(MeasureError):
+        closedloop.from_lock(None, tmp_path, "settle", "run", ["circuit"], ["control"], 0.85)
+
+
+def test_settle_runs_longer_until_the_test_passes(monkeypatch, tmp_path):
+    counts = closedloop.settle_schedule()
+    moving = [1e-9 * 0.9 ** index for index in range(counts[0])]
+    resting = [-40e-12] * 16 + [-2e-12] * 16 + [-3e-12] * (counts[1] - 32)
+    runs = FakeRuns([locked(settle_data(moving)), locked(settle_data(resting))])
+    monkeypatch.setattr(closedloop, "run_loop", runs)
+    monkeypatch.setattr(closedloop, "loop_lines", lambda *arguments, **options: ["circuit"])
+
+    class Corner:
+        vdd = 1.8
+
+    data, errors, mean, spread, cycles = closedloop.settle(Corner(), tmp_path, None, 0.85)
+    assert cycles == counts[1]
+    assert len(runs.decks) == 2
+    assert mean == pytest.approx(-3e-12, abs=1e-15)
+    assert spread == pytest.approx(0.0, abs=1e-15)
+    stops = [float(next(line for line in deck if line.startswith(".tran")).split()[2]) for deck in runs.decks]
+    assert stops == pytest.approx([closedloop.FIRST_EDGE + count * closedloop.PERIOD for count in counts[:2]])
+
+
+def test_settle_fails_at_the_cap(monkeypatch, tmp_path):
+    counts = closedloop.settle_schedule()
+    tables = [locked(settle_data([0.0] * 16 + [5e-12] * 16)) for _ in counts]
+    monkeypatch.setattr(closedloop, "run_loop", FakeRuns(tables))
+    monkeypatch.setattr(closedloop, "loop_lines", lambda *arguments, **options: ["circuit"])
+
+    class Corner:
+        vdd = 1.8
+
+    with pytest.raises(MeasureError):
+        closedloop.settle(Corner(), tmp_path, None, 0.85)
 
 
 RELEASE = closedloop.FIRST_EDGE + tencycles.RELEASE_EDGE * closedloop.PERIOD

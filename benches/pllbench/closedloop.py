@@ -22,7 +22,6 @@ FB_LEVEL = 1.55
 FB_SHARP = 94
 
 FIRST_EDGE = 2e-9
-START_ERROR = 1e-9
 # A 100 ps ceiling left about 20 ps of numerical scatter on the edges. At tt
 # a 10 ps ceiling moved the settled error from -0.85 ps to -0.94 ps, within
 # the 0.06 ps to 0.20 ps by which its last two 16-cycle means still differ,
@@ -37,12 +36,15 @@ SETTLE_TOLERANCE = 2e-12
 
 # ngspice cannot carry a transient on from where it stopped, so a run that has
 # not settled is repeated from the start with more cycles, up to the cap.
-# The first run keeps 200 cycles. At tt the 2 ps test first passed at 112
-# cycles, where the mean error was -3.6 ps and the wander 1.1 ps, against
-# -0.85 ps and 0.06 ps at 200, so a shorter first run would move both rows
-# by more than their spread.
-SETTLE_CYCLES = 200
-SETTLE_MORE = 200
+# The run starts at the fitted lock point, with vint held by its .ic and fb
+# on the reference's mid-edge. A start 1 ns late from the preset took 200
+# cycles at tt and its last 16-cycle means still moved by 0.05 ps. From the
+# lock point the 2 ps test passed at 32 cycles at tt, and the mean stayed
+# within 0.01 ps of -2.333 ps from 40 to 200 cycles, against -2.481 ps from
+# the late start at 200. The first run keeps 48 cycles, for the corners
+# where the fit places the lock point less well.
+SETTLE_CYCLES = 48
+SETTLE_MORE = 176
 SETTLE_CAP = 400
 
 # Step runs
@@ -62,11 +64,15 @@ SWEEP_START = 10e-12
 SWEEP_SHIFT = 40e-12
 SWEEP_FIRST = 3
 SWEEP_USED = 2
+SWEEP_TAIL = 0.5e-9
 
 # At tt with no mismatch, four cycles a side and a 20 ps ceiling gave
 # -2.60, -0.77 and 0.81 ps at the three lock points, three cycles and 40 ps
-# gave -2.58, -0.73 and 1.03 ps in 40 % less time. The run stops half a
-# period after the last reference edge, which only needs its feedback edge.
+# gave -2.58, -0.73 and 1.03 ps in 40 % less time.
+#
+# The last reference edge only closes the last charge window and needs its
+# feedback edge, so the run stops 0.5 ns after it, not half a period after.
+# That took 8 % off the lock deck and moved no error by more than 0.01 ps.
 # The spe bench passes its own step ceiling and trtol, which it sets from a
 # convergence run against a tight step. These are the defaults of the deck.
 SWEEP_STEP = 40e-12
@@ -124,22 +130,22 @@ VECTORS = ["v(ref)", "v(fb)", "v(vp)", "v(vint)", "v(vref)", "i(vsense_i)"]
 
 
 def reference_pwl(edges, stop, high="{vdd}"):
-    """A CMOS reference with 50 ps edges rising at the given times, half a period high."""
-    points = ["0 0"]
+    """A CMOS reference with 50 ps edges rising at the given times, half a period high, up to stop."""
+    corners = [(0.0, "0")]
     for edge in edges:
-        points += [f"{edge:.6e} 0", f"{edge + EDGE:.6e} {high}",
-                   f"{edge + PERIOD / 2:.6e} {high}", f"{edge + PERIOD / 2 + EDGE:.6e} 0"]
-    points.append(f"{stop:.6e} 0")
+        corners += [(edge, "0"), (edge + EDGE, high), (edge + PERIOD / 2, high), (edge + PERIOD / 2 + EDGE, "0")]
+    for edge in edges:
+        for first in (edge, edge + PERIOD / 2):
+            if first < stop < first + EDGE:
+                raise ValueError(f"the reference stops inside its edge at {first:.6e} s")
+    kept = [(time, level) for time, level in corners if time < stop]
+    points = [f"{time:.6e} {level}" for time, level in kept] + [f"{stop:.6e} {kept[-1][1]}"]
     return "pwl(" + " ".join(points) + ")"
 
 
 def start_cycles(first_fb):
     """Initial excess cycles that put the first rising fb edge at first_fb."""
     return RATIO - first_fb * oscillator.TARGET
-
-
-def settle_start():
-    return start_cycles(FIRST_EDGE + START_ERROR)
 
 
 def converter_diode(corner):
@@ -236,10 +242,11 @@ def errors_of(data, vdd):
 # Settling run
 # ------------------------------------------------------------------------------
 
-def settle_deck_lines(corner, setup, cycles):
+def settle_deck_lines(corner, setup, cycles, vint):
     stop = FIRST_EDGE + cycles * PERIOD
     reference = f"pulse(0 {{vdd}} {FIRST_EDGE} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})"
-    return loop_lines(corner, setup, settle_start(), reference) + run_lines(stop, "settle.txt")
+    start = start_cycles(FIRST_EDGE + EDGE / 2)
+    return loop_lines(corner, setup, start, reference, vint=vint), run_lines(stop, "settle.txt")
 
 
 def settle_figures(data, vdd):
@@ -267,11 +274,11 @@ def settle_schedule(first=SETTLE_CYCLES, more=SETTLE_MORE, cap=SETTLE_CAP):
     return counts + [cap]
 
 
-def settle(corner, folder, setup):
-    """Run longer until settled; returns (data, errors, mean, spread, cycles)."""
+def settle(corner, folder, setup, vint):
+    """Run longer from the lock point vint until settled; returns (data, errors, mean, spread, cycles)."""
     for cycles in settle_schedule():
-        data = run_loop(corner, folder, "settle", "settling run, behavioural oscillator and dividers",
-                        settle_deck_lines(corner, setup, cycles))
+        circuit, control = settle_deck_lines(corner, setup, cycles, vint)
+        data = from_lock(corner, folder, "settle", "settling run from the fitted lock point", circuit, control, vint)
         errors, mean, spread = settle_figures(data, corner.vdd)
         done, change = settle_test(errors)
         if done:
@@ -311,27 +318,33 @@ def step_response(data, vdd, step_time):
     return errors[keep][:STEP_CYCLES], swing
 
 
-def step_run(corner, folder, setup, kind, vint, error):
-    """A run from lock (vint, phase error) through a reference step; returns (errors, vp swing).
+def from_lock(corner, folder, name, title, circuit, control, vint):
+    """Run a loop deck whose operating point holds vint by its .ic alone; returns the table.
 
-    The operating point is found with the .ic on vint alone and more Newton
-    iterations a step, as in the static-error runs but with no guess deck,
-    and a retry with more still when the run did not begin at its lock point.
+    The operating point takes more Newton iterations a step than ngspice's
+    default, as in the static-error runs but with no guess deck, and is
+    retried with more still when the run did not begin at its lock point.
     """
-    edges = step_edges(kind, STEP_CYCLES + 2)
-    stop = edges[-1] + PERIOD / 2 + 2 * EDGE
-    start = start_cycles(FIRST_EDGE + EDGE / 2 + error)
-    lines = loop_lines(corner, setup, start, reference_pwl(edges, stop), vint=vint)
     for options in (LOCK_OPTIONS, RETRY_OPTIONS):
-        data = run_loop(corner, folder, f"{kind}_step", f"{kind} step of the reference from lock",
-                        lines + [options] + run_lines(stop, f"{kind}_step.txt"))
+        data = run_loop(corner, folder, name, title, circuit + [options] + control)
         try:
             check_start(data, vint)
         except measure.MeasureError as missed:
-            print(f"# {kind} step: {missed}", flush=True)
+            print(f"# {name}: {missed}", flush=True)
             continue
-        return step_response(data, corner.vdd, edges[STEP_LEAD])
-    raise measure.MeasureError(f"the {kind} step run did not begin at its lock point, vint {vint:.4f} V")
+        return data
+    raise measure.MeasureError(f"the {name} run did not begin at its lock point, vint {vint:.4f} V")
+
+
+def step_run(corner, folder, setup, kind, vint, error):
+    """A run from lock (vint, phase error) through a reference step; returns (errors, vp swing)."""
+    edges = step_edges(kind, STEP_CYCLES + 2)
+    stop = edges[-1] + PERIOD / 2 + 2 * EDGE
+    start = start_cycles(FIRST_EDGE + EDGE / 2 + error)
+    circuit = loop_lines(corner, setup, start, reference_pwl(edges, stop), vint=vint)
+    data = from_lock(corner, folder, f"{kind}_step", f"{kind} step of the reference from lock", circuit,
+                     run_lines(stop, f"{kind}_step.txt"), vint)
+    return step_response(data, corner.vdd, edges[STEP_LEAD])
 
 
 def phase_step(corner, folder, setup, vint, error):
@@ -376,7 +389,7 @@ def sweep_circuit(corner, setup, points, trtol=SWEEP_TRTOL):
         raise ValueError("a sweep needs one or more lock points")
     count = 2 * SWEEP_FIRST
     edges = sweep_edges(count)
-    stop = edges[-1] + PERIOD / 2 + 2 * EDGE
+    stop = edges[-1] + SWEEP_TAIL
     start = start_cycles(FIRST_EDGE + EDGE / 2 + SWEEP_START)
     first_vint, first_fit, _ = points[0]
     lines = [f".param lock_vint={first_vint:.6f} lock_fit={first_fit:.6e}"]

@@ -22,17 +22,23 @@ DRIVE        = 4.0e9
 DRIVE_SWING  = 1.5
 SOURCE_OHMS  = 100
 REFERENCE    = 125e6
-SETTLE       = 30e-9
+SETTLE       = 20e-9
 CYCLES       = 2.5
 STEP         = 10e-12
 
-# Step
+# Step and window
 # The whole-supply run at tt, read against its twin at a 5 ps step, moved the
 # ripple total from 1.4953 ps to 1.4981 ps. clk_0's delay moved by 1.0 %, fb's
 # by 0.3 % and the rail, vref and vp phasors by 0.03 % or less, while the run
 # fell from 472 to 266 CPU-s. Moving the window's start from 30 ns to 25 ns
 # moved clk_0 and vdd_clk by more than that, so the step is not what limits
 # these figures.
+#
+# The window opens at 20 ns, so the run is 6 % shorter. Re-read from 20 ns,
+# the 155 ns runs at ss, ff and ss_cold moved the ripple total by -0.07 %,
+# -0.20 % and +0.06 %, less than a start at 25 ns did (-2.4 % at ss). The
+# 2.5 ripple periods stay, because fb's 125 MHz edges must still span two
+# whole periods, and 2.2 periods moved the total by up to 3.3 %.
 
 OUTPUT_PERIOD   = 2 / DRIVE
 FEEDBACK_PERIOD = 32 / DRIVE
