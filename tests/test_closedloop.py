@@ -73,12 +73,16 @@ def test_settle_test_short_or_garbled_fails():
         closedloop.settle_test([0.0] * 31 + [np.nan])
 
 
-def test_settle_schedule_ends_at_the_cap():
-    assert closedloop.settle_schedule(200, 100, 400) == [200, 300, 400]
-    assert closedloop.settle_schedule(200, 150, 400) == [200, 350, 400]
+def test_settle_schedule_adds_up_to_the_cap():
+    assert closedloop.settle_schedule(200, 100, 400) == [200, 100, 100]
+    assert closedloop.settle_schedule(200, 150, 400) == [200, 150, 50]
+    assert closedloop.settle_schedule(48, 96, 400) == [48, 96, 96, 96, 64]
     assert closedloop.settle_schedule(400, 100, 400) == [400]
-    with pytest.raises(ValueError):
-        closedloop.settle_schedule(500, 100, 400)
+    # a last run too short for the test joins the one before
+    assert closedloop.settle_schedule(48, 96, 160) == [48, 112]
+    for first, more in ((500, 100), (20, 100), (48, 20)):
+        with pytest.raises(ValueError):
+            closedloop.settle_schedule(first, more, 400)
 
 
 # ------------------------------------------------------------------------------

@@ -240,24 +240,36 @@ def test_from_lock_fails_when_every_start_is_missed(monkeypatch, tmp_path):
         closedloop.from_lock(None, tmp_path, "settle", "run", ["circuit"], ["control"], 0.85)
 
 
-def test_settle_runs_longer_until_the_test_passes(monkeypatch, tmp_path):
+def test_settle_starts_each_run_where_the_last_one_ended(monkeypatch, tmp_path):
     counts = closedloop.settle_schedule()
-    moving = [1e-9 * 0.9 ** index for index in range(counts[0])]
+    moving = locked(settle_data([1e-9 * 0.9 ** index for index in range(counts[0])]), vint=0.83)
     resting = [-40e-12] * 16 + [-2e-12] * 16 + [-3e-12] * (counts[1] - 32)
-    runs = FakeRuns([locked(settle_data(moving)), locked(settle_data(resting))])
+    runs = FakeRuns([moving, locked(settle_data(resting), vint=0.8312)])
     monkeypatch.setattr(closedloop, "run_loop", runs)
-    monkeypatch.setattr(closedloop, "loop_lines", lambda *arguments, **options: ["circuit"])
+    starts = []
+
+    def lines(corner, setup, start, reference, vint=None):
+        starts.append((start, vint))
+        return ["circuit"]
+
+    monkeypatch.setattr(closedloop, "loop_lines", lines)
 
     class Corner:
         vdd = 1.8
 
-    data, errors, mean, spread, cycles = closedloop.settle(Corner(), tmp_path, None, 0.85)
-    assert cycles == counts[1]
-    assert len(runs.decks) == 2
+    data, errors, mean, spread, cycles = closedloop.settle(Corner(), tmp_path, None, 0.8312)
+    assert cycles == counts[0] + counts[1]
     assert mean == pytest.approx(-3e-12, abs=1e-15)
     assert spread == pytest.approx(0.0, abs=1e-15)
     stops = [float(next(line for line in deck if line.startswith(".tran")).split()[2]) for deck in runs.decks]
     assert stops == pytest.approx([closedloop.FIRST_EDGE + count * closedloop.PERIOD for count in counts[:2]])
+
+    # the first run starts on the fitted point, the second at the first one's end
+    tail = np.mean(1e-9 * 0.9 ** np.arange(counts[0] - 16, counts[0]))
+    assert starts[0] == (pytest.approx(closedloop.start_cycles(closedloop.FIRST_EDGE + closedloop.EDGE / 2)), 0.8312)
+    assert starts[1][0] == pytest.approx(closedloop.start_cycles(closedloop.FIRST_EDGE + closedloop.EDGE / 2 + tail),
+                                         abs=1e-6)
+    assert starts[1][1] == pytest.approx(0.83)
 
 
 def test_settle_fails_at_the_cap(monkeypatch, tmp_path):

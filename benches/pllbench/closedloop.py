@@ -35,16 +35,21 @@ LAST = 16
 SETTLE_TOLERANCE = 2e-12
 
 # ngspice cannot carry a transient on from where it stopped, so a run that has
-# not settled is repeated from the start with more cycles, up to the cap.
-# The run starts at the fitted lock point, with vint held by its .ic and fb
-# on the reference's mid-edge. A start 1 ns late from the preset took 200
-# cycles at tt and its last 16-cycle means still moved by 0.05 ps. From the
-# lock point the 2 ps test passed at 32 cycles at tt, and the mean stayed
-# within 0.01 ps of -2.333 ps from 40 to 200 cycles, against -2.481 ps from
-# the late start at 200. The first run keeps 48 cycles, for the corners
-# where the fit places the lock point less well.
+# not settled is followed by another that starts where it ended, with vint
+# and the phase error of its last 16 cycles, until the cap on all the cycles
+# run. The first run starts at the fitted lock point, with vint held by its
+# .ic and fb on the reference's mid-edge. A start 1 ns late from the preset
+# took 200 cycles at tt and its 16-cycle means still moved by 0.05 ps. From
+# the lock point the mean stayed within 0.01 ps of -2.333 ps from 40 to 200
+# cycles, against -2.481 ps from the late start at 200.
+#
+# The fitted lock point holds vp at V_P0, but the loop locks with vp near
+# vref, which lies 11 mV lower at ss_cold. There the loop settled 16 mV
+# higher in vint, and the phase error rose to 21 ps before it fell to
+# 8.39 ps over about 100 cycles. The 2 ps test then passed falsely at 32
+# cycles (16.9 ps), so the first run keeps 48 cycles and the later ones 96.
 SETTLE_CYCLES = 48
-SETTLE_MORE = 176
+SETTLE_MORE = 96
 SETTLE_CAP = 400
 
 # Step runs
@@ -72,7 +77,8 @@ SWEEP_TAIL = 0.5e-9
 #
 # The last reference edge only closes the last charge window and needs its
 # feedback edge, so the run stops 0.5 ns after it, not half a period after.
-# That took 8 % off the lock deck and moved no error by more than 0.01 ps.
+# That took 7.5 % off the lock deck's timepoints at tt and left every error
+# of two samples unchanged at 0.01 ps.
 # The spe bench passes its own step ceiling and trtol, which it sets from a
 # convergence run against a tight step. These are the defaults of the deck.
 SWEEP_STEP = 40e-12
@@ -242,10 +248,10 @@ def errors_of(data, vdd):
 # Settling run
 # ------------------------------------------------------------------------------
 
-def settle_deck_lines(corner, setup, cycles, vint):
+def settle_deck_lines(corner, setup, cycles, vint, error=0.0):
     stop = FIRST_EDGE + cycles * PERIOD
     reference = f"pulse(0 {{vdd}} {FIRST_EDGE} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})"
-    start = start_cycles(FIRST_EDGE + EDGE / 2)
+    start = start_cycles(FIRST_EDGE + EDGE / 2 + error)
     return loop_lines(corner, setup, start, reference, vint=vint), run_lines(stop, "settle.txt")
 
 
@@ -267,23 +273,35 @@ def settle_test(errors, count=LAST, tolerance=SETTLE_TOLERANCE):
 
 
 def settle_schedule(first=SETTLE_CYCLES, more=SETTLE_MORE, cap=SETTLE_CAP):
-    """Cycle counts of the successive runs, the last one the cap."""
-    if not (0 < first <= cap and more > 0):
-        raise ValueError("the schedule needs 0 < first <= cap and a positive step")
-    counts = list(range(first, cap, more))
-    return counts + [cap]
+    """Cycle counts of the successive runs, which add up to the cap."""
+    if not (2 * LAST <= first <= cap and more >= 2 * LAST):
+        raise ValueError(f"the schedule needs {2 * LAST} <= first <= cap and later runs of {2 * LAST} or more")
+    counts = [first]
+    while sum(counts) < cap:
+        counts.append(min(more, cap - sum(counts)))
+    if counts[-1] < 2 * LAST:
+        counts[-2:] = [counts[-2] + counts[-1]]
+    return counts
 
 
 def settle(corner, folder, setup, vint):
-    """Run longer from the lock point vint until settled; returns (data, errors, mean, spread, cycles)."""
+    """Runs from the lock point vint until settled; returns (data, errors, mean, spread, cycles run)."""
+    error, cycles_run = 0.0, 0
     for cycles in settle_schedule():
-        circuit, control = settle_deck_lines(corner, setup, cycles, vint)
-        data = from_lock(corner, folder, "settle", "settling run from the fitted lock point", circuit, control, vint)
+        circuit, control = settle_deck_lines(corner, setup, cycles, vint, error)
+        data = from_lock(corner, folder, "settle", "settling run from lock", circuit, control, vint)
+        cycles_run += cycles
         errors, mean, spread = settle_figures(data, corner.vdd)
         done, change = settle_test(errors)
         if done:
-            return data, errors, mean, spread, cycles
+            return data, errors, mean, spread, cycles_run
+        vint, error = float(np.mean(data["v(vint)"][tail_of(data)])), mean
     raise measure.MeasureError(f"still moving by {change * 1e12:.2f} ps after the cap of {SETTLE_CAP} cycles")
+
+
+def tail_of(data, count=LAST):
+    """Samples of the last count reference cycles of a run."""
+    return data["time"] >= data["time"][-1] - count * PERIOD
 
 
 # ------------------------------------------------------------------------------
