@@ -376,3 +376,22 @@ def test_sweep_lines_set_each_point_from_its_guess(tmp_path):
     assert not any(line.startswith(".nodeset") or "guess_" in line for line in plain)
     with pytest.raises(MeasureError):
         closedloop.sweep_lines(fake_corner(tmp_path), setup, points, guesses=guesses[:1])
+
+
+def test_step_runs_take_their_own_ceiling(monkeypatch, tmp_path):
+    seen = []
+
+    class Stop(Exception):
+        pass
+
+    def capture(corner, folder, name, title, circuit, control, vint):
+        seen.append(next(line for line in control if line.startswith(".tran")))
+        raise Stop
+
+    monkeypatch.setattr(closedloop, "from_lock", capture)
+    setup = closedloop.Setup(SURFACE, {"c_vp": 150e-15, "c_vint": 380e-15}, 4.8e-3)
+    for kind in ("phase", "frequency"):
+        with pytest.raises(Stop):
+            closedloop.step_run(fake_corner(tmp_path), tmp_path, setup, kind, 0.85, -2e-12)
+    assert [float(line.split()[4]) for line in seen] == [closedloop.STEP_RUN_STEP] * 2
+    assert closedloop.STEP_RUN_STEP == pytest.approx(2 * closedloop.SETTLE_STEP)
