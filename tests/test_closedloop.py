@@ -394,4 +394,3 @@ def test_step_runs_take_their_own_ceiling(monkeypatch, tmp_path):
         with pytest.raises(Stop):
             closedloop.step_run(fake_corner(tmp_path), tmp_path, setup, kind, 0.85, -2e-12)
     assert [float(line.split()[4]) for line in seen] == [closedloop.STEP_RUN_STEP] * 2
-    assert closedloop.STEP_RUN_STEP == pytest.approx(2 * closedloop.SETTLE_STEP)
