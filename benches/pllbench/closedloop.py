@@ -40,17 +40,16 @@ SETTLE_TOLERANCE = 2e-12
 # not settled is followed by another that starts where it ended, with vint
 # and the phase error of its last 16 cycles, until the cap on all the cycles
 # run. The first run starts at the fitted lock point, with vint held by its
-# .ic and fb on the reference's mid-edge. A start 1 ns late from the preset
-# took 200 cycles at tt and its 16-cycle means still moved by 0.05 ps. From
-# the lock point the mean stayed within 0.01 ps of -2.333 ps from 40 to 200
-# cycles, against -2.481 ps from the late start at 200.
+# .ic and fb on the reference's mid-edge, in place of a start 1 ns late from
+# the preset, which took 200 cycles.
 #
 # The fitted lock point holds vp at V_P0, but the loop locks with vp near
-# vref, which lies 11 mV lower at ss_cold. There the loop settled 16 mV
-# higher in vint, and the phase error rose to 21 ps before it fell to
-# 8.39 ps over about 100 cycles. The 2 ps test then passed falsely at 32
-# cycles (16.9 ps), so the first run keeps 48 cycles and the later ones 96.
-SETTLE_CYCLES = 48
+# vref, which lies 11 mV lower at ss_cold, so the loop settles up to 16 mV
+# higher in vint. The phase error then rises to 21 ps and falls over about
+# 100 cycles, and the 2 ps test passed falsely at 32 cycles (16.9 ps against
+# 8.39 ps). After 96 cycles the mean lay within 0.01 ps of the 200-cycle
+# value at tt and within 0.55 ps at ss and 0.51 ps at ss_cold.
+SETTLE_CYCLES = 96
 SETTLE_MORE = 96
 SETTLE_CAP = 400
 
