@@ -242,7 +242,7 @@ def test_from_lock_fails_when_every_start_is_missed(monkeypatch, tmp_path):
 
 def test_settle_starts_each_run_where_the_last_one_ended(monkeypatch, tmp_path):
     counts = closedloop.settle_schedule()
-    moving = locked(settle_data([1e-9 * 0.9 ** index for index in range(counts[0])]), vint=0.83)
+    moving = locked(settle_data([1e-9 * 0.97 ** index for index in range(counts[0])]), vint=0.83)
     resting = [-40e-12] * 16 + [-2e-12] * 16 + [-3e-12] * (counts[1] - 32)
     runs = FakeRuns([moving, locked(settle_data(resting), vint=0.8312)])
     monkeypatch.setattr(closedloop, "run_loop", runs)
@@ -265,7 +265,7 @@ def test_settle_starts_each_run_where_the_last_one_ended(monkeypatch, tmp_path):
     assert stops == pytest.approx([closedloop.FIRST_EDGE + count * closedloop.PERIOD for count in counts[:2]])
 
     # the first run starts on the fitted point, the second at the first one's end
-    tail = np.mean(1e-9 * 0.9 ** np.arange(counts[0] - 16, counts[0]))
+    tail = np.mean(1e-9 * 0.97 ** np.arange(counts[0] - 16, counts[0]))
     assert starts[0] == (pytest.approx(closedloop.start_cycles(closedloop.FIRST_EDGE + closedloop.EDGE / 2)), 0.8312)
     assert starts[1][0] == pytest.approx(closedloop.start_cycles(closedloop.FIRST_EDGE + closedloop.EDGE / 2 + tail),
                                          abs=1e-6)
