@@ -1,0 +1,91 @@
+# Loop, model and spe bench runs
+
+## 1. Design of the runs
+
+The loop bench settles the loop around the behavioural oscillator, with the detector, pumps, filter, bias and rail on transistors, and then steps the reference in phase and in frequency from that lock. The model bench reads the supply pushing from a transistor oscillator run with 30 mV pp of 20 MHz ripple on vdd, and the other ripple paths from one run with every block on the rippled supply. The spe bench reads each lock point's static error from the cycles on either side of a 40 ps reference shift. These runs were made cheaper as set out below, and each change was compared with the old setting at the same corner.
+
+CPU time on this machine varies by up to 50 % with the load of other runs, so every comparison also gives ngspice's count of accepted timepoints (the data rows of the run). Old CPU figures from the CI run of commit eafa227 were taken under full load, and are higher than those of the same decks run later.
+
+The loop runs of sections 2 and 3 were made with a scratch script outside the repository that calls the functions of `benches/pllbench/closedloop.py` at one corner. It was given the tuning surface, tuning-node loads and rail current of that corner, from its own fit at tt and from the settling decks of the CI run of commit eafa227 at ss, ff and ss_cold. The circuits of that commit are those of this one. Run folders below are named relative to `build/exp/`, and the CI run's folders relative to its `build/signoff/ticfold/spec/`.
+
+## 2. Settling run
+
+The settling run now starts at the fitted lock point, with vint held by its `.ic` and the first feedback edge on the reference's mid-edge. It used to start 1 ns late with vint preset. The stop rule is unchanged: a run has settled when the mean phase error of its last 16 cycles lies within 2 ps of the mean of the 16 before. The first run has 96 cycles. A run that has not settled is followed by a run of 96 cycles that starts from the vint and phase error of its last 16 cycles, until 400 cycles have been run in all. `settle_cycles` is the number of cycles run in all.
+
+The fitted lock point holds vp at 0.90 V, but the loop locks with vp about 4 mV below vref, and vref lies 11 mV lower at ss_cold. There the loop settles 16 mV higher in vint than the fit's point, and the phase error rose to 21 ps before it fell to 8.39 ps over about 100 cycles. The 2 ps test passed after 32 cycles at 16.9 ps and after 72 cycles at 9.73 ps, both well short of 8.39 ps, and at ss it passed after 48 cycles at 5.53 ps against 3.18 ps after 200. The first run is therefore 96 cycles long.
+
+Runs of 200 cycles from the fitted lock point were made at tt, ss and ss_cold, and the figures after the first 96 of their cycles are those of a 96-cycle run from the same start. The figures of each run are given below, with the old bench's run of 200 cycles from the CI run of commit eafa227 (`loop/CORNER/loop/settle`).
+
+| Corner | Run | Cycles | Data rows | CPU, s | settle_error_ps | settle_wander_ps | vp offset, mV | vint, V |
+|---|---|---|---|---|---|---|---|---|
+| tt | old, CI | 200 | 91248 | 561.4 | -2.481 | 0.035 | -3.62 | 0.8013 |
+| tt | old, again (`tt/settle_preset`) | 200 | 91248 | 377.5 | -2.481 | 0.035 | -3.62 | 0.8013 |
+| tt | from lock (`tt/settle_lock`) | 200 | 90224 | 397.7 | -2.334 | 0.071 | -3.52 | 0.8012 |
+| tt | new, first 96 cycles of it | 96 | 43373 | | -2.329 | 0.109 | -3.51 | 0.8012 |
+| ss | old, CI | 200 | 89068 | 539.6 | 1.654 | 0.667 | -5.96 | 0.8846 |
+| ss | from lock (`ss/settle_lock`) | 200 | 88434 | 456.1 | 3.178 | 0.013 | -3.97 | 0.8827 |
+| ss | new, first 96 cycles of it | 96 | 42523 | | 3.730 | 0.197 | -3.25 | 0.8820 |
+| ff | old, CI | 200 | 93064 | 533.2 | -6.466 | 0.067 | -2.08 | 0.8687 |
+| ff | new (`ff/newsettle96`) | 96 | 44438 | 223.3 | -6.498 | 0.003 | -2.12 | 0.8688 |
+| ss_cold | old, CI | 200 | 90711 | 480.9 | 8.370 | 0.008 | -4.14 | 0.8292 |
+| ss_cold | from lock (`ss_cold/settle_lock`) | 200 | 89982 | 587.1 | 8.388 | 0.001 | -4.13 | 0.8292 |
+| ss_cold | new, first 96 cycles of it | 96 | 43283 | | 8.896 | 0.050 | -3.90 | 0.8290 |
+
+The old run had not settled at ss, where its last two means still differed by 1.02 ps, and the run from lock shows where that corner comes to rest. The new run settles within 0.55 ps of the 200-cycle run from the same start at tt, ss and ss_cold, which is closer than the old run came at ss, and within 0.03 ps of the old run at ff. The reference spur, read from the last four cycles, moved by 0.1 dB at tt, ff and ss_cold. At ss it read -61.5 dBc, against -60.1 dBc from the old run and -61.2 dBc after 200 cycles from lock. A 96-cycle run has 48 % of the timepoints of a 200-cycle run, so the settling run costs about half as much where its first run settles, which it did at every corner.
+
+The restart from a measured state was run at ss_cold with a 48-cycle first run (`ss_cold/newsettle`). That run did not settle, the second run of 96 cycles from its end did, and the two together read 8.399 ps and 0.013 ps in 144 cycles (43243 data rows in the second run, 139.2 s and 231.4 s of CPU). First runs of 48 cycles alone read -2.332 ps at tt (`tt/newsettle`), 5.525 ps at ss and -6.756 ps at ff, the last two more than 0.29 ps from their settled values.
+
+## 3. Step runs
+
+The step runs start from the settled vint and phase error, as before, and now take a 40 ps step ceiling in place of 20 ps. Both ceilings were run at tt from vint 0.801167 V and -2.334 ps. The responses are compared cycle by cycle over the 120 cycles that the model comparison reads.
+
+| Run | Ceiling | Data rows | CPU, s | vp swing, V | Peak error, ps | Largest move of the response |
+|---|---|---|---|---|---|---|
+| Phase step (`tt/phase20`) | 20 ps | 57152 | 383.6 | 0.24676 | -203.7 | reference |
+| Phase step (`tt/phase40`) | 40 ps | 35092 | 216.1 | 0.24676 | -203.6 | 0.18 ps (0.09 % of the peak) |
+| Frequency step (`tt/frequency20`) | 20 ps | 57325 | 324.3 | 0.25962 | 144.2 | reference |
+| Frequency step (`tt/frequency40`) | 40 ps | 35633 | 221.7 | 0.25963 | 144.1 | 0.22 ps (0.15 % of the peak) |
+
+The step error rows are the largest model error as a share of the response peak, so they can move by no more than the response did, 0.15 percentage points at most. The 40 ps ceiling takes 38 % off the timepoints of each step run. The other corners were not run at 40 ps.
+
+## 4. Supply pushing
+
+The pushing run (`push_NN`) was not changed. Its tables from the CI run of commit eafa227 were read again over shorter windows, and the pushing moved by far more than the ripple row can bear. The read in use opens at 25 ns and spans two ripple periods.
+
+| Window | tt, MHz/V | ss, MHz/V | ff, MHz/V | ss_cold, MHz/V |
+|---|---|---|---|---|
+| 25 ns, two periods (in use) | 17.51 | 11.12 | 15.81 | 28.27 |
+| 20 ns, two periods | 17.33 | 12.37 | 13.56 | 25.99 |
+| 15 ns, two periods | 16.05 | 13.42 | 8.37 | 21.58 |
+| 25 ns, one period | 15.80 | 12.21 | 11.00 | 23.16 |
+
+The frequency still drifts after 25 ns as the varactor bias nodes follow the swing through 240 kohm. A window from 20 ns moved the pushing by -14 % to +11 %, and one period by -30 % to +10 %. Pushing makes up most of the ripple jitter (1.86 of 1.99 ps pp at ss_cold), so the ripple row would move by nearly as much. The run lives in `benches/pllbench/oscillator.py`, and a cheaper read needs a start closer to the running state of those nodes.
+
+## 5. Ripple run
+
+The whole-supply ripple run (`ripple_all`) now opens its window at 20 ns instead of 30 ns and keeps its 2.5 ripple periods, so it stops at 145 ns instead of 155 ns. The CI run's tables were read again over each window, with the model's other paths left as they were, and the ripple total changed as given below.
+
+| Window | ss, ps pp | ff, ps pp | ss_cold, ps pp | Stop |
+|---|---|---|---|---|
+| 30 ns, 2.5 periods (old) | 0.6743 | 1.3766 | 1.9906 | 155 ns |
+| 20 ns, 2.5 periods (new) | 0.6738 | 1.3738 | 1.9917 | 145 ns |
+| 25 ns, 2.5 periods | 0.6583 | 1.3727 | 1.9854 | 150 ns |
+| 15 ns, 2.5 periods | 0.6792 | 1.3665 | 1.9891 | 140 ns |
+| 20 ns, 2.2 periods | 0.6965 | 1.3669 | 1.9877 | 130 ns |
+
+The 20 ns window moves the total by -0.07 %, -0.20 % and +0.06 %, less than the 25 ns window did. Fewer periods leave fb's 125 MHz edges too few to span two tone periods from 20 ns, and 2.2 periods moved the ss total by 3.3 %. The model bench at tt had no table in that CI run, and the split runs of `ripple.paths` were not read again.
+
+## 6. Static phase error lock deck
+
+The lock deck's runs now stop 0.5 ns after the last reference edge instead of half a period after it. The last edge only closes the last charge window and gives the feedback edge that its comparison needs. Two tt samples were run with `signoff sim signoff/ticfold.toml spe --corner tt --samples 2` (`build/runs/spe_tail_tt`) and compared with the same samples of the CI run.
+
+| Sample | Lock deck data rows, old | Lock deck data rows, new | Lock CPU, old, s | Lock CPU, new, s | Errors at vint 0.50, 0.85, 1.20 V, ps |
+|---|---|---|---|---|---|
+| tt 1 | 1631, 1625, 1627 | 1510, 1503, 1505 | 42.3 | 33.4 | -6.78, -5.94, -3.98 in both |
+| tt 2 | 1653, 1647, 1645 | 1528, 1522, 1521 | 42.0 | 29.7 | -7.10, -5.61, -2.32 in both |
+
+The lock deck has 7.5 % fewer timepoints, and every error is unchanged at the 0.01 ps that the bench prints. The operating point of each lock point takes about ten Newton iterations from its guess, so the transient sets the lock deck's CPU. The guess deck (about 11 s) and the twin oscillator runs (about 44 s) were not changed.
+
+## 7. Sign-off runs
+
+FINAL_TEXT
