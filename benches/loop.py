@@ -167,9 +167,8 @@ def lock_setup(corner, folder, code, surface, vint, found):
     return closedloop.Setup(surface, found["loads"], rail)
 
 
-def loop_runs(corner, folder, setup, vint, ten):
-    """Settling from the fitted lock point vint, both steps and the ten cycles, each task holding
-    one ngspice process at a time."""
+def loop_runs(corner, folder, setup, ten):
+    """Settling, both steps and the ten cycles, each task holding one ngspice process at a time."""
     # as many slots as spice's own gate lets through, so that priority decides
     slots = Slots(spice.WORKERS)
 
@@ -179,17 +178,17 @@ def loop_runs(corner, folder, setup, vint, ten):
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=6) as pool:
         points = ten.first_points()
-        probes = [pool.submit(held, TEN_FIRST, ten.probe, point, False, number) for number, point in enumerate(points)]
-        settled = pool.submit(held, SETTLE_NEXT, closedloop.settle, corner, folder / "settle", setup, vint)
+        probes = [pool.submit(held, TEN_FIRST, ten.probe, vint, False, number) for number, vint in enumerate(points)]
+        settled = pool.submit(held, SETTLE_NEXT, closedloop.settle, corner, folder / "settle", setup)
 
-        first = [(point, probe.result()[0]) for point, probe in zip(points, probes)]
+        first = [(vint, probe.result()[0]) for vint, probe in zip(points, probes)]
         pool.submit(held, TEN_FIRST, ten.tune, first).result()
         closed = {name: pool.submit(held, TEN_FIRST, ten.closed, name) for name in ten.cases()}
 
         data, errors, mean, spread, cycles = settled.result()
         tail = data["time"] >= data["time"][-1] - closedloop.LAST * closedloop.PERIOD
-        settled_vint = float(np.mean(data["v(vint)"][tail]))
-        steps = [pool.submit(held, STEPS_LAST, function, corner, folder / name, setup, settled_vint, mean)
+        vint = float(np.mean(data["v(vint)"][tail]))
+        steps = [pool.submit(held, STEPS_LAST, function, corner, folder / name, setup, vint, mean)
                  for name, function in (("phase", closedloop.phase_step), ("frequency", closedloop.frequency_step))]
 
         settle = (data, errors, mean, spread, cycles)
@@ -218,7 +217,7 @@ def run_loop(corner, folder):
     print(f"rail_current_ma = {setup.rail_current * 1e3:.3f}")
 
     ten = tencycles.Runs(corner, folder / "ten", code, vint)
-    (data, errors, mean, spread, cycles), (phase, frequency), transistor = loop_runs(corner, folder, setup, vint, ten)
+    (data, errors, mean, spread, cycles), (phase, frequency), transistor = loop_runs(corner, folder, setup, ten)
 
     # settling
     print(f"settle_cycles = {cycles}")

@@ -94,6 +94,13 @@ def test_band_bits_msb_first():
     assert oscillator.bands(45) == [1, 0, 1, 1, 0, 1]
 
 
+def test_settle_start_puts_fb_one_ns_late():
+    cycles = closedloop.settle_start()
+    # first rising fb edge where f0 t + start reaches a whole number of ratios
+    first = (closedloop.RATIO - cycles) / oscillator.TARGET
+    assert first - closedloop.FIRST_EDGE == pytest.approx(closedloop.START_ERROR, abs=1e-15)
+
+
 def test_start_cycles_place_the_first_fb_edge():
     for first in (closedloop.FIRST_EDGE + closedloop.EDGE / 2, closedloop.FIRST_EDGE + 1e-9):
         cycles = closedloop.start_cycles(first)
@@ -242,7 +249,7 @@ def test_from_lock_fails_when_every_start_is_missed(monkeypatch, tmp_path):
 
 def test_settle_starts_each_run_where_the_last_one_ended(monkeypatch, tmp_path):
     counts = closedloop.settle_schedule()
-    moving = locked(settle_data([1e-9 * 0.97 ** index for index in range(counts[0])]), vint=0.83)
+    moving = locked(settle_data([1e-9 * 0.985 ** index for index in range(counts[0])]), vint=0.83)
     resting = [-40e-12] * 16 + [-2e-12] * 16 + [-3e-12] * (counts[1] - 32)
     runs = FakeRuns([moving, locked(settle_data(resting), vint=0.8312)])
     monkeypatch.setattr(closedloop, "run_loop", runs)
@@ -257,16 +264,16 @@ def test_settle_starts_each_run_where_the_last_one_ended(monkeypatch, tmp_path):
     class Corner:
         vdd = 1.8
 
-    data, errors, mean, spread, cycles = closedloop.settle(Corner(), tmp_path, None, 0.8312)
+    data, errors, mean, spread, cycles = closedloop.settle(Corner(), tmp_path, None)
     assert cycles == counts[0] + counts[1]
     assert mean == pytest.approx(-3e-12, abs=1e-15)
     assert spread == pytest.approx(0.0, abs=1e-15)
     stops = [float(next(line for line in deck if line.startswith(".tran")).split()[2]) for deck in runs.decks]
     assert stops == pytest.approx([closedloop.FIRST_EDGE + count * closedloop.PERIOD for count in counts[:2]])
 
-    # the first run starts on the fitted point, the second at the first one's end
-    tail = np.mean(1e-9 * 0.97 ** np.arange(counts[0] - 16, counts[0]))
-    assert starts[0] == (pytest.approx(closedloop.start_cycles(closedloop.FIRST_EDGE + closedloop.EDGE / 2)), 0.8312)
+    # the first run starts from the preset 1 ns late, the second at the first one's end
+    tail = np.mean(1e-9 * 0.985 ** np.arange(counts[0] - 16, counts[0]))
+    assert starts[0] == (pytest.approx(closedloop.settle_start()), None)
     assert starts[1][0] == pytest.approx(closedloop.start_cycles(closedloop.FIRST_EDGE + closedloop.EDGE / 2 + tail),
                                          abs=1e-6)
     assert starts[1][1] == pytest.approx(0.83)
@@ -282,7 +289,7 @@ def test_settle_fails_at_the_cap(monkeypatch, tmp_path):
         vdd = 1.8
 
     with pytest.raises(MeasureError):
-        closedloop.settle(Corner(), tmp_path, None, 0.85)
+        closedloop.settle(Corner(), tmp_path, None)
 
 
 RELEASE = closedloop.FIRST_EDGE + tencycles.RELEASE_EDGE * closedloop.PERIOD

@@ -22,6 +22,7 @@ FB_LEVEL = 1.55
 FB_SHARP = 94
 
 FIRST_EDGE = 2e-9
+START_ERROR = 1e-9
 # A 100 ps ceiling left about 20 ps of numerical scatter on the edges. At tt
 # a 10 ps ceiling moved the settled error from -0.85 ps to -0.94 ps, within
 # the 0.06 ps to 0.20 ps by which its last two 16-cycle means still differ,
@@ -31,25 +32,22 @@ SETTLE_STEP = 20e-12
 # The step runs take a 40 ps ceiling. Against 20 ps at tt it moved the phase
 # step's response by at most 0.18 ps and the frequency step's by 0.22 ps
 # (0.09 % and 0.15 % of their peaks), left the vp swings within 0.02 mV and
-# took 36 % off the timepoints of each run.
+# took 38 % off the accepted timepoints of each run.
 STEP_RUN_STEP = 40e-12
 LAST = 16
 SETTLE_TOLERANCE = 2e-12
 
+# The first run starts from the preset with fb 1 ns late and keeps 200
+# cycles. At tt the 2 ps test first passed at 112 cycles, where the mean
+# error was -3.6 ps and the wander 1.1 ps, against -0.85 ps and 0.06 ps at
+# 200, so a shorter first run would move both rows by more than their spread.
+#
 # ngspice cannot carry a transient on from where it stopped, so a run that has
 # not settled is followed by another that starts where it ended, with vint
 # and the phase error of its last 16 cycles, until the cap on all the cycles
-# run. The first run starts at the fitted lock point, with vint held by its
-# .ic and fb on the reference's mid-edge, in place of a start 1 ns late from
-# the preset, which took 200 cycles.
-#
-# The fitted lock point holds vp at V_P0, but the loop locks with vp near
-# vref, which lies 11 mV lower at ss_cold, so the loop settles up to 16 mV
-# higher in vint. The phase error then rises to 21 ps and falls over about
-# 100 cycles, and the 2 ps test passed falsely at 32 cycles (16.9 ps against
-# 8.39 ps). After 96 cycles the mean lay within 0.01 ps of the 200-cycle
-# value at tt and within 0.55 ps at ss and 0.51 ps at ss_cold.
-SETTLE_CYCLES = 96
+# run. From such a state at ss_cold a 96-cycle run settled within 0.02 ps of
+# one long run.
+SETTLE_CYCLES = 200
 SETTLE_MORE = 96
 SETTLE_CAP = 400
 
@@ -249,11 +247,16 @@ def errors_of(data, vdd):
 # Settling run
 # ------------------------------------------------------------------------------
 
-def settle_deck_lines(corner, setup, cycles, vint, error=0.0):
+def settle_deck_lines(corner, setup, cycles, vint=None, error=START_ERROR):
+    """The preset start when vint is None, otherwise a start from the lock state (vint, error)."""
     stop = FIRST_EDGE + cycles * PERIOD
     reference = f"pulse(0 {{vdd}} {FIRST_EDGE} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})"
-    start = start_cycles(FIRST_EDGE + EDGE / 2 + error)
+    start = start_cycles(FIRST_EDGE + (0 if vint is None else EDGE / 2) + error)
     return loop_lines(corner, setup, start, reference, vint=vint), run_lines(stop, "settle.txt")
+
+
+def settle_start():
+    return start_cycles(FIRST_EDGE + START_ERROR)
 
 
 def settle_figures(data, vdd):
@@ -285,12 +288,16 @@ def settle_schedule(first=SETTLE_CYCLES, more=SETTLE_MORE, cap=SETTLE_CAP):
     return counts
 
 
-def settle(corner, folder, setup, vint):
-    """Runs from the lock point vint until settled; returns (data, errors, mean, spread, cycles run)."""
-    error, cycles_run = 0.0, 0
+def settle(corner, folder, setup):
+    """Runs from the preset until settled; returns (data, errors, mean, spread, cycles run)."""
+    vint, error, cycles_run = None, START_ERROR, 0
     for cycles in settle_schedule():
         circuit, control = settle_deck_lines(corner, setup, cycles, vint, error)
-        data = from_lock(corner, folder, "settle", "settling run from lock", circuit, control, vint)
+        title = "settling run, behavioural oscillator and dividers"
+        if vint is None:
+            data = run_loop(corner, folder, "settle", title, circuit + control)
+        else:
+            data = from_lock(corner, folder, "settle", title, circuit, control, vint)
         cycles_run += cycles
         errors, mean, spread = settle_figures(data, corner.vdd)
         done, change = settle_test(errors)
