@@ -10,30 +10,28 @@ The loop runs of sections 2 and 3 were made with a scratch script outside the re
 
 ## 2. Settling run
 
-The settling run now starts at the fitted lock point, with vint held by its `.ic` and the first feedback edge on the reference's mid-edge. It used to start 1 ns late with vint preset. The stop rule is unchanged: a run has settled when the mean phase error of its last 16 cycles lies within 2 ps of the mean of the 16 before. The first run has 96 cycles. A run that has not settled is followed by a run of 96 cycles that starts from the vint and phase error of its last 16 cycles, until 400 cycles have been run in all. `settle_cycles` is the number of cycles run in all.
+The settling run keeps its start from the preset with the feedback 1 ns late, because the specification's closed loop starts from preset voltages with a phase error and the lock rows keep the 1 ns start (review row R9). Its first run keeps 200 cycles, and its stop rule is unchanged: a run has settled when the mean phase error of its last 16 cycles lies within 2 ps of the mean of the 16 before. At tt, ff and ss_cold the test first passes after 120 to 128 cycles, 1.6 ps or more from the value after 200, and at ss only after 200, so a shorter first run would move the lock rows.
 
-The fitted lock point holds vp at 0.90 V, but the loop locks with vp about 4 mV below vref, and vref lies 11 mV lower at ss_cold. There the loop settles 16 mV higher in vint than the fit's point, and the phase error rose to 21 ps before it fell to 8.39 ps over about 100 cycles. The 2 ps test passed after 32 cycles at 16.9 ps and after 72 cycles at 9.73 ps, both well short of 8.39 ps, and at ss it passed after 48 cycles at 5.53 ps against 3.18 ps after 200. The first run is therefore 96 cycles long.
+A run that has not settled used to be repeated from the start with 400 cycles. It is now followed by a run of 96 cycles that starts from the vint and phase error of its last 16 cycles, with the operating point found as in the step runs, until 400 cycles have been run in all. `settle_cycles` is the number of cycles run in all. At the four corners the first run settled, so the figures and the cost are those of the old bench there. The restart was run at ss_cold from the end of a 48-cycle run (`ss_cold/newsettle`). That run had not settled, and the 96-cycle run from its end read 8.399 ps and 0.013 ps, within 0.02 ps of a single run of 200 cycles.
 
-Runs of 200 cycles from the fitted lock point were made at tt, ss and ss_cold, and the figures after the first 96 of their cycles are those of a 96-cycle run from the same start. The figures of each run are given below, with the old bench's run of 200 cycles from the CI run of commit eafa227 (`loop/CORNER/loop/settle`).
+A start at the fitted lock point was also run, with vint held by its `.ic` and the first feedback edge on the reference's mid-edge. It settles in 96 cycles, about half the cost, but it does not start from the preset with a phase error, so it is not used. Its figures are given below for a later choice, with the old bench's run of 200 cycles from the CI run of commit eafa227 (`loop/CORNER/loop/settle`). Runs of 200 cycles from the lock point were made at tt, ss and ss_cold, and the figures after their first 96 cycles are those of a 96-cycle run from the same start.
 
 | Corner | Run | Cycles | Data rows | CPU, s | settle_error_ps | settle_wander_ps | vp offset, mV | vint, V |
 |---|---|---|---|---|---|---|---|---|
-| tt | old, CI | 200 | 91248 | 561.4 | -2.481 | 0.035 | -3.62 | 0.8013 |
-| tt | old, again (`tt/settle_preset`) | 200 | 91248 | 377.5 | -2.481 | 0.035 | -3.62 | 0.8013 |
-| tt | from lock (`tt/settle_lock`) | 200 | 90224 | 397.7 | -2.334 | 0.071 | -3.52 | 0.8012 |
-| tt | new, first 96 cycles of it | 96 | 43373 | | -2.329 | 0.109 | -3.51 | 0.8012 |
-| ss | old, CI | 200 | 89068 | 539.6 | 1.654 | 0.667 | -5.96 | 0.8846 |
-| ss | from lock (`ss/settle_lock`) | 200 | 88434 | 456.1 | 3.178 | 0.013 | -3.97 | 0.8827 |
-| ss | new, first 96 cycles of it | 96 | 42523 | | 3.730 | 0.197 | -3.25 | 0.8820 |
-| ff | old, CI | 200 | 93064 | 533.2 | -6.466 | 0.067 | -2.08 | 0.8687 |
-| ff | new (`ff/newsettle96`) | 96 | 44438 | 223.3 | -6.498 | 0.003 | -2.12 | 0.8688 |
-| ss_cold | old, CI | 200 | 90711 | 480.9 | 8.370 | 0.008 | -4.14 | 0.8292 |
-| ss_cold | from lock (`ss_cold/settle_lock`) | 200 | 89982 | 587.1 | 8.388 | 0.001 | -4.13 | 0.8292 |
-| ss_cold | new, first 96 cycles of it | 96 | 43283 | | 8.896 | 0.050 | -3.90 | 0.8290 |
+| tt | preset, CI | 200 | 91248 | 561.4 | -2.481 | 0.035 | -3.62 | 0.8013 |
+| tt | preset, again (`tt/settle_preset`) | 200 | 91248 | 377.5 | -2.481 | 0.035 | -3.62 | 0.8013 |
+| tt | lock point (`tt/settle_lock`) | 200 | 90224 | 397.7 | -2.334 | 0.071 | -3.52 | 0.8012 |
+| tt | lock point, first 96 cycles | 96 | 43373 | | -2.329 | 0.109 | -3.51 | 0.8012 |
+| ss | preset, CI | 200 | 89068 | 539.6 | 1.654 | 0.667 | -5.96 | 0.8846 |
+| ss | lock point (`ss/settle_lock`) | 200 | 88434 | 456.1 | 3.178 | 0.013 | -3.97 | 0.8827 |
+| ss | lock point, first 96 cycles | 96 | 42523 | | 3.730 | 0.197 | -3.25 | 0.8820 |
+| ff | preset, CI | 200 | 93064 | 533.2 | -6.466 | 0.067 | -2.08 | 0.8687 |
+| ff | lock point (`ff/newsettle96`) | 96 | 44438 | 223.3 | -6.498 | 0.003 | -2.12 | 0.8688 |
+| ss_cold | preset, CI | 200 | 90711 | 480.9 | 8.370 | 0.008 | -4.14 | 0.8292 |
+| ss_cold | lock point (`ss_cold/settle_lock`) | 200 | 89982 | 587.1 | 8.388 | 0.001 | -4.13 | 0.8292 |
+| ss_cold | lock point, first 96 cycles | 96 | 43283 | | 8.896 | 0.050 | -3.90 | 0.8290 |
 
-The old run had not settled at ss, where its last two means still differed by 1.02 ps, and the run from lock shows where that corner comes to rest. The new run settles within 0.55 ps of the 200-cycle run from the same start at tt, ss and ss_cold, which is closer than the old run came at ss, and within 0.03 ps of the old run at ff. The reference spur, read from the last four cycles, moved by 0.1 dB at tt, ff and ss_cold. At ss it read -61.5 dBc, against -60.1 dBc from the old run and -61.2 dBc after 200 cycles from lock. A 96-cycle run has 48 % of the timepoints of a 200-cycle run, so the settling run costs about half as much where its first run settles, which it did at every corner.
-
-The restart from a measured state was run at ss_cold with a 48-cycle first run (`ss_cold/newsettle`). That run did not settle, the second run of 96 cycles from its end did, and the two together read 8.399 ps and 0.013 ps in 144 cycles (43243 data rows in the second run, 139.2 s and 231.4 s of CPU). First runs of 48 cycles alone read -2.332 ps at tt (`tt/newsettle`), 5.525 ps at ss and -6.756 ps at ff, the last two more than 0.29 ps from their settled values.
+The preset run had not settled at ss, where its last two means still differed by 1.02 ps, and the run from the lock point shows where that corner comes to rest. After 96 cycles from the lock point the mean lay within 0.55 ps of 200 cycles from the same start at tt, ss and ss_cold, and within 0.03 ps of the preset run at ff. The fitted lock point holds vp at 0.90 V, but the loop locks with vp about 4 mV below vref, which lies 11 mV lower at ss_cold. There the loop settles 16 mV higher in vint, the phase error rises to 21 ps before it falls, and the 2 ps test passed after 32 cycles at 16.9 ps and after 72 cycles at 9.73 ps. A first run from the lock point therefore needs about 96 cycles. Shorter first runs of 48 cycles read -2.332 ps at tt (`tt/newsettle`), 5.525 ps at ss (`ss/newsettle`) and -6.756 ps at ff (`ff/newsettle`).
 
 ## 3. Step runs
 
