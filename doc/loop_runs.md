@@ -10,7 +10,7 @@ The loop runs of sections 2 and 3 were made with a scratch script outside the re
 
 ## 2. Settling run
 
-The settling run keeps its start from the preset with the feedback 1 ns late, because the specification's closed loop starts from preset voltages with a phase error and the lock rows keep the 1 ns start (review row R9). Its first run keeps 200 cycles, and its stop rule is unchanged: a run has settled when the mean phase error of its last 16 cycles lies within 2 ps of the mean of the 16 before. At tt, ff and ss_cold the test first passes after 120 to 128 cycles, 1.6 ps or more from the value after 200, and at ss only after 200, so a shorter first run would move the lock rows.
+The settling run keeps its start from the preset with the feedback 1 ns late, because the specification's closed loop starts from preset voltages with a phase error and the lock rows keep the 1 ns start (review row R9). Its first run keeps 200 cycles, and its stop rule is unchanged: a run has settled when the mean phase error of its last 16 cycles lies within 2 ps of the mean of the 16 before. The test first passes after 120 cycles at tt, 2.2 ps from the value after 200, after 128 cycles at ff and ss_cold, within 0.2 ps, and at ss only after 200. A shorter first run would therefore move the tt row by more than its spread and cost a second run at ss.
 
 A run that has not settled used to be repeated from the start with 400 cycles. It is now followed by a run of 96 cycles that starts from the vint and phase error of its last 16 cycles, with the operating point found as in the step runs, until 400 cycles have been run in all. `settle_cycles` is the number of cycles run in all. At the four corners the first run settled, so the figures and the cost are those of the old bench there. The restart was run at ss_cold from the end of a 48-cycle run (`ss_cold/newsettle`). That run had not settled, and the 96-cycle run from its end read 8.399 ps and 0.013 ps, within 0.02 ps of a single run of 200 cycles.
 
