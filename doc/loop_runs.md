@@ -6,6 +6,17 @@ The loop bench settles the loop around the behavioural oscillator, with the dete
 
 CPU time on this machine varies by up to 50 % with the load of other runs, so every comparison also gives ngspice's count of accepted timepoints (the data rows of the run). Old CPU figures from the CI run of commit eafa227 were taken under full load, and are higher than those of the same decks run later.
 
+The changes and their effect on the accepted timepoints of one run are summarized below.
+
+| Run | Bench | Change | Data rows, old | Data rows, new | Largest move of a figure |
+|---|---|---|---|---|---|
+| `settle` | loop | a run that has not settled is followed by one from its end state | 91248 (tt) | 91248 (tt) | none where the first run settles |
+| `phase_step` | loop | 40 ps step ceiling in place of 20 ps | 57152 (tt) | 35092 (tt) | 0.18 ps of the response |
+| `frequency_step` | loop | 40 ps step ceiling in place of 20 ps | 57325 (tt) | 35633 (tt) | 0.22 ps of the response |
+| `push_NN` | model | none | 25986 (ss_cold) | 25986 (ss_cold) | none |
+| `ripple_all` | model | window opens at 20 ns, run stops at 145 ns | 15748 (ss_cold) | 14730 (ss_cold) | 0.20 % of the ripple total |
+| `lock` | spe | runs stop 0.5 ns after the last reference edge | 1631 (tt, first point) | 1510 (tt, first point) | none at 0.01 ps |
+
 The loop runs of sections 2 and 3 were made with a scratch script outside the repository that calls the functions of `benches/pllbench/closedloop.py` at one corner. It was given the tuning surface, tuning-node loads and rail current of that corner, from its own fit at tt and from the settling decks of the CI run of commit eafa227 at ss, ff and ss_cold. The circuits of that commit are those of this one. Run folders below are named relative to `build/exp/`, and the CI run's folders relative to its `build/signoff/ticfold/spec/`.
 
 ## 2. Settling run
@@ -86,4 +97,28 @@ The lock deck has 7.5 % fewer timepoints, and every error is unchanged at the 0.
 
 ## 7. Sign-off runs
 
-FINAL_TEXT
+The model bench was run at ss_cold with the bench files of this branch, through `benches/loop_runs.toml`, which adds ss_cold to the sign-off's benches outside CI.
+
+```
+PLLBENCH_WORKERS=3 signoff sim benches/loop_runs.toml model --corner ss_cold -j 1 --out build/runs/model_ss_cold
+```
+
+Its figures are compared below with the same bench at ss_cold in the CI run of commit eafa227. Every other figure the bench printed (band, fit, loop constants and the lock points' gains, bandwidths and margins) is the same in both runs.
+
+| Figure | CI run | This run | Row limit |
+|---|---|---|---|
+| bandwidth_mhz | 3.675 | 3.675 | 3 to 5 |
+| phase_margin_deg | 66.53 | 66.53 | 55 or more |
+| pushing_mhz_per_v | 28.272 | 28.272 | |
+| ripple_jitter_pp_ps | 1.9906 | 1.9917 | 3 or less |
+| ripple_share_vp_pp_ps | 0.5412 | 0.5349 | |
+| ripple_share_output_pp_ps | 0.5924 | 0.5967 | |
+| ripple_share_feedback_pp_ps | 0.2189 | 0.2188 | |
+| `ripple_all` data rows | 15748 | 14730 | |
+| `ripple_all` CPU, s | 364.0 | 282.2 | |
+| `push_26` CPU, s | 361.4 | 267.6 | |
+| cpu_s | 1180.7 | 899.7 | |
+
+The pushing run is unchanged and took 26 % less CPU here, so most of the drop in `cpu_s` comes from the lighter load on the machine. The random jitter rows have no value at ss_cold, because the noise runs are made at tt alone and `--corner` puts every row at the corner named.
+
+SPE_TEXT
