@@ -2,7 +2,7 @@
 
 ## 1. Design of the runs
 
-The loop bench settles the loop around the behavioural oscillator, with the detector, pumps, filter, bias and rail on transistors, and then steps the reference in phase and in frequency from that lock. The model bench reads the supply pushing from a transistor oscillator run with 30 mV pp of 20 MHz ripple on vdd, and the other ripple paths from one run with every block on the rippled supply. The spe bench reads each lock point's static error from the cycles on either side of a 40 ps reference shift. These runs were made cheaper as set out below, and each change was compared with the old setting at the same corner.
+The loop bench settles the loop around the behavioural oscillator, with the detector, pumps, filter, bias and rail on transistors, and then steps the reference in phase and in frequency from that lock. The model bench reads the supply pushing from a transistor oscillator run with 30 mV pp of 20 MHz ripple on vdd, and the other ripple paths from one run with every block on the rippled supply. The spe bench reads each lock point's static error from the cycles on either side of a 40 ps reference shift. The step, ripple and lock runs were made cheaper, and each change was compared with the old setting at the same corner. The settling and pushing runs keep their cost, for the reasons given in sections 2 and 4.
 
 CPU time on this machine varies by up to 50 % with the load of other runs, so every comparison also gives ngspice's count of accepted timepoints (the data rows of the run). Old CPU figures from the CI run of commit eafa227 were taken under full load, and are higher than those of the same decks run later.
 
