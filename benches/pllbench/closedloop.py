@@ -45,8 +45,8 @@ SETTLE_TOLERANCE = 2e-12
 # ngspice cannot carry a transient on from where it stopped, so a run that has
 # not settled is followed by another that starts where it ended, with vint
 # and the phase error of its last 16 cycles, until the cap on all the cycles
-# run. From such a state at ss_cold a 96-cycle run settled within 0.02 ps of
-# one long run.
+# run. At ss_cold a 96-cycle run from the end of a shorter one settled within
+# 0.02 ps of a single 200-cycle run.
 SETTLE_CYCLES = 200
 SETTLE_MORE = 96
 SETTLE_CAP = 400
@@ -153,6 +153,10 @@ def start_cycles(first_fb):
     return RATIO - first_fb * oscillator.TARGET
 
 
+def settle_start():
+    return start_cycles(FIRST_EDGE + START_ERROR)
+
+
 def converter_diode(corner):
     """The six converters' bias stand-in, as the oscillator bench draws it."""
     found = [line for line in oscillator.stage_lines(corner, loaded=False) if line.startswith("xbufdiode")]
@@ -253,10 +257,6 @@ def settle_deck_lines(corner, setup, cycles, vint=None, error=START_ERROR):
     reference = f"pulse(0 {{vdd}} {FIRST_EDGE} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})"
     start = start_cycles(FIRST_EDGE + (0 if vint is None else EDGE / 2) + error)
     return loop_lines(corner, setup, start, reference, vint=vint), run_lines(stop, "settle.txt")
-
-
-def settle_start():
-    return start_cycles(FIRST_EDGE + START_ERROR)
 
 
 def settle_figures(data, vdd):
