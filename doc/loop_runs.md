@@ -121,4 +121,20 @@ Its figures are compared below with the same bench at ss_cold in the CI run of c
 
 The pushing run is unchanged and took 26 % less CPU here, so most of the drop in `cpu_s` comes from the lighter load on the machine. The random jitter rows have no value at ss_cold, because the noise runs are made at tt alone and `--corner` puts every row at the corner named.
 
-SPE_TEXT
+The spe bench was run at tt with its 20 samples, with the bench files of this branch.
+
+```
+PLLBENCH_WORKERS=3 signoff sim signoff/ticfold.toml spe --corner tt -j 1 --out build/runs/spe_tt
+```
+
+Every sample printed the same lock-point errors as the same sample of the CI run of commit eafa227, to the 0.01 ps printed. The totals over the 20 samples are given below.
+
+| Figure | CI run | This run |
+|---|---|---|
+| error_ps, 20 samples | -11.80 ps (sample 5) to 10.51 ps (sample 3) | -11.80 ps (sample 5) to 10.51 ps (sample 3) |
+| Lock deck data rows | 98522 | 91074 |
+| Lock deck CPU, s | 793.2 | 467.8 |
+| cpu_s | 2010.4 | 1221.2 |
+| cpu_s a sample, s | 92.3 to 107.4 | 42.3 to 78.0 |
+
+The lock deck has 7.6 % fewer timepoints over the 20 samples. The rest of the drop in CPU comes from the lighter load on the machine during this run.
