@@ -25,6 +25,8 @@ The settling run keeps its start from the preset with the feedback 1 ns late, be
 
 A run that has not settled used to be repeated from the start with 400 cycles. It is now followed by a run of 96 cycles that starts from the vint and phase error of its last 16 cycles, with the operating point found as in the step runs, until 400 cycles have been run in all. `settle_cycles` is the number of cycles run in all. At the four corners the first run settled, so the figures and the cost are those of the old bench there. The restart was run at ss_cold from the end of a 48-cycle run (`ss_cold/newsettle`). That run had not settled, and the 96-cycle run from its end read 8.399 ps and 0.013 ps, within 0.02 ps of a single run of 200 cycles.
 
+A first run of 64 cycles from the preset, followed by a 96-cycle run from its end state, was also tried with the first 64 cycles of the preset runs above. After 64 cycles vint still lies 21 mV from lock at tt and 58 mV at ss, so the second run is nearly a second acquisition. It read -3.082 ps at tt (`tt/chain64`), and at ss it had not settled after 96 cycles, its last two means 3.1 ps apart (`ss/chain64`).
+
 A start at the fitted lock point was also run, with vint held by its `.ic` and the first feedback edge on the reference's mid-edge. It settles in 96 cycles, about half the cost, but it does not start from the preset with a phase error, so it is not used. Its figures are given below for a later choice, with the old bench's run of 200 cycles from the CI run of commit eafa227 (`loop/CORNER/loop/settle`). Runs of 200 cycles from the lock point were made at tt, ss and ss_cold, and the figures after their first 96 cycles are those of a 96-cycle run from the same start.
 
 | Corner | Run | Cycles | Data rows | CPU, s | settle_error_ps | settle_wander_ps | vp offset, mV | vint, V |
