@@ -378,7 +378,7 @@ def test_sweep_lines_set_each_point_from_its_guess(tmp_path):
         closedloop.sweep_lines(fake_corner(tmp_path), setup, points, guesses=guesses[:1])
 
 
-def test_step_runs_take_their_own_ceiling(monkeypatch, tmp_path):
+def test_step_runs_take_the_loop_ceiling(monkeypatch, tmp_path):
     seen = []
 
     class Stop(Exception):
@@ -393,4 +393,4 @@ def test_step_runs_take_their_own_ceiling(monkeypatch, tmp_path):
     for kind in ("phase", "frequency"):
         with pytest.raises(Stop):
             closedloop.step_run(fake_corner(tmp_path), tmp_path, setup, kind, 0.85, -2e-12)
-    assert [float(line.split()[4]) for line in seen] == [closedloop.STEP_RUN_STEP] * 2
+    assert [float(line.split()[4]) for line in seen] == [40e-12] * 2

@@ -27,13 +27,12 @@ START_ERROR = 1e-9
 # a 10 ps ceiling moved the settled error from -0.85 ps to -0.94 ps, within
 # the 0.06 ps to 0.20 ps by which its last two 16-cycle means still differ,
 # and left the spur at -65.0 dBc, at 1.7 times the CPU.
-SETTLE_STEP = 20e-12
-
-# The step runs take a 40 ps ceiling. Against 20 ps at tt it moved the phase
-# step's response by at most 0.18 ps and the frequency step's by 0.22 ps
-# (0.09 % and 0.15 % of their peaks), left the vp swings within 0.02 mV and
-# took 38 % off the accepted timepoints of each run.
-STEP_RUN_STEP = 40e-12
+#
+# Every loop run takes a 40 ps ceiling. Against 20 ps it moved the settled
+# error by +0.02 ps at tt and +0.47 ps at ss_cold, and the phase and
+# frequency step responses at tt by at most 0.18 ps and 0.22 ps (0.09 % and
+# 0.15 % of their peaks), and took 37 % to 39 % off the accepted timepoints.
+SETTLE_STEP = 40e-12
 LAST = 16
 SETTLE_TOLERANCE = 2e-12
 
@@ -369,7 +368,7 @@ def step_run(corner, folder, setup, kind, vint, error):
     start = start_cycles(FIRST_EDGE + EDGE / 2 + error)
     circuit = loop_lines(corner, setup, start, reference_pwl(edges, stop), vint=vint)
     data = from_lock(corner, folder, f"{kind}_step", f"{kind} step of the reference from lock", circuit,
-                     run_lines(stop, f"{kind}_step.txt", STEP_RUN_STEP), vint)
+                     run_lines(stop, f"{kind}_step.txt"), vint)
     return step_response(data, corner.vdd, edges[STEP_LEAD])
 
 
