@@ -2,7 +2,7 @@
 
 ## 1. Design of the runs
 
-The loop bench settles the loop around the behavioural oscillator, with the detector, pumps, filter, bias and rail on transistors, and then steps the reference in phase and in frequency from that lock. The model bench reads the supply pushing from a transistor oscillator run with 30 mV pp of 20 MHz ripple on vdd, and the other ripple paths from one run with every block on the rippled supply. The spe bench reads each lock point's static error from the cycles on either side of a 40 ps reference shift. The step, ripple and lock runs were made cheaper, and each change was compared with the old setting at the same corner. The settling and pushing runs keep their cost, for the reasons given in sections 2 and 4.
+The loop bench settles the loop around the behavioural oscillator, with the detector, pumps, filter, bias and rail on transistors, and then steps the reference in phase and in frequency from that lock. The model bench reads the supply pushing from a transistor oscillator run with 30 mV pp of 20 MHz ripple on vdd, and the other ripple paths from one run with every block on the rippled supply. The spe bench reads each lock point's static error from the cycles on either side of a 40 ps reference shift. The settling, step, ripple and lock runs were made cheaper, and each change was compared with the old setting at the same corner. The pushing run keeps its cost, for the reason given in section 4, and the settling run keeps its start and length.
 
 CPU time on this machine varies by up to 50 % with the load of other runs, so every comparison also gives ngspice's count of accepted timepoints (the data rows of the run). Old CPU figures from the CI run of commit eafa227 were taken under full load, and are higher than those of the same decks run later.
 
@@ -10,7 +10,7 @@ The changes and their effect on the accepted timepoints of one run are summarize
 
 | Run | Bench | Change | Data rows, old | Data rows, new | Largest move of a figure |
 |---|---|---|---|---|---|
-| `settle` | loop | a run that has not settled is followed by one from its end state | 91248 (tt) | 91248 (tt) | none where the first run settles |
+| `settle` | loop | 40 ps step ceiling in place of 20 ps, and a run that has not settled is followed by one from its end state | 91248 (tt) | 56573 (tt) | +0.47 ps of the settled error (ss_cold) |
 | `phase_step` | loop | 40 ps step ceiling in place of 20 ps | 57152 (tt) | 35092 (tt) | 0.18 ps of the response |
 | `frequency_step` | loop | 40 ps step ceiling in place of 20 ps | 57325 (tt) | 35633 (tt) | 0.22 ps of the response |
 | `push_NN` | model | none | 25986 (ss_cold) | 25986 (ss_cold) | none |
@@ -23,7 +23,18 @@ The loop runs of sections 2 and 3 were made with a scratch script outside the re
 
 The settling run keeps its start from the preset with the feedback 1 ns late, because the specification's closed loop starts from preset voltages with a phase error and the lock rows keep the 1 ns start (review row R9). Its first run keeps 200 cycles, and its stop rule is unchanged: a run has settled when the mean phase error of its last 16 cycles lies within 2 ps of the mean of the 16 before. The test first passes after 120 cycles at tt, 2.2 ps from the value after 200, after 128 cycles at ff and ss_cold, within 0.2 ps, and at ss only after 200. A shorter first run would therefore move the tt row by more than its spread and cost a second run at ss.
 
-A run that has not settled used to be repeated from the start with 400 cycles. It is now followed by a run of 96 cycles that starts from the vint and phase error of its last 16 cycles, with the operating point found as in the step runs, until 400 cycles have been run in all. `settle_cycles` is the number of cycles run in all. At the four corners the first run settled, so the figures and the cost are those of the old bench there. The restart was run at ss_cold from the end of a 48-cycle run (`ss_cold/newsettle`). That run had not settled, and the 96-cycle run from its end read 8.399 ps and 0.013 ps, within 0.02 ps of a single run of 200 cycles.
+A run that has not settled used to be repeated from the start with 400 cycles. It is now followed by a run of 96 cycles that starts from the vint and phase error of its last 16 cycles, with the operating point found as in the step runs, until 400 cycles have been run in all. `settle_cycles` is the number of cycles run in all. At the four corners the first run settled, so no second run was needed there. The restart was run at ss_cold from the end of a 48-cycle run (`ss_cold/newsettle`). That run had not settled, and the 96-cycle run from its end read 8.399 ps and 0.013 ps, within 0.02 ps of a single run of 200 cycles.
+
+The settling run now takes the 40 ps step ceiling of the step runs (section 3) in place of 20 ps. The preset run of 200 cycles was made with it at tt and ss_cold and compared with the 20 ps runs in the table below.
+
+| Corner | Run | Ceiling | Data rows | CPU, s | settle_error_ps | settle_wander_ps | vint, V |
+|---|---|---|---|---|---|---|---|
+| tt | `tt/settle_preset` | 20 ps | 91248 | 377.5 | -2.481 | 0.035 | 0.8013 |
+| tt | `tt/preset40` | 40 ps | 56573 | 339.2 | -2.465 | 0.098 | 0.8013 |
+| ss_cold | CI, `loop/ss_cold/loop/settle` | 20 ps | 90711 | 480.9 | 8.370 | 0.008 | 0.8292 |
+| ss_cold | `ss_cold/preset40` | 40 ps | 57092 | 352.2 | 8.843 | 0.003 | 0.8293 |
+
+The settled error moved by 0.02 ps at tt and 0.47 ps at ss_cold, and the run has 37 % to 38 % fewer timepoints. The reference spur moved by less than 0.1 dB. The CPU figures of these runs were taken under the heavy load of other runs on the machine and do not show the drop. ss and ff were not run at 40 ps.
 
 A first run of 64 cycles from the preset, followed by a 96-cycle run from its end state, was also tried with the first 64 cycles of the preset runs above. After 64 cycles vint still lies 21 mV from lock at tt and 58 mV at ss, so the second run is nearly a second acquisition. It read -3.082 ps at tt (`tt/chain64`), and at ss it had not settled after 96 cycles, its last two means 3.1 ps apart (`ss/chain64`).
 
@@ -48,7 +59,7 @@ The preset run had not settled at ss, where its last two means still differed by
 
 ## 3. Step runs
 
-The step runs start from the settled vint and phase error, as before, and now take a 40 ps step ceiling in place of 20 ps. Both ceilings were run at tt from vint 0.801167 V and -2.334 ps. The responses are compared cycle by cycle over the 120 cycles that the model comparison reads.
+The step runs start from the settled vint and phase error, as before, and now take the 40 ps step ceiling of the settling run in place of 20 ps. Both ceilings were run at tt from vint 0.801167 V and -2.334 ps. The responses are compared cycle by cycle over the 120 cycles that the model comparison reads.
 
 | Run | Ceiling | Data rows | CPU, s | vp swing, V | Peak error, ps | Largest move of the response |
 |---|---|---|---|---|---|---|
