@@ -34,7 +34,7 @@ The settling run now takes the 40 ps step ceiling of the step runs (section 3) i
 | ss_cold | CI, `loop/ss_cold/loop/settle` | 20 ps | 90711 | 480.9 | 8.370 | 0.008 | 0.8292 |
 | ss_cold | `ss_cold/preset40` | 40 ps | 57092 | 352.2 | 8.843 | 0.003 | 0.8293 |
 
-The settled error moved by 0.02 ps at tt and 0.47 ps at ss_cold, and the run has 37 % to 38 % fewer timepoints. The reference spur moved by less than 0.1 dB. The CPU figures of these runs were taken under the heavy load of other runs on the machine and do not show the drop. ss and ff were not run at 40 ps.
+The settled error moved by 0.02 ps at tt and 0.47 ps at ss_cold, and the run has 37 % to 38 % fewer timepoints. The reference spur moved by less than 0.1 dB. The CPU figures were taken under different loads from other runs on the machine, so the timepoints are the better measure. ss and ff were not run at 40 ps.
 
 A first run of 64 cycles from the preset, followed by a 96-cycle run from its end state, was also tried with the first 64 cycles of the preset runs above. After 64 cycles vint still lies 21 mV from lock at tt and 58 mV at ss, so the second run is nearly a second acquisition. It read -3.082 ps at tt (`tt/chain64`), and at ss it had not settled after 96 cycles, its last two means 3.1 ps apart (`ss/chain64`).
 
