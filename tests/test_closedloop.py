@@ -73,12 +73,16 @@ def test_settle_test_short_or_garbled_fails():
         closedloop.settle_test([0.0] * 31 + [np.nan])
 
 
-def test_settle_schedule_ends_at_the_cap():
-    assert closedloop.settle_schedule(200, 100, 400) == [200, 300, 400]
-    assert closedloop.settle_schedule(200, 150, 400) == [200, 350, 400]
+def test_settle_schedule_adds_up_to_the_cap():
+    assert closedloop.settle_schedule(200, 100, 400) == [200, 100, 100]
+    assert closedloop.settle_schedule(200, 150, 400) == [200, 150, 50]
+    assert closedloop.settle_schedule(48, 96, 400) == [48, 96, 96, 96, 64]
     assert closedloop.settle_schedule(400, 100, 400) == [400]
-    with pytest.raises(ValueError):
-        closedloop.settle_schedule(500, 100, 400)
+    # a last run too short for the test joins the one before
+    assert closedloop.settle_schedule(48, 96, 160) == [48, 112]
+    for first, more in ((500, 100), (20, 100), (48, 20)):
+        with pytest.raises(ValueError):
+            closedloop.settle_schedule(first, more, 400)
 
 
 # ------------------------------------------------------------------------------
@@ -372,3 +376,21 @@ def test_sweep_lines_set_each_point_from_its_guess(tmp_path):
     assert not any(line.startswith(".nodeset") or "guess_" in line for line in plain)
     with pytest.raises(MeasureError):
         closedloop.sweep_lines(fake_corner(tmp_path), setup, points, guesses=guesses[:1])
+
+
+def test_step_runs_take_the_loop_ceiling(monkeypatch, tmp_path):
+    seen = []
+
+    class Stop(Exception):
+        pass
+
+    def capture(corner, folder, name, title, circuit, control, vint):
+        seen.append(next(line for line in control if line.startswith(".tran")))
+        raise Stop
+
+    monkeypatch.setattr(closedloop, "from_lock", capture)
+    setup = closedloop.Setup(SURFACE, {"c_vp": 150e-15, "c_vint": 380e-15}, 4.8e-3)
+    for kind in ("phase", "frequency"):
+        with pytest.raises(Stop):
+            closedloop.step_run(fake_corner(tmp_path), tmp_path, setup, kind, 0.85, -2e-12)
+    assert [float(line.split()[4]) for line in seen] == [40e-12] * 2

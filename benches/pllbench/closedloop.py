@@ -26,23 +26,28 @@ START_ERROR = 1e-9
 # A 100 ps ceiling left about 20 ps of numerical scatter on the edges. At tt
 # a 10 ps ceiling moved the settled error from -0.85 ps to -0.94 ps, within
 # the 0.06 ps to 0.20 ps by which its last two 16-cycle means still differ,
-# and left the spur at -65.0 dBc, at 1.7 times the CPU. Against a 10 ps run
-# the phase step's response moved by at most 0.22 ps (0.11 % of its peak) at
-# 20 ps and 0.36 ps at 40 ps, and the frequency step was not compared. 40 ps
-# took only 16 % off that run, because the reference and feedback edges set
-# most of the steps, so 20 ps is kept.
-SETTLE_STEP = 20e-12
+# and left the spur at -65.0 dBc, at 1.7 times the CPU.
+#
+# Every loop run takes a 40 ps ceiling. Against 20 ps it moved the settled
+# error by +0.02 ps at tt and +0.47 ps at ss_cold, and the phase and
+# frequency step responses at tt by at most 0.18 ps and 0.22 ps (0.09 % and
+# 0.15 % of their peaks), and took 37 % to 39 % off the accepted timepoints.
+SETTLE_STEP = 40e-12
 LAST = 16
 SETTLE_TOLERANCE = 2e-12
 
+# The first run starts from the preset with fb 1 ns late and keeps 200
+# cycles. At tt the 2 ps test first passed at 112 cycles, where the mean
+# error was -3.6 ps and the wander 1.1 ps, against -0.85 ps and 0.06 ps at
+# 200, so a shorter first run would move both rows by more than their spread.
+#
 # ngspice cannot carry a transient on from where it stopped, so a run that has
-# not settled is repeated from the start with more cycles, up to the cap.
-# The first run keeps 200 cycles. At tt the 2 ps test first passed at 112
-# cycles, where the mean error was -3.6 ps and the wander 1.1 ps, against
-# -0.85 ps and 0.06 ps at 200, so a shorter first run would move both rows
-# by more than their spread.
+# not settled is followed by another that starts where it ended, with vint
+# and the phase error of its last 16 cycles, until the cap on all the cycles
+# run. At ss_cold a 96-cycle run from the end of a shorter one settled within
+# 0.02 ps of a single 200-cycle run.
 SETTLE_CYCLES = 200
-SETTLE_MORE = 200
+SETTLE_MORE = 96
 SETTLE_CAP = 400
 
 # Step runs
@@ -62,11 +67,16 @@ SWEEP_START = 10e-12
 SWEEP_SHIFT = 40e-12
 SWEEP_FIRST = 3
 SWEEP_USED = 2
+SWEEP_TAIL = 0.5e-9
 
 # At tt with no mismatch, four cycles a side and a 20 ps ceiling gave
 # -2.60, -0.77 and 0.81 ps at the three lock points, three cycles and 40 ps
-# gave -2.58, -0.73 and 1.03 ps in 40 % less time. The run stops half a
-# period after the last reference edge, which only needs its feedback edge.
+# gave -2.58, -0.73 and 1.03 ps in 40 % less time.
+#
+# The last reference edge only closes the last charge window and needs its
+# feedback edge, so the run stops 0.5 ns after it, not half a period after.
+# That took 7.5 % off the lock deck's timepoints at tt and left every error
+# of two samples unchanged at 0.01 ps.
 # The spe bench passes its own step ceiling and trtol, which it sets from a
 # convergence run against a tight step. These are the defaults of the deck.
 SWEEP_STEP = 40e-12
@@ -124,12 +134,16 @@ VECTORS = ["v(ref)", "v(fb)", "v(vp)", "v(vint)", "v(vref)", "i(vsense_i)"]
 
 
 def reference_pwl(edges, stop, high="{vdd}"):
-    """A CMOS reference with 50 ps edges rising at the given times, half a period high."""
-    points = ["0 0"]
+    """A CMOS reference with 50 ps edges rising at the given times, half a period high, up to stop."""
+    corners = [(0.0, "0")]
     for edge in edges:
-        points += [f"{edge:.6e} 0", f"{edge + EDGE:.6e} {high}",
-                   f"{edge + PERIOD / 2:.6e} {high}", f"{edge + PERIOD / 2 + EDGE:.6e} 0"]
-    points.append(f"{stop:.6e} 0")
+        corners += [(edge, "0"), (edge + EDGE, high), (edge + PERIOD / 2, high), (edge + PERIOD / 2 + EDGE, "0")]
+    for edge in edges:
+        for first in (edge, edge + PERIOD / 2):
+            if first < stop < first + EDGE:
+                raise ValueError(f"the reference stops inside its edge at {first:.6e} s")
+    kept = [(time, level) for time, level in corners if time < stop]
+    points = [f"{time:.6e} {level}" for time, level in kept] + [f"{stop:.6e} {kept[-1][1]}"]
     return "pwl(" + " ".join(points) + ")"
 
 
@@ -236,10 +250,12 @@ def errors_of(data, vdd):
 # Settling run
 # ------------------------------------------------------------------------------
 
-def settle_deck_lines(corner, setup, cycles):
+def settle_deck_lines(corner, setup, cycles, vint=None, error=START_ERROR):
+    """The preset start when vint is None, otherwise a start from the lock state (vint, error)."""
     stop = FIRST_EDGE + cycles * PERIOD
     reference = f"pulse(0 {{vdd}} {FIRST_EDGE} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})"
-    return loop_lines(corner, setup, settle_start(), reference) + run_lines(stop, "settle.txt")
+    start = start_cycles(FIRST_EDGE + (0 if vint is None else EDGE / 2) + error)
+    return loop_lines(corner, setup, start, reference, vint=vint), run_lines(stop, "settle.txt")
 
 
 def settle_figures(data, vdd):
@@ -260,23 +276,39 @@ def settle_test(errors, count=LAST, tolerance=SETTLE_TOLERANCE):
 
 
 def settle_schedule(first=SETTLE_CYCLES, more=SETTLE_MORE, cap=SETTLE_CAP):
-    """Cycle counts of the successive runs, the last one the cap."""
-    if not (0 < first <= cap and more > 0):
-        raise ValueError("the schedule needs 0 < first <= cap and a positive step")
-    counts = list(range(first, cap, more))
-    return counts + [cap]
+    """Cycle counts of the successive runs, which add up to the cap."""
+    if not (2 * LAST <= first <= cap and more >= 2 * LAST):
+        raise ValueError(f"the schedule needs {2 * LAST} <= first <= cap and later runs of {2 * LAST} or more")
+    counts = [first]
+    while sum(counts) < cap:
+        counts.append(min(more, cap - sum(counts)))
+    if counts[-1] < 2 * LAST:
+        counts[-2:] = [counts[-2] + counts[-1]]
+    return counts
 
 
 def settle(corner, folder, setup):
-    """Run longer until settled; returns (data, errors, mean, spread, cycles)."""
+    """Runs from the preset until settled; returns (data, errors, mean, spread, cycles run)."""
+    vint, error, cycles_run = None, START_ERROR, 0
     for cycles in settle_schedule():
-        data = run_loop(corner, folder, "settle", "settling run, behavioural oscillator and dividers",
-                        settle_deck_lines(corner, setup, cycles))
+        circuit, control = settle_deck_lines(corner, setup, cycles, vint, error)
+        title = "settling run, behavioural oscillator and dividers"
+        if vint is None:
+            data = run_loop(corner, folder, "settle", title, circuit + control)
+        else:
+            data = from_lock(corner, folder, "settle", title, circuit, control, vint)
+        cycles_run += cycles
         errors, mean, spread = settle_figures(data, corner.vdd)
         done, change = settle_test(errors)
         if done:
-            return data, errors, mean, spread, cycles
+            return data, errors, mean, spread, cycles_run
+        vint, error = float(np.mean(data["v(vint)"][tail_of(data)])), mean
     raise measure.MeasureError(f"still moving by {change * 1e12:.2f} ps after the cap of {SETTLE_CAP} cycles")
+
+
+def tail_of(data, count=LAST):
+    """Samples of the last count reference cycles of a run."""
+    return data["time"] >= data["time"][-1] - count * PERIOD
 
 
 # ------------------------------------------------------------------------------
@@ -311,27 +343,33 @@ def step_response(data, vdd, step_time):
     return errors[keep][:STEP_CYCLES], swing
 
 
-def step_run(corner, folder, setup, kind, vint, error):
-    """A run from lock (vint, phase error) through a reference step; returns (errors, vp swing).
+def from_lock(corner, folder, name, title, circuit, control, vint):
+    """Run a loop deck whose operating point holds vint by its .ic alone; returns the table.
 
-    The operating point is found with the .ic on vint alone and more Newton
-    iterations a step, as in the static-error runs but with no guess deck,
-    and a retry with more still when the run did not begin at its lock point.
+    The operating point takes more Newton iterations a step than ngspice's
+    default, as in the static-error runs but with no guess deck, and is
+    retried with more still when the run did not begin at its lock point.
     """
-    edges = step_edges(kind, STEP_CYCLES + 2)
-    stop = edges[-1] + PERIOD / 2 + 2 * EDGE
-    start = start_cycles(FIRST_EDGE + EDGE / 2 + error)
-    lines = loop_lines(corner, setup, start, reference_pwl(edges, stop), vint=vint)
     for options in (LOCK_OPTIONS, RETRY_OPTIONS):
-        data = run_loop(corner, folder, f"{kind}_step", f"{kind} step of the reference from lock",
-                        lines + [options] + run_lines(stop, f"{kind}_step.txt"))
+        data = run_loop(corner, folder, name, title, circuit + [options] + control)
         try:
             check_start(data, vint)
         except measure.MeasureError as missed:
-            print(f"# {kind} step: {missed}", flush=True)
+            print(f"# {name}: {missed}", flush=True)
             continue
-        return step_response(data, corner.vdd, edges[STEP_LEAD])
-    raise measure.MeasureError(f"the {kind} step run did not begin at its lock point, vint {vint:.4f} V")
+        return data
+    raise measure.MeasureError(f"the {name} run did not begin at its lock point, vint {vint:.4f} V")
+
+
+def step_run(corner, folder, setup, kind, vint, error):
+    """A run from lock (vint, phase error) through a reference step; returns (errors, vp swing)."""
+    edges = step_edges(kind, STEP_CYCLES + 2)
+    stop = edges[-1] + PERIOD / 2 + 2 * EDGE
+    start = start_cycles(FIRST_EDGE + EDGE / 2 + error)
+    circuit = loop_lines(corner, setup, start, reference_pwl(edges, stop), vint=vint)
+    data = from_lock(corner, folder, f"{kind}_step", f"{kind} step of the reference from lock", circuit,
+                     run_lines(stop, f"{kind}_step.txt"), vint)
+    return step_response(data, corner.vdd, edges[STEP_LEAD])
 
 
 def phase_step(corner, folder, setup, vint, error):
@@ -376,7 +414,7 @@ def sweep_circuit(corner, setup, points, trtol=SWEEP_TRTOL):
         raise ValueError("a sweep needs one or more lock points")
     count = 2 * SWEEP_FIRST
     edges = sweep_edges(count)
-    stop = edges[-1] + PERIOD / 2 + 2 * EDGE
+    stop = edges[-1] + SWEEP_TAIL
     start = start_cycles(FIRST_EDGE + EDGE / 2 + SWEEP_START)
     first_vint, first_fit, _ = points[0]
     lines = [f".param lock_vint={first_vint:.6f} lock_fit={first_fit:.6e}"]
