@@ -44,13 +44,22 @@ def main():
     devices = oscillator.stress_devices(corner)
     nodes = oscillator.stress_nodes(devices)
 
-    # every code, loaded, and the end codes at the vp rails
+    # end codes from rest, at the window ends and at the vp rails
     settle = oscillator.SHORT_SETTLE
-    jobs, tables = oscillator.sweep_jobs(corner, oscillator.CODES, points, probed=ends, nodes=nodes, settle=settle)
+    end_jobs, end_tables = oscillator.sweep_jobs(corner, ends, points, probed=ends, nodes=nodes, settle=settle)
     rail_jobs, rail_tables = oscillator.sweep_jobs(corner, ends, vp_rails(corner), probed=ends, nodes=nodes,
                                                    prefix="vprail")
-    spice.run_many(rail_jobs + jobs, folder)
-    found = oscillator.read_sweep(folder, tables, settle)
+    spice.run_many(rail_jobs + end_jobs, folder)
+    kicks = oscillator.interpolated_kicks(oscillator.kick_scales(folder, end_tables, settle))
+
+    # every other code with a sized kick
+    inner = [code for code in oscillator.CODES if code not in ends]
+    sized = {"settle": oscillator.SIZED_SETTLE, "window": oscillator.SIZED_WINDOW}
+    jobs, inner_tables = oscillator.sweep_jobs(corner, inner, points, kicks=kicks, **sized)
+    spice.run_many(jobs, folder)
+    found = oscillator.read_sweep(folder, end_tables, settle)
+    found.update(oscillator.read_sweep(folder, inner_tables, **sized))
+    found = {code: found[code] for code in oscillator.CODES}
     ranges = {code: (min(values), max(values)) for code, values in found.items()}
 
     # A rail point counts only while the oscillator runs, so its swing is checked.
@@ -65,19 +74,24 @@ def main():
     values = {point: value for point, value in zip(points, found[nearest]) if point in GRID}
     pending = [point for point in GRID if point not in values]
     startup_name, startup_text = oscillator.startup_job(corner, nearest, *CENTRE, probes=nodes)
-    grid_jobs, grid_tables = oscillator.sweep_jobs(corner, [nearest], pending, settle=settle)
-    bare_jobs, bare_tables = oscillator.sweep_jobs(corner, [nearest], [CENTRE], loaded=False, settle=settle)
+
+    def mean_kick(code, index):
+        return kicks(code)
+
+    grid_jobs, grid_tables = oscillator.sweep_jobs(corner, [nearest], pending, kicks=mean_kick, **sized)
+    bare_jobs, bare_tables = oscillator.sweep_jobs(corner, [nearest], [CENTRE], loaded=False, kicks=mean_kick,
+                                                   **sized)
     spice.run_many([(startup_name, startup_text)] + grid_jobs + bare_jobs, centre)
 
-    values.update(zip(pending, oscillator.read_sweep(centre, grid_tables, settle)[nearest]))
-    bare = oscillator.read_sweep(centre, bare_tables, settle)[nearest][0]
+    values.update(zip(pending, oscillator.read_sweep(centre, grid_tables, **sized)[nearest]))
+    bare = oscillator.read_sweep(centre, bare_tables, **sized)[nearest][0]
     kp = (values[(0.85, 1.10)] - values[(0.85, 0.70)]) / 0.40
     ki = (values[(1.20, 0.90)] - values[(0.50, 0.90)]) / 0.70
     every = [value for values_of_code in found.values() for value in values_of_code] + list(values.values())
     startup = oscillator.read_startup(centre, startup_name)
 
     # stress over the end codes and the start-up, each from time zero
-    window_margin = oscillator.stress(folder, [table for code in ends for table in tables[code]], devices)
+    window_margin = oscillator.stress(folder, [table for code in ends for table in end_tables[code]], devices)
     rail_margin = oscillator.stress(folder, [table for code in ends for table in rail_tables[code]], devices)
     startup_margin = oscillator.stress(centre, [f"{startup_name}.txt"], devices)
     margin, device = min(window_margin, rail_margin, startup_margin, key=lambda pair: pair[0])

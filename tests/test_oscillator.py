@@ -123,6 +123,109 @@ def test_probed_codes_run_from_rest_for_the_whole_settle(tmp_path):
     assert tables == {0: ["osc_00_0.txt"], 1: ["osc_01_0.txt"], 63: ["osc_63_0.txt"]}
 
 
+def test_sized_runs_stop_early_and_scale_their_kicks(tmp_path):
+    corner = corner_with(tmp_path, NEW_CELLS)
+    corner.header = tmp_path / "header.spice"
+    scales = {0: 1.5, 1: 3.0, 63: 9.0}
+    jobs, tables = oscillator.sweep_jobs(corner, [0, 1, 63], [(0.5, 0.7), (1.2, 1.1)], probed=(0,),
+                                         nodes=["d_p"], settle=oscillator.SIZED_SETTLE,
+                                         window=oscillator.SIZED_WINDOW,
+                                         kicks=lambda code, index: scales[code] * (index + 1))
+    texts = dict(jobs)
+    stops = {name: float(next(line for line in text.splitlines() if line.startswith("tran")).split()[2])
+             for name, text in jobs}
+    kicks = {name: next(line for line in text.splitlines() if line.startswith("ikick")) for name, text in jobs}
+    assert stops["osc_00_1"] == pytest.approx(oscillator.SETTLE + oscillator.WINDOW)
+    assert kicks["osc_00_1"] == oscillator.KICK
+    assert stops["osc_01_0"] == pytest.approx(oscillator.SIZED_SETTLE + oscillator.SIZED_WINDOW)
+    assert "pulse(0 6.0000m 0 20p 20p 200p 1)" in kicks["osc_01_0"]
+    assert "pulse(0 12.0000m 0 20p 20p 200p 1)" in kicks["osc_01_1"]
+    assert "pulse(0 36.0000m 0 20p 20p 200p 1)" in kicks["osc_63_1"]
+    assert "wrdata osc_01_0.txt dd\n" in texts["osc_01_0"]
+    assert "wrdata osc_00_0.txt dd v(d_p)\n" in texts["osc_00_0"]
+    assert tables[1] == ["osc_01_0.txt", "osc_01_1.txt"]
+
+
+def test_sized_window_reads_its_own_middle(tmp_path):
+    ramp_run(tmp_path / "osc_07_0.txt", 4.00e9, 10e6 / 1e-9, stop=4e-9)
+    ramp_run(tmp_path / "osc_07_1.txt", 4.20e9, -10e6 / 1e-9, stop=4e-9)
+    tables = {7: ["osc_07_0.txt", "osc_07_1.txt"]}
+    found = oscillator.read_sweep(tmp_path, tables, oscillator.SIZED_SETTLE, oscillator.SIZED_WINDOW)[7]
+    middle = oscillator.SIZED_SETTLE + oscillator.SIZED_WINDOW / 2
+    assert found == pytest.approx([4.00e9 + 10e6 * middle / 1e-9, 4.20e9 - 10e6 * middle / 1e-9], abs=2e6)
+
+
+def test_sized_window_on_a_run_too_short_fails(tmp_path):
+    ramp_run(tmp_path / "osc_07_0.txt", 4.00e9, 0.0, stop=3e-9)
+    with pytest.raises(MeasureError):
+        oscillator.read_sweep(tmp_path, {7: ["osc_07_0.txt"]}, oscillator.SIZED_SETTLE, oscillator.SIZED_WINDOW)
+
+
+# ------------------------------------------------------------------------------
+# Kick sizing
+# ------------------------------------------------------------------------------
+
+def stepped_swing(first, final, step_time=1e-9, stop=6e-9):
+    """A 4 GHz swing of amplitude first until step_time, then final."""
+    time = np.linspace(0, stop, 240001)
+    amplitude = np.where(time < step_time, first, final)
+    return time, amplitude * np.sin(2 * math.pi * 4e9 * time)
+
+
+def test_kick_scale_of_a_known_swing():
+    time, dd = stepped_swing(0.5, 1.5)
+    assert oscillator.kick_scale(time, dd, 3e-9, 5e-9) == pytest.approx(3.0, rel=1e-3)
+
+
+def test_kick_scale_of_a_falling_swing_is_below_one():
+    time, dd = stepped_swing(2.0, 1.5)
+    assert oscillator.kick_scale(time, dd, 3e-9, 5e-9) == pytest.approx(0.75, rel=1e-3)
+
+
+def test_kick_scale_of_a_dead_oscillator_fails():
+    time, dd = stepped_swing(0.5, 0.2)
+    with pytest.raises(MeasureError):
+        oscillator.kick_scale(time, dd, 3e-9, 5e-9)
+
+
+def test_kick_scales_read_each_table(tmp_path):
+    for name, first in (("osc_00_0.txt", 0.5), ("osc_63_0.txt", 0.75)):
+        time, dd = stepped_swing(first, 1.5)
+        write_table(tmp_path / name, {"time": time, "dd": dd})
+    scales = oscillator.kick_scales(tmp_path, {0: ["osc_00_0.txt"], 63: ["osc_63_0.txt"]})
+    assert scales[0] == pytest.approx([3.0], rel=1e-3)
+    assert scales[63] == pytest.approx([2.0], rel=1e-3)
+
+
+def test_kick_scales_of_a_missing_table_fail(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        oscillator.kick_scales(tmp_path, {0: ["osc_00_0.txt"]})
+
+
+def test_kicks_run_linear_in_code_at_each_point():
+    kicks = oscillator.interpolated_kicks({0: [2.0, 3.0], 63: [4.0, 1.0]})
+    assert kicks(0, 0) == pytest.approx(2.0)
+    assert kicks(63, 1) == pytest.approx(1.0)
+    assert kicks(21, 0) == pytest.approx(2.0 + 2.0 / 3)
+    assert kicks(21, 1) == pytest.approx(3.0 - 2.0 / 3)
+    assert kicks(21) == pytest.approx(2.5)
+    assert kicks(42) == pytest.approx(2.5)
+
+
+def test_kicks_need_both_end_codes():
+    with pytest.raises(MeasureError):
+        oscillator.interpolated_kicks({0: [2.0, 3.0]})
+    with pytest.raises(MeasureError):
+        oscillator.interpolated_kicks({0: [2.0, 3.0], 63: [4.0]})
+
+
+def test_sized_kick_needs_a_positive_scale():
+    assert oscillator.sized_kick(1.0) == "ikick d_p d_n pulse(0 2.0000m 0 20p 20p 200p 1)"
+    for scale in (0.0, -1.0, float("nan"), float("inf")):
+        with pytest.raises(MeasureError):
+            oscillator.sized_kick(scale)
+
+
 def test_vp_rails_reach_both_supply_rails(tmp_path):
     import osc
 

@@ -33,6 +33,14 @@ WINDOW = 2e-9
 # off node's level depends on the code.
 SHORT_SETTLE = 3e-9
 
+# Runs with a sized kick read from 2.5 ns to 4 ns. The swing is then steady at
+# every corner, but at code 0 the frequency still creeps up by up to 0.83 MHz
+# a ns at ss_cold, so the window ends no earlier than 4 ns to stay within
+# 0.7 MHz of the read from 3 ns to 5 ns. A window of 1.5 ns still holds two
+# whole cycles in each half at 3.4 GHz.
+SIZED_SETTLE = 2.5e-9
+SIZED_WINDOW = 1.5e-9
+
 # A running oscillator swings 1.5 V to 2.4 V (differential peak) at the
 # three corners. The divider's input coupling passes about a 3.5th of the
 # drain swing, so the floor still leaves about 0.29 V at its clock pair.
@@ -138,6 +146,15 @@ def source_lines(code, vint, vp, supply="vdd", enable=True, vint_source=None, vp
 
 
 KICK = "ikick d_p d_n pulse(0 2m 0 20p 20p 200p 1)"
+KICK_CURRENT = 2e-3
+KICK_END = 220e-12
+
+
+def sized_kick(scale):
+    """KICK with its current scaled, same edges and width."""
+    if not 0 < scale < math.inf:
+        raise measure.MeasureError(f"a kick scale of {scale} is not a positive number")
+    return f"ikick d_p d_n pulse(0 {KICK_CURRENT * scale * 1e3:.4f}m 0 20p 20p 200p 1)"
 
 
 def control_lines(stop, table, vectors, lets=()):
@@ -152,7 +169,7 @@ def control_lines(stop, table, vectors, lets=()):
 # Frequency at one point
 # ------------------------------------------------------------------------------
 
-def deck(corner, name, code, point, loaded=True, probes=(), stop=SETTLE + WINDOW):
+def deck(corner, name, code, point, loaded=True, probes=(), stop=SETTLE + WINDOW, kick=KICK):
     """A deck that runs one (vint, vp) point at one code and writes its table.
 
     Each point runs in a process of its own. Run after run in one process,
@@ -161,7 +178,7 @@ def deck(corner, name, code, point, loaded=True, probes=(), stop=SETTLE + WINDOW
     """
     vint, vp = point
     table = f"{name}.txt"
-    body = source_lines(code, vint, vp) + stage_lines(corner, loaded) + ["* start-up kick", KICK]
+    body = source_lines(code, vint, vp) + stage_lines(corner, loaded) + ["* start-up kick", kick]
     body += control_lines(stop, table, ["dd"] + [f"v({node})" for node in probes])
     return spice.deck(corner, f"oscillator at code {code}, vint {vint} V, vp {vp} V", "\n".join(body)), table
 
@@ -177,11 +194,14 @@ def frequency_of(folder, table, start=SETTLE, stop=None):
     return running(data["time"], data["dd"], start, data["time"][-1] if stop is None else stop)
 
 
-def sweep_jobs(corner, codes, points, loaded=True, probed=(), nodes=(), settle=SETTLE, prefix=None):
+def sweep_jobs(corner, codes, points, loaded=True, probed=(), nodes=(), settle=SETTLE, prefix=None,
+               window=WINDOW, kicks=None):
     """Decks of every point at every code, and {code: tables}.
 
-    A probed code always runs SETTLE + WINDOW from rest, because its stress
-    is read over the whole run, start-up included.
+    A probed code always runs SETTLE + WINDOW from rest with KICK, because
+    its stress is read over the whole run, start-up included. Every other
+    run stops at settle + window, and kicks(code, index), where given,
+    scales its kick.
     """
     prefix = prefix or ("osc" if loaded else "bare")
     jobs, tables = [], {}
@@ -190,16 +210,20 @@ def sweep_jobs(corner, codes, points, loaded=True, probed=(), nodes=(), settle=S
         for index, point in enumerate(points):
             name = f"{prefix}_{code:02d}_{index}"
             probes = nodes if code in probed else ()
-            stop = max(settle, SETTLE) + WINDOW if probes else settle + WINDOW
-            text, table = deck(corner, name, code, point, loaded, probes, stop)
+            if probes:
+                stop, kick = max(settle, SETTLE) + WINDOW, KICK
+            else:
+                stop = settle + window
+                kick = sized_kick(kicks(code, index)) if kicks else KICK
+            text, table = deck(corner, name, code, point, loaded, probes, stop, kick)
             jobs.append((name, text))
             tables[code].append(table)
     return jobs, tables
 
 
-def read_sweep(folder, tables, settle=SETTLE):
-    """{code: [frequency at each point]}, each read over [settle, settle + WINDOW]."""
-    return {code: [frequency_of(folder, table, settle, settle + WINDOW) for table in names]
+def read_sweep(folder, tables, settle=SETTLE, window=WINDOW):
+    """{code: [frequency at each point]}, each read over [settle, settle + window]."""
+    return {code: [frequency_of(folder, table, settle, settle + window) for table in names]
             for code, names in tables.items()}
 
 
@@ -209,6 +233,54 @@ def sweep(corner, folder, codes, points, loaded=True, probed=(), settle=SETTLE):
     jobs, tables = sweep_jobs(corner, codes, points, loaded, probed, stress_nodes(devices), settle)
     spice.run_many(jobs, folder)
     return read_sweep(folder, tables, settle), {code: tables[code] for code in probed}, devices
+
+
+# ------------------------------------------------------------------------------
+# Kick sizing
+# ------------------------------------------------------------------------------
+
+# The end codes run from rest with KICK. The ratio of each run's steady swing
+# to the swing of its first whole cycle after the kick scales the kick of the
+# codes between them, so those runs start near their own swing. At ss the
+# swing of code 63 otherwise grows until about 4 ns.
+
+def kick_scale(time, dd, start, stop):
+    """Steady swing over [start, stop] divided by the swing of the first cycle after KICK."""
+    final = measure.steady_amplitude(time, dd, start, stop, AMPLITUDE_FLOOR, AMPLITUDE_CHANGE)
+    _, amplitudes = measure.cycle_amplitudes(time, dd, 0.0, start=KICK_END, stop=start)
+    return final / amplitudes[0]
+
+
+def kick_scales(folder, tables, settle=SHORT_SETTLE, window=WINDOW):
+    """{code: [kick scale at each point]} from runs made with KICK."""
+    scales = {}
+    for code, names in tables.items():
+        scales[code] = []
+        for name in names:
+            data = spice.table(folder / name, ["time", "dd"])
+            scales[code].append(kick_scale(data["time"], data["dd"], settle, settle + window))
+    return scales
+
+
+def interpolated_kicks(scales):
+    """kicks(code, index) for sweep_jobs, linear in code between the first and last code.
+
+    Without an index it takes the mean over the points, for the inner grid
+    points and the unloaded run.
+    """
+    low, high = CODES[0], CODES[-1]
+    missing = [code for code in (low, high) if code not in scales]
+    if missing or len(scales[low]) != len(scales[high]) or not scales[low]:
+        raise measure.MeasureError(f"kick scales need both end codes at the same points, not {sorted(scales)}")
+
+    def kicks(code, index=None):
+        if index is None:
+            first, last = float(np.mean(scales[low])), float(np.mean(scales[high]))
+        else:
+            first, last = scales[low][index], scales[high][index]
+        return first + (last - first) * (code - low) / (high - low)
+
+    return kicks
 
 
 # ------------------------------------------------------------------------------
