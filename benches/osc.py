@@ -32,12 +32,65 @@ def vp_rails(corner):
     return [(VINT[0], 0.0), (VINT[-1], corner.vdd)]
 
 
+# ------------------------------------------------------------------------------
+# Standard and sized runs side by side
+# ------------------------------------------------------------------------------
+
+COMPARED = (1, 31, 32, 62)
+
+
+def compare(corner, folder):
+    """Each compared code at both window ends, from rest with KICK and with a sized kick.
+
+    The end codes run first for the kick scales, read as in the bench. The
+    two kinds of run alternate in the pool, so both see the same load.
+    """
+    ends = (oscillator.CODES[0], oscillator.CODES[-1])
+    settle = oscillator.SHORT_SETTLE
+    sized = {"settle": oscillator.SIZED_SETTLE, "window": oscillator.SIZED_WINDOW}
+    end_jobs, end_tables = oscillator.sweep_jobs(corner, ends, WINDOW_ENDS, settle=settle, prefix="end")
+    spice.run_many(end_jobs, folder)
+    scales = oscillator.kick_scales(folder, end_tables, settle)
+    kicks = oscillator.interpolated_kicks(scales)
+
+    standard_jobs, standard = oscillator.sweep_jobs(corner, COMPARED, WINDOW_ENDS, settle=settle, prefix="standard")
+    sized_jobs, short = oscillator.sweep_jobs(corner, COMPARED, WINDOW_ENDS, kicks=kicks, prefix="sized", **sized)
+    jobs = [(name, oscillator.counted(text)) for pair in zip(standard_jobs, sized_jobs) for name, text in pair]
+    logs = dict(zip([name for name, _ in jobs], spice.run_many(jobs, folder)))
+    before = oscillator.read_sweep(folder, standard, settle)
+    after = oscillator.read_sweep(folder, short, **sized)
+
+    for code in ends:
+        for index, scale in enumerate(scales[code]):
+            print(f"kick_scale_{code}_{index} = {scale:.3f}")
+    for code in COMPARED:
+        for index in range(len(WINDOW_ENDS)):
+            standard_counts = oscillator.run_counts(logs[f"standard_{code:02d}_{index}"])
+            sized_counts = oscillator.run_counts(logs[f"sized_{code:02d}_{index}"])
+            label = f"code_{code}_{index}"
+            print(f"{label}_standard_mhz = {before[code][index] / 1e6:.2f}")
+            print(f"{label}_sized_mhz = {after[code][index] / 1e6:.2f}")
+            print(f"{label}_shift_mhz = {(after[code][index] - before[code][index]) / 1e6:+.2f}")
+            print(f"{label}_timepoints = {standard_counts[0]} {sized_counts[0]}")
+            print(f"{label}_iterations = {standard_counts[1]} {sized_counts[1]}")
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--grid", action="store_true", help="every code at every grid point")
+    parser.add_argument("--compare", action="store_true", help="standard and sized runs of some codes")
     arguments = parser.parse_args()
 
     corner = spice.Corner()
+    if arguments.compare:
+        compare(corner, corner.folder / "compare")
+        spice.print_cpu()
+        return
+
     folder = corner.folder / "osc"
     ends = (oscillator.CODES[0], oscillator.CODES[-1])
     points = GRID if arguments.grid else WINDOW_ENDS

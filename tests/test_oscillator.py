@@ -226,6 +226,35 @@ def test_sized_kick_needs_a_positive_scale():
             oscillator.sized_kick(scale)
 
 
+COUNTED_LOG = """Circuit Equations = 1270
+Transient timepoints = 1065
+Accepted timepoints = 1035
+Transient iterations = 3571
+Transient iterations for the last time point = 0
+"""
+
+
+def test_counts_of_a_counted_run():
+    assert oscillator.run_counts(COUNTED_LOG) == (1065, 3571)
+
+
+def test_counts_missing_or_garbled_fail():
+    with pytest.raises(spice.SimulationError):
+        oscillator.run_counts(COUNTED_LOG.replace("Transient iterations = 3571\n", ""))
+    with pytest.raises(spice.SimulationError):
+        oscillator.run_counts(COUNTED_LOG.replace("= 1065", "= 1065.5"))
+
+
+def test_counted_deck_prints_its_counts_before_the_end(tmp_path):
+    corner = corner_with(tmp_path, NEW_CELLS)
+    corner.header = tmp_path / "header.spice"
+    text, _ = oscillator.deck(corner, "osc_01_0", 1, (0.5, 0.7))
+    lines = oscillator.counted(text).splitlines()
+    assert lines.index("rusage all") == lines.index(".endc") - 1
+    with pytest.raises(spice.SimulationError):
+        oscillator.counted("* no control\n.end\n")
+
+
 def test_vp_rails_reach_both_supply_rails(tmp_path):
     import osc
 

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import math
+import re
 
 import numpy as np
 
@@ -281,6 +282,24 @@ def interpolated_kicks(scales):
         return first + (last - first) * (code - low) / (high - low)
 
     return kicks
+
+
+def counted(text):
+    """A deck that also prints ngspice's own counts at its end."""
+    if "\n.endc" not in text:
+        raise spice.SimulationError("the deck has no control section to count in")
+    return text.replace("\n.endc", "\nrusage all\n.endc", 1)
+
+
+def run_counts(log):
+    """(transient timepoints, transient iterations) from the log of a counted deck."""
+    found = []
+    for key in ("Transient timepoints", "Transient iterations"):
+        match = re.search(rf"(?m)^{key}\s*=\s*(\d+)\s*$", log)
+        if not match:
+            raise spice.SimulationError(f"the log has no line '{key} = N'")
+        found.append(int(match.group(1)))
+    return tuple(found)
 
 
 # ------------------------------------------------------------------------------
