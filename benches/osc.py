@@ -48,21 +48,25 @@ def compare(corner, folder):
     ends = (oscillator.CODES[0], oscillator.CODES[-1])
     settle = oscillator.SHORT_SETTLE
     sized = {"settle": oscillator.SIZED_SETTLE, "window": oscillator.SIZED_WINDOW}
-    end_jobs, end_tables = oscillator.sweep_jobs(corner, ends, WINDOW_ENDS, settle=settle, prefix="end")
+    end_jobs, end_tables = oscillator.sweep_jobs(corner, ends, WINDOW_ENDS, prefix="end")
     spice.run_many(end_jobs, folder)
     scales = oscillator.kick_scales(folder, end_tables, settle)
-    kicks = oscillator.interpolated_kicks(scales)
+    kicks = oscillator.by_code(scales)
+    rates = oscillator.creep_rates(folder, end_tables[ends[0]])
+    creeps = oscillator.creep_by_code(rates)
 
     standard_jobs, standard = oscillator.sweep_jobs(corner, COMPARED, WINDOW_ENDS, settle=settle, prefix="standard")
     sized_jobs, short = oscillator.sweep_jobs(corner, COMPARED, WINDOW_ENDS, kicks=kicks, prefix="sized", **sized)
     jobs = [(name, oscillator.counted(text)) for pair in zip(standard_jobs, sized_jobs) for name, text in pair]
     logs = dict(zip([name for name, _ in jobs], spice.run_many(jobs, folder)))
     before = oscillator.read_sweep(folder, standard, settle)
-    after = oscillator.read_sweep(folder, short, **sized)
+    after = oscillator.read_sweep(folder, short, rates=creeps, **sized)
 
     for code in ends:
         for index, scale in enumerate(scales[code]):
             print(f"kick_scale_{code}_{index} = {scale:.3f}")
+    for index, rate in enumerate(rates):
+        print(f"creep_0_{index}_mhz_per_ns = {rate / 1e15:.3f}")
     for code in COMPARED:
         for index in range(len(WINDOW_ENDS)):
             standard_counts = oscillator.run_counts(logs[f"standard_{code:02d}_{index}"])
@@ -103,15 +107,16 @@ def main():
     rail_jobs, rail_tables = oscillator.sweep_jobs(corner, ends, vp_rails(corner), probed=ends, nodes=nodes,
                                                    prefix="vprail")
     spice.run_many(rail_jobs + end_jobs, folder)
-    kicks = oscillator.interpolated_kicks(oscillator.kick_scales(folder, end_tables, settle))
+    kicks = oscillator.by_code(oscillator.kick_scales(folder, end_tables, settle))
+    creeps = oscillator.creep_by_code(oscillator.creep_rates(folder, end_tables[ends[0]]))
 
-    # every other code with a sized kick
+    # every other code with a sized kick, read early and moved to the end codes' read time
     inner = [code for code in oscillator.CODES if code not in ends]
     sized = {"settle": oscillator.SIZED_SETTLE, "window": oscillator.SIZED_WINDOW}
     jobs, inner_tables = oscillator.sweep_jobs(corner, inner, points, kicks=kicks, **sized)
     spice.run_many(jobs, folder)
     found = oscillator.read_sweep(folder, end_tables, settle)
-    found.update(oscillator.read_sweep(folder, inner_tables, **sized))
+    found.update(oscillator.read_sweep(folder, inner_tables, rates=creeps, **sized))
     found = {code: found[code] for code in oscillator.CODES}
     ranges = {code: (min(values), max(values)) for code, values in found.items()}
 
@@ -131,13 +136,17 @@ def main():
     def mean_kick(code, index):
         return kicks(code)
 
+    def mean_creep(code, index):
+        return creeps(code)
+
+    unloaded = {"settle": oscillator.UNLOADED_SETTLE, "window": oscillator.SIZED_WINDOW}
     grid_jobs, grid_tables = oscillator.sweep_jobs(corner, [nearest], pending, kicks=mean_kick, **sized)
     bare_jobs, bare_tables = oscillator.sweep_jobs(corner, [nearest], [CENTRE], loaded=False, kicks=mean_kick,
-                                                   **sized)
+                                                   **unloaded)
     spice.run_many([(startup_name, startup_text)] + grid_jobs + bare_jobs, centre)
 
-    values.update(zip(pending, oscillator.read_sweep(centre, grid_tables, **sized)[nearest]))
-    bare = oscillator.read_sweep(centre, bare_tables, **sized)[nearest][0]
+    values.update(zip(pending, oscillator.read_sweep(centre, grid_tables, rates=mean_creep, **sized)[nearest]))
+    bare = oscillator.read_sweep(centre, bare_tables, **unloaded)[nearest][0]
     kp = (values[(0.85, 1.10)] - values[(0.85, 0.70)]) / 0.40
     ki = (values[(1.20, 0.90)] - values[(0.50, 0.90)]) / 0.70
     every = [value for values_of_code in found.values() for value in values_of_code] + list(values.values())

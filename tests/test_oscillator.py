@@ -156,9 +156,78 @@ def test_sized_window_reads_its_own_middle(tmp_path):
 
 
 def test_sized_window_on_a_run_too_short_fails(tmp_path):
-    ramp_run(tmp_path / "osc_07_0.txt", 4.00e9, 0.0, stop=3e-9)
+    ramp_run(tmp_path / "osc_07_0.txt", 4.00e9, 0.0, stop=oscillator.SIZED_SETTLE + oscillator.SIZED_WINDOW / 2)
     with pytest.raises(MeasureError):
         oscillator.read_sweep(tmp_path, {7: ["osc_07_0.txt"]}, oscillator.SIZED_SETTLE, oscillator.SIZED_WINDOW)
+
+
+# ------------------------------------------------------------------------------
+# Referred reads and creep
+# ------------------------------------------------------------------------------
+
+def ramp(start, slope, stop=6e-9, amplitude=1.6):
+    time = np.linspace(0, stop, int(stop / 25e-15) + 1)
+    return time, amplitude * np.sin(2 * math.pi * (start * time + slope * time ** 2 / 2))
+
+
+def test_referred_read_moves_to_the_read_time():
+    start, stop = oscillator.SIZED_SETTLE, oscillator.SIZED_SETTLE + oscillator.SIZED_WINDOW
+    time, dd = ramp(4.00e9, 10e6 / 1e-9, stop=stop)
+    at_read_time = 4.00e9 + 10e6 * oscillator.READ_TIME / 1e-9
+    assert oscillator.referred(time, dd, start, stop, 10e6 / 1e-9) == pytest.approx(at_read_time, abs=0.05e6)
+    unmoved = oscillator.referred(time, dd, start, stop, 0.0)
+    assert at_read_time - unmoved == pytest.approx(10e6 * (oscillator.READ_TIME - (start + stop) / 2) / 1e-9, abs=2e6)
+    backwards = oscillator.referred(time, dd, start, stop, -10e6 / 1e-9)
+    assert unmoved - backwards == pytest.approx(at_read_time - unmoved, abs=0.1e6)
+
+
+def test_referred_read_of_a_dead_swing_fails():
+    time, dd = ramp(4.00e9, 0.0, stop=3.5e-9, amplitude=0.5)
+    with pytest.raises(MeasureError):
+        oscillator.referred(time, dd, 2e-9, 3.5e-9, 0.0)
+
+
+def test_referred_sweep_reads_each_code_at_its_own_rate(tmp_path):
+    for name, slope in (("osc_21_0.txt", 6e6), ("osc_21_1.txt", -3e6)):
+        time, dd = ramp(4.00e9, slope / 1e-9, stop=oscillator.SIZED_SETTLE + oscillator.SIZED_WINDOW)
+        write_table(tmp_path / name, {"time": time, "dd": dd})
+    rates = oscillator.creep_by_code([9e15, -4.5e15])
+    found = oscillator.read_sweep(tmp_path, {21: ["osc_21_0.txt", "osc_21_1.txt"]}, oscillator.SIZED_SETTLE,
+                                  oscillator.SIZED_WINDOW, rates=rates)[21]
+    assert found == pytest.approx([4.00e9 + 6e6 * oscillator.READ_TIME / 1e-9,
+                                   4.00e9 - 3e6 * oscillator.READ_TIME / 1e-9], abs=0.1e6)
+
+
+def test_creep_of_known_ramps_in_both_directions():
+    time, dd = ramp(4.00e9, 10e6 / 1e-9)
+    assert oscillator.creep(time, dd, 3e-9, 6e-9) == pytest.approx(10e6 / 1e-9, rel=0.02)
+    time, dd = ramp(4.00e9, -5e6 / 1e-9)
+    assert oscillator.creep(time, dd, 3e-9, 6e-9) == pytest.approx(-5e6 / 1e-9, rel=0.02)
+
+
+def test_creep_over_too_short_a_span_or_a_dead_swing_fails():
+    time, dd = ramp(4.00e9, 10e6 / 1e-9)
+    with pytest.raises(MeasureError):
+        oscillator.creep(time, dd, 3e-9, 4.5e-9)
+    time, dd = ramp(4.00e9, 10e6 / 1e-9, amplitude=0.5)
+    with pytest.raises(MeasureError):
+        oscillator.creep(time, dd, 3e-9, 6e-9)
+
+
+def test_creep_rates_read_each_run_to_its_end(tmp_path):
+    time, dd = ramp(4.00e9, 8e6 / 1e-9)
+    write_table(tmp_path / "osc_00_0.txt", {"time": time, "dd": dd})
+    assert oscillator.creep_rates(tmp_path, ["osc_00_0.txt"]) == pytest.approx([8e6 / 1e-9], rel=0.02)
+    with pytest.raises(spice.SimulationError):
+        oscillator.creep_rates(tmp_path, ["osc_00_1.txt"])
+
+
+def test_creep_falls_with_the_bank_units_off():
+    rates = oscillator.creep_by_code([2e15, 4e15])
+    assert rates(0, 1) == pytest.approx(4e15)
+    assert rates(63, 0) == pytest.approx(0.0)
+    assert rates(21, 0) == pytest.approx(2e15 * 42 / 63)
+    assert rates(42) == pytest.approx(3e15 * 21 / 63)
 
 
 # ------------------------------------------------------------------------------
@@ -203,7 +272,7 @@ def test_kick_scales_of_a_missing_table_fail(tmp_path):
 
 
 def test_kicks_run_linear_in_code_at_each_point():
-    kicks = oscillator.interpolated_kicks({0: [2.0, 3.0], 63: [4.0, 1.0]})
+    kicks = oscillator.by_code({0: [2.0, 3.0], 63: [4.0, 1.0]})
     assert kicks(0, 0) == pytest.approx(2.0)
     assert kicks(63, 1) == pytest.approx(1.0)
     assert kicks(21, 0) == pytest.approx(2.0 + 2.0 / 3)
@@ -214,9 +283,9 @@ def test_kicks_run_linear_in_code_at_each_point():
 
 def test_kicks_need_both_end_codes():
     with pytest.raises(MeasureError):
-        oscillator.interpolated_kicks({0: [2.0, 3.0]})
+        oscillator.by_code({0: [2.0, 3.0]})
     with pytest.raises(MeasureError):
-        oscillator.interpolated_kicks({0: [2.0, 3.0], 63: [4.0]})
+        oscillator.by_code({0: [2.0, 3.0], 63: [4.0]})
 
 
 def test_sized_kick_needs_a_positive_scale():

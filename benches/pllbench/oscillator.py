@@ -34,13 +34,20 @@ WINDOW = 2e-9
 # off node's level depends on the code.
 SHORT_SETTLE = 3e-9
 
-# Runs with a sized kick read from 2.5 ns to 4 ns. The swing is then steady at
-# every corner, but at code 0 the frequency still creeps up by up to 0.83 MHz
-# a ns at ss_cold, so the window ends no earlier than 4 ns to stay within
-# 0.7 MHz of the read from 3 ns to 5 ns. A window of 1.5 ns still holds two
-# whole cycles in each half at 3.4 GHz.
-SIZED_SETTLE = 2.5e-9
+# Runs with a sized kick stop at 3.5 ns and read from 2 ns. At ss the swing
+# of code 62 is then still 1.4 % short, which reads 0.3 MHz high, and from
+# 1.5 ns it read 1.3 MHz high. The frequency also creeps up as the mean of
+# every off bank node settles through 240 kohm, by up to 0.83 MHz a ns at
+# code 0 at ss_cold, linear from 1.2 ns to 6 ns. Each of these reads is
+# therefore moved to READ_TIME, the middle of the end codes' own window, at
+# the rate that code 0 shows from 3 ns to 6 ns at the same point, scaled by
+# the share of bank units that are off. The unloaded run has no divider and
+# a creep of its own, so it reads from 2.5 ns to 4 ns as it stands.
+SIZED_SETTLE = 2.0e-9
 SIZED_WINDOW = 1.5e-9
+UNLOADED_SETTLE = 2.5e-9
+READ_TIME = SHORT_SETTLE + WINDOW / 2
+CREEP_START = SHORT_SETTLE
 
 # A running oscillator swings 1.5 V to 2.4 V (differential peak) at the
 # three corners. The divider's input coupling passes about a 3.5th of the
@@ -195,6 +202,29 @@ def frequency_of(folder, table, start=SETTLE, stop=None):
     return running(data["time"], data["dd"], start, data["time"][-1] if stop is None else stop)
 
 
+def referred(time, dd, start, stop, rate, at=READ_TIME):
+    """Frequency over [start, stop] after the amplitude check, moved to time at by rate (Hz/s)."""
+    measure.steady_amplitude(time, dd, start, stop, AMPLITUDE_FLOOR, AMPLITUDE_CHANGE)
+    edges = measure.crossings(time, dd, 0.0, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 3:
+        raise measure.MeasureError(f"only {edges.size} rising edges in the window, too few for a frequency")
+    frequency = (edges.size - 1) / (edges[-1] - edges[0])
+    return frequency + rate * (at - (edges[0] + edges[-1]) / 2)
+
+
+def creep(time, dd, start, stop):
+    """Rate of change of the frequency over [start, stop] in Hz/s, from a parabola through the edge count."""
+    measure.steady_amplitude(time, dd, start, stop, AMPLITUDE_FLOOR, AMPLITUDE_CHANGE)
+    edges = measure.crossings(time, dd, 0.0, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 8:
+        raise measure.MeasureError(f"only {edges.size} rising edges from {start * 1e9:.2f} ns, too few for a creep")
+    middle = float(np.mean(edges))
+    curvature = np.polyfit(edges - middle, np.arange(edges.size), 2)[0]
+    return 2 * float(curvature)
+
+
 def sweep_jobs(corner, codes, points, loaded=True, probed=(), nodes=(), settle=SETTLE, prefix=None,
                window=WINDOW, kicks=None):
     """Decks of every point at every code, and {code: tables}.
@@ -222,10 +252,21 @@ def sweep_jobs(corner, codes, points, loaded=True, probed=(), nodes=(), settle=S
     return jobs, tables
 
 
-def read_sweep(folder, tables, settle=SETTLE, window=WINDOW):
-    """{code: [frequency at each point]}, each read over [settle, settle + window]."""
-    return {code: [frequency_of(folder, table, settle, settle + window) for table in names]
-            for code, names in tables.items()}
+def read_sweep(folder, tables, settle=SETTLE, window=WINDOW, rates=None):
+    """{code: [frequency at each point]}, each read over [settle, settle + window].
+
+    With rates(code, index) in Hz/s, each read is moved to READ_TIME.
+    """
+    if rates is None:
+        return {code: [frequency_of(folder, table, settle, settle + window) for table in names]
+                for code, names in tables.items()}
+    found = {}
+    for code, names in tables.items():
+        found[code] = []
+        for index, name in enumerate(names):
+            data = spice.table(folder / name, ["time", "dd"])
+            found[code].append(referred(data["time"], data["dd"], settle, settle + window, rates(code, index)))
+    return found
 
 
 def sweep(corner, folder, codes, points, loaded=True, probed=(), settle=SETTLE):
@@ -237,13 +278,16 @@ def sweep(corner, folder, codes, points, loaded=True, probed=(), settle=SETTLE):
 
 
 # ------------------------------------------------------------------------------
-# Kick sizing
+# Kick sizing and creep
 # ------------------------------------------------------------------------------
 
 # The end codes run from rest with KICK. The ratio of each run's steady swing
 # to the swing of its first whole cycle after the kick scales the kick of the
 # codes between them, so those runs start near their own swing. At ss the
 # swing of code 63 otherwise grows until about 4 ns.
+# Code 0's runs also give the creep. It is taken as zero at code 63 rather
+# than read there, because at ss the swing of code 63 is still settling over
+# the fit, which reads as a creep of -0.4 MHz a ns.
 
 def kick_scale(time, dd, start, stop):
     """Steady swing over [start, stop] divided by the swing of the first cycle after KICK."""
@@ -263,25 +307,39 @@ def kick_scales(folder, tables, settle=SHORT_SETTLE, window=WINDOW):
     return scales
 
 
-def interpolated_kicks(scales):
-    """kicks(code, index) for sweep_jobs, linear in code between the first and last code.
+def by_code(values):
+    """f(code, index) linear in code between the values at the first and last code.
 
     Without an index it takes the mean over the points, for the inner grid
-    points and the unloaded run.
+    points.
     """
     low, high = CODES[0], CODES[-1]
-    missing = [code for code in (low, high) if code not in scales]
-    if missing or len(scales[low]) != len(scales[high]) or not scales[low]:
-        raise measure.MeasureError(f"kick scales need both end codes at the same points, not {sorted(scales)}")
+    missing = [code for code in (low, high) if code not in values]
+    if missing or len(values[low]) != len(values[high]) or not values[low]:
+        raise measure.MeasureError(f"both end codes need a value at the same points, not {sorted(values)}")
 
-    def kicks(code, index=None):
+    def at(code, index=None):
         if index is None:
-            first, last = float(np.mean(scales[low])), float(np.mean(scales[high]))
+            first, last = float(np.mean(values[low])), float(np.mean(values[high]))
         else:
-            first, last = scales[low][index], scales[high][index]
+            first, last = values[low][index], values[high][index]
         return first + (last - first) * (code - low) / (high - low)
 
-    return kicks
+    return at
+
+
+def creep_rates(folder, names, start=CREEP_START):
+    """Creep of each of code 0's runs in names, each from start to the end of its table."""
+    rates = []
+    for name in names:
+        data = spice.table(folder / name, ["time", "dd"])
+        rates.append(creep(data["time"], data["dd"], start, data["time"][-1]))
+    return rates
+
+
+def creep_by_code(rates):
+    """f(code, index) that scales code 0's creep by the share of bank units off at code."""
+    return by_code({CODES[0]: list(rates), CODES[-1]: [0.0] * len(rates)})
 
 
 def counted(text):
