@@ -25,20 +25,18 @@ STEP = 5e-12
 SETTLE = 4e-9
 WINDOW = 2e-9
 
-# The osc bench reads its frequencies from 3 ns. At ss and code 63 the swing
+# The osc bench reads its end codes from 3 ns. At ss and code 63 the swing
 # still grew by 2.9 % over 2 ns to 4 ns, and the read from 3 ns sat 0.3 MHz
-# above the one from 4 ns. At code 0 the frequency creeps up instead, as the
-# mean of every off bank node settles through 240 kohm, by up to 0.8 MHz a
-# ns at ff, so a read from 4 ns is not settled either. Starting those nodes
-# from the levels of a running code 0 moved code 31 by 1.9 MHz, because each
-# off node's level depends on the code.
+# above the one from 4 ns. Starting the off bank nodes from the levels of a
+# running code 0 moved code 31 by 1.9 MHz, because each off node's level
+# depends on the code.
 SHORT_SETTLE = 3e-9
 
 # Runs with a sized kick stop at 3.5 ns and read from 2 ns. At ss the swing
 # of code 62 is then still 1.4 % short, which reads 0.3 MHz high, and from
 # 1.5 ns it read 1.3 MHz high. The frequency also creeps up as the mean of
-# every off bank node settles through 240 kohm, by up to 0.83 MHz a ns at
-# code 0 at ss_cold, linear from 1.2 ns to 6 ns. Each of these reads is
+# every off bank node settles through 240 kohm, by up to 0.74 MHz a ns at
+# code 0 at ss_cold, at a nearly constant rate from 1.2 ns on. Each read is
 # therefore moved to READ_TIME, the middle of the end codes' own window, at
 # the rate that code 0 shows from 3 ns to 6 ns at the same point, scaled by
 # the share of bank units that are off. The unloaded run has no divider and
