@@ -32,25 +32,92 @@ def vp_rails(corner):
     return [(VINT[0], 0.0), (VINT[-1], corner.vdd)]
 
 
+# ------------------------------------------------------------------------------
+# Standard and sized runs side by side
+# ------------------------------------------------------------------------------
+
+COMPARED = (1, 31, 32, 62)
+
+
+def compare(corner, folder):
+    """Each compared code at both window ends, from rest with KICK and with a sized kick.
+
+    The end codes run first for the kick scales, read as in the bench. The
+    two kinds of run alternate in the pool, so both see the same load.
+    """
+    ends = (oscillator.CODES[0], oscillator.CODES[-1])
+    settle = oscillator.SHORT_SETTLE
+    sized = {"settle": oscillator.SIZED_SETTLE, "window": oscillator.SIZED_WINDOW}
+    end_jobs, end_tables = oscillator.sweep_jobs(corner, ends, WINDOW_ENDS, prefix="end")
+    spice.run_many(end_jobs, folder)
+    scales = oscillator.kick_scales(folder, end_tables, settle)
+    kicks = oscillator.by_code(scales)
+    rates = oscillator.creep_rates(folder, end_tables[ends[0]])
+    creeps = oscillator.creep_by_code(rates)
+
+    standard_jobs, standard = oscillator.sweep_jobs(corner, COMPARED, WINDOW_ENDS, settle=settle, prefix="standard")
+    sized_jobs, short = oscillator.sweep_jobs(corner, COMPARED, WINDOW_ENDS, kicks=kicks, prefix="sized", **sized)
+    jobs = [(name, oscillator.counted(text)) for pair in zip(standard_jobs, sized_jobs) for name, text in pair]
+    logs = dict(zip([name for name, _ in jobs], spice.run_many(jobs, folder)))
+    before = oscillator.read_sweep(folder, standard, settle)
+    after = oscillator.read_sweep(folder, short, rates=creeps, **sized)
+
+    for code in ends:
+        for index, scale in enumerate(scales[code]):
+            print(f"kick_scale_{code}_{index} = {scale:.3f}")
+    for index, rate in enumerate(rates):
+        print(f"creep_0_{index}_mhz_per_ns = {rate / 1e15:.3f}")
+    for code in COMPARED:
+        for index in range(len(WINDOW_ENDS)):
+            standard_counts = oscillator.run_counts(logs[f"standard_{code:02d}_{index}"])
+            sized_counts = oscillator.run_counts(logs[f"sized_{code:02d}_{index}"])
+            label = f"code_{code}_{index}"
+            print(f"{label}_standard_mhz = {before[code][index] / 1e6:.2f}")
+            print(f"{label}_sized_mhz = {after[code][index] / 1e6:.2f}")
+            print(f"{label}_shift_mhz = {(after[code][index] - before[code][index]) / 1e6:+.2f}")
+            print(f"{label}_timepoints = {standard_counts[0]} {sized_counts[0]}")
+            print(f"{label}_iterations = {standard_counts[1]} {sized_counts[1]}")
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--grid", action="store_true", help="every code at every grid point")
+    parser.add_argument("--compare", action="store_true", help="standard and sized runs of some codes")
     arguments = parser.parse_args()
 
     corner = spice.Corner()
+    if arguments.compare:
+        compare(corner, corner.folder / "compare")
+        spice.print_cpu()
+        return
+
     folder = corner.folder / "osc"
     ends = (oscillator.CODES[0], oscillator.CODES[-1])
     points = GRID if arguments.grid else WINDOW_ENDS
     devices = oscillator.stress_devices(corner)
     nodes = oscillator.stress_nodes(devices)
 
-    # every code, loaded, and the end codes at the vp rails
+    # end codes from rest, at the window ends and at the vp rails
     settle = oscillator.SHORT_SETTLE
-    jobs, tables = oscillator.sweep_jobs(corner, oscillator.CODES, points, probed=ends, nodes=nodes, settle=settle)
+    end_jobs, end_tables = oscillator.sweep_jobs(corner, ends, points, probed=ends, nodes=nodes, settle=settle)
     rail_jobs, rail_tables = oscillator.sweep_jobs(corner, ends, vp_rails(corner), probed=ends, nodes=nodes,
                                                    prefix="vprail")
-    spice.run_many(rail_jobs + jobs, folder)
-    found = oscillator.read_sweep(folder, tables, settle)
+    spice.run_many(rail_jobs + end_jobs, folder)
+    kicks = oscillator.by_code(oscillator.kick_scales(folder, end_tables, settle))
+    creeps = oscillator.creep_by_code(oscillator.creep_rates(folder, end_tables[ends[0]]))
+
+    # every other code with a sized kick, read early and moved to the end codes' read time
+    inner = [code for code in oscillator.CODES if code not in ends]
+    sized = {"settle": oscillator.SIZED_SETTLE, "window": oscillator.SIZED_WINDOW}
+    jobs, inner_tables = oscillator.sweep_jobs(corner, inner, points, kicks=kicks, **sized)
+    spice.run_many(jobs, folder)
+    found = oscillator.read_sweep(folder, end_tables, settle)
+    found.update(oscillator.read_sweep(folder, inner_tables, rates=creeps, **sized))
+    found = {code: found[code] for code in oscillator.CODES}
     ranges = {code: (min(values), max(values)) for code, values in found.items()}
 
     # A rail point counts only while the oscillator runs, so its swing is checked.
@@ -65,19 +132,28 @@ def main():
     values = {point: value for point, value in zip(points, found[nearest]) if point in GRID}
     pending = [point for point in GRID if point not in values]
     startup_name, startup_text = oscillator.startup_job(corner, nearest, *CENTRE, probes=nodes)
-    grid_jobs, grid_tables = oscillator.sweep_jobs(corner, [nearest], pending, settle=settle)
-    bare_jobs, bare_tables = oscillator.sweep_jobs(corner, [nearest], [CENTRE], loaded=False, settle=settle)
+
+    def mean_kick(code, index):
+        return kicks(code)
+
+    def mean_creep(code, index):
+        return creeps(code)
+
+    unloaded = {"settle": oscillator.UNLOADED_SETTLE, "window": oscillator.SIZED_WINDOW}
+    grid_jobs, grid_tables = oscillator.sweep_jobs(corner, [nearest], pending, kicks=mean_kick, **sized)
+    bare_jobs, bare_tables = oscillator.sweep_jobs(corner, [nearest], [CENTRE], loaded=False, kicks=mean_kick,
+                                                   **unloaded)
     spice.run_many([(startup_name, startup_text)] + grid_jobs + bare_jobs, centre)
 
-    values.update(zip(pending, oscillator.read_sweep(centre, grid_tables, settle)[nearest]))
-    bare = oscillator.read_sweep(centre, bare_tables, settle)[nearest][0]
+    values.update(zip(pending, oscillator.read_sweep(centre, grid_tables, rates=mean_creep, **sized)[nearest]))
+    bare = oscillator.read_sweep(centre, bare_tables, **unloaded)[nearest][0]
     kp = (values[(0.85, 1.10)] - values[(0.85, 0.70)]) / 0.40
     ki = (values[(1.20, 0.90)] - values[(0.50, 0.90)]) / 0.70
     every = [value for values_of_code in found.values() for value in values_of_code] + list(values.values())
     startup = oscillator.read_startup(centre, startup_name)
 
     # stress over the end codes and the start-up, each from time zero
-    window_margin = oscillator.stress(folder, [table for code in ends for table in tables[code]], devices)
+    window_margin = oscillator.stress(folder, [table for code in ends for table in end_tables[code]], devices)
     rail_margin = oscillator.stress(folder, [table for code in ends for table in rail_tables[code]], devices)
     startup_margin = oscillator.stress(centre, [f"{startup_name}.txt"], devices)
     margin, device = min(window_margin, rail_margin, startup_margin, key=lambda pair: pair[0])

@@ -123,6 +123,207 @@ def test_probed_codes_run_from_rest_for_the_whole_settle(tmp_path):
     assert tables == {0: ["osc_00_0.txt"], 1: ["osc_01_0.txt"], 63: ["osc_63_0.txt"]}
 
 
+def test_sized_runs_stop_early_and_scale_their_kicks(tmp_path):
+    corner = corner_with(tmp_path, NEW_CELLS)
+    corner.header = tmp_path / "header.spice"
+    scales = {0: 1.5, 1: 3.0, 63: 9.0}
+    jobs, tables = oscillator.sweep_jobs(corner, [0, 1, 63], [(0.5, 0.7), (1.2, 1.1)], probed=(0,),
+                                         nodes=["d_p"], settle=oscillator.SIZED_SETTLE,
+                                         window=oscillator.SIZED_WINDOW,
+                                         kicks=lambda code, index: scales[code] * (index + 1))
+    texts = dict(jobs)
+    stops = {name: float(next(line for line in text.splitlines() if line.startswith("tran")).split()[2])
+             for name, text in jobs}
+    kicks = {name: next(line for line in text.splitlines() if line.startswith("ikick")) for name, text in jobs}
+    assert stops["osc_00_1"] == pytest.approx(oscillator.SETTLE + oscillator.WINDOW)
+    assert kicks["osc_00_1"] == oscillator.KICK
+    assert stops["osc_01_0"] == pytest.approx(oscillator.SIZED_SETTLE + oscillator.SIZED_WINDOW)
+    assert "pulse(0 6.0000m 0 20p 20p 200p 1)" in kicks["osc_01_0"]
+    assert "pulse(0 12.0000m 0 20p 20p 200p 1)" in kicks["osc_01_1"]
+    assert "pulse(0 36.0000m 0 20p 20p 200p 1)" in kicks["osc_63_1"]
+    assert "wrdata osc_01_0.txt dd\n" in texts["osc_01_0"]
+    assert "wrdata osc_00_0.txt dd v(d_p)\n" in texts["osc_00_0"]
+    assert tables[1] == ["osc_01_0.txt", "osc_01_1.txt"]
+
+
+def test_sized_window_reads_its_own_middle(tmp_path):
+    ramp_run(tmp_path / "osc_07_0.txt", 4.00e9, 10e6 / 1e-9, stop=4e-9)
+    ramp_run(tmp_path / "osc_07_1.txt", 4.20e9, -10e6 / 1e-9, stop=4e-9)
+    tables = {7: ["osc_07_0.txt", "osc_07_1.txt"]}
+    found = oscillator.read_sweep(tmp_path, tables, oscillator.SIZED_SETTLE, oscillator.SIZED_WINDOW)[7]
+    middle = oscillator.SIZED_SETTLE + oscillator.SIZED_WINDOW / 2
+    assert found == pytest.approx([4.00e9 + 10e6 * middle / 1e-9, 4.20e9 - 10e6 * middle / 1e-9], abs=2e6)
+
+
+def test_sized_window_on_a_run_too_short_fails(tmp_path):
+    ramp_run(tmp_path / "osc_07_0.txt", 4.00e9, 0.0, stop=oscillator.SIZED_SETTLE + oscillator.SIZED_WINDOW / 2)
+    with pytest.raises(MeasureError):
+        oscillator.read_sweep(tmp_path, {7: ["osc_07_0.txt"]}, oscillator.SIZED_SETTLE, oscillator.SIZED_WINDOW)
+
+
+# ------------------------------------------------------------------------------
+# Referred reads and creep
+# ------------------------------------------------------------------------------
+
+def ramp(start, slope, stop=6e-9, amplitude=1.6):
+    time = np.linspace(0, stop, int(stop / 25e-15) + 1)
+    return time, amplitude * np.sin(2 * math.pi * (start * time + slope * time ** 2 / 2))
+
+
+def test_referred_read_moves_to_the_read_time():
+    start, stop = oscillator.SIZED_SETTLE, oscillator.SIZED_SETTLE + oscillator.SIZED_WINDOW
+    time, dd = ramp(4.00e9, 10e6 / 1e-9, stop=stop)
+    at_read_time = 4.00e9 + 10e6 * oscillator.READ_TIME / 1e-9
+    assert oscillator.referred(time, dd, start, stop, 10e6 / 1e-9) == pytest.approx(at_read_time, abs=0.05e6)
+    unmoved = oscillator.referred(time, dd, start, stop, 0.0)
+    assert at_read_time - unmoved == pytest.approx(10e6 * (oscillator.READ_TIME - (start + stop) / 2) / 1e-9, abs=2e6)
+    backwards = oscillator.referred(time, dd, start, stop, -10e6 / 1e-9)
+    assert unmoved - backwards == pytest.approx(at_read_time - unmoved, abs=0.1e6)
+
+
+def test_referred_read_of_a_dead_swing_fails():
+    time, dd = ramp(4.00e9, 0.0, stop=3.5e-9, amplitude=0.5)
+    with pytest.raises(MeasureError):
+        oscillator.referred(time, dd, 2e-9, 3.5e-9, 0.0)
+
+
+def test_referred_sweep_reads_each_code_at_its_own_rate(tmp_path):
+    for name, slope in (("osc_21_0.txt", 6e6), ("osc_21_1.txt", -3e6)):
+        time, dd = ramp(4.00e9, slope / 1e-9, stop=oscillator.SIZED_SETTLE + oscillator.SIZED_WINDOW)
+        write_table(tmp_path / name, {"time": time, "dd": dd})
+    rates = oscillator.creep_by_code([9e15, -4.5e15])
+    found = oscillator.read_sweep(tmp_path, {21: ["osc_21_0.txt", "osc_21_1.txt"]}, oscillator.SIZED_SETTLE,
+                                  oscillator.SIZED_WINDOW, rates=rates)[21]
+    assert found == pytest.approx([4.00e9 + 6e6 * oscillator.READ_TIME / 1e-9,
+                                   4.00e9 - 3e6 * oscillator.READ_TIME / 1e-9], abs=0.1e6)
+
+
+def test_creep_of_known_ramps_in_both_directions():
+    time, dd = ramp(4.00e9, 10e6 / 1e-9)
+    assert oscillator.creep(time, dd, 3e-9, 6e-9) == pytest.approx(10e6 / 1e-9, rel=0.02)
+    time, dd = ramp(4.00e9, -5e6 / 1e-9)
+    assert oscillator.creep(time, dd, 3e-9, 6e-9) == pytest.approx(-5e6 / 1e-9, rel=0.02)
+
+
+def test_creep_over_too_short_a_span_or_a_dead_swing_fails():
+    time, dd = ramp(4.00e9, 10e6 / 1e-9)
+    with pytest.raises(MeasureError):
+        oscillator.creep(time, dd, 3e-9, 4.5e-9)
+    time, dd = ramp(4.00e9, 10e6 / 1e-9, amplitude=0.5)
+    with pytest.raises(MeasureError):
+        oscillator.creep(time, dd, 3e-9, 6e-9)
+
+
+def test_creep_rates_read_each_run_to_its_end(tmp_path):
+    time, dd = ramp(4.00e9, 8e6 / 1e-9)
+    write_table(tmp_path / "osc_00_0.txt", {"time": time, "dd": dd})
+    assert oscillator.creep_rates(tmp_path, ["osc_00_0.txt"]) == pytest.approx([8e6 / 1e-9], rel=0.02)
+    with pytest.raises(spice.SimulationError):
+        oscillator.creep_rates(tmp_path, ["osc_00_1.txt"])
+
+
+def test_creep_falls_with_the_bank_units_off():
+    rates = oscillator.creep_by_code([2e15, 4e15])
+    assert rates(0, 1) == pytest.approx(4e15)
+    assert rates(63, 0) == pytest.approx(0.0)
+    assert rates(21, 0) == pytest.approx(2e15 * 42 / 63)
+    assert rates(42) == pytest.approx(3e15 * 21 / 63)
+
+
+# ------------------------------------------------------------------------------
+# Kick sizing
+# ------------------------------------------------------------------------------
+
+def stepped_swing(first, final, step_time=1e-9, stop=6e-9):
+    """A 4 GHz swing of amplitude first until step_time, then final."""
+    time = np.linspace(0, stop, 240001)
+    amplitude = np.where(time < step_time, first, final)
+    return time, amplitude * np.sin(2 * math.pi * 4e9 * time)
+
+
+def test_kick_scale_of_a_known_swing():
+    time, dd = stepped_swing(0.5, 1.5)
+    assert oscillator.kick_scale(time, dd, 3e-9, 5e-9) == pytest.approx(3.0, rel=1e-3)
+
+
+def test_kick_scale_of_a_falling_swing_is_below_one():
+    time, dd = stepped_swing(2.0, 1.5)
+    assert oscillator.kick_scale(time, dd, 3e-9, 5e-9) == pytest.approx(0.75, rel=1e-3)
+
+
+def test_kick_scale_of_a_dead_oscillator_fails():
+    time, dd = stepped_swing(0.5, 0.2)
+    with pytest.raises(MeasureError):
+        oscillator.kick_scale(time, dd, 3e-9, 5e-9)
+
+
+def test_kick_scales_read_each_table(tmp_path):
+    for name, first in (("osc_00_0.txt", 0.5), ("osc_63_0.txt", 0.75)):
+        time, dd = stepped_swing(first, 1.5)
+        write_table(tmp_path / name, {"time": time, "dd": dd})
+    scales = oscillator.kick_scales(tmp_path, {0: ["osc_00_0.txt"], 63: ["osc_63_0.txt"]})
+    assert scales[0] == pytest.approx([3.0], rel=1e-3)
+    assert scales[63] == pytest.approx([2.0], rel=1e-3)
+
+
+def test_kick_scales_of_a_missing_table_fail(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        oscillator.kick_scales(tmp_path, {0: ["osc_00_0.txt"]})
+
+
+def test_kicks_run_linear_in_code_at_each_point():
+    kicks = oscillator.by_code({0: [2.0, 3.0], 63: [4.0, 1.0]})
+    assert kicks(0, 0) == pytest.approx(2.0)
+    assert kicks(63, 1) == pytest.approx(1.0)
+    assert kicks(21, 0) == pytest.approx(2.0 + 2.0 / 3)
+    assert kicks(21, 1) == pytest.approx(3.0 - 2.0 / 3)
+    assert kicks(21) == pytest.approx(2.5)
+    assert kicks(42) == pytest.approx(2.5)
+
+
+def test_kicks_need_both_end_codes():
+    with pytest.raises(MeasureError):
+        oscillator.by_code({0: [2.0, 3.0]})
+    with pytest.raises(MeasureError):
+        oscillator.by_code({0: [2.0, 3.0], 63: [4.0]})
+
+
+def test_sized_kick_needs_a_positive_scale():
+    assert oscillator.sized_kick(1.0) == "ikick d_p d_n pulse(0 2.0000m 0 20p 20p 200p 1)"
+    for scale in (0.0, -1.0, float("nan"), float("inf")):
+        with pytest.raises(MeasureError):
+            oscillator.sized_kick(scale)
+
+
+COUNTED_LOG = """Circuit Equations = 1270
+Transient timepoints = 1065
+Accepted timepoints = 1035
+Transient iterations = 3571
+Transient iterations for the last time point = 0
+"""
+
+
+def test_counts_of_a_counted_run():
+    assert oscillator.run_counts(COUNTED_LOG) == (1065, 3571)
+
+
+def test_counts_missing_or_garbled_fail():
+    with pytest.raises(spice.SimulationError):
+        oscillator.run_counts(COUNTED_LOG.replace("Transient iterations = 3571\n", ""))
+    with pytest.raises(spice.SimulationError):
+        oscillator.run_counts(COUNTED_LOG.replace("= 1065", "= 1065.5"))
+
+
+def test_counted_deck_prints_its_counts_before_the_end(tmp_path):
+    corner = corner_with(tmp_path, NEW_CELLS)
+    corner.header = tmp_path / "header.spice"
+    text, _ = oscillator.deck(corner, "osc_01_0", 1, (0.5, 0.7))
+    lines = oscillator.counted(text).splitlines()
+    assert lines.index("rusage all") == lines.index(".endc") - 1
+    with pytest.raises(spice.SimulationError):
+        oscillator.counted("* no control\n.end\n")
+
+
 def test_vp_rails_reach_both_supply_rails(tmp_path):
     import osc
 

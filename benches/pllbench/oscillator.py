@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import math
+import re
 
 import numpy as np
 
@@ -24,14 +25,27 @@ STEP = 5e-12
 SETTLE = 4e-9
 WINDOW = 2e-9
 
-# The osc bench reads its frequencies from 3 ns. At ss and code 63 the swing
+# The osc bench reads its end codes from 3 ns. At ss and code 63 the swing
 # still grew by 2.9 % over 2 ns to 4 ns, and the read from 3 ns sat 0.3 MHz
-# above the one from 4 ns. At code 0 the frequency creeps up instead, as the
-# mean of every off bank node settles through 240 kohm, by up to 0.8 MHz a
-# ns at ff, so a read from 4 ns is not settled either. Starting those nodes
-# from the levels of a running code 0 moved code 31 by 1.9 MHz, because each
-# off node's level depends on the code.
+# above the one from 4 ns. Starting the off bank nodes from the levels of a
+# running code 0 moved code 31 by 1.9 MHz, because each off node's level
+# depends on the code.
 SHORT_SETTLE = 3e-9
+
+# Runs with a sized kick stop at 3.5 ns and read from 2 ns. At ss the swing
+# of code 62 is then still 1.4 % short, which reads 0.3 MHz high, and from
+# 1.5 ns it read 1.3 MHz high. The frequency also creeps up as the mean of
+# every off bank node settles through 240 kohm, by up to 0.74 MHz a ns at
+# code 0 at ss_cold, at a nearly constant rate from 1.2 ns on. Each read is
+# therefore moved to READ_TIME, the middle of the end codes' own window, at
+# the rate that code 0 shows from 3 ns to 6 ns at the same point, scaled by
+# the share of bank units that are off. The unloaded run has no divider and
+# a creep of its own, so it reads from 2.5 ns to 4 ns as it stands.
+SIZED_SETTLE = 2.0e-9
+SIZED_WINDOW = 1.5e-9
+UNLOADED_SETTLE = 2.5e-9
+READ_TIME = SHORT_SETTLE + WINDOW / 2
+CREEP_START = SHORT_SETTLE
 
 # A running oscillator swings 1.5 V to 2.4 V (differential peak) at the
 # three corners. The divider's input coupling passes about a 3.5th of the
@@ -138,6 +152,15 @@ def source_lines(code, vint, vp, supply="vdd", enable=True, vint_source=None, vp
 
 
 KICK = "ikick d_p d_n pulse(0 2m 0 20p 20p 200p 1)"
+KICK_CURRENT = 2e-3
+KICK_END = 220e-12
+
+
+def sized_kick(scale):
+    """KICK with its current scaled, same edges and width."""
+    if not 0 < scale < math.inf:
+        raise measure.MeasureError(f"a kick scale of {scale} is not a positive number")
+    return f"ikick d_p d_n pulse(0 {KICK_CURRENT * scale * 1e3:.4f}m 0 20p 20p 200p 1)"
 
 
 def control_lines(stop, table, vectors, lets=()):
@@ -152,7 +175,7 @@ def control_lines(stop, table, vectors, lets=()):
 # Frequency at one point
 # ------------------------------------------------------------------------------
 
-def deck(corner, name, code, point, loaded=True, probes=(), stop=SETTLE + WINDOW):
+def deck(corner, name, code, point, loaded=True, probes=(), stop=SETTLE + WINDOW, kick=KICK):
     """A deck that runs one (vint, vp) point at one code and writes its table.
 
     Each point runs in a process of its own. Run after run in one process,
@@ -161,7 +184,7 @@ def deck(corner, name, code, point, loaded=True, probes=(), stop=SETTLE + WINDOW
     """
     vint, vp = point
     table = f"{name}.txt"
-    body = source_lines(code, vint, vp) + stage_lines(corner, loaded) + ["* start-up kick", KICK]
+    body = source_lines(code, vint, vp) + stage_lines(corner, loaded) + ["* start-up kick", kick]
     body += control_lines(stop, table, ["dd"] + [f"v({node})" for node in probes])
     return spice.deck(corner, f"oscillator at code {code}, vint {vint} V, vp {vp} V", "\n".join(body)), table
 
@@ -177,11 +200,37 @@ def frequency_of(folder, table, start=SETTLE, stop=None):
     return running(data["time"], data["dd"], start, data["time"][-1] if stop is None else stop)
 
 
-def sweep_jobs(corner, codes, points, loaded=True, probed=(), nodes=(), settle=SETTLE, prefix=None):
+def referred(time, dd, start, stop, rate, at=READ_TIME):
+    """Frequency over [start, stop] after the amplitude check, moved to time at by rate (Hz/s)."""
+    measure.steady_amplitude(time, dd, start, stop, AMPLITUDE_FLOOR, AMPLITUDE_CHANGE)
+    edges = measure.crossings(time, dd, 0.0, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 3:
+        raise measure.MeasureError(f"only {edges.size} rising edges in the window, too few for a frequency")
+    frequency = (edges.size - 1) / (edges[-1] - edges[0])
+    return frequency + rate * (at - (edges[0] + edges[-1]) / 2)
+
+
+def creep(time, dd, start, stop):
+    """Rate of change of the frequency over [start, stop] in Hz/s, from a parabola through the edge count."""
+    measure.steady_amplitude(time, dd, start, stop, AMPLITUDE_FLOOR, AMPLITUDE_CHANGE)
+    edges = measure.crossings(time, dd, 0.0, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 8:
+        raise measure.MeasureError(f"only {edges.size} rising edges from {start * 1e9:.2f} ns, too few for a creep")
+    middle = float(np.mean(edges))
+    curvature = np.polyfit(edges - middle, np.arange(edges.size), 2)[0]
+    return 2 * float(curvature)
+
+
+def sweep_jobs(corner, codes, points, loaded=True, probed=(), nodes=(), settle=SETTLE, prefix=None,
+               window=WINDOW, kicks=None):
     """Decks of every point at every code, and {code: tables}.
 
-    A probed code always runs SETTLE + WINDOW from rest, because its stress
-    is read over the whole run, start-up included.
+    A probed code always runs SETTLE + WINDOW from rest with KICK, because
+    its stress is read over the whole run, start-up included. Every other
+    run stops at settle + window, and kicks(code, index), where given,
+    scales its kick.
     """
     prefix = prefix or ("osc" if loaded else "bare")
     jobs, tables = [], {}
@@ -190,17 +239,32 @@ def sweep_jobs(corner, codes, points, loaded=True, probed=(), nodes=(), settle=S
         for index, point in enumerate(points):
             name = f"{prefix}_{code:02d}_{index}"
             probes = nodes if code in probed else ()
-            stop = max(settle, SETTLE) + WINDOW if probes else settle + WINDOW
-            text, table = deck(corner, name, code, point, loaded, probes, stop)
+            if probes:
+                stop, kick = max(settle, SETTLE) + WINDOW, KICK
+            else:
+                stop = settle + window
+                kick = sized_kick(kicks(code, index)) if kicks else KICK
+            text, table = deck(corner, name, code, point, loaded, probes, stop, kick)
             jobs.append((name, text))
             tables[code].append(table)
     return jobs, tables
 
 
-def read_sweep(folder, tables, settle=SETTLE):
-    """{code: [frequency at each point]}, each read over [settle, settle + WINDOW]."""
-    return {code: [frequency_of(folder, table, settle, settle + WINDOW) for table in names]
-            for code, names in tables.items()}
+def read_sweep(folder, tables, settle=SETTLE, window=WINDOW, rates=None):
+    """{code: [frequency at each point]}, each read over [settle, settle + window].
+
+    With rates(code, index) in Hz/s, each read is moved to READ_TIME.
+    """
+    if rates is None:
+        return {code: [frequency_of(folder, table, settle, settle + window) for table in names]
+                for code, names in tables.items()}
+    found = {}
+    for code, names in tables.items():
+        found[code] = []
+        for index, name in enumerate(names):
+            data = spice.table(folder / name, ["time", "dd"])
+            found[code].append(referred(data["time"], data["dd"], settle, settle + window, rates(code, index)))
+    return found
 
 
 def sweep(corner, folder, codes, points, loaded=True, probed=(), settle=SETTLE):
@@ -209,6 +273,89 @@ def sweep(corner, folder, codes, points, loaded=True, probed=(), settle=SETTLE):
     jobs, tables = sweep_jobs(corner, codes, points, loaded, probed, stress_nodes(devices), settle)
     spice.run_many(jobs, folder)
     return read_sweep(folder, tables, settle), {code: tables[code] for code in probed}, devices
+
+
+# ------------------------------------------------------------------------------
+# Kick sizing and creep
+# ------------------------------------------------------------------------------
+
+# The end codes run from rest with KICK. The ratio of each run's steady swing
+# to the swing of its first whole cycle after the kick scales the kick of the
+# codes between them, so those runs start near their own swing. At ss the
+# swing of code 63 otherwise grows until about 4 ns.
+# Code 0's runs also give the creep. It is taken as zero at code 63 rather
+# than read there, because at ss the swing of code 63 is still settling over
+# the fit, which reads as a creep of -0.4 MHz a ns.
+
+def kick_scale(time, dd, start, stop):
+    """Steady swing over [start, stop] divided by the swing of the first cycle after KICK."""
+    final = measure.steady_amplitude(time, dd, start, stop, AMPLITUDE_FLOOR, AMPLITUDE_CHANGE)
+    _, amplitudes = measure.cycle_amplitudes(time, dd, 0.0, start=KICK_END, stop=start)
+    return final / amplitudes[0]
+
+
+def kick_scales(folder, tables, settle=SHORT_SETTLE, window=WINDOW):
+    """{code: [kick scale at each point]} from runs made with KICK."""
+    scales = {}
+    for code, names in tables.items():
+        scales[code] = []
+        for name in names:
+            data = spice.table(folder / name, ["time", "dd"])
+            scales[code].append(kick_scale(data["time"], data["dd"], settle, settle + window))
+    return scales
+
+
+def by_code(values):
+    """f(code, index) linear in code between the values at the first and last code.
+
+    Without an index it takes the mean over the points, for the inner grid
+    points.
+    """
+    low, high = CODES[0], CODES[-1]
+    missing = [code for code in (low, high) if code not in values]
+    if missing or len(values[low]) != len(values[high]) or not values[low]:
+        raise measure.MeasureError(f"both end codes need a value at the same points, not {sorted(values)}")
+
+    def at(code, index=None):
+        if index is None:
+            first, last = float(np.mean(values[low])), float(np.mean(values[high]))
+        else:
+            first, last = values[low][index], values[high][index]
+        return first + (last - first) * (code - low) / (high - low)
+
+    return at
+
+
+def creep_rates(folder, names, start=CREEP_START):
+    """Creep of each of code 0's runs in names, each from start to the end of its table."""
+    rates = []
+    for name in names:
+        data = spice.table(folder / name, ["time", "dd"])
+        rates.append(creep(data["time"], data["dd"], start, data["time"][-1]))
+    return rates
+
+
+def creep_by_code(rates):
+    """f(code, index) that scales code 0's creep by the share of bank units off at code."""
+    return by_code({CODES[0]: list(rates), CODES[-1]: [0.0] * len(rates)})
+
+
+def counted(text):
+    """A deck that also prints ngspice's own counts at its end."""
+    if "\n.endc" not in text:
+        raise spice.SimulationError("the deck has no control section to count in")
+    return text.replace("\n.endc", "\nrusage all\n.endc", 1)
+
+
+def run_counts(log):
+    """(transient timepoints, transient iterations) from the log of a counted deck."""
+    found = []
+    for key in ("Transient timepoints", "Transient iterations"):
+        match = re.search(rf"(?m)^{key}\s*=\s*(\d+)\s*$", log)
+        if not match:
+            raise spice.SimulationError(f"the log has no line '{key} = N'")
+        found.append(int(match.group(1)))
+    return tuple(found)
 
 
 # ------------------------------------------------------------------------------
