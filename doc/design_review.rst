@@ -315,10 +315,9 @@ clean clone. The table below keeps the findings, their fixes and what covers eac
        low-threshold PMOS in the counter's stacks, so the clock path runs from 1.45 V. A fourth
        sign-off corner ``ss_cold`` (ss, 1.71 V, -40 C, low passives) holds every row that names no
        corners.
-     - The loop bench at ``ss_cold`` finds a feedback delay of 233 ps and locks to 12.1 ps (bench
-       run on the clock-stage change, schematic). In the CI run of commit eafa227 the osc, model
-       and bandwidth rows were met at ``ss_cold``. The corner joins the configuration once the
-       four-corner sign-off fits the CI time (``ss_cold_corner`` in ``signoff/pending``).
+     - Every row that names no corners runs at ``ss_cold`` in ``signoff/ticfold.toml``. A loop bench
+       run at ``ss_cold`` on the final circuits (``build/runs/top2_loop_ss_cold``, schematic) found
+       a feedback delay of 233.4 ps, settled to 8.37 ps and met every loop row.
    * - R26
      - ff calibrated at 125 C and 1.71 V and run at -40 C and 1.89 V needs vint 15 MHz below the
        window, because the integral curve is flat at low vint.
@@ -354,7 +353,9 @@ clean clone. The table below keeps the findings, their fixes and what covers eac
        0.50 V over the window at 1.71 V. In standby a follower of vint holds out_i, so the step of
        vint when hold ends fell from about 3 mV to under 1 mV.
      - ``relock`` prints the droop at vint 0.50 V, the lock point and 1.20 V, and the vint step at
-       both window ends, and takes the worst.
+       both window ends, and takes the worst. At 125 C the worst droop in 50 us read 1.77 mV at tt,
+       1.59 mV at ss and 1.985 mV at ff against the plan's 2 mV (bench runs ``final_relock_tt``,
+       ``top2_relock_ss`` and ``final2_relock_ff``, schematic).
    * - R30
      - The model released the divider one reference edge after start-up (first comparison near
        48 ns), while the logic's synchroniser, wake wait and retiming put it near 150 ns.
