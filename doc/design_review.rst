@@ -317,7 +317,9 @@ clean clone. The table below keeps the findings, their fixes and what covers eac
        corners.
      - Every row that names no corners runs at ``ss_cold`` in ``signoff/ticfold.toml``. A loop bench
        run at ``ss_cold`` on the final circuits (``build/runs/top2_loop_ss_cold``, schematic) found
-       a feedback delay of 233.4 ps, settled to 8.37 ps and met every loop row.
+       a feedback delay of 233.4 ps, settled to 8.37 ps and met every loop row. The CI run of commit
+       e7aadd9 met every row at ``ss_cold``: the loop settled to 8.84 ps, the ten cycles started
+       0.07 MHz off and counted 32, and relock read 0.58 ps.
    * - R26
      - ff calibrated at 125 C and 1.71 V and run at -40 C and 1.89 V needs vint 15 MHz below the
        window, because the integral curve is flat at low vint.
@@ -353,9 +355,9 @@ clean clone. The table below keeps the findings, their fixes and what covers eac
        0.50 V over the window at 1.71 V. In standby a follower of vint holds out_i, so the step of
        vint when hold ends fell from about 3 mV to under 1 mV.
      - ``relock`` prints the droop at vint 0.50 V, the lock point and 1.20 V, and the vint step at
-       both window ends, and takes the worst. At 125 C the worst droop in 50 us read 1.77 mV at tt,
-       1.59 mV at ss and 1.985 mV at ff against the plan's 2 mV (bench runs ``final_relock_tt``,
-       ``top2_relock_ss`` and ``final2_relock_ff``, schematic).
+       both window ends, and takes the worst. In the CI run of commit e7aadd9 the worst droop in
+       50 us at 125 C read 1.77, 1.59, 1.985 and 1.987 mV at tt, ss, ff and ``ss_cold``, against
+       the plan's 2 mV, and the first error after wake stayed inside 300 ps at every corner.
    * - R30
      - The model released the divider one reference edge after start-up (first comparison near
        48 ns), while the logic's synchroniser, wake wait and retiming put it near 150 ns.
@@ -370,11 +372,14 @@ clean clone. The table below keeps the findings, their fixes and what covers eac
      - high
      - Every bench prints its CPU seconds. Faults point at short block benches with rows of the
        project's own (detector offset, 18 CPU-s a corner, and the model's bandwidth without its
-       noise and ripple runs). Reads, steps and search runs were cut where convergence runs allowed.
-     - The CI run of commit eafa227 took 92 minutes at four corners, with the loop, relock and
-       model benches at some corners ended early by a solver failure since mended. Its CPU table is
-       in the README. The 60-minute aim is not met, so ``ci_time`` stays in ``signoff/pending`` and
-       ``ss_cold`` is not yet in the configuration.
+       noise and ripple runs, at tt). CI starts every bench job at once, and the benches' ngspice
+       runs share one slot a core by priority, the loop bench first, so each run no longer shares
+       its core with two others. The oscillator runs between the end codes start from a kick
+       sized to their swing and stop at 3.5 ns, and the settling and step runs take a 40 ps step
+       ceiling, each against a convergence run.
+     - The CI run of commit e7aadd9 took 72 minutes at four corners (spec 68, faults 3) and met
+       every built row at every corner. The command benches took 31461 CPU-s, 37 % of it in the
+       loop bench. The 60-minute aim is not met, so ``ci_time`` stays in ``signoff/pending``.
    * - R32
      - Kp spreads from 81 to 116 MHz/V over the crossings while ``Ip * R`` tracks, so a crossover of
        4.49 MHz at tt leaves the fast end near 5 MHz.

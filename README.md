@@ -30,7 +30,7 @@ The oscillator's drain centre tap runs from a native follower on a filtered copy
 
 The figures below come from schematic simulations with the kit's devices, junction areas and estimated wire loads, or from the phase-domain model fed by those simulations at the same corner, as each row says. None comes from an extracted layout yet. Random jitter is an estimate from simulated sensitivities and device noise.
 
-The run named CI below is one whole `.ci/run` of commit eafa227 on a clean clone with an empty HOME, on eight cores, at the four corners tt, ss, ff and `ss_cold`. It ended in SIGNOFF FAIL. The top-level decks of the loop bench (tt, ff and `ss_cold`) and of the relock bench (every corner) stopped at their first timepoints, where Newton's ten iterations a timepoint did not settle the varactor's internal node, and the model bench at tt stopped in its detector noise read, whose window cut fb's own edge at half its swing. Both are mended (commit feb2eb2), and the rows those benches hold are given from single-bench runs of the mended code, named in the table: loop at tt and ff (3512 and 3847 CPU-s, the ten cycles now about 820 CPU-s each on the sparse solver), model at tt and relock at tt and ff (relock at ff read 0.17 ps with a droop of 1.985 mV). The whole CI has not been run again. Its spec phase reached the fault phase after about 89 minutes with those benches ended early, so `ss_cold` is left out of the configuration until a four-corner run fits the CI time (`ci_time` and `ss_cold_corner` in `signoff/pending`).
+The run named CI below is one whole `.ci/run` of commit e7aadd9 on a clean clone with an empty HOME, on eight cores, at the four corners tt, ss, ff and `ss_cold`. It took 72 minutes and ended in SIGNOFF OPEN: 27 of the 31 rows were met at every corner they name, and the four that were not are the divider's and the flow's, whose benches are not built yet (`signoff/pending`). The spec phase took 68 minutes and the three faults 3. The 60 minutes that the plan allows are not met yet (`ci_time` in `signoff/pending`).
 
 The table below gives each row with the run that gave it.
 
@@ -38,46 +38,44 @@ The table below gives each row with the run that gave it.
 |---|---|---|---|---|---|---|
 | Lowest frequency, GHz | at most 3.90 | 3.505 | 3.442 | 3.603 | 3.675 | CI osc, schematic |
 | Highest frequency, GHz | at least 4.10 | 4.210 | 4.198 | 4.245 | 4.336 | CI osc, schematic |
-| Overlap of adjacent codes, % | at least 20 | 90.5 | 87.4 | 91.7 | 91.1 | CI osc, schematic |
+| Overlap of adjacent codes, % | at least 20 | 90.5 | 87.3 | 91.7 | 91.2 | CI osc, schematic |
 | Device stress margin, V (vp from 0 V to vdd at the end codes) | at least 0 | 0.138 | 0.229 | 0.047 | 0.226 | CI osc, schematic |
-| Kp, Ki at the code nearest 4.0 GHz (chord), MHz/V | | 106.4, 108.6 | 104.4, 100.4 | 86.4, 110.1 | 94.6, 92.5 | CI osc, schematic |
+| Kp, Ki at the code nearest 4.0 GHz (chord), MHz/V | | 106.3, 108.6 | 104.2, 100.4 | 86.5, 110.0 | 94.6, 92.5 | CI osc, schematic |
 | Static phase error, 20 samples, ps | -50 to 50 | -11.8 to 10.5 | -10.1 to 23.9 | -12.8 to 1.3 | | CI spe, schematic |
-| Loop bandwidth at the worst lock point, MHz | 3 to 5 | 4.488 (1.20 V) | 4.085 (1.20 V) | 3.422 (0.50 V) | 3.675 (0.50 V) | CI model at ss, ff and ss_cold, model at tt (`build/runs/final_model_tt`, commit feb2eb2), model |
-| Phase margin at the worst lock point, degrees | at least 55 | 66.1 (1.20 V) | 68.1 (0.50 V) | 58.0 (1.20 V) | 66.5 (1.20 V) | as above |
-| Random jitter, 10 kHz to 100 MHz, ps rms (estimate) | at most 1.5 at tt | 0.83 | | | | model at tt (`build/runs/final_model_tt`, commit feb2eb2), model |
-| Supply ripple jitter, ps pp | at most 3 | 1.39 | 0.67 | 1.38 | 1.99 | as the bandwidth |
-| Pushing at 20 MHz, MHz/V | share 14 | 17.5 | 11.1 | 15.8 | 28.3 | as the bandwidth, schematic |
-| Power in lock, mW | at most 40 at tt | 30.5 | | | | loop at tt (`build/runs/final2_loop_tt`, commit e5d04b0), schematic |
-| Settled phase error, ps | -50 to 50 | -2.48 | 1.65 | -6.47 | | loop at tt (`build/runs/final2_loop_tt`, commit e5d04b0), CI loop at ss, loop at ff (`build/runs/final2_loop_ff`, commit e5d04b0), schematic and behavioural oscillator |
-| Settled wander, ps | at most 10 | 0.04 | 0.67 | 0.07 | | as above |
-| Ten cycles: start error, MHz | at most 5 | 0.15 | 0.02 | -0.58 | | loop at tt (`build/runs/final2_loop_tt`, commit e5d04b0), CI loop at ss, loop at ff (`build/runs/final2_loop_ff`, commit e5d04b0), transistors |
-| Oscillator cycles per feedback cycle | 32 | 32 | 32 | 32 | | as above |
-| Correction sign, late and early | +1 | +1 | +1 | +1 | | as above |
-| Phase step, model against transistors, % | at most 20 | 1.8 | 2.1 | 2.7 | | as above, and the model |
-| Frequency step, model against transistors, % | at most 20 | 7.0 | 12.0 | 6.1 | | as above, and the model |
-| Relock error from 1 us to 2 us after wake, ps | at most 10 | 1.38 | | | | relock at tt and 125 C (`build/runs/final_relock_tt`, commit feb2eb2), model fed by the transistor wake |
+| Loop bandwidth at the worst lock point, MHz | 3 to 5 | 4.488 (1.20 V) | 4.085 (1.20 V) | 3.422 (0.50 V) | 3.675 (0.50 V) | CI model, model |
+| Phase margin at the worst lock point, degrees | at least 55 | 66.1 (1.20 V) | 68.1 (0.50 V) | 58.0 (1.20 V) | 66.5 (1.20 V) | CI model, model |
+| Random jitter, 10 kHz to 100 MHz, ps rms (estimate) | at most 1.5 at tt | 0.83 | | | | CI model, model |
+| Supply ripple jitter, ps pp | at most 3 | 1.38 | 0.67 | 1.37 | 1.99 | CI model, model |
+| Pushing at 20 MHz, MHz/V | share 14 | 17.5 | 11.1 | 15.8 | 28.3 | CI model, schematic |
+| Power in lock, mW | at most 40 at tt | 30.5 | 24.1 | 38.1 | 29.8 | CI loop, schematic |
+| Settled phase error, ps | -50 to 50 | -2.47 | 1.57 | -6.49 | 8.84 | CI loop, schematic and behavioural oscillator |
+| Settled wander, ps | at most 10 | 0.10 | 0.82 | 0.00 | 0.00 | CI loop, schematic and behavioural oscillator |
+| Ten cycles: start error, MHz | at most 5 | 0.15 | -0.02 | -0.58 | 0.07 | CI loop, transistors |
+| Oscillator cycles per feedback cycle | 32 | 32 | 32 | 32 | 32 | CI loop, transistors |
+| Correction sign, late and early | +1 | +1 | +1 | +1 | +1 | CI loop, transistors |
+| Phase step, model against transistors, % | at most 20 | 1.8 | 2.0 | 2.7 | 3.0 | CI loop and the model |
+| Frequency step, model against transistors, % | at most 20 | 7.1 | 12.0 | 6.0 | 11.5 | CI loop and the model |
+| Relock error from 1 us to 2 us after wake, at 125 C, ps | at most 10 | 1.38 | 2.75 | 0.17 | 0.58 | CI relock, model fed by the transistor wake |
 | Logic bench failures, cases, unknowns after reset | 0, at least 6, 0 | 0, 14, 0 | | | | CI logic, RTL |
 
-The worst lock point is the one of vint 0.50, 0.85 and 1.20 V whose crossover lies nearest either limit, or whose margin is lowest, each with the local gains of the fitted tuning surface there. The project's own rows were met in the CI run: the detector offset with no mismatch (`pfd_offset`, limit 10 ps) read -0.22 to 5.98 ps, the bias came up in its normal state in all 80 ramp samples (`bias_ramp`), and the short bandwidth bench read 4.488 MHz at tt.
+The worst lock point is the one of vint 0.50, 0.85 and 1.20 V whose crossover lies nearest either limit, or whose margin is lowest, each with the local gains of the fitted tuning surface there. The project's own rows were met in the CI run: the detector offset with no mismatch (`pfd_offset`, limit 10 ps) read -0.22 to 5.98 ps, all 80 bias ramp samples came up in the normal state with vref from 0.813 to 0.935 V (`bias_ramp`), and the short bandwidth bench read 4.488 MHz at tt. The reference spur, a stretch row, read -66.8 to -57.0 dBc.
 
-The relock bench at tt and 125 C on the merged design (`build/runs/final_relock_tt`, schematic) found a droop of 1.67, 1.72 and 1.77 mV in 50 us at vint 0.50 V, the lock point and 1.20 V, and bounds of -244 to +287 ps on the first comparison error after wake from five phase points, inside the plan's 300 ps. Bench runs on the hold change alone, before the varactor split, found the bound inside the budget at ff (-290 to +272 ps), at the limit at ss (up to 308 ps) and over it at ss, 125 C with low passives (+372 ps sampled). It stands as `wake_first_error` in `signoff/pending`.
+The relock bench in the same run found a vint droop in 50 us of standby at 125 C of at most 1.77, 1.59, 1.985 and 1.987 mV at tt, ss, ff and `ss_cold`, against the plan's 2 mV. The first comparison error after wake stayed inside the plan's 300 ps at every corner, with bounds of -244 to +287 ps at tt, -278 to +284 ps at ss, -297 to +264 ps at ff and -265 to +297 ps at `ss_cold`. Both come within a few percent of their budgets at ff and `ss_cold`.
 
-The configuration plants three faults, each aimed at the shortest bench that holds its row, and the CI run caught all three in 319 s. The logic's band search stepping the wrong way left 22 failed checks in the logic bench. The detector's fb input inverter drawn at a 1 um channel put the detector offset at -191.8 ps to -99.7 ps over the four corners, against 10 ps. The filter resistor drawn at half its length put the short bandwidth bench at 1.96 MHz to 2.32 MHz over the four corners, under 3 MHz. That row now runs at tt alone, where the fault is caught, because the model bench's own bandwidth row holds the same figure at every corner. The whole CI run took 92 minutes: 87 in the spec phase, with the failed benches ended early, and 5 in the faults.
+The configuration plants three faults, each aimed at the shortest bench that holds its row, and the CI run caught all three in 188 s. The logic's band search stepping the wrong way left 22 failed checks in the logic bench. The detector's fb input inverter drawn at a 1 um channel put the detector offset at -191.8 ps to -99.7 ps over the four corners, against 10 ps. The filter resistor drawn at half its length put the short bandwidth bench at 2.32 MHz at tt, under 3 MHz.
 
-The CPU seconds of each bench by corner in the CI run are given below, as `make cputable` writes them from the `cpu_s` figure that every bench prints. A bench that stopped printed none, so its time is missing from the table. The deck benches `pfd_offset` and `bias_ramp` print no `cpu_s` and take about 18 CPU-s a corner and 5 CPU-s a sample.
+The CPU seconds of each bench by corner in the CI run are given below, as `make cputable` writes them from the `cpu_s` figure that every bench prints. The deck benches `pfd_offset` and `bias_ramp` print no `cpu_s` and take about 18 CPU-s a corner and 5 CPU-s a sample. The command benches took 31461 CPU-s, so the spec phase kept the eight cores busy for 96 % of its 68 minutes. The loop bench took 37 % of the CPU, and its five top-level transistor runs about 1770 CPU-s a corner of it (`doc/top_runs.md`). With one ngspice process a core, the osc bench took 1390 to 1540 CPU-s a corner and the model bench 700 to 760 away from tt, against 2690 to 3170 and 1080 to 1190 in the CI run of commit eafa227, which ran three processes a core.
 
 | Bench | tt | ff | ff_temp_125 | ss | ss_cold | ss_cold_temp_125 | ss_temp_125 | tt_temp_125 | All |
 |---|---|---|---|---|---|---|---|---|---|
-| bandwidth | 348 | 374 |  | 332 | 351 |  |  |  | 1405 |
-| logic | 97 |  |  |  |  |  |  |  | 97 |
-| loop | 0, 1 without a figure | 0, 1 without a figure |  | 2662 | 0, 1 without a figure |  |  |  | 2662 |
-| model | 0, 1 without a figure | 1195 |  | 1081 | 1181 |  |  |  | 3456 |
-| osc | 2831 | 3171 |  | 2686 | 2889 |  |  |  | 11576 |
-| relock |  |  | 0, 1 without a figure |  |  | 0, 1 without a figure | 0, 1 without a figure | 0, 1 without a figure | 0 |
-| spe | 2010 (20 runs) | 2071 (20 runs) |  | 1824 (20 runs) |  |  |  |  | 5905 |
-| All | 5286 | 6810 | 0 | 8584 | 4420 | 0 | 0 | 0 | 25102 |
-
-Logs without a cpu_s figure, counted as no time: loop at ff, loop at ss_cold, loop at tt, model at tt, relock at ff_temp_125, relock at ss_cold_temp_125, relock at ss_temp_125, relock at tt_temp_125.
+| bandwidth | 276 |  |  |  |  |  |  |  | 276 |
+| logic | 90 |  |  |  |  |  |  |  | 90 |
+| loop | 2908 | 2975 |  | 2652 | 2950 |  |  |  | 11485 |
+| model | 1470 | 760 |  | 696 | 759 |  |  |  | 3686 |
+| osc | 1402 | 1544 |  | 1386 | 1419 |  |  |  | 5750 |
+| relock |  |  | 1371 |  |  | 1420 | 1361 | 1448 | 5600 |
+| spe | 1560 (20 runs) | 1655 (20 runs) |  | 1359 (20 runs) |  |  |  |  | 4574 |
+| All | 7706 | 6934 | 1371 | 6093 | 5128 | 1420 | 1361 | 1448 | 31461 |
 
 The plots below were made from the CI run of commit f2e7e9f at tt, the phase noise from the model fed by that corner's block runs, before the work of this table.
 
@@ -132,13 +130,15 @@ Every figure is printed by a bench that has just simulated it at that corner. Be
 
 Every bench prints `cpu_s`, its own CPU seconds with those of every ngspice run it made, and each run's log line gives that run's CPU.
 
+In CI, `signoff run` starts every bench job at once, and every ngspice run of every command bench first takes one of `nproc` slots in `build/slots` (`PLLBENCH_SLOTS_DIR`, `PLLBENCH_SLOTS`), the lowest `PLLBENCH_PRIORITY` first. The priorities are set beside each bench's command in `signoff/ticfold.toml`: the loop bench, whose chain of runs is the longest, goes first, then relock, model, osc and bandwidth, and the spe samples fill the end. With one ngspice process a core, an oscillator run took about a quarter less CPU than with the three a core of the earlier sign-offs. Without `PLLBENCH_SLOTS_DIR`, as in `signoff sim`, each bench runs up to `PLLBENCH_WORKERS` processes of its own (3 unless set).
+
 Random jitter and phase noise are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 ## 6. State of the design
 
 Every analog block is a hand-written subcircuit on the kit's devices, one a file in `circuits/`, with its block benches in `benches/`. What is not met or not built yet stands in `signoff/pending` with its reason, and CI prints that list. Design failures met on the way are kept in `doc/failures/`, and the findings against the plan, with what covers each, in `doc/design_review.rst`.
 
-The crossings run (`doc/crossings.md`, commit 41928a4) found four cases. The oscillator's top reached 4.062 GHz at ff with high capacitors and -40 C, and the coils now lift every band by 3.5 %. The rail's rejection at 20 MHz fell to 10 dB at ff, 125 C and 1.71 V, and `clk_rail` now sets its followers' gates with slow servos, which hold `vdd_clk` at 0.866 vdd with at least 22.7 dB of rejection at every corner and crossing. At ss and -40 C the converters and the divide-by-16 stopped, because their regular-threshold stages need about 1.65 V there and the rail gives 1.47 V. Both now use low-threshold stages that switch from 1.45 V, and ss and -40 C with low passives is the fourth sign-off corner, `ss_cold`. Kp times the pump current spread by 1.48 over the crossings, against the 1.3 that the bandwidth window allows. The crossings have not been run again since these changes, so the case stands in `signoff/pending`.
+The crossings run (`doc/crossings.md`, commit 41928a4) found four cases. The oscillator's top reached 4.062 GHz at ff with high capacitors and -40 C, and the coils now lift every band by 3.5 %. The rail's rejection at 20 MHz fell to 10 dB at ff, 125 C and 1.71 V, and `clk_rail` now sets its followers' gates with slow servos, which hold `vdd_clk` at 0.866 vdd with at least 22.7 dB of rejection at every corner and crossing. At ss and -40 C the converters and the divide-by-16 stopped, because their regular-threshold stages need about 1.65 V there and the rail gives 1.47 V. Both now use low-threshold stages that switch from 1.45 V, and ss and -40 C with low passives is the fourth sign-off corner, `ss_cold`. Kp times the pump current spread by 1.48 over the crossings, against the 1.3 that the bandwidth window allows. The crossings were run again on the final circuits (`doc/crossings.md`, block benches on commit a2c2af8 and the osc bench on commit cdf3c9c, schematic). Every oscillator row holds at every crossing, with the highest band reaching 4.122 GHz and a stress margin of 0.05 V at ff with high capacitors and -40 C, and the spread of Kp times the pump current fell to 1.345, still over 1.3, so the case stands in `signoff/pending`.
 
 The integral varactor is split into two groups, one biased at vgate and a smaller one at an internal level about 0.45 V below it, so the integral curve is flatter over the window. The drift run (`doc/drift.md`, `make drift` on commit 72fd4d8, schematic) calibrates each process corner at one temperature end and runs it at the other, and every case keeps 4.0 GHz inside the vint window with at least 15.5 MHz to spare. The curve is still steeper at the top of the window (local Ki of 49, 112 and 176 MHz/V at vint 0.50, 0.85 and 1.20 V at ff), so the model takes bandwidth and margin at those three lock points and the integral pump runs at 375 uA against the proportional pump's 611 uA.
 
