@@ -6,6 +6,7 @@ import threading
 import time
 
 import loop
+from conftest import peak_holders
 
 
 def hold_then_ask(slots, asks):
@@ -47,22 +48,6 @@ def test_equal_priorities_keep_their_order():
 
 
 def test_no_more_than_the_count_at_once():
-    slots, busy, peak = loop.Slots(3), [0], [0]
-    lock = threading.Lock()
-
-    def work():
-        with slots.held(1):
-            with lock:
-                busy[0] += 1
-                peak[0] = max(peak[0], busy[0])
-            time.sleep(0.01)
-            with lock:
-                busy[0] -= 1
-
-    threads = [threading.Thread(target=work) for _ in range(12)]
-    for thread in threads:
-        thread.start()
-    for thread in threads:
-        thread.join(5)
-    assert peak[0] == 3
+    slots = loop.Slots(3)
+    assert peak_holders(slots.held, 1) == 3
     assert slots.free == 3

@@ -7,6 +7,7 @@ import sys
 
 import pytest
 
+from conftest import peak_holders
 from pllbench import spice
 
 BUSY = "import time\nend = time.process_time() + 0.6\nwhile time.process_time() < end:\n    pass\nprint('busy done')"
@@ -93,24 +94,8 @@ def test_slots_keep_asking_order_within_a_priority(tmp_path):
 
 
 def test_slots_never_exceed_their_count(tmp_path):
-    import threading
-    import time
-
     slots = spice.Slots(tmp_path, 2)
-    busy, most, lock = [0], [0], threading.Lock()
-
-    def task(_):
-        with slots.held(spice.LOWEST):
-            with lock:
-                busy[0] += 1
-                most[0] = max(most[0], busy[0])
-            time.sleep(0.05)
-            with lock:
-                busy[0] -= 1
-
-    with concurrent.futures.ThreadPoolExecutor(max_workers=6) as pool:
-        list(pool.map(task, range(12)))
-    assert most[0] == 2
+    assert peak_holders(slots.held, spice.LOWEST) == 2
 
 
 def test_a_dead_owners_ticket_is_dropped(tmp_path):
