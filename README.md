@@ -60,7 +60,7 @@ The table below gives each row with the run that gave it.
 
 The worst lock point is the one of vint 0.50, 0.85 and 1.20 V whose crossover lies nearest either limit, or whose margin is lowest, each with the local gains of the fitted tuning surface there. The project's own rows were met in the CI run: the detector offset with no mismatch (`pfd_offset`, limit 10 ps) read -0.22 to 5.98 ps, all 80 bias ramp samples came up in the normal state with vref from 0.813 to 0.935 V (`bias_ramp`), and the short bandwidth bench read 4.488 MHz at tt. The reference spur, a stretch row, read -66.8 to -57.0 dBc.
 
-The relock bench in the same run found a vint droop in 50 us of standby at 125 C of at most 1.77, 1.59, 1.985 and 1.987 mV at tt, ss, ff and `ss_cold`, against the plan's 2 mV. The first comparison error after wake stayed inside the plan's 300 ps at every corner, with bounds of -244 to +287 ps at tt, -278 to +284 ps at ss, -297 to +264 ps at ff and -265 to +297 ps at `ss_cold`. Both come within a few percent of their budgets at ff and `ss_cold`.
+The relock bench in the same run found a vint droop in 50 us of standby at 125 C of at most 1.77, 1.59, 1.985 and 1.987 mV at tt, ss, ff and `ss_cold`, against the plan's 2 mV. The first comparison error after wake stayed inside the plan's 300 ps at every corner, with bounds of -244 to +287 ps at tt, -278 to +284 ps at ss, -297 to +264 ps at ff and -265 to +297 ps at `ss_cold`. Both come within a few percent of their budgets at ff and `ss_cold`. A run of the relock bench at both corners with the step halved to 2.5 ps moved the first-error bounds outward by at most 1.7 ps, to -298.9 ps at ff and +298.6 ps at `ss_cold` (`doc/top_runs.md`, schematic).
 
 The configuration plants three faults, each aimed at the shortest bench that holds its row, and the CI run caught all three in 188 s. The logic's band search stepping the wrong way left 22 failed checks in the logic bench. The detector's fb input inverter drawn at a 1 um channel put the detector offset at -191.8 ps to -99.7 ps over the four corners, against 10 ps. The filter resistor drawn at half its length put the short bandwidth bench at 2.32 MHz at tt, under 3 MHz.
 

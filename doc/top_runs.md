@@ -119,3 +119,21 @@ No top-level run was made cheaper. The savings that were weighed are given below
 | One comparison in the relock wakes (stop 8 ns earlier) | about 35 % of each wake run | vp swing read 17 % to 19 % lower when the ff wakes of `build/runs/final2_relock_ff` were read without their second comparison (0.290 V to 0.235 V at 312.5 ps), because the second pump pulse adds to the first |
 | Release of the ten cycles at 6 ns instead of 10 ns | about 165 CPU-s of the loop bench | moves the start error read to 4 ns to 6 ns, before the oscillator has settled at the slow corners, and needs new runs at every corner |
 | Step ceiling above 5 ps | | the project's 50 steps a cycle at 4.0 GHz, and the wake first error moved by +21 ps at 10 ps |
+
+## 5. Wake step
+
+The relock bench's first-error bounds came within 3 ps of the plan's 300 ps at ff and `ss_cold` in the CI run of commit e7aadd9, so the bench was run again at both corners with the step ceiling of the top-level decks and of the oscillator runs halved to 2.5 ps. The run used a scratch copy of commit a81feda with only the two `STEP` constants changed (`build/runs/wake25_ss_cold` and `build/runs/wake25_ff` in that copy, `PLLBENCH_WORKERS=4`, schematic, 125 C).
+
+The figures of both steps are compared below.
+
+| Figure | ff, 5 ps (CI) | ff, 2.5 ps | ss_cold, 5 ps (CI) | ss_cold, 2.5 ps |
+|---|---|---|---|---|
+| First error, early bound | -297.4 ps | -298.9 ps | -265.2 ps | -263.5 ps |
+| First error, late bound | +264.2 ps | +262.8 ps | +297.0 ps | +298.6 ps |
+| Wrap bracket | 62.5 ps | 62.5 ps | 62.5 ps | 62.5 ps |
+| vint step at release | +0.129 mV | +0.182 mV | +0.144 mV | +0.207 mV |
+| Droop in 50 us | 1.985 mV | 1.985 mV | 1.987 mV | 1.987 mV |
+| Relock error | 0.170 ps | 0.163 ps | 0.584 ps | 0.599 ps |
+| Bench CPU (`cpu_s`) | 1371 s | 2074 s | 1420 s | 2065 s |
+
+Halving the step moved the bounds by 1.5 ps and 1.7 ps outward, and both stay inside 300 ps, by 1.1 ps at ff and 1.4 ps at `ss_cold`. The margin is thin, and the bounds are read from four phase points with the wrap bracketed to 62.5 ps. The 5 ps step is kept.
