@@ -186,8 +186,7 @@ def loop_runs(corner, folder, setup, ten):
         closed = {name: pool.submit(held, TEN_FIRST, ten.closed, name) for name in ten.cases()}
 
         data, errors, mean, spread, cycles = settled.result()
-        tail = data["time"] >= data["time"][-1] - closedloop.LAST * closedloop.PERIOD
-        vint = float(np.mean(data["v(vint)"][tail]))
+        vint = float(np.mean(data["v(vint)"][closedloop.tail_of(data)]))
         steps = [pool.submit(held, STEPS_LAST, function, corner, folder / name, setup, vint, mean)
                  for name, function in (("phase", closedloop.phase_step), ("frequency", closedloop.frequency_step))]
 
@@ -224,7 +223,7 @@ def run_loop(corner, folder):
     print(f"settle_first_error_ps = {errors[0] * 1e12:.2f}")
     print(f"settle_error_ps = {mean * 1e12:.3f}")
     print(f"settle_wander_ps = {spread * 1e12:.3f}")
-    tail = data["time"] >= data["time"][-1] - closedloop.LAST * closedloop.PERIOD
+    tail = closedloop.tail_of(data)
     print(f"settle_vp_offset_mv = {np.mean(data['v(vp)'][tail] - data['v(vref)'][tail]) * 1e3:.2f}")
     print(f"settle_vint_v = {np.mean(data['v(vint)'][tail]):.4f}")
 

@@ -130,15 +130,6 @@ def test_slots_come_from_the_environment(tmp_path):
         spice.machine_slots({"PLLBENCH_SLOTS_DIR": str(tmp_path), "PLLBENCH_SLOTS": "0"})
 
 
-def test_priority_is_the_threads_own(tmp_path):
-    assert spice.current_priority() == spice.PRIORITY
-    with spice.priority(0):
-        assert spice.current_priority() == 0
-        with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-            assert pool.submit(spice.current_priority).result() == spice.PRIORITY
-    assert spice.current_priority() == spice.PRIORITY
-
-
 def test_a_priority_is_a_digit():
     assert spice._level("0") == 0 and spice._level("9") == 9
     for text in ("", "10", "-1", "high"):

@@ -44,16 +44,26 @@ def crossings(time, value, level, edge="rise"):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def frequency(time, value, level, start=None, stop=None):
-    """Mean frequency from the rising crossings inside [start, stop]."""
+def window_edges(time, value, level, start=None, stop=None):
+    """Rising crossings inside [start, stop]."""
     edges = crossings(time, value, level, "rise")
     if start is not None:
         edges = edges[edges >= start]
     if stop is not None:
         edges = edges[edges <= stop]
+    return edges
+
+
+def edge_frequency(edges):
+    """Mean frequency of a run of rising edges."""
     if edges.size < 3:
         raise MeasureError(f"only {edges.size} rising edges in the window, too few for a frequency")
     return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def frequency(time, value, level, start=None, stop=None):
+    """Mean frequency from the rising crossings inside [start, stop]."""
+    return edge_frequency(window_edges(time, value, level, start, stop))
 
 
 def cycles_between(edges, start, stop):

@@ -203,19 +203,14 @@ def frequency_of(folder, table, start=SETTLE, stop=None):
 def referred(time, dd, start, stop, rate, at=READ_TIME):
     """Frequency over [start, stop] after the amplitude check, moved to time at by rate (Hz/s)."""
     measure.steady_amplitude(time, dd, start, stop, AMPLITUDE_FLOOR, AMPLITUDE_CHANGE)
-    edges = measure.crossings(time, dd, 0.0, "rise")
-    edges = edges[(edges >= start) & (edges <= stop)]
-    if edges.size < 3:
-        raise measure.MeasureError(f"only {edges.size} rising edges in the window, too few for a frequency")
-    frequency = (edges.size - 1) / (edges[-1] - edges[0])
-    return frequency + rate * (at - (edges[0] + edges[-1]) / 2)
+    edges = measure.window_edges(time, dd, 0.0, start, stop)
+    return measure.edge_frequency(edges) + rate * (at - (edges[0] + edges[-1]) / 2)
 
 
 def creep(time, dd, start, stop):
     """Rate of change of the frequency over [start, stop] in Hz/s, from a parabola through the edge count."""
     measure.steady_amplitude(time, dd, start, stop, AMPLITUDE_FLOOR, AMPLITUDE_CHANGE)
-    edges = measure.crossings(time, dd, 0.0, "rise")
-    edges = edges[(edges >= start) & (edges <= stop)]
+    edges = measure.window_edges(time, dd, 0.0, start, stop)
     if edges.size < 8:
         raise measure.MeasureError(f"only {edges.size} rising edges from {start * 1e9:.2f} ns, too few for a creep")
     middle = float(np.mean(edges))

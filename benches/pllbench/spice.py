@@ -48,23 +48,6 @@ def _level(text):
 PRIORITY = _level(os.environ.get("PLLBENCH_PRIORITY", str(LOWEST)))
 POLL_SECONDS = 0.1
 POLL_LONGEST = 2.0
-_LOCAL = threading.local()
-
-
-@contextlib.contextmanager
-def priority(level):
-    """Runs started by this thread inside the block take this priority."""
-    before = getattr(_LOCAL, "level", None)
-    _LOCAL.level = level
-    try:
-        yield
-    finally:
-        _LOCAL.level = before
-
-
-def current_priority():
-    level = getattr(_LOCAL, "level", None)
-    return PRIORITY if level is None else level
 
 
 def _alive(pid):
@@ -169,8 +152,8 @@ def machine_slots(environ=None):
 _SLOTS = machine_slots()
 
 
-def slot(level):
-    return _SLOTS.held(level) if _SLOTS is not None else contextlib.nullcontext()
+def slot():
+    return _SLOTS.held(PRIORITY) if _SLOTS is not None else contextlib.nullcontext()
 
 # Any of these in a log voids the run. Nothing is let pass, whatever the
 # stage of the run at which it was printed.
@@ -228,15 +211,14 @@ def deck(corner, title, body, extra_includes=(), solver="sparse"):
     return "\n".join(lines + [body, ".end", ""])
 
 
-def run(text, folder, name, level=None):
+def run(text, folder, name):
     """Run one deck in batch mode in folder and echo its log; raises on any error."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(text)
     began = time.monotonic()
-    returncode, log, cpu = execute(["ngspice", "-b", path.name], folder,
-                                   current_priority() if level is None else level)
+    returncode, log, cpu = execute(["ngspice", "-b", path.name], folder)
     (folder / f"{name}.log").write_text(log)
     reasons = failures(log, returncode)
     echo(name, log, time.monotonic() - began, reasons, cpu)
@@ -245,14 +227,13 @@ def run(text, folder, name, level=None):
     return log
 
 
-def execute(command, folder, level=None):
+def execute(command, folder):
     """Run command in folder; returns its exit code, stdout then stderr, and its own CPU seconds.
 
     The child is reaped with wait4, so its CPU time is its own even while
     other workers' runs end in the same process.
     """
-    level = current_priority() if level is None else level
-    with _GATE, slot(level), tempfile.TemporaryFile() as out, tempfile.TemporaryFile() as err:
+    with _GATE, slot(), tempfile.TemporaryFile() as out, tempfile.TemporaryFile() as err:
         process = subprocess.Popen(command, cwd=folder, stdout=out, stderr=err)
         try:
             _, status, usage = os.wait4(process.pid, 0)
@@ -334,9 +315,8 @@ def print_cpu():
 
 def run_many(jobs, folder, workers=WORKERS):
     """Run (name, text) decks on a fixed pool; returns logs in the order given."""
-    level = current_priority()
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(run, text, folder, name, level) for name, text in jobs]
+        futures = [pool.submit(run, text, folder, name) for name, text in jobs]
         return [future.result() for future in futures]
 
 
