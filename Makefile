@@ -69,9 +69,10 @@ crossings: all
 # osc with every code at every grid point, one corner after the other
 GRID_CORNERS := tt,ss,ff,ss_cold
 GRID_WORKERS ?= 2
+GRID_JOBS    ?= 1
 
 osc_grid: all
-	PLLBENCH_WORKERS=$(GRID_WORKERS) signoff sim benches/osc_grid.toml osc --corner $(GRID_CORNERS) -j 1 \
+	PLLBENCH_WORKERS=$(GRID_WORKERS) signoff sim benches/osc_grid.toml osc --corner $(GRID_CORNERS) -j $(GRID_JOBS) \
 	    --out $(RUNS)/osc_grid
 
 # the band kept at one temperature end, run at the other, for every process corner

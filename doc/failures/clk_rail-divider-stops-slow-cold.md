@@ -38,7 +38,7 @@ The table below gives `benches/divider_tran.sp` with the regular-threshold stage
 | low-threshold, tt | 0.133 | 52.3 | 50.7 | 268.5 | +0.030 |
 | low-threshold, ss -40 C | 0.083 | 50.0 | 48.9 | 289.8 | +0.088 |
 
-Both versions divide by 32 wherever an edge was found. The runs were scratch copies of the deck with the corner's models, and the ss -40 C row of the regular version is the `signoff sim` run at `ss_cold`. The fixed version has not yet been run at ss 125 C or ff -40 C with its final sizes. An earlier sizing with a 36 um driver PMOS gave a duty of 53.1 % at ss 125 C and 54.6 % at ff -40 C, so the duty now spreads wider over the corners than before and may reach about 53 % at ff. The six converters take 12.4 mW at tt against 9.5 mW before, and the divide-by-16 0.63 mW against 0.53 mW. The larger load pulls `vdd_clk` to 1.464 V at ss and -40 C in this deck, still above the 1.45 V that the stages are sized for.
+Both versions divide by 32 wherever an edge was found. The runs were scratch copies of the deck with the corner's models, and the ss -40 C row of the regular version is the `signoff sim` run at `ss_cold`. An earlier sizing with a 36 um driver PMOS gave a duty of 53.1 % at ss 125 C and 54.6 % at ff -40 C. The six converters take 12.4 mW at tt against 9.5 mW before, and the divide-by-16 0.63 mW against 0.53 mW. The larger load pulls `vdd_clk` to 1.464 V at ss and -40 C in this deck, still above the 1.45 V that the stages are sized for.
 
 The loop bench then ran at `ss_cold` (`signoff sim` of commit 9917d6a, 2744 CPU-s). Its feedback-delay deck found the edges again (loop delay 233.4 ps), and the rows below were met.
 
@@ -54,3 +54,14 @@ The loop bench then ran at `ss_cold` (`signoff sim` of commit 9917d6a, 2744 CPU-
 | Power in lock, mW | at most 40 | 29.9 |
 
 The first comparison after release in the ten transistor cycles came 139 ps late. The model bench, which gives the ripple shares of the output and feedback paths, has not been run with the new stages.
+
+With the final sizes, both clock decks ran at the four sign-off corners on commit b19c804 (`signoff sim benches/crossings.toml divider_tran --corner tt,ss,ff,ss_cold`, and the same for `tspc_release`, run folders `build/runs/clock_stages/`). The table gives the figures they printed.
+
+| Corner | Quadrature error, degrees | Duty of clk_0, % | Duty of the feedback copy, % | Release offset, ns | Divider stress margin, V | TSPC release window, ns |
+|---|---|---|---|---|---|---|
+| tt | 0.133 | 52.3 | 50.7 | +0.030 | 0.177 | -0.215 to +0.235 |
+| ss | 0.110 | 50.6 | 49.8 | +0.182 | 0.268 | -0.206 to +0.244 |
+| ff | 0.124 | 53.3 | 51.8 | -0.073 | 0.087 | -0.253 to +0.197 |
+| ss_cold | 0.083 | 50.0 | 48.9 | +0.088 | 0.267 | -0.294 to +0.156 |
+
+The four phases keep their spacing within 0.14 degrees and the divide-by-16 releases inside its window at every corner. The duty of the phases spreads from 50.0 % to 53.3 %, highest at ff. The quadrature error is read on the rising edges, and the duty enters no row of the specification.
