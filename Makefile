@@ -66,7 +66,7 @@ crossings: all
 	$(PYTHON) benches/crossings.py $(RUNS)/crossings --out doc/crossings.md \
 	    --run "make crossings on commit $$(git rev-parse --short HEAD)"
 
-# osc with every code at every grid point, one corner after the other
+# osc with every code at every grid point, GRID_JOBS corners at a time
 GRID_CORNERS := tt,ss,ff,ss_cold
 GRID_WORKERS ?= 2
 GRID_JOBS    ?= 1

@@ -147,7 +147,7 @@ A sized run takes 29 % fewer timepoints than a run of 5 ns, and its Newton itera
 
 `make osc_grid` runs `benches/osc.py --grid` at tt, ss, ff and ss_cold through `benches/osc_grid.toml` into `build/runs/osc_grid`, with `GRID_JOBS` corners side by side. The bench keeps its name there, so the oscillator rows are judged on the whole grid.
 
-`make osc_grid GRID_WORKERS=4 GRID_JOBS=4` ran every code at all nine grid points at the four corners on commit b19c804, whose circuits and benches are those of the CI run of commit e7aadd9 (four corners side by side in four ngspice slots). The table gives the rows it printed.
+`make osc_grid GRID_WORKERS=4 GRID_JOBS=4` ran every code at all nine grid points at the four corners on commit b19c804, whose circuits are those of the CI run of commit e7aadd9 and whose benches differ from it by a refactor of the window-edge reads only (four corners side by side in four ngspice slots). The table gives the rows it printed.
 
 | Row | Limit | Worst | Corner | Range over the corners |
 |---|---|---|---|---|
@@ -156,4 +156,4 @@ A sized run takes 29 % fewer timepoints than a run of 5 ns, and its Newton itera
 | Code overlap | at least 20 % | 87.3 % | ss | 87.3 to 91.67 % |
 | Device stress margin | at least 0 V | 0.0469 V | ff | 0.0469 to 0.2292 V |
 
-Each worst equals that of the sign-off bench in the CI run of commit e7aadd9, which reads the window's two ends only, so no inner grid point sets a worst at these corners. The grid took 4551, 4305, 4884 and 4660 CPU-s at tt, ss, ff and ss_cold.
+Each worst equals that of the sign-off bench in the CI run of commit e7aadd9, which reads the window's two ends only, so no inner grid point gives a worse figure at these corners. The grid took 4551, 4305, 4884 and 4660 CPU-s at tt, ss, ff and ss_cold.
