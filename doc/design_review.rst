@@ -397,7 +397,22 @@ clean clone. The table below keeps the findings, their fixes and what covers eac
        follows. The bench fails past 5 MHz.
      - ``loop`` prints ``start_error_mhz`` at every corner (0.29 MHz at tt, bench run) and fails
        past 5 MHz.
-   * - R34
+
+6. Findings of the project's own runs
+=====================================
+
+The table below holds faults that the project's own runs found outside the reviews.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
      - After a 50 us supply ramp 19 of 80 mismatch samples stayed in the bias's low state (vref
        near 0.47 V), because the start-up let go at about the level of that state.
      - high
