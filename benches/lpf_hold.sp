@@ -1,32 +1,58 @@
-lpf_hold: preset time, held droop and hold-switch step of the integral node
+lpf_hold: preset time, held droop and hold-switch steps of the integral node
 * ------------------------------------------------------------------------------
-* lpf_hold.sp : preset, droop and hold step of vint
+* lpf_hold.sp : preset, droop and hold steps of vint
 * ------------------------------------------------------------------------------
 
 .option method=trap
 .param vstart = 0.5
-.param tpre = 0.2u
-.param ci = 30p
+.param tpre   = 0.2u
+.param vclk   = {0.866*vdd}
 
-* supplies, references and bias
-vsup  vdd   0 {vdd}
-vref  vref  0 0.9
-vmid  vmid  0 0.85
-iib   vdd   ib 50u
-vclkr vdd_clk 0 {0.866*vdd}
+* ------------------------------------------------------------------------------
+* Supplies, references and bias
+* ------------------------------------------------------------------------------
 
-* pump idle, then disabled together with hold at 1 us
-ven   en    0 pwl(0 {vdd} 1u {vdd} 1.0001u 0)
+vsup  vdd     0 {vdd}
+vclkr vdd_clk 0 {vclk}
+vref  vref    0 0.9
+vmid  vmid    0 0.85
+iib   vdd     ib 50u
+
+* ------------------------------------------------------------------------------
+* Pumps, idle and enabled throughout as in standby
+* ------------------------------------------------------------------------------
+
+ven   en    0 {vdd}
 vup   up    0 0
 vupb  up_b  vdd_clk 0
 vdn   dn    0 0
 vdnb  dn_b  vdd_clk 0
 xpump vdd 0 en up up_b dn dn_b ib out_p out_i cp
 
-* preset pulse of 0.6 us at tpre; hold from 1 us to 51 us
+* ------------------------------------------------------------------------------
+* Filter under test
+* ------------------------------------------------------------------------------
+
+* hold comes from tspc_div16's output inverter on vdd_clk, with 50 ps edges
+* through 1 kohm and the floorplan's 15 fF wire; asserted from 1 us to 52 us
+vholdd holdd  0 pwl(0 0 1u 0 1.00005u {vclk} 52u {vclk} 52.00005u 0)
+rhold  holdd  hold 1k
+chold  hold   0 15f
+
+* preset pulse of 0.6 us at tpre, from logic on vdd
 vpre  preset 0 pwl(0 0 {tpre} 0 {tpre+0.1n} {vdd} {tpre+0.6u} {vdd} {tpre+0.6u+0.1n} 0)
-vhold hold   0 pwl(0 0 1u 0 1.0001u {vdd} 51u {vdd} 51.0001u 0)
+
 xfilt vdd 0 out_p out_i vref vmid hold preset vp vint lpf
+
+* Well diodes of the integral varactor, as xwip and xwin in vco. They take
+* most of the held leakage at 125 C.
+xwip  0 vint sky130_fd_pr__model__parasitic__diode_pd2nw area=311.0 perim=72.0
+xwin  0 vint sky130_fd_pr__model__parasitic__diode_pd2nw area=311.0 perim=72.0
+cwint vint 0 15f
+
+* ------------------------------------------------------------------------------
+* Resistor copy
+* ------------------------------------------------------------------------------
 
 * filter resistor measured on a second copy, 10 uA into vp
 irx   0 vpx 10u
@@ -49,38 +75,26 @@ meas tran tset when v(vint)=0.849 cross=1
 let preset_ns = (tset-0.2u)*1e9
 echo "preset_settle_ns = $&preset_ns"
 
-* droop and hold steps, no preset
+* Hold steps and droop, no preset. The droop is the fall of vint over 50 us,
+* from 0.5 us after hold rises, as in the relock bench.
 alterparam tpre = 100u
-alterparam vstart = 0.5
-reset
-tran 0.1n 52u 0 20n uic
-meas tran v1 find v(vint) at=0.99u
-meas tran v2 find v(vint) at=1.1u
-meas tran v3 find v(vint) at=50.99u
-meas tran v4 find v(vint) at=51.5u
-let step_on = (v2-v1)*1e3
-let droop = (v3-v2)*1e3
-let leak = 30p*(v2-v3)/49.89u*1e12
-let step_off = (v4-v3)*1e3
-echo "hold_step_mv_050 = $&step_on"
-echo "droop_mv_050 = $&droop"
-echo "leak_pa_050 = $&leak"
-echo "wake_step_mv_050 = $&step_off"
-
-alterparam vstart = 1.2
-reset
-tran 0.1n 52u 0 20n uic
-meas tran v1 find v(vint) at=0.99u
-meas tran v2 find v(vint) at=1.1u
-meas tran v3 find v(vint) at=50.99u
-meas tran v4 find v(vint) at=51.5u
-let step_on = (v2-v1)*1e3
-let droop = (v3-v2)*1e3
-let leak = 30p*(v2-v3)/49.89u*1e12
-let step_off = (v4-v3)*1e3
-echo "hold_step_mv_120 = $&step_on"
-echo "droop_mv_120 = $&droop"
-echo "leak_pa_120 = $&leak"
-echo "wake_step_mv_120 = $&step_off"
+foreach tag 050 085 120
+  let start = $tag/100
+  alterparam vstart = $&start
+  reset
+  tran 0.1n 53u 0 20n uic
+  meas tran v_before  find v(vint) at=0.99u
+  meas tran v_step    find v(vint) at=1.1u
+  meas tran v_held    find v(vint) at=1.5u
+  meas tran v_end     find v(vint) at=51.5u
+  meas tran v_last    find v(vint) at=51.99u
+  meas tran v_after   find v(vint) at=52.5u
+  let step_on = (v_step-v_before)*1e3
+  let droop = (v_held-v_end)*1e3
+  let step_off = (v_after-v_last)*1e3
+  echo "hold_step_mv_$tag = $&step_on"
+  echo "droop_mv_$tag = $&droop"
+  echo "wake_step_mv_$tag = $&step_off"
+end
 .endc
 .end

@@ -78,17 +78,23 @@ XMSN  out_i   hold_h  follow vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 a
 XMSP  out_i   hold_b  follow vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries only leakage
 
 * preset to vmid
-XMPR  vint  preset  vmid vss sky130_fd_pr__nfet_01v8 w=10  l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ settles 30 pF to 1 mV in about 0.15 us at tt
+XMPR  vint  preset  vmid vss sky130_fd_pr__nfet_01v8 w=10  l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.5 V to 1 mV of vmid in 37 ns at tt, 0.28 us at ss, -40 C, high caps
 
-* Ci = 10.8 pF as six 1.8 pF units, which with the vint varactor puts the zero near fc / 6 with the
-* measured Ki. The kit's mult does not multiply a MIM capacitor, so the units
-* are repeated.
+* Ci = 16.2 pF as nine 1.8 pF units, sized for the standby droop. The well
+* diodes of the integral varactor leak about 0.4 nA into vint at 125 C, and
+* six units let vint fall by 2.0 mV in 50 us at ff; nine keep it near 1.4 mV.
+* The zero falls with Ci: with tt's chord gains (Kp 106 MHz/V, Ki 109 MHz/V)
+* it sits near 0.48 MHz, against 0.71 MHz with six units. The kit's mult does
+* not multiply a MIM capacitor, so the units are repeated.
 XCI1  vint vss sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
 XCI2  vint vss sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
 XCI3  vint vss sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
 XCI4  vint vss sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
 XCI5  vint vss sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
 XCI6  vint vss sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
+XCI7  vint vss sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
+XCI8  vint vss sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
+XCI9  vint vss sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
 
 * ==============================================================================
 * Wire load from cp
