@@ -51,9 +51,11 @@ tables: $(RUNS)/osc/spec/values.csv
 	$(PYTHON) tb/make_tuning.py --table tests/cases/tuning_typical.csv --offset-mhz 600 --out tests/cases/tuning_outside.csv
 	$(PYTHON) tb/make_tuning.py --linear --out tests/cases/tuning_linear.csv
 
-# each block's shortest bench at the crossings, failures kept in the table
+# each block's shortest bench, the loop model and relock at the crossings,
+# failures kept in the table; relock alone takes about 1400 CPU-s a crossing
 CROSSINGS        := tt,ss_cold,ss_cold_rc_high,ff_hot_low,ss_rc_low,ff_rc_high
-CROSSING_BENCHES := osc vco_tran cp_match pfd_reset lpf_hold bias_start clk_rail_ac tspc_release divider_tran
+CROSSING_BENCHES := osc vco_tran cp_match pfd_reset lpf_hold bias_start clk_rail_ac tspc_release divider_tran \
+                    bandwidth relock
 
 crossings: all
 	mkdir -p $(RUNS)/crossings

@@ -21,12 +21,25 @@ FIGURES = {
     "vco_tran":     ("run.log", ["f_ghz", "t_start_ns", "stress_margin_v"]),
     "cp_match":     ("run.log", ["p_up_ua_090", "p_dn_ua_090", "p_mismatch_pct_090", "i_mismatch_pct_090"]),
     "pfd_reset":    ("run.log", ["up_width_ps_0", "dn_width_ps_0", "charge_offset_ps_0"]),
-    "lpf_hold":     ("run.log", ["filter_r_kohm", "preset_settle_ns", "droop_mv_050"]),
+    "lpf_hold":     ("run.log", ["filter_r_kohm", "preset_settle_ns", "droop_mv_050", "droop_mv_085",
+                                 "droop_mv_120"]),
     "bias_start":   ("run.log", ["ib_cp_ua", "vref", "vgate", "t_start_us"]),
     "clk_rail_ac":  ("run.log", ["vdd_clk_6ma", "rejection_20meg_db_6ma"]),
     "tspc_release": ("run.log", ["offset_min_ns", "offset_max_ns"]),
     "divider_tran": ("run.log", ["quad_error_deg", "div_stress_margin_v", "release_offset_ns"]),
+    "bandwidth":    ("command.log", ["bandwidth_mhz", "bandwidth_vint_v", "phase_margin_deg", "phase_margin_vint_v",
+                                     "kp_mhz_per_v", "kp_fast_mhz_per_v", "ip_ua", "r_kohm", "ip_r_v"]),
+    "relock":       ("command.log", ["error_ps", "droop_mv", "first_error_early_bound_ps",
+                                     "first_error_late_bound_ps", "vp_swing_v", "model_vp_swing_v"]),
 }
+
+# benches whose signoff sim log holds row verdicts worth showing
+VERDICT_BENCHES = ("osc", "relock")
+
+# Kp of the loop gain spread, the fast gain where every crossing printed it
+KP_FAST = "kp_fast_mhz_per_v"
+KP_SETTLED = "kp_mhz_per_v"
+IP_R = "ip_r_v"
 
 LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 ROW = re.compile(r"^row (\S+), (.*)$")
@@ -52,13 +65,53 @@ def figures(text):
     return found
 
 
-def read_run(folder, bench, corner):
-    """The figures of one bench at one corner, or None when its log is missing."""
-    log_name, _ = FIGURES[bench]
-    path = Path(folder) / bench / "spec" / bench / corner / log_name
+def wanted_figures(text, names):
+    """{name: value} of the wanted names in a log; a later line wins.
+
+    A wanted name whose value is not a finite number is kept as nan, so that
+    the table shows it and the spread refuses it.
+    """
+    found = {}
+    for line in text.splitlines():
+        match = LINE.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            value = math.nan
+        found[match.group(1)] = value if math.isfinite(value) else math.nan
+    return found
+
+
+def bench_suffix(bench, config=CONFIG):
+    """The folder suffix that the `at` of the rows on bench's figures adds, such as '_temp_125'.
+
+    signoff sim runs such a bench at each corner with the row's settings, in a
+    folder named after both. Rows on one bench with different settings, or a
+    setting with several values, are refused.
+    """
+    suffixes = set()
+    for spec in config_entries(config, "spec"):
+        if not str(spec.get("figure", "")).startswith(f"{bench}."):
+            continue
+        at = spec.get("at", {})
+        for key, value in at.items():
+            if isinstance(value, list):
+                raise CrossingsError(f"the row {spec['name']} sets several values of {key}")
+        suffixes.add("".join(f"_{key}_{value}" for key, value in sorted(at.items())))
+    if len(suffixes) > 1:
+        raise CrossingsError(f"the rows on {bench} run it at different settings")
+    return suffixes.pop() if suffixes else ""
+
+
+def read_run(folder, bench, corner, suffix=""):
+    """The wanted figures of one bench at one corner, or None when its log is missing."""
+    log_name, names = FIGURES[bench]
+    path = Path(folder) / bench / "spec" / bench / f"{corner}{suffix}" / log_name
     if not path.is_file():
         return None
-    return figures(path.read_text(errors="replace"))
+    return wanted_figures(path.read_text(errors="replace"), names)
 
 
 def row_verdicts(text):
@@ -71,30 +124,65 @@ def row_verdicts(text):
     return found
 
 
-def gain_spread(kp, ip):
-    """Largest over least Kp * Ip among the corners that gave both, and the two corners.
+def gain_spread(runs):
+    """Spread of Ip * R * Kp over the crossings of the bandwidth runs.
 
-    kp and ip are {corner: value}; fewer than two corners with both fails.
+    runs is {crossing: figures, or None where the run is missing}. Ip * R is
+    the bench's ip_r_v, measured with the bias cell, and Kp its fast gain where
+    every run printed one, else its settled gain. A crossing without Ip * R or
+    that Kp is left out and named; a value that is not a positive number fails,
+    and so do fewer than two crossings.
+
+    Returns (spread, highest crossing, lowest crossing, Kp's name, [left out]).
     """
-    products = {corner: kp[corner] * abs(ip[corner]) for corner in kp if corner in ip}
-    products = {corner: value for corner, value in products.items() if math.isfinite(value) and value > 0}
+    present = {corner: run for corner, run in runs.items() if run and IP_R in run}
+    kp_name = KP_FAST if present and all(KP_FAST in run for run in present.values()) else KP_SETTLED
+    products, missing = {}, []
+    for corner, run in runs.items():
+        if corner not in present or kp_name not in run:
+            missing.append(corner)
+            continue
+        for name in (IP_R, kp_name):
+            if not (math.isfinite(run[name]) and run[name] > 0):
+                raise CrossingsError(f"{name} at {corner} is not a positive number")
+        products[corner] = run[IP_R] * run[kp_name]
     if len(products) < 2:
-        raise CrossingsError("two or more corners with both Kp and Ip are needed for a spread")
+        raise CrossingsError("two or more crossings with Ip * R and Kp are needed for a spread")
     high = max(products, key=products.get)
     low = min(products, key=products.get)
-    return products[high] / products[low], high, low
+    return products[high] / products[low], high, low, kp_name, missing
+
+
+def spread_lines(runs):
+    """The spread of the loop gain, as document lines."""
+    try:
+        spread, high, low, kp_name, missing = gain_spread(runs)
+    except CrossingsError as error:
+        return [f"The spread of Ip * R * Kp could not be given: {error}."]
+    gain = "fast gain" if kp_name == KP_FAST else "settled gain"
+    lines = [f"Ip * R * Kp spreads by {spread:.3f} over the crossings ({high} highest, {low} lowest), "
+             f"with Ip * R (`{IP_R}`) from the bandwidth bench's pump on the bias cell and Kp its {gain} "
+             f"(`{kp_name}`)."]
+    if missing:
+        lines.append(f"The bandwidth bench gave no value at {', '.join(missing)}, so the spread covers "
+                     f"{len(runs) - len(missing)} of the {len(runs)} crossings.")
+    return lines
+
+
+def config_entries(config, kind):
+    """The [[kind]] entries of a configuration and the files it includes."""
+    config = Path(config)
+    data = tomllib.loads(config.read_text())
+    included = data.get("include", [])
+    found = []
+    for name in [included] if isinstance(included, str) else included:
+        found += config_entries(ROOT / name, kind)
+    return found + data.get(kind, [])
 
 
 def corner_settings(config=CONFIG):
     """{name: [[corner]] entry} of a configuration and the files it includes."""
-    config = Path(config)
-    found = {}
-    data = tomllib.loads(config.read_text())
-    included = data.get("include", [])
-    for name in [included] if isinstance(included, str) else included:
-        found.update(corner_settings(ROOT / name))
-    found.update({corner["name"]: corner for corner in data.get("corner", [])})
-    return found
+    return {corner["name"]: corner for corner in config_entries(config, "corner")}
 
 
 def corner_line(name, settings):
@@ -107,15 +195,34 @@ def corner_line(name, settings):
     return f"| {name} | {corner['process']} | {corner['vdd']:.2f} | {corner['temp']} | {passives} |"
 
 
+def cell(found, name):
+    if found is None or name not in found:
+        return "no value"
+    if math.isnan(found[name]):
+        return "garbled"
+    return f"{found[name]:.4g}"
+
+
 def table(folder, run="make crossings", corners=CORNERS, config=CONFIG):
     folder = Path(folder)
     if not folder.is_dir():
         raise CrossingsError(f"{folder} is not a folder")
+    suffixes = {bench: bench_suffix(bench, config) for bench in FIGURES}
     lines = [
         "# Block benches at the crossings",
         "",
-        f"Generated by `benches/crossings.py` from the runs of {run} (schematic, `benches/crossings.toml`).",
+        f"Generated by `benches/crossings.py` from the runs of {run} (`benches/crossings.toml`).",
         "Edit the generator, not this file.",
+        "",
+        "The block benches and the osc bench simulate the schematic. Bandwidth and phase margin come from the "
+        "phase-domain model fed by the schematic block runs at each crossing, each with the lock point where it "
+        "is worst, and the relock error from the model fed by the transistor wake runs.",
+    ]
+    for bench, suffix in suffixes.items():
+        if suffix:
+            lines.append(f"The {bench} bench runs every crossing with the settings of its row, in run folders "
+                         f"ending in `{suffix}`.")
+    lines += [
         "",
         "| Crossing | Process | Supply, V | Temperature, C | Resistors and capacitors |",
         "|---|---|---|---|---|",
@@ -124,39 +231,31 @@ def table(folder, run="make crossings", corners=CORNERS, config=CONFIG):
     lines += [corner_line(name, settings) for name in corners]
     lines += [
         "",
-        "A cell reads 'no value' where the run failed or did not print the figure; its log is in the run folder.",
+        "A cell reads 'no value' where the run failed or did not print the figure, and 'garbled' where the "
+        "figure printed was not a number; its log is in the run folder.",
         "",
     ]
-    runs = {bench: {corner: read_run(folder, bench, corner) for corner in corners} for bench in FIGURES}
+    runs = {bench: {corner: read_run(folder, bench, corner, suffixes[bench]) for corner in corners}
+            for bench in FIGURES}
     lines += ["| Bench | Figure | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
     for bench, (_, names) in FIGURES.items():
         for name in names:
-            cells = []
-            for corner in corners:
-                found = runs[bench][corner]
-                cells.append("no value" if found is None or name not in found else f"{found[name]:.4g}")
-            lines.append(f"| {bench} | {name} | " + " | ".join(cells) + " |")
+            lines.append(f"| {bench} | {name} | "
+                         + " | ".join(cell(runs[bench][corner], name) for corner in corners) + " |")
 
-    kp = {corner: run["kp_mhz_per_v"] for corner, run in runs["osc"].items() if run and "kp_mhz_per_v" in run}
-    ip = {corner: run["p_up_ua_090"] for corner, run in runs["cp_match"].items() if run and "p_up_ua_090" in run}
     lines.append("")
-    try:
-        spread, high, low = gain_spread(kp, ip)
-        lines.append(f"Kp times the proportional pump current spreads by {spread:.3f} over the crossings "
-                     f"({high} highest, {low} lowest).")
-    except CrossingsError as error:
-        lines.append(f"The spread of Kp times the pump current could not be given: {error}.")
-
+    lines += spread_lines(runs["bandwidth"])
     lines += exit_lines(folder)
 
-    sim_log = folder / "osc.log"
-    if sim_log.is_file():
+    for bench in VERDICT_BENCHES:
+        sim_log = folder / f"{bench}.log"
+        if not sim_log.is_file():
+            lines += ["", f"The {bench} run's log is missing, so its rows are not shown."]
+            continue
         verdicts = row_verdicts(sim_log.read_text(errors="replace"))
         if verdicts:
-            lines += ["", "The oscillator rows as signoff judged them in the osc runs:", ""]
+            lines += ["", f"The rows as signoff judged them in the {bench} runs:", ""]
             lines += [f"- {name}: {text}" for name, texts in verdicts.items() for text in texts]
-    else:
-        lines += ["", "The osc run's log is missing, so the oscillator rows are not shown."]
     return "\n".join(lines) + "\n"
 
 

@@ -82,7 +82,7 @@ XMPR  vint  preset  vmid vss sky130_fd_pr__nfet_01v8 w=10  l=0.15 ad=2.9 as=2.9 
 
 * Ci = 16.2 pF as nine 1.8 pF units, sized for the standby droop. The well
 * diodes of the integral varactor leak about 0.4 nA into vint at 125 C, and
-* six units let vint fall by 2.0 mV in 50 us at ff; nine keep it near 1.4 mV.
+* six units let vint fall by 1.99 mV in 50 us at ff and 125 C, nine by 1.36 mV.
 * The zero falls with Ci: with tt's chord gains (Kp 106 MHz/V, Ki 109 MHz/V)
 * it sits near 0.48 MHz, against 0.71 MHz with six units. The kit's mult does
 * not multiply a MIM capacitor, so the units are repeated.

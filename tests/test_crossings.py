@@ -2,9 +2,16 @@
 # test_crossings.py : crossings table from bench logs
 # ------------------------------------------------------------------------------
 
+import math
+from pathlib import Path
+
 import pytest
 
 import crossings
+
+CASES = Path(__file__).resolve().parent / "cases"
+BANDWIDTH = (CASES / "crossings_bandwidth.log").read_text()
+RELOCK = (CASES / "crossings_relock.log").read_text()
 
 
 def write_log(root, bench, corner, text):
@@ -14,40 +21,150 @@ def write_log(root, bench, corner, text):
     path.write_text(text)
 
 
+def bandwidth_log(ip_r_v, kp, kp_fast=None):
+    """The case log with Ip * R and Kp replaced, and the fast gain added if given."""
+    text = BANDWIDTH.replace("ip_r_v = 7.5000", f"ip_r_v = {ip_r_v}").replace("kp_mhz_per_v = 100.00",
+                                                                             f"kp_mhz_per_v = {kp}")
+    return text + ("" if kp_fast is None else f"kp_fast_mhz_per_v = {kp_fast}\n")
+
+
+def bandwidth_run(ip_r_v, kp, kp_fast=None):
+    return crossings.wanted_figures(bandwidth_log(ip_r_v, kp, kp_fast), crossings.FIGURES["bandwidth"][1])
+
+
+# ------------------------------------------------------------------------------
+# Log reading
+# ------------------------------------------------------------------------------
+
 def test_figures_reads_numbers_and_skips_the_rest():
     found = crossings.figures("kp_mhz_per_v = 99.5\n# ngspice osc_00_0: ok in 8 s\nvref = 9.04e-01\n"
                               "label = text\nbad = nan\nkp_mhz_per_v = 101.0\n")
     assert found == {"kp_mhz_per_v": 101.0, "vref": 0.904}
 
 
+def test_wanted_figures_of_the_case_logs():
+    found = crossings.wanted_figures(BANDWIDTH, crossings.FIGURES["bandwidth"][1])
+    assert found["ip_r_v"] == 7.5
+    assert found["phase_margin_vint_v"] == 0.5
+    assert "band_code" not in found and "cpu_s" not in found
+    found = crossings.wanted_figures(RELOCK, crossings.FIGURES["relock"][1])
+    assert found == {"droop_mv": 1.4, "first_error_early_bound_ps": -250.0, "first_error_late_bound_ps": 280.0,
+                     "vp_swing_v": 0.3, "model_vp_swing_v": 0.35, "error_ps": 1.25}
+
+
+def test_wanted_figures_keep_a_garbled_value_as_nan():
+    found = crossings.wanted_figures("ip_r_v = 7.9V\nkp_mhz_per_v = nan\nlabel = text\n", ["ip_r_v", "kp_mhz_per_v"])
+    assert math.isnan(found["ip_r_v"]) and math.isnan(found["kp_mhz_per_v"])
+    assert set(found) == {"ip_r_v", "kp_mhz_per_v"}
+
+
+# ------------------------------------------------------------------------------
+# Loop gain spread
+# ------------------------------------------------------------------------------
+
+def test_gain_spread_of_known_products():
+    runs = {"tt": bandwidth_run(7.5, 100.0), "ss_cold": bandwidth_run(7.0, 80.0),
+            "ff_rc_high": bandwidth_run(8.0, 120.0)}
+    spread, high, low, kp_name, missing = crossings.gain_spread(runs)
+    assert spread == pytest.approx(8.0 * 120.0 / (7.0 * 80.0))
+    assert (high, low, kp_name, missing) == ("ff_rc_high", "ss_cold", "kp_mhz_per_v", [])
+
+
 def test_gain_spread_in_either_order():
-    kp = {"tt": 100.0, "ss_cold": 80.0, "ff_hot_low": 110.0}
-    ip = {"tt": 500.0, "ss_cold": 400.0, "ff_hot_low": -520.0}
-    spread, high, low = crossings.gain_spread(kp, ip)
-    assert spread == pytest.approx(110 * 520 / (80 * 400))
-    assert (high, low) == ("ff_hot_low", "ss_cold")
-    reverse = dict(reversed(list(kp.items())))
-    assert crossings.gain_spread(reverse, ip) == (spread, high, low)
+    first = {"tt": bandwidth_run(7.5, 100.0), "ss_cold": bandwidth_run(7.0, 80.0),
+             "ff_hot_low": bandwidth_run(8.0, 110.0)}
+    reverse = dict(reversed(list(first.items())))
+    assert crossings.gain_spread(reverse) == crossings.gain_spread(first)
+    assert crossings.gain_spread(first)[1:3] == ("ff_hot_low", "ss_cold")
+    swapped = {"tt": first["tt"], "ss_cold": first["ff_hot_low"], "ff_hot_low": first["ss_cold"]}
+    spread, high, low, _, _ = crossings.gain_spread(swapped)
+    assert spread == pytest.approx(8.0 * 110.0 / (7.0 * 80.0))
+    assert (high, low) == ("ss_cold", "ff_hot_low")
 
 
-def test_gain_spread_needs_two_corners():
+def test_gain_spread_takes_r_into_account():
+    # equal Kp, so the spread is that of Ip * R alone, not of Ip
+    runs = {"tt": bandwidth_run(7.5, 100.0), "ss_rc_low": bandwidth_run(6.0, 100.0)}
+    assert crossings.gain_spread(runs)[0] == pytest.approx(1.25)
+
+
+def test_gain_spread_takes_the_fast_gain_only_where_every_crossing_has_it():
+    runs = {"tt": bandwidth_run(7.5, 100.0, 60.0), "ss_cold": bandwidth_run(7.5, 80.0, 60.0)}
+    spread, _, _, kp_name, _ = crossings.gain_spread(runs)
+    assert (spread, kp_name) == (pytest.approx(1.0), "kp_fast_mhz_per_v")
+    runs["ff_rc_high"] = bandwidth_run(7.5, 120.0)
+    spread, _, _, kp_name, _ = crossings.gain_spread(runs)
+    assert (spread, kp_name) == (pytest.approx(1.5), "kp_mhz_per_v")
+
+
+def test_gain_spread_names_a_missing_crossing():
+    runs = {"tt": bandwidth_run(7.5, 100.0), "ss_cold": None, "ff_rc_high": bandwidth_run(8.0, 120.0),
+            "ss_rc_low": {"kp_mhz_per_v": 90.0}}
+    spread, high, low, _, missing = crossings.gain_spread(runs)
+    assert spread == pytest.approx(8.0 * 120.0 / (7.5 * 100.0))
+    assert (high, low, missing) == ("ff_rc_high", "tt", ["ss_cold", "ss_rc_low"])
+    lines = crossings.spread_lines(runs)
+    assert "no value at ss_cold, ss_rc_low, so the spread covers 2 of the 4 crossings" in lines[1]
+
+
+@pytest.mark.parametrize("ip_r_v, kp", [("7.5V", 100.0), (7.5, "nan"), (-7.5, 100.0), (0.0, 100.0)])
+def test_gain_spread_refuses_a_garbled_value(ip_r_v, kp):
+    runs = {"tt": bandwidth_run(7.5, 100.0), "ss_cold": bandwidth_run(ip_r_v, kp)}
     with pytest.raises(crossings.CrossingsError):
-        crossings.gain_spread({"tt": 100.0}, {"tt": 500.0, "ss_cold": 400.0})
+        crossings.gain_spread(runs)
+
+
+def test_gain_spread_needs_two_crossings():
     with pytest.raises(crossings.CrossingsError):
-        crossings.gain_spread({}, {})
+        crossings.gain_spread({"tt": bandwidth_run(7.5, 100.0), "ss_cold": None})
+    with pytest.raises(crossings.CrossingsError):
+        crossings.gain_spread({})
 
 
-def test_table_marks_a_missing_run(tmp_path):
+# ------------------------------------------------------------------------------
+# Table
+# ------------------------------------------------------------------------------
+
+def test_relock_runs_in_the_folders_of_its_row():
+    assert crossings.bench_suffix("relock") == "_temp_125"
+    assert crossings.bench_suffix("bandwidth") == ""
+
+
+def test_bench_suffix_refuses_several_values(tmp_path):
+    config = tmp_path / "sweep.toml"
+    config.write_text('[[spec]]\nname = "hold"\nfigure = "relock.error_ps"\nat = { temp = [-40, 125] }\n')
+    with pytest.raises(crossings.CrossingsError):
+        crossings.bench_suffix("relock", config)
+
+
+def test_table_marks_missing_and_garbled_runs(tmp_path):
     write_log(tmp_path, "osc", "tt", "kp_mhz_per_v = 100\nf_low_ghz = 3.46\n")
-    write_log(tmp_path, "cp_match", "tt", "p_up_ua_090 = 500\n")
     write_log(tmp_path, "osc", "ss_cold", "kp_mhz_per_v = 80\n")
-    write_log(tmp_path, "cp_match", "ss_cold", "p_up_ua_090 = 400\n")
+    write_log(tmp_path, "bandwidth", "tt", bandwidth_log(7.5, 100.0))
+    write_log(tmp_path, "bandwidth", "ff_rc_high", bandwidth_log(8.0, 120.0))
+    write_log(tmp_path, "bandwidth", "ss_cold", bandwidth_log(7.0, "80.0x"))
+    write_log(tmp_path, "relock", "ff_hot_low_temp_125", RELOCK)
     (tmp_path / "osc.log").write_text("row osc_low_edge, met on the schematic: 3.46 GHz (at most 3.9) at tt\n")
     text = crossings.table(tmp_path)
     assert "| osc | kp_mhz_per_v | 100 | 80 | no value | no value | no value | no value |" in text
     assert "| osc | f_low_ghz | 3.46 | no value |" in text
-    assert "spreads by 1.562 over the crossings (tt highest, ss_cold lowest)" in text
+    assert "| bandwidth | kp_mhz_per_v | 100 | garbled | no value | no value | no value | 120 |" in text
+    assert "| bandwidth | ip_r_v | 7.5 | 7 | no value |" in text
+    assert "| relock | droop_mv | no value | no value | no value | 1.4 | no value | no value |" in text
+    assert "| relock | first_error_early_bound_ps | no value | no value | no value | -250 |" in text
+    assert "The spread of Ip * R * Kp could not be given: kp_mhz_per_v at ss_cold is not a positive number." in text
     assert "- osc_low_edge: met on the schematic" in text
+    assert "The relock run's log is missing" in text
+
+
+def test_table_gives_the_spread_with_its_gain(tmp_path):
+    write_log(tmp_path, "bandwidth", "ss_cold", bandwidth_log(7.0, 80.0))
+    write_log(tmp_path, "bandwidth", "ff_rc_high", bandwidth_log(8.0, 120.0))
+    text = crossings.table(tmp_path)
+    assert ("Ip * R * Kp spreads by 1.714 over the crossings (ff_rc_high highest, ss_cold lowest), "
+            "with Ip * R (`ip_r_v`)") in text
+    assert "Kp its settled gain (`kp_mhz_per_v`)" in text
+    assert "gave no value at tt, ss_cold_rc_high, ff_hot_low, ss_rc_low, so the spread covers 2 of the 6" in text
 
 
 def test_table_of_a_missing_folder_fails(tmp_path):
