@@ -7,7 +7,7 @@ CONFIG  := signoff/ticfold.toml
 OSDI    := build/osdi/osc_behav.osdi
 BENCHES := osc model loop spe relock logic
 
-.PHONY: all osdi synth test signoff plots tables crossings drift osc_grid cputable clean $(BENCHES)
+.PHONY: all osdi synth test signoff plots tables crossings drift osc_grid cycles cputable clean $(BENCHES)
 
 all: osdi synth
 
@@ -85,6 +85,19 @@ drift: all
 	    > $(RUNS)/drift/drift_osc.log 2>&1; echo "drift_osc exit $$?" >> $(RUNS)/drift/exits
 	$(PYTHON) benches/drift.py $(RUNS)/drift --out doc/drift.md \
 	    --run "make drift on commit $$(git rev-parse --short HEAD)"
+
+# twenty transistor cycles from a 30 ps start against the model, one corner at a time
+CYCLES_CORNERS := ss,ff,ss_cold
+CYCLES_WORKERS ?= 2
+CYCLES_RUN     ?= $(RUNS)/cycles
+
+cycles: all
+	mkdir -p $(CYCLES_RUN)
+	rm -f $(CYCLES_RUN)/exits
+	PLLBENCH_WORKERS=$(CYCLES_WORKERS) signoff sim benches/top_runs.toml cycles --corner $(CYCLES_CORNERS) -j 1 \
+	    --out $(CYCLES_RUN)/cycles > $(CYCLES_RUN)/cycles.log 2>&1; echo "cycles exit $$?" >> $(CYCLES_RUN)/exits
+	$(PYTHON) benches/cycles.py $(CYCLES_RUN) --out doc/cycles.md \
+	    --run "make cycles on commit $$(git rev-parse --short HEAD)"
 
 # CPU seconds by bench and corner of the last `make signoff` or CI run
 CPU_RUN ?= build/signoff/ticfold

@@ -207,6 +207,18 @@ def model_steps(p, cycles, tuning):
     return phase, frequency
 
 
+# The transistor cycles run twenty cycles at tt, where the model's small-start
+# row is taken, and the ten that the count and sign need elsewhere, because a
+# twenty-cycle pair costs about 1300 CPU-s more than a ten-cycle pair.
+SMALL_START_CORNERS = ("tt",)
+
+
+def print_small_start(p, tuning, transistor):
+    compared = tencycles.small_start(p, transistor, tuning)
+    for line in tencycles.small_start_lines(compared):
+        print(line)
+
+
 def run_loop(corner, folder):
     found = loopmodel.measured(corner, folder)
     p, code, vint = found["parameters"], found["code"], found["vint"]
@@ -215,7 +227,9 @@ def run_loop(corner, folder):
     setup = lock_setup(corner, folder, code, found["surface"], vint, found["found"])
     print(f"rail_current_ma = {setup.rail_current * 1e3:.3f}")
 
-    ten = tencycles.Runs(corner, folder / "ten", code, vint)
+    small = corner.name in SMALL_START_CORNERS
+    cycles = tencycles.SMALL_START_CYCLES if small else tencycles.TEN_CYCLES
+    ten = tencycles.Runs(corner, folder / "ten", code, vint, cycles)
     (data, errors, mean, spread, cycles), (phase, frequency), transistor = loop_runs(corner, folder, setup, ten)
 
     # settling
@@ -244,21 +258,53 @@ def run_loop(corner, folder):
         print(f"{name}_step_peak_error_ps = {peak * 1e12:.1f}")
         print(f"{name}_step_error_pct = {model.agreement_pct(predicted, response):.2f}")
 
-    # ten transistor cycles, started in lock
+    # transistor cycles, started in lock
     for line in tencycles.report(transistor):
         print(line)
+    if small:
+        print_small_start(p, tuning, transistor)
+    tencycles.check_start(tencycles.worst_start(transistor))
+
+
+# ------------------------------------------------------------------------------
+# Small-start cycles alone
+# ------------------------------------------------------------------------------
+
+def cycle_runs(ten):
+    """Probes, the tuned start and the closed runs of the transistor cycles, two at a time."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        points = ten.first_points()
+        probes = [pool.submit(ten.probe, vint, False, number) for number, vint in enumerate(points)]
+        ten.tune([(vint, probe.result()[0]) for vint, probe in zip(points, probes)])
+        closed = {name: pool.submit(ten.closed, name) for name in ten.cases()}
+        return ten.figures({name: run.result() for name, run in closed.items()})
+
+
+def run_cycles(corner, folder):
+    """The loop bench's small-start comparison at any corner, for `make cycles`."""
+    found = loopmodel.measured(corner, folder)
+    p, code, vint = found["parameters"], found["code"], found["vint"]
+    print_constants(found)
+    tuning = loopmodel.tuning_at(found["surface"], vint)
+    ten = tencycles.Runs(corner, folder / "ten", code, vint, tencycles.SMALL_START_CYCLES)
+    transistor = cycle_runs(ten)
+    for line in tencycles.report(transistor):
+        print(line)
+    print_small_start(p, tuning, transistor)
     tencycles.check_start(tencycles.worst_start(transistor))
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("stage", choices=("model", "loop"))
+    parser.add_argument("stage", choices=("model", "loop", "cycles"))
     arguments = parser.parse_args()
     corner = spice.Corner()
     if arguments.stage == "model":
         run_model(corner, corner.folder / "model")
-    else:
+    elif arguments.stage == "loop":
         run_loop(corner, corner.folder / "loop")
+    else:
+        run_cycles(corner, corner.folder / "cycles")
     spice.print_cpu()
 
 

@@ -231,7 +231,8 @@ def test_tune_takes_the_deck_slope(monkeypatch):
     assert runs.vint == pytest.approx(0.85 + 6.7 / 135, abs=1e-9)
     assert abs(runs.probes[-1][1]) < 1.0
     assert runs.natural == pytest.approx(250 * PS)
-    assert runs.cases() == pytest.approx({"late": 150 * PS, "early": 350 * PS})
+    # the late run's reference edge falls 30 ps before the natural feedback edge, the early run's 30 ps after it
+    assert runs.cases() == pytest.approx({"late": 220 * PS, "early": 280 * PS})
     # a fast start lowers vint
     runs, _ = tuned(monkeypatch, 10.1e6, 135e6, vint=0.85)
     assert runs.vint == pytest.approx(0.85 - 10.1 / 135, abs=1e-9)
@@ -284,3 +285,154 @@ def test_the_top_deck_takes_the_sparse_solver(tmp_path):
     assert ".option klu" not in lines
     assert any(line.startswith(".option") and "itl4=200" in line for line in lines)
     assert lines.index("rusage tranpoints traniter trantime") == lines.index("run") + 1
+
+
+# ------------------------------------------------------------------------------
+# Small start against the model
+# ------------------------------------------------------------------------------
+
+START = tencycles.START_ERROR
+# the loop's own response, and a drift that both runs share
+RESPONSE = START * np.array([1.0, 0.9, 0.76, 0.62, 0.48, 0.35, 0.24, 0.14, 0.06, -0.02,
+                             -0.08, -0.12, -0.16, -0.19, -0.21, -0.22, -0.23, -0.23, -0.22, -0.21])
+DRIFT = -14.4e-12 * (1 - np.exp(-np.arange(RESPONSE.size) / 6))
+
+
+def test_half_difference_removes_the_shared_drift():
+    late, early = DRIFT + RESPONSE, DRIFT - RESPONSE
+    assert tencycles.half_difference(late, early) == pytest.approx(RESPONSE, abs=1e-18)
+
+
+def test_half_difference_of_swapped_or_misplaced_runs_fails():
+    late, early = DRIFT + RESPONSE, DRIFT - RESPONSE
+    with pytest.raises(MeasureError):
+        tencycles.half_difference(early, late)
+    # a start twice the one set
+    with pytest.raises(MeasureError):
+        tencycles.half_difference(DRIFT + 2 * RESPONSE, DRIFT - 2 * RESPONSE)
+    # a start 2 ps off passes, 4 ps off does not
+    assert tencycles.half_difference(late + 2e-12, early - 2e-12)[0] == pytest.approx(START + 2e-12)
+    with pytest.raises(MeasureError):
+        tencycles.half_difference(late + 4e-12, early - 4e-12)
+
+
+def test_half_difference_with_a_missing_or_broken_cycle_fails():
+    late, early = DRIFT + RESPONSE, DRIFT - RESPONSE
+    with pytest.raises(MeasureError):
+        tencycles.half_difference(late[:-1], early)
+    with pytest.raises(MeasureError):
+        tencycles.half_difference(late, early[:-1])
+    broken = late.copy()
+    broken[7] = math.nan
+    with pytest.raises(MeasureError):
+        tencycles.half_difference(broken, early)
+    with pytest.raises(MeasureError):
+        tencycles.half_difference(late[:1], early[:1])
+    with pytest.raises(MeasureError):
+        tencycles.half_difference(None, early)
+
+
+def test_largest_difference_in_percent_of_the_start():
+    # 3.6 ps off at cycle 17 of a 30 ps start
+    predicted = RESPONSE.copy()
+    predicted[17] += 3.6e-12
+    pct, worst = tencycles.start_error_pct(predicted, RESPONSE)
+    assert pct == pytest.approx(12.0, rel=1e-9)
+    assert worst == 17
+
+
+def test_largest_difference_in_either_order_and_sign():
+    # 1.5 ps at cycle 3 and -2.4 ps at cycle 15, then the same sizes the other way round
+    for first, second, worst, pct in ((1.5e-12, -2.4e-12, 15, 8.0), (-2.4e-12, 1.5e-12, 3, 8.0)):
+        predicted = RESPONSE.copy()
+        predicted[3] += first
+        predicted[15] += second
+        assert tencycles.start_error_pct(predicted, RESPONSE) == (pytest.approx(pct, rel=1e-9), worst)
+        assert tencycles.start_error_pct(RESPONSE, predicted)[1] == worst
+
+
+def test_largest_difference_needs_every_cycle():
+    with pytest.raises(MeasureError):
+        tencycles.start_error_pct(RESPONSE[:-1], RESPONSE)
+    with pytest.raises(MeasureError):
+        tencycles.start_error_pct(RESPONSE, RESPONSE[:-1])
+    broken = RESPONSE.copy()
+    broken[12] = math.inf
+    with pytest.raises(MeasureError):
+        tencycles.start_error_pct(RESPONSE, broken)
+    with pytest.raises(MeasureError):
+        tencycles.start_error_pct(RESPONSE, np.zeros_like(RESPONSE))
+
+
+def fast_loop():
+    """A proportional loop whose filter settles within a fraction of a cycle, so each
+    comparison takes the error down by Kp Ip R / f0 (0.2 here)."""
+    import model
+    return model.Parameters(kp_hz_per_v=100e6, ki_hz_per_v=0.0, ip_a=500e-6, ii_a=375e-6, r_ohm=16e3,
+                            cp_f=0.005e-12, ci_f=11e-12, reset_s=150e-12, loop_delay_s=0.5e-9)
+
+
+def test_model_half_difference_known_answer():
+    found = tencycles.model_half_difference(fast_loop(), START, 8)
+    assert found == pytest.approx(START * 0.8 ** np.arange(8), rel=1e-3)
+
+
+def test_model_half_difference_of_the_tt_constants_undershoots():
+    import model
+    p = model.Parameters(kp_hz_per_v=106e6, ki_hz_per_v=100e6, ip_a=611e-6, ii_a=375e-6, r_ohm=12.8e3,
+                         cp_f=0.6e-12, ci_f=11.3e-12, reset_s=150e-12, loop_delay_s=0.5e-9)
+    found = tencycles.model_half_difference(p, START, tencycles.SMALL_START_CYCLES)
+    assert found.size == tencycles.SMALL_START_CYCLES
+    assert found[0] == pytest.approx(START, abs=1e-18)
+    assert np.min(found) == pytest.approx(-3.2e-12, abs=0.1e-12)
+    # the half difference cancels the pulse width's second-order term, so the response scales with the start
+    assert tencycles.model_half_difference(p, 2 * START, 20) == pytest.approx(2 * found, rel=1e-6, abs=1e-16)
+    for start in (0.0, -START, math.nan):
+        with pytest.raises(MeasureError):
+            tencycles.model_half_difference(p, start, 20)
+
+
+def test_small_start_compares_from_the_transistors_own_start():
+    p = fast_loop()
+    measured = START * 0.8 ** np.arange(20) + 0.5e-12
+    late, early = DRIFT + measured, DRIFT - measured
+    compared = tencycles.small_start(p, {"late": {"errors": late}, "early": {"errors": early}})
+    assert compared["predicted"][0] == pytest.approx(measured[0], abs=1e-18)
+    # the model decays from 30.5 ps, the transistors stay 0.5 ps above a decay from 30 ps
+    assert compared["worst"] == 19
+    assert compared["pct"] == pytest.approx(0.5 * (1 - 0.8 ** 19) / 30.5 * 100, rel=1e-2)
+    found = figures(tencycles.small_start_lines(compared))
+    assert found["small_start_ps"] == pytest.approx(30.5)
+    assert found["small_start_cycles"] == 20
+    assert found["small_start_error_pct"] == pytest.approx(compared["pct"], abs=0.01)
+    notes = [line for line in tencycles.small_start_lines(compared) if line.startswith("small start cycle ")]
+    assert len(notes) == 20
+    assert notes[0] == "small start cycle 0: half difference +30.50 ps, model +30.50 ps"
+
+
+def test_runs_of_twenty_cycles_stop_after_their_last_count(monkeypatch):
+    monkeypatch.setattr(tencycles, "clkbuf_file", lambda folder, root: Path(folder) / "clkbuf_16.spice")
+    monkeypatch.setenv("PDK_ROOT", "nokit")
+    period = closedloop.PERIOD
+    ten = tencycles.Runs(None, "ten", 12, 0.85)
+    twenty = tencycles.Runs(None, "ten", 12, 0.85, tencycles.SMALL_START_CYCLES)
+    assert ten.stop == pytest.approx(ten.release + 11 * period + tencycles.CLOSED_TAIL)
+    assert twenty.stop == pytest.approx(twenty.release + 21 * period + tencycles.CLOSED_TAIL)
+    # the edges reach past the stop, so the last count's closing fb edge has its reference
+    assert max(twenty.edges(0.0)) > twenty.stop
+    assert len(twenty.edges(0.0)) == len(ten.edges(0.0)) + 10
+    with pytest.raises(MeasureError):
+        tencycles.Runs(None, "ten", 12, 0.85, tencycles.TEN_CYCLES - 1)
+
+
+def test_twenty_counts_need_the_twenty_first_feedback_edge():
+    fb = 18e-9 + np.arange(21) * closedloop.PERIOD
+    counts = [32] * 20
+    counts[16] = 31
+    oscillator_edges = np.concatenate([first + np.arange(count) * (closedloop.PERIOD / count)
+                                       for first, count in zip(fb[:-1], counts)])
+    assert tencycles.counted_ratio(oscillator_edges, fb, 20) == (31, counts)
+    # ten counts alone do not see the short one
+    assert tencycles.counted_ratio(oscillator_edges, fb, 10)[0] == 32
+    with pytest.raises(MeasureError):
+        tencycles.counted_ratio(oscillator_edges, fb[:20], 20)

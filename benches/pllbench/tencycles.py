@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+import model
+
 from . import measure, oscillator, spice
 from .closedloop import EDGE, FIRST_EDGE, PERIOD, RATIO, SOURCE_OHMS
 
@@ -30,8 +32,15 @@ ARM_OHMS = 1000
 # every corner.
 RELEASE_EDGE = 1
 TEN_CYCLES = 10
-START_ERROR = 100e-12
 PROBE_TAIL = 1e-9
+
+# A 100 ps start was not small-signal: the first vp steps of the late and
+# early runs differed by 38 % at tt. The runs start 30 ps late and 30 ps
+# early. Where the loop is compared with the model, they run twenty cycles,
+# past the undershoot near cycle 17 that the oscillator's slow tuning
+# response makes.
+START_ERROR = 30e-12
+SMALL_START_CYCLES = 20
 
 # The oscillator in pll_top runs several MHz from the loaded oscillator of
 # the fit (6.7 MHz at tt, 10.1 MHz at ff), so vint is corrected on this deck
@@ -46,9 +55,10 @@ START_AIM = 1e6
 CORRECTIONS = 2
 SLOPE_STEP = 0.04
 
-# The closed runs stop 1 ns after the eleventh reference period. The
-# eleventh fb edge, which ends the tenth count, came at most 351 ps after
-# that period at any corner, and no figure reads past it.
+# The closed runs stop 1 ns after the reference period that follows the last
+# comparison. The fb edge that ends the last count came at most 351 ps after
+# that period at any corner in the runs of ten cycles, and no figure reads
+# past it.
 CLOSED_TAIL = 1e-9
 
 # The first comparison of a 100 ps start error moves vp by about 90 mV and
@@ -286,18 +296,21 @@ def check_start(error, limit=START_LIMIT):
 class Runs:
     """The ten-cycle runs of one corner, in the order that the loop bench schedules them."""
 
-    def __init__(self, corner, folder, code, vint):
+    def __init__(self, corner, folder, code, vint, cycles=TEN_CYCLES):
+        if cycles < TEN_CYCLES:
+            raise measure.MeasureError(f"{cycles} cycles are fewer than the {TEN_CYCLES} that the count needs")
         self.corner, self.folder, self.code = corner, Path(folder), code
         self.fit_vint = float(vint)
+        self.cycles = cycles
         self.release = FIRST_EDGE + RELEASE_EDGE * PERIOD
-        self.stop = self.release + (TEN_CYCLES + 1) * PERIOD + CLOSED_TAIL
+        self.stop = self.release + (cycles + 1) * PERIOD + CLOSED_TAIL
         self.clkbuf = clkbuf_file(self.folder, os.environ["PDK_ROOT"])
         self.vint = self.natural = None
         self.probes = []
 
     def edges(self, shift):
         before = [FIRST_EDGE + index * PERIOD for index in range(RELEASE_EDGE + 1)]
-        return before + [self.release + shift + index * PERIOD for index in range(1, TEN_CYCLES + 3)]
+        return before + [self.release + shift + index * PERIOD for index in range(1, self.cycles + 3)]
 
     def first_points(self):
         """The fit's vint and a second point SLOPE_STEP toward vmid, for the deck's own slope."""
@@ -339,7 +352,7 @@ class Runs:
         return {"late": self.natural - START_ERROR, "early": self.natural + START_ERROR}
 
     def closed(self, name):
-        """One closed run of ten cycles, late or early, at the tuned vint."""
+        """One closed run, late or early, at the tuned vint."""
         if self.vint is None:
             raise measure.MeasureError("the closed runs need a tuned vint")
         shift = self.cases()[name]
@@ -351,21 +364,105 @@ class Runs:
         """The report's dictionary from the late and early runs."""
         found = {"natural": self.natural, "vint": self.vint, "probes": list(self.probes)}
         for name, data in closed.items():
-            found[name] = case_figures(data, self.corner.vdd, self.release)
+            found[name] = case_figures(data, self.corner.vdd, self.release, self.cycles)
         return found
 
 
-def case_figures(data, vdd, release):
+def case_figures(data, vdd, release, cycles=TEN_CYCLES):
+    """Comparisons, correction, counts and power of one closed run; the power over its first ten cycles."""
     ref = reference_edges(data, vdd, release)
     fb = feedback_edges(data, release)
-    errors = comparisons(ref, fb, TEN_CYCLES)
+    errors = comparisons(ref, fb, cycles)
     sign, steps = correction(data["time"], data["v(vp)"], data["v(vint)"], ref[0], ref[0] + errors[0])
     oscillator_edges = measure.crossings(data["time"], data["dd"], 0.0, "rise")
-    ratio, counts = counted_ratio(oscillator_edges, fb)
+    ratio, counts = counted_ratio(oscillator_edges, fb, cycles)
     window = (data["time"] >= ref[0]) & (data["time"] <= ref[TEN_CYCLES - 1])
     power = -average(data["time"][window], data["i(vdd)"][window]) * vdd
     return {"errors": errors, "sign": sign, "steps": steps, "start": start_error(data, release),
             "ratio": ratio, "counts": counts, "power": power, "data": data}
+
+
+# ==============================================================================
+# Small start against the model
+# ==============================================================================
+
+# The late and early runs drift together while the oscillator's bias nodes
+# settle after its start, so half their difference is the loop's own
+# response. Its first value must lie within START_TOLERANCE of the set start,
+# otherwise the runs were swapped or their reference was misplaced.
+START_TOLERANCE = 0.1
+
+
+def _errors(values, name):
+    try:
+        values = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise measure.MeasureError(f"the {name} errors hold a value that is not a number") from None
+    if values.ndim != 1 or values.size < 2:
+        raise measure.MeasureError(f"the {name} errors need two cycles or more")
+    if not np.all(np.isfinite(values)):
+        raise measure.MeasureError(f"the {name} errors hold a value that is not a number")
+    return values
+
+
+def half_difference(late, early, start=START_ERROR, tolerance=START_TOLERANCE):
+    """Half of late less early, cycle by cycle, starting near +start."""
+    late, early = _errors(late, "late"), _errors(early, "early")
+    if late.size != early.size:
+        raise measure.MeasureError(f"the late run holds {late.size} cycles and the early run {early.size}")
+    found = (late - early) / 2
+    if abs(found[0] - start) > tolerance * start:
+        raise measure.MeasureError(f"the runs start {found[0] * 1e12:+.2f} ps apart by half, "
+                                   f"not {start * 1e12:.1f} ps")
+    return found
+
+
+def model_half_difference(p, start, count, tuning=None):
+    """The model's half difference of the late and early runs from the same start, in lock."""
+    if not (math.isfinite(start) and start > 0):
+        raise measure.MeasureError(f"a start of {start!r} s gives no late and early run")
+    ref = np.arange(count) * p.period_s
+    late = model.simulate(p, ref, first_fb_s=start, tuning=tuning).errors_s
+    early = model.simulate(p, ref, first_fb_s=-start, tuning=tuning).errors_s
+    return (late - early) / 2
+
+
+def start_error_pct(predicted, measured):
+    """Largest |predicted - measured| in percent of the measured start, and the cycle where it lies."""
+    predicted, measured = _errors(predicted, "model"), _errors(measured, "transistor")
+    if predicted.size != measured.size:
+        raise measure.MeasureError(f"the model holds {predicted.size} cycles and the transistors {measured.size}")
+    if measured[0] == 0:
+        raise measure.MeasureError("the transistor runs start with no error")
+    difference = np.abs(predicted - measured)
+    worst = int(np.argmax(difference))
+    return float(difference[worst] / abs(measured[0]) * 100), worst
+
+
+def small_start(p, found, tuning=None):
+    """The transistors' half difference, the model's from the same start, and their largest difference."""
+    measured = half_difference(found["late"]["errors"], found["early"]["errors"])
+    predicted = model_half_difference(p, float(measured[0]), measured.size, tuning)
+    pct, worst = start_error_pct(predicted, measured)
+    return {"measured": measured, "predicted": predicted, "pct": pct, "worst": worst}
+
+
+def small_start_lines(compared):
+    """Each cycle of the comparison as a note, then its figures."""
+    measured, predicted = compared["measured"], compared["predicted"]
+    lines = [f"small start cycle {index}: half difference {value * 1e12:+.2f} ps, model {model_value * 1e12:+.2f} ps"
+             for index, (value, model_value) in enumerate(zip(measured, predicted))]
+    lines += [
+        f"small_start_ps = {measured[0] * 1e12:.2f}",
+        f"small_start_cycles = {measured.size}",
+        f"small_start_undershoot_ps = {np.min(measured) * 1e12:.2f}",
+        f"small_start_undershoot_cycle = {int(np.argmin(measured))}",
+        f"small_start_model_undershoot_ps = {np.min(predicted) * 1e12:.2f}",
+        f"small_start_model_undershoot_cycle = {int(np.argmin(predicted))}",
+        f"small_start_worst_cycle = {compared['worst']}",
+        f"small_start_error_pct = {compared['pct']:.2f}",
+    ]
+    return lines
 
 
 # ==============================================================================
