@@ -6,14 +6,20 @@
 # Reads the cycles runs of `make cycles` and writes doc/cycles.md.
 
 import re
+import sys
 from pathlib import Path
 
-import crossings
-
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+import crossings  # noqa: E402
+from pllbench import tencycles  # noqa: E402
+
 CONFIG = ROOT / "benches" / "top_runs.toml"
 ORDER = ("tt", "ss", "ff", "ss_cold")
 LIMIT_PCT = 10
+CYCLES = tencycles.SMALL_START_CYCLES
+START_PS = round(tencycles.SMALL_START * 1e12)
 
 CYCLE = re.compile(r"^small start cycle (\d+): half difference (\S+) ps, model (\S+) ps\s*$")
 TOP_CPU = re.compile(r"^# ngspice top: ok in \d+ s, cpu ([0-9.]+) s")
@@ -103,14 +109,20 @@ def table(folder, run="make cycles"):
         "",
         "## 1. Method",
         "",
-        "The cycles bench runs `pll_top` on transistors from lock for twenty reference cycles, once with the",
-        "reference moved so that the first comparison is 30 ps late and once 30 ps early, after the same",
+        f"The cycles bench runs `pll_top` on transistors from lock for {CYCLES} reference cycles, once with the",
+        f"reference moved so that the first comparison is {START_PS} ps late and once {START_PS} ps early, after the same",
         "open-loop probes and start correction as the loop bench. Both runs drift together while the",
         "oscillator's bias nodes settle after its start, so half the difference of their errors is the loop's",
         "own response. The phase-domain model, with the loop constants and tuning surface of the bench's own",
         "block runs at that corner, is started from the same half difference and run cycle by cycle. The largest",
-        "difference over the twenty cycles is given in percent of the start. The loop bench holds the same",
-        f"figure at tt to at most {LIMIT_PCT} % (row `model_small_start`), and runs ten cycles at the other corners.",
+        f"difference over the {CYCLES} cycles is given in percent of the start. The loop bench holds the same",
+        f"figure at tt to at most {LIMIT_PCT} % (row `model_small_start`).",
+        "",
+        f"The count and the sign of the first correction below are those of these {START_PS} ps runs, read as the loop",
+        f"bench reads them (a correction counts where vp moves by {tencycles.VP_FLOOR * 1e3:.0f} mV and vint by "
+        f"{tencycles.VINT_FLOOR * 1e3:.0f} mV",
+        "the way that the error asks). The loop bench takes its sign from runs "
+        f"{tencycles.START_ERROR * 1e12:.0f} ps late and early at every corner.",
         "",
         "## 2. Corners",
         "",

@@ -156,8 +156,8 @@ class Slots:
                 self.condition.notify_all()
 
 
-# The ten transistor cycles are the longest chain, so their runs go first,
-# then the settling run, then the step runs that start from its lock.
+# The transistor cycles are the longest chain, so their runs go first, then
+# the settling run, then the step runs that start from its lock.
 TEN_FIRST, SETTLE_NEXT, STEPS_LAST = 0, 1, 2
 
 
@@ -168,7 +168,7 @@ def lock_setup(corner, folder, code, surface, vint, found):
 
 
 def loop_runs(corner, folder, setup, ten):
-    """Settling, both steps and the ten cycles, each task holding one ngspice process at a time."""
+    """Settling, both steps and the transistor cycles, each task holding one ngspice process at a time."""
     # as many slots as spice's own gate lets through, so that priority decides
     slots = Slots(spice.WORKERS)
 
@@ -176,7 +176,7 @@ def loop_runs(corner, folder, setup, ten):
         with slots.held(priority):
             return function(*arguments)
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=6) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=8) as pool:
         points = ten.first_points()
         probes = [pool.submit(held, TEN_FIRST, ten.probe, vint, False, number) for number, vint in enumerate(points)]
         settled = pool.submit(held, SETTLE_NEXT, closedloop.settle, corner, folder / "settle", setup)
@@ -207,14 +207,16 @@ def model_steps(p, cycles, tuning):
     return phase, frequency
 
 
-# The transistor cycles run twenty cycles at tt, where the model's small-start
-# row is taken, and the ten that the count and sign need elsewhere, because a
-# twenty-cycle pair costs about 1300 CPU-s more than a ten-cycle pair.
+# The model's small-start row is taken at tt, on twenty cycles from 30 ps, and
+# the sign there on 100 ps runs that stop after their first correction. The
+# other corners run the ten 100 ps cycles that count and sign need, because a
+# twenty-cycle run takes 1.8 times the timepoints of a ten-cycle one (39300
+# against 21700 at ss_cold).
 SMALL_START_CORNERS = ("tt",)
 
 
-def print_small_start(p, tuning, transistor):
-    compared = tencycles.small_start(p, transistor, tuning)
+def print_small_start(p, tuning, transistor, pair):
+    compared = tencycles.small_start(p, transistor, tuning, pair)
     for line in tencycles.small_start_lines(compared):
         print(line)
 
@@ -228,8 +230,8 @@ def run_loop(corner, folder):
     print(f"rail_current_ma = {setup.rail_current * 1e3:.3f}")
 
     small = corner.name in SMALL_START_CORNERS
-    cycles = tencycles.SMALL_START_CYCLES if small else tencycles.TEN_CYCLES
-    ten = tencycles.Runs(corner, folder / "ten", code, vint, cycles)
+    plan = tencycles.SIGN_AND_SMALL_START if small else tencycles.COUNT_AND_SIGN
+    ten = tencycles.Runs(corner, folder / "ten", code, vint, plan)
     (data, errors, mean, spread, cycles), (phase, frequency), transistor = loop_runs(corner, folder, setup, ten)
 
     # settling
@@ -262,7 +264,7 @@ def run_loop(corner, folder):
     for line in tencycles.report(transistor):
         print(line)
     if small:
-        print_small_start(p, tuning, transistor)
+        print_small_start(p, tuning, transistor, ("small_late", "small_early"))
     tencycles.check_start(tencycles.worst_start(transistor))
 
 
@@ -286,11 +288,11 @@ def run_cycles(corner, folder):
     p, code, vint = found["parameters"], found["code"], found["vint"]
     print_constants(found)
     tuning = loopmodel.tuning_at(found["surface"], vint)
-    ten = tencycles.Runs(corner, folder / "ten", code, vint, tencycles.SMALL_START_CYCLES)
+    ten = tencycles.Runs(corner, folder / "ten", code, vint, tencycles.SMALL_START_ALONE)
     transistor = cycle_runs(ten)
     for line in tencycles.report(transistor):
         print(line)
-    print_small_start(p, tuning, transistor)
+    print_small_start(p, tuning, transistor, ("late", "early"))
     tencycles.check_start(tencycles.worst_start(transistor))
 
 

@@ -115,9 +115,9 @@ def case(sign, start, ratio=32):
             "start": start, "ratio": ratio, "counts": [ratio] * 10, "power": 0.0267}
 
 
-def found_of(late, early, natural=250 * PS):
+def found_of(late, early, natural=250 * PS, plan=tencycles.COUNT_AND_SIGN, **others):
     return {"natural": natural, "vint": 0.7756, "probes": [(0.85, 6.7e6), (0.7756, 0.2e6)],
-            "late": late, "early": early}
+            "late": late, "early": early, "plan": plan, **others}
 
 
 def figures(lines):
@@ -192,7 +192,13 @@ def test_start_limit():
 
 def test_worst_start_in_both_orders():
     for late, early in ((-6.0e6, 2.0e6), (2.0e6, -6.0e6)):
-        assert tencycles.worst_start({"late": case(1, late), "early": case(1, early)}) == -6.0e6
+        assert tencycles.worst_start(found_of(case(1, late), case(1, early))) == -6.0e6
+    # a sign run's start counts as well
+    found = found_of(case(1, 1.0e6), case(1, 2.0e6), plan=tencycles.SIGN_AND_SMALL_START,
+                     small_late=case(1, -3.0e6), small_early=case(1, 0.5e6))
+    assert tencycles.worst_start(found) == -3.0e6
+    found["late"]["start"] = 3.5e6
+    assert tencycles.worst_start(found) == 3.5e6
 
 
 class Deck:
@@ -231,8 +237,7 @@ def test_tune_takes_the_deck_slope(monkeypatch):
     assert runs.vint == pytest.approx(0.85 + 6.7 / 135, abs=1e-9)
     assert abs(runs.probes[-1][1]) < 1.0
     assert runs.natural == pytest.approx(250 * PS)
-    # the late run's reference edge falls 30 ps before the natural feedback edge, the early run's 30 ps after it
-    assert runs.cases() == pytest.approx({"late": 220 * PS, "early": 280 * PS})
+    assert runs.cases() == pytest.approx({"late": 150 * PS, "early": 350 * PS})
     # a fast start lowers vint
     runs, _ = tuned(monkeypatch, 10.1e6, 135e6, vint=0.85)
     assert runs.vint == pytest.approx(0.85 - 10.1 / 135, abs=1e-9)
@@ -291,7 +296,7 @@ def test_the_top_deck_takes_the_sparse_solver(tmp_path):
 # Small start against the model
 # ------------------------------------------------------------------------------
 
-START = tencycles.START_ERROR
+START = tencycles.SMALL_START
 # the loop's own response, and a drift that both runs share
 RESPONSE = START * np.array([1.0, 0.9, 0.76, 0.62, 0.48, 0.35, 0.24, 0.14, 0.06, -0.02,
                              -0.08, -0.12, -0.16, -0.19, -0.21, -0.22, -0.23, -0.23, -0.22, -0.21])
@@ -396,7 +401,7 @@ def test_small_start_compares_from_the_transistors_own_start():
     p = fast_loop()
     measured = START * 0.8 ** np.arange(20) + 0.5e-12
     late, early = DRIFT + measured, DRIFT - measured
-    compared = tencycles.small_start(p, {"late": {"errors": late}, "early": {"errors": early}})
+    compared = tencycles.small_start(p, {"late": {"errors": late}, "early": {"errors": early}}, pair=("late", "early"))
     assert compared["predicted"][0] == pytest.approx(measured[0], abs=1e-18)
     # the model decays from 30.5 ps, the transistors stay 0.5 ps above a decay from 30 ps
     assert compared["worst"] == 19
@@ -410,19 +415,62 @@ def test_small_start_compares_from_the_transistors_own_start():
     assert notes[0] == "small start cycle 0: half difference +30.50 ps, model +30.50 ps"
 
 
-def test_runs_of_twenty_cycles_stop_after_their_last_count(monkeypatch):
+def planned(monkeypatch, plan, natural=120 * PS):
     monkeypatch.setattr(tencycles, "clkbuf_file", lambda folder, root: Path(folder) / "clkbuf_16.spice")
     monkeypatch.setenv("PDK_ROOT", "nokit")
-    period = closedloop.PERIOD
-    ten = tencycles.Runs(None, "ten", 12, 0.85)
-    twenty = tencycles.Runs(None, "ten", 12, 0.85, tencycles.SMALL_START_CYCLES)
-    assert ten.stop == pytest.approx(ten.release + 11 * period + tencycles.CLOSED_TAIL)
-    assert twenty.stop == pytest.approx(twenty.release + 21 * period + tencycles.CLOSED_TAIL)
+    runs = tencycles.Runs(None, "ten", 12, 0.85, plan)
+    runs.natural = natural
+    return runs
+
+
+def test_each_run_stops_after_what_it_reads(monkeypatch):
+    period, release = closedloop.PERIOD, closedloop.FIRST_EDGE + tencycles.RELEASE_EDGE * closedloop.PERIOD
+    runs = planned(monkeypatch, tencycles.SIGN_AND_SMALL_START)
+    assert runs.cases() == pytest.approx({"small_late": 90 * PS, "small_early": 150 * PS,
+                                          "late": 20 * PS, "early": 220 * PS})
+    assert runs.stop("small_late") == pytest.approx(release + 21 * period + tencycles.CLOSED_TAIL)
+    # a sign run stops SIGN_TAIL after the later edge: fb for the late run, ref for the early one
+    assert runs.stop("late") == pytest.approx(release + period + 120 * PS + tencycles.SIGN_TAIL)
+    assert runs.stop("early") == pytest.approx(release + period + 220 * PS + tencycles.SIGN_TAIL)
     # the edges reach past the stop, so the last count's closing fb edge has its reference
-    assert max(twenty.edges(0.0)) > twenty.stop
-    assert len(twenty.edges(0.0)) == len(ten.edges(0.0)) + 10
+    assert max(runs.edges(runs.cases()["small_late"], 20)) > runs.stop("small_late")
+    assert max(runs.edges(runs.cases()["late"])) > runs.stop("late")
+    ten = planned(monkeypatch, tencycles.COUNT_AND_SIGN)
+    assert ten.stop("late") == pytest.approx(release + 11 * period + tencycles.CLOSED_TAIL)
+    assert len(runs.edges(0.0, 20)) == len(ten.edges(0.0, 10)) + 10
+
+
+@pytest.mark.parametrize("plan", [
+    {"late": (100 * PS, 10)},
+    {"late": (100 * PS, 10), "early": (-100 * PS, 9)},
+    {"late": (-100 * PS, 10), "early": (100 * PS, 10)},
+    {"late": (0.0, 10), "early": (-100 * PS, 10)},
+    {"late": (100 * PS, 0), "early": (-100 * PS, 0)},
+])
+def test_plans_that_cannot_give_the_count_and_sign_fail(monkeypatch, plan):
     with pytest.raises(MeasureError):
-        tencycles.Runs(None, "ten", 12, 0.85, tencycles.TEN_CYCLES - 1)
+        planned(monkeypatch, plan)
+
+
+def test_the_sign_runs_with_the_small_start_pair_report_both(monkeypatch):
+    # the count from the twenty-cycle runs, the sign from the 100 ps runs, power from the first run counted
+    small_late, small_early = case(-1, 0.3e6, 33), case(1, 0.2e6, 32)
+    small_late["power"] = 0.0301
+    late, early = case(1, -1.5e6), case(1, 0.4e6)
+    for name in ("ratio", "counts", "power"):
+        del late[name], early[name]
+    found = found_of(late, early, plan=tencycles.SIGN_AND_SMALL_START, small_late=small_late, small_early=small_early)
+    lines = tencycles.report(found)
+    values = figures(lines)
+    assert values["divide_ratio"] == 33
+    assert values["correction_sign"] == 1
+    assert values["correction_sign_small_late"] == -1
+    assert values["power_mw"] == pytest.approx(30.1)
+    assert values["start_error_mhz"] == pytest.approx(-1.5)
+    assert not any(line.startswith("late cycle errors") for line in lines)
+    assert any(line.startswith("small_late cycle errors") for line in lines)
+    found["early"] = case(-1, 0.4e6)
+    assert figures(tencycles.report(found))["correction_sign"] == -1
 
 
 def test_twenty_counts_need_the_twenty_first_feedback_edge():

@@ -34,13 +34,33 @@ RELEASE_EDGE = 1
 TEN_CYCLES = 10
 PROBE_TAIL = 1e-9
 
-# A 100 ps start was not small-signal: the first vp steps of the late and
-# early runs differed by 38 % at tt. The runs start 30 ps late and 30 ps
-# early. Where the loop is compared with the model, they run twenty cycles,
-# past the undershoot near cycle 17 that the oscillator's slow tuning
-# response makes.
-START_ERROR = 30e-12
+# The count and sign runs start 100 ps late and 100 ps early. Part of every
+# first correction does not follow the error's sign, so a smaller start does
+# not show the sign: from 30 ps the early run raised vp by 3.9 mV at ss,
+# against 55.9 mV for the late run, and its vint step went the wrong way or
+# stayed under VINT_FLOOR at ss, ff and ss_cold.
+START_ERROR = 100e-12
+
+# A 100 ps start is not small-signal (the first vp steps of the late and
+# early runs differ by 38 % at tt), so the loop is compared with the model
+# on runs 30 ps late and 30 ps early. They run twenty cycles, past the
+# undershoot near cycle 17 that the oscillator's slow tuning response makes.
+SMALL_START = 30e-12
 SMALL_START_CYCLES = 20
+
+# A run of no cycles is read for its first correction alone, and stops
+# SIGN_TAIL after the later edge of its first comparison.
+SIGN_ONLY = 0
+SIGN_TAIL = 2e-9
+
+# Runs by name, each (start error, cycles counted): the ten cycles that count
+# and sign need, the sign runs with the small-start pair, and the small-start
+# pair alone.
+COUNT_AND_SIGN = {"late": (START_ERROR, TEN_CYCLES), "early": (-START_ERROR, TEN_CYCLES)}
+SIGN_AND_SMALL_START = {"small_late": (SMALL_START, SMALL_START_CYCLES),
+                        "small_early": (-SMALL_START, SMALL_START_CYCLES),
+                        "late": (START_ERROR, SIGN_ONLY), "early": (-START_ERROR, SIGN_ONLY)}
+SMALL_START_ALONE = {"late": (SMALL_START, SMALL_START_CYCLES), "early": (-SMALL_START, SMALL_START_CYCLES)}
 
 # The oscillator in pll_top runs several MHz from the loaded oscillator of
 # the fit (6.7 MHz at tt, 10.1 MHz at ff), so vint is corrected on this deck
@@ -293,24 +313,45 @@ def check_start(error, limit=START_LIMIT):
     return error
 
 
-class Runs:
-    """The ten-cycle runs of one corner, in the order that the loop bench schedules them."""
+def checked_plan(plan):
+    """A plan of runs with a late and an early run, each counted over ten cycles or more, or not at all."""
+    if "late" not in plan or "early" not in plan:
+        raise measure.MeasureError("the correction sign needs a late and an early run")
+    for name, (error, cycles) in plan.items():
+        if not (math.isfinite(error) and error != 0):
+            raise measure.MeasureError(f"the {name} run has no start error")
+        if cycles != SIGN_ONLY and cycles < TEN_CYCLES:
+            raise measure.MeasureError(f"the {name} run counts {cycles} cycles, fewer than {TEN_CYCLES}")
+    for name in ("late", "early"):
+        if (plan[name][0] > 0) != (name == "late"):
+            raise measure.MeasureError(f"the {name} run starts the wrong way")
+    if not any(cycles for _, cycles in plan.values()):
+        raise measure.MeasureError("no run counts the cycles")
+    return dict(plan)
 
-    def __init__(self, corner, folder, code, vint, cycles=TEN_CYCLES):
-        if cycles < TEN_CYCLES:
-            raise measure.MeasureError(f"{cycles} cycles are fewer than the {TEN_CYCLES} that the count needs")
+
+class Runs:
+    """The transistor cycles of one corner, in the order that the loop bench schedules them."""
+
+    def __init__(self, corner, folder, code, vint, plan=COUNT_AND_SIGN):
+        self.plan = checked_plan(plan)
         self.corner, self.folder, self.code = corner, Path(folder), code
         self.fit_vint = float(vint)
-        self.cycles = cycles
         self.release = FIRST_EDGE + RELEASE_EDGE * PERIOD
-        self.stop = self.release + (cycles + 1) * PERIOD + CLOSED_TAIL
         self.clkbuf = clkbuf_file(self.folder, os.environ["PDK_ROOT"])
         self.vint = self.natural = None
         self.probes = []
 
-    def edges(self, shift):
+    def edges(self, shift, cycles=SIGN_ONLY):
         before = [FIRST_EDGE + index * PERIOD for index in range(RELEASE_EDGE + 1)]
-        return before + [self.release + shift + index * PERIOD for index in range(1, self.cycles + 3)]
+        return before + [self.release + shift + index * PERIOD for index in range(1, cycles + 3)]
+
+    def stop(self, name):
+        """The end of a closed run: past the fb edge that ends its last count, or past its first correction."""
+        cycles = self.plan[name][1]
+        if cycles:
+            return self.release + (cycles + 1) * PERIOD + CLOSED_TAIL
+        return self.release + PERIOD + max(self.cases()[name], self.natural) + SIGN_TAIL
 
     def first_points(self):
         """The fit's vint and a second point SLOPE_STEP toward vmid, for the deck's own slope."""
@@ -349,37 +390,46 @@ class Runs:
         return vint
 
     def cases(self):
-        return {"late": self.natural - START_ERROR, "early": self.natural + START_ERROR}
+        """The reference shift of each run, which puts its first comparison at its start error."""
+        if self.natural is None:
+            raise measure.MeasureError("the closed runs need the natural first comparison of a full probe")
+        return {name: self.natural - error for name, (error, _) in self.plan.items()}
 
     def closed(self, name):
-        """One closed run, late or early, at the tuned vint."""
+        """One closed run of the plan at the tuned vint."""
         if self.vint is None:
             raise measure.MeasureError("the closed runs need a tuned vint")
-        shift = self.cases()[name]
-        text = top_deck(self.corner, f"ten cycles, {name}", self.code, self.vint, self.edges(shift),
-                        self.release, self.stop, self.clkbuf)
+        text = top_deck(self.corner, f"transistor cycles, {name}", self.code, self.vint,
+                        self.edges(self.cases()[name], self.plan[name][1]), self.release, self.stop(name),
+                        self.clkbuf)
         return run_top(text, self.folder / name)
 
     def figures(self, closed):
-        """The report's dictionary from the late and early runs."""
-        found = {"natural": self.natural, "vint": self.vint, "probes": list(self.probes)}
+        """The report's dictionary from the closed runs."""
+        if set(closed) != set(self.plan):
+            raise measure.MeasureError("the closed runs are not those of the plan")
+        found = {"natural": self.natural, "vint": self.vint, "probes": list(self.probes), "plan": dict(self.plan)}
         for name, data in closed.items():
-            found[name] = case_figures(data, self.corner.vdd, self.release, self.cycles)
+            found[name] = case_figures(data, self.corner.vdd, self.release, self.plan[name][1])
         return found
 
 
 def case_figures(data, vdd, release, cycles=TEN_CYCLES):
-    """Comparisons, correction, counts and power of one closed run; the power over its first ten cycles."""
+    """First correction and start error of one closed run, and where it counts cycles, its
+    comparisons, counts and the power over its first ten cycles."""
     ref = reference_edges(data, vdd, release)
     fb = feedback_edges(data, release)
-    errors = comparisons(ref, fb, cycles)
+    errors = comparisons(ref, fb, max(cycles, 1))
     sign, steps = correction(data["time"], data["v(vp)"], data["v(vint)"], ref[0], ref[0] + errors[0])
+    found = {"errors": errors, "sign": sign, "steps": steps, "start": start_error(data, release), "data": data}
+    if cycles == SIGN_ONLY:
+        return found
     oscillator_edges = measure.crossings(data["time"], data["dd"], 0.0, "rise")
     ratio, counts = counted_ratio(oscillator_edges, fb, cycles)
     window = (data["time"] >= ref[0]) & (data["time"] <= ref[TEN_CYCLES - 1])
     power = -average(data["time"][window], data["i(vdd)"][window]) * vdd
-    return {"errors": errors, "sign": sign, "steps": steps, "start": start_error(data, release),
-            "ratio": ratio, "counts": counts, "power": power, "data": data}
+    found.update(ratio=ratio, counts=counts, power=power)
+    return found
 
 
 # ==============================================================================
@@ -405,7 +455,7 @@ def _errors(values, name):
     return values
 
 
-def half_difference(late, early, start=START_ERROR, tolerance=START_TOLERANCE):
+def half_difference(late, early, start=SMALL_START, tolerance=START_TOLERANCE):
     """Half of late less early, cycle by cycle, starting near +start."""
     late, early = _errors(late, "late"), _errors(early, "early")
     if late.size != early.size:
@@ -439,9 +489,10 @@ def start_error_pct(predicted, measured):
     return float(difference[worst] / abs(measured[0]) * 100), worst
 
 
-def small_start(p, found, tuning=None):
+def small_start(p, found, tuning=None, pair=("small_late", "small_early")):
     """The transistors' half difference, the model's from the same start, and their largest difference."""
-    measured = half_difference(found["late"]["errors"], found["early"]["errors"])
+    late, early = pair
+    measured = half_difference(found[late]["errors"], found[early]["errors"])
     predicted = model_half_difference(p, float(measured[0]), measured.size, tuning)
     pct, worst = start_error_pct(predicted, measured)
     return {"measured": measured, "predicted": predicted, "pct": pct, "worst": worst}
@@ -470,14 +521,18 @@ def small_start_lines(compared):
 # ==============================================================================
 
 def worst_start(found):
-    """The start error of the late or early run further from zero."""
-    return max((found["late"]["start"], found["early"]["start"]), key=abs)
+    """The start error of the closed run furthest from zero."""
+    return max((found[name]["start"] for name in found["plan"]), key=abs)
 
 
 def report(found):
-    """The figures of the ten cycles as name = value lines, and the cycle errors as notes."""
-    late, early = found["late"], found["early"]
-    ratio = max((late["ratio"], early["ratio"]), key=lambda count: abs(count - RATIO))
+    """The figures of the transistor cycles as name = value lines, and the cycle errors as notes.
+
+    The count is the worst of the runs that count cycles, the sign needs both
+    the late and the early run, and the power is that of the first run counted.
+    """
+    counted = [name for name, (_, cycles) in found["plan"].items() if cycles != SIGN_ONLY]
+    ratio = max((found[name]["ratio"] for name in counted), key=lambda count: abs(count - RATIO))
     start = worst_start(found)
     lines = [f"probe {index} vint {vint:.4f} V, start error mhz {error / 1e6:+.3f}"
              for index, (vint, error) in enumerate(found["probes"])]
@@ -488,14 +543,16 @@ def report(found):
         f"release_error_ps = {found['natural'] * 1e12:.1f}",
         f"divide_ratio = {ratio}",
     ]
-    for name, case in (("late", late), ("early", early)):
+    for name in found["plan"]:
+        case = found[name]
+        lines.append(f"{name} start error mhz {case['start'] / 1e6:+.3f}, first error ps {case['errors'][0] * 1e12:+.1f}")
+        if name in counted:
+            lines.append(f"{name} cycle errors ps: " + " ".join(f"{value * 1e12:.1f}" for value in case["errors"]))
         lines += [
-            f"{name} start error mhz {case['start'] / 1e6:+.3f}, first error ps {case['errors'][0] * 1e12:+.1f}",
-            f"{name} cycle errors ps: " + " ".join(f"{value * 1e12:.1f}" for value in case["errors"]),
             f"correction_vp_step_{name}_mv = {case['steps'][0] * 1e3:.2f}",
             f"correction_vint_step_{name}_mv = {case['steps'][1] * 1e3:.3f}",
             f"correction_sign_{name} = {case['sign']}",
         ]
-    both = 1 if late["sign"] == 1 and early["sign"] == 1 else -1
-    lines += [f"correction_sign = {both}", f"power_mw = {late['power'] * 1e3:.3f}"]
+    both = 1 if found["late"]["sign"] == 1 and found["early"]["sign"] == 1 else -1
+    lines += [f"correction_sign = {both}", f"power_mw = {found[counted[0]]['power'] * 1e3:.3f}"]
     return lines
