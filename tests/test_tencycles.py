@@ -484,3 +484,41 @@ def test_twenty_counts_need_the_twenty_first_feedback_edge():
     assert tencycles.counted_ratio(oscillator_edges, fb, 10)[0] == 32
     with pytest.raises(MeasureError):
         tencycles.counted_ratio(oscillator_edges, fb[:20], 20)
+
+
+def sign_run(error, vp_step, vint_step, natural=120 * PS, vdd=1.8):
+    """A sign run on a 1 ps grid: the reference moved so that the first comparison is error,
+    the oscillator 1 MHz fast, and both tuning nodes stepping 0.3 ns after the later edge."""
+    period, release = closedloop.PERIOD, closedloop.FIRST_EDGE + tencycles.RELEASE_EDGE * closedloop.PERIOD
+    fb = release + period + natural
+    ref = fb - error
+    stop = max(ref, fb) + tencycles.SIGN_TAIL
+    time = np.arange(0.0, stop, 1e-12)
+    later = max(ref, fb) + 0.3e-9
+
+    def pulses(edges, high):
+        return np.where(np.any([(time >= edge) & (time < edge + period / 2) for edge in edges], axis=0), high, 0.0)
+
+    return {"time": time, "v(ref)": pulses([closedloop.FIRST_EDGE, release, ref], vdd),
+            "v(fb)": pulses([fb], 1.6), "dd": np.sin(2 * math.pi * (TARGET + 1e6) * time),
+            "v(vp)": 0.9 + vp_step * (time >= later), "v(vint)": 0.85 + vint_step * (time >= later),
+            "i(vdd)": np.full_like(time, -15e-3)}, release
+
+
+def test_a_sign_run_reads_its_first_correction_alone():
+    data, release = sign_run(100 * PS, 90e-3, 6e-3)
+    found = tencycles.case_figures(data, 1.8, release, tencycles.SIGN_ONLY)
+    assert found["errors"] == pytest.approx([100 * PS], abs=2 * PS)
+    assert found["sign"] == 1
+    assert found["steps"] == pytest.approx([90e-3, 6e-3], rel=1e-3)
+    assert found["start"] == pytest.approx(1e6, abs=0.1e6)
+    assert "ratio" not in found and "power" not in found
+    data, release = sign_run(-100 * PS, -90e-3, 0.4e-3)
+    found = tencycles.case_figures(data, 1.8, release, tencycles.SIGN_ONLY)
+    assert found["errors"] == pytest.approx([-100 * PS], abs=2 * PS)
+    assert found["sign"] == -1
+    # a run cut before its first comparison's correction was read fails
+    data, release = sign_run(100 * PS, 90e-3, 6e-3)
+    short = {name: values[data["time"] < data["time"][-1] - 1e-9] for name, values in data.items()}
+    with pytest.raises(MeasureError):
+        tencycles.case_figures(short, 1.8, release, tencycles.SIGN_ONLY)
