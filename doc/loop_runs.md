@@ -34,7 +34,7 @@ The settling run now takes the 40 ps step ceiling of the step runs (section 3) i
 | ss_cold | CI, `loop/ss_cold/loop/settle` | 20 ps | 90711 | 480.9 | 8.370 | 0.008 | 0.8292 |
 | ss_cold | `ss_cold/preset40` | 40 ps | 57092 | 352.2 | 8.843 | 0.003 | 0.8293 |
 
-The settled error moved by 0.02 ps at tt and 0.47 ps at ss_cold, and the run has 37 % to 38 % fewer timepoints. The reference spur moved by less than 0.1 dB. The CPU figures were taken under different loads from other runs on the machine, so the timepoints are the better measure. ss and ff were not run at 40 ps.
+The settled error moved by 0.02 ps at tt and 0.47 ps at ss_cold, and the run has 37 % to 38 % fewer timepoints. The reference spur moved by less than 0.1 dB. The CPU figures were taken under different loads from other runs on the machine, so the timepoints are the better measure. ss and ff were compared later (section 8).
 
 A first run of 64 cycles from the preset, followed by a 96-cycle run from its end state, was also tried with the first 64 cycles of the preset runs above. After 64 cycles vint still lies 21 mV from lock at tt and 58 mV at ss, so the second run is nearly a second acquisition. It read -3.082 ps at tt (`tt/chain64`), and at ss it had not settled after 96 cycles, its last two means 3.1 ps apart (`ss/chain64`).
 
@@ -68,7 +68,7 @@ The step runs start from the settled vint and phase error, as before, and now ta
 | Frequency step (`tt/frequency20`) | 20 ps | 57325 | 324.3 | 0.25962 | 144.2 | reference |
 | Frequency step (`tt/frequency40`) | 40 ps | 35633 | 221.7 | 0.25963 | 144.1 | 0.22 ps (0.15 % of the peak) |
 
-The step error rows are the largest model error as a share of the response peak, so they can move by no more than the response did, 0.15 percentage points at most. The 40 ps ceiling takes 38 % off the timepoints of each step run. The other corners were not run at 40 ps.
+The step error rows are the largest model error as a share of the response peak, so they can move by no more than the response did, 0.15 percentage points at most. The 40 ps ceiling takes 38 % off the timepoints of each step run. ss and ff were compared later (section 8), and ss_cold was not.
 
 ## 4. Supply pushing
 
@@ -151,3 +151,102 @@ Every sample printed the same lock-point errors as the same sample of the CI run
 | cpu_s a sample, s | 92.3 to 107.4 | 42.3 to 78.0 |
 
 The lock deck has 7.6 % fewer timepoints over the 20 samples. The rest of the drop in CPU comes from the lighter load on the machine during this run.
+
+## 8. Step ceiling at ss and ff
+
+The settling run and both step runs were made again at ss and ff with the 40 ps ceiling of the bench and with the 20 ps ceiling that it replaced. The runs used the circuits and `benches/pllbench/closedloop.py` of commit 3e8fdc0, which this branch leaves unchanged. A scratch script outside the repository was run by `signoff sim` as a command bench at one corner (`PLLBENCH_WORKERS=2`, run folders `ceiling_ss` and `ceiling_ff`). It made the loop bench's block runs and rail current run, then the preset settling run at both ceilings side by side, then both step runs at both ceilings from the settled vint and phase error of the 20 ps run. The ceiling was set by replacing the function that writes the runs' `.tran` line.
+
+The settling runs are compared below (schematic and behavioural oscillator).
+
+| Corner | Ceiling | Cycles | Data rows | CPU, s | settle_error_ps | settle_wander_ps | vint, V |
+|---|---|---|---|---|---|---|---|
+| ss | 20 ps | 200 | 89068 | 378.4 | 1.654 | 0.667 | 0.8846 |
+| ss | 40 ps | 200 | 54954 | 255.0 | 1.570 | 0.819 | 0.8847 |
+| ff | 20 ps | 200 | 93064 | 389.0 | -6.466 | 0.067 | 0.8687 |
+| ff | 40 ps | 200 | 57316 | 257.4 | -6.486 | 0.000 | 0.8688 |
+
+The 20 ps runs repeat the CI run of commit eafa227 (section 2) to the last digit, and the 40 ps runs give the settled error of the CI run of commit e7aadd9 at both corners. The 40 ps ceiling moved the settled error by -0.08 ps at ss and -0.02 ps at ff, and the wander by +0.15 ps and -0.07 ps. At ss the preset run had not come to rest in 200 cycles (section 2), and its wander is the larger at both ceilings.
+
+The step runs are compared below over the 120 cycles that the model comparison reads, both ceilings from vint 0.884615 V and 1.654 ps at ss and from vint 0.868741 V and -6.466 ps at ff.
+
+| Corner | Run | Ceiling | Data rows | CPU, s | vp swing, V | Peak error, ps | Model error, % | Largest move of the response |
+|---|---|---|---|---|---|---|---|---|
+| ss | Phase step | 20 ps | 55613 | 255.0 | 0.22814 | -201.89 | 2.054 | reference |
+| ss | Phase step | 40 ps | 34155 | 176.3 | 0.22895 | -201.86 | 2.033 | 0.44 ps (0.22 % of the peak) |
+| ss | Frequency step | 20 ps | 56042 | 237.8 | 0.28564 | 199.14 | 11.976 | reference |
+| ss | Frequency step | 40 ps | 34917 | 166.1 | 0.28541 | 199.06 | 11.982 | 0.37 ps (0.19 % of the peak) |
+| ff | Phase step | 20 ps | 58350 | 241.0 | 0.27476 | -201.23 | 2.692 | reference |
+| ff | Phase step | 40 ps | 35930 | 201.2 | 0.27483 | -201.33 | 2.683 | 0.16 ps (0.08 % of the peak) |
+| ff | Frequency step | 20 ps | 58393 | 243.7 | 0.26704 | 134.98 | 6.064 | reference |
+| ff | Frequency step | 40 ps | 36159 | 208.3 | 0.26687 | 134.86 | 6.088 | 0.41 ps (0.31 % of the peak) |
+
+The step error rows moved by at most 0.024 percentage points, and the vp swing by at most 0.8 mV. The 40 ps ceiling took 38 % off the timepoints of every run at both corners. Over the four corners the largest move of the settled error is still the +0.47 ps at ss_cold, and of a step response 0.44 ps (0.31 % of its peak at most). The CPU figures were taken with other runs on the machine. ss_cold's step runs were not compared.
+
+## 9. Transistor cycles from a small start
+
+The loop bench compares the model with the transistors on the loop's own response to a small phase error, which the step rows cannot do because their runs use the behavioural oscillator. At tt, `pll_top` runs twenty reference cycles from lock on transistors with the reference moved so that the first comparison is 30 ps late, and twenty with it 30 ps early. Both runs drift together while the oscillator's bias nodes settle after its start, so half the difference of their errors is the loop's response. The model (`model.simulate`, with the bench's own loop constants and the tuning surface about the lock point, as in the step comparison) runs the same pair from the same start, and `small_start_error_pct` is the largest difference over the twenty cycles in percent of the start. The project's row `model_small_start` holds it to at most 10 % at tt. The same comparison runs at ss, ff and ss_cold with `make cycles` (Small-start cycles against the model, section 3).
+
+The runs made at each corner are given below. Every corner keeps the open-loop probes and the start error check of 5 MHz.
+
+| Corner | Runs | Count read from | Sign read from |
+|---|---|---|---|
+| tt | 30 ps late and early, 20 cycles; 100 ps late and early, stopped 2 ns after the first comparison | the 30 ps runs, 20 counts each | the 100 ps runs |
+| ss, ff, ss_cold | 100 ps late and early, 10 cycles | the 100 ps runs | the 100 ps runs |
+
+A 30 ps start does not show the sign of the correction. Part of every first correction does not follow the error's sign, so the early run's vp and vint steps fall short of the floors (10 mV and 1 mV) or go the wrong way. The first corrections of the 30 ps runs are given below, from the loop bench at tt (`loop_tt`, commit fe043b3) and from `make cycles` at the other corners (commit c9e8ff1), transistors. The count was 32 in every run.
+
+| Corner | vp late, mV | vp early, mV | vint late, mV | vint early, mV | Sign |
+|---|---|---|---|---|---|
+| tt | 45.30 | -12.23 | 2.072 | -0.288 | -1 |
+| ss | 55.86 | 3.90 | 1.966 | 0.373 | -1 |
+| ff | 45.78 | -21.31 | 2.368 | -0.908 | -1 |
+| ss_cold | 64.93 | -3.34 | 2.295 | 0.126 | -1 |
+
+The 100 ps runs at tt read 107.57 mV and -77.65 mV of vp and 4.640 mV and -3.041 mV of vint, so the sign is kept on them. At tt they stop 2 ns after the first comparison, and the count comes from the twenty-cycle runs. At the other corners the ten 100 ps cycles give both, because a twenty-cycle run takes 1.8 times the timepoints of a ten-cycle one (39300 against 21700 at ss_cold).
+
+The loop bench was run at tt with the code of commit fe043b3:
+
+```
+PLLBENCH_WORKERS=2 signoff sim signoff/ticfold.toml loop --corner tt --out loop_tt
+```
+
+Every row of the bench was met except `model_small_start`, which read 12.31 % against 10 %. The model of this commit carries the oscillator's settled tuning gain, with no fast share or time constant, so it undershoots to -3.27 ps where the transistors undershoot to -6.96 ps, both at cycle 17. The half differences are given below in ps (transistors, and the model).
+
+| Cycle | Transistors | Model | Model less transistors |
+|---|---|---|---|
+| 0 | +30.00 | +30.00 | +0.00 |
+| 1 | +26.97 | +25.83 | -1.14 |
+| 2 | +22.79 | +20.52 | -2.27 |
+| 3 | +18.48 | +15.44 | -3.04 |
+| 4 | +14.33 | +11.08 | -3.25 |
+| 5 | +10.56 | +7.54 | -3.02 |
+| 6 | +7.19 | +4.73 | -2.46 |
+| 7 | +4.24 | +2.56 | -1.68 |
+| 8 | +1.69 | +0.91 | -0.78 |
+| 9 | -0.47 | -0.34 | +0.13 |
+| 10 | -2.26 | -1.27 | +0.99 |
+| 11 | -3.73 | -1.95 | +1.78 |
+| 12 | -4.87 | -2.44 | +2.43 |
+| 13 | -5.72 | -2.78 | +2.94 |
+| 14 | -6.34 | -3.01 | +3.33 |
+| 15 | -6.74 | -3.16 | +3.58 |
+| 16 | -6.93 | -3.24 | +3.69 |
+| 17 | -6.96 | -3.27 | +3.69 |
+| 18 | -6.85 | -3.27 | +3.58 |
+| 19 | -6.65 | -3.23 | +3.42 |
+
+The other figures of the run are given below.
+
+| Figure | Value |
+|---|---|
+| Start error (worst of the four closed runs) | +0.145 MHz |
+| Oscillator cycles per feedback cycle | 32 |
+| Correction sign, late and early | +1 |
+| Power in lock | 30.472 mW |
+| Settled error, wander | -2.465 ps, 0.098 ps |
+| Phase step and frequency step, model against transistors | 1.80 %, 7.06 % |
+| Reference spur | -61.8 dBc |
+| Bench CPU (`cpu_s`) | 3406.0 s |
+
+The four closed runs took 1066.9 s and 1110.0 s (twenty cycles, 38449 and 38331 timepoints) and 112.4 s and 115.7 s (sign runs, 4296 and 4310 timepoints). At the CPU a timepoint of these runs, a ten-cycle pair of about 43400 timepoints would take about 1200 s, so the transistor cycles cost about 1200 CPU-s more at tt than before, with the machine shared by other runs. The other corners cost what they did.
+
