@@ -156,8 +156,8 @@ class Slots:
                 self.condition.notify_all()
 
 
-# The ten transistor cycles are the longest chain, so their runs go first,
-# then the settling run, then the step runs that start from its lock.
+# The transistor cycles are the longest chain, so their runs go first, then
+# the settling run, then the step runs that start from its lock.
 TEN_FIRST, SETTLE_NEXT, STEPS_LAST = 0, 1, 2
 
 
@@ -168,7 +168,7 @@ def lock_setup(corner, folder, code, surface, vint, found):
 
 
 def loop_runs(corner, folder, setup, ten):
-    """Settling, both steps and the ten cycles, each task holding one ngspice process at a time."""
+    """Settling, both steps and the transistor cycles, each task holding one ngspice process at a time."""
     # as many slots as spice's own gate lets through, so that priority decides
     slots = Slots(spice.WORKERS)
 
@@ -176,7 +176,7 @@ def loop_runs(corner, folder, setup, ten):
         with slots.held(priority):
             return function(*arguments)
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=6) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=8) as pool:
         points = ten.first_points()
         probes = [pool.submit(held, TEN_FIRST, ten.probe, vint, False, number) for number, vint in enumerate(points)]
         settled = pool.submit(held, SETTLE_NEXT, closedloop.settle, corner, folder / "settle", setup)
@@ -207,6 +207,20 @@ def model_steps(p, cycles, tuning):
     return phase, frequency
 
 
+# The model's small-start row is taken at tt, on twenty cycles from 30 ps, and
+# the sign there on 100 ps runs that stop after their first correction. The
+# other corners run the ten 100 ps cycles that count and sign need, because a
+# twenty-cycle run takes 1.8 times the timepoints of a ten-cycle one (39300
+# against 21700 at ss_cold).
+SMALL_START_CORNERS = ("tt",)
+
+
+def print_small_start(p, tuning, transistor, pair):
+    compared = tencycles.small_start(p, transistor, tuning, pair)
+    for line in tencycles.small_start_lines(compared):
+        print(line)
+
+
 def run_loop(corner, folder):
     found = loopmodel.measured(corner, folder)
     p, code, vint = found["parameters"], found["code"], found["vint"]
@@ -215,7 +229,9 @@ def run_loop(corner, folder):
     setup = lock_setup(corner, folder, code, found["surface"], vint, found["found"])
     print(f"rail_current_ma = {setup.rail_current * 1e3:.3f}")
 
-    ten = tencycles.Runs(corner, folder / "ten", code, vint)
+    small = corner.name in SMALL_START_CORNERS
+    plan = tencycles.SIGN_AND_SMALL_START if small else tencycles.COUNT_AND_SIGN
+    ten = tencycles.Runs(corner, folder / "ten", code, vint, plan)
     (data, errors, mean, spread, cycles), (phase, frequency), transistor = loop_runs(corner, folder, setup, ten)
 
     # settling
@@ -244,21 +260,53 @@ def run_loop(corner, folder):
         print(f"{name}_step_peak_error_ps = {peak * 1e12:.1f}")
         print(f"{name}_step_error_pct = {model.agreement_pct(predicted, response):.2f}")
 
-    # ten transistor cycles, started in lock
+    # transistor cycles, started in lock
     for line in tencycles.report(transistor):
         print(line)
+    if small:
+        print_small_start(p, tuning, transistor, ("small_late", "small_early"))
+    tencycles.check_start(tencycles.worst_start(transistor))
+
+
+# ------------------------------------------------------------------------------
+# Small-start cycles alone
+# ------------------------------------------------------------------------------
+
+def cycle_runs(ten):
+    """Probes, the tuned start and the closed runs of the transistor cycles, two at a time."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        points = ten.first_points()
+        probes = [pool.submit(ten.probe, vint, False, number) for number, vint in enumerate(points)]
+        ten.tune([(vint, probe.result()[0]) for vint, probe in zip(points, probes)])
+        closed = {name: pool.submit(ten.closed, name) for name in ten.cases()}
+        return ten.figures({name: run.result() for name, run in closed.items()})
+
+
+def run_cycles(corner, folder):
+    """The loop bench's small-start comparison at any corner, for `make cycles`."""
+    found = loopmodel.measured(corner, folder)
+    p, code, vint = found["parameters"], found["code"], found["vint"]
+    print_constants(found)
+    tuning = loopmodel.tuning_at(found["surface"], vint)
+    ten = tencycles.Runs(corner, folder / "ten", code, vint, tencycles.SMALL_START_ALONE)
+    transistor = cycle_runs(ten)
+    for line in tencycles.report(transistor):
+        print(line)
+    print_small_start(p, tuning, transistor, ("late", "early"))
     tencycles.check_start(tencycles.worst_start(transistor))
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("stage", choices=("model", "loop"))
+    parser.add_argument("stage", choices=("model", "loop", "cycles"))
     arguments = parser.parse_args()
     corner = spice.Corner()
     if arguments.stage == "model":
         run_model(corner, corner.folder / "model")
-    else:
+    elif arguments.stage == "loop":
         run_loop(corner, corner.folder / "loop")
+    else:
+        run_cycles(corner, corner.folder / "cycles")
     spice.print_cpu()
 
 

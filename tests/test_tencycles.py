@@ -115,9 +115,9 @@ def case(sign, start, ratio=32):
             "start": start, "ratio": ratio, "counts": [ratio] * 10, "power": 0.0267}
 
 
-def found_of(late, early, natural=250 * PS):
+def found_of(late, early, natural=250 * PS, plan=tencycles.COUNT_AND_SIGN, **others):
     return {"natural": natural, "vint": 0.7756, "probes": [(0.85, 6.7e6), (0.7756, 0.2e6)],
-            "late": late, "early": early}
+            "late": late, "early": early, "plan": plan, **others}
 
 
 def figures(lines):
@@ -192,7 +192,13 @@ def test_start_limit():
 
 def test_worst_start_in_both_orders():
     for late, early in ((-6.0e6, 2.0e6), (2.0e6, -6.0e6)):
-        assert tencycles.worst_start({"late": case(1, late), "early": case(1, early)}) == -6.0e6
+        assert tencycles.worst_start(found_of(case(1, late), case(1, early))) == -6.0e6
+    # a sign run's start counts as well
+    found = found_of(case(1, 1.0e6), case(1, 2.0e6), plan=tencycles.SIGN_AND_SMALL_START,
+                     small_late=case(1, -3.0e6), small_early=case(1, 0.5e6))
+    assert tencycles.worst_start(found) == -3.0e6
+    found["late"]["start"] = 3.5e6
+    assert tencycles.worst_start(found) == 3.5e6
 
 
 class Deck:
@@ -284,3 +290,235 @@ def test_the_top_deck_takes_the_sparse_solver(tmp_path):
     assert ".option klu" not in lines
     assert any(line.startswith(".option") and "itl4=200" in line for line in lines)
     assert lines.index("rusage tranpoints traniter trantime") == lines.index("run") + 1
+
+
+# ------------------------------------------------------------------------------
+# Small start against the model
+# ------------------------------------------------------------------------------
+
+START = tencycles.SMALL_START
+# the loop's own response, and a drift that both runs share
+RESPONSE = START * np.array([1.0, 0.9, 0.76, 0.62, 0.48, 0.35, 0.24, 0.14, 0.06, -0.02,
+                             -0.08, -0.12, -0.16, -0.19, -0.21, -0.22, -0.23, -0.23, -0.22, -0.21])
+DRIFT = -14.4e-12 * (1 - np.exp(-np.arange(RESPONSE.size) / 6))
+
+
+def test_half_difference_removes_the_shared_drift():
+    late, early = DRIFT + RESPONSE, DRIFT - RESPONSE
+    assert tencycles.half_difference(late, early) == pytest.approx(RESPONSE, abs=1e-18)
+
+
+def test_half_difference_of_swapped_or_misplaced_runs_fails():
+    late, early = DRIFT + RESPONSE, DRIFT - RESPONSE
+    with pytest.raises(MeasureError):
+        tencycles.half_difference(early, late)
+    # a start twice the one set
+    with pytest.raises(MeasureError):
+        tencycles.half_difference(DRIFT + 2 * RESPONSE, DRIFT - 2 * RESPONSE)
+    # a start 2 ps off passes, 4 ps off does not
+    assert tencycles.half_difference(late + 2e-12, early - 2e-12)[0] == pytest.approx(START + 2e-12)
+    with pytest.raises(MeasureError):
+        tencycles.half_difference(late + 4e-12, early - 4e-12)
+
+
+def test_half_difference_with_a_missing_or_broken_cycle_fails():
+    late, early = DRIFT + RESPONSE, DRIFT - RESPONSE
+    with pytest.raises(MeasureError):
+        tencycles.half_difference(late[:-1], early)
+    with pytest.raises(MeasureError):
+        tencycles.half_difference(late, early[:-1])
+    broken = late.copy()
+    broken[7] = math.nan
+    with pytest.raises(MeasureError):
+        tencycles.half_difference(broken, early)
+    with pytest.raises(MeasureError):
+        tencycles.half_difference(late[:1], early[:1])
+    with pytest.raises(MeasureError):
+        tencycles.half_difference(None, early)
+
+
+def test_largest_difference_in_percent_of_the_start():
+    # 3.6 ps off at cycle 17 of a 30 ps start
+    predicted = RESPONSE.copy()
+    predicted[17] += 3.6e-12
+    pct, worst = tencycles.start_error_pct(predicted, RESPONSE)
+    assert pct == pytest.approx(12.0, rel=1e-9)
+    assert worst == 17
+
+
+def test_largest_difference_in_either_order_and_sign():
+    # 1.5 ps at cycle 3 and -2.4 ps at cycle 15, then the same sizes the other way round
+    for first, second, worst, pct in ((1.5e-12, -2.4e-12, 15, 8.0), (-2.4e-12, 1.5e-12, 3, 8.0)):
+        predicted = RESPONSE.copy()
+        predicted[3] += first
+        predicted[15] += second
+        assert tencycles.start_error_pct(predicted, RESPONSE) == (pytest.approx(pct, rel=1e-9), worst)
+        assert tencycles.start_error_pct(RESPONSE, predicted)[1] == worst
+
+
+def test_largest_difference_needs_every_cycle():
+    with pytest.raises(MeasureError):
+        tencycles.start_error_pct(RESPONSE[:-1], RESPONSE)
+    with pytest.raises(MeasureError):
+        tencycles.start_error_pct(RESPONSE, RESPONSE[:-1])
+    broken = RESPONSE.copy()
+    broken[12] = math.inf
+    with pytest.raises(MeasureError):
+        tencycles.start_error_pct(RESPONSE, broken)
+    with pytest.raises(MeasureError):
+        tencycles.start_error_pct(RESPONSE, np.zeros_like(RESPONSE))
+
+
+def fast_loop():
+    """A proportional loop whose filter settles within a fraction of a cycle, so each
+    comparison takes the error down by Kp Ip R / f0 (0.2 here)."""
+    import model
+    return model.Parameters(kp_hz_per_v=100e6, ki_hz_per_v=0.0, ip_a=500e-6, ii_a=375e-6, r_ohm=16e3,
+                            cp_f=0.005e-12, ci_f=11e-12, reset_s=150e-12, loop_delay_s=0.5e-9)
+
+
+def test_model_half_difference_known_answer():
+    found = tencycles.model_half_difference(fast_loop(), START, 8)
+    assert found == pytest.approx(START * 0.8 ** np.arange(8), rel=1e-3)
+
+
+def test_model_half_difference_of_the_tt_constants_undershoots():
+    import model
+    p = model.Parameters(kp_hz_per_v=106e6, ki_hz_per_v=100e6, ip_a=611e-6, ii_a=375e-6, r_ohm=12.8e3,
+                         cp_f=0.6e-12, ci_f=11.3e-12, reset_s=150e-12, loop_delay_s=0.5e-9)
+    found = tencycles.model_half_difference(p, START, tencycles.SMALL_START_CYCLES)
+    assert found.size == tencycles.SMALL_START_CYCLES
+    assert found[0] == pytest.approx(START, abs=1e-18)
+    assert np.min(found) == pytest.approx(-3.2e-12, abs=0.1e-12)
+    # the half difference cancels the pulse width's second-order term, so the response scales with the start
+    assert tencycles.model_half_difference(p, 2 * START, 20) == pytest.approx(2 * found, rel=1e-6, abs=1e-16)
+    for start in (0.0, -START, math.nan):
+        with pytest.raises(MeasureError):
+            tencycles.model_half_difference(p, start, 20)
+
+
+def test_small_start_compares_from_the_transistors_own_start():
+    p = fast_loop()
+    measured = START * 0.8 ** np.arange(20) + 0.5e-12
+    late, early = DRIFT + measured, DRIFT - measured
+    compared = tencycles.small_start(p, {"late": {"errors": late}, "early": {"errors": early}}, pair=("late", "early"))
+    assert compared["predicted"][0] == pytest.approx(measured[0], abs=1e-18)
+    # the model decays from 30.5 ps, the transistors stay 0.5 ps above a decay from 30 ps
+    assert compared["worst"] == 19
+    assert compared["pct"] == pytest.approx(0.5 * (1 - 0.8 ** 19) / 30.5 * 100, rel=1e-2)
+    found = figures(tencycles.small_start_lines(compared))
+    assert found["small_start_ps"] == pytest.approx(30.5)
+    assert found["small_start_cycles"] == 20
+    assert found["small_start_error_pct"] == pytest.approx(compared["pct"], abs=0.01)
+    notes = [line for line in tencycles.small_start_lines(compared) if line.startswith("small start cycle ")]
+    assert len(notes) == 20
+    assert notes[0] == "small start cycle 0: half difference +30.50 ps, model +30.50 ps"
+
+
+def planned(monkeypatch, plan, natural=120 * PS):
+    monkeypatch.setattr(tencycles, "clkbuf_file", lambda folder, root: Path(folder) / "clkbuf_16.spice")
+    monkeypatch.setenv("PDK_ROOT", "nokit")
+    runs = tencycles.Runs(None, "ten", 12, 0.85, plan)
+    runs.natural = natural
+    return runs
+
+
+def test_each_run_stops_after_what_it_reads(monkeypatch):
+    period, release = closedloop.PERIOD, closedloop.FIRST_EDGE + tencycles.RELEASE_EDGE * closedloop.PERIOD
+    runs = planned(monkeypatch, tencycles.SIGN_AND_SMALL_START)
+    assert runs.cases() == pytest.approx({"small_late": 90 * PS, "small_early": 150 * PS,
+                                          "late": 20 * PS, "early": 220 * PS})
+    assert runs.stop("small_late") == pytest.approx(release + 21 * period + tencycles.CLOSED_TAIL)
+    # a sign run stops SIGN_TAIL after the later edge: fb for the late run, ref for the early one
+    assert runs.stop("late") == pytest.approx(release + period + 120 * PS + tencycles.SIGN_TAIL)
+    assert runs.stop("early") == pytest.approx(release + period + 220 * PS + tencycles.SIGN_TAIL)
+    # the edges reach past the stop, so the last count's closing fb edge has its reference
+    assert max(runs.edges(runs.cases()["small_late"], 20)) > runs.stop("small_late")
+    assert max(runs.edges(runs.cases()["late"])) > runs.stop("late")
+    ten = planned(monkeypatch, tencycles.COUNT_AND_SIGN)
+    assert ten.stop("late") == pytest.approx(release + 11 * period + tencycles.CLOSED_TAIL)
+    assert len(runs.edges(0.0, 20)) == len(ten.edges(0.0, 10)) + 10
+
+
+@pytest.mark.parametrize("plan", [
+    {"late": (100 * PS, 10)},
+    {"late": (100 * PS, 10), "early": (-100 * PS, 9)},
+    {"late": (-100 * PS, 10), "early": (100 * PS, 10)},
+    {"late": (0.0, 10), "early": (-100 * PS, 10)},
+    {"late": (100 * PS, 0), "early": (-100 * PS, 0)},
+])
+def test_plans_that_cannot_give_the_count_and_sign_fail(monkeypatch, plan):
+    with pytest.raises(MeasureError):
+        planned(monkeypatch, plan)
+
+
+def test_the_sign_runs_with_the_small_start_pair_report_both(monkeypatch):
+    # the count from the twenty-cycle runs, the sign from the 100 ps runs, power from the first run counted
+    small_late, small_early = case(-1, 0.3e6, 33), case(1, 0.2e6, 32)
+    small_late["power"] = 0.0301
+    late, early = case(1, -1.5e6), case(1, 0.4e6)
+    for name in ("ratio", "counts", "power"):
+        del late[name], early[name]
+    found = found_of(late, early, plan=tencycles.SIGN_AND_SMALL_START, small_late=small_late, small_early=small_early)
+    lines = tencycles.report(found)
+    values = figures(lines)
+    assert values["divide_ratio"] == 33
+    assert values["correction_sign"] == 1
+    assert values["correction_sign_small_late"] == -1
+    assert values["power_mw"] == pytest.approx(30.1)
+    assert values["start_error_mhz"] == pytest.approx(-1.5)
+    assert not any(line.startswith("late cycle errors") for line in lines)
+    assert any(line.startswith("small_late cycle errors") for line in lines)
+    found["early"] = case(-1, 0.4e6)
+    assert figures(tencycles.report(found))["correction_sign"] == -1
+
+
+def test_twenty_counts_need_the_twenty_first_feedback_edge():
+    fb = 18e-9 + np.arange(21) * closedloop.PERIOD
+    counts = [32] * 20
+    counts[16] = 31
+    oscillator_edges = np.concatenate([first + np.arange(count) * (closedloop.PERIOD / count)
+                                       for first, count in zip(fb[:-1], counts)])
+    assert tencycles.counted_ratio(oscillator_edges, fb, 20) == (31, counts)
+    # ten counts alone do not see the short one
+    assert tencycles.counted_ratio(oscillator_edges, fb, 10)[0] == 32
+    with pytest.raises(MeasureError):
+        tencycles.counted_ratio(oscillator_edges, fb[:20], 20)
+
+
+def sign_run(error, vp_step, vint_step, natural=120 * PS, vdd=1.8):
+    """A sign run on a 1 ps grid: the reference moved so that the first comparison is error,
+    the oscillator 1 MHz fast, and both tuning nodes stepping 0.3 ns after the later edge."""
+    period, release = closedloop.PERIOD, closedloop.FIRST_EDGE + tencycles.RELEASE_EDGE * closedloop.PERIOD
+    fb = release + period + natural
+    ref = fb - error
+    stop = max(ref, fb) + tencycles.SIGN_TAIL
+    time = np.arange(0.0, stop, 1e-12)
+    later = max(ref, fb) + 0.3e-9
+
+    def pulses(edges, high):
+        return np.where(np.any([(time >= edge) & (time < edge + period / 2) for edge in edges], axis=0), high, 0.0)
+
+    return {"time": time, "v(ref)": pulses([closedloop.FIRST_EDGE, release, ref], vdd),
+            "v(fb)": pulses([fb], 1.6), "dd": np.sin(2 * math.pi * (TARGET + 1e6) * time),
+            "v(vp)": 0.9 + vp_step * (time >= later), "v(vint)": 0.85 + vint_step * (time >= later),
+            "i(vdd)": np.full_like(time, -15e-3)}, release
+
+
+def test_a_sign_run_reads_its_first_correction_alone():
+    data, release = sign_run(100 * PS, 90e-3, 6e-3)
+    found = tencycles.case_figures(data, 1.8, release, tencycles.SIGN_ONLY)
+    assert found["errors"] == pytest.approx([100 * PS], abs=2 * PS)
+    assert found["sign"] == 1
+    assert found["steps"] == pytest.approx([90e-3, 6e-3], rel=1e-3)
+    assert found["start"] == pytest.approx(1e6, abs=0.1e6)
+    assert "ratio" not in found and "power" not in found
+    data, release = sign_run(-100 * PS, -90e-3, 0.4e-3)
+    found = tencycles.case_figures(data, 1.8, release, tencycles.SIGN_ONLY)
+    assert found["errors"] == pytest.approx([-100 * PS], abs=2 * PS)
+    assert found["sign"] == -1
+    # a run cut before its first comparison's correction was read fails
+    data, release = sign_run(100 * PS, 90e-3, 6e-3)
+    short = {name: values[data["time"] < data["time"][-1] - 1e-9] for name, values in data.items()}
+    with pytest.raises(MeasureError):
+        tencycles.case_figures(short, 1.8, release, tencycles.SIGN_ONLY)
