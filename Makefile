@@ -7,7 +7,7 @@ CONFIG  := signoff/ticfold.toml
 OSDI    := build/osdi/osc_behav.osdi
 BENCHES := osc model loop spe relock logic
 
-.PHONY: all osdi synth test signoff plots tables crossings drift osc_grid cputable clean $(BENCHES)
+.PHONY: all osdi synth test signoff plots tables crossings drift osc_grid tuning_steps cputable clean $(BENCHES)
 
 all: osdi synth
 
@@ -85,6 +85,19 @@ drift: all
 	    > $(RUNS)/drift/drift_osc.log 2>&1; echo "drift_osc exit $$?" >> $(RUNS)/drift/exits
 	$(PYTHON) benches/drift.py $(RUNS)/drift --out doc/drift.md \
 	    --run "make drift on commit $$(git rev-parse --short HEAD)"
+
+# long tuning steps of the loaded oscillator beside the benches' twin pairs, one corner at a time
+STEP_CORNERS := tt,ss_cold
+STEP_WORKERS ?= 2
+
+tuning_steps: all
+	mkdir -p $(RUNS)/tuning_steps
+	rm -f $(RUNS)/tuning_steps/exits
+	PLLBENCH_WORKERS=$(STEP_WORKERS) signoff sim benches/tuning_steps.toml tuning_steps --corner $(STEP_CORNERS) -j 1 \
+	    --out $(RUNS)/tuning_steps > $(RUNS)/tuning_steps/tuning_steps.log 2>&1; \
+	    echo "tuning_steps exit $$?" >> $(RUNS)/tuning_steps/exits
+	$(PYTHON) benches/tuning_table.py $(RUNS)/tuning_steps --out doc/tuning_response.md \
+	    --run "make tuning_steps on commit $$(git rev-parse --short HEAD), circuits/vco.sp of commit $$(git log -1 --format=%h -- circuits/vco.sp)"
 
 # CPU seconds by bench and corner of the last `make signoff` or CI run
 CPU_RUN ?= build/signoff/ticfold

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
-from pllbench import loopmodel, spice  # noqa: E402
+from pllbench import loopmodel, response, spice  # noqa: E402
 
 
 def main():
@@ -24,9 +24,12 @@ def main():
     print(f"ip_ua = {p.ip_a * 1e6:.2f}")
     print(f"r_kohm = {p.r_ohm / 1e3:.3f}")
     print(f"ip_r_v = {p.ip_a * p.r_ohm:.4f}")
+    print("\n".join(response.response_lines(found["response"])))
 
     # the same worst lock point as the model bench's rows
-    print("\n".join(loopmodel.worst_lines(loopmodel.worst_lock_point(found))))
+    worst = loopmodel.worst_lock_point(found)
+    print("\n".join(loopmodel.worst_lines(worst)))
+    print("\n".join(loopmodel.lock_point_lines(worst, found["surface"])))
     spice.print_cpu()
 
 

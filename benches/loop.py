@@ -21,7 +21,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 import model  # noqa: E402
-from pllbench import closedloop, loopmodel, measure, oscillator, spice, tencycles  # noqa: E402
+from pllbench import closedloop, loopmodel, measure, oscillator, response, spice, tencycles  # noqa: E402
 
 
 # ------------------------------------------------------------------------------
@@ -42,21 +42,16 @@ def print_constants(found):
     print(f"ci_pf = {p.ci_f * 1e12:.3f}")
     print(f"reset_ps = {p.reset_s * 1e12:.1f}")
     print(f"loop_delay_ps = {p.loop_delay_s * 1e12:.1f}")
+    print("\n".join(response.response_lines(found["response"])))
 
 
 def lock_name(vint):
     return f"lock_{round(vint * 100):03d}"
 
 
-def print_lock_points(sets, found, surface):
-    print("\n".join(loopmodel.worst_lines(found)))
-    for vint, p in sets.items():
-        name = lock_name(vint)
-        print(f"{name}_kp_mhz_per_v = {p.kp_hz_per_v / 1e6:.2f}")
-        print(f"{name}_ki_mhz_per_v = {p.ki_hz_per_v / 1e6:.2f}")
-        print(f"{name}_ki_fit_mhz_per_v = {loopmodel.tuning_at(surface, vint).ki_hz_per_v / 1e6:.2f}")
-        print(f"{name}_bandwidth_mhz = {found['bandwidth_hz'][vint] / 1e6:.3f}")
-        print(f"{name}_phase_margin_deg = {found['phase_margin_deg'][vint]:.2f}")
+def print_lock_points(worst, surface):
+    print("\n".join(loopmodel.worst_lines(worst)))
+    print("\n".join(loopmodel.lock_point_lines(worst, surface)))
 
 
 def print_spread(p):
@@ -116,7 +111,7 @@ def run_model(corner, folder):
     # and the ripple's and jitter's the largest.
     worst = loopmodel.worst_lock_point(found)
     sets = worst["sets"]
-    print_lock_points(sets, worst, found["surface"])
+    print_lock_points(worst, found["surface"])
     saved = worst["worst_margin"][0]
     print_spread(sets[saved])
     print_ripple(sets)
@@ -164,7 +159,7 @@ TEN_FIRST, SETTLE_NEXT, STEPS_LAST = 0, 1, 2
 def lock_setup(corner, folder, code, surface, vint, found):
     """Tuning-node loads from the model's block runs, and the converter rail current."""
     rail = oscillator.rail_current(corner, folder / "rail", code, vint, oscillator.V_P0)
-    return closedloop.Setup(surface, found["loads"], rail)
+    return closedloop.Setup(surface, found["loads"], rail, loopmodel.behavioural_response(found["response"]))
 
 
 def loop_runs(corner, folder, setup, ten):

@@ -14,17 +14,60 @@ GRID_POINTS = 600
 
 
 # ------------------------------------------------------------------------------
+# Tuning response
+# ------------------------------------------------------------------------------
+
+def doublet(share, tau, s):
+    """Share of a tuning step that reaches the varactor, (1 + s a tau) / (1 + s tau)."""
+    return (1 + s * share * tau) / (1 + s * tau)
+
+
+def tuning_gains(p, frequency_hz):
+    """Kp and Ki in Hz/V at each frequency, each with its own doublet."""
+    s = 2j * math.pi * np.asarray(frequency_hz, dtype=float)
+    return (p.kp_hz_per_v * doublet(p.kp_fast_share, p.kp_bias_tau_s, s),
+            p.ki_hz_per_v * doublet(p.ki_fast_share, p.ki_bias_tau_s, s))
+
+
+def relative_expm1(x):
+    """expm1(x) / x, which is 1 at x = 0."""
+    x = np.asarray(x, dtype=float)
+    safe = np.where(x == 0, 1.0, x)
+    return np.where(x == 0, 1.0, np.expm1(safe) / safe)
+
+
+def exponential_difference(t, first, second):
+    """(exp(-t / first) - exp(-t / second)) / (first - second), also when the two are equal.
+
+    It is written with the slower exponential outside, so that neither
+    factor overflows and equal time constants give t exp(-t / tau) / tau^2.
+    """
+    t = np.asarray(t, dtype=float)
+    slow = max(first, second)
+    spread = abs(1 / first - 1 / second)
+    return np.exp(-t / slow) * t / (first * second) * relative_expm1(-t * spread)
+
+
+# ------------------------------------------------------------------------------
 # Charge response
 # ------------------------------------------------------------------------------
 
 def lead_s(p, t):
     """Oscillator lead in seconds at time t after one second of phase error.
 
-    h(t) = [Kp Ip R (1 - exp(-t/tau)) + Ki Ii t / Ci] / f0, for t >= 0
+    With tau = R Cp, tp and ti the bias nodes' time constants and ap and ai
+    the fast shares of vp and vint,
+
+    h(t) = { Kp Ip R [1 - exp(-t/tau) - tp (1 - ap) g(t)]
+             + Ki Ii / Ci [t - ti (1 - ai) (1 - exp(-t/ti))] } / f0,   t >= 0
+    g(t) = (exp(-t/tp) - exp(-t/tau)) / (tp - tau)
     """
-    t = np.asarray(t, dtype=float)
-    proportional = p.kp_hz_per_v * p.ip_a * p.r_ohm * (1 - np.exp(-np.maximum(t, 0) / p.tau_s))
-    integral = p.ki_hz_per_v * p.ii_a / p.ci_f * np.maximum(t, 0)
+    t = np.maximum(np.asarray(t, dtype=float), 0)
+    proportional = p.kp_hz_per_v * p.ip_a * p.r_ohm * (
+        -np.expm1(-t / p.tau_s)
+        - p.kp_bias_tau_s * (1 - p.kp_fast_share) * exponential_difference(t, p.kp_bias_tau_s, p.tau_s))
+    integral = p.ki_hz_per_v * p.ii_a / p.ci_f * (
+        t + p.ki_bias_tau_s * (1 - p.ki_fast_share) * np.expm1(-t / p.ki_bias_tau_s))
     return np.where(t > 0, (proportional + integral) / p.oscillator_hz, 0.0)
 
 
@@ -32,12 +75,14 @@ def forward_paths(p, frequency_hz):
     """Continuous forward gains from detector error to oscillator lead, F(f) = H(j 2 pi f) / T,
     proportional and integral paths apart.
 
-    H(s) = [Kp Ip R / (s (1 + s tau)) + Ki Ii / (Ci s^2)] / f0
+    H(s) = [Kp Ip R / (s (1 + s tau)) (1 + s ap tp) / (1 + s tp)
+            + Ki Ii / (Ci s^2) (1 + s ai ti) / (1 + s ti)] / f0
     """
     s = 2j * math.pi * np.asarray(frequency_hz, dtype=float)
+    kp, ki = tuning_gains(p, frequency_hz)
     scale = 1 / (p.oscillator_hz * p.period_s)
-    proportional = p.kp_hz_per_v * p.ip_a * p.r_ohm / (s * (1 + s * p.tau_s)) * scale
-    integral = p.ki_hz_per_v * p.ii_a / (p.ci_f * s ** 2) * scale
+    proportional = kp * p.ip_a * p.r_ohm / (s * (1 + s * p.tau_s)) * scale
+    integral = ki * p.ii_a / (p.ci_f * s ** 2) * scale
     return proportional, integral
 
 
@@ -50,6 +95,32 @@ def forward(p, frequency_hz):
 # Sampled open loop
 # ------------------------------------------------------------------------------
 
+def sampled_decay(z, rate, part, period):
+    """E(rate) = sum over j >= 1 of exp(-(jT - d) rate) z^-j = exp(-(T - d) rate) / (z - exp(-T rate))."""
+    return np.exp(-(period - part) * rate) / (z - math.exp(-period * rate))
+
+
+def sampled_difference(z, first, second, part, period):
+    """Sum over j >= 1 of g(jT - d) z^-j, with g(t) = (exp(-t/first) - exp(-t/second)) / (first - second).
+
+    It equals -[E(1/first) - E(1/second)] / ((1/first - 1/second) first second).
+    The divided difference of E is taken in closed form with expm1, so
+    that it holds as the two time constants meet. With u the larger rate,
+    w the smaller, D = u - w and c = T - d,
+
+    [E(u) - E(w)] / D = [e^-(c+T)w (c q(-cD) - T q(-TD)) - z c e^-cw q(-cD)]
+                        / ((z - e^-Tu) (z - e^-Tw)),   q(x) = expm1(x) / x
+    """
+    fast, slow = sorted((1 / first, 1 / second), reverse=True)
+    spread = fast - slow
+    rest = period - part
+    near = rest * relative_expm1(-rest * spread)
+    whole = period * relative_expm1(-period * spread)
+    numerator = math.exp(-(rest + period) * slow) * (near - whole) - z * math.exp(-rest * slow) * near
+    divided = numerator / ((z - math.exp(-period * fast)) * (z - math.exp(-period * slow)))
+    return -divided / (first * second)
+
+
 def open_loop_paths(p, frequency_hz):
     """L(z) = sum over k >= 1 of h(kT - D) z^-k on the unit circle z = exp(j 2 pi f T),
     proportional and integral paths apart.
@@ -57,24 +128,30 @@ def open_loop_paths(p, frequency_hz):
     The pump charge of comparison n lands at the reference edge, and the
     comparison k cycles later sees the oscillator as it was D earlier. The
     pulse's own width moves its charge by a term of second order in the error,
-    which only the cycle-by-cycle run keeps. With
-    D = mT + d and a = exp(-T/tau), the modified z-transform is
+    which only the cycle-by-cycle run keeps. With D = mT + d, the modified
+    z-transform of each term of h(t) is
 
-    L(z) = z^-m / f0 * { Kp Ip R [1/(z-1) - exp(d/tau) a/(z-a)]
-                         + Ki Ii / Ci [T z/(z-1)^2 - d/(z-1)] }
+      1                 ->  1/(z-1)
+      t                 ->  T z/(z-1)^2 - d/(z-1)
+      exp(-t/x)         ->  E(1/x) = exp(d/x) b/(z-b),  b = exp(-T/x)
+      g(t)              ->  [E(1/tp) - E(1/tau)] / (tp - tau)
+
+    L(z) = z^-m / f0 * { Kp Ip R [1/(z-1) - E(1/tau) - tp (1 - ap) G(z)]
+                         + Ki Ii / Ci [T z/(z-1)^2 - d/(z-1) - ti (1 - ai) (1/(z-1) - E(1/ti))] }
     """
     period = p.period_s
     z = np.exp(2j * math.pi * np.asarray(frequency_hz, dtype=float) * period)
     whole, part = divmod(p.loop_delay_s, period)
-    a = math.exp(-period / p.tau_s)
 
     step = 1 / (z - 1)
-    decay = math.exp(part / p.tau_s) * a / (z - a)
+    decay = sampled_decay(z, 1 / p.tau_s, part, period)
     ramp = period * z / (z - 1) ** 2 - part / (z - 1)
+    bias_p = p.kp_bias_tau_s * (1 - p.kp_fast_share) * sampled_difference(z, p.kp_bias_tau_s, p.tau_s, part, period)
+    bias_i = p.ki_bias_tau_s * (1 - p.ki_fast_share) * (step - sampled_decay(z, 1 / p.ki_bias_tau_s, part, period))
 
     scale = z ** -whole / p.oscillator_hz
-    proportional = p.kp_hz_per_v * p.ip_a * p.r_ohm * (step - decay) * scale
-    integral = p.ki_hz_per_v * p.ii_a / p.ci_f * ramp * scale
+    proportional = p.kp_hz_per_v * p.ip_a * p.r_ohm * (step - decay - bias_p) * scale
+    integral = p.ki_hz_per_v * p.ii_a / p.ci_f * (ramp - bias_i) * scale
     return proportional, integral
 
 

@@ -38,8 +38,18 @@ def time_psd(dbc_per_hz, carrier_hz):
 
 
 def tuning_psd(p, frequency_hz, gain_hz_per_v, volts_per_rthz):
-    """Oscillator time-jitter density from white noise on a tuning input, (K v / (2 pi f f0))^2."""
-    return (gain_hz_per_v * volts_per_rthz / (2 * math.pi * frequency_hz * p.oscillator_hz)) ** 2
+    """Oscillator time-jitter density from white noise on a tuning input, (|K| v / (2 pi f f0))^2."""
+    return (np.abs(gain_hz_per_v) * volts_per_rthz / (2 * math.pi * frequency_hz * p.oscillator_hz)) ** 2
+
+
+def bias_gain(p, frequency_hz):
+    """Gain in Hz/V from vgate to the oscillator.
+
+    vgate reaches each varactor's coupled side through its bias resistor, so
+    it is filtered by the pole of that input's doublet, K / (1 + s tau).
+    """
+    s = 2j * math.pi * np.asarray(frequency_hz, dtype=float)
+    return p.kp_hz_per_v / (1 + s * p.kp_bias_tau_s) + p.ki_hz_per_v / (1 + s * p.ki_bias_tau_s)
 
 
 def pump_psd(p, frequency_hz, amps_per_rthz, current_a):
@@ -68,15 +78,16 @@ def output_psd(p, frequency_hz, low_hz=LOW_HZ, high_hz=HIGH_HZ):
     detector_side = np.abs(loop.detector_transfer(p, f)) ** 2
     proportional, integral = (np.abs(transfer) ** 2 for transfer in loop.pump_transfers(p, f))
 
-    # vp sees R's and vref's noise through R and Cp
+    # vp sees R's and vref's noise through R and Cp, and the varactor sees vp through its doublet
     pole = 1 / np.abs(1 + 2j * math.pi * f * p.tau_s) ** 2
+    kp, _ = loop.tuning_gains(p, f)
 
     return {
         "oscillator": time_psd(oscillator_dbc(p, f), p.oscillator_hz) * oscillator_side,
         "pumps": (pump_psd(p, f, p.ip_noise_a_per_rthz, p.ip_a) * proportional
                   + pump_psd(p, f, p.ii_noise_a_per_rthz, p.ii_a) * integral),
-        "filter": tuning_psd(p, f, p.kp_hz_per_v, p.vp_noise_v_per_rthz) * pole * oscillator_side,
-        "bias": tuning_psd(p, f, p.kp_hz_per_v + p.ki_hz_per_v, p.vgate_noise_v_per_rthz) * oscillator_side,
+        "filter": tuning_psd(p, f, kp, p.vp_noise_v_per_rthz) * pole * oscillator_side,
+        "bias": tuning_psd(p, f, bias_gain(p, f), p.vgate_noise_v_per_rthz) * oscillator_side,
         "detector": 2 * p.detector_jitter_s ** 2 * p.period_s * detector_side,
         "output": np.full(f.shape, p.output_jitter_s ** 2 / (high_hz - low_hz)),
     }

@@ -34,6 +34,7 @@ OPTIONAL = NOISE + PHASORS + STANDBY
 POSITIVE = (
     "reference_hz", "ratio", "kp_hz_per_v", "ip_a", "ii_a",
     "r_ohm", "cp_f", "ci_f", "reset_s", "ripple_hz", "ripple_pp_v",
+    "kp_fast_share", "kp_bias_tau_s", "ki_fast_share", "ki_bias_tau_s",
 )
 
 
@@ -55,6 +56,20 @@ class Parameters:
     reset_s:      float
     # from the oscillator's edge to the feedback edge at the detector
     loop_delay_s: float
+
+    # ------------------------------------------------------------------------------
+    # Tuning response
+    # ------------------------------------------------------------------------------
+
+    # Each input reaches its varactor through a bias node, so its gain is
+    # K (1 + s a tau) / (1 + s tau): the fast share a at once and the rest
+    # through the node's time constant. Kp and Ki above are settled gains.
+    # A set has no default here, so that no loop row is taken at a = 1 by
+    # omission.
+    kp_fast_share:  float
+    kp_bias_tau_s:  float
+    ki_fast_share:  float
+    ki_bias_tau_s:  float
 
     # ------------------------------------------------------------------------------
     # Noise sources

@@ -8,6 +8,7 @@ import math
 import numpy as np
 from scipy import optimize
 
+from . import loop
 from .parameters import ModelError
 
 PHASE_STEP_S = 0.2e-9
@@ -64,52 +65,143 @@ class Tuning:
 
 @dataclasses.dataclass
 class State:
-    """vp - vref, vint - vint0 and oscillator cycles, with the pumps' sign."""
+    """vp - vref, vint - vint0 and oscillator cycles, with the pumps' sign.
+
+    v_slow and u_slow follow v and u through the pole of each input's bias
+    node, so the varactors see ap v + (1 - ap) v_slow and ai u + (1 - ai) u_slow.
+    Where they are not given they start settled, at v and u.
+    """
 
     v: float
     u: float
     theta: float
     pump: int = 0
+    v_slow: float = None
+    u_slow: float = None
+
+    def __post_init__(self):
+        if self.v_slow is None:
+            self.v_slow = self.v
+        if self.u_slow is None:
+            self.u_slow = self.u
+
+
+# Terms of the form c t^n exp(-r t), held as {(n, r): c}
+SERIES_TERMS = 18
+# Time constants closer than this share are taken as equal in the terms
+MERGED = 1e-6
+
+
+def moment(power, rate, t):
+    """Integral of x^power exp(-rate x) over [0, t], for power 0, 1 or 2.
+
+    Below rate t = 0.5 it is summed as a series, where the closed forms
+    lose their digits to cancellation.
+    """
+    y = rate * t
+    if y < 0.5:
+        scaled = sum((-y) ** k / (math.factorial(k) * (power + k + 1)) for k in range(SERIES_TERMS))
+    elif power == 0:
+        scaled = -math.expm1(-y) / y
+    elif power == 1:
+        scaled = (1 - math.exp(-y) * (1 + y)) / y ** 2
+    else:
+        scaled = (2 - math.exp(-y) * (y * y + 2 * y + 2)) / y ** 3
+    return t ** (power + 1) * scaled
+
+
+def added(*pairs):
+    """Sum of weight * terms over the (weight, terms) pairs."""
+    total = {}
+    for weight, terms in pairs:
+        for key, value in terms.items():
+            total[key] = total.get(key, 0.0) + weight * value
+    return total
+
+
+def product(first, second):
+    found = {}
+    for (n1, r1), c1 in first.items():
+        for (n2, r2), c2 in second.items():
+            key = (n1 + n2, r1 + r2)
+            found[key] = found.get(key, 0.0) + c1 * c2
+    return found
+
+
+class Interval:
+    """The loop from state with the pump currents held, in closed form.
+
+    With a = i_p R, b = v0 - a, s = i_i / Ci, tau = R Cp and the bias nodes'
+    time constants tp and ti,
+
+    v(t)      = a + b exp(-t/tau)
+    u(t)      = u0 + s t
+    v_slow(t) = a + (v_slow0 - a) exp(-t/tp) + b tau g(t),   g = (exp(-t/tp) - exp(-t/tau)) / (tp - tau)
+    u_slow(t) = u0 + s (t - ti) + (u_slow0 - u0 + s ti) exp(-t/ti)
+
+    The varactors see w = ap v + (1 - ap) v_slow and x = ai u + (1 - ai) u_slow,
+    each a sum of terms c t^n exp(-r t), and theta advances by the integral
+    of f(w, x), whose square and cross terms are again such sums.
+    """
+
+    def __init__(self, p, state, tuning=None):
+        tuning = Tuning.linear(p) if tuning is None else tuning
+        self.p, self.start = p, state
+        tau, tp, ti = p.tau_s, p.kp_bias_tau_s, p.ki_bias_tau_s
+        self.a = state.pump * p.ip_a * p.r_ohm
+        self.b = state.v - self.a
+        self.s = state.pump * p.ii_a / p.ci_f
+
+        # v and v_slow
+        v = {(0, 0.0): self.a, (0, 1 / tau): self.b}
+        v_slow = {(0, 0.0): self.a, (0, 1 / tp): state.v_slow - self.a}
+        if abs(tp - tau) > MERGED * max(tp, tau):
+            share = self.b * tau / (tp - tau)
+            v_slow = added((1.0, v_slow), (1.0, {(0, 1 / tp): share, (0, 1 / tau): -share}))
+        else:
+            v_slow = added((1.0, v_slow), (1.0, {(1, 1 / tau): self.b / tp}))
+        w = added((p.kp_fast_share, v), (1 - p.kp_fast_share, v_slow))
+
+        # u and u_slow
+        u0, s = state.u, self.s
+        u = {(0, 0.0): u0, (1, 0.0): s}
+        u_slow = {(0, 0.0): u0 - s * ti, (1, 0.0): s, (0, 1 / ti): state.u_slow - u0 + s * ti}
+        x = added((p.ki_fast_share, u), (1 - p.ki_fast_share, u_slow))
+
+        pairs = [(p.oscillator_hz, {(0, 0.0): 1.0}), (tuning.kp_hz_per_v, w), (tuning.ki_hz_per_v, x)]
+        for weight, first, second in ((tuning.kii_hz_per_v2, x, x), (tuning.kpi_hz_per_v2, w, x),
+                                      (tuning.kpp_hz_per_v2, w, w)):
+            if weight:
+                pairs.append((weight, product(first, second)))
+        self.terms = [(power, rate, value) for (power, rate), value in added(*pairs).items() if value]
+
+    def theta(self, dt):
+        return self.start.theta + sum(value * moment(power, rate, dt) for power, rate, value in self.terms)
+
+    def at(self, dt):
+        p, start = self.p, self.start
+        tau, tp, ti = p.tau_s, p.kp_bias_tau_s, p.ki_bias_tau_s
+        v = self.a + self.b * math.exp(-dt / tau)
+        v_slow = (self.a + (start.v_slow - self.a) * math.exp(-dt / tp)
+                  + self.b * tau * float(loop.exponential_difference(dt, tp, tau)))
+        u = start.u + self.s * dt
+        u_slow = start.u + self.s * (dt - ti) + (start.u_slow - start.u + self.s * ti) * math.exp(-dt / ti)
+        return State(v=v, u=u, theta=self.theta(dt), pump=start.pump, v_slow=v_slow, u_slow=u_slow)
 
 
 def advance(p, state, dt, tuning=None):
-    """State after dt with the pump currents held, in closed form.
-
-    v(t)     = a + b exp(-t/tau),   a = i_p R,  b = v0 - a
-    u(t)     = u0 + s t,            s = i_i / Ci
-    theta(t) = theta0 + integral of f(v, u) over [0, t], term by term:
-
-      int v    = a t + b tau (1 - E)                       E = exp(-t/tau)
-      int u    = u0 t + s t^2 / 2
-      int u^2  = u0^2 t + u0 s t^2 + s^2 t^3 / 3
-      int v u  = a int u + b (u0 tau (1 - E) + s (tau^2 (1 - E) - tau t E))
-      int v^2  = a^2 t + 2 a b tau (1 - E) + b^2 tau (1 - E^2) / 2
-    """
-    tuning = Tuning.linear(p) if tuning is None else tuning
-    tau = p.tau_s
-    a = state.pump * p.ip_a * p.r_ohm
-    b = state.v - a
-    s = state.pump * p.ii_a / p.ci_f
-    u0 = state.u
-    decay = math.exp(-dt / tau)
-    rise = -math.expm1(-dt / tau)
-    int_v = a * dt + b * tau * rise
-    int_u = u0 * dt + s * dt * dt / 2
-    int_uu = u0 * u0 * dt + u0 * s * dt * dt + s * s * dt ** 3 / 3
-    int_vu = a * int_u + b * (u0 * tau * rise + s * (tau * tau * rise - tau * dt * decay))
-    int_vv = a * a * dt + 2 * a * b * tau * rise + b * b * tau * (1 - decay * decay) / 2
-    theta = (state.theta + p.oscillator_hz * dt + tuning.kp_hz_per_v * int_v + tuning.ki_hz_per_v * int_u
-             + tuning.kii_hz_per_v2 * int_uu + tuning.kpi_hz_per_v2 * int_vu + tuning.kpp_hz_per_v2 * int_vv)
-    return State(v=a + b * decay, u=u0 + s * dt, theta=theta, pump=state.pump)
+    """State after dt with the pump currents held."""
+    return Interval(p, state, tuning).at(dt)
 
 
 def crossing(p, state, target, limit, tuning=None):
     """Time within [0, limit] at which theta reaches target, or None."""
     if state.theta >= target:
         return 0.0
-    if advance(p, state, limit, tuning).theta < target:
+    interval = Interval(p, state, tuning)
+    if interval.theta(limit) < target:
         return None
-    return optimize.brentq(lambda dt: advance(p, state, dt, tuning).theta - target, 0.0, limit,
+    return optimize.brentq(lambda dt: interval.theta(dt) - target, 0.0, limit,
                            xtol=1e-20, rtol=4 * np.finfo(float).eps, maxiter=200)
 
 

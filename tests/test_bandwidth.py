@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 import model
-from pllbench import loopmodel, oscillator
+from pllbench import loopmodel, oscillator, response
 
 BENCH = Path(__file__).resolve().parents[1] / "benches" / "bandwidth.py"
 _spec = importlib.util.spec_from_file_location("bandwidth", BENCH)
@@ -22,6 +22,10 @@ BLOCKS = {
     "pumps":  {"p_up_a": 505e-6, "p_dn_a": 495e-6, "i_up_a": 502e-6, "i_dn_a": 498e-6},
     "reset":  150e-12,
     "delay":  400e-12,
+    "slopes": {0.50: 50e6, 0.85: 88e6, 1.20: 130e6},
+    "response": {"vp": response.Response(fast_hz_per_v=63e6, settled_hz_per_v=112.5e6, tau_s=150e-9),
+                 "vint": response.Response(fast_hz_per_v=61e6, settled_hz_per_v=100e6, tau_s=120e-9),
+                 "cpu_s": 70.0},
 }
 
 
@@ -40,13 +44,15 @@ def test_measured_takes_the_loop_runs_alone(monkeypatch, tmp_path):
     seen = {}
     stub_blocks(monkeypatch, BLOCKS, seen)
     found = loopmodel.measured(None, tmp_path)
-    assert seen["jobs"] == ["delay", "filter", "loads", "pumps", "reset"]
+    assert seen["jobs"] == ["delay", "filter", "loads", "pumps", "reset", "response", "slopes"]
     p = found["parameters"]
     assert p.ip_a == pytest.approx(500e-6)
     assert p.r_ohm == pytest.approx(16.3e3)
     assert p.cp_f == pytest.approx(0.6e-12)
     assert p.ci_f == pytest.approx(10.8e-12)
     assert (found["code"], found["vint"]) == (13, 0.85)
+    assert (p.kp_fast_share, p.kp_bias_tau_s) == pytest.approx((0.56, 150e-9))
+    assert (p.ki_fast_share, p.ki_bias_tau_s) == pytest.approx((0.61, 120e-9))
 
 
 def test_half_resistor_lowers_the_bandwidth(monkeypatch, tmp_path):
@@ -63,15 +69,28 @@ def test_worst_lock_point_is_the_model_bench_own(monkeypatch, tmp_path):
     found = loopmodel.measured(None, tmp_path)
     worst = loopmodel.worst_lock_point(found)
     assert sorted(worst["sets"]) == sorted(loopmodel.LOCK_VINT)
-    sets = loopmodel.lock_point_sets(found["parameters"], found["surface"])
+    sets = loopmodel.lock_point_sets(found["parameters"], found["surface"], found["slopes"])
     assert worst["worst_margin"] == model.lock_points(sets, 3e6, 5e6)["worst_margin"]
 
 
-def test_missing_block_fails(monkeypatch, tmp_path):
-    blocks = {name: value for name, value in BLOCKS.items() if name != "pumps"}
+@pytest.mark.parametrize("missing", ["pumps", "response"])
+def test_missing_block_fails(monkeypatch, tmp_path, missing):
+    blocks = {name: value for name, value in BLOCKS.items() if name != missing}
     stub_blocks(monkeypatch, blocks, {})
     with pytest.raises(KeyError):
         loopmodel.measured(None, tmp_path)
+
+
+def test_the_doublet_lowers_the_bench_bandwidth(monkeypatch, tmp_path):
+    stub_blocks(monkeypatch, BLOCKS, {})
+    slow = loopmodel.worst_lock_point(loopmodel.measured(None, tmp_path))
+    settled = {"vp": response.Response(112.5e6, 112.5e6, 150e-9), "vint": response.Response(100e6, 100e6, 120e-9),
+               "cpu_s": 70.0}
+    stub_blocks(monkeypatch, dict(BLOCKS, response=settled), {})
+    plain = loopmodel.worst_lock_point(loopmodel.measured(None, tmp_path))
+    for vint in loopmodel.LOCK_VINT:
+        assert slow["bandwidth_hz"][vint] < 0.8 * plain["bandwidth_hz"][vint]
+        assert slow["phase_margin_deg"][vint] < plain["phase_margin_deg"][vint] - 3
 
 
 def test_bench_script_loads():

@@ -2,11 +2,13 @@
 # test_model.py : known answers of the phase-domain model
 # ------------------------------------------------------------------------------
 
+import cmath
 import json
 import math
 
 import numpy as np
 import pytest
+from scipy import integrate, optimize
 
 import model
 from model import loop, noise, ripple
@@ -16,6 +18,7 @@ from model.parameters import ModelError, Parameters
 BASE = dict(
     kp_hz_per_v=80e6, ki_hz_per_v=90e6, ip_a=500e-6, ii_a=500e-6,
     r_ohm=19.6e3, cp_f=0.52e-12, ci_f=13e-12, reset_s=150e-12, loop_delay_s=1e-9,
+    kp_fast_share=1.0, kp_bias_tau_s=160e-9, ki_fast_share=1.0, ki_bias_tau_s=160e-9,
     ip_noise_a_per_rthz=0.0, ii_noise_a_per_rthz=0.0, pump_flicker_corner_hz=0.0,
     vp_noise_v_per_rthz=0.0, vgate_noise_v_per_rthz=0.0,
     oscillator_noise_dbc_per_hz=((1e3, -300.0), (1e9, -300.0)),
@@ -57,6 +60,36 @@ def linear_response(p, reference_s):
     for n in range(count):
         errors[n] = -reference_s[n] - np.dot(lead[1:n + 1], errors[n - 1::-1][:n]) if n else -reference_s[0]
     return errors
+
+
+def with_doublets(p, kp_share=0.56, kp_tau=160e-9, ki_share=0.65, ki_tau=120e-9):
+    return p.replace(kp_fast_share=kp_share, kp_bias_tau_s=kp_tau, ki_fast_share=ki_share, ki_bias_tau_s=ki_tau)
+
+
+def continuous_crossover(p):
+    """Crossover and margin of the continuous loop F(f) exp(-j w D), by root finding."""
+    def gain(f):
+        return complex(loop.forward(p, f)) * cmath.exp(-2j * math.pi * f * p.loop_delay_s)
+
+    grid = np.geomspace(1e3, 60e6, 4000)
+    index = next(i for i, f in enumerate(grid) if abs(gain(f)) < 1)
+    fc = optimize.brentq(lambda f: abs(gain(f)) - 1, grid[index - 1], grid[index], xtol=1e-6)
+    phase = np.unwrap([cmath.phase(gain(f)) for f in np.append(grid[:index], fc)])
+    phase -= 2 * math.pi * round((phase[0] + math.pi) / (2 * math.pi))
+    return fc, 180 + math.degrees(phase[-1])
+
+
+def old_open_loop(p, frequency_hz):
+    """The open loop as it was written before the tuning response, for a = 1."""
+    period = p.period_s
+    z = np.exp(2j * math.pi * np.asarray(frequency_hz, dtype=float) * period)
+    whole, part = divmod(p.loop_delay_s, period)
+    a = math.exp(-period / p.tau_s)
+    step = 1 / (z - 1)
+    decay = math.exp(part / p.tau_s) * a / (z - a)
+    ramp = period * z / (z - 1) ** 2 - part / (z - 1)
+    scale = z ** -whole / p.oscillator_hz
+    return (p.kp_hz_per_v * p.ip_a * p.r_ohm * (step - decay) + p.ki_hz_per_v * p.ii_a / p.ci_f * ramp) * scale
 
 
 # ------------------------------------------------------------------------------
@@ -124,6 +157,86 @@ def test_a_loop_above_unity_to_nyquist_fails():
         loop.crossover(loop_with(kp_hz_per_v=80e9, ki_hz_per_v=90e9))
 
 
+@pytest.mark.parametrize("tau_s", [20e-9, 160e-9, 2e-6])
+def test_a_whole_fast_share_is_the_loop_without_a_doublet(tau_s, monkeypatch):
+    p = loop_with(kp_bias_tau_s=tau_s, ki_bias_tau_s=tau_s / 2)
+    grid = np.geomspace(1e4, 60e6, 50)
+    assert np.allclose(loop.open_loop(p, grid), old_open_loop(p, grid), rtol=1e-12, atol=0)
+    now = loop.crossover(p)
+    monkeypatch.setattr(loop, "open_loop", old_open_loop)
+    before = loop.crossover(p)
+    assert now == pytest.approx(before, rel=1e-9)
+
+
+@pytest.mark.parametrize("delay_s", [1e-9, 9.5e-9])
+@pytest.mark.parametrize("kp_tau_s", [30e-9, 19.6e3 * 0.52e-12, 160e-9])
+def test_open_loop_with_doublets_is_the_sum_of_its_samples(delay_s, kp_tau_s):
+    # the middle time constant is R Cp itself, where two terms of h(t) meet
+    p = with_doublets(loop_with(loop_delay_s=delay_s), kp_tau=kp_tau_s)
+    k = np.arange(1, 3_000_000)
+    z = (1 + 1e-5) * np.exp(2j * math.pi * 3.9e6 * p.period_s)
+    direct = np.sum(loop.lead_s(p, k * p.period_s - delay_s) * z ** -k.astype(float))
+    whole, part = divmod(delay_s, p.period_s)
+    step = 1 / (z - 1)
+    decay = loop.sampled_decay(z, 1 / p.tau_s, part, p.period_s)
+    ramp = p.period_s * z / (z - 1) ** 2 - part / (z - 1)
+    bias_p = kp_tau_s * 0.44 * loop.sampled_difference(z, kp_tau_s, p.tau_s, part, p.period_s)
+    bias_i = 120e-9 * 0.35 * (step - loop.sampled_decay(z, 1 / 120e-9, part, p.period_s))
+    closed = (80e6 * 500e-6 * 19.6e3 * (step - decay - bias_p) + 90e6 * 500e-6 / 13e-12 * (ramp - bias_i)) * z ** -whole / 4e9
+    assert closed == pytest.approx(direct, rel=2e-4)
+
+
+def test_lead_follows_the_bias_node_equations():
+    # proportional path alone: Cp discharges through R, the bias node follows vp through tp
+    p = with_doublets(loop_with(ki_hz_per_v=0.0), kp_share=0.5, kp_tau=40e-9)
+
+    def rates(t, state):
+        v, slow, lead = state
+        seen = 0.5 * v + 0.5 * slow
+        return [-v / p.tau_s, (v - slow) / 40e-9, p.kp_hz_per_v * seen / p.oscillator_hz]
+
+    # one second of error puts Ip * 1 s on Cp
+    times = np.array([1e-9, 10e-9, 50e-9, 200e-9, 1e-6])
+    solved = integrate.solve_ivp(rates, (0, 1e-6), [p.ip_a / p.cp_f, 0.0, 0.0], t_eval=times,
+                                 method="Radau", rtol=1e-11, atol=1e-14)
+    assert loop.lead_s(p, times) == pytest.approx(solved.y[2], rel=1e-7)
+
+
+def test_equal_time_constants_meet_smoothly():
+    p = loop_with()
+    times = np.array([0.0, 1e-9, 8e-9, 30e-9, 200e-9])
+    equal = loop.lead_s(with_doublets(p, kp_tau=p.tau_s), times)
+    near = loop.lead_s(with_doublets(p, kp_tau=p.tau_s * (1 + 1e-7)), times)
+    assert np.allclose(equal, near, rtol=1e-6, atol=0)
+    assert np.all(np.isfinite(loop.open_loop(with_doublets(p, kp_tau=p.tau_s), np.geomspace(1e3, 60e6, 20))))
+
+
+@pytest.mark.parametrize("shares", [(0.56, 160e-9, 0.65, 120e-9), (0.4, 400e-9, 0.8, 60e-9)])
+def test_sampled_loop_with_doublets_matches_the_continuous_loop(shares):
+    # doublets a decade under a 200 kHz crossover and around it
+    p, _ = continuous_loop(200e3, zero_ratio=4, pole_ratio=4)
+    kp_share, kp_tau, ki_share, ki_tau = shares
+    p = with_doublets(p, kp_share, kp_tau * 20, ki_share, ki_tau * 20)
+    fc, margin = loop.crossover(p)
+    expected_fc, expected_margin = continuous_crossover(p)
+    assert fc == pytest.approx(expected_fc, rel=1e-4)
+    assert margin == pytest.approx(expected_margin, abs=0.02)
+    # the doublet moves the loop by much more than the tolerance
+    plain_fc, plain_margin = loop.crossover(with_doublets(p, 1.0, kp_tau, 1.0, ki_tau))
+    assert plain_fc / fc > 1.2 and plain_margin - margin > 3
+
+
+def test_doublets_lower_the_typical_crossover_and_margin():
+    p = loop_with(kp_hz_per_v=106e6, ki_hz_per_v=100e6, ip_a=611e-6, ii_a=375e-6, r_ohm=12.8e3,
+                  cp_f=0.6e-12, ci_f=11.3e-12, loop_delay_s=0.5e-9)
+    settled = loop.crossover(p)
+    slow = loop.crossover(with_doublets(p, 0.56, 160e-9, 0.61, 160e-9))
+    assert settled[0] == pytest.approx(continuous_crossover(p)[0], rel=0.01)
+    assert slow[0] == pytest.approx(continuous_crossover(with_doublets(p, 0.56, 160e-9, 0.61, 160e-9))[0], rel=0.01)
+    assert slow[0] < 0.75 * settled[0]
+    assert slow[1] < settled[1] - 5
+
+
 # ------------------------------------------------------------------------------
 # Step responses
 # ------------------------------------------------------------------------------
@@ -154,6 +267,42 @@ def test_small_step_follows_the_linear_loop():
     assert np.allclose(trace.errors_s, linear_response(p, np.full(120, 0.1e-12)), atol=1e-18)
 
 
+def test_small_step_with_doublets_follows_the_linear_loop():
+    p = with_doublets(loop_with())
+    trace = model.phase_step(p, step_s=0.1e-12, cycles=120)
+    assert np.allclose(trace.errors_s, linear_response(p, np.full(120, 0.1e-12)), atol=1e-18)
+    # the doublet slows the correction
+    plain = model.phase_step(loop_with(), step_s=0.1e-12, cycles=120)
+    assert abs(trace.errors_s[3]) > abs(plain.errors_s[3]) + 0.01e-12
+
+
+def frequency_after(p, state, dt, tuning=None, span=1e-14):
+    from model import transient
+    before = transient.advance(p, state, dt, tuning)
+    after = transient.advance(p, state, dt + span, tuning)
+    return (after.theta - before.theta) / span
+
+
+@pytest.mark.parametrize("share, tau_s", [(0.56, 160e-9), (0.8, 20e-9)])
+def test_a_tuning_step_shows_the_fast_share_at_once_and_the_settled_gain_later(share, tau_s):
+    from model import transient
+    p = with_doublets(loop_with(ki_hz_per_v=0.0), kp_share=share, kp_tau=tau_s)
+    # the proportional pump holds vp at Ip R, which the bias node has not yet seen
+    held = p.ip_a * p.r_ohm
+    state = transient.State(v=held, u=0.0, theta=0.0, pump=1, v_slow=0.0)
+    step = p.kp_hz_per_v * held
+    assert frequency_after(p, state, 0.0) - 4e9 == pytest.approx(share * step, rel=1e-6)
+    assert frequency_after(p, state, tau_s) - 4e9 == pytest.approx((1 - (1 - share) / math.e) * step, rel=1e-6)
+    assert frequency_after(p, state, 10 * tau_s) - 4e9 == pytest.approx(step, rel=1e-4)
+    assert transient.advance(p, state, 10 * tau_s).v_slow == pytest.approx(held, rel=1e-4)
+
+    # the same of vint, with the pumps off
+    p = with_doublets(loop_with(), ki_share=share, ki_tau=tau_s)
+    state = transient.State(v=0.0, u=0.01, theta=0.0, u_slow=0.0)
+    assert frequency_after(p, state, 0.0) - 4e9 == pytest.approx(share * 0.9e6, rel=1e-6)
+    assert frequency_after(p, state, 10 * tau_s) - 4e9 == pytest.approx(0.9e6, rel=1e-4)
+
+
 def test_pulse_width_bends_a_large_step():
     p = loop_with()
     large = model.phase_step(p, step_s=1e-9, cycles=60)
@@ -163,25 +312,31 @@ def test_pulse_width_bends_a_large_step():
 
 
 @pytest.mark.parametrize("pump", [1, -1, 0])
-def test_advance_integrates_the_tuning_surface(pump):
-    from scipy import integrate
-
+@pytest.mark.parametrize("shares", [(1.0, 1.0), (0.56, 0.65)])
+def test_advance_integrates_the_tuning_surface(pump, shares):
     from model import transient
-    p = loop_with()
+    p = with_doublets(loop_with(), kp_share=shares[0], kp_tau=25e-9, ki_share=shares[1], ki_tau=4e-9)
     tuning = model.Tuning(kp_hz_per_v=70e6, ki_hz_per_v=120e6, kii_hz_per_v2=60e6, kpi_hz_per_v2=-40e6,
                           kpp_hz_per_v2=25e6)
-    start = transient.State(v=0.13, u=-0.21, theta=5.0, pump=pump)
+    start = transient.State(v=0.13, u=-0.21, theta=5.0, pump=pump, v_slow=0.05, u_slow=-0.15)
     dt = 3e-9
     a = pump * p.ip_a * p.r_ohm
     s = pump * p.ii_a / p.ci_f
 
-    def frequency(t):
+    def rates(t, state):
         v = a + (start.v - a) * math.exp(-t / p.tau_s)
-        return tuning.frequency(p.oscillator_hz, v, start.u + s * t)
+        u = start.u + s * t
+        v_slow, u_slow, _ = state
+        seen_v = shares[0] * v + (1 - shares[0]) * v_slow
+        seen_u = shares[1] * u + (1 - shares[1]) * u_slow
+        return [(v - v_slow) / 25e-9, (u - u_slow) / 4e-9, tuning.frequency(p.oscillator_hz, seen_v, seen_u)]
 
-    cycles, _ = integrate.quad(frequency, 0.0, dt, epsabs=1e-9, epsrel=1e-13)
+    solved = integrate.solve_ivp(rates, (0, dt), [start.v_slow, start.u_slow, 0.0], method="DOP853",
+                                 rtol=1e-13, atol=1e-12)
     after = transient.advance(p, start, dt, tuning)
-    assert after.theta - start.theta == pytest.approx(cycles, abs=1e-6)
+    assert after.theta - start.theta == pytest.approx(solved.y[2, -1], abs=1e-6)
+    assert after.v_slow == pytest.approx(solved.y[0, -1], rel=1e-9)
+    assert after.u_slow == pytest.approx(solved.y[1, -1], rel=1e-9)
     assert after.u == pytest.approx(start.u + s * dt)
     # the surface's terms, not the full-swing gains, set the count: about 0.02 cycles here
     linear = transient.advance(p, start, dt)
@@ -393,8 +548,12 @@ def test_relock_needs_the_standby_figures():
         model.relock(p)
 
 
+LOOP_NAMES = ("kp_hz_per_v", "ki_hz_per_v", "ip_a", "ii_a", "r_ohm", "cp_f", "ci_f", "reset_s", "loop_delay_s",
+              "kp_fast_share", "kp_bias_tau_s", "ki_fast_share", "ki_bias_tau_s")
+
+
 def test_loop_rows_need_only_the_loop_constants():
-    names = ("kp_hz_per_v", "ki_hz_per_v", "ip_a", "ii_a", "r_ohm", "cp_f", "ci_f", "reset_s", "loop_delay_s")
+    names = LOOP_NAMES
     p = Parameters(**{name: BASE[name] for name in names})
     assert model.bandwidth_mhz(p) == pytest.approx(model.bandwidth_mhz(loop_with()))
     with pytest.raises(ModelError):
@@ -403,3 +562,31 @@ def test_loop_rows_need_only_the_loop_constants():
         model.ripple_pp_ps(p)
     with pytest.raises(TypeError):
         Parameters(**{name: BASE[name] for name in names[1:]})
+
+
+@pytest.mark.parametrize("missing", ["kp_fast_share", "kp_bias_tau_s", "ki_fast_share", "ki_bias_tau_s"])
+def test_a_set_without_its_tuning_response_fails(missing):
+    values = {name: BASE[name] for name in LOOP_NAMES if name != missing}
+    with pytest.raises(TypeError):
+        Parameters(**values)
+    with pytest.raises(ModelError):
+        model.parameters.from_dict(values)
+
+
+@pytest.mark.parametrize("name, value", [("kp_fast_share", 0.0), ("ki_fast_share", -0.5), ("kp_bias_tau_s", 0.0),
+                                         ("ki_bias_tau_s", math.nan), ("kp_fast_share", "x")])
+def test_a_garbled_tuning_response_fails(name, value):
+    with pytest.raises((ModelError, ValueError)):
+        loop_with(**{name: value})
+
+
+def test_bias_noise_is_filtered_by_the_bias_node():
+    p = with_doublets(loop_with(), kp_tau=160e-9, ki_tau=120e-9)
+    low, high = noise.bias_gain(p, np.array([1e3, 100e6]))
+    assert abs(low) == pytest.approx(80e6 + 90e6, rel=1e-4)
+    assert abs(high) == pytest.approx(abs(80e6 / (1 + 2j * math.pi * 100e6 * 160e-9)
+                                          + 90e6 / (1 + 2j * math.pi * 100e6 * 120e-9)), rel=1e-12)
+    assert abs(high) < 0.02 * abs(low)
+    kp, ki = loop.tuning_gains(p, 1e9)
+    assert abs(kp) == pytest.approx(0.56 * 80e6, rel=1e-3)
+    assert abs(ki) == pytest.approx(0.65 * 90e6, rel=1e-3)

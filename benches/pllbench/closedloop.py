@@ -168,15 +168,38 @@ def converter_diode(corner):
 # Loop around the behavioural oscillator
 # ------------------------------------------------------------------------------
 
-class Setup:
-    """What the loop decks take from the transistor oscillator at one corner."""
+# The behavioural oscillator's tuning response, as fast share and time
+# constant of each input
+RESPONSE = ("share_p", "tau_p", "share_i", "tau_i")
 
-    def __init__(self, parameters, loads, rail_current):
+
+class Setup:
+    """What the loop decks take from the transistor oscillator at one corner.
+
+    response holds the fast share and bias-node time constant of each input
+    (RESPONSE). Without it the behavioural oscillator follows its inputs at
+    once, which only the static-error runs may assume.
+    """
+
+    def __init__(self, parameters, loads, rail_current, response=None):
         self.parameters = dict(parameters)
         self.loads = dict(loads)
         self.rail_current = float(rail_current)
         if not (self.rail_current > 0 and self.loads["c_vp"] > 0 and self.loads["c_vint"] > 0):
             raise measure.MeasureError("tuning loads and rail current must be positive")
+        self.response = None
+        if response is not None:
+            if set(response) != set(RESPONSE):
+                raise measure.MeasureError(f"the tuning response needs exactly {', '.join(RESPONSE)}")
+            self.response = {name: float(response[name]) for name in RESPONSE}
+            if not all(value > 0 and np.isfinite(value) for value in self.response.values()):
+                raise measure.MeasureError("every share and time constant of the tuning response must be positive")
+
+    def model_values(self):
+        """The behavioural oscillator's fit and response, as .model parameters."""
+        values = dict(self.parameters)
+        values.update(self.response or {})
+        return values
 
 
 def loop_lines(corner, setup, start, reference, vint=None, fit=None):
@@ -186,7 +209,7 @@ def loop_lines(corner, setup, start, reference, vint=None, fit=None):
     alterparam can move the lock point between runs of one deck. Only vint
     carries the .ic; out_i follows it through the hold switch.
     """
-    values = {name: f"{value:.6e}" for name, value in setup.parameters.items()}
+    values = {name: f"{value:.6e}" for name, value in setup.model_values().items()}
     if fit is not None:
         values["f_fit"] = fit
     model = " ".join(f"{name}={value}" for name, value in values.items())

@@ -7,7 +7,7 @@ import math
 
 import model
 
-from . import loopconst, measure, noise, oscillator, ripple
+from . import loopconst, measure, noise, oscillator, response, ripple
 
 # Full-swing points of the gains, as in the osc bench
 VP_LOW, VP_HIGH = 0.70, 1.10
@@ -119,6 +119,13 @@ def tuning_at(surface, vint, vp=oscillator.V_P0):
 # the corner's own lock point, where c_vint is a few percent of Ci.
 LOCK_VINT = (VINT_LOW, oscillator.V_I0, VINT_HIGH)
 
+# Ki at each lock point is a central difference of two points measured
+# SLOPE_STEP either side of it at vref, so the window's ends are read with
+# points beyond them. The quadratic through the ends and the centre gave the
+# ends a one-sided slope. Kp is the fit's slope at vref, whose rows run from
+# 0.70 V to 1.10 V on both sides of it.
+SLOPE_STEP = 0.05
+
 
 # the specification's loop bandwidth row, whose worst lock point is the
 # crossover nearest either limit
@@ -126,24 +133,64 @@ BANDWIDTH_LOW_HZ = 3e6
 BANDWIDTH_HIGH_HZ = 5e6
 
 
-def lock_point_sets(p, surface, points=LOCK_VINT):
-    """{vint: p with Kp and Ki replaced by the surface's local slopes at (vint, V_P0)}.
+def slope_points(points=LOCK_VINT, step=SLOPE_STEP):
+    """(vint, vp) below and above each lock point, in that order."""
+    return [(vint + sign * step, oscillator.V_P0) for vint in points for sign in (-1, 1)]
 
-    The quadratic in vint can turn below zero at the flat end of the integral
-    curve, which a varactor cannot do, so Ki is then taken as zero. That gives
-    the lowest crossover the point can have. Kp must stay positive.
+
+def central_slopes(frequencies, points=LOCK_VINT, step=SLOPE_STEP):
+    """{vint: Ki} from the frequencies at slope_points(points, step)."""
+    values = [float(value) for value in frequencies]
+    if len(values) != 2 * len(points) or not all(math.isfinite(value) and value > 0 for value in values):
+        raise measure.MeasureError(f"{len(points)} lock points need {2 * len(points)} positive frequencies, "
+                                   f"not {frequencies!r}")
+    return {vint: (values[2 * index + 1] - values[2 * index]) / (2 * step) for index, vint in enumerate(points)}
+
+
+def lock_slopes(corner, folder, code, points=LOCK_VINT):
+    """Ki at each lock point, from the oscillator either side of it."""
+    found, _, _ = oscillator.sweep(corner, folder, [code], slope_points(points))
+    return central_slopes(found[code], points)
+
+
+def lock_point_sets(p, surface, slopes, points=LOCK_VINT):
+    """{vint: p with Kp the surface's slope at (vint, V_P0) and Ki the central difference there}.
+
+    Ki is taken as zero where the difference is negative, since a varactor
+    cannot tune backwards. That gives the lowest crossover the point can
+    have. Kp must stay positive.
     """
+    missing = [vint for vint in points if vint not in slopes]
+    if missing:
+        raise measure.MeasureError(f"no measured Ki at vint {', '.join(f'{vint:.2f}' for vint in missing)} V")
     sets = {}
     for vint in points:
         tuning = tuning_at(surface, vint)
-        sets[vint] = p.replace(kp_hz_per_v=tuning.kp_hz_per_v, ki_hz_per_v=max(tuning.ki_hz_per_v, 0.0))
+        sets[vint] = p.replace(kp_hz_per_v=tuning.kp_hz_per_v, ki_hz_per_v=max(slopes[vint], 0.0))
     return sets
 
 
 def worst_lock_point(found, points=LOCK_VINT):
     """Sets of each lock point of a measured() result, and the worst crossover and margin."""
-    sets = lock_point_sets(found["parameters"], found["surface"], points)
+    sets = lock_point_sets(found["parameters"], found["surface"], found["slopes"], points)
     return dict(model.lock_points(sets, BANDWIDTH_LOW_HZ, BANDWIDTH_HIGH_HZ), sets=sets)
+
+
+def lock_name(vint):
+    return f"lock_{round(vint * 100):03d}"
+
+
+def lock_point_lines(worst, surface):
+    """Gains, crossover and margin of each lock point of worst_lock_point(), beside the fit's own Ki."""
+    lines = []
+    for vint, p in worst["sets"].items():
+        name = lock_name(vint)
+        lines += [f"{name}_kp_mhz_per_v = {p.kp_hz_per_v / 1e6:.2f}",
+                  f"{name}_ki_mhz_per_v = {p.ki_hz_per_v / 1e6:.2f}",
+                  f"{name}_ki_fit_mhz_per_v = {tuning_at(surface, vint).ki_hz_per_v / 1e6:.2f}",
+                  f"{name}_bandwidth_mhz = {worst['bandwidth_hz'][vint] / 1e6:.3f}",
+                  f"{name}_phase_margin_deg = {worst['phase_margin_deg'][vint]:.2f}"]
+    return lines
 
 
 def worst_lines(worst):
@@ -167,6 +214,8 @@ def run_blocks(jobs, workers=3):
 def loop_jobs(corner, folder, code, vint):
     vp = oscillator.V_P0
     return {
+        "response": (response.tuning_response, (corner, folder / "response", code, vint, vp)),
+        "slopes": (lock_slopes, (corner, folder / "slopes", code)),
         "loads":  (oscillator.tuning_loads, (corner, folder / "loads", code, vint, vp)),
         "filter": (loopconst.filter_values, (corner, folder / "filter")),
         "pumps":  (noise.pump_noise, (corner, folder / "pumps")),
@@ -191,11 +240,25 @@ def ripple_jobs(corner, folder, code, vint):
     }
 
 
+def model_response(found):
+    """Fast share and time constant of each input, from tuning_response()."""
+    return {"kp_fast_share": found["vp"].share, "kp_bias_tau_s": found["vp"].tau_s,
+            "ki_fast_share": found["vint"].share, "ki_bias_tau_s": found["vint"].tau_s}
+
+
+def behavioural_response(found):
+    """The same response as the behavioural oscillator's parameters (closedloop.RESPONSE)."""
+    values = model_response(found)
+    return {"share_p": values["kp_fast_share"], "tau_p": values["kp_bias_tau_s"],
+            "share_i": values["ki_fast_share"], "tau_i": values["ki_bias_tau_s"]}
+
+
 def loop_constants(surface, vint, found):
     """The loop constants of the model from the fit and the block runs."""
     kp, ki = full_swing_gains(surface, vint)
     pumps = found["pumps"]
     return {
+        **model_response(found["response"]),
         "kp_hz_per_v":  kp,
         "ki_hz_per_v":  ki,
         "ip_a":         (pumps["p_up_a"] + pumps["p_dn_a"]) / 2,
@@ -259,5 +322,5 @@ def measured(corner, folder, with_noise=False, with_ripple=False, code=None, cen
         values.update(noise_sources(found))
     if with_ripple:
         values.update(ripple_paths(found))
-    return {"code": code, "surface": surface, "residual": residual, "vint": vint,
-            "parameters": model.Parameters(**values), "found": found}
+    return {"code": code, "surface": surface, "residual": residual, "vint": vint, "slopes": found["slopes"],
+            "response": found["response"], "parameters": model.Parameters(**values), "found": found}

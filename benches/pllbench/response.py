@@ -8,7 +8,7 @@ import math
 import time
 
 import numpy as np
-from scipy import optimize
+from scipy import interpolate, optimize
 
 from . import measure, oscillator, spice
 
@@ -100,27 +100,67 @@ def timed_run(text, folder, name):
 # Reading a twin pair
 # ------------------------------------------------------------------------------
 
-def slice_differences(up, down, step_time=STEP_TIME, skip=SKIP, width=SLICE, stop=None):
-    """Up twin minus down twin, mean frequency of each slice after the step.
+def rising_edges(times, dd):
+    """Rising zero crossings, each from a cubic through the two samples either side.
 
-    up and down are (time, dd). Returns the first and last edge of each
-    slice of the up twin, from the step, and the difference of the two
-    twins' mean frequencies over it.
+    A straight line between the samples either side misplaced each edge by
+    up to 1e-5 of a cycle at 50 samples a cycle, which was 10 kHz in a 1 ns
+    slice and a tenth of the tail's rise over 7 ns.
     """
-    edges = [measure.crossings(times, dd, 0.0, "rise") for times, dd in (up, down)]
-    end = min(float(up[0][-1]), float(down[0][-1])) if stop is None else stop
-    starts, stops, differences = [], [], []
-    first = step_time + skip
-    while first + width <= end + 1e-15:
-        inside = [each[(each >= first) & (each <= first + width)] for each in edges]
-        frequencies = [measure.edge_frequency(each) for each in inside]
-        starts.append(inside[0][0] - step_time)
-        stops.append(inside[0][-1] - step_time)
-        differences.append(frequencies[0] - frequencies[1])
-        first += width
-    if len(differences) < 3:
-        raise measure.MeasureError(f"{len(differences)} slices after the step, at least 3 are needed")
-    return np.array(starts), np.array(stops), np.array(differences)
+    times, dd = (np.asarray(each, dtype=float) for each in (times, dd))
+    linear = measure.crossings(times, dd, 0.0, "rise")
+    index = np.searchsorted(times, linear) - 1
+    inner = (index >= 1) & (index + 2 < times.size)
+    edges = linear.copy()
+    for position, first in zip(np.nonzero(inner)[0], index[inner]):
+        window = slice(first - 1, first + 3)
+        shift = times[first]
+        cubic = np.polyfit(times[window] - shift, dd[window], 3)
+        roots = np.roots(cubic)
+        low, high = times[first] - shift, times[first + 1] - shift
+        inside = [root.real for root in roots if abs(root.imag) < 1e-9 * (high - low) + 1e-30
+                  and low <= root.real <= high]
+        if len(inside) == 1:
+            edges[position] = inside[0] + shift
+    return edges
+
+
+def cycles_at(times, dd, at):
+    """Oscillator cycles counted from the first rising edge, at each time in at.
+
+    The count is interpolated between rising edges by a cubic spline, so
+    that two runs are compared over exactly the same interval. Taking each
+    run's own edges left the creep of the frequency over up to half a period
+    in the difference, 0.09 MHz at 0.7 MHz a ns.
+    """
+    edges = rising_edges(times, dd)
+    at = np.asarray(at, dtype=float)
+    if edges.size < 4 or at.min() < edges[0] or at.max() > edges[-1]:
+        raise measure.MeasureError(f"the slices from {at.min() * 1e9:.2f} ns to {at.max() * 1e9:.2f} ns "
+                                   "lie outside the run's rising edges")
+    return interpolate.CubicSpline(edges, np.arange(edges.size, dtype=float))(at)
+
+
+def frequency_difference(up, down, start, stop):
+    """Mean frequency of up less that of down over [start, stop]."""
+    ends = [cycles_at(times, dd, [start, stop]) for times, dd in (up, down)]
+    return ((ends[0][1] - ends[0][0]) - (ends[1][1] - ends[1][0])) / (stop - start)
+
+
+def slice_differences(up, down, step_time=STEP_TIME, skip=SKIP, width=SLICE):
+    """Up run less down run, mean frequency over each slice after the step.
+
+    up and down are (time, dd). Returns the start and stop of each slice,
+    from the step, and the difference over it.
+    """
+    end = min(float(up[0][-1]), float(down[0][-1])) - oscillator.STEP
+    count = int(math.floor((end - step_time - skip) / width + 1e-9))
+    if count < 3:
+        raise measure.MeasureError(f"{max(count, 0)} slices after the step, at least 3 are needed")
+    bounds = step_time + skip + width * np.arange(count + 1)
+    cycles = [cycles_at(times, dd, bounds) for times, dd in (up, down)]
+    differences = np.diff(cycles[0] - cycles[1]) / width
+    return bounds[:-1] - step_time, bounds[1:] - step_time, differences
 
 
 def slice_mean(share, tau, starts, stops):
@@ -164,14 +204,14 @@ def fit_tail(starts, stops, ratios):
 
 def pair_response(up, down, step=STEP, step_time=STEP_TIME):
     """Response of one input from its twin pair, each (time, dd)."""
-    before = [oscillator.running(times, dd, oscillator.SETTLE, step_time) for times, dd in (up, down)]
-    settled = (before[0] - before[1]) / (2 * step)
-    if not settled > 0:
-        raise measure.MeasureError(f"the twin started above the point runs {before[0] - before[1]:.4g} Hz "
-                                   "above the one started below it; the twins are swapped or the gain is not positive")
     for times, dd in (up, down):
-        measure.steady_amplitude(times, dd, step_time + SKIP, float(times[-1]),
-                                 oscillator.AMPLITUDE_FLOOR, oscillator.AMPLITUDE_CHANGE)
+        for start, stop in ((oscillator.SETTLE, step_time), (step_time + SKIP, float(times[-1]))):
+            measure.steady_amplitude(times, dd, start, stop, oscillator.AMPLITUDE_FLOOR, oscillator.AMPLITUDE_CHANGE)
+    before = frequency_difference(up, down, oscillator.SETTLE, step_time)
+    settled = before / (2 * step)
+    if not settled > 0:
+        raise measure.MeasureError(f"the twin started above the point runs {before:.4g} Hz above the one started "
+                                   "below it; the twins are swapped or the gain is not positive")
     starts, stops, differences = slice_differences(up, down, step_time)
     deficit, tau = fit_tail(starts, stops, differences / (2 * step * settled))
     return Response(fast_hz_per_v=settled * (1 - deficit), settled_hz_per_v=settled, tau_s=tau)

@@ -10,7 +10,7 @@ module osc_behav(vp, vint, fb, excess, vss);
     output fb, excess;
     inout vss;
     electrical vp, vint, fb, excess, vss;
-    electrical phase;
+    electrical phase, seen_p, seen_i;
 
     // tuning curve, f = f_fit(vp, vint)
     parameter real f_zero  = 4.0e9;
@@ -23,6 +23,12 @@ module osc_behav(vp, vint, fb, excess, vss);
     parameter real k_pi    = 0.0;
     parameter real k_pp    = 0.0;
 
+    // tuning response of each input, (1 + s share tau) / (1 + s tau)
+    parameter real share_p = 1.0;
+    parameter real tau_p   = 1e-9;
+    parameter real share_i = 1.0;
+    parameter real tau_i   = 1e-9;
+
     // divider and output
     parameter real ratio   = 32;
     parameter real start   = 0.0;
@@ -34,12 +40,17 @@ module osc_behav(vp, vint, fb, excess, vss);
     // stays small over microseconds and reltol keeps its meaning.
     parameter real scale   = 1e-9;
     parameter real leak    = 1e-3;
+    parameter real g_seen  = 1e-3;
 
     real dp, di, f_now, cycles, argument;
 
     analog begin
-        dp = V(vp, vss) - v_p0;
-        di = V(vint, vss) - v_i0;
+        // voltage each varactor sees: the share at once, the rest through the bias node
+        I(seen_p, vss) <+ g_seen * (V(seen_p, vss) - V(vp, vss) + tau_p * ddt(V(seen_p, vss) - share_p * V(vp, vss)));
+        I(seen_i, vss) <+ g_seen * (V(seen_i, vss) - V(vint, vss) + tau_i * ddt(V(seen_i, vss) - share_i * V(vint, vss)));
+
+        dp = V(seen_p, vss) - v_p0;
+        di = V(seen_i, vss) - v_i0;
         f_now = f_fit + k_p * dp + k_i * di + k_ii * di * di + k_pi * dp * di + k_pp * dp * dp;
 
         // phase integrator, excess cycles against f_zero. The drive starts
