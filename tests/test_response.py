@@ -158,15 +158,32 @@ def test_twin_decks_start_off_the_point_and_step_back(tmp_path):
 # ------------------------------------------------------------------------------
 
 def test_a_long_step_gives_fast_settled_and_tau():
-    run, base = stepped(0.02, 112e6, 63e6, 150e-9, stop=response.STEP_TIME + 500e-9)
+    run, base = stepped(0.02, 112e6, 63e6, 150e-9, stop=response.STEP_TIME + 900e-9)
     starts, stops, gains = response.step_gain(run, base, 0.02)
-    fast, settled, tau = response.fit_step(starts, stops, gains)
-    assert (fast, settled) == pytest.approx((63e6, 112e6), rel=3e-3)
+    fast, settled, tau = response.step_figures(starts, stops, gains)
+    # the first slice runs from 1 ns to 3 ns, and the tail ends 6 time constants on
+    assert fast == pytest.approx(112e6 - 49e6 * math.exp(-2 / 150), rel=2e-3)
+    assert settled == pytest.approx(112e6 - 49e6 * math.exp(-880 / 150), rel=2e-3)
     assert tau == pytest.approx(150e-9, rel=0.02)
-    assert response.gain_at(starts, stops, gains, 205e-9) == pytest.approx(112e6 - 49e6 * math.exp(-205 / 150),
-                                                                           rel=3e-3)
+    assert response.gain_at(starts, stops, gains, 205e-9) == pytest.approx(112e6 - 49e6 * math.exp(-204 / 150),
+                                                                           rel=2e-3)
     with pytest.raises(MeasureError):
-        response.gain_at(starts, stops, gains, 900e-9)
+        response.gain_at(starts, stops, gains, 1.2e-6)
     # the twin taken for the stepped run reads the step backwards
     _, _, backwards = response.step_gain(base, run, 0.02)
-    assert response.fit_step(starts, stops, backwards)[1] == pytest.approx(-112e6, rel=3e-3)
+    with pytest.raises(MeasureError):
+        response.step_figures(starts, stops, backwards)
+
+
+def test_a_falling_step_reads_its_time_constant_too():
+    run, base = stepped(0.02, 60e6, 90e6, 40e-9, stop=response.STEP_TIME + 300e-9)
+    fast, settled, tau = response.step_figures(*response.step_gain(run, base, 0.02))
+    assert fast > settled
+    assert tau == pytest.approx(40e-9, rel=0.05)
+
+
+@pytest.mark.parametrize("gains", [[60e6, 70e6, math.nan, 80e6, 80e6], [60e6, 70e6, 80e6]])
+def test_a_garbled_or_short_step_fails(gains):
+    starts = np.arange(len(gains)) * 2e-9 + 1e-9
+    with pytest.raises(MeasureError):
+        response.step_figures(starts, starts + 2e-9, gains)

@@ -262,6 +262,7 @@ def response_lines(found, at_hz=4e6):
 # constants. They check the twin pairs above and are not used by the benches.
 LONG_STEP = 0.02
 LONG_SLICE = 2e-9
+LONG_TAIL = 20e-9
 LONG_READS = (3e-9, 45e-9, 105e-9, 205e-9, 490e-9)
 
 
@@ -285,26 +286,36 @@ def step_gain(stepped, twin, step, step_time=STEP_TIME, width=LONG_SLICE):
     return starts, stops, differences / step
 
 
-def fit_step(starts, stops, gains):
-    """(fast, settled, tau) of K(t) = settled - (settled - fast) exp(-t / tau) from slice means."""
+def step_figures(starts, stops, gains, tail=LONG_TAIL):
+    """(fast, settled, tau) of a long step, read without a model of its shape.
+
+    fast is the gain over the first slice, settled the mean over the last
+    tail, and tau the time at which the gain first passes 1 - 1/e of the way
+    from fast to settled. At tt the step rose in two stages, so a single
+    exponential fitted over the whole run matched neither.
+    """
     starts, stops, gains = (np.asarray(each, dtype=float) for each in (starts, stops, gains))
     if not (starts.shape == stops.shape == gains.shape and starts.size >= 4):
         raise measure.MeasureError("the step needs four or more slices of equal length arrays")
-    if not np.all(np.isfinite(gains)):
+    if not (np.all(np.isfinite(gains)) and np.all(np.isfinite(starts)) and np.all(np.isfinite(stops))):
         raise measure.MeasureError("a slice of the step is not a number")
-
-    def residual(x):
-        settled, deficit, tau = x[0], x[1], math.exp(x[2])
-        return settled - slice_mean(deficit, tau, starts, stops) - gains
-
-    guess = [float(gains[-1]), float(gains[-1] - gains[0]), math.log(float(stops[-1]) / 3)]
-    found = optimize.least_squares(residual, guess, x_scale=[abs(guess[0]), abs(guess[0]), 1.0],
-                                   bounds=([-np.inf, -np.inf, math.log(TAU_LOW)], [np.inf, np.inf, math.log(TAU_HIGH)]),
-                                   xtol=1e-12, ftol=1e-12)
-    if not found.success:
-        raise measure.MeasureError(f"the step fit did not converge: {found.message}")
-    settled, deficit, tau = found.x[0], found.x[1], math.exp(found.x[2])
-    return float(settled - deficit), float(settled), tau
+    last = stops >= stops[-1] - tail
+    if np.count_nonzero(last) >= starts.size - 1:
+        raise measure.MeasureError(f"the step is too short to read a tail of {tail * 1e9:.0f} ns")
+    fast, settled = float(gains[0]), float(np.mean(gains[last]))
+    if not (fast > 0 and settled > 0):
+        raise measure.MeasureError(f"the step reads {fast:.4g} Hz/V at once and {settled:.4g} Hz/V at its end; "
+                                   "the twin is swapped or the gain is not positive")
+    level = settled - (settled - fast) / math.e
+    middles = (starts + stops) / 2
+    rising = settled > fast
+    past = np.nonzero(gains >= level if rising else gains <= level)[0]
+    if past.size == 0 or past[0] == 0:
+        raise measure.MeasureError("the step never passes 1 - 1/e of its rise")
+    index = past[0]
+    share = (level - gains[index - 1]) / (gains[index] - gains[index - 1])
+    tau = float(middles[index - 1] + share * (middles[index] - middles[index - 1]))
+    return fast, settled, tau
 
 
 def gain_at(starts, stops, gains, at):
@@ -327,7 +338,7 @@ def long_response(corner, folder, code, vint, vp, stop):
     for tuned in INPUTS:
         stepped = (tables[f"long_{tuned}"]["time"], tables[f"long_{tuned}"]["dd"])
         starts, stops, gains = step_gain(stepped, twin, LONG_STEP)
-        fast, settled, tau = fit_step(starts, stops, gains)
+        fast, settled, tau = step_figures(starts, stops, gains)
         reads = {at: gain_at(starts, stops, gains, at) for at in LONG_READS if at <= stops[-1]}
         found[tuned] = (Response(fast_hz_per_v=fast, settled_hz_per_v=settled, tau_s=tau), reads)
     found["cpu_s"] = cpu
