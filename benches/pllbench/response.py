@@ -24,12 +24,13 @@ STEP_TIME = oscillator.SETTLE + oscillator.WINDOW
 
 # The first ns after the step is left out, because the tank rings as it takes
 # up its new swing and read 5 MHz/V high over it at tt. The tail is read in
-# 1 ns slices for 7 ns more. At tt the tail of vp rose by 0.3 MHz/V a ns with
-# 0.01 MHz/V of scatter, so that span gives the time constant within a few
-# percent while it is near 150 ns, and follows it down to about 1 ns.
+# 1 ns slices for 14 ns more. At ff the slices scatter by about 1 MHz/V
+# around a rise of 0.2 MHz/V a ns, and a tail of 7 ns put the time constant
+# anywhere from 190 ns to 1.6 us with the slice width. Over 14 ns it held
+# within 5 % (290 ns to 310 ns for vp).
 SKIP = 1e-9
 SLICE = 1e-9
-STOP = STEP_TIME + 8e-9
+STOP = STEP_TIME + 15e-9
 
 # Bounds of the fitted time constant
 TAU_LOW = 0.1e-9
