@@ -89,6 +89,8 @@ drift: all
 # long tuning steps of the loaded oscillator beside the benches' twin pairs, one corner at a time
 STEP_CORNERS := tt,ss_cold
 STEP_WORKERS ?= 2
+STEP_COMMIT  := $(shell git rev-parse --short HEAD)
+STEP_CIRCUIT := $(shell git log -1 --format=%h -- circuits/vco.sp)
 
 tuning_steps: all
 	mkdir -p $(RUNS)/tuning_steps
@@ -97,7 +99,7 @@ tuning_steps: all
 	    --out $(RUNS)/tuning_steps > $(RUNS)/tuning_steps/tuning_steps.log 2>&1; \
 	    echo "tuning_steps exit $$?" >> $(RUNS)/tuning_steps/exits
 	$(PYTHON) benches/tuning_table.py $(RUNS)/tuning_steps --out doc/tuning_response.md \
-	    --run "make tuning_steps on commit $$(git rev-parse --short HEAD), circuits/vco.sp of commit $$(git log -1 --format=%h -- circuits/vco.sp)"
+	    --run "make tuning_steps on commit $(STEP_COMMIT), circuits/vco.sp of commit $(STEP_CIRCUIT)"
 
 # CPU seconds by bench and corner of the last `make signoff` or CI run
 CPU_RUN ?= build/signoff/ticfold
