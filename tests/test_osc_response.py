@@ -67,3 +67,54 @@ def test_vint_step_reaches_the_oscillator_through_its_own_doublet(tmp_path):
 def test_no_step_leaves_the_oscillator_at_its_fit(tmp_path):
     cycles = simulate(tmp_path, "share_p=0.5 tau_p=50n share_i=0.6 tau_i=80n")
     assert cycles == pytest.approx([0.0] * len(READS), abs=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Loop decks
+# ------------------------------------------------------------------------------
+
+def loop_model_line(tmp_path, response):
+    from pllbench import closedloop, spice
+
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "netlist.spice").write_text(
+        ".subckt vco vdd vss en band5 band4 band3 band2 band1 band0 vp vint vgate ib_vco d_p d_n g_p g_n\n.ends\n"
+        ".subckt tank d_p d_n g_p g_n ct_d ct_g\n.ends\n")
+    corner = spice.Corner({"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27",
+                           "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+                           "SIGNOFF_NETLIST": str(tmp_path / "netlist.spice"), "SIGNOFF_DIR": str(tmp_path)})
+    surface = {"f_fit": 4.01e9, "k_p": 60e6, "k_i": 150e6, "k_ii": -40e6, "k_pi": 5e6, "k_pp": 1e6}
+    setup = closedloop.Setup(surface, {"c_vp": 150e-15, "c_vint": 380e-15}, 4.8e-3, response)
+    lines = closedloop.loop_lines(corner, setup, 23.5, "dc 0", vint=0.85)
+    return next(line for line in lines if line.startswith(".model oscfit"))
+
+
+def test_loop_decks_pass_the_measured_response(tmp_path):
+    line = loop_model_line(tmp_path, {"share_p": 0.48, "tau_p": 177e-9, "share_i": 0.47, "tau_i": 137e-9})
+    for word in ("share_p=4.800000e-01", "tau_p=1.770000e-07", "share_i=4.700000e-01", "tau_i=1.370000e-07",
+                 "k_p=6.000000e+07"):
+        assert word in line.split()
+
+
+def test_loop_decks_without_a_response_follow_the_inputs_at_once(tmp_path):
+    assert "share_p" not in loop_model_line(tmp_path, None)
+
+
+@pytest.mark.parametrize("response", [{"share_p": 0.48, "tau_p": 177e-9, "share_i": 0.47},
+                                      {"share_p": 0.48, "tau_p": -1.0, "share_i": 0.47, "tau_i": 137e-9},
+                                      {"share_p": math.nan, "tau_p": 177e-9, "share_i": 0.47, "tau_i": 137e-9}])
+def test_a_missing_or_garbled_response_fails(tmp_path, response):
+    from pllbench.measure import MeasureError
+
+    with pytest.raises(MeasureError):
+        loop_model_line(tmp_path, response)
+
+
+def test_the_model_and_the_loop_decks_take_one_response():
+    from pllbench import loopmodel, response
+
+    found = {"vp": response.Response(64.6e6, 133.5e6, 177e-9), "vint": response.Response(59.7e6, 126.7e6, 137e-9)}
+    model_values, deck_values = loopmodel.model_response(found), loopmodel.behavioural_response(found)
+    assert deck_values == {"share_p": model_values["kp_fast_share"], "tau_p": model_values["kp_bias_tau_s"],
+                           "share_i": model_values["ki_fast_share"], "tau_i": model_values["ki_bias_tau_s"]}
+    assert model_values["kp_fast_share"] == pytest.approx(64.6 / 133.5)

@@ -187,3 +187,12 @@ def test_a_garbled_or_short_step_fails(gains):
     starts = np.arange(len(gains)) * 2e-9 + 1e-9
     with pytest.raises(MeasureError):
         response.step_figures(starts, starts + 2e-9, gains)
+
+
+@pytest.mark.parametrize("width", [0.1e-9, 0.25e-9, 0.7e-9])
+def test_slices_of_any_width_end_inside_the_last_cycle(width):
+    up, down = twin(1, 112e6, 63e6, 150e-9), twin(-1, 112e6, 63e6, 150e-9)
+    starts, stops, differences = response.slice_differences(up, down, width=width)
+    assert stops[-1] + response.STEP_TIME <= up[0][-1]
+    deficit, tau = response.fit_tail(starts, stops, differences / (2 * response.STEP * 112e6))
+    assert deficit == pytest.approx(49 / 112, rel=2e-3) and tau == pytest.approx(150e-9, rel=0.01)

@@ -154,7 +154,7 @@ def slice_differences(up, down, step_time=STEP_TIME, skip=SKIP, width=SLICE):
     up and down are (time, dd). Returns the start and stop of each slice,
     from the step, and the difference over it.
     """
-    end = min(float(up[0][-1]), float(down[0][-1])) - oscillator.STEP
+    end = min(float(rising_edges(times, dd)[-1]) for times, dd in (up, down))
     count = int(math.floor((end - step_time - skip) / width + 1e-9))
     if count < 3:
         raise measure.MeasureError(f"{max(count, 0)} slices after the step, at least 3 are needed")
