@@ -93,12 +93,12 @@ STEP_COMMIT  := $(shell git rev-parse --short HEAD)
 STEP_CIRCUIT := $(shell git log -1 --format=%h -- circuits/vco.sp)
 
 tuning_steps: all
+	rm -rf $(RUNS)/tuning_steps
 	mkdir -p $(RUNS)/tuning_steps
-	rm -f $(RUNS)/tuning_steps/exits
 	PLLBENCH_WORKERS=$(STEP_WORKERS) signoff sim benches/tuning_steps.toml tuning_steps --corner $(STEP_CORNERS) -j 1 \
-	    --out $(RUNS)/tuning_steps > $(RUNS)/tuning_steps/tuning_steps.log 2>&1; \
-	    echo "tuning_steps exit $$?" >> $(RUNS)/tuning_steps/exits
-	$(PYTHON) benches/tuning_table.py $(RUNS)/tuning_steps --out doc/tuning_response.md \
+	    --out $(RUNS)/tuning_steps/sim > $(RUNS)/tuning_steps/sim.log 2>&1; \
+	    echo "tuning_steps exit $$?" >> $(RUNS)/tuning_steps/sim/exits
+	$(PYTHON) benches/tuning_table.py $(RUNS)/tuning_steps/sim --out doc/tuning_response.md \
 	    --run "make tuning_steps on commit $(STEP_COMMIT), circuits/vco.sp of commit $(STEP_CIRCUIT)"
 
 # CPU seconds by bench and corner of the last `make signoff` or CI run
