@@ -7,7 +7,7 @@ CONFIG  := signoff/ticfold.toml
 OSDI    := build/osdi/osc_behav.osdi
 BENCHES := osc model loop spe relock logic
 
-.PHONY: all osdi synth test signoff plots tables crossings drift osc_grid cycles cputable clean $(BENCHES)
+.PHONY: all osdi synth test signoff plots tables crossings drift osc_grid cycles tuning_steps cputable clean $(BENCHES)
 
 all: osdi synth
 
@@ -100,6 +100,21 @@ cycles: all
 	    --out $(CYCLES_RUN)/cycles > $(CYCLES_RUN)/cycles.log 2>&1; echo "cycles exit $$?" >> $(CYCLES_RUN)/exits
 	$(PYTHON) benches/cycles.py $(CYCLES_RUN) --out doc/cycles.md \
 	    --run "make cycles on commit $$(git rev-parse --short HEAD)"
+
+# long tuning steps of the loaded oscillator beside the benches' twin pairs, one corner at a time
+STEP_CORNERS := tt,ss_cold
+STEP_WORKERS ?= 2
+STEP_COMMIT  := $(shell git rev-parse --short HEAD)
+STEP_CIRCUIT := $(shell git log -1 --format=%h -- circuits/vco.sp)
+
+tuning_steps: all
+	rm -rf $(RUNS)/tuning_steps
+	mkdir -p $(RUNS)/tuning_steps
+	PLLBENCH_WORKERS=$(STEP_WORKERS) signoff sim benches/tuning_steps.toml tuning_steps --corner $(STEP_CORNERS) -j 1 \
+	    --out $(RUNS)/tuning_steps/sim > $(RUNS)/tuning_steps/sim.log 2>&1; \
+	    echo "tuning_steps exit $$?" >> $(RUNS)/tuning_steps/sim/exits
+	$(PYTHON) benches/tuning_table.py $(RUNS)/tuning_steps/sim --out doc/tuning_response.md \
+	    --run "make tuning_steps on commit $(STEP_COMMIT), circuits/vco.sp of commit $(STEP_CIRCUIT)"
 
 # CPU seconds by bench and corner of the last `make signoff` or CI run
 CPU_RUN ?= build/signoff/ticfold
