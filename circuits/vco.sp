@@ -59,9 +59,12 @@ xcd      d_p    d_n                 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
 * switches share both nodes, so they are one device of the bit's total width
 * with equal junctions on both sides, which keeps the device count low for
 * the long transients.
-* When a bit is low its nodes sit at vgate through 240 kohm and a PMOS, which
+* When a bit is low its nodes sit at vgl through 14 kohm and a PMOS, which
 * opens when the bit is high and the pull-downs take the nodes to ground, so
-* the bank never draws DC current from vgate.
+* the bank never draws DC current from vgl. The off nodes' mean moves as the
+* swing grows, and through 240 kohm it settled over about a microsecond and
+* pulled ct_g with it after a start. At 14 kohm they settle in about 20 ns
+* and the swing at code 0 falls by 0.5 %.
 
 * band5, 32 units
 xc5p0    g_p    b5p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
@@ -131,9 +134,9 @@ xc5p31   g_p    b5p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
 xc5n31   b5n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
 xd5p     b5p    band5  vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd5n     b5n    band5  vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr5p     b5p    r5     vss          sky130_fd_pr__res_xhigh_po w=0.35 l=35
-xr5n     b5n    r5     vss          sky130_fd_pr__res_xhigh_po w=0.35 l=35
-xg5      r5     band5  vgate  vgate sky130_fd_pr__pfet_01v8       w=0.42 l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xr5p     b5p    r5     vss          sky130_fd_pr__res_xhigh_po w=0.35 l=2
+xr5n     b5n    r5     vss          sky130_fd_pr__res_xhigh_po w=0.35 l=2
+xg5      r5     band5  vgl    vgl   sky130_fd_pr__pfet_01v8       w=0.42 l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * band4, 16 units
 xc4p0    g_p    b4p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
@@ -171,9 +174,9 @@ xc4p15   g_p    b4p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
 xc4n15   b4n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
 xd4p     b4p    band4  vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd4n     b4n    band4  vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr4p     b4p    r4     vss          sky130_fd_pr__res_xhigh_po w=0.35 l=35
-xr4n     b4n    r4     vss          sky130_fd_pr__res_xhigh_po w=0.35 l=35
-xg4      r4     band4  vgate  vgate sky130_fd_pr__pfet_01v8       w=0.42 l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xr4p     b4p    r4     vss          sky130_fd_pr__res_xhigh_po w=0.35 l=2
+xr4n     b4n    r4     vss          sky130_fd_pr__res_xhigh_po w=0.35 l=2
+xg4      r4     band4  vgl    vgl   sky130_fd_pr__pfet_01v8       w=0.42 l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * band3, 8 units
 xc3p0    g_p    b3p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
@@ -195,9 +198,9 @@ xc3p7    g_p    b3p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
 xc3n7    b3n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
 xd3p     b3p    band3  vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd3n     b3n    band3  vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr3p     b3p    r3     vss          sky130_fd_pr__res_xhigh_po w=0.35 l=35
-xr3n     b3n    r3     vss          sky130_fd_pr__res_xhigh_po w=0.35 l=35
-xg3      r3     band3  vgate  vgate sky130_fd_pr__pfet_01v8       w=0.42 l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xr3p     b3p    r3     vss          sky130_fd_pr__res_xhigh_po w=0.35 l=2
+xr3n     b3n    r3     vss          sky130_fd_pr__res_xhigh_po w=0.35 l=2
+xg3      r3     band3  vgl    vgl   sky130_fd_pr__pfet_01v8       w=0.42 l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * band2, 4 units
 xc2p0    g_p    b2p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
@@ -211,9 +214,9 @@ xc2p3    g_p    b2p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
 xc2n3    b2n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
 xd2p     b2p    band2  vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd2n     b2n    band2  vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr2p     b2p    r2     vss          sky130_fd_pr__res_xhigh_po w=0.35 l=35
-xr2n     b2n    r2     vss          sky130_fd_pr__res_xhigh_po w=0.35 l=35
-xg2      r2     band2  vgate  vgate sky130_fd_pr__pfet_01v8       w=0.42 l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xr2p     b2p    r2     vss          sky130_fd_pr__res_xhigh_po w=0.35 l=2
+xr2n     b2n    r2     vss          sky130_fd_pr__res_xhigh_po w=0.35 l=2
+xg2      r2     band2  vgl    vgl   sky130_fd_pr__pfet_01v8       w=0.42 l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * band1, 2 units
 xc1p0    g_p    b1p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
@@ -223,9 +226,9 @@ xc1p1    g_p    b1p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
 xc1n1    b1n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
 xd1p     b1p    band1  vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd1n     b1n    band1  vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr1p     b1p    r1     vss          sky130_fd_pr__res_xhigh_po w=0.35 l=35
-xr1n     b1n    r1     vss          sky130_fd_pr__res_xhigh_po w=0.35 l=35
-xg1      r1     band1  vgate  vgate sky130_fd_pr__pfet_01v8       w=0.42 l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xr1p     b1p    r1     vss          sky130_fd_pr__res_xhigh_po w=0.35 l=2
+xr1n     b1n    r1     vss          sky130_fd_pr__res_xhigh_po w=0.35 l=2
+xg1      r1     band1  vgl    vgl   sky130_fd_pr__pfet_01v8       w=0.42 l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * band0, 1 unit
 xc0p0    g_p    b0p                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
@@ -233,16 +236,24 @@ xs0     b0p   band0  b0n   vss   sky130_fd_pr__nfet_g5v0d10v5  w=30 l=0.5 nf=2 a
 xc0n0    b0n    g_n                 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
 xd0p     b0p    band0  vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd0n     b0n    band0  vss    vss   sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr0p     b0p    r0     vss          sky130_fd_pr__res_xhigh_po w=0.35 l=35
-xr0n     b0n    r0     vss          sky130_fd_pr__res_xhigh_po w=0.35 l=35
-xg0      r0     band0  vgate  vgate sky130_fd_pr__pfet_01v8       w=0.42 l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xr0p     b0p    r0     vss          sky130_fd_pr__res_xhigh_po w=0.35 l=2
+xr0n     b0n    r0     vss          sky130_fd_pr__res_xhigh_po w=0.35 l=2
+xg0      r0     band0  vgl    vgl   sky130_fd_pr__pfet_01v8       w=0.42 l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * Varactors
 * ------------------------------------------------------------------------------
 * Thin-oxide varactors, each coupled through a MIM and biased on the coupled
-* side (c0) through 240 kohm. The well (c1) takes vint or vp, so a
-* higher control voltage lowers the capacitance and raises the frequency.
+* side (c0) through 3.7 kohm from a buffered bias. The well (c1) takes vint or
+* vp, so a higher control voltage lowers the capacitance and raises the
+* frequency.
+* A step of vp or vint first reaches a varactor only in part (about 0.6 of it,
+* the divider of its MIM and its own capacitance) and in full once c0 has
+* settled through its resistor. With 240 kohm that took about 160 ns, a
+* doublet inside the loop's band (63 MHz/V within 3 ns of a vp step against
+* 111 MHz/V settled at tt). At 3.7 kohm, about 1.3 pF on c0 settles in 5 ns,
+* which leaves 1 % of the gain and 3 degrees at 4 MHz. The resistors cost
+* 1.7 % of the swing at ss and code 63.
 * Fingers are 0.25 um long and 1 um wide because the kit model's gate and
 * well resistance give a Q under 3 at 4 GHz for long or wide fingers. vm is
 * the kit's finger count.
@@ -260,47 +271,78 @@ xg0      r0     band0  vgate  vgate sky130_fd_pr__pfet_01v8       w=0.42 l=0.15 
 * vint group A at vgate, 128 fingers a side, 640 fF coupling
 xcip     g_p    vip                 sky130_fd_pr__cap_mim_m3_1 w=17.89 l=17.89
 xvip     vip    vint   vss          sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=128
-xrip     vip    vgate  vss          sky130_fd_pr__res_xhigh_po w=0.35 l=35
+xrip     vip    vgl    vss          sky130_fd_pr__res_xhigh_po w=0.35 l=0.5
 xcin     g_n    vin                 sky130_fd_pr__cap_mim_m3_1 w=17.89 l=17.89
 xvin     vin    vint   vss          sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=128
-xrin     vin    vgate  vss          sky130_fd_pr__res_xhigh_po w=0.35 l=35
+xrin     vin    vgl    vss          sky130_fd_pr__res_xhigh_po w=0.35 l=0.5
 
 * vint group B at vlow, 80 fingers a side, 400 fF coupling
 xcilp    g_p    vilp                sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14
 xvilp    vilp   vint   vss          sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=80
-xrilp    vilp   vlow   vss          sky130_fd_pr__res_xhigh_po w=0.35 l=35
+xrilp    vilp   vlow   vss          sky130_fd_pr__res_xhigh_po w=0.35 l=0.5
 xciln    g_n    viln                sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14
 xviln    viln   vint   vss          sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=80
-xriln    viln   vlow   vss          sky130_fd_pr__res_xhigh_po w=0.35 l=35
+xriln    viln   vlow   vss          sky130_fd_pr__res_xhigh_po w=0.35 l=0.5
 
 * Both groups of a side share one well, 208 fingers.
 xwip     vss    vint                sky130_fd_pr__model__parasitic__diode_pd2nw area=311.0 perim=72.0
 xwin     vss    vint                sky130_fd_pr__model__parasitic__diode_pd2nw area=311.0 perim=72.0
 
-* vlow is three quarters of the tail diode's gate (0.81 V to 0.91 V over
-* the corners), from a divider of about 1.7 Mohm that takes about 0.7 uA of
-* the 50 uA in ib_vco. It falls by about 50 mV from -40 C to 125 C, as vgate
-* does.
-xrlow1   ib_vco vlow   vss          sky130_fd_pr__res_xhigh_po w=0.35 l=70
-xrlow2   vlow   vss    vss          sky130_fd_pr__res_xhigh_po w=0.35 l=210
+* ------------------------------------------------------------------------------
+* Varactor bias buffers
+* ------------------------------------------------------------------------------
+* vgate sits behind the bias cell's 500 kohm and 10 pF, so the charge that
+* the varactors and off bank nodes give up as the swing grows moved it by
+* 15 mV after every start, and it took microseconds to return. The c0
+* resistors and the bank therefore return to vgl, a copy of vgate from a
+* unity-gain amplifier with about 170 uA in its tail, whose output holds
+* against that charge within tens of ns. Long devices keep its systematic
+* offset near 5 mV, and its output capacitor sets its bandwidth near 5 MHz,
+* which keeps its noise out of the band where the loop no longer helps.
+
+* vgl buffer
+xbn1     bd1    vgate  bt1    vss   sky130_fd_pr__nfet_01v8       w=80    l=4    nf=8  ad=11.6 as=14.5 pd=82.32 ps=102.9
+xbn2     vgl    vgl    bt1    vss   sky130_fd_pr__nfet_01v8       w=80    l=4    nf=8  ad=11.6 as=14.5 pd=82.32 ps=102.9
+xbp1     bd1    bd1    vdd    vdd   sky130_fd_pr__pfet_01v8_lvt   w=160   l=4    nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
+xbp2     vgl    bd1    vdd    vdd   sky130_fd_pr__pfet_01v8_lvt   w=160   l=4    nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
+xbt1     bt1    vss    vss          sky130_fd_pr__res_xhigh_po w=0.69 l=0.7
+xcgl     vgl    vss                 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* vlow, for the second integral group, is 0.651 of vgl (0.86 V at tt), from a
+* divider on vgl and a second buffer. It was three quarters of the tail
+* diode's gate, which the tail gate's switch loads on every wake. Group B's
+* c0 nodes push charge into it on a vint step, so it needs a low impedance
+* at the loop's crossover as well.
+xrl1     vgl    ltap   vss          sky130_fd_pr__res_xhigh_po w=0.35 l=24.4
+xrl2     ltap   vss    vss          sky130_fd_pr__res_xhigh_po w=0.35 l=45.6
+xcltap   ltap   vss                 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xln1     ld1    ltap   lt1    vss   sky130_fd_pr__nfet_01v8_lvt   w=40    l=4    nf=4  ad=5.8 as=8.7 pd=41.16 ps=61.74
+xln2     vlow   vlow   lt1    vss   sky130_fd_pr__nfet_01v8_lvt   w=40    l=4    nf=4  ad=5.8 as=8.7 pd=41.16 ps=61.74
+xlp1     ld1    ld1    vdd    vdd   sky130_fd_pr__pfet_01v8_lvt   w=20    l=4    nf=2  ad=2.9 as=5.8 pd=20.58 ps=41.16
+xlp2     vlow   ld1    vdd    vdd   sky130_fd_pr__pfet_01v8_lvt   w=20    l=4    nf=2  ad=2.9 as=5.8 pd=20.58 ps=41.16
+xlt1     lt1    vss    vss          sky130_fd_pr__res_xhigh_po w=0.35 l=0.6
 xclow    vlow   vss                 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * vp group, 144 fingers a side, 720 fF coupling, sized for Kp at ss
 xcpp     g_p    vpp                 sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 xvpp     vpp    vp     vss          sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=144
-xrpp     vpp    vgate  vss          sky130_fd_pr__res_xhigh_po w=0.35 l=35
+xrpp     vpp    vgl    vss          sky130_fd_pr__res_xhigh_po w=0.35 l=0.5
 xcpn     g_n    vpn                 sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 xvpn     vpn    vp     vss          sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=144
-xrpn     vpn    vgate  vss          sky130_fd_pr__res_xhigh_po w=0.35 l=35
+xrpn     vpn    vgl    vss          sky130_fd_pr__res_xhigh_po w=0.35 l=0.5
 xwpp     vss    vp                  sky130_fd_pr__model__parasitic__diode_pd2nw area=219 perim=59.2
 xwpn     vss    vp                  sky130_fd_pr__model__parasitic__diode_pd2nw area=219 perim=59.2
 
 * ------------------------------------------------------------------------------
 * Secondary centre tap
 * ------------------------------------------------------------------------------
-* 240 kohm and 1.9 pF, corner near 0.35 MHz
-xrct     vdd    ct_g   vss          sky130_fd_pr__res_xhigh_po w=0.35 l=35
-xcct     ct_g   vss                 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* 37 kohm and 13 pF. In a running oscillator tens of nA flow into the gates,
+* so ct_g sits above vdd by this resistor's drop and settles there over the
+* time constant of the resistor with every capacitance on the secondary. With
+* 240 kohm and 1.9 pF that was 10 mV to 30 mV over microseconds after every
+* start. The corner stays near 0.35 MHz.
+xrct     vdd    ct_g   vss          sky130_fd_pr__res_xhigh_po w=0.35 l=5
+xcct     ct_g   vss                 sky130_fd_pr__cap_mim_m3_1 w=79 l=79
 
 * ------------------------------------------------------------------------------
 * Drain supply
@@ -324,6 +366,27 @@ xcref4   ct_ref vss                 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcdec    ct_d   vss                 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * ------------------------------------------------------------------------------
+* Wake bypass
+* ------------------------------------------------------------------------------
+* On a start the core's gates and the follower's source step, and through
+* the core's and the follower's gate capacitance they pulled ct_g by 80 mV
+* and ct_ref by 30 mV, which took microseconds to return through 240 kohm.
+* For about 130 ns after en rises a PMOS ties each of them to vdd, their
+* running level, so they start the ripple filtering already settled. The
+* pulse is en, delayed by 0.66 Mohm and 0.3 pF, inverted and gated with en.
+xrwd     en     wd     vss          sky130_fd_pr__res_xhigh_po w=0.35 l=90
+xcwd     wd     vss                 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xwip     wdb    wd     vdd    vdd   sky130_fd_pr__pfet_01v8       w=1    l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwin     wdb    wd     vss    vss   sky130_fd_pr__nfet_01v8       w=0.5  l=0.15 nf=1  ad=0.145 as=0.145 pd=1.58 ps=1.58
+xwnp1    byb    en     vdd    vdd   sky130_fd_pr__pfet_01v8       w=1    l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwnp2    byb    wdb    vdd    vdd   sky130_fd_pr__pfet_01v8       w=1    l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwnn1    byb    en     wns    vss   sky130_fd_pr__nfet_01v8       w=1    l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwnn2    wns    wdb    vss    vss   sky130_fd_pr__nfet_01v8       w=1    l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbyref   ct_ref byb    vdd    vdd   sky130_fd_pr__pfet_01v8       w=4    l=0.15 nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ct_g carries the 2f0 common mode over vdd, so its switch is a 5 V device
+xbyctg   ct_g   byb    vdd    vdd   sky130_fd_pr__pfet_g5v0d10v5 w=20   l=0.5  nf=2  ad=2.9 as=5.8 pd=20.58 ps=41.16
+
+* ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
 * estimated routing to the coil and to the loop filter
@@ -335,6 +398,7 @@ cwt      tail   vss    5f
 cwct     ct_d   vss    10f
 cwvi     vint   vss    10f
 cwvl     vlow   vss    5f
+cwgl     vgl    vss    10f
 cwvp     vp     vss    10f
 
 .ends vco

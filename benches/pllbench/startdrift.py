@@ -1,0 +1,160 @@
+# ------------------------------------------------------------------------------
+# startdrift.py : oscillator frequency after its enable, from standby
+# ------------------------------------------------------------------------------
+
+import numpy as np
+
+from . import measure, oscillator, spice
+
+# ------------------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------------------
+
+# The run starts from the standby operating point (bias on, vco_en low) and
+# raises vco_en through the logic's 200 ohm. The oscillator grows from the
+# tank's noise, as in the osc bench's start-up run.
+SPAN = 2e-6
+RUN = 160e-9
+STEP = oscillator.STEP
+
+# Bias nodes that settle after the start. Each must have stopped moving by
+# the end of the run, because the frequency is taken as constant from there.
+SLOW_NODES = ("ct_g", "ct_d", "xvco.ct_ref", "xvco.vgl", "xvco.vlow", "xvco.vpp", "xvco.vip", "xvco.vilp",
+              "xvco.b5p", "xvco.b0p", "xvco.tgate")
+
+# ------------------------------------------------------------------------------
+# Reading
+# ------------------------------------------------------------------------------
+
+# Cycle frequencies are averaged over bins of about eight cycles, which
+# removes the cycle-to-cycle scatter of a 5 ps step. The last TAIL of the run
+# gives the settled frequency and the final test.
+BIN = 2e-9
+TAIL = 40e-9
+# Within TAIL the frequency may drift by at most FREQUENCY_SLOPE, and no slow
+# node by more than NODE_SLOPE. At the settled frequencies of the
+# oscillator's tuning, 0.1 V/us on a varactor bias is about 10 MHz/us, so a
+# node moving at NODE_SLOPE moves the frequency by well under 0.1 MHz/us.
+FREQUENCY_SLOPE = 1e12
+NODE_SLOPE = 5e3
+# The cycle means of a node carry its swing, so a node is judged on its
+# mean over whole cycles.
+GRID = 10e-9
+
+
+def start_job(corner, code, vint, vp, stop=RUN):
+    """Deck of the oscillator from standby, vco_en rising at ENABLE_TIME, with the slow nodes written."""
+    name = f"start_{code:02d}"
+    total = oscillator.ENABLE_TIME + stop
+    body = oscillator.source_lines(code, vint, vp, enable=False)
+    body += [f"vensource vco_en_source 0 pwl(0 0 {oscillator.ENABLE_TIME:.4e} 0 "
+             f"{oscillator.ENABLE_TIME + oscillator.ENABLE_EDGE:.4e} {{vdd}})",
+             f"renable vco_en_source vco_en {oscillator.ENABLE_OHMS}",
+             "cwire_enable vco_en 0 20f"]
+    body += oscillator.stage_lines(corner) + ["* tank noise", oscillator.noise_source(corner, total)]
+    body += oscillator.control_lines(total, f"{name}.txt", ["dd"] + [f"v({node})" for node in SLOW_NODES])
+    return name, spice.deck(corner, f"oscillator from standby at code {code}", "\n".join(body))
+
+
+def cycle_frequencies(time, dd, start):
+    """(mid-cycle times, frequencies) of every whole cycle after start whose swing is above the floor."""
+    middles, amplitudes = measure.cycle_amplitudes(time, dd, 0.0, start=start)
+    edges = measure.window_edges(time, dd, 0.0, start)
+    frequencies = 1 / np.diff(edges)
+    running = amplitudes >= oscillator.AMPLITUDE_FLOOR
+    if not np.any(running):
+        raise measure.MeasureError("the swing never reaches the amplitude floor after the enable")
+    first = int(np.argmax(running))
+    if not np.all(running[first:]):
+        raise measure.MeasureError("the swing falls under the amplitude floor after it had grown")
+    return middles[first:], frequencies[first:]
+
+
+def binned(times, values, width):
+    """Means of values over consecutive bins of width, from the first time on."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.size < 2:
+        raise measure.MeasureError("too few cycles to bin")
+    index = np.floor((times - times[0]) / width).astype(int)
+    counts = np.bincount(index)
+    keep = counts > 0
+    centres = np.bincount(index, times)[keep] / counts[keep]
+    means = np.bincount(index, values)[keep] / counts[keep]
+    return centres, means
+
+
+def slope(times, values):
+    """Least-squares slope of values against times."""
+    times = np.asarray(times, dtype=float)
+    if times.size < 3:
+        raise measure.MeasureError("too few points for a slope")
+    return float(np.polyfit(times - times.mean(), np.asarray(values, dtype=float), 1)[0])
+
+
+def node_means(time, value, stop, grid=GRID):
+    """Means of a node over consecutive windows of grid ending at stop, oldest first."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    ends = stop - grid * np.arange(int(TAIL / grid), -1, -1)
+    means = []
+    for low, high in zip(ends[:-1], ends[1:]):
+        inside = (time >= low) & (time < high)
+        if np.count_nonzero(inside) < 2:
+            raise measure.MeasureError(f"no samples from {low * 1e9:.1f} ns to {high * 1e9:.1f} ns")
+        means.append(float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0])))
+    return (ends[:-1] + ends[1:]) / 2, np.array(means)
+
+
+def offsets(time, dd, nodes, enable=oscillator.ENABLE_TIME, span=SPAN):
+    """{"times_s", "offset_hz"} from a run from standby, the settled frequency taken from its tail.
+
+    Times count from the enable's mid-edge. The offset is held at zero from
+    the end of the run to span, once the frequency and every slow node are
+    shown to have stopped moving over the tail.
+    """
+    time = np.asarray(time, dtype=float)
+    stop = float(time[-1])
+    if stop - enable < TAIL + BIN:
+        raise measure.MeasureError("the run is too short for a settled tail")
+    middles, frequencies = cycle_frequencies(time, dd, enable)
+    centres, means = binned(middles, frequencies, BIN)
+    tail = centres >= stop - TAIL
+    if np.count_nonzero(tail) < 3:
+        raise measure.MeasureError("the swing has not grown before the tail of the run")
+    rate = slope(centres[tail], means[tail])
+    if abs(rate) > FREQUENCY_SLOPE:
+        raise measure.MeasureError(f"the frequency still moves by {rate / 1e12:+.3f} MHz/us at the end of the run")
+    for name, value in nodes.items():
+        grid_times, grid_means = node_means(time, value, stop)
+        moving = slope(grid_times, grid_means)
+        if abs(moving) > NODE_SLOPE:
+            raise measure.MeasureError(f"{name} still moves by {moving / 1e3:+.2f} mV/us at the end of the run")
+    settled = float(np.mean(means[tail]))
+    edge = enable + oscillator.ENABLE_EDGE / 2
+    times = np.append(centres - edge, span)
+    offset = np.append(means - settled, 0.0)
+    if times[-2] >= span:
+        raise measure.MeasureError("the run reaches past the span")
+    return {"times_s": times, "offset_hz": offset}
+
+
+def read_start(folder, name):
+    columns = ["time", "dd"] + [f"v({node})" for node in SLOW_NODES]
+    data = spice.table(folder / f"{name}.txt", columns)
+    return offsets(data["time"], data["dd"], {node: data[f"v({node})"] for node in SLOW_NODES})
+
+
+def frequency_after_start(corner, folder, code, vint, vp=oscillator.V_P0):
+    """Frequency less its settled value after vco_en rises from standby, over 0 to 2 us.
+
+    Returns {"times_s": array, "offset_hz": array}. The first time is the
+    first whole cycle whose swing is above the amplitude floor, and the last
+    is 2 us, with the offset held at zero from the end of the run.
+    """
+    began = spice.cpu_seconds()
+    name, text = start_job(corner, code, vint, vp)
+    spice.run(text, folder, name)
+    found = read_start(folder, name)
+    print(f"# start drift at code {code}: cpu {spice.cpu_seconds() - began:.1f} s", flush=True)
+    return found

@@ -1,0 +1,103 @@
+# ------------------------------------------------------------------------------
+# test_startdrift.py : frequency after the oscillator's enable
+# ------------------------------------------------------------------------------
+
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from pllbench import spice, startdrift
+from pllbench.measure import MeasureError
+
+ENABLE = 2e-9
+STOP = ENABLE + startdrift.RUN
+SETTLED = 4.0e9
+
+
+def start_run(offset, amplitude=1.6, step=5e-12, stop=STOP, grow=20e-9):
+    """dd of an oscillator enabled at ENABLE, swing growing over grow, frequency SETTLED + offset(t)."""
+    time = np.arange(0.0, stop, step)
+    after = np.clip(time - ENABLE, 0.0, None)
+    frequency = SETTLED + offset(after)
+    phase = 2 * np.pi * np.cumsum(frequency) * step
+    swing = amplitude * np.clip(after / grow, 0.0, 1.0)
+    return time, swing * np.sin(phase)
+
+
+def still(time):
+    return {node: np.full(time.size, 1.3) for node in startdrift.SLOW_NODES}
+
+
+def decaying(after):
+    return 3e6 * np.exp(-after / 15e-9)
+
+
+def test_a_decaying_offset_is_read_with_its_sign_and_held_at_zero_to_the_span():
+    time, dd = start_run(decaying)
+    found = startdrift.offsets(time, dd, still(time), enable=ENABLE)
+    times, offset = found["times_s"], found["offset_hz"]
+    assert times[-1] == pytest.approx(2e-6)
+    assert offset[-1] == 0.0
+    assert np.all(np.diff(times) > 0)
+    # the first read comes once the swing passes the floor, 1.0 V of 1.6 V
+    assert 11e-9 < times[0] < 15e-9
+    for at in (20e-9, 40e-9):
+        index = int(np.argmin(np.abs(times - at)))
+        assert offset[index] == pytest.approx(decaying(times[index]), abs=0.1e6)
+    # a frequency that falls to its final value reads high, not low
+    assert offset[0] > 1e6
+
+
+def test_a_rising_offset_reads_negative():
+    time, dd = start_run(lambda after: -decaying(after))
+    found = startdrift.offsets(time, dd, still(time), enable=ENABLE)
+    assert found["offset_hz"][0] < -1e6
+
+
+def test_a_frequency_still_moving_fails():
+    time, dd = start_run(lambda after: -5e12 * after)
+    with pytest.raises(MeasureError, match="still moves"):
+        startdrift.offsets(time, dd, still(time), enable=ENABLE)
+
+
+def test_a_node_still_moving_fails_and_a_still_one_passes():
+    time, dd = start_run(decaying)
+    nodes = still(time)
+    nodes["xvco.vgl"] = 1.3 - 20e3 * time
+    with pytest.raises(MeasureError, match="xvco.vgl"):
+        startdrift.offsets(time, dd, nodes, enable=ENABLE)
+    nodes["xvco.vgl"] = 1.3 - 1e3 * time
+    startdrift.offsets(time, dd, nodes, enable=ENABLE)
+
+
+def test_a_swing_that_never_grows_fails():
+    time, dd = start_run(decaying, amplitude=0.5)
+    with pytest.raises(MeasureError, match="floor"):
+        startdrift.offsets(time, dd, still(time), enable=ENABLE)
+
+
+def test_a_short_run_fails():
+    time, dd = start_run(decaying, stop=40e-9)
+    with pytest.raises(MeasureError):
+        startdrift.offsets(time, dd, still(time), enable=ENABLE)
+
+
+def test_a_missing_table_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        startdrift.read_start(tmp_path, "start_12")
+
+
+def test_the_deck_starts_from_standby_and_writes_the_slow_nodes(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt vco vdd vss en band5 band4 band3 band2 band1 band0 vp vint vgate ib_vco "
+                     "d_p d_n g_p g_n ct_g ct_d\n.ends vco\n.subckt tank d_p d_n g_p g_n ct_d ct_g vss\n.ends tank\n")
+    corner = SimpleNamespace(netlist=cells, header=tmp_path / "header.spice", temp=125.0, seed="", vdd=1.8)
+    name, text = startdrift.start_job(corner, 12, 0.85, 0.90)
+    assert name == "start_12"
+    assert "vvcoen" not in text
+    assert "renable vco_en_source vco_en 200" in text
+    assert "inoise d_p d_n pwl(" in text
+    assert "band3 0 {1*(vdd)}" in text and "band4 0 {0*(vdd)}" in text
+    wrdata = next(line for line in text.splitlines() if line.startswith("wrdata"))
+    assert all(f"v({node})" in wrdata for node in startdrift.SLOW_NODES)
