@@ -336,11 +336,11 @@ xwpn     vss    vp                  sky130_fd_pr__model__parasitic__diode_pd2nw 
 * ------------------------------------------------------------------------------
 * Secondary centre tap
 * ------------------------------------------------------------------------------
-* 37 kohm and 13 pF. In a running oscillator tens of nA flow into the gates,
+* 37 kohm and 13 pF. A running oscillator drives tens of nA into the secondary,
 * so ct_g sits above vdd by this resistor's drop and settles there over the
 * time constant of the resistor with every capacitance on the secondary. With
-* 240 kohm and 1.9 pF that was 10 mV to 30 mV over microseconds after every
-* start. The corner stays near 0.35 MHz.
+* 240 kohm and 1.9 pF it still rose by 14 mV/us 0.6 us after a start. The
+* corner stays near 0.35 MHz.
 xrct     vdd    ct_g   vss          sky130_fd_pr__res_xhigh_po w=0.35 l=5
 xcct     ct_g   vss                 sky130_fd_pr__cap_mim_m3_1 w=79 l=79
 
@@ -371,10 +371,10 @@ xcdec    ct_d   vss                 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * On a start the core's gates and the follower's source step, and through
 * the core's and the follower's gate capacitance they pulled ct_g by 80 mV
 * and ct_ref by 30 mV, which took microseconds to return through 240 kohm.
-* For about 130 ns after en rises a PMOS ties each of them to vdd, their
+* For about 90 ns after en rises a PMOS ties each of them to vdd, their
 * running level, so they start the ripple filtering already settled. The
-* pulse is en, delayed by 0.66 Mohm and 0.3 pF, inverted and gated with en.
-xrwd     en     wd     vss          sky130_fd_pr__res_xhigh_po w=0.35 l=90
+* pulse is en, delayed by 0.44 Mohm and 0.3 pF, inverted and gated with en.
+xrwd     en     wd     vss          sky130_fd_pr__res_xhigh_po w=0.35 l=60
 xcwd     wd     vss                 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xwip     wdb    wd     vdd    vdd   sky130_fd_pr__pfet_01v8       w=1    l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
 xwin     wdb    wd     vss    vss   sky130_fd_pr__nfet_01v8       w=0.5  l=0.15 nf=1  ad=0.145 as=0.145 pd=1.58 ps=1.58

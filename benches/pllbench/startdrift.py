@@ -12,9 +12,12 @@ from . import measure, oscillator, spice
 
 # The run starts from the standby operating point (bias on, vco_en low) and
 # raises vco_en through the logic's 200 ohm. The oscillator grows from the
-# tank's noise, as in the osc bench's start-up run.
+# tank's noise, as in the osc bench's start-up run. The noise stops once the
+# swing has grown, because every point of its PWL is a breakpoint: over the
+# whole run it doubled the CPU.
 SPAN = 2e-6
 RUN = 160e-9
+NOISE = 45e-9
 STEP = oscillator.STEP
 
 # Bias nodes that settle after the start. Each must have stopped moving by
@@ -28,7 +31,9 @@ SLOW_NODES = ("ct_g", "ct_d", "xvco.ct_ref", "xvco.vgl", "xvco.vlow", "xvco.vpp"
 
 # Cycle frequencies are averaged over bins of about eight cycles, which
 # removes the cycle-to-cycle scatter of a 5 ps step. The last TAIL of the run
-# gives the settled frequency and the final test.
+# gives the settled frequency and the final test, so it must start after the
+# oscillator's wake bypass has opened (about 90 ns after the enable at tt,
+# 110 ns at ss).
 BIN = 2e-9
 TAIL = 40e-9
 # Within TAIL the frequency may drift by at most FREQUENCY_SLOPE, and no slow
@@ -51,7 +56,7 @@ def start_job(corner, code, vint, vp, stop=RUN):
              f"{oscillator.ENABLE_TIME + oscillator.ENABLE_EDGE:.4e} {{vdd}})",
              f"renable vco_en_source vco_en {oscillator.ENABLE_OHMS}",
              "cwire_enable vco_en 0 20f"]
-    body += oscillator.stage_lines(corner) + ["* tank noise", oscillator.noise_source(corner, total)]
+    body += oscillator.stage_lines(corner) + ["* tank noise", oscillator.noise_source(corner, oscillator.ENABLE_TIME + NOISE)]
     body += oscillator.control_lines(total, f"{name}.txt", ["dd"] + [f"v({node})" for node in SLOW_NODES])
     return name, spice.deck(corner, f"oscillator from standby at code {code}", "\n".join(body))
 
