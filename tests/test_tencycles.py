@@ -374,7 +374,8 @@ def fast_loop():
     comparison takes the error down by Kp Ip R / f0 (0.2 here)."""
     import model
     return model.Parameters(kp_hz_per_v=100e6, ki_hz_per_v=0.0, ip_a=500e-6, ii_a=375e-6, r_ohm=16e3,
-                            cp_f=0.005e-12, ci_f=11e-12, reset_s=150e-12, loop_delay_s=0.5e-9)
+                            cp_f=0.005e-12, ci_f=11e-12, reset_s=150e-12, loop_delay_s=0.5e-9,
+                            kp_fast_share=1.0, kp_bias_tau_s=1e-9, ki_fast_share=1.0, ki_bias_tau_s=1e-9)
 
 
 def test_model_half_difference_known_answer():
@@ -385,7 +386,8 @@ def test_model_half_difference_known_answer():
 def test_model_half_difference_of_the_tt_constants_undershoots():
     import model
     p = model.Parameters(kp_hz_per_v=106e6, ki_hz_per_v=100e6, ip_a=611e-6, ii_a=375e-6, r_ohm=12.8e3,
-                         cp_f=0.6e-12, ci_f=11.3e-12, reset_s=150e-12, loop_delay_s=0.5e-9)
+                         cp_f=0.6e-12, ci_f=11.3e-12, reset_s=150e-12, loop_delay_s=0.5e-9,
+                         kp_fast_share=1.0, kp_bias_tau_s=1e-9, ki_fast_share=1.0, ki_bias_tau_s=1e-9)
     found = tencycles.model_half_difference(p, START, tencycles.SMALL_START_CYCLES)
     assert found.size == tencycles.SMALL_START_CYCLES
     assert found[0] == pytest.approx(START, abs=1e-18)
@@ -395,6 +397,11 @@ def test_model_half_difference_of_the_tt_constants_undershoots():
     for start in (0.0, -START, math.nan):
         with pytest.raises(MeasureError):
             tencycles.model_half_difference(p, start, 20)
+
+    # a doublet of fast share 0.62 and 80 ns on both paths undershoots about twice as far
+    slow = p.replace(kp_fast_share=0.62, kp_bias_tau_s=80e-9, ki_fast_share=0.62, ki_bias_tau_s=80e-9)
+    deeper = tencycles.model_half_difference(slow, START, tencycles.SMALL_START_CYCLES)
+    assert np.min(deeper) < 1.6 * np.min(found)
 
 
 def test_small_start_compares_from_the_transistors_own_start():
