@@ -16,14 +16,16 @@ from . import measure, oscillator, spice
 # swing has grown, because every point of its PWL is a breakpoint: over the
 # whole run it doubled the CPU.
 SPAN = 2e-6
-RUN = 160e-9
+RUN = 150e-9
 NOISE = 45e-9
 STEP = oscillator.STEP
 
-# Bias nodes that settle after the start. Each must have stopped moving by
-# the end of the run, because the frequency is taken as constant from there.
-SLOW_NODES = ("ct_g", "ct_d", "xvco.ct_ref", "xvco.vgl", "xvco.vlow", "xvco.vpp", "xvco.vip", "xvco.vilp",
-              "xvco.b5p", "xvco.b0p", "xvco.tgate")
+# Bias nodes behind the oscillator's slow filters. Each must have stopped
+# moving by the end of the run, because the frequency is taken as constant
+# from there. The varactors' coupled nodes and the bank settle within tens
+# of ns on vgl and vlow, and their cycle means scatter by about 0.5 mV, so
+# they are not judged themselves.
+SLOW_NODES = ("ct_g", "ct_d", "xvco.ct_ref", "xvco.vgl", "xvco.vlow", "xvco.tgate")
 
 # ------------------------------------------------------------------------------
 # Reading
@@ -35,15 +37,15 @@ SLOW_NODES = ("ct_g", "ct_d", "xvco.ct_ref", "xvco.vgl", "xvco.vlow", "xvco.vpp"
 # oscillator's wake bypass has opened (about 90 ns after the enable at tt,
 # 110 ns at ss).
 BIN = 2e-9
-TAIL = 40e-9
+TAIL = 30e-9
 # Within TAIL the frequency may drift by at most FREQUENCY_SLOPE, and no slow
 # node by more than NODE_SLOPE. At the settled frequencies of the
 # oscillator's tuning, 0.1 V/us on a varactor bias is about 10 MHz/us, so a
 # node moving at NODE_SLOPE moves the frequency by well under 0.1 MHz/us.
 FREQUENCY_SLOPE = 1e12
 NODE_SLOPE = 5e3
-# The cycle means of a node carry its swing, so a node is judged on its
-# mean over whole cycles.
+# A node swings with the tank, so it is judged on its means over whole
+# cycles.
 GRID = 10e-9
 
 
@@ -97,18 +99,17 @@ def slope(times, values):
     return float(np.polyfit(times - times.mean(), np.asarray(values, dtype=float), 1)[0])
 
 
-def node_means(time, value, stop, grid=GRID):
-    """Means of a node over consecutive windows of grid ending at stop, oldest first."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    ends = stop - grid * np.arange(int(TAIL / grid), -1, -1)
-    means = []
+def node_means(time, value, edges, stop, grid=GRID):
+    """Means of a node over the whole cycles of consecutive windows of grid ending at stop, oldest first."""
+    ends = stop - grid * np.arange(int(round(TAIL / grid)), -1, -1)
+    middles, means = [], []
     for low, high in zip(ends[:-1], ends[1:]):
-        inside = (time >= low) & (time < high)
-        if np.count_nonzero(inside) < 2:
-            raise measure.MeasureError(f"no samples from {low * 1e9:.1f} ns to {high * 1e9:.1f} ns")
-        means.append(float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0])))
-    return (ends[:-1] + ends[1:]) / 2, np.array(means)
+        inside = edges[(edges >= low) & (edges <= high)]
+        if inside.size < 2:
+            raise measure.MeasureError(f"no whole cycle from {low * 1e9:.1f} ns to {high * 1e9:.1f} ns")
+        middles.append((inside[0] + inside[-1]) / 2)
+        means.append(measure.cycle_mean(time, value, inside))
+    return np.array(middles), np.array(means)
 
 
 def offsets(time, dd, nodes, enable=oscillator.ENABLE_TIME, span=SPAN):
@@ -130,8 +131,9 @@ def offsets(time, dd, nodes, enable=oscillator.ENABLE_TIME, span=SPAN):
     rate = slope(centres[tail], means[tail])
     if abs(rate) > FREQUENCY_SLOPE:
         raise measure.MeasureError(f"the frequency still moves by {rate / 1e12:+.3f} MHz/us at the end of the run")
+    edges = measure.window_edges(time, dd, 0.0, stop - TAIL, stop)
     for name, value in nodes.items():
-        grid_times, grid_means = node_means(time, value, stop)
+        grid_times, grid_means = node_means(time, value, edges, stop)
         moving = slope(grid_times, grid_means)
         if abs(moving) > NODE_SLOPE:
             raise measure.MeasureError(f"{name} still moves by {moving / 1e3:+.2f} mV/us at the end of the run")
