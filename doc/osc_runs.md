@@ -65,6 +65,8 @@ The shift of a read against the read from 3 ns to 5 ns of the same run is given 
 
 Without the referral a read would have to end at 4 ns, and the runs would save only a fifth of their timepoints. A line fitted to each run's own cycle frequencies and extrapolated to 4 ns was also tried on the tables of whole-bench runs at tt and ff. It was rejected because it scattered by up to 1.6 MHz at tt, where the swing settles over the first 2 ns.
 
+The creep is not the off bank nodes settling through their bias resistors. On the varactor bias of commit 46fb8d9, code 0 at ss_cold (vint 0.50 V, vp 0.70 V, read from 3 ns to 8 ns) crept by 0.398 MHz a ns with the bank on 240 kohm and by 0.392 MHz a ns on 14 kohm, and by 0.400 and 0.399 MHz a ns with ct_g or ct_ref tied almost straight to vdd. The same run of commit 3e8fdc0 crept by 0.495 MHz a ns. A 30 ns run of code 0 on commit 46fb8d9 showed the creep falling from 0.42 MHz a ns at 3 ns to 0.07 MHz a ns at 27 ns, about 5 MHz in all with a time constant near 10 ns, so the 14 kohm bank bias was kept for the drift after start (section 10) and not for the reads. These were scratch runs of `oscillator.deck` (schematic).
+
 Starting the off bank nodes with `.ic` at the levels that a running code 0 had at 2 ns was tried at tt and rejected. It left code 1 within 0.18 MHz and code 32 within 0.24 MHz of the read from 4 ns, but moved code 31 by +1.87 MHz, because the level of an off node depends on the code. A full restart with `uic` from a stored state was also rejected, because `.ic` cannot set the internal body nodes of the PDK's transistors and the run then crawled at minute steps.
 
 ## 4. Time step
@@ -157,3 +159,58 @@ A sized run takes 29 % fewer timepoints than a run of 5 ns, and its Newton itera
 | Device stress margin | at least 0 V | 0.0469 V | ff | 0.0469 to 0.2292 V |
 
 Each worst equals that of the sign-off bench in the CI run of commit e7aadd9, which reads the window's two ends only, so no inner grid point gives a worse figure at these corners. The grid took 4551, 4305, 4884 and 4660 CPU-s at tt, ss, ff and ss_cold.
+
+## 9. Tuning response
+
+The varactors' coupled nodes return to vgl, a buffered copy of vgate, through 3.7 kohm, and the second integral group to vlow, from a buffer of its own ("vco: tuning gain a doublet inside the loop's band"). A step of vp or vint therefore reaches its varactor in full within about 10 ns, well above the loop's crossover near 4 MHz.
+
+AC runs at the operating point of the code nearest 4.0 GHz (vint 0.85 V, vp 0.90 V) give the share of a tuning step that lies across each varactor group. The table gives the share at 4 MHz in parts of the share at 10 kHz with its phase, and the time constant of a single doublet fitted from 0.1 MHz to 100 MHz, on commit 46fb8d9 (scratch decks around the osc bench's loaded stage, schematic). The same runs on commit 3e8fdc0 gave 0.63, 0.61 and 0.77 at tt with 5.0, 6.5 and 5.6 degrees of lag, and fitted time constants of 210 ns to 250 ns.
+
+| Corner, code | vp | Integral group A | Integral group B | Time constants, ns |
+|---|---|---|---|---|
+| tt, 12 | 0.992, -2.9 degrees | 0.993, -2.7 degrees | 0.993, -1.7 degrees | 6.3, 5.6, 8.0 |
+| ss, 13 | 0.991, -2.4 degrees | 0.992, -2.3 degrees | 0.991, -1.7 degrees | 6.7, 6.0, 10.1 |
+| ff, 18 | 0.994, -3.0 degrees | 0.995, -2.7 degrees | 0.994, -1.7 degrees | 5.4, 4.8, 7.6 |
+| ss_cold, 27 | 0.996, -2.1 degrees | 0.997, -2.0 degrees | 0.996, -1.2 degrees | 4.3, 4.0, 7.9 |
+
+Twin transients at tt (code 12, the oscillator running, a 20 mV step against a run without it) give the gain in time. A vp step read 77 MHz/V from 1 ns to 3 ns after it and 99.5 MHz/V from 35 ns to 50 ns, and a fitted doublet (fast share 0.72, 8.0 ns) leaves 0.991 of the settled gain and 3.1 degrees of lag at 4 MHz. A vint step read 104 MHz/V at first and 130 MHz/V settled (fast share 0.76, 9.3 ns, 0.989 and 3.1 degrees at 4 MHz). The time constants in the running oscillator are longer than at the operating point, because the varactors' mean capacitance under the swing is larger.
+
+## 10. Drift after start
+
+A run from the standby state (bias on, vco_en low, vco_en rising through 200 ohm) gives the frequency after a wake. `pllbench.startdrift` runs the loaded oscillator for 150 ns after the enable, with the tank's noise for the first 45 ns, reads the frequency in 2 ns bins from the first cycle over the 1.0 V floor, and takes the last 30 ns as the settled value. It fails unless the frequency moves by less than 1 MHz/us and each slow bias node (ct_g, ct_d, ct_ref, vgl, vlow and the tail gate) by less than 5 mV/us over those 30 ns, and it then holds the offset at zero to 2 us. One call took 353 CPU-s at tt and 125 C and 388 CPU-s at ss_cold and 125 C on the shared machine, above the 300 CPU-s aimed at.
+
+The runs below are at vint 0.85 V and vp 0.90 V, schematic, and each offset is taken against the frequency at the end of its run. The 0.8 us and 1 us runs are scratch decks of the same stage with a small kick every 4 ns up to 40 ns.
+
+| Run | Commit | Offset at 60 ns, MHz | Offset at 100 ns, MHz | Later |
+|---|---|---|---|---|
+| tt, code 12, 1 us | 3e8fdc0 | +14.2 | +12.4 | 3991.3 MHz at 1 us, still falling by 4.2 MHz/us |
+| tt, code 12, 0.8 us | 46fb8d9 | -3.0 | -0.03 | 3994.90 MHz at 795 ns, within 0.11 MHz of it from 100 ns on |
+| tt at 125 C, code 12, startdrift | 260f154 | -0.26 | -0.11 | at most 0.11 MHz from 100 ns |
+| ss_cold at 125 C, code 27, startdrift | 3d69da1 | -0.32 | +0.01 | at most 0.06 MHz from 100 ns |
+| ss_cold, code 27, startdrift | 3d69da1 | -6.1 | -0.18 | refused: ct_g still rose by 11.8 mV/us from 120 ns to 150 ns |
+| tt, code 12, vco_enable deck (unloaded) | 3d69da1 | | -0.17 | -0.10 to -0.30 MHz from 200 ns to 700 ns against 1 us, within the 0.1 MHz resolution of its 16-cycle reads |
+
+At ss_cold and -40 C the wake bypass opens about 80 ns after the enable, earlier than at the other corners because the delay's resistor and capacitor are both at their low corner. ct_ref was then still 0.9 mV under vdd, ct_g rose by 0.7 mV over the last 40 ns, and the frequency by 0.08 MHz. The reader refuses that run, so the drift beyond 150 ns at ss_cold and -40 C is not shown, and the relock corners at 125 C are the ones it covers. A longer bypass delay would cover it, at the cost of a longer run in the reader.
+
+In the run of commit 3e8fdc0 vlow dipped by 27 mV, lowest at 123 ns. On commit 46fb8d9 it dipped by 2.9 mV at 17 ns, before the swing had grown, and was back within 0.5 mV by 60 ns; the vco_enable deck read a dip of 2.8 mV and 0.02 mV of change at 1 us.
+
+`benches/vco_enable.sp` runs the oscillator for 1.07 us after its enable and prints the frequency from 50 ns to 1 us, vlow's dip and rise, the wake time and the stop. `signoff sim benches/vco_enable.toml vco_enable --corner tt` ran it on commit 3d69da1 in about 15 minutes (run folder `/work/runs/vco/enable_tt`), with a wake time of 30.9 ns and a swing of 1.557 V. In standby the oscillator now draws 289 uA, most of it the two bias buffers, which stay on so that vgl and vlow do not move on a wake.
+
+## 11. Sign-off corners on the new varactor bias
+
+`PLLBENCH_WORKERS=2 signoff sim signoff/ticfold.toml osc --corner X --out /work/runs/vco/osc_X` ran the bench at each corner, tt on commit 46fb8d9, ss on 260f154 and ff and ss_cold on 3d69da1 (schematic). The circuits of those commits differ only in the wake bypass's delay resistor, which no osc run sees, because the start-up run ends before the bypass opens. The table compares the figures with the CI run of commit e7aadd9.
+
+| Figure | tt | ss | ff | ss_cold |
+|---|---|---|---|---|
+| f_low_ghz | 3.5065 (3.505) | 3.4456 (3.442) | 3.6055 (3.603) | 3.6762 (3.675) |
+| f_high_ghz | 4.2050 (4.210) | 4.1976 (4.198) | 4.2435 (4.245) | 4.3330 (4.336) |
+| overlap_pct | 89.12 (90.5) | 87.51 (87.3) | 88.87 (91.7) | 88.77 (91.2) |
+| stress_margin_v | 0.1197 (0.138) | 0.2077 (0.229) | 0.0323 (0.047) | 0.2108 (0.226) |
+| kp_mhz_per_v | 87.38 (106.3) | 100.42 (104.2) | 68.47 (86.5) | 80.19 (94.6) |
+| ki_mhz_per_v | 103.15 (108.6) | 99.53 (100.4) | 99.90 (110.0) | 86.26 (92.5) |
+| centre_code | 12 | 10 | 18 | 27 |
+| cpu_s | 1451 | 1363 | 1576 | 1562 |
+
+Every row is met. The least stress margin is now set at start-up by the bypass gate's NAND (`xvco.xwnn1`, vss to byb), whose output the enable's edge kicks over the rail as it did en_b, and is 0.032 V at ff.
+
+The settled gains fell, Kp by 4 % at ss to 21 % at ff. The 3.7 kohm coupled-node resistors and the 14 kohm bank bias lower the swing (4.3 % at ff, code 0, top of the window, 1.4 % at ss, scratch runs), and at ff the varactors sit furthest up the flat tail of their C-V curve, where a smaller swing reaches less of the steep part. The loop sees the whole of the new gain at its crossover, where it saw 0.56 to 0.70 of the old one, but the model bench takes the settled gain, so its bandwidth at ff falls with Kp.
