@@ -15,3 +15,5 @@ Cause. Every bias node behind a large resistor was moved by the start and settle
 Fix. The coupled varactor nodes and the bank return to vgl, a buffered copy of vgate, and settle through 3.7 kohm and 14 kohm within tens of ns ("vco: tuning gain a doublet inside the loop's band"). vlow comes from its own buffer on a divider of vgl, so the enable no longer loads it. For about 130 ns after vco_en rises, a PMOS ties ct_ref and ct_g to vdd, the level at which both settle. The secondary's tap sits a little over vdd in a running oscillator, by the drop of a DC current of some tens of nA on its resistor, so that resistor fell from 240 kohm to 37 kohm with 13 pF in place of 1.9 pF, which keeps the filter's corner.
 
 The same run on commit 46fb8d9 read 3994.87 MHz at 100 ns, 3995.01 MHz at 190 ns, 3994.94 MHz at 500 ns and 3994.90 MHz at 795 ns. vlow moved by at most 2.9 mV (at 17 ns, before the swing had grown) and was back within 0.5 mV by 60 ns, against a dip of 27 mV at 123 ns before. ct_g rose by 1.6 mV from 190 ns to 795 ns, and every other node listed above held within 0.5 mV of its value at 150 ns.
+
+At ss_cold and -40 C the bypass opens about 80 ns after the enable, with ct_ref still 0.9 mV under vdd and ct_g rising by 12 mV/us, and the start drift reader refuses that run. At 125 C, the relock's temperature, it read at most 0.11 MHz at tt and 0.06 MHz at ss_cold from 100 ns on.

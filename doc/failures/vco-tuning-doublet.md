@@ -16,3 +16,5 @@ The AC runs at the operating point of the code nearest 4.0 GHz on commit 46fb8d9
 | ss_cold, 27 | 0.996, -2.1 degrees | 0.997, -2.0 degrees | 0.996, -1.2 degrees | 0.69, 0.68, 0.85 | 4.3, 4.0, 7.9 |
 
 The same twin transient at tt on commit 46fb8d9 read 77 MHz/V from 1 ns to 3 ns after a vp step of 20 mV, 89 MHz/V from 5 ns to 10 ns and 99.5 MHz/V from 35 ns to 50 ns, the same with the step at 8 ns and at 30 ns. A doublet fitted to it settles at 99.2 MHz/V with a fast share of 0.72 and 8.0 ns, which leaves 0.991 of the gain and 3.1 degrees of lag at 4 MHz. A vint step of 20 mV read 104 MHz/V at first and 130 MHz/V settled, a fast share of 0.76 and 9.3 ns (0.989 and 3.1 degrees at 4 MHz). In the running oscillator the time constants are longer than at the operating point, because the varactors' mean capacitance under the swing is larger.
+
+Not fixed here. The lower swing lowers the settled gains: the osc bench at the four corners on the new bias read Kp 87.4, 100.4, 68.5 and 80.2 MHz/V and Ki 103.2, 99.5, 99.9 and 86.3 MHz/V at tt, ss, ff and ss_cold, against 106.3, 104.2, 86.5 and 94.6 MHz/V and 108.6, 100.4, 110.0 and 92.5 MHz/V in the CI run of commit e7aadd9. The loop has not been re-centred on these gains.
