@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
+import model  # noqa: E402
 from pllbench import loopmodel, response, spice  # noqa: E402
 
 
@@ -30,6 +31,8 @@ def main():
     worst = loopmodel.worst_lock_point(found)
     print("\n".join(loopmodel.worst_lines(worst)))
     print("\n".join(loopmodel.lock_point_lines(worst, found["surface"])))
+    for vint, each in worst["sets"].items():
+        model.save(each, corner.folder / f"{loopmodel.lock_name(vint)}.json")
     spice.print_cpu()
 
 

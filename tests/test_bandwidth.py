@@ -69,8 +69,20 @@ def test_worst_lock_point_is_the_model_bench_own(monkeypatch, tmp_path):
     found = loopmodel.measured(None, tmp_path)
     worst = loopmodel.worst_lock_point(found)
     assert sorted(worst["sets"]) == sorted(loopmodel.LOCK_VINT)
-    sets = loopmodel.lock_point_sets(found["parameters"], found["surface"], found["slopes"])
+    # the pairs' settled 112.5 MHz/V over the fitted 105 MHz/V
+    assert worst["kp_scale"] == pytest.approx(112.5 / 105)
+    sets = loopmodel.lock_point_sets(found["parameters"], found["surface"], found["slopes"], scale=112.5 / 105)
     assert worst["worst_margin"] == model.lock_points(sets, 3e6, 5e6)["worst_margin"]
+    for vint, p in worst["sets"].items():
+        assert p.kp_hz_per_v == pytest.approx(112.5e6)
+
+
+def test_local_kp_scale_needs_a_settled_gain():
+    from types import SimpleNamespace
+    for settled in (float("nan"), 0.0, -112.5e6):
+        found = {"surface": SURFACE, "vint": 0.85, "response": {"vp": SimpleNamespace(settled_hz_per_v=settled)}}
+        with pytest.raises(loopmodel.measure.MeasureError):
+            loopmodel.kp_scale(found)
 
 
 @pytest.mark.parametrize("missing", ["pumps", "response"])

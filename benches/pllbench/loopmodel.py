@@ -153,8 +153,19 @@ def lock_slopes(corner, folder, code, points=LOCK_VINT):
     return central_slopes(found[code], points)
 
 
-def lock_point_sets(p, surface, slopes, points=LOCK_VINT):
-    """{vint: p with Kp the surface's slope at (vint, V_P0) and Ki the central difference there}.
+def kp_scale(found):
+    """Local over fitted Kp at the lock point: the twin pairs' settled gain across vp 0.88 V to 0.92 V
+    over the surface's slope at vp 0.90 V, which is the chord of a quadratic through vp 0.70, 0.90
+    and 1.10 V and so misses the steep middle of the varactor's curve."""
+    fitted = tuning_at(found["surface"], found["vint"]).kp_hz_per_v
+    local = found["response"]["vp"].settled_hz_per_v
+    if not (math.isfinite(local) and local > 0 and fitted > 0):
+        raise measure.MeasureError(f"no local Kp from a settled gain of {local!r} Hz/V over a fitted {fitted!r} Hz/V")
+    return local / fitted
+
+
+def lock_point_sets(p, surface, slopes, points=LOCK_VINT, scale=1.0):
+    """{vint: p with Kp the surface's slope at (vint, V_P0) times scale and Ki the central difference there}.
 
     Ki is taken as zero where the difference is negative, since a varactor
     cannot tune backwards. That gives the lowest crossover the point can
@@ -166,14 +177,19 @@ def lock_point_sets(p, surface, slopes, points=LOCK_VINT):
     sets = {}
     for vint in points:
         tuning = tuning_at(surface, vint)
-        sets[vint] = p.replace(kp_hz_per_v=tuning.kp_hz_per_v, ki_hz_per_v=max(slopes[vint], 0.0))
+        sets[vint] = p.replace(kp_hz_per_v=tuning.kp_hz_per_v * scale, ki_hz_per_v=max(slopes[vint], 0.0))
     return sets
 
 
 def worst_lock_point(found, points=LOCK_VINT):
-    """Sets of each lock point of a measured() result, and the worst crossover and margin."""
-    sets = lock_point_sets(found["parameters"], found["surface"], found["slopes"], points)
-    return dict(model.lock_points(sets, BANDWIDTH_LOW_HZ, BANDWIDTH_HIGH_HZ), sets=sets)
+    """Sets of each lock point of a measured() result, and the worst crossover and margin.
+
+    The loop works on the small-signal gains at its lock point, so Kp is the
+    fitted slope brought to the local settled gain at the measured lock point.
+    """
+    scale = kp_scale(found)
+    sets = lock_point_sets(found["parameters"], found["surface"], found["slopes"], points, scale)
+    return dict(model.lock_points(sets, BANDWIDTH_LOW_HZ, BANDWIDTH_HIGH_HZ), sets=sets, kp_scale=scale)
 
 
 def lock_name(vint):
@@ -182,7 +198,7 @@ def lock_name(vint):
 
 def lock_point_lines(worst, surface):
     """Gains, crossover and margin of each lock point of worst_lock_point(), beside the fit's own Ki."""
-    lines = []
+    lines = [f"kp_local_scale = {worst['kp_scale']:.4f}"]
     for vint, p in worst["sets"].items():
         name = lock_name(vint)
         lines += [f"{name}_kp_mhz_per_v = {p.kp_hz_per_v / 1e6:.2f}",
