@@ -595,7 +595,7 @@ def push_jobs(corner, code, vint, vp):
     stop = PUSH_SETTLE + PUSH_PERIODS / ripple.TONE + PUSH_MARGIN
     body += control_lines(stop, f"{name}.txt", ["dd", "v(vdd)"])
     title = f"supply pushing at code {code}, {ripple.RIPPLE_PP * 1e3:.0f} mV pp at {ripple.TONE / 1e6:.0f} MHz on vdd"
-    return [(name, spice.deck(corner, title, "\n".join(body), solver="klu"))]
+    return [(name, spice.deck(corner, title, "\n".join(body)))]
 
 
 def pushing_from(time, dd, supply, vdd, start=PUSH_SETTLE):

@@ -191,12 +191,11 @@ class Corner:
 # KLU took 30 % off a transistor wake run of pll_top and gave the same
 # comparison errors to 1 fs, but with the split integral varactor its first
 # timepoints failed at ff and at the window ends, so the pll_top decks are
-# back on the sparse solver. On the feedback delay deck it took 14 % off and
-# moved the delay by 3 fs, and on the pushing deck 9 %, moving the pushing by
-# 0.1 %. Those decks and the ripple deck take it. It did not speed up the
-# short oscillator or lock decks, where it moved the twin runs' 1 ns frequency
-# reads by some tens of kHz, and it breaks .noise, so every other deck keeps
-# ngspice's own sparse solver.
+# back on the sparse solver. It took 14 % off the feedback delay deck and 9 %
+# off the pushing deck, but once the varactors' bias moved to a buffer the
+# delay deck's first timepoint failed on KLU at ff and at ff, 1.71 V, 125 C
+# ("out of range for cosh" in a varactor), and ran on the sparse solver. No
+# deck takes KLU now, and .noise needs the sparse solver anyway.
 SOLVERS = {"klu": ".option klu", "sparse": None}
 
 
