@@ -210,7 +210,8 @@ def model_steps(p, cycles, tuning):
 SMALL_START_CORNERS = ("tt",)
 
 
-def print_small_start(p, tuning, transistor, pair):
+def print_small_start(found, transistor, pair):
+    p, tuning = loopmodel.local_gains(found)
     compared = tencycles.small_start(p, transistor, tuning, pair)
     for line in tencycles.small_start_lines(compared):
         print(line)
@@ -259,7 +260,7 @@ def run_loop(corner, folder):
     for line in tencycles.report(transistor):
         print(line)
     if small:
-        print_small_start(p, tuning, transistor, ("small_late", "small_early"))
+        print_small_start(found, transistor, ("small_late", "small_early"))
     tencycles.check_start(tencycles.worst_start(transistor))
 
 
@@ -280,14 +281,13 @@ def cycle_runs(ten):
 def run_cycles(corner, folder):
     """The loop bench's small-start comparison at any corner, for `make cycles`."""
     found = loopmodel.measured(corner, folder)
-    p, code, vint = found["parameters"], found["code"], found["vint"]
+    code, vint = found["code"], found["vint"]
     print_constants(found)
-    tuning = loopmodel.tuning_at(found["surface"], vint)
     ten = tencycles.Runs(corner, folder / "ten", code, vint, tencycles.SMALL_START_ALONE)
     transistor = cycle_runs(ten)
     for line in tencycles.report(transistor):
         print(line)
-    print_small_start(p, tuning, transistor, ("late", "early"))
+    print_small_start(found, transistor, ("late", "early"))
     tencycles.check_start(tencycles.worst_start(transistor))
 
 

@@ -107,3 +107,13 @@ def test_the_doublet_lowers_the_bench_bandwidth(monkeypatch, tmp_path):
 
 def test_bench_script_loads():
     assert callable(bandwidth.main)
+
+
+def test_local_gains_are_the_pairs_settled_gains(monkeypatch, tmp_path):
+    stub_blocks(monkeypatch, BLOCKS, {})
+    found = loopmodel.measured(None, tmp_path)
+    p, tuning = loopmodel.local_gains(found)
+    assert (p.kp_hz_per_v, p.ki_hz_per_v) == (112.5e6, 100e6)
+    assert (tuning.kp_hz_per_v, tuning.ki_hz_per_v) == (112.5e6, 100e6)
+    assert (tuning.kii_hz_per_v2, tuning.kpi_hz_per_v2, tuning.kpp_hz_per_v2) == (0.0, 0.0, 0.0)
+    assert (p.kp_fast_share, p.ki_fast_share) == pytest.approx((0.56, 0.61))

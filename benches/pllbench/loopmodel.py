@@ -164,6 +164,17 @@ def kp_scale(found):
     return local / fitted
 
 
+def local_gains(found):
+    """The parameter set and a linear tuning with the twin pairs' settled gains at the lock point.
+
+    A small start moves vp and vint by millivolts, so the loop sees the
+    local slopes there rather than the full-swing chords of the fit.
+    """
+    kp, ki = (found["response"][name].settled_hz_per_v for name in ("vp", "vint"))
+    local = found["parameters"].replace(kp_hz_per_v=kp, ki_hz_per_v=ki)
+    return local, model.Tuning(kp_hz_per_v=kp, ki_hz_per_v=ki)
+
+
 def lock_point_sets(p, surface, slopes, points=LOCK_VINT, scale=1.0):
     """{vint: p with Kp the surface's slope at (vint, V_P0) times scale and Ki the central difference there}.
 
