@@ -12,8 +12,8 @@ cw_clk    clk        vss 15f
 * the precharge and the q pull-ups are low-threshold PMOS as well, at 1.5
 * times the regular width, because 0.35 um is the shortest such device.
 * That PMOS is faster than the regular one only when cold and slower at ss
-* and 125 C, so the release flops and the line keep regular PMOS, apart
-* from the stack that raises armed.
+* and 125 C, so the release flops keep regular PMOS, apart from the stack
+* that raises armed.
 
 * ==============================================================================
 * Release retiming
@@ -36,30 +36,36 @@ xmr_11    armed_b    arm        vdd_clk   vdd_clk  sky130_fd_pr__pfet_01v8 w=0.6
 * ref-to-armed_b delay, the sampling setup and the clk-to-fb delay together,
 * so those delays cancel and the half period centres the first fb edge on
 * the ref edge one period later, within half a clk period at any clk phase.
-* The line is built from the same devices as the release flops, and the
-* window centre moves by about 80 ps over the corners.
-xmd1_n    clk_d1     clk        vss       vss      sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ same devices as the flops
-xmd1_p    clk_d1     clk        vdd_clk   vdd_clk  sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xmd2_n    clk_d2     clk_d1     vss       vss      sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xmd2_p    clk_d2     clk_d1     vdd_clk   vdd_clk  sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xmd3_n    clk_d3     clk_d2     vss       vss      sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xmd3_p    clk_d3     clk_d2     vdd_clk   vdd_clk  sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xmd4_n    clk_d4     clk_d3     vss       vss      sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xmd4_p    clk_d4     clk_d3     vdd_clk   vdd_clk  sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xmd5_n    clk_d5     clk_d4     vss       vss      sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xmd5_p    clk_d5     clk_d4     vdd_clk   vdd_clk  sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xmd6_n    clk_d6     clk_d5     vss       vss      sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xmd6_p    clk_d6     clk_d5     vdd_clk   vdd_clk  sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xmd7_n    clk_s      clk_d6     vss       vss      sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xmd7_p    clk_s      clk_d6     vdd_clk   vdd_clk  sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+* Each stage of the line copies the devices and stack of the path that it
+* stands for, so that the line tracks those paths over temperature and
+* supply. An inverter of counter devices between the copies sets the
+* polarity. The pull-up of the stage 8 copy is not on the timed edge, and
+* its gate load on that inverter trims the line.
 
-* gate loads that trim the line's delay
-xmc1_n    vss        clk_d1     vss       vss      sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmc1_p    vdd_clk    clk_d1     vdd_clk   vdd_clk  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmc3_n    vss        clk_d3     vss       vss      sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmc3_p    vdd_clk    clk_d3     vdd_clk   vdd_clk  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmc5_n    vss        clk_d5     vss       vss      sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmc5_p    vdd_clk    clk_d5     vdd_clk   vdd_clk  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* setup of the sampling flop, a_s rising through its regular PMOS stack
+xmd1_p1   d1_p       clk        vdd_clk   vdd_clk  sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmd1_p2   clk_d1     vss        d1_p      vdd_clk  sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmd1_n    clk_d1     clk        vss       vss      sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+
+* ref to armed_b, three low-threshold NMOS in series
+xmd2_n1   clk_d2     clk_d1     d2_n1     vss      sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xmd2_n2   d2_n1      vdd_clk    d2_n2     vss      sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xmd2_n3   d2_n2      vdd_clk    vss       vss      sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xmd2_p    clk_d2     clk_d1     vdd_clk   vdd_clk  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* polarity
+xmd3_n    clk_d3     clk_d2     vss       vss      sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xmd3_p    clk_d3     clk_d2     vdd_clk   vdd_clk  sky130_fd_pr__pfet_01v8_lvt w=1.95 l=0.35 ad=0.5655 as=0.5655 pd=4.48 ps=4.48
+
+* clk to x8, stage 8's NMOS stack
+xmd4_n1   clk_d4     clk_d3     d4_n1     vss      sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xmd4_n2   d4_n1      vdd_clk    vss       vss      sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xmd4_p    clk_d4     clk_d3     vdd_clk   vdd_clk  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ trim, 3 um puts the window 10 ps early
+
+* x8 to fb, the output gate
+xmd5_p    clk_s      clk_d4     vdd_clk   vdd_clk  sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmd5_n1   clk_s      clk_d4     d5_n1     vss      sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd5_n2   d5_n1      vdd_clk    vss       vss      sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * clk_s samples armed_b. While arm is low the flop is held at armed = 0.
 xmab_n    arm_b      arm        vss       vss      sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88

@@ -72,7 +72,7 @@ class State:
     pump: int = 0
 
 
-def advance(p, state, dt, tuning=None):
+def advance(p, state, dt, tuning=None, drift=None, at=0.0):
     """State after dt with the pump currents held, in closed form.
 
     v(t)     = a + b exp(-t/tau),   a = i_p R,  b = v0 - a
@@ -84,6 +84,8 @@ def advance(p, state, dt, tuning=None):
       int u^2  = u0^2 t + u0 s t^2 + s^2 t^3 / 3
       int v u  = a int u + b (u0 tau (1 - E) + s (tau^2 (1 - E) - tau t E))
       int v^2  = a^2 t + 2 a b tau (1 - E) + b^2 tau (1 - E^2) / 2
+
+    A drift adds its own cycles from at to at + dt, at being the run's time.
     """
     tuning = Tuning.linear(p) if tuning is None else tuning
     tau = p.tau_s
@@ -100,16 +102,18 @@ def advance(p, state, dt, tuning=None):
     int_vv = a * a * dt + 2 * a * b * tau * rise + b * b * tau * (1 - decay * decay) / 2
     theta = (state.theta + p.oscillator_hz * dt + tuning.kp_hz_per_v * int_v + tuning.ki_hz_per_v * int_u
              + tuning.kii_hz_per_v2 * int_uu + tuning.kpi_hz_per_v2 * int_vu + tuning.kpp_hz_per_v2 * int_vv)
+    if drift is not None:
+        theta += drift.cycles(at, at + dt)
     return State(v=a + b * decay, u=u0 + s * dt, theta=theta, pump=state.pump)
 
 
-def crossing(p, state, target, limit, tuning=None):
+def crossing(p, state, target, limit, tuning=None, drift=None, at=0.0):
     """Time within [0, limit] at which theta reaches target, or None."""
     if state.theta >= target:
         return 0.0
-    if advance(p, state, limit, tuning).theta < target:
+    if advance(p, state, limit, tuning, drift, at).theta < target:
         return None
-    return optimize.brentq(lambda dt: advance(p, state, dt, tuning).theta - target, 0.0, limit,
+    return optimize.brentq(lambda dt: advance(p, state, dt, tuning, drift, at).theta - target, 0.0, limit,
                            xtol=1e-20, rtol=4 * np.finfo(float).eps, maxiter=200)
 
 
@@ -117,14 +121,15 @@ def crossing(p, state, target, limit, tuning=None):
 # Event loop
 # ------------------------------------------------------------------------------
 
-def simulate(p, ref_edges, first_fb_s, v0=0.0, u0=0.0, tuning=None):
+def simulate(p, ref_edges, first_fb_s, v0=0.0, u0=0.0, tuning=None, drift=None):
     """Run the loop over the given reference edges.
 
     The run starts at the earlier of the first reference edge and the
     oscillator edge that makes the first fb edge, with vp - vref = v0 and
     vint - vint0 = u0. The oscillator phase is set so that, with the pumps
     off, the first fb edge falls at first_fb_s. The oscillator follows tuning,
-    or the full-swing gains of p when it is None. Returns a Trace.
+    or the full-swing gains of p when it is None, plus the drift's offset at
+    the run's time when one is given. Returns a Trace.
 
     Both pumps are on together for reset_s after the later edge, and their
     matched currents cancel, so the overlap is not stepped through.
@@ -140,7 +145,7 @@ def simulate(p, ref_edges, first_fb_s, v0=0.0, u0=0.0, tuning=None):
     start = min(ref_edges[0], first_fb_s - delay)
     state = State(v=v0, u=u0, theta=0.0)
     lead = first_fb_s - delay - start
-    state.theta = -advance(p, state, lead, tuning).theta if lead > 0 else 0.0
+    state.theta = -advance(p, state, lead, tuning, drift, start).theta if lead > 0 else 0.0
     time = start
 
     fb_edges = []
@@ -164,14 +169,14 @@ def simulate(p, ref_edges, first_fb_s, v0=0.0, u0=0.0, tuning=None):
         if pending:
             events.append(pending[0])
         horizon = min(events) if events else time + 4 * p.period_s
-        found = crossing(p, state, next_cycle * ratio, horizon - time, tuning)
+        found = crossing(p, state, next_cycle * ratio, horizon - time, tuning, drift, time)
         if found is not None and time + found <= horizon:
-            state = advance(p, state, found, tuning)
+            state = advance(p, state, found, tuning, drift, time)
             time += found
             pending.append(time + delay)
             next_cycle += 1
         else:
-            state = advance(p, state, horizon - time, tuning)
+            state = advance(p, state, horizon - time, tuning, drift, time)
             time = horizon
             if next_ref < count and time == ref_edges[next_ref]:
                 next_ref += 1
@@ -209,12 +214,14 @@ def frequency_step(p, step=FREQUENCY_STEP, cycles=STEP_CYCLES, tuning=None):
 # Standby relock
 # ------------------------------------------------------------------------------
 
-def wake(p, first_error_s, stop_s=RELOCK_STOP_S):
+def wake(p, first_error_s, stop_s=RELOCK_STOP_S, drift=None):
     """Wake request at t = 0 after the hold has drooped by hold_droop_v.
 
     The divider is released at release_s, which the logic's timeline sets,
     and the first comparison is one reference period later, with the given
     error. The detector and pumps are off until then, so vp sits at vref.
+    A drift (model.drift.Drift, placed by its enable time after the request)
+    moves the oscillator from release on, so it also moves the first edge.
     """
     p.standby()
     period = p.period_s
@@ -223,15 +230,24 @@ def wake(p, first_error_s, stop_s=RELOCK_STOP_S):
     if count < 1:
         raise ModelError("the first comparison after wake falls after the end of the run")
     ref_edges = first + np.arange(count) * period
-    return simulate(p, ref_edges, first_fb_s=first + first_error_s, u0=-p.hold_droop_v)
+    first_fb = first + first_error_s
+    if drift is not None:
+        # the transistor wake counts at the settled frequency from release
+        held = State(v=0.0, u=-p.hold_droop_v, theta=0.0)
+        cycles = advance(p, held, first_fb - p.loop_delay_s - p.release_s).theta
+        counted = crossing(p, held, cycles, 2 * period, drift=drift, at=p.release_s)
+        if counted is None:
+            raise ModelError("the drifting oscillator makes no first feedback edge within two periods of release")
+        first_fb = p.release_s + counted + p.loop_delay_s
+    return simulate(p, ref_edges, first_fb_s=first_fb, u0=-p.hold_droop_v, drift=drift)
 
 
-def relock(p, window_s=RELOCK_WINDOW_S):
+def relock(p, window_s=RELOCK_WINDOW_S, drift=None):
     """Largest |error| (s) inside the window after the wake request, and the largest vp swing (V),
     worst of the early and late first comparisons."""
     error, swing = 0.0, 0.0
     for first_error in (p.wake_early_s, p.wake_late_s):
-        trace = wake(p, first_error, stop_s=window_s[1])
+        trace = wake(p, first_error, stop_s=window_s[1], drift=drift)
         inside = (trace.edges_s >= window_s[0]) & (trace.edges_s <= window_s[1])
         if not np.any(inside):
             raise ModelError("no comparison falls inside the relock window")

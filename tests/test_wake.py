@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -22,32 +23,31 @@ def linear_bank(codes, top=4.3e9, step=15e6):
     return {code: top - step * code for code in codes}
 
 
-def test_code_estimate_interpolates():
-    # 4.0 GHz falls at code 20 on this bank
-    probed = linear_bank((8, 24, 40, 56))
-    assert wake.code_estimate(probed) == 20
-    assert wake.code_estimate(dict(reversed(list(probed.items())))) == 20
+@pytest.mark.parametrize("top, expected", [(4.3e9, 20), (4.05e9, 3), (3.98e9, 0), (4.95e9, 63)])
+def test_lock_point_settles_wherever_the_target_lies(monkeypatch, tmp_path, top, expected):
+    # the bank's top near or beyond 4.0 GHz, where three probe rounds did not settle
+    runs = []
+
+    def sweep(corner, folder, codes, points):
+        runs.append(list(codes))
+        found = {code: [top - 15e6 * code + 100e6 * (vint - 0.85) for vint, _ in points] for code in codes}
+        return found, None, None
+
+    monkeypatch.setattr(wake.oscillator, "sweep", sweep)
+    code, vint, frequency = wake.lock_point(None, tmp_path)
+    assert code == expected
+    assert frequency == pytest.approx(top - 15e6 * code)
+    assert top - 15e6 * code + 100e6 * (vint - 0.85) == pytest.approx(4.0e9, abs=1e3)
+    assert len(runs) <= 9
 
 
-def test_code_estimate_ends_and_bad_input():
-    assert wake.code_estimate(linear_bank((8, 24), top=3.9e9)) == 8
-    assert wake.code_estimate(linear_bank((40, 56), top=5.0e9)) == 56
-    with pytest.raises(MeasureError):
-        wake.code_estimate({8: 4.1e9})
-    with pytest.raises(MeasureError):
-        wake.code_estimate({8: 3.9e9, 24: 4.1e9})
-    with pytest.raises(MeasureError):
-        wake.code_estimate({8: math.nan, 24: 3.9e9})
+def test_lock_point_fails_with_the_reason_outside_the_window(monkeypatch, tmp_path):
+    def sweep(corner, folder, codes, points):
+        return {code: [4.6e9 - 1e6 * code + 1e6 * vint for vint, _ in points] for code in codes}, None, None
 
-
-def test_nearest_code_and_its_neighbours():
-    probed = linear_bank((19, 20, 21))
-    probed[20] += 3e6
-    assert wake.nearest_code(probed) == (20, True)
-    assert wake.nearest_code(linear_bank((20, 21))) == (20, False)
-    assert wake.nearest_code(linear_bank((0, 1), top=4.0e9)) == (0, True)
-    with pytest.raises(MeasureError):
-        wake.nearest_code({})
+    monkeypatch.setattr(wake.oscillator, "sweep", sweep)
+    with pytest.raises(MeasureError, match="outside the window"):
+        wake.lock_point(None, tmp_path)
 
 
 def test_vint_for_a_known_parabola():
@@ -77,11 +77,12 @@ def ramp(time, at, low, high, edge=50e-12):
     return np.clip((time - at) / edge, 0, 1) * (high - low) + low
 
 
-def wake_data(release, first, second, run_at, vp_step, vdd=1.8, vint_step=0.0):
+def wake_data(release, first, second, run_at, vp_step, vdd=1.8, vint_step=0.0, clock_from=0.0):
     """Reference edges at release and one and two periods on, fb edges late by
     first and second, run rising at run_at after release, vp stepping by vp_step
     at the first comparison, and vint by vint_step 0.2 ns after run rose, under
-    a 4 mV ripple at 4.0 GHz."""
+    a 4 mV ripple at 4.0 GHz. The feedback clock toggles from clock_from, with
+    a 50 mV ripple before."""
     time = np.arange(0, release + 2 * PERIOD + 1e-9, 5e-12)
     ref = np.zeros_like(time)
     for edge in (release, release + PERIOD, release + 2 * PERIOD):
@@ -92,15 +93,18 @@ def wake_data(release, first, second, run_at, vp_step, vdd=1.8, vint_step=0.0):
     run = ramp(time, release + run_at, 0, 1.5)
     vp = 0.9 + ramp(time, release + PERIOD, 0, vp_step, edge=0.2e-9)
     vint = 0.85 + ramp(time, release + run_at + 0.2e-9, 0, vint_step, edge=0.1e-9) + 2e-3 * np.sin(2 * np.pi * 4e9 * time)
-    return {"time": time, "v(ref)": ref, "v(fb)": fb, "v(run)": run, "v(vp)": vp, "v(vint)": vint}
+    clock = 0.8 + 0.6 * np.sign(np.sin(2 * np.pi * 2e9 * time + 0.3))
+    clock = np.where(time >= clock_from, clock, 0.8 + 0.05 * np.sin(2 * np.pi * 4e9 * time))
+    return {"time": time, "v(ref)": ref, "v(fb)": fb, "v(run)": run, "v(vp)": vp, "v(vint)": vint,
+            wake.FEEDBACK_CLOCK: clock}
 
 
 def test_wake_figures_known_answer():
     release = 6e-9
     data = wake_data(release, 180 * PS, 150 * PS, 4.2e-9, 0.3, vint_step=1.5e-3)
-    errors, swing, run, step = wake.wake_figures(data, 1.8, release)
+    errors, excursion, run, step = wake.wake_figures(data, 1.8, release)
     assert errors == pytest.approx([180 * PS, 150 * PS], abs=0.5 * PS)
-    assert swing == pytest.approx(0.3, abs=1e-6)
+    assert excursion == pytest.approx((0.0, 0.3), abs=1e-6)
     assert run == pytest.approx(4.2e-9 + 25e-12, abs=1 * PS)
     assert step == pytest.approx(1.5e-3, abs=0.05e-3)
 
@@ -108,10 +112,31 @@ def test_wake_figures_known_answer():
 def test_wake_figures_early_edge_and_falling_vp():
     release = 6.1e-9
     data = wake_data(release, -230 * PS, -120 * PS, 4.2e-9, -0.4, vint_step=-0.7e-3)
-    errors, swing, _, step = wake.wake_figures(data, 1.8, release)
+    errors, excursion, _, step = wake.wake_figures(data, 1.8, release)
     assert errors == pytest.approx([-230 * PS, -120 * PS], abs=0.5 * PS)
-    assert swing == pytest.approx(0.4, abs=1e-6)
+    assert excursion == pytest.approx((-0.4, 0.0), abs=1e-6)
     assert step == pytest.approx(-0.7e-3, abs=0.05e-3)
+
+
+def test_wake_figures_fail_while_the_divider_has_not_started():
+    release = 6e-9
+    assert wake.wake_figures(wake_data(release, 50 * PS, 40 * PS, 4.2e-9, 0.1, clock_from=3e-9), 1.8, release)
+    for start in (5e-9, 8e-9):
+        with pytest.raises(MeasureError, match="feedback clock"):
+            wake.wake_figures(wake_data(release, 50 * PS, 40 * PS, 4.2e-9, 0.1, clock_from=start), 1.8, release)
+
+
+def test_clock_check_needs_the_rate_and_a_run_around_release():
+    time = np.arange(0, 12e-9, 5e-12)
+    slow = 0.8 + 0.6 * np.sign(np.sin(2 * np.pi * 1.6e9 * time + 0.3))
+    with pytest.raises(MeasureError, match="toggle"):
+        wake.clock_running(time, slow, 6e-9)
+    good = 0.8 + 0.6 * np.sign(np.sin(2 * np.pi * 2e9 * time + 0.3))
+    wake.clock_running(time, good, 6e-9)
+    with pytest.raises(MeasureError):
+        wake.clock_running(time, good, 1e-9)
+    with pytest.raises(MeasureError):
+        wake.clock_running(time, good, 12e-9)
 
 
 def test_hold_step_needs_both_windows():
@@ -238,12 +263,15 @@ def test_worst_keeps_sign_in_either_order():
         wake.worst([1e-3, math.nan])
 
 
-def test_vp_swing_start_outside_fails():
-    time = np.linspace(0, 10e-9, 11)
+def test_vp_excursion_both_ways_and_start_outside_fails():
+    time = np.linspace(0, 10e-9, 1001)
+    vp = 0.9 + 0.2 * np.sin(2 * np.pi * 0.25e9 * (time - 2e-9)) * (time > 2e-9) - 0.1 * (time > 8e-9)
+    low, high = wake.vp_excursion(time, vp, 2e-9)
+    assert (low, high) == pytest.approx((-0.3, 0.2), abs=2e-3)
     with pytest.raises(MeasureError):
-        wake.vp_swing(time, np.zeros(11), 11e-9)
+        wake.vp_excursion(time, np.zeros(1001), 11e-9)
     with pytest.raises(MeasureError):
-        wake.vp_swing(time[::-1], np.zeros(11), 1e-9)
+        wake.vp_excursion(time[::-1], np.zeros(1001), 1e-9)
 
 
 # ------------------------------------------------------------------------------
@@ -272,3 +300,75 @@ def test_droop_window_and_garbled_input_fail():
 def test_hold_droop_missing_table_fails(tmp_path):
     with pytest.raises(Exception):
         wake.hold_droop(tmp_path, 0.85)
+
+
+# ------------------------------------------------------------------------------
+# Pump matching
+# ------------------------------------------------------------------------------
+
+CASES = Path(__file__).resolve().parent / "cases" / "pump"
+
+
+def test_matched_range_of_known_currents_in_either_direction():
+    # UP falls 0.5 per volt above vref, so UP and DN part by 3 % at 59.11 mV
+    offsets = np.round(np.arange(-0.8, 0.8001, 0.01), 4)
+    down = np.full_like(offsets, 600e-6)
+    up = 600e-6 * (1 - 0.5 * np.clip(offsets, 0, None))
+    low, high = wake.matched_range(offsets, up, down)
+    assert low == pytest.approx(-0.8)
+    assert high == pytest.approx(0.03 / 0.5075, abs=0.2e-3)
+    # the same with DN falling below vref and the roles swapped
+    low, high = wake.matched_range(-offsets[::-1], down, up[::-1])
+    assert (low, high) == pytest.approx((-0.03 / 0.5075, 0.8), abs=0.2e-3)
+
+
+def test_matched_range_ends_where_a_pump_stops():
+    offsets = np.linspace(-0.5, 0.5, 101)
+    up = np.where(offsets > 0.2, -1e-6, 600e-6)
+    low, high = wake.matched_range(offsets, up, np.full_like(offsets, 600e-6))
+    assert low == pytest.approx(-0.5)
+    assert 0.19 <= high <= 0.2
+
+
+def test_matched_range_of_garbled_or_unmatched_pumps_fails():
+    offsets = np.linspace(-0.5, 0.5, 101)
+    flat = np.full_like(offsets, 600e-6)
+    with pytest.raises(MeasureError, match="at vref"):
+        wake.matched_range(offsets, flat * 1.05, flat)
+    with pytest.raises(MeasureError):
+        wake.matched_range(offsets + 0.6, flat, flat)
+    broken = flat.copy()
+    broken[40] = math.nan
+    with pytest.raises(MeasureError):
+        wake.matched_range(offsets, broken, flat)
+    with pytest.raises(MeasureError):
+        wake.matched_range(offsets[:-1], flat, flat)
+
+
+def test_pump_currents_read_a_run():
+    held, settled = wake.pump_currents(CASES, (CASES / "pump.log").read_text())
+    offsets, up, down = held
+    assert offsets[0] == pytest.approx(-0.8) and offsets[-1] == pytest.approx(0.8)
+    assert up[offsets.size // 2 + 10] == pytest.approx(600e-6 * 0.95)
+    assert np.all(down == pytest.approx(600e-6))
+    assert wake.matched_range(*held)[1] == pytest.approx(0.03 / 0.5075, abs=0.2e-3)
+    assert wake.matched_range(*settled) == pytest.approx((-0.8, 0.5956), abs=1e-3)
+
+
+def test_pump_currents_of_a_short_or_missing_run_fail(tmp_path):
+    log = (CASES / "pump.log").read_text()
+    with pytest.raises(MeasureError):
+        wake.pump_currents(CASES, "\n".join(log.splitlines()[:-1]))
+    with pytest.raises(Exception):
+        wake.pump_currents(CASES, log.replace("pump_vref_v", "pump_vref"))
+    with pytest.raises(Exception):
+        wake.pump_currents(tmp_path, log)
+
+
+def test_swing_outside_the_matched_range_fails_on_either_side():
+    matched = (-0.45, 0.31)
+    wake.inside_match("model's", -0.30, 0.30, matched)
+    with pytest.raises(MeasureError, match="matched range"):
+        wake.inside_match("model's", -0.10, 0.32, matched)
+    with pytest.raises(MeasureError, match="matched range"):
+        wake.inside_match("transistor wake's", -0.46, 0.10, matched)

@@ -14,6 +14,7 @@ from .closedloop import EDGE, FIRST_EDGE, PERIOD, RATIO, SOURCE_OHMS
 TOP = Path(__file__).resolve().parents[2] / "circuits" / "pll_top.sp"
 LANE_LOAD = "100f"
 KICK = 1e-9
+RESET_END = 0.35e-9
 WARM = 8e-9
 STEP = 5e-12
 
@@ -67,11 +68,13 @@ STEP_AVERAGE = 1.0e-9
 # Deck
 # ==============================================================================
 
-def top_deck(corner, title, code, vint, edges, release, stop, clkbuf, hold=False, arm=None):
+def top_deck(corner, title, code, vint, edges, release, stop, clkbuf, hold=False, arm=None, reset=RESET_END, probes=()):
     """pll_top with a running oscillator, armed one reference edge before release.
 
     edges are the rising reference edges. hold keeps the detector off and vint
-    isolated for the whole run, which makes the open-loop probe.
+    isolated for the whole run, which makes the open-loop probe. reset is the
+    end of the divider's reset, and probes are further nodes written after
+    COLUMNS.
     """
     arm = release - PERIOD + ARM_DELAY if arm is None else arm
     bits = oscillator.bands(code)
@@ -92,7 +95,7 @@ def top_deck(corner, title, code, vint, edges, release, stop, clkbuf, hold=False
         "vlane lane 0 {vdd}",
         "ven en 0 {vdd}",
         "vvcoen vco_en 0 {vdd}",
-        "vrst rst 0 pwl(0 {vdd} 0.3n {vdd} 0.35n 0)",
+        f"vrst rst 0 pwl(0 {{vdd}} {reset - EDGE:.6e} {{vdd}} {reset:.6e} 0)",
         f"varmsrc armsrc 0 pwl(0 0 {arm:.6e} 0 {arm + EDGE:.6e} {{vdd}})",
         f"rarm armsrc arm {ARM_OHMS}",
         f"vhold hold 0 {'{vdd}' if hold else '0'}",
@@ -112,7 +115,7 @@ def top_deck(corner, title, code, vint, edges, release, stop, clkbuf, hold=False
     body += [
         f".ic v(vint)={vint:.6f} v(vp)={VP_START}",
         NODESET,
-        ".save v(ref) v(fb) v(run) v(vp) v(vint) v(xpll.d_p) v(xpll.d_n) i(vdd)",
+        " ".join([".save v(ref) v(fb) v(run) v(vp) v(vint) v(xpll.d_p) v(xpll.d_n) i(vdd)", *probes]),
         f".tran {STEP} {stop:.6e} 0 {STEP}",
         ".control",
         "set wr_singlescale",
@@ -120,7 +123,7 @@ def top_deck(corner, title, code, vint, edges, release, stop, clkbuf, hold=False
         "run",
         "rusage tranpoints traniter trantime",
         "let dd = v(xpll.d_p) - v(xpll.d_n)",
-        "wrdata top.txt v(ref) v(fb) v(run) v(vp) v(vint) dd i(vdd)",
+        " ".join(["wrdata top.txt v(ref) v(fb) v(run) v(vp) v(vint) dd i(vdd)", *probes]),
         ".endc",
     ]
     return spice.deck(corner, title, "\n".join(body), [TOP, clkbuf])

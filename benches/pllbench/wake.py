@@ -4,11 +4,12 @@
 
 import concurrent.futures
 import os
+import re
 from pathlib import Path
 
 import numpy as np
 
-from . import measure, oscillator, spice, tencycles
+from . import loopmodel, measure, noise, oscillator, spice, tencycles
 from .closedloop import PERIOD
 
 # ==============================================================================
@@ -16,12 +17,25 @@ from .closedloop import PERIOD
 # ==============================================================================
 
 # The oscillator starts from the kick at 1 ns and holds its amplitude and
-# frequency from about 3 ns, so the release edge comes at 6 ns.
+# frequency from about 3 ns, so the release edge comes at 6 ns. The CML
+# divider's reset ends at 3 ns, once the oscillator is full, so the divider
+# divides from its reset state at once. Ended at 0.35 ns, its state faded
+# while the oscillator grew, and at ff, 1.71 V and 125 C it began to divide
+# only near 8 ns, after the release. On the chip it runs for about 100 ns
+# before release.
 RELEASE = 6e-9
+RESET_END = 3e-9
 ARM = 1.5e-9
 TAIL = 1e-9
 CLOCK_PERIOD = 0.5e-9
 COMPARISONS = 2
+
+# The feedback clock must toggle at its full swing and rate through the
+# last CLOCK_CHECK before release, or the first count means nothing.
+FEEDBACK_CLOCK = "v(xpll.clk_fb)"
+CLOCK_CHECK = 2e-9
+CLOCK_SWING = 0.8
+CLOCK_JITTER = 0.1
 
 # The wake decks keep the 5 ps step ceiling of the ten-cycle decks. At tt and
 # 125 C, with vint held, a 10 ps ceiling moved the first error by +21 ps and a
@@ -51,10 +65,16 @@ HOLD_END_STOP = 7e-9
 STEP_BEFORE = (-1.25e-9, -0.25e-9)
 STEP_AFTER = (1.5e-9, 2.5e-9)
 
-# Lock point search
-PROBE_CODES = (8, 24, 40, 56)
-PROBE_ROUNDS = 3
+# vint points beside vmid for the lock point's parabola
 PROBE_VINT = (0.60, 1.10)
+
+# UP and DN may differ by 3 % at most, the pumps' design limit over the
+# tuning window at 1.71 V, and the model's linear pumps hold only there. The
+# replica amplifiers are slow, so through a wake's swing of vp the UP gate
+# keeps the level that it settled to with vp at vref.
+PUMP_MATCH = 0.03
+PUMP_SWEEP = (-0.8, 0.8, 0.01)
+PUMP_STEP = 0.05
 
 # Hold droop
 HOLD_SECONDS = 50e-6
@@ -65,39 +85,6 @@ HOLD_STEP = 50e-9
 # ==============================================================================
 # Lock point
 # ==============================================================================
-
-def code_estimate(frequencies, target=oscillator.TARGET):
-    """Code where the frequency meets target, by linear interpolation between probed codes.
-
-    Frequency falls as the code rises. A target outside the probed range gives
-    the end code on its side.
-    """
-    if len(frequencies) < 2:
-        raise measure.MeasureError("two or more probed codes are needed for an estimate")
-    codes = sorted(frequencies)
-    values = [frequencies[code] for code in codes]
-    if not all(np.isfinite(values)):
-        raise measure.MeasureError("a probed frequency is not a number")
-    if any(later >= earlier for earlier, later in zip(values, values[1:])):
-        raise measure.MeasureError("the frequency does not fall as the code rises")
-    if target >= values[0]:
-        return codes[0]
-    if target <= values[-1]:
-        return codes[-1]
-    for (low, f_low), (high, f_high) in zip(zip(codes, values), zip(codes[1:], values[1:])):
-        if f_high <= target <= f_low:
-            return int(round(low + (f_low - target) * (high - low) / (f_low - f_high)))
-    raise measure.MeasureError("no probed interval holds the target")
-
-
-def nearest_code(frequencies, target=oscillator.TARGET):
-    """The probed code nearest target, and whether its neighbours on both sides were probed."""
-    if not frequencies:
-        raise measure.MeasureError("no probed code")
-    code = min(frequencies, key=lambda each: abs(frequencies[each] - target))
-    inner = code in (oscillator.CODES[0], oscillator.CODES[-1]) or (code - 1 in frequencies and code + 1 in frequencies)
-    return code, inner
-
 
 def vint_for(points, target=oscillator.TARGET):
     """vint in the window where a parabola through three (vint, frequency) points meets target."""
@@ -122,27 +109,15 @@ def vint_for(points, target=oscillator.TARGET):
 
 
 def lock_point(corner, folder):
-    """Code nearest 4.0 GHz at vmid and vref, then vint that puts it on 4.0 GHz."""
+    """The code that the logic's band search keeps at vmid and vref, then vint that puts it on 4.0 GHz.
+
+    The search narrows a bracket of codes to two neighbours and keeps the
+    nearer, an end code where 4.0 GHz lies beyond the bank, so it always
+    ends. vint_for fails if 4.0 GHz lies outside the window at that code.
+    """
     folder = Path(folder)
     vp = oscillator.V_P0
-    seen = {}
-
-    def probe(codes):
-        codes = sorted({min(max(code, oscillator.CODES[0]), oscillator.CODES[-1]) for code in codes} - set(seen))
-        if codes:
-            found, _, _ = oscillator.sweep(corner, folder, codes, [(oscillator.V_I0, vp)])
-            seen.update({code: values[0] for code, values in found.items()})
-
-    probe(PROBE_CODES)
-    for _ in range(PROBE_ROUNDS):
-        estimate = code_estimate(seen)
-        probe([estimate - 1, estimate, estimate + 1])
-        code, inner = nearest_code(seen)
-        if inner:
-            break
-    else:
-        raise measure.MeasureError(f"the search did not settle on a code in {PROBE_ROUNDS} rounds")
-
+    code, seen = loopmodel.search_band(corner, folder, oscillator.V_I0, vp)
     found, _, _ = oscillator.sweep(corner, folder / "vint", [code], [(vint, vp) for vint in PROBE_VINT])
     points = [(oscillator.V_I0, seen[code])] + list(zip(PROBE_VINT, found[code]))
     return code, vint_for(points), seen[code]
@@ -157,24 +132,51 @@ def wake_deck(corner, code, vint, phase, clkbuf, comparisons=COMPARISONS):
     stop = release + comparisons * PERIOD + TAIL if comparisons else release + HOLD_END_STOP
     edges = [release + index * PERIOD for index in range(comparisons + 1)]
     return tencycles.top_deck(corner, f"wake with the reference {phase * 1e12:.1f} ps late", code, vint,
-                              edges, release, stop, clkbuf, arm=ARM)
+                              edges, release, stop, clkbuf, arm=ARM, reset=RESET_END, probes=[FEEDBACK_CLOCK])
+
+
+COLUMNS = tencycles.COLUMNS + [FEEDBACK_CLOCK]
 
 
 def wake_figures(data, vdd, release):
-    """First and second comparison errors, vp swing from release, when run rose,
-    and the step of vint at the end of hold.
+    """First and second comparison errors, vp's lowest and highest departures
+    from release on, when run rose, and the step of vint at the end of hold.
 
-    run must rise on the falling reference edge after release, that is between
-    half a period and one period after it.
+    The feedback clock must run before release, and run must rise on the
+    falling reference edge after release, between half a period and one
+    period after it.
     """
     time = data["time"]
+    clock_running(time, data[FEEDBACK_CLOCK], release)
     ref = tencycles.reference_edges(data, vdd, release)
     fb = tencycles.feedback_edges(data, release)
     errors = tencycles.comparisons(ref, fb, COMPARISONS)
-    swing = vp_swing(time, data["v(vp)"], release)
+    excursion = vp_excursion(time, data["v(vp)"], release)
     run = run_rise(data, release)
     step = hold_step(time, data["v(vint)"], release + run)
-    return errors, swing, run, step
+    return errors, excursion, run, step
+
+
+def clock_running(time, clock, release, window=CLOCK_CHECK, period=CLOCK_PERIOD):
+    """Raise unless the clock toggles at its full swing and at period through the window before release.
+
+    The full swing is the clock's own over the rest of the run.
+    """
+    time, clock = waveform(time, clock)
+    inside = (time >= release - window) & (time <= release)
+    later = time > release
+    if release - window < time[0] or not np.any(later):
+        raise measure.MeasureError("the run does not span the clock check before release")
+    swing = float(np.ptp(clock[inside]))
+    full = float(np.ptp(clock[later]))
+    if not swing >= CLOCK_SWING * full:
+        raise measure.MeasureError(f"the feedback clock swings {swing:.3f} V before release against {full:.3f} V "
+                                   f"after it, so the divider is not running yet")
+    middle = (float(np.max(clock[later])) + float(np.min(clock[later]))) / 2
+    edges = measure.crossings(time[inside], clock[inside], middle, "rise")
+    spacing = np.diff(edges)
+    if edges.size < window / period - 1 or np.any(np.abs(spacing - period) > CLOCK_JITTER * period):
+        raise measure.MeasureError(f"the feedback clock does not toggle every {period * 1e12:.0f} ps before release")
 
 
 def run_rise(data, release):
@@ -205,13 +207,13 @@ def waveform(time, value):
     return time, value
 
 
-def vp_swing(time, vp, start):
-    """Largest departure of vp from its value at start, over the rest of the run."""
+def vp_excursion(time, vp, start):
+    """Lowest and highest departures of vp from its value at start, over the rest of the run."""
     time, vp = waveform(time, vp)
     if not time[0] <= start < time[-1]:
         raise measure.MeasureError("the start lies outside the run")
-    origin = float(np.interp(start, time, vp))
-    return float(np.max(np.abs(vp[time >= start] - origin)))
+    departure = vp[time >= start] - float(np.interp(start, time, vp))
+    return min(float(np.min(departure)), 0.0), max(float(np.max(departure)), 0.0)
 
 
 def extremes(first_errors, period=CLOCK_PERIOD):
@@ -322,9 +324,10 @@ def wake_runs(corner, folder, code, vint, phases, clkbuf):
     run_tops(folder, jobs)
     points = []
     for (name, _), phase in zip(jobs, phases):
-        data = spice.table(folder / name / "top.txt", tencycles.COLUMNS)
-        errors, swing, run, step = wake_figures(data, corner.vdd, RELEASE + phase)
-        points.append({"vint": vint, "phase": phase, "errors": errors, "swing": swing, "run": run, "step": step})
+        data = spice.table(folder / name / "top.txt", COLUMNS)
+        errors, excursion, run, step = wake_figures(data, corner.vdd, RELEASE + phase)
+        points.append({"vint": vint, "phase": phase, "errors": errors, "excursion": excursion, "run": run,
+                       "step": step})
     return points
 
 
@@ -340,8 +343,9 @@ def hold_end_runs(corner, folder, code, vints, clkbuf, phase=0.0):
     run_tops(folder, jobs)
     found = []
     for (name, _), vint in zip(jobs, vints):
-        data = spice.table(folder / name / "top.txt", tencycles.COLUMNS)
+        data = spice.table(folder / name / "top.txt", COLUMNS)
         release = RELEASE + phase
+        clock_running(data["time"], data[FEEDBACK_CLOCK], release)
         found.append((vint, hold_step(data["time"], data["v(vint)"], release + run_rise(data, release))))
     return found
 
@@ -422,3 +426,141 @@ def hold_droop(folder, vint):
     if float(np.max(data["v(run)"])) > 0.1:
         raise measure.MeasureError("run rose during the hold")
     return droop(data["time"], data["v(vint)"])
+
+
+# ==============================================================================
+# Pump matching
+# ==============================================================================
+
+def pump_deck(corner):
+    """The proportional pump on the bias cell, each switch alone, over out_p about vref.
+
+    UP is read with its gate tied where the replica loop settled with out_p
+    at vref, over a fine sweep, and with its gate tied where the loop
+    settled at each point of a coarse one. DN has no replica.
+    """
+    for node in ("xp", "xi"):
+        noise.require_node(corner, "cp", node)
+    level = noise.VCLK_SHARE * corner.vdd
+    low, high, step = PUMP_SWEEP
+    count = int(round((high - low) / PUMP_STEP)) + 1
+    idle = ["alter vupd dc = 0", f"alter vupbd dc = {level:.4f}", "alter vdnd dc = 0", f"alter vdnbd dc = {level:.4f}"]
+    up = [f"alter vupd dc = {level:.4f}", "alter vupbd dc = 0"]
+    down = ["alter vupd dc = 0", f"alter vupbd dc = {level:.4f}", f"alter vdnd dc = {level:.4f}", "alter vdnbd dc = 0"]
+    untie = [f"alter rtiep = {noise.TIE_OPEN_OHMS:g}", f"alter rtiei = {noise.TIE_OPEN_OHMS:g}"]
+    tie = ["alter vtiep dc = $&gatep", "alter vtiei dc = $&gatei",
+           f"alter rtiep = {noise.TIE_CLOSED_OHMS}", f"alter rtiei = {noise.TIE_CLOSED_OHMS}"]
+    body = [
+        "vdd vdd 0 {vdd}",
+        "ven en 0 {vdd}",
+        *noise.bias_lines(),
+        *noise.pump_drive_lines(corner),
+        noise.instance(corner, "cp", "xcp", {"vdd": "vdd", "vss": "0", "en": "en", "up": "up", "up_b": "up_b",
+                                             "dn": "dn", "dn_b": "dn_b", "ib_cp": "ib_cp",
+                                             "out_p": "out_p", "out_i": "out_i"}),
+        f"vop out_p 0 {noise.PUMP_OUTPUT}",
+        f"voi out_i 0 {noise.PUMP_OUTPUT}",
+        "vtiep tiep 0 0", f"rtiep tiep xcp.xp {noise.TIE_OPEN_OHMS:g}",
+        "vtiei tiei 0 0", f"rtiei tiei xcp.xi {noise.TIE_OPEN_OHMS:g}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        # made before the first analysis, so that they outlive its plot
+        "let centre = 0", "let first = 0", "let last = 0", "let gatep = 0", "let gatei = 0",
+        "let k = 0", "let out = 0", "let settled = 0",
+        "op",
+        "let centre = v(vref)",
+        "alter vop dc = $&centre", "alter voi dc = $&centre",
+        "op",
+        "let gatep = v(xcp.xp)", "let gatei = v(xcp.xi)",
+        "echo \"pump_vref_v = $&centre\"",
+        f"let first = centre + {low}", f"let last = centre + {high}",
+        *tie, *up,
+        f"dc vop $&first $&last {step}",
+        "wrdata pump_held.txt i(vop)",
+        *down,
+        f"dc vop $&first $&last {step}",
+        "wrdata pump_down.txt i(vop)",
+        f"while k < {count}",
+        f"  let out = centre + {low} + k*{PUMP_STEP}",
+        "  alter vop dc = $&out", "  alter voi dc = $&out",
+        *[f"  {line}" for line in untie + idle],
+        "  op",
+        "  let gatep = v(xcp.xp)", "  let gatei = v(xcp.xi)",
+        *[f"  {line}" for line in tie + up],
+        "  op",
+        "  let settled = i(vop)",
+        "  echo \"pump_settled $&out $&settled\"",
+        "  let k = k + 1",
+        "end",
+        ".endc",
+    ]
+    return spice.deck(corner, "proportional pump matching over vp", "\n".join(body))
+
+
+SETTLED = re.compile(r"^pump_settled\s+(\S+)\s+(\S+)\s*$", re.M)
+
+
+def pump_currents(folder, log):
+    """Of a finished pump run: vp less vref with UP held at its gate for vref and DN, over the
+    fine sweep, and vp less vref with UP settled there and DN, over the coarse one (A, sourced or sunk)."""
+    folder = Path(folder)
+    centre = spice.measures(log, ["pump_vref_v"])["pump_vref_v"]
+    held = spice.table(folder / "pump_held.txt", ["v-sweep", "i(vop)"])
+    down = spice.table(folder / "pump_down.txt", ["v-sweep", "i(vop)"])
+    out, sink = waveform(down["v-sweep"], -down["i(vop)"])
+    if held["v-sweep"].shape != out.shape or not np.allclose(held["v-sweep"], out):
+        raise measure.MeasureError("the UP and DN sweeps do not share their points")
+    rows = np.array([[float(value) for value in match] for match in SETTLED.findall(log)])
+    expected = int(round((PUMP_SWEEP[1] - PUMP_SWEEP[0]) / PUMP_STEP)) + 1
+    if len(rows) != expected:
+        raise measure.MeasureError(f"the pump run gave {len(rows)} settled points, not {expected}")
+    points, settled = rows.T
+    if points[0] < out[0] - 1e-4 or points[-1] > out[-1] + 1e-4:
+        raise measure.MeasureError("the settled points lie outside the sweep")
+    return ((out - centre, held["i(vop)"], sink),
+            (points - centre, settled, np.interp(np.clip(points, out[0], out[-1]), out, sink)))
+
+
+def matched_range(offsets, up, dn, limit=PUMP_MATCH):
+    """Lowest and highest vp less vref, about vref, over which UP and DN differ by at most limit.
+
+    The mismatch is taken against the mean of the two currents and
+    interpolated linearly where it crosses the limit. A range that reaches
+    an end of the sweep stops there.
+    """
+    offsets, up = waveform(offsets, up)
+    _, dn = waveform(offsets, dn)
+    if not (offsets[0] < 0 < offsets[-1]):
+        raise measure.MeasureError("the sweep does not hold vref")
+    zero = int(np.argmin(np.abs(offsets)))
+    if not (up[zero] > 0 and dn[zero] > 0):
+        raise measure.MeasureError("a pump current is not positive at vref")
+    # where either pump has stopped, the two cannot match
+    conducting = (up > 0) & (dn > 0)
+    mismatch = np.abs(up - dn) / np.where(conducting, (up + dn) / 2, 1.0)
+    excess = np.where(conducting, mismatch - limit, 1.0)
+    if excess[zero] > 0:
+        raise measure.MeasureError(f"UP and DN differ by {(excess[zero] + limit) * 100:.1f} % at vref, "
+                                   f"more than {limit * 100:.0f} %")
+    ends = []
+    for direction in (-1, 1):
+        index = zero
+        while 0 <= index + direction < offsets.size and excess[index + direction] <= 0:
+            index += direction
+        beyond = index + direction
+        if not 0 <= beyond < offsets.size:
+            ends.append(float(offsets[index]))
+            continue
+        share = excess[index] / (excess[index] - excess[beyond])
+        ends.append(float(offsets[index] + share * (offsets[beyond] - offsets[index])))
+    return ends[0], ends[1]
+
+
+def inside_match(name, low, high, matched):
+    """Raise unless vp's departures low and high (V) lie in the matched range."""
+    if low < matched[0] or high > matched[1]:
+        raise measure.MeasureError(
+            f"the {name} vp swing, {low * 1e3:+.0f} mV to {high * 1e3:+.0f} mV about vref, leaves the pumps' "
+            f"matched range of {matched[0] * 1e3:+.0f} mV to {matched[1] * 1e3:+.0f} mV, where UP and DN "
+            f"differ by more than {PUMP_MATCH * 100:.0f} %")
