@@ -129,7 +129,8 @@ def main():
     settled_error, _ = model.relock(parameters)
     modelled = model_excursion(parameters, drift)
     print(f"model_vp_swing_v = {max(-modelled[0], modelled[1]):.4f}")
-    print(f"relock error with the oscillator settled from its enable: {settled_error * 1e12:.3f} ps")
+    print(f"relock error with the oscillator settled from its enable: {settled_error * 1e12:.3f} ps, "
+          f"with its drift: {error * 1e12:.3f} ps")
 
     # both swings inside the pumps' matched range
     wake.inside_match("transistor wake's", *excursion, matched)
