@@ -17,13 +17,13 @@ from .closedloop import PERIOD
 # ==============================================================================
 
 # The oscillator starts from the kick at 1 ns and holds its amplitude and
-# frequency from about 3 ns, so the release edge comes at 6 ns. The CML
-# divider's reset ends at 3 ns, once the oscillator is full, so the divider
-# divides from its reset state at once. Ended at 0.35 ns, its state faded
-# while the oscillator grew, and at ff, 1.71 V and 125 C it began to divide
-# only near 8 ns, after the release. On the chip it runs for about 100 ns
-# before release.
-RELEASE = 6e-9
+# frequency from about 3 ns. The CML divider's reset ends then, so that the
+# divider divides from its reset state at once, and the converters reach
+# their full swing about 2 ns later, so the release edge comes at 7 ns.
+# With the reset ended at 0.35 ns, the divider's state faded while the
+# oscillator grew, and at ff, 1.71 V and 125 C it began to divide only near
+# 8 ns. On the chip it runs for about 100 ns before release.
+RELEASE = 7e-9
 RESET_END = 3e-9
 ARM = 1.5e-9
 TAIL = 1e-9
@@ -70,8 +70,9 @@ PROBE_VINT = (0.60, 1.10)
 
 # UP and DN may differ by 3 % at most, the pumps' design limit over the
 # tuning window at 1.71 V, and the model's linear pumps hold only there. The
-# replica amplifiers are slow, so through a wake's swing of vp the UP gate
-# keeps the level that it settled to with vp at vref.
+# range is taken with the replica loop settled at each vp, as that limit is.
+# The loop is slow, so through a wake's swing of vp the UP gate in fact keeps
+# its level for vref, and the bench prints that narrower range beside it.
 PUMP_MATCH = 0.03
 PUMP_SWEEP = (-0.8, 0.8, 0.01)
 PUMP_STEP = 0.05
