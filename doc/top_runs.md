@@ -2,7 +2,7 @@
 
 ## 1. Decks
 
-The loop and relock benches run the whole of `pll_top` on transistors, with the kit's clock buffers as lane loads, from decks built by `top_deck` in `benches/pllbench/tencycles.py`. Every deck holds vp at 0.90 V and vint at its set value for the operating point only (`.ic`), kicks the drains at 1 ns and runs trapezoidal integration with trtol=1 and a 5 ps step ceiling. The first timepoints of the running oscillator can need more than ngspice's ten Newton iterations, so each timepoint may take up to 200 (itl4=200). The decks use ngspice's own sparse solver.
+The loop and relock benches run the whole of `pll_top` on transistors, with the kit's clock buffers as lane loads, from decks built by `top_deck` in `benches/pllbench/tencycles.py`. Every deck holds vp at 0.90 V and vint at its set value for the operating point only (`.ic`), kicks the drains at 1 ns and runs trapezoidal integration with trtol=1 and a 5 ps step ceiling. The first timepoints of the running oscillator can need more than ngspice's ten Newton iterations, so each timepoint may take up to 200 (itl4=200). The decks use ngspice's own sparse solver. The relock decks hold the CML divider in reset until 3 ns, so that it divides from its reset state once the oscillator is full, and save `clk_fb`, which must toggle at its full swing through the 2 ns before release.
 
 The runs of one corner are listed below.
 
@@ -11,8 +11,8 @@ The runs of one corner are listed below.
 | loop | Short probe, hold asserted | 2 | 10 ns | 10 ns |
 | loop | Full probe, hold asserted | 1 or 2 | 19 ns | 10 ns |
 | loop | Ten cycles, late and early | 2 | 99 ns | 10 ns |
-| relock | Window-end wake, vint 0.50 V and 1.20 V | 2 | 13 ns | 6 ns |
-| relock | Wake at the lock point, phase search | 2 to 6 | 23 ns | 6 ns plus the phase |
+| relock | Window-end wake, vint 0.50 V and 1.20 V | 2 | 14 ns | 7 ns |
+| relock | Wake at the lock point, phase search | 2 to 6 | 24 ns | 7 ns plus the phase |
 
 Each deck now reports its transient timepoints, iterations and analysis time in its log (`rusage tranpoints traniter trantime`).
 
@@ -137,3 +137,25 @@ The figures of both steps are compared below.
 | Bench CPU (`cpu_s`) | 1371 s | 2074 s | 1420 s | 2065 s |
 
 Halving the step moved the bounds by 1.5 ps and 1.7 ps outward, and both stay inside 300 ps, by 1.1 ps at ff and 1.4 ps at `ss_cold`. The margin is thin, and the bounds are read from four phase points with the wrap bracketed to 62.5 ps. The 5 ps step is kept.
+
+## 6. Relock at 125 C
+
+The relock bench was run at tt and at the two fast crossings on commit c436494 (`signoff sim benches/relock_crossings.toml relock --corner NAME -j 1`, `PLLBENCH_WORKERS=2`, run folders `/work/runs/wake/final/relock_NAME`, schematic, relock error from the model fed by those runs). The relock row holds at 125 C, so ff_rc_high ran at ff, 1.89 V, 125 C with high passives. The oscillator's drift after start came from a stand-in of its measurement that returns no drift, so the relock errors below are those of an oscillator settled from its enable.
+
+The figures are given below.
+
+| Figure | tt | ff_hot_low | ff_rc_high |
+|---|---|---|---|
+| Band code, vint at the lock point | 13, 0.8764 V | 16, 0.8604 V | 4, 0.8151 V |
+| First error bounds from 4 phase points, wrap bracket 62.5 ps | -298.9 ps, +263.4 ps | -263.4 ps, +298.3 ps | -289.4 ps, +272.7 ps |
+| vp about its level at release, transistor wakes | -276 mV to +297 mV | -228 mV to +312 mV | -207 mV to +243 mV |
+| vp swing of the model | 0.361 V | 0.389 V | 0.306 V |
+| UP and DN within 3 %, replica settled | -677 mV to +423 mV | -676 mV to +305 mV | -160 mV to +564 mV |
+| UP and DN within 3 %, UP gate held at its level for vref | -349 mV to +176 mV | -112 mV to +104 mV | -67 mV to +282 mV |
+| Droop in 50 us | 1.772 mV | 1.979 mV | 1.591 mV |
+| Relock error | 1.553 ps | 0.258 ps | 2.176 ps |
+| Bench | met, 1399 CPU-s | failed on the vp swing | failed on the vp swing |
+
+The lock-point search now takes the logic's own band search and settled at every run, at code 4 for ff_rc_high, where the earlier search stopped after three rounds. Every wake's first error lies inside 300 ps.
+
+Both fast crossings fail the swing check against the settled range. At ff_hot_low a late first error of 237 ps lifts vp by 312 mV, 7 mV past the point where the UP current falls 3 % under DN, and the model's swing goes to 389 mV. At ff_rc_high the pumps already differ by 2.2 % at vref and by 3 % 160 mV under it, while an early first error of 227 ps takes vp 207 mV down. The replica loop is slow against a wake's vp swing, so the range with the UP gate held at its level for vref is the nearer one in time, and every run's swing leaves it. No run was made at ss, ff or `ss_cold` at 125 C.

@@ -1,6 +1,6 @@
 # tspc_div16: matched delay of other devices than the paths it matches
 
-The release samples armed_b on the falling clk edge delayed by a line that stands for the ref-to-armed_b delay, the sampling flop's setup and the clk-to-fb delay. The line was seven inverters of low-threshold NMOS and regular PMOS at 0.15 um. The clk-to-fb path, about 60 % of the delay, falls through stage 8's stack of two low-threshold NMOS and rises through the output gate's low-threshold PMOS at 0.35 um, and the regular PMOS of the line is slower than that device when cold. The window of first errors therefore moved early at -40 C, and the release bench put its centre 57 ps early at `ss_cold` against 8 ps late at ss.
+The release samples armed_b on the falling clk edge delayed by a line that stands for the ref-to-armed_b delay, the sampling flop's setup and the clk-to-fb delay. The line was seven inverters of low-threshold NMOS and regular PMOS at 0.15 um. The clk-to-fb path, about 60 % of the delay, falls through stage 8's stack of two low-threshold NMOS and rises through the output gate's low-threshold PMOS at 0.35 um, and the regular PMOS of the line is slower than that device when cold. The window of first errors therefore moved early at -40 C, and the release bench put its centre 57 ps early at `ss_cold` against 2 ps early at ff, 1.71 V and 125 C. Its early extreme at `ss_cold`, -0.307 ns, missed the 0.3 ns budget.
 
 ## Fix
 
@@ -31,4 +31,4 @@ The release bench now sweeps 21 clk phases over one period and halves the bracke
 | ss_rc_low | | -0.232 to +0.268 | 0.574 |
 | ss_cold_rc_high | | -0.242 to +0.258 | 0.475 |
 
-The divide-by-16 counts 16 clk cycles at every corner, `ss_cold` at 1.45 V and -40 C among them. The window centre now lies between -14 ps and +18 ps, where the old line spread it from -57 ps to +8 ps. The crossings with high or low passives give the same windows as their process and temperature, since the divider has no resistor or capacitor of the kit.
+The divide-by-16 counts 16 clk cycles at every corner, `ss_cold` at 1.45 V and -40 C among them. The window centre now lies between -14 ps and +18 ps, where the old line spread it from -57 ps to -2 ps over the four corners run. The crossings with high or low passives give the same windows as their process and temperature, since the divider has no resistor or capacitor of the kit.
