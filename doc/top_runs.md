@@ -140,7 +140,7 @@ Halving the step moved the bounds by 1.5 ps and 1.7 ps outward, and both stay in
 
 ## 6. Relock at 125 C
 
-The relock bench was run at tt and at the two fast crossings on commit c436494 (`signoff sim benches/relock_crossings.toml relock --corner NAME -j 1`, `PLLBENCH_WORKERS=2`, run folders `/work/runs/wake/final/relock_NAME`, schematic, relock error from the model fed by those runs). The relock row holds at 125 C, so ff_rc_high ran at ff, 1.89 V, 125 C with high passives. The oscillator's drift after start came from a stand-in of its measurement that returns no drift, so the relock errors below are those of an oscillator settled from its enable.
+The relock bench was run at tt and at the two fast crossings on commit c436494 (`signoff sim benches/relock_crossings.toml relock --corner NAME -j 1`, `PLLBENCH_WORKERS=2`, schematic, relock error from the model fed by those runs). The relock row holds at 125 C, so ff_rc_high ran at ff, 1.89 V, 125 C with high passives. The oscillator's drift after start came from a stand-in of its measurement that returns no drift, so the relock errors below are those of an oscillator settled from its enable.
 
 The figures are given below.
 
