@@ -313,7 +313,8 @@ xcgl     vgl    vss                 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * diode's gate, which the tail gate's switch loads on every wake. Group B's
 * c0 nodes push charge into it on a vint step, so it needs a low impedance
 * at the loop's crossover as well.
-xrl1     vgl    ltap   vss          sky130_fd_pr__res_xhigh_po w=0.35 l=24.4
+xrl1     vgl    ptap   vss          sky130_fd_pr__res_xhigh_po w=0.35 l=9.1
+xrl3     ptap   ltap   vss          sky130_fd_pr__res_xhigh_po w=0.35 l=15.3
 xrl2     ltap   vss    vss          sky130_fd_pr__res_xhigh_po w=0.35 l=45.6
 xcltap   ltap   vss                 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xln1     ld1    ltap   lt1    vss   sky130_fd_pr__nfet_01v8_lvt   w=40    l=4    nf=4  ad=5.8 as=8.7 pd=41.16 ps=61.74
@@ -323,13 +324,28 @@ xlp2     vlow   ld1    vdd    vdd   sky130_fd_pr__pfet_01v8_lvt   w=20    l=4   
 xlt1     lt1    vss    vss          sky130_fd_pr__res_xhigh_po w=0.35 l=0.6
 xclow    vlow   vss                 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
+* vph, for the vp group, is 0.87 of vgl (1.14 V at tt), from the same divider
+* and a third buffer. Across the vp window the large-signal Kp rises from the
+* foot of the varactor's curve to a plateau about 0.15 V above vref. At vgl,
+* vref sat on the slope, where Kp moved by 1.7 times between ff with low and
+* with high resistors, because vgate follows the resistor corner by 0.11 V.
+* From vph, vref sits near the plateau's start at every corner.
+xcptap   ptap   vss                 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xpn1     pd1    ptap   pt1    vss   sky130_fd_pr__nfet_01v8_lvt   w=40    l=4    nf=4  ad=5.8 as=8.7 pd=41.16 ps=61.74
+xpn2     vph    vph    pt1    vss   sky130_fd_pr__nfet_01v8_lvt   w=40    l=4    nf=4  ad=5.8 as=8.7 pd=41.16 ps=61.74
+xpp1     pd1    pd1    vdd    vdd   sky130_fd_pr__pfet_01v8_lvt   w=20    l=4    nf=2  ad=2.9 as=5.8 pd=20.58 ps=41.16
+xpp2     vph    pd1    vdd    vdd   sky130_fd_pr__pfet_01v8_lvt   w=20    l=4    nf=2  ad=2.9 as=5.8 pd=20.58 ps=41.16
+* longer than the vlow buffer's tail, which sits 0.28 V lower
+xpt1     pt1    vss    vss          sky130_fd_pr__res_xhigh_po w=0.35 l=1.1
+xcph     vph    vss                 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
 * vp group, 144 fingers a side, 720 fF coupling, sized for Kp at ss
 xcpp     g_p    vpp                 sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 xvpp     vpp    vp     vss          sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=144
-xrpp     vpp    vgl    vss          sky130_fd_pr__res_xhigh_po w=0.35 l=0.5
+xrpp     vpp    vph    vss          sky130_fd_pr__res_xhigh_po w=0.35 l=0.5
 xcpn     g_n    vpn                 sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 xvpn     vpn    vp     vss          sky130_fd_pr__cap_var_lvt w=1 l=0.25 vm=144
-xrpn     vpn    vgl    vss          sky130_fd_pr__res_xhigh_po w=0.35 l=0.5
+xrpn     vpn    vph    vss          sky130_fd_pr__res_xhigh_po w=0.35 l=0.5
 xwpp     vss    vp                  sky130_fd_pr__model__parasitic__diode_pd2nw area=219 perim=59.2
 xwpn     vss    vp                  sky130_fd_pr__model__parasitic__diode_pd2nw area=219 perim=59.2
 
@@ -399,6 +415,7 @@ cwct     ct_d   vss    10f
 cwvi     vint   vss    10f
 cwvl     vlow   vss    5f
 cwgl     vgl    vss    10f
+cwph     vph    vss    5f
 cwvp     vp     vss    10f
 
 .ends vco

@@ -15,6 +15,7 @@ BASE = dict(
     kp_hz_per_v=80e6, ki_hz_per_v=90e6, ip_a=500e-6, ii_a=500e-6,
     r_ohm=19.6e3, cp_f=0.52e-12, ci_f=13e-12, reset_s=150e-12, loop_delay_s=1e-9,
     hold_droop_v=0.0, wake_early_s=0.0, wake_late_s=0.0, startup_s=40e-9, release_s=152e-9,
+    kp_fast_share=0.7, kp_bias_tau_s=8e-9, ki_fast_share=0.75, ki_bias_tau_s=8e-9,
 )
 ENABLE = 48e-9
 F0 = 4.0e9
