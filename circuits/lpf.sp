@@ -14,12 +14,13 @@
 
 * out_p and vp are one net, joined by a metal strap
 Rstrap out_p vp   sky130_fd_pr__res_generic_m3 w=1 l=2
-* Set with the proportional pump at 611 uA so that the crossover at every lock
-* point of the window, vint 0.50 V to 1.20 V, sits inside 3 MHz to 5 MHz from
-* tt (Kp 107 MHz/V) down to ff (Kp near 88 MHz/V). The vp varactor
-* group brings about 0.5 pF of its own, which with the pump junctions puts the
-* pole above 4 fc, so the bypass is a small MIM.
-XR1    vp    vref vss sky130_fd_pr__res_high_po w=1.41 l=55.0 $ 12.8 kohm, same type and width as the bias resistor
+* Set with the proportional pump at 611 uA from the local Kp at each lock
+* point (about 111 MHz/V at tt, 101 to 127 MHz/V over the corners and
+* crossings), which puts the crossover near 4.0 MHz at tt's centre and every
+* lock point of the window, vint 0.50 V to 1.20 V, between about 3.3 MHz and
+* 4.5 MHz. The vp varactor group brings about 0.5 pF of its own, which with
+* the pump junctions puts the pole above 4 fc, so the bypass is a small MIM.
+XR1    vp    vref vss sky130_fd_pr__res_high_po w=1.41 l=51.7 $ 12.0 kohm, same type and width as the bias resistor
 XCP    vp    vss  sky130_fd_pr__cap_mim_m3_1 w=2    l=2      $ small bypass, the varactor sets the pole
 
 * ==============================================================================
