@@ -352,13 +352,15 @@ xwpn     vss    vp                  sky130_fd_pr__model__parasitic__diode_pd2nw 
 * ------------------------------------------------------------------------------
 * Secondary centre tap
 * ------------------------------------------------------------------------------
-* 37 kohm and 13 pF. A running oscillator drives tens of nA into the secondary,
-* so ct_g sits above vdd by this resistor's drop and settles there over the
-* time constant of the resistor with every capacitance on the secondary. With
-* 240 kohm and 1.9 pF it still rose by 14 mV/us 0.6 us after a start. The
-* corner stays near 0.35 MHz.
-xrct     vdd    ct_g   vss          sky130_fd_pr__res_xhigh_po w=0.35 l=5
-xcct     ct_g   vss                 sky130_fd_pr__cap_mim_m3_1 w=79 l=79
+* 18.5 kohm and 26 pF. A running oscillator drives tens of nA into the
+* secondary (about 100 nA at ff and 125 C), so ct_g sits above vdd by this
+* resistor's drop and rises to it once the wake bypass opens, at first by
+* that current over the capacitance. With 13 pF it still rose by 7.8 mV/us
+* at ff and 125 C 20 ns after the bypass opened. The corner stays near
+* 0.35 MHz.
+xrct     vdd    ct_g   vss          sky130_fd_pr__res_xhigh_po w=0.35 l=2.5
+xcct0    ct_g   vss                 sky130_fd_pr__cap_mim_m3_1 w=79 l=79
+xcct1    ct_g   vss                 sky130_fd_pr__cap_mim_m3_1 w=79 l=79
 
 * ------------------------------------------------------------------------------
 * Drain supply
