@@ -398,7 +398,112 @@ clean clone. The table below keeps the findings, their fixes and what covers eac
      - ``loop`` prints ``start_error_mhz`` at every corner (0.29 MHz at tt, bench run) and fails
        past 5 MHz.
 
-6. Findings of the project's own runs
+6. Review of the four-corner loop
+=================================
+
+The loop that locked at tt, ss, ff and ``ss_cold`` was reviewed against its transistor runs: the
+oscillator's response in time to its tuning inputs, the wake at the corners and crossings, and the
+spread of the bandwidth over the crossings. The table below keeps the findings, their fixes and
+what covers each now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R34
+     - The varactors' coupled sides sat on 240 kohm, so the tuning gain was a doublet. At tt a vp
+       step read 63 MHz/V within 3 ns and 111 MHz/V at 490 ns, a time constant near 160 ns, and a
+       loop-gain calculation put the crossover at 2.8 MHz to 3.2 MHz and the margin at 51 to 58
+       degrees with the doublets that the runs allowed. Twenty transistor cycles from a 30 ps start
+       undershot to -7.0 ps, where the settled-gain model undershot to -3.3 ps (12.3 % of the
+       start).
+     - high
+     - The coupled nodes return through 3.7 kohm to vgl, a buffered copy of vgate, the second
+       integral group to its own buffer and the vp group to vph, 0.87 of vgl, so vref lies at the
+       start of the plateau of the large-signal Kp. The doublet's time constant fell to 4 ns to
+       10 ns, leaving at least 0.97 of the settled gain at 4 MHz. Each corner's twin pairs give
+       the fast share and time constant of vp and vint, which the model and ``osc_behav`` carry.
+       The filter resistor is 12.0 kohm.
+     - The ``model`` rows at the four corners, with the response printed. ``make tuning_steps``
+       checks the twin pairs against long transistor steps at tt and ``ss_cold`` (Tuning
+       response of the oscillator). The ``loop`` bench compares twenty transistor cycles from a
+       30 ps start with the model at tt (row ``model_small_start``, at most 10 %), and ``make
+       cycles`` at ss, ff and ``ss_cold`` (Small-start cycles against the model). «R34FIG»
+   * - R35
+     - At ff, 1.71 V, 125 C and low passives the transistor wake's first comparisons read -985 ps
+       and -1235 ps, two 2.0 GHz periods off, and vp swung 0.8 V on transistors and 1.8 V in the
+       model. The release's matched delay used regular-threshold PMOS, where the counter path uses
+       low-threshold ones.
+     - high
+     - Each stage of the matched delay copies the devices and stack of the path it stands for.
+       ``relock`` measures the proportional pump at its corner and fails where the transistor
+       wake's or the model's vp swing leaves the range in which UP and DN differ by at most 3 %,
+       and prints both swings.
+     - ``tspc_release`` at the four corners and the four crossings, whose first-error windows lie
+       within -0.264 ns to +0.268 ns, and ``relock`` in the crossings run (Block benches at the
+       crossings). «R35FIG»
+   * - R36
+     - At ff, 1.89 V, -40 C and high passives the model read 5.123 MHz at vint 1.20 V. The
+       crossings run took Kp times a pump current measured on an ideal bias and left R out, and
+       nothing ran the model at a crossing.
+     - high
+     - The crossings run takes the spread as ``Ip * R * Kp``, with the bias cell's current and the
+       local Kp at the lock point, and runs ``bandwidth`` and ``relock`` at every crossing. The
+       vp group's bias on vph brings ff with high resistors onto the plateau of Kp (the note on
+       Kp and the resistor corner).
+     - ``make crossings`` (Block benches at the crossings). «R36FIG»
+   * - R37
+     - At ff, 1.89 V, 125 C and high passives ``relock`` stopped before its runs, because its
+       lock-point search did not settle on a code in three rounds.
+     - medium
+     - The wake's code is the one that the logic's band search keeps at vmid and vref, a search
+       that always ends, and vint is then solved at that code. The bench fails with its reason
+       where 4.0 GHz lies outside the window at the code.
+     - ``relock`` at that crossing in the crossings run. «R37FIG»
+   * - R38
+     - Standby droop read 1.985 mV at ff and 1.987 mV at ``ss_cold`` against the plan's 2 mV,
+       after the split varactor's well grew by 28 %. ``lpf_hold`` read 0.28 mV to 0.39 mV, because
+       it had no varactor well and drove hold at vdd.
+     - medium
+     - The integral capacitor is nine 1.8 pF units (16.2 pF). ``lpf_hold`` carries both well
+       diodes of the oscillator and takes hold at ``vdd_clk`` level with the pumps on.
+     - ``relock`` droop at vint 0.50 V, the lock point and 1.20 V at the four corners, and
+       ``lpf_hold`` in the crossings run (at most 1.403 mV at 125 C). «R38FIG»
+   * - R39
+     - The margin at ff, 58.0 degrees at vint 1.20 V, rested on a one-sided slope of a quadratic
+       through three points.
+     - medium
+     - Each lock point's Ki comes from a central difference of two oscillator runs 50 mV either
+       side of it, and its Kp from the fitted surface scaled by the twin pair's settled gain over
+       the surface's own slope at the lock point.
+     - The ``model`` and ``bandwidth`` lock points at every corner and crossing. «R39FIG»
+   * - R40
+     - On wake ``vco_en`` loaded ``ib_vco`` through the tail-gate switch, and vlow hung on it
+       through 400 kohm, a dip estimated at 5 mV to 30 mV that no bench printed.
+     - medium
+     - vlow comes from its own buffer on a divider of vgl, which the enable does not load.
+     - The ``vco_enable`` deck (``benches/vco_enable.toml``, outside CI) prints vlow and the
+       frequency through the first microsecond. At tt and 27 C vlow moved by at most 2.9 mV and
+       was back within 0.5 mV by 60 ns, against 27 mV before (commit 46fb8d9, schematic, before
+       the vp group moved to vph).
+   * - R41
+     - The oscillator drifted after every start as its bias nodes settled, 5.7 MHz over the first
+       microsecond at tt and still 2.7 MHz/us, and a loop fed with that drift erred by up to 7.7 ps
+       from 1 us to 2 us after wake, while the relock model started the oscillator settled.
+     - high
+     - The coupled nodes settle within tens of ns on vgl. For about 90 ns after the enable a PMOS
+       ties ct_ref and ct_g to vdd, and the secondary's tap sits on 18.5 kohm and 26 pF, so it
+       stops rising soon after the bypass opens. ``relock`` runs the oscillator from standby at
+       125 C for 150 ns after the enable, refuses a run whose frequency or slow bias nodes still
+       move at its end, and feeds the measured frequency after start into its model.
+     - ``relock`` at the four corners and the crossings. «R41FIG»
+
+7. Findings of the project's own runs
 =====================================
 
 The table below holds faults that the project's own runs found outside the reviews.

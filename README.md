@@ -110,7 +110,7 @@ python3 -m pip install -r requirements.txt && make loop   # sets up, then runs t
 make test                                                  # builds, then runs the measurement and model tests
 ```
 
-`make signoff` runs the whole sign-off, `make model` (or any bench name) runs one bench at typical, `make tables` writes the logic bench's tuning tables from a recorded osc run at every corner, `make crossings` runs each block's shortest bench at the crossings of the corners and writes `doc/crossings.md`, `make osc_grid` runs every code of the oscillator at the whole 3 by 3 grid, `make cputable` writes the CPU seconds of a sign-off run by bench and corner to `doc/cpu.md`, `make drift` calibrates each process corner at one temperature end, runs it at the other and writes `doc/drift.md`, and `.ci/run` does everything that CI does from a clean clone.
+`make signoff` runs the whole sign-off, `make model` (or any bench name) runs one bench at typical, `make tables` writes the logic bench's tuning tables from a recorded osc run at every corner, `make crossings` runs each block's shortest bench at the crossings of the corners and writes `doc/crossings.md`, `make osc_grid` runs every code of the oscillator at the whole 3 by 3 grid, `make cputable` writes the CPU seconds of a sign-off run by bench and corner to `doc/cpu.md`, `make drift` calibrates each process corner at one temperature end, runs it at the other and writes `doc/drift.md`, `make tuning_steps` checks the benches' twin pairs against long tuning steps of the transistor oscillator at tt and `ss_cold` and writes `doc/tuning_response.md`, `make cycles` runs the small-start cycles at ss, ff and `ss_cold` and writes `doc/cycles.md`, and `.ci/run` does everything that CI does from a clean clone. The oscillator's wake deck (`signoff sim benches/vco_enable.toml vco_enable`) prints vlow and the frequency over the first microsecond after `vco_en`.
 
 ## 5. Benches
 
@@ -119,10 +119,10 @@ Every figure is printed by a bench that has just simulated it at that corner. Be
 | Bench | What it runs |
 |---|---|
 | osc | every code of the loaded transistor oscillator at both ends of the tuning window, the 3 by 3 grid at the code nearest 4.0 GHz, start-up, the end codes from rest with vp at 0 V and at vdd, and the stress of every kit device from time zero |
-| model | the band search and tuning fit, filter admittances, pump currents, reset width and feedback delay, the 20 MHz supply ripple paths and pushing, and at typical the noise runs (pumps, vref and resistor, the oscillator's impulse sensitivity and device noise, detector and feedback edges), then the phase-domain model of `model/` at lock points vint 0.50, 0.85 and 1.20 V, each with its local gains, printing the worst |
-| loop | the loop constants of `model`, the settling run until settled, the phase and frequency step runs compared with the model, and ten reference cycles on transistors, late and early, from vint corrected on the top-level deck itself, whose first comparison must step vp and vint the right way |
+| model | the band search and tuning fit, the oscillator's tuning response (fast gain, settled gain and time constant of vp and vint from twin pairs), the integral slope at each lock point from runs on either side of it, filter admittances, pump currents, reset width and feedback delay, the 20 MHz supply ripple paths and pushing, and at typical the noise runs (pumps, vref and resistor, the oscillator's impulse sensitivity and device noise, detector and feedback edges), then the phase-domain model of `model/` at lock points vint 0.50, 0.85 and 1.20 V, each with its local gains and the tuning response, printing the worst |
+| loop | the loop constants of `model`, the settling run until settled, the phase and frequency step runs compared with the model, and reference cycles on transistors, late and early, from vint corrected on the top-level deck itself: 100 ps runs whose first comparison must step vp and vint the right way, and at typical twenty cycles from a 30 ps start whose half difference is compared with the model from the same start (a row of the project's own) |
 | spe | one mismatch sample: gains, loads and rail current from two oscillator twins, each lock point's operating point found first with vint held, and the static error at vint 0.50, 0.85 and 1.20 V in one process |
-| relock | vint droop over 50 us of standby at vint 0.50 V, the lock point and 1.20 V, the step of vint as hold ends at both window ends, the transistor wake run at phases placed by a search for the first error's wrap, and the model's relock on the logic's own wake timeline |
+| relock | vint droop over 50 us of standby at vint 0.50 V, the lock point and 1.20 V, the step of vint as hold ends at both window ends, the oscillator's frequency after its enable from standby, the proportional pump's matched range, the transistor wake run at phases placed by a search for the first error's wrap, and the model's relock on the logic's own wake timeline with the oscillator's measured start; it fails where either vp swing leaves the pumps' matched range |
 | bandwidth | the loop constants of `model` without its noise and ripple runs, and the model's bandwidth at the worst lock point (a row of the project's own, which the planted filter fault must break) |
 | pfd_offset | the detector and pumps alone, the skew of ref and fb at which the integral pump's net charge crosses zero, with no mismatch (a row of the project's own, at the static error budget's 10 ps) |
 | bias_ramp | the bias cell from a 1 us and a 50 us supply ramp through 2 ohm, 20 mismatch samples at every corner, vref after each (a row of the project's own) |
