@@ -39,17 +39,21 @@ XMB4O vbnc  en_b  vss     vss     sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0
 
 * pmos cascode bias (low-voltage stack)
 XMB5  vbpc  ib_cp vss     vss     sky130_fd_pr__nfet_01v8     w=8    l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 50 uA, 1:1 with XM0
-XMB6  vbpc  vbpc  sp      vdd     sky130_fd_pr__pfet_01v8_lvt w=8    l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode density, 1/10 of XMUC
-XMB7  sp    vbpc  vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58 $ triode, sets about 0.2 V on the source
+XMB6  vbpc  vbpc  sp      vdd     sky130_fd_pr__pfet_01v8_lvt w=24   l=0.5  nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ cascode density, 1/10 of XMUC
+XMB7  sp    vbpc  vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=12   l=0.5  ad=3.48 as=3.48 pd=24.58 ps=24.58 $ triode, sets about 0.15 V on the source
 XMB7O vbpc  en    vdd     vdd     sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up when off
 
 * ==============================================================================
 * Proportional pump (out_p)
 * ==============================================================================
 
-* UP source, cascode and steering pair
-XMUSP ap    xp    vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=80   l=0.5  nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 500 uA at 0.2 V drop, lvt for 1.2 V output at 1.71 V
-XMUCP bp    vbpc  ap      vdd     sky130_fd_pr__pfet_01v8_lvt w=80   l=0.5  nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ long channel for output resistance
+* UP source, cascode and steering pair. The source runs in triode and the wide
+* cascode takes what is left of the headroom, so the replica holds UP within 3 %
+* of DN up to vref + 0.4 V at 1.71 V and 125 C. A larger source drop would raise
+* its gm, and with it the step that a lone pulse couples into xp through the
+* Miller capacitor.
+XMUSP ap    xp    vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=160  l=0.5  nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ triode at 0.13 V, lvt
+XMUCP bp    vbpc  ap      vdd     sky130_fd_pr__pfet_01v8_lvt w=240  l=0.5  nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54 $ long channel for output resistance, wide for headroom
 XMUOP out_p up_b  bp      vdd     sky130_fd_pr__pfet_01v8     w=32   l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ under 0.1 V drop at 500 uA
 XMUDP dp    up    bp      vdd     sky130_fd_pr__pfet_01v8     w=32   l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ matches XMUOP
 
@@ -58,6 +62,11 @@ XMDOP out_p dn    cnp     vss     sky130_fd_pr__nfet_01v8     w=32   l=0.15 nf=4
 XMDDP dp    dn_b  cnp     vss     sky130_fd_pr__nfet_01v8     w=32   l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ matches XMDOP
 XMDCP cnp   vbnc  ep      vss     sky130_fd_pr__nfet_01v8_lvt w=40   l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ lvt cascode for 0.5 V output
 XMDSP ep    ib_cp vss     vss     sky130_fd_pr__nfet_01v8     w=110  l=0.5  nf=11 ad=17.4 as=17.4 pd=123.48 ps=123.48 $ 611 uA, ratio 13.75 (11.25 restores the loss at 0.2 V drain), lifts the pole against fc
+
+* On a lone DN the UP current can only charge dp. Unclamped, dp and bp rose to
+* vdd, and the off UP switch, whose gate sits at 0.87 vdd, let 11 uA into out_p
+* at ff, 1.89 V, 125 C. The clamp holds dp within about 0.7 V of out_p.
+XMCLP dp    out_p vss     vdd     sky130_fd_pr__pfet_01v8_lvt w=16   l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ off at balance, shortest lvt pfet
 
 * replica amplifier: dummy node follows out_p through the UP gate
 XMNAP nap   dp    tnp     vss     sky130_fd_pr__nfet_01v8_lvt w=10   l=0.5  ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, works down to 0.4 V input
@@ -79,8 +88,8 @@ XCDP  dp    vss   sky130_fd_pr__cap_mim_m3_1 w=50   l=50   $ 5 pF dummy, 10 mV p
 * ==============================================================================
 
 * UP source, cascode and steering pair
-XMUSI ai    xi    vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=80   l=0.5  nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 500 uA at 0.2 V drop, lvt for 1.2 V output at 1.71 V
-XMUCI bi    vbpc  ai      vdd     sky130_fd_pr__pfet_01v8_lvt w=80   l=0.5  nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ long channel for output resistance
+XMUSI ai    xi    vdd     vdd     sky130_fd_pr__pfet_01v8_lvt w=160  l=0.5  nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ triode at 0.13 V, lvt
+XMUCI bi    vbpc  ai      vdd     sky130_fd_pr__pfet_01v8_lvt w=240  l=0.5  nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54 $ long channel for output resistance, wide for headroom
 XMUOI out_i up_b  bi      vdd     sky130_fd_pr__pfet_01v8     w=32   l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ under 0.1 V drop at 500 uA
 XMUDI di    up    bi      vdd     sky130_fd_pr__pfet_01v8     w=32   l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ matches XMUOI
 
@@ -89,6 +98,8 @@ XMDOI out_i dn    cni     vss     sky130_fd_pr__nfet_01v8     w=32   l=0.15 nf=4
 XMDDI di    dn_b  cni     vss     sky130_fd_pr__nfet_01v8     w=32   l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ matches XMDOI
 XMDCI cni   vbnc  ei      vss     sky130_fd_pr__nfet_01v8_lvt w=40   l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ lvt cascode for 0.5 V output
 XMDSI ei    ib_cp vss     vss     sky130_fd_pr__nfet_01v8     w=67.5 l=0.5  nf=9 ad=10.88 as=10.88 pd=77.9 ps=77.9 $ 375 uA, ratio 8.44; holds the zero under fc/3 at vint 1.20 V, where Ki is steepest
+
+XMCLI di    out_i vss     vdd     sky130_fd_pr__pfet_01v8_lvt w=16   l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ holds di within about 0.7 V of out_i
 
 * replica amplifier
 XMNAI nai   di    tni     vss     sky130_fd_pr__nfet_01v8_lvt w=10   l=0.5  ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, works down to 0.4 V input
