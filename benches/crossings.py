@@ -28,7 +28,8 @@ FIGURES = {
     "tspc_release": ("run.log", ["offset_min_ns", "offset_max_ns"]),
     "divider_tran": ("run.log", ["quad_error_deg", "div_stress_margin_v", "release_offset_ns"]),
     "bandwidth":    ("command.log", ["bandwidth_mhz", "bandwidth_vint_v", "phase_margin_deg", "phase_margin_vint_v",
-                                     "kp_mhz_per_v", "kp_fast_mhz_per_v", "ip_ua", "r_kohm", "ip_r_v"]),
+                                     "kp_mhz_per_v", "kp_settled_mhz_per_v", "kp_share_4mhz", "ip_ua", "r_kohm",
+                                     "ip_r_v"]),
     "relock":       ("command.log", ["error_ps", "droop_mv", "first_error_early_bound_ps",
                                      "first_error_late_bound_ps", "vp_swing_v", "model_vp_swing_v"]),
 }
@@ -36,8 +37,11 @@ FIGURES = {
 # benches whose signoff sim log holds row verdicts worth showing
 VERDICT_BENCHES = ("osc", "relock")
 
-# Kp of the loop gain spread, the fast gain where every crossing printed it
-KP_FAST = "kp_fast_mhz_per_v"
+# Kp of the loop gain spread, the twin pair's settled gain times its share at
+# 4 MHz (the gain at crossover) where every crossing printed both
+KP_LOCAL = "kp_settled_mhz_per_v"
+KP_SHARE = "kp_share_4mhz"
+KP_CROSSOVER = f"{KP_LOCAL} * {KP_SHARE}"
 KP_SETTLED = "kp_mhz_per_v"
 IP_R = "ip_r_v"
 
@@ -124,28 +128,39 @@ def row_verdicts(text):
     return found
 
 
+def crossover_kp(run, kp_name):
+    """Kp of one run under kp_name, or None where the run did not print it."""
+    names = (KP_LOCAL, KP_SHARE) if kp_name == KP_CROSSOVER else (kp_name,)
+    if not all(name in run for name in names):
+        return None
+    return math.prod(run[name] for name in names)
+
+
 def gain_spread(runs):
     """Spread of Ip * R * Kp over the crossings of the bandwidth runs.
 
     runs is {crossing: figures, or None where the run is missing}. Ip * R is
-    the bench's ip_r_v, measured with the bias cell, and Kp its fast gain where
-    every run printed one, else its settled gain. A crossing without Ip * R or
-    that Kp is left out and named; a value that is not a positive number fails,
-    and so do fewer than two crossings.
+    the bench's ip_r_v, measured with the bias cell, and Kp the gain at
+    crossover (the twin pair's settled gain times its share at 4 MHz) where
+    every run printed both, else the fit's settled gain. A crossing without
+    Ip * R or that Kp is left out and named; a value that is not a positive
+    number fails, and so do fewer than two crossings.
 
     Returns (spread, highest crossing, lowest crossing, Kp's name, [left out]).
     """
     present = {corner: run for corner, run in runs.items() if run and IP_R in run}
-    kp_name = KP_FAST if present and all(KP_FAST in run for run in present.values()) else KP_SETTLED
+    at_crossover = present and all(crossover_kp(run, KP_CROSSOVER) is not None for run in present.values())
+    kp_name = KP_CROSSOVER if at_crossover else KP_SETTLED
     products, missing = {}, []
     for corner, run in runs.items():
-        if corner not in present or kp_name not in run:
+        kp = crossover_kp(run, kp_name) if corner in present else None
+        if kp is None:
             missing.append(corner)
             continue
-        for name in (IP_R, kp_name):
-            if not (math.isfinite(run[name]) and run[name] > 0):
+        for name, value in ((IP_R, run[IP_R]), (kp_name, kp)):
+            if not (math.isfinite(value) and value > 0):
                 raise CrossingsError(f"{name} at {corner} is not a positive number")
-        products[corner] = run[IP_R] * run[kp_name]
+        products[corner] = run[IP_R] * kp
     if len(products) < 2:
         raise CrossingsError("two or more crossings with Ip * R and Kp are needed for a spread")
     high = max(products, key=products.get)
@@ -159,7 +174,7 @@ def spread_lines(runs):
         spread, high, low, kp_name, missing = gain_spread(runs)
     except CrossingsError as error:
         return [f"The spread of Ip * R * Kp could not be given: {error}."]
-    gain = "fast gain" if kp_name == KP_FAST else "settled gain"
+    gain = "gain at crossover" if kp_name == KP_CROSSOVER else "fitted settled gain"
     lines = [f"Ip * R * Kp spreads by {spread:.3f} over the crossings ({high} highest, {low} lowest), "
              f"with Ip * R (`{IP_R}`) from the bandwidth bench's pump on the bias cell and Kp its {gain} "
              f"(`{kp_name}`)."]

@@ -21,15 +21,17 @@ def write_log(root, bench, corner, text):
     path.write_text(text)
 
 
-def bandwidth_log(ip_r_v, kp, kp_fast=None):
-    """The case log with Ip * R and Kp replaced, and the fast gain added if given."""
+def bandwidth_log(ip_r_v, kp, local=None):
+    """The case log with Ip * R and Kp replaced, and the twin pair's (settled gain, share at 4 MHz) added if given."""
     text = BANDWIDTH.replace("ip_r_v = 7.5000", f"ip_r_v = {ip_r_v}").replace("kp_mhz_per_v = 100.00",
                                                                              f"kp_mhz_per_v = {kp}")
-    return text + ("" if kp_fast is None else f"kp_fast_mhz_per_v = {kp_fast}\n")
+    if local is None:
+        return text
+    return text + f"kp_settled_mhz_per_v = {local[0]}\nkp_share_4mhz = {local[1]}\n"
 
 
-def bandwidth_run(ip_r_v, kp, kp_fast=None):
-    return crossings.wanted_figures(bandwidth_log(ip_r_v, kp, kp_fast), crossings.FIGURES["bandwidth"][1])
+def bandwidth_run(ip_r_v, kp, local=None):
+    return crossings.wanted_figures(bandwidth_log(ip_r_v, kp, local), crossings.FIGURES["bandwidth"][1])
 
 
 # ------------------------------------------------------------------------------
@@ -88,13 +90,20 @@ def test_gain_spread_takes_r_into_account():
     assert crossings.gain_spread(runs)[0] == pytest.approx(1.25)
 
 
-def test_gain_spread_takes_the_fast_gain_only_where_every_crossing_has_it():
-    runs = {"tt": bandwidth_run(7.5, 100.0, 60.0), "ss_cold": bandwidth_run(7.5, 80.0, 60.0)}
-    spread, _, _, kp_name, _ = crossings.gain_spread(runs)
-    assert (spread, kp_name) == (pytest.approx(1.0), "kp_fast_mhz_per_v")
+def test_gain_spread_takes_the_gain_at_crossover_only_where_every_crossing_has_it():
+    # 120 * 0.5 against 80 * 0.9: the crossover gains rank the other way from the fitted ones
+    runs = {"tt": bandwidth_run(7.5, 100.0, (120.0, 0.5)), "ss_cold": bandwidth_run(7.5, 80.0, (80.0, 0.9))}
+    spread, high, low, kp_name, _ = crossings.gain_spread(runs)
+    assert (spread, high, low, kp_name) == (pytest.approx(72.0 / 60.0), "ss_cold", "tt", crossings.KP_CROSSOVER)
     runs["ff_rc_high"] = bandwidth_run(7.5, 120.0)
     spread, _, _, kp_name, _ = crossings.gain_spread(runs)
     assert (spread, kp_name) == (pytest.approx(1.5), "kp_mhz_per_v")
+
+
+def test_gain_spread_needs_both_crossover_figures():
+    runs = {"tt": bandwidth_run(7.5, 100.0, (120.0, 0.5)), "ss_cold": bandwidth_run(7.5, 80.0)}
+    runs["ss_cold"]["kp_settled_mhz_per_v"] = 80.0
+    assert crossings.gain_spread(runs)[3] == "kp_mhz_per_v"
 
 
 def test_gain_spread_names_a_missing_crossing():
@@ -163,7 +172,7 @@ def test_table_gives_the_spread_with_its_gain(tmp_path):
     text = crossings.table(tmp_path)
     assert ("Ip * R * Kp spreads by 1.714 over the crossings (ff_rc_high highest, ss_cold lowest), "
             "with Ip * R (`ip_r_v`)") in text
-    assert "Kp its settled gain (`kp_mhz_per_v`)" in text
+    assert "Kp its fitted settled gain (`kp_mhz_per_v`)" in text
     assert "gave no value at tt, ss_cold_rc_high, ff_hot_low, ss_rc_low, so the spread covers 2 of the 6" in text
 
 
