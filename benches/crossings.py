@@ -184,6 +184,49 @@ def spread_lines(runs):
     return lines
 
 
+# the model bench's rows that the bandwidth bench's figures stand for
+WINDOW_ROWS = {"bandwidth_mhz": "loop_bandwidth", "phase_margin_deg": "phase_margin"}
+
+
+def row_limits(config, rows=WINDOW_ROWS):
+    """{figure: (min or None, max or None)} of the named [[spec]] rows of a configuration."""
+    specs = {entry["name"]: entry for entry in config_entries(config, "spec")}
+    limits = {}
+    for figure, row in rows.items():
+        if row not in specs:
+            raise CrossingsError(f"the configuration has no row {row}")
+        limits[figure] = (specs[row].get("min"), specs[row].get("max"))
+        if limits[figure] == (None, None):
+            raise CrossingsError(f"the row {row} has no limit")
+    return limits
+
+
+def window_lines(runs, limits):
+    """Whether each crossing's bandwidth and margin meet the model bench's rows, as document lines."""
+    lines = []
+    for figure, (low, high) in limits.items():
+        missed, absent = [], []
+        for corner, run in runs.items():
+            value = run.get(figure) if run else None
+            if value is None or math.isnan(value):
+                absent.append(corner)
+            elif (low is not None and value < low) or (high is not None and value > high):
+                missed.append(f"{corner} ({value:.4g})")
+        bounds = " to ".join(f"{bound:g}" for bound in (low, high) if bound is not None)
+        bounds = bounds if low is not None and high is not None else (f"at least {low:g}" if high is None
+                                                                      else f"at most {high:g}")
+        if missed or absent:
+            text = f"`{figure}` misses {bounds} at {', '.join(missed)}." if missed else f"`{figure}`:"
+            if absent:
+                text += f" It has no value at {', '.join(absent)}, so it is not met there."
+            lines.append(text)
+        else:
+            values = [run[figure] for run in runs.values()]
+            lines.append(f"`{figure}` meets {bounds} at every crossing ({min(values):.4g} to "
+                         f"{max(values):.4g}).")
+    return lines
+
+
 def config_entries(config, kind):
     """The [[kind]] entries of a configuration and the files it includes."""
     config = Path(config)
@@ -258,6 +301,8 @@ def table(folder, run="make crossings", corners=CORNERS, config=CONFIG):
             lines.append(f"| {bench} | {name} | "
                          + " | ".join(cell(runs[bench][corner], name) for corner in corners) + " |")
 
+    lines.append("")
+    lines += window_lines(runs["bandwidth"], row_limits(config))
     lines.append("")
     lines += spread_lines(runs["bandwidth"])
     lines += exit_lines(folder)

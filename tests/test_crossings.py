@@ -188,3 +188,44 @@ def test_corner_lines_come_from_the_configuration():
     assert crossings.corner_line("tt", settings) == "| tt | tt | 1.80 | 27 | typical |"
     with pytest.raises(crossings.CrossingsError):
         crossings.corner_line("nocorner", settings)
+
+
+# ------------------------------------------------------------------------------
+# Bandwidth window
+# ------------------------------------------------------------------------------
+
+LIMITS = {"bandwidth_mhz": (3, 5), "phase_margin_deg": (55, None)}
+
+
+def test_window_lines_pass_inside_the_limits():
+    runs = {"tt": {"bandwidth_mhz": 4.0, "phase_margin_deg": 66.0},
+            "ff_rc_high": {"bandwidth_mhz": 4.9, "phase_margin_deg": 55.5}}
+    lines = crossings.window_lines(runs, LIMITS)
+    assert lines[0] == "`bandwidth_mhz` meets 3 to 5 at every crossing (4 to 4.9)."
+    assert lines[1] == "`phase_margin_deg` meets at least 55 at every crossing (55.5 to 66)."
+
+
+@pytest.mark.parametrize("order", [("tt", "ss_cold"), ("ss_cold", "tt")])
+def test_window_lines_name_the_miss_in_either_order(order):
+    values = {"tt": {"bandwidth_mhz": 4.0, "phase_margin_deg": 66.0},
+              "ss_cold": {"bandwidth_mhz": 2.9, "phase_margin_deg": 54.0}}
+    lines = crossings.window_lines({corner: values[corner] for corner in order}, LIMITS)
+    assert lines[0] == "`bandwidth_mhz` misses 3 to 5 at ss_cold (2.9)."
+    assert lines[1] == "`phase_margin_deg` misses at least 55 at ss_cold (54)."
+
+
+def test_window_lines_count_a_missing_value_as_not_met():
+    runs = {"tt": {"bandwidth_mhz": 4.0, "phase_margin_deg": 66.0}, "ff_hot_low": None,
+            "ss_rc_low": {"bandwidth_mhz": float("nan"), "phase_margin_deg": 60.0}}
+    lines = crossings.window_lines(runs, LIMITS)
+    assert lines[0] == "`bandwidth_mhz`: It has no value at ff_hot_low, ss_rc_low, so it is not met there."
+    assert "not met there" in lines[1] and "ff_hot_low" in lines[1] and "ss_rc_low" not in lines[1]
+
+
+def test_row_limits_come_from_the_configuration():
+    assert crossings.row_limits(crossings.CONFIG) == {"bandwidth_mhz": (3, 5), "phase_margin_deg": (55, None)}
+
+
+def test_row_limits_of_a_missing_row_fail():
+    with pytest.raises(crossings.CrossingsError):
+        crossings.row_limits(crossings.CONFIG, {"bandwidth_mhz": "no_such_row"})
