@@ -88,18 +88,20 @@ drift: all
 	$(PYTHON) benches/drift.py $(RUNS)/drift --out doc/drift.md \
 	    --run "make drift on commit $$(git rev-parse --short HEAD)"
 
-# twenty transistor cycles from a 30 ps start against the model, one corner at a time
+# twenty transistor cycles from a 30 ps start against the model, CYCLES_JOBS corners at a time
 CYCLES_CORNERS := ss,ff,ss_cold
 CYCLES_WORKERS ?= 2
+CYCLES_JOBS    ?= 1
 CYCLES_RUN     ?= $(RUNS)/cycles
+CYCLES_COMMIT  := $(shell git rev-parse --short HEAD)
 
 cycles: all
 	mkdir -p $(CYCLES_RUN)
 	rm -f $(CYCLES_RUN)/exits
-	PLLBENCH_WORKERS=$(CYCLES_WORKERS) signoff sim benches/top_runs.toml cycles --corner $(CYCLES_CORNERS) -j 1 \
+	PLLBENCH_WORKERS=$(CYCLES_WORKERS) signoff sim benches/top_runs.toml cycles --corner $(CYCLES_CORNERS) -j $(CYCLES_JOBS) \
 	    --out $(CYCLES_RUN)/cycles > $(CYCLES_RUN)/cycles.log 2>&1; echo "cycles exit $$?" >> $(CYCLES_RUN)/exits
 	$(PYTHON) benches/cycles.py $(CYCLES_RUN) --out doc/cycles.md \
-	    --run "make cycles on commit $$(git rev-parse --short HEAD)"
+	    --run "make cycles on commit $(CYCLES_COMMIT)"
 
 # long tuning steps of the loaded oscillator beside the benches' twin pairs, one corner at a time
 STEP_CORNERS := tt,ss_cold
