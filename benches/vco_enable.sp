@@ -60,8 +60,10 @@ cldn   d_n    0    30f
 
 * Tighter truncation control keeps ngspice from a Newton step that overflows
 * the varactor model's log(cosh) at a 5 ps maximum step, and noopiter starts
-* the operating point with gmin stepping for the same reason.
-.option method=trap trtol=1 noopiter
+* the operating point with gmin stepping for the same reason. gmin falls by
+* 3 a step, because with the default 10 a trial point overflowed it at -40 C
+* with high passives.
+.option method=trap trtol=1 noopiter gminfactor=3
 .tran 5p {tstop} 0 5p
 
 .control
