@@ -18,10 +18,12 @@ Rstrap out_p vp   sky130_fd_pr__res_generic_m3 w=1 l=2
 * point (about 111 MHz/V at tt, 101 to 127 MHz/V over the corners and
 * crossings), which puts the crossover near 4.0 MHz at tt's centre and every
 * lock point of the window, vint 0.50 V to 1.20 V, between about 3.3 MHz and
-* 4.5 MHz. The vp varactor group brings about 0.5 pF of its own, which with
-* the pump junctions puts the pole above 4 fc, so the bypass is a small MIM.
+* 4.5 MHz. The vp varactor group brings about 0.5 pF of its own. The MIM
+* adds 0.3 pF, so that the vp swing of a first error near 0.3 ns after wake
+* stays inside the pumps' matched range at ss, 1.71 V and 125 C with low
+* passives, where 0.6 pF in all let it reach 0.48 V. The pole stays above 3 fc.
 XR1    vp    vref vss sky130_fd_pr__res_high_po w=1.41 l=51.7 $ 12.0 kohm, same type and width as the bias resistor
-XCP    vp    vss  sky130_fd_pr__cap_mim_m3_1 w=2    l=2      $ small bypass, the varactor sets the pole
+XCP    vp    vss  sky130_fd_pr__cap_mim_m3_1 w=12   l=12     $ 0.3 pF beside the varactor
 
 * ==============================================================================
 * Integral path

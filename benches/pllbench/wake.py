@@ -18,12 +18,13 @@ from .closedloop import PERIOD
 
 # The oscillator starts from the kick at 1 ns and holds its amplitude and
 # frequency from about 3 ns. The CML divider's reset ends then, so that the
-# divider divides from its reset state at once, and the converters reach
-# their full swing about 2 ns later, so the release edge comes at 7 ns.
-# With the reset ended at 0.35 ns, the divider's state faded while the
-# oscillator grew, and at ff, 1.71 V and 125 C it began to divide only near
-# 8 ns. On the chip it runs for about 100 ns before release.
-RELEASE = 7e-9
+# divider divides from its reset state. With the reset ended at 0.35 ns, the
+# divider's state faded while the oscillator grew, and at ff, 1.71 V and
+# 125 C it began to divide only near 8 ns. At ss, 1.71 V and 125 C with high
+# passives the feedback clock toggled at its rate only from about 5.5 ns, so
+# a release at 7 ns failed the clock check, and the release comes at 11 ns.
+# On the chip the oscillator runs for about 100 ns before release.
+RELEASE = 11e-9
 RESET_END = 3e-9
 ARM = 1.5e-9
 TAIL = 1e-9
