@@ -433,7 +433,7 @@ what covers each now.
        checks the twin pairs against long transistor steps at tt and ``ss_cold`` (Tuning
        response of the oscillator). The ``loop`` bench compares twenty transistor cycles from a
        30 ps start with the model at tt (row ``model_small_start``, at most 10 %), and ``make
-       cycles`` at ss, ff and ``ss_cold`` (Small-start cycles against the model). «R34FIG»
+       cycles`` at ss, ff and ``ss_cold`` (Small-start cycles against the model). At tt the loop bench read 8.31 % (commit 028897f), and the bandwidth bench read 3.30 MHz to 4.45 MHz and at least 57.6 degrees at the four corners and four crossings, with 4.02 MHz at tt's centre lock point (commit 45cc9a1, model fed by schematic runs). ``make cycles`` has not been run again on the rebuilt oscillator.
    * - R35
      - At ff, 1.71 V, 125 C and low passives the transistor wake's first comparisons read -985 ps
        and -1235 ps, two 2.0 GHz periods off, and vp swung 0.8 V on transistors and 1.8 V in the
@@ -446,7 +446,7 @@ what covers each now.
        and prints both swings.
      - ``tspc_release`` at the four corners and the four crossings, whose first-error windows lie
        within -0.264 ns to +0.268 ns, and ``relock`` in the crossings run (Block benches at the
-       crossings). «R35FIG»
+       crossings). The matched delay is met in ``tspc_release``. In the relock bench at 125 C the pumps' matched range reaches +411 mV at ``ss_cold`` and the swing 384 mV with the filter of commit 45cc9a1, but the first-error window at ``ss_cold`` reads -196 ps to +320 ps, so the release at ss and 125 C still comes about 60 ps late, which ``signoff/pending`` keeps.
    * - R36
      - At ff, 1.89 V, -40 C and high passives the model read 5.123 MHz at vint 1.20 V. The
        crossings run took Kp times a pump current measured on an ideal bias and left R out, and
@@ -456,7 +456,7 @@ what covers each now.
        local Kp at the lock point, and runs ``bandwidth`` and ``relock`` at every crossing. The
        vp group's bias on vph brings ff with high resistors onto the plateau of Kp (the note on
        Kp and the resistor corner).
-     - ``make crossings`` (Block benches at the crossings). «R36FIG»
+     - ``make crossings`` (Block benches at the crossings). ``Ip * R * Kp`` spreads by 1.318, with Kp at crossover, and bandwidth and margin meet their rows at every crossing.
    * - R37
      - At ff, 1.89 V, 125 C and high passives ``relock`` stopped before its runs, because its
        lock-point search did not settle on a code in three rounds.
@@ -464,7 +464,7 @@ what covers each now.
      - The wake's code is the one that the logic's band search keeps at vmid and vref, a search
        that always ends, and vint is then solved at that code. The bench fails with its reason
        where 4.0 GHz lies outside the window at the code.
-     - ``relock`` at that crossing in the crossings run. «R37FIG»
+     - ``relock`` at that crossing in the crossings run. The search settled at every crossing in the crossings run of commit df7cc44. At ff, 1.89 V, 125 C and high passives the bench then stopped on its start drift reader, which ``signoff/pending`` keeps.
    * - R38
      - Standby droop read 1.985 mV at ff and 1.987 mV at ``ss_cold`` against the plan's 2 mV,
        after the split varactor's well grew by 28 %. ``lpf_hold`` read 0.28 mV to 0.39 mV, because
@@ -473,7 +473,7 @@ what covers each now.
      - The integral capacitor is nine 1.8 pF units (16.2 pF). ``lpf_hold`` carries both well
        diodes of the oscillator and takes hold at ``vdd_clk`` level with the pumps on.
      - ``relock`` droop at vint 0.50 V, the lock point and 1.20 V at the four corners, and
-       ``lpf_hold`` in the crossings run (at most 1.403 mV at 125 C). «R38FIG»
+       ``lpf_hold`` in the crossings run (at most 1.403 mV at 125 C). The relock bench read a worst droop of 1.20 mV at tt, 1.34 mV at ff and 1.36 mV at ``ss_cold`` (commits df7cc44 and 45cc9a1).
    * - R39
      - The margin at ff, 58.0 degrees at vint 1.20 V, rested on a one-sided slope of a quadratic
        through three points.
@@ -481,7 +481,7 @@ what covers each now.
      - Each lock point's Ki comes from a central difference of two oscillator runs 50 mV either
        side of it, and its Kp from the fitted surface scaled by the twin pair's settled gain over
        the surface's own slope at the lock point.
-     - The ``model`` and ``bandwidth`` lock points at every corner and crossing. «R39FIG»
+     - The ``model`` and ``bandwidth`` lock points at every corner and crossing.
    * - R40
      - On wake ``vco_en`` loaded ``ib_vco`` through the tail-gate switch, and vlow hung on it
        through 400 kohm, a dip estimated at 5 mV to 30 mV that no bench printed.
@@ -501,7 +501,7 @@ what covers each now.
        stops rising soon after the bypass opens. ``relock`` runs the oscillator from standby at
        125 C for 150 ns after the enable, refuses a run whose frequency or slow bias nodes still
        move at its end, and feeds the measured frequency after start into its model.
-     - ``relock`` at the four corners and the crossings. «R41FIG»
+     - ``relock`` at the four corners and the crossings. At 125 C the drift from release to 2 us read under 0.1 MHz at tt, ff and ``ss_cold``. At ss the start run still falls by 1.1 MHz/us at its end, and at two fast crossings it has not settled either, so the row stays open there (``signoff/pending``).
 
 7. Findings of the project's own runs
 =====================================
