@@ -194,11 +194,11 @@ At ss_cold and -40 C the wake bypass opens about 80 ns after the enable, earlier
 
 In the run of commit 3e8fdc0 vlow dipped by 27 mV, lowest at 123 ns. On commit 46fb8d9 it dipped by 2.9 mV at 17 ns, before the swing had grown, and was back within 0.5 mV by 60 ns; the vco_enable deck read a dip of 2.8 mV and 0.02 mV of change at 1 us.
 
-`benches/vco_enable.sp` runs the oscillator for 1.07 us after its enable and prints the frequency from 50 ns to 1 us, vlow's dip and rise, the wake time and the stop. `signoff sim benches/vco_enable.toml vco_enable --corner tt` ran it on commit 3d69da1 in about 15 minutes (run folder `/work/runs/vco/enable_tt`), with a wake time of 30.9 ns and a swing of 1.557 V. In standby the oscillator now draws 289 uA, most of it the two bias buffers, which stay on so that vgl and vlow do not move on a wake.
+`benches/vco_enable.sp` runs the oscillator for 1.07 us after its enable and prints the frequency from 50 ns to 1 us, vlow's dip and rise, the wake time and the stop. `signoff sim benches/vco_enable.toml vco_enable --corner tt` ran it on commit 3d69da1 in about 15 minutes (run folder `enable_tt`), with a wake time of 30.9 ns and a swing of 1.557 V. In standby the oscillator now draws 289 uA, most of it the two bias buffers, which stay on so that vgl and vlow do not move on a wake.
 
 ## 11. Sign-off corners on the new varactor bias
 
-`PLLBENCH_WORKERS=2 signoff sim signoff/ticfold.toml osc --corner X --out /work/runs/vco/osc_X` ran the bench at each corner, tt on commit 46fb8d9, ss on 260f154 and ff and ss_cold on 3d69da1 (schematic). The circuits of those commits differ only in the wake bypass's delay resistor, which no osc run sees, because the start-up run ends before the bypass opens. The table compares the figures with the CI run of commit e7aadd9.
+`PLLBENCH_WORKERS=2 signoff sim signoff/ticfold.toml osc --corner X --out osc_X` ran the bench at each corner, tt on commit 46fb8d9, ss on 260f154 and ff and ss_cold on 3d69da1 (schematic). The circuits of those commits differ only in the wake bypass's delay resistor, which no osc run sees, because the start-up run ends before the bypass opens. The table compares the figures with the CI run of commit e7aadd9.
 
 | Figure | tt | ss | ff | ss_cold |
 |---|---|---|---|---|
