@@ -433,7 +433,7 @@ what covers each now.
        checks the twin pairs against long transistor steps at tt and ``ss_cold`` (Tuning
        response of the oscillator). The ``loop`` bench compares twenty transistor cycles from a
        30 ps start with the model at tt (row ``model_small_start``, at most 10 %), and ``make
-       cycles`` at ss, ff and ``ss_cold`` (Small-start cycles against the model). At tt the loop bench read 8.31 % (commit 028897f), and the bandwidth bench read 3.30 MHz to 4.45 MHz and at least 57.6 degrees at the four corners and four crossings, with 4.02 MHz at tt's centre lock point (commit 45cc9a1, model fed by schematic runs). ``make cycles`` has not been run again on the rebuilt oscillator.
+       cycles`` at ss, ff and ``ss_cold`` (Small-start cycles against the model). At tt the loop bench read 7.03 % in the CI run of commit 72122ce, and the bandwidth bench read 3.30 MHz to 4.45 MHz and at least 57.6 degrees at the four corners and four crossings, with 4.02 MHz at tt's centre lock point (commit 45cc9a1, model fed by schematic runs). ``make cycles`` has not been run again on the rebuilt oscillator.
    * - R35
      - At ff, 1.71 V, 125 C and low passives the transistor wake's first comparisons read -985 ps
        and -1235 ps, two 2.0 GHz periods off, and vp swung 0.8 V on transistors and 1.8 V in the

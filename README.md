@@ -30,52 +30,53 @@ The oscillator's drain centre tap runs from a native follower on a filtered copy
 
 The figures below come from schematic simulations with the kit's devices, junction areas and estimated wire loads, or from the phase-domain model fed by those simulations at the same corner, as each row says. None comes from an extracted layout yet. Random jitter is an estimate from simulated sensitivities and device noise.
 
-The run named CI below is one whole `.ci/run` of commit e7aadd9 on a clean clone with an empty HOME, on eight cores, at the four corners tt, ss, ff and `ss_cold`. It took 72 minutes and ended in SIGNOFF OPEN: 27 of the 31 rows were met at every corner they name, and the four that were not are the divider's and the flow's, whose benches are not built yet (`signoff/pending`). The spec phase took 68 minutes and the three faults 3. The 60 minutes that the plan allows are not met yet (`ci_time` in `signoff/pending`).
+The run named CI below is one whole `.ci/run` of commit 72122ce on a clean clone with nothing beside it and an empty HOME, on eight cores, at the four corners tt, ss, ff and `ss_cold`. It took 90 minutes (679 CPU-min of user time) and ended in SIGNOFF FAIL. 26 of the 32 rows were met at every corner they name. Of the six that were not, four are the divider's and the flow's, whose benches are not built yet, and two are rows that ss misses, the correction sign and relock, which that commit did not yet list in `signoff/pending` and which are listed there now. The spec phase took 87 minutes and the three faults 3. The 60 minutes that the plan allows are not met (`ci_time` in `signoff/pending`).
 
 The table below gives each row with the run that gave it.
 
 | Row | Limit | tt | ss | ff | ss_cold | Run, view |
 |---|---|---|---|---|---|---|
-| Lowest frequency, GHz | at most 3.90 | 3.505 | 3.442 | 3.603 | 3.675 | CI osc, schematic |
-| Highest frequency, GHz | at least 4.10 | 4.210 | 4.198 | 4.245 | 4.336 | CI osc, schematic |
-| Overlap of adjacent codes, % | at least 20 | 90.5 | 87.3 | 91.7 | 91.2 | CI osc, schematic |
-| Device stress margin, V (vp from 0 V to vdd at the end codes) | at least 0 | 0.138 | 0.229 | 0.047 | 0.226 | CI osc, schematic |
-| Kp, Ki at the code nearest 4.0 GHz (chord), MHz/V | | 106.3, 108.6 | 104.2, 100.4 | 86.5, 110.0 | 94.6, 92.5 | CI osc, schematic |
-| Static phase error, 20 samples, ps | -50 to 50 | -11.8 to 10.5 | -10.1 to 23.9 | -12.8 to 1.3 | | CI spe, schematic |
-| Loop bandwidth at the worst lock point, MHz | 3 to 5 | 4.488 (1.20 V) | 4.085 (1.20 V) | 3.422 (0.50 V) | 3.675 (0.50 V) | CI model, model |
-| Phase margin at the worst lock point, degrees | at least 55 | 66.1 (1.20 V) | 68.1 (0.50 V) | 58.0 (1.20 V) | 66.5 (1.20 V) | CI model, model |
-| Random jitter, 10 kHz to 100 MHz, ps rms (estimate) | at most 1.5 at tt | 0.83 | | | | CI model, model |
-| Supply ripple jitter, ps pp | at most 3 | 1.38 | 0.67 | 1.37 | 1.99 | CI model, model |
-| Pushing at 20 MHz, MHz/V | share 14 | 17.5 | 11.1 | 15.8 | 28.3 | CI model, schematic |
-| Power in lock, mW | at most 40 at tt | 30.5 | 24.1 | 38.1 | 29.8 | CI loop, schematic |
-| Settled phase error, ps | -50 to 50 | -2.47 | 1.57 | -6.49 | 8.84 | CI loop, schematic and behavioural oscillator |
-| Settled wander, ps | at most 10 | 0.10 | 0.82 | 0.00 | 0.00 | CI loop, schematic and behavioural oscillator |
-| Ten cycles: start error, MHz | at most 5 | 0.15 | -0.02 | -0.58 | 0.07 | CI loop, transistors |
+| Lowest frequency, GHz | at most 3.90 | 3.514 | 3.458 | 3.610 | 3.687 | CI osc, schematic |
+| Highest frequency, GHz | at least 4.10 | 4.227 | 4.214 | 4.267 | 4.355 | CI osc, schematic |
+| Overlap of adjacent codes, % | at least 20 | 89.8 | 86.8 | 90.0 | 89.3 | CI osc, schematic |
+| Device stress margin, V (vp from 0 V to vdd at the end codes) | at least 0 | 0.120 | 0.208 | 0.032 | 0.211 | CI osc, schematic |
+| Kp, Ki at the code nearest 4.0 GHz (chord), MHz/V | | 106.7, 101.9 | 92.2, 98.7 | 100.9, 96.9 | 88.7, 85.4 | CI osc, schematic |
+| Static phase error, 20 samples, ps | -50 to 50 | -10.9 to 7.1 | -8.9 to 17.4 | -12.4 to -1.9 | | CI spe, schematic |
+| Loop bandwidth at the worst lock point, MHz | 3 to 5 | 3.824 (0.50 V) | 3.384 (0.50 V) | 4.244 (1.20 V) | 3.302 (0.50 V) | CI model, model |
+| Phase margin at the worst lock point, degrees | at least 55 | 61.5 (0.85 V) | 63.7 (0.85 V) | 61.4 (1.20 V) | 65.0 (0.85 V) | CI model, model |
+| Random jitter, 10 kHz to 100 MHz, ps rms (estimate) | at most 1.5 at tt | 0.85 | | | | CI model, model |
+| Supply ripple jitter, ps pp | at most 3 | 0.67 | 0.98 | 1.01 | 2.03 | CI model, model |
+| Pushing at 20 MHz, MHz/V | share 14 | 10.1 | 8.4 | 12.5 | 25.8 | CI model, schematic |
+| Power in lock, mW | at most 40 at tt | 31.3 | 24.8 | 39.1 | 30.6 | CI loop, schematic |
+| Settled phase error, ps | -50 to 50 | -4.45 | -3.10 | -7.04 | 1.42 | CI loop, schematic and behavioural oscillator |
+| Settled wander, ps | at most 10 | 0.49 | 1.34 | 0.05 | 0.19 | CI loop, schematic and behavioural oscillator |
+| Ten cycles: start error, MHz | at most 5 | 0.04 | 0.02 | 0.95 | -0.02 | CI loop, transistors |
 | Oscillator cycles per feedback cycle | 32 | 32 | 32 | 32 | 32 | CI loop, transistors |
-| Correction sign, late and early | +1 | +1 | +1 | +1 | +1 | CI loop, transistors |
-| Phase step, model against transistors, % | at most 20 | 1.8 | 2.0 | 2.7 | 3.0 | CI loop and the model |
-| Frequency step, model against transistors, % | at most 20 | 7.1 | 12.0 | 6.0 | 11.5 | CI loop and the model |
-| Relock error from 1 us to 2 us after wake, at 125 C, ps | at most 10 | 1.38 | 2.75 | 0.17 | 0.58 | CI relock, model fed by the transistor wake |
+| Correction sign, late and early | +1 | +1 | -1 (not met) | +1 | +1 | CI loop, transistors |
+| Small start, model against transistors, % of the start | at most 10 at tt | 7.03 | | | | CI loop and the model |
+| Phase step, model against transistors, % | at most 20 | 2.1 | 2.9 | 2.2 | 1.8 | CI loop and the model |
+| Frequency step, model against transistors, % | at most 20 | 5.9 | 7.5 | 5.1 | 3.1 | CI loop and the model |
+| Relock error from 1 us to 2 us after wake, at 125 C, ps | at most 10 | 3.32 | no value (not met) | 2.05 | 2.24 | CI relock, model fed by the transistor wake |
 | Logic bench failures, cases, unknowns after reset | 0, at least 6, 0 | 0, 14, 0 | | | | CI logic, RTL |
 
-The worst lock point is the one of vint 0.50, 0.85 and 1.20 V whose crossover lies nearest either limit, or whose margin is lowest, each with the local gains of the fitted tuning surface there. The project's own rows were met in the CI run: the detector offset with no mismatch (`pfd_offset`, limit 10 ps) read -0.22 to 5.98 ps, all 80 bias ramp samples came up in the normal state with vref from 0.813 to 0.935 V (`bias_ramp`), and the short bandwidth bench read 4.488 MHz at tt. The reference spur, a stretch row, read -66.8 to -57.0 dBc.
+The worst lock point is the one of vint 0.50, 0.85 and 1.20 V whose crossover lies nearest either limit, or whose margin is lowest, each with the local gains at that point and the oscillator's tuning response. The project's own rows were met in the CI run: the detector offset with no mismatch (`pfd_offset`, limit 10 ps) read -0.26 to 2.90 ps, the bias ramp samples came up in the normal state (`bias_ramp`), and the short bandwidth bench read 3.824 MHz at tt. The reference spur, a stretch row, read -72.9 to -61.9 dBc.
 
-The relock bench in the same run found a vint droop in 50 us of standby at 125 C of at most 1.77, 1.59, 1.985 and 1.987 mV at tt, ss, ff and `ss_cold`, against the plan's 2 mV. The first comparison error after wake stayed inside the plan's 300 ps at every corner, with bounds of -244 to +287 ps at tt, -278 to +284 ps at ss, -297 to +264 ps at ff and -265 to +297 ps at `ss_cold`. Both come within a few percent of their budgets at ff and `ss_cold`. A run of the relock bench at both corners with the step halved to 2.5 ps moved the first-error bounds outward by at most 1.7 ps, to -298.9 ps at ff and +298.6 ps at `ss_cold` (`doc/top_runs.md`, schematic).
+At ss the early sign run's first correction moved vint by -0.891 mV, short of the bench's 1 mV floor, though both sign runs corrected the right way over their ten cycles. At ss the relock bench stopped on its start drift reader, because the oscillator's run from standby ended with its frequency still falling by 1.095 MHz/us. The relock bench found a vint droop in 50 us of standby at 125 C of at most 1.20, 1.34 and 1.36 mV at tt, ff and `ss_cold`, and first-error bounds of -288 to +244 ps at tt, -274 to +257 ps at ff and -196 to +320 ps at `ss_cold`, whose late end lies 20 ps past the plan's 300 ps.
 
-The configuration plants three faults, each aimed at the shortest bench that holds its row, and the CI run caught all three in 188 s. The logic's band search stepping the wrong way left 22 failed checks in the logic bench. The detector's fb input inverter drawn at a 1 um channel put the detector offset at -191.8 ps to -99.7 ps over the four corners, against 10 ps. The filter resistor drawn at half its length put the short bandwidth bench at 2.32 MHz at tt, under 3 MHz.
+The configuration plants three faults, each aimed at the shortest bench that holds its row, and the CI run caught all three in 165 s. The logic's band search stepping the wrong way left 22 failed checks in the logic bench. The detector's fb input inverter drawn at a 1 um channel put the detector offset at -195.5 ps to -99.9 ps over the four corners, against 10 ps. The filter resistor drawn at half its length put the short bandwidth bench at 2.11 MHz at tt, under 3 MHz.
 
-The CPU seconds of each bench by corner in the CI run are given below, as `make cputable` writes them from the `cpu_s` figure that every bench prints. The deck benches `pfd_offset` and `bias_ramp` print no `cpu_s` and take about 18 CPU-s a corner and 5 CPU-s a sample. The command benches took 31461 CPU-s, so the spec phase kept the eight cores busy for 96 % of its 68 minutes. The loop bench took 37 % of the CPU, and its five top-level transistor runs about 1770 CPU-s a corner of it (`doc/top_runs.md`). With one ngspice process a core, the osc bench took 1390 to 1540 CPU-s a corner and the model bench 700 to 760 away from tt, against 2690 to 3170 and 1080 to 1190 in the CI run of commit eafa227, which ran three processes a core.
+The CPU seconds of each bench by corner in the CI run are given below, as `make cputable` writes them from the `cpu_s` figure that every bench prints (`doc/cpu.md`). The relock bench at ss stopped before it printed its CPU. The command benches took at least 37631 CPU-s, and the loop bench 32 % of it. The deck benches `pfd_offset` and `bias_ramp` print no `cpu_s`. The oscillator's tuning response took 114 CPU-s to 210 CPU-s a run of its twin pairs, twice a corner (model and loop), inside the plan's 15 CPU-min a corner.
 
 | Bench | tt | ff | ff_temp_125 | ss | ss_cold | ss_cold_temp_125 | ss_temp_125 | tt_temp_125 | All |
 |---|---|---|---|---|---|---|---|---|---|
-| bandwidth | 276 |  |  |  |  |  |  |  | 276 |
-| logic | 90 |  |  |  |  |  |  |  | 90 |
-| loop | 2908 | 2975 |  | 2652 | 2950 |  |  |  | 11485 |
-| model | 1470 | 760 |  | 696 | 759 |  |  |  | 3686 |
-| osc | 1402 | 1544 |  | 1386 | 1419 |  |  |  | 5750 |
-| relock |  |  | 1371 |  |  | 1420 | 1361 | 1448 | 5600 |
-| spe | 1560 (20 runs) | 1655 (20 runs) |  | 1359 (20 runs) |  |  |  |  | 4574 |
-| All | 7706 | 6934 | 1371 | 6093 | 5128 | 1420 | 1361 | 1448 | 31461 |
+| bandwidth | 640 |  |  |  |  |  |  |  | 640 |
+| logic | 59 |  |  |  |  |  |  |  | 59 |
+| loop | 3951 | 3116 |  | 2406 | 2714 |  |  |  | 12187 |
+| model | 1993 | 1337 |  | 1111 | 1193 |  |  |  | 5634 |
+| osc | 1696 | 1835 |  | 1650 | 1789 |  |  |  | 6969 |
+| relock |  |  | 2706 |  |  | 2743 | 0, 1 without a figure | 2474 | 7923 |
+| spe | 1523 (20 runs) | 1422 (20 runs) |  | 1274 (20 runs) |  |  |  |  | 4218 |
+| All | 9861 | 7709 | 2706 | 6440 | 5697 | 2743 | 0 | 2474 | 37631 |
 
 The plots below were made from the CI run of commit f2e7e9f at tt, the phase noise from the model fed by that corner's block runs, before the work of this table.
 
@@ -138,7 +139,7 @@ Random jitter and phase noise are estimates from simulated sensitivities and dev
 
 Every analog block is a hand-written subcircuit on the kit's devices, one a file in `circuits/`, with its block benches in `benches/`. What is not met or not built yet stands in `signoff/pending` with its reason, and CI prints that list. Design failures met on the way are kept in `doc/failures/`, and the findings against the plan, with what covers each, in `doc/design_review.rst`.
 
-The oscillator's varactors were first biased through 240 kohm, so each tuning input acted as a doublet with a time constant near 160 ns, and the loop saw about half its settled gain near the crossover. The coupled nodes now return through 3.7 kohm to buffered copies of vgate (vgl) and of two taps below it (vlow for the second integral group, vph at 0.87 of vgl for the vp group), so the response settles within 5 ns to 17 ns. `make tuning_steps` (Tuning response of the oscillator, commit 028897f, schematic) read at tt a fast Kp of 83 MHz/V against a settled 109 MHz/V with 15 ns in the benches' twin pairs, and 86 MHz/V, 110 MHz/V and 17 ns in long steps. The model and the behavioural oscillator carry each input's fast share and time constant, and at tt twenty transistor cycles from a 30 ps start stayed within 8.3 % of the start of the model's prediction (loop bench, commit 028897f). vph puts vref on the plateau of the large-signal Kp, which had fallen to 67 MHz/V at ff on the slope of the curve, and the filter resistor is 12.0 kohm. The bandwidth bench read 3.30 MHz to 4.45 MHz and at least 57.6 degrees over the four corners and four crossings, 4.02 MHz at tt's centre lock point (commit 45cc9a1, model).
+The oscillator's varactors were first biased through 240 kohm, so each tuning input acted as a doublet with a time constant near 160 ns, and the loop saw about half its settled gain near the crossover. The coupled nodes now return through 3.7 kohm to buffered copies of vgate (vgl) and of two taps below it (vlow for the second integral group, vph at 0.87 of vgl for the vp group), so the response settles within 5 ns to 17 ns. `make tuning_steps` (Tuning response of the oscillator, commit 028897f, schematic) read at tt a fast Kp of 83 MHz/V against a settled 109 MHz/V with 15 ns in the benches' twin pairs, and 86 MHz/V, 110 MHz/V and 17 ns in long steps. The model and the behavioural oscillator carry each input's fast share and time constant, and at tt twenty transistor cycles from a 30 ps start stayed within 7.03 % of the start of the model's prediction (CI run of commit 72122ce). vph puts vref on the plateau of the large-signal Kp, which had fallen to 67 MHz/V at ff on the slope of the curve, and the filter resistor is 12.0 kohm. The bandwidth bench read 3.30 MHz to 4.45 MHz and at least 57.6 degrees over the four corners and four crossings, 4.02 MHz at tt's centre lock point (commit 45cc9a1, model).
 
 On wake, a PMOS holds the oscillator's slow bias nodes at their running level for about 90 ns, and the relock model takes the oscillator's measured frequency after its enable from a 150 ns run from standby at 125 C. The integral capacitor is 16.2 pF, which holds the standby droop to 1.36 mV at most. The pumps stay within 3 % of each other from 0.65 V below vref to at least 0.41 V above it at every corner at 125 C, and 0.3 pF beside the vp varactor keeps a wake's vp swing inside that range. Relock is met at tt, ff and `ss_cold`. At ss the start run still falls by 1.1 MHz/us at its end, at two fast crossings it has not settled either, and at ss and 125 C the release comes about 60 ps later than its matched delay allows for, so these stand in `signoff/pending`.
 
