@@ -128,7 +128,7 @@ def row_verdicts(text):
     return found
 
 
-def crossover_kp(run, kp_name):
+def kp_of(run, kp_name):
     """Kp of one run under kp_name, or None where the run did not print it."""
     names = (KP_LOCAL, KP_SHARE) if kp_name == KP_CROSSOVER else (kp_name,)
     if not all(name in run for name in names):
@@ -149,11 +149,11 @@ def gain_spread(runs):
     Returns (spread, highest crossing, lowest crossing, Kp's name, [left out]).
     """
     present = {corner: run for corner, run in runs.items() if run and IP_R in run}
-    at_crossover = present and all(crossover_kp(run, KP_CROSSOVER) is not None for run in present.values())
+    at_crossover = present and all(kp_of(run, KP_CROSSOVER) is not None for run in present.values())
     kp_name = KP_CROSSOVER if at_crossover else KP_SETTLED
     products, missing = {}, []
     for corner, run in runs.items():
-        kp = crossover_kp(run, kp_name) if corner in present else None
+        kp = kp_of(run, kp_name) if corner in present else None
         if kp is None:
             missing.append(corner)
             continue
@@ -212,9 +212,12 @@ def window_lines(runs, limits):
                 absent.append(corner)
             elif (low is not None and value < low) or (high is not None and value > high):
                 missed.append(f"{corner} ({value:.4g})")
-        bounds = " to ".join(f"{bound:g}" for bound in (low, high) if bound is not None)
-        bounds = bounds if low is not None and high is not None else (f"at least {low:g}" if high is None
-                                                                      else f"at most {high:g}")
+        if high is None:
+            bounds = f"at least {low:g}"
+        elif low is None:
+            bounds = f"at most {high:g}"
+        else:
+            bounds = f"{low:g} to {high:g}"
         if missed or absent:
             text = f"`{figure}` misses {bounds} at {', '.join(missed)}." if missed else f"`{figure}`:"
             if absent:

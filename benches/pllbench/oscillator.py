@@ -99,6 +99,13 @@ def connections(corner):
             [tank_nodes.get(port, port) for port in tank_ports])
 
 
+# The operating point starts with gmin stepping (noopiter), since plain
+# iteration overflows the varactor model's log(cosh). gmin falls by 3 a step,
+# because with the default 10 a trial point overflowed it at -40 C with high
+# passives.
+DECK_OPTIONS = ".option method=trap trtol=1 noopiter gminfactor=3"
+
+
 def stage_lines(corner, loaded=True, sense_rail=False):
     """The oscillator with its bias, and the divider, rail and converters that load it."""
     vco, tank = connections(corner)
@@ -136,14 +143,10 @@ def stage_lines(corner, loaded=True, sense_rail=False):
     return lines
 
 
-# The operating point starts with gmin stepping (noopiter), since plain
-# iteration overflows the varactor model's log(cosh). gmin falls by 3 a step,
-# because with the default 10 a trial point overflowed it at -40 C with high
-# passives.
 def source_lines(code, vint, vp, supply="vdd", enable=True, vint_source=None, vp_source=None):
     """Supply, enables, bands and tuning sources; a tuning source may be given as a full value."""
     lines = [
-        ".option method=trap trtol=1 noopiter gminfactor=3",
+        DECK_OPTIONS,
         f"vdd vdd 0 {{{supply}}}",
         f"ven en 0 {{{supply}}}",
         f"vvint vint 0 {vint_source or vint}",
@@ -578,7 +581,7 @@ def ripple_source_lines(code, vint, vp):
     from . import ripple
 
     lines = [
-        ".option method=trap trtol=1 noopiter gminfactor=3",
+        DECK_OPTIONS,
         "vsupply vdd_quiet 0 {vdd}",
         f"vripple vdd vdd_quiet sin(0 {ripple.RIPPLE_PP / 2:.6g} {ripple.TONE:.6g} 0 0 0)",
         "* enables and bank bits come from logic on the same rippled vdd",
