@@ -49,5 +49,5 @@ def test_equal_priorities_keep_their_order():
 
 def test_no_more_than_the_count_at_once():
     slots = loop.Slots(3)
-    assert peak_holders(slots.held, 1) == 3
+    assert peak_holders(slots.held, 1, 3) == 3
     assert slots.free == 3

@@ -78,7 +78,8 @@ def _order_of_grants(tmp_path, levels):
             thread = threading.Thread(target=wait, args=(level, index))
             thread.start()
             threads.append(thread)
-            time.sleep(0.05)
+            while len(list(slots.waiting.iterdir())) < len(threads):
+                time.sleep(0.001)
     for thread in threads:
         thread.join()
     return granted
@@ -95,7 +96,7 @@ def test_slots_keep_asking_order_within_a_priority(tmp_path):
 
 def test_slots_never_exceed_their_count(tmp_path):
     slots = spice.Slots(tmp_path, 2)
-    assert peak_holders(slots.held, spice.LOWEST) == 2
+    assert peak_holders(slots.held, spice.LOWEST, 2) == 2
 
 
 def test_a_dead_owners_ticket_is_dropped(tmp_path):
