@@ -55,13 +55,13 @@ def main():
     print(f"vmid_error_mhz = {(frequency - oscillator.TARGET) / 1e6:+.2f}")
 
     # Every run below shares the bench's ngspice gate. The model's block runs,
-    # the droops, the start-up, the drift, the pump and the window-end wakes
+    # the droops, the run from standby, the pump and the window-end wakes
     # fill the second worker while the phase search runs one wake at a time.
+    # The run from standby gives both the start-up time and the drift.
     runs = folder / "wake"
     clkbuf = tencycles.clkbuf_file(runs, os.environ["PDK_ROOT"])
     holds = [vint] + list(wake.WINDOW_VINT)
-    startup = oscillator.startup_job(corner, code, vint, oscillator.V_P0)
-    jobs = [startup] + [(wake.droop_name(each), wake.droop_deck(corner, code, each)) for each in holds]
+    jobs = [(wake.droop_name(each), wake.droop_deck(corner, code, each)) for each in holds]
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs) + 5) as pool:
         blocks = pool.submit(loopmodel.measured, corner, folder / "model", code=code, centre=frequency)
         others = [pool.submit(spice.run, text, runs / name, "top") for name, text in jobs]
@@ -105,7 +105,7 @@ def main():
           f"from {len(points)} phase points")
     print(f"wake_vint_step_mv = {step * 1e3:.3f}")
     print(f"vp_swing_v = {max(-excursion[0], excursion[1]):.4f}", flush=True)
-    startup_s = oscillator.read_startup(runs / startup[0], startup[0])
+    startup_s = started["startup_s"]
     print(f"startup_ns = {startup_s * 1e9:.2f}")
 
     # pumps' matched range about vref

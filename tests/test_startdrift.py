@@ -101,3 +101,16 @@ def test_the_deck_starts_from_standby_and_writes_the_slow_nodes(tmp_path):
     assert "band3 0 {1*(vdd)}" in text and "band4 0 {0*(vdd)}" in text
     wrdata = next(line for line in text.splitlines() if line.startswith("wrdata"))
     assert all(f"v({node})" in wrdata for node in startdrift.SLOW_NODES)
+
+
+def test_the_run_from_standby_gives_the_start_up_time(tmp_path):
+    # the swing grows linearly over 20 ns, so it stays within 10 % of its
+    # final value from 18 ns after the enable, less half the enable's edge
+    time, dd = start_run(decaying)
+    nodes = still(time)
+    names = ["time", "dd"] + [f"v({node})" for node in startdrift.SLOW_NODES]
+    columns = [time, dd] + [nodes[node] for node in startdrift.SLOW_NODES]
+    np.savetxt(tmp_path / "start_12.txt", np.column_stack(columns), header=" ".join(names), comments="")
+    found = startdrift.read_start(tmp_path, "start_12")
+    assert found["startup_s"] == pytest.approx(18e-9, abs=0.5e-9)
+    assert found["times_s"][-1] == pytest.approx(2e-6)

@@ -141,8 +141,12 @@ def test_report_keeps_sign_of_start_error_and_worst_count():
     for late, early in ((-2.25e6, 1.0e6), (1.0e6, -2.25e6)):
         found = figures(tencycles.report(found_of(case(1, late, 33), case(1, early, 31))))
         assert found["start_error_mhz"] == pytest.approx(-2.25)
+    both_counted = {"late": (100 * PS, tencycles.TEN_CYCLES), "early": (-100 * PS, tencycles.TEN_CYCLES)}
+    for late, early in ((32, 30), (30, 32)):
+        found = figures(tencycles.report(found_of(case(1, 0.0, late), case(1, 0.0, early), plan=both_counted)))
+        assert found["divide_ratio"] == 30
     found = figures(tencycles.report(found_of(case(1, 0.0, 32), case(1, 0.0, 30))))
-    assert found["divide_ratio"] == 30
+    assert found["divide_ratio"] == 32  # the early run is read for its sign alone
     assert found["release_error_ps"] == pytest.approx(250.0)
     assert found["power_mw"] == pytest.approx(26.7)
     assert found["fit_start_error_mhz"] == pytest.approx(6.7)
@@ -493,15 +497,15 @@ def test_twenty_counts_need_the_twenty_first_feedback_edge():
         tencycles.counted_ratio(oscillator_edges, fb[:20], 20)
 
 
-def sign_run(error, vp_step, vint_step, natural=120 * PS, vdd=1.8):
+def sign_run(error, vp_step, vint_step, natural=120 * PS, vdd=1.8, lands=0.3e-9):
     """A sign run on a 1 ps grid: the reference moved so that the first comparison is error,
-    the oscillator 1 MHz fast, and both tuning nodes stepping 0.3 ns after the later edge."""
+    the oscillator 1 MHz fast, and both tuning nodes stepping lands after the later edge."""
     period, release = closedloop.PERIOD, closedloop.FIRST_EDGE + tencycles.RELEASE_EDGE * closedloop.PERIOD
     fb = release + period + natural
     ref = fb - error
     stop = max(ref, fb) + tencycles.SIGN_TAIL
     time = np.arange(0.0, stop, 1e-12)
-    later = max(ref, fb) + 0.3e-9
+    later = max(ref, fb) + lands
 
     def pulses(edges, high):
         return np.where(np.any([(time >= edge) & (time < edge + period / 2) for edge in edges], axis=0), high, 0.0)
@@ -529,3 +533,11 @@ def test_a_sign_run_reads_its_first_correction_alone():
     short = {name: values[data["time"] < data["time"][-1] - 1e-9] for name, values in data.items()}
     with pytest.raises(MeasureError):
         tencycles.case_figures(short, 1.8, release, tencycles.SIGN_ONLY)
+
+
+def test_a_step_that_lands_late_is_read_whole():
+    # the pumps' charge lands 0.9 ns after the later edge, as at ss
+    data, release = sign_run(-100 * PS, -34e-3, -1.05e-3, lands=0.9e-9)
+    found = tencycles.case_figures(data, 1.8, release, tencycles.SIGN_ONLY)
+    assert found["steps"] == pytest.approx([-34e-3, -1.05e-3], rel=1e-3)
+    assert found["sign"] == 1

@@ -16,7 +16,7 @@ from . import measure, oscillator, spice
 # swing has grown, because every point of its PWL is a breakpoint: over the
 # whole run it doubled the CPU.
 SPAN = 2e-6
-RUN = 150e-9
+RUN = 200e-9
 NOISE = 45e-9
 STEP = oscillator.STEP
 
@@ -33,11 +33,15 @@ SLOW_NODES = ("ct_g", "ct_d", "xvco.ct_ref", "xvco.vgl", "xvco.vlow", "xvco.tgat
 
 # Cycle frequencies are averaged over bins of about eight cycles, which
 # removes the cycle-to-cycle scatter of a 5 ps step. The last TAIL of the run
-# gives the settled frequency and the final test, so it must start after the
-# oscillator's wake bypass has opened (about 90 ns after the enable at tt,
-# 110 ns at ss).
+# gives the settled frequency and the final test, so it must start well after
+# the oscillator's wake bypass has opened (about 90 ns after the enable at tt,
+# 110 ns at ss), since the frequency then settles with a time constant of
+# about 12 ns (ss at 125 C). The bins scatter by about 23 kHz about a line, so
+# a tail of N bins over T gives the slope a spread of 23 kHz * sqrt(12 / N) / T:
+# 0.69 MHz/us over 30 ns, 0.32 MHz/us over 50 ns. In a 150 ns run with a 30 ns
+# tail the ss run read -1.095 MHz/us (CI run of commit 72122ce).
 BIN = 2e-9
-TAIL = 30e-9
+TAIL = 50e-9
 # Within TAIL the frequency may drift by at most FREQUENCY_SLOPE, and no slow
 # node by more than NODE_SLOPE. At the settled frequencies of the
 # oscillator's tuning, 0.1 V/us on a varactor bias is about 10 MHz/us, so a
@@ -147,17 +151,22 @@ def offsets(time, dd, nodes, enable=oscillator.ENABLE_TIME, span=SPAN):
 
 
 def read_start(folder, name):
+    """The offsets of a run from standby, with its start-up time ("startup_s") from the same run."""
     columns = ["time", "dd"] + [f"v({node})" for node in SLOW_NODES]
     data = spice.table(folder / f"{name}.txt", columns)
-    return offsets(data["time"], data["dd"], {node: data[f"v({node})"] for node in SLOW_NODES})
+    found = offsets(data["time"], data["dd"], {node: data[f"v({node})"] for node in SLOW_NODES})
+    found["startup_s"] = oscillator.startup_from(data["time"], data["dd"])
+    return found
 
 
 def frequency_after_start(corner, folder, code, vint, vp=oscillator.V_P0):
     """Frequency less its settled value after vco_en rises from standby, over 0 to 2 us.
 
-    Returns {"times_s": array, "offset_hz": array}. The first time is the
-    first whole cycle whose swing is above the amplitude floor, and the last
-    is 2 us, with the offset held at zero from the end of the run.
+    Returns {"times_s": array, "offset_hz": array, "startup_s": seconds}. The
+    first time is the first whole cycle whose swing is above the amplitude
+    floor, and the last is 2 us, with the offset held at zero from the end of
+    the run. The start-up time is the osc bench's, from the enable's mid-edge
+    until the swing stays within 10 % of its value at the end of this run.
     """
     began = spice.cpu_seconds()
     name, text = start_job(corner, code, vint, vp)

@@ -50,14 +50,17 @@ SMALL_START = 30e-12
 SMALL_START_CYCLES = 20
 
 # A run of no cycles is read for its first correction alone, and stops
-# SIGN_TAIL after the later edge of its first comparison.
+# SIGN_TAIL after the later edge of its first comparison, 0.5 ns past the
+# end of the step's later window.
 SIGN_ONLY = 0
-SIGN_TAIL = 2e-9
+SIGN_TAIL = 2.5e-9
 
 # Runs by name, each (start error, cycles counted): the ten cycles that count
-# and sign need, the sign runs with the small-start pair, and the small-start
-# pair alone.
-COUNT_AND_SIGN = {"late": (START_ERROR, TEN_CYCLES), "early": (-START_ERROR, TEN_CYCLES)}
+# with the early run read for its sign alone, since one counted run gives the
+# count and a second ten-cycle run cost 630 CPU-s to 890 CPU-s a corner (CI
+# run of commit 72122ce); the sign runs with the small-start pair; and the
+# small-start pair alone.
+COUNT_AND_SIGN = {"late": (START_ERROR, TEN_CYCLES), "early": (-START_ERROR, SIGN_ONLY)}
 SIGN_AND_SMALL_START = {"small_late": (SMALL_START, SMALL_START_CYCLES),
                         "small_early": (-SMALL_START, SMALL_START_CYCLES),
                         "late": (START_ERROR, SIGN_ONLY), "early": (-START_ERROR, SIGN_ONLY)}
@@ -82,15 +85,22 @@ SLOPE_STEP = 0.04
 # past it.
 CLOSED_TAIL = 1e-9
 
-# The first comparison of a 100 ps start error moves vp by about 90 mV and
-# vint by about 6 mV at tt. Both nodes carry an oscillator ripple of about
-# 50 mV and 4 mV through the varactors, so each side of the step is a mean
-# over 1 ns, four oscillator cycles. Less than these floors is taken as no
-# correction.
+# The first comparison of a 100 ps start error moved vp by 33 mV to 114 mV
+# and vint by 0.9 mV to 3.4 mV over the four corners (CI run of commit
+# 72122ce, read from 0.5 ns after the later edge). Both nodes carry an
+# oscillator ripple of about 50 mV and 4 mV through the varactors, so each
+# side of the step is a mean over 1 ns, four oscillator cycles. Less than
+# these floors is taken as no correction.
 VP_FLOOR = 10e-3
 VINT_FLOOR = 1e-3
+# The step is read once the pumps' charge has landed. In the early run at ss
+# vp had not moved 0.34 ns after the fb edge, and vint fell by 0.46 mV, then
+# 0.24 mV, then 0.02 mV over the quarter ns from 0.5 ns after the later edge,
+# so a window from 0.5 ns read -0.892 mV of a -1.055 mV step. In the window
+# from 1.0 ns the quarter-ns means of vint lie within 0.05 mV of each other in
+# both runs at ss (CI run of commit 72122ce).
 STEP_BEFORE = 0.2e-9
-STEP_AFTER = 0.5e-9
+STEP_AFTER = 1.0e-9
 STEP_AVERAGE = 1.0e-9
 
 
