@@ -12,12 +12,17 @@
 
 import math
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
 
-import crossings
-from pllbench import wake
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+import crossings  # noqa: E402
+from pllbench import wake  # noqa: E402
 
 TARGET = 4.0e9
 VMID = 0.85
