@@ -67,6 +67,19 @@ Without the referral a read would have to end at 4 ns, and the runs would save o
 
 The creep is not the off bank nodes settling through their bias resistors. On the varactor bias of commit 46fb8d9, code 0 at ss_cold (vint 0.50 V, vp 0.70 V, read from 3 ns to 8 ns) crept by 0.398 MHz a ns with the bank on 240 kohm and by 0.392 MHz a ns on 14 kohm, and by 0.400 and 0.399 MHz a ns with ct_g or ct_ref tied almost straight to vdd. The same run of commit 3e8fdc0 crept by 0.495 MHz a ns. A 30 ns run of code 0 on commit 46fb8d9 showed the creep falling from 0.42 MHz a ns at 3 ns to 0.07 MHz a ns at 27 ns, about 5 MHz in all with a time constant near 10 ns, so the 14 kohm bank bias was kept for the drift after start (section 10) and not for the reads. These were scratch runs of `oscillator.deck` (schematic).
 
+Runs of 200 ns of code 0 at the low window end (vint 0.50 V, vp 0.70 V, 5 ps ceiling) show where the creep ends, on the circuits of commit 72122ce. The frequency over 4 ns windows rose above the read from 3 ns to 5 ns as given below, with a time constant near 12 ns, and the swing moved by less than 2 % from 4 ns to 190 ns.
+
+| Time after the kick | tt, MHz | ss_cold, MHz |
+|---|---|---|
+| 10 ns | +0.85 | +3.43 |
+| 20 ns | +1.58 | +6.44 |
+| 40 ns | +2.04 | +8.34 |
+| 60 ns | +2.14 | +8.70 |
+| 100 ns | +2.17 | +8.80 |
+| 190 ns | +2.17 | +8.89 |
+
+Every code figure of the bench is therefore the frequency 4 ns after a kick, not the settled one. At code 0 it lies 2.2 MHz (tt) and 8.9 MHz (ss_cold) below the settled frequency, and at other codes by about the share of bank units that are off. The osc rows keep far larger margins in the CI run of commit 72122ce (lowest frequency 3.46 GHz to 3.69 GHz against at most 3.90 GHz, highest 4.21 GHz to 4.36 GHz against at least 4.10 GHz, overlap at least 86.8 % against 20 %), and the loop benches solve vint again on their own top-level decks. These were scratch runs of the bench's code 0 deck (schematic).
+
 Starting the off bank nodes with `.ic` at the levels that a running code 0 had at 2 ns was tried at tt and rejected. It left code 1 within 0.18 MHz and code 32 within 0.24 MHz of the read from 4 ns, but moved code 31 by +1.87 MHz, because the level of an off node depends on the code. A full restart with `uic` from a stored state was also rejected, because `.ic` cannot set the internal body nodes of the PDK's transistors and the run then crawled at minute steps.
 
 ## 4. Time step
@@ -81,6 +94,16 @@ The step ceiling was compared on one window-end run at tt (code 0, vint 0.50 V, 
 | 10 ps | 4116.76 | 13.8 |
 
 Above 5 ps the truncation error sets the step, so a larger ceiling saves no CPU and reads lower. The 5 ps ceiling is kept, and the shorter runs did not change it. Note that it reads 1.56 MHz below the 2.5 ps run, an offset shared by neighbouring codes, which therefore leaves the overlap and the gains unchanged.
+
+The same comparison on the circuits of commit 72122ce, read from 3 ns to 5 ns, is given below.
+
+| Step ceiling | tt, MHz | ss_cold, MHz |
+|---|---|---|
+| 1.25 ps | 4101.80 | 4239.32 |
+| 2.5 ps | 4101.06 | 4238.70 |
+| 5 ps | 4098.56 | 4237.01 |
+
+Each halving of the step moved the read by 2.50 MHz and then 0.74 MHz at tt, and by 1.69 MHz and 0.62 MHz at ss_cold, close to the second-order convergence of the trapezoidal rule. Extrapolated from the three steps, the 5 ps read lies about 3.5 MHz (tt) and 2.7 MHz (ss_cold) below the converged frequency, well inside the margins of the osc rows given in section 3.
 
 A run of 5 ns costs about 1065 timepoints and 3.35 Newton iterations a timepoint, and about 2 s of its CPU goes to reading and expanding the netlist. The device evaluation takes most of the rest, so the CPU of a run follows its simulated time.
 
