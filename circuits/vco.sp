@@ -352,15 +352,18 @@ xwpn     vss    vp                  sky130_fd_pr__model__parasitic__diode_pd2nw 
 * ------------------------------------------------------------------------------
 * Secondary centre tap
 * ------------------------------------------------------------------------------
-* 18.5 kohm and 26 pF. A running oscillator drives tens of nA into the
+* 9.0 kohm and 52 pF. A running oscillator drives tens of nA into the
 * secondary (about 100 nA at ff and 125 C), so ct_g sits above vdd by this
 * resistor's drop and rises to it once the wake bypass opens, at first by
-* that current over the capacitance. With 13 pF it still rose by 7.8 mV/us
-* at ff and 125 C 20 ns after the bypass opened. The corner stays near
-* 0.35 MHz.
-xrct     vdd    ct_g   vss          sky130_fd_pr__res_xhigh_po w=0.35 l=2.5
+* that current over the capacitance. With 18.5 kohm and 26 pF it still rose
+* by 5.6 mV/us at ff, 1.71 V, 125 C and low passives 200 ns after the
+* enable. Halving R and doubling C halves both the drop and the first slope
+* and keeps the corner near 0.34 MHz.
+xrct     vdd    ct_g   vss          sky130_fd_pr__res_xhigh_po w=0.35 l=1.25
 xcct0    ct_g   vss                 sky130_fd_pr__cap_mim_m3_1 w=79 l=79
 xcct1    ct_g   vss                 sky130_fd_pr__cap_mim_m3_1 w=79 l=79
+xcct2    ct_g   vss                 sky130_fd_pr__cap_mim_m3_1 w=79 l=79
+xcct3    ct_g   vss                 sky130_fd_pr__cap_mim_m3_1 w=79 l=79
 
 * ------------------------------------------------------------------------------
 * Drain supply

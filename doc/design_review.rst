@@ -497,7 +497,7 @@ what covers each now.
        from 1 us to 2 us after wake, while the relock model started the oscillator settled.
      - high
      - The coupled nodes settle within tens of ns on vgl. For about 90 ns after the enable a PMOS
-       ties ct_ref and ct_g to vdd, and the secondary's tap sits on 18.5 kohm and 26 pF, so it
+       ties ct_ref and ct_g to vdd, and the secondary's tap sits on 9.0 kohm and 52 pF, so it
        stops rising soon after the bypass opens. ``relock`` runs the oscillator from standby at
        125 C for 200 ns after the enable, refuses a run whose frequency or slow bias nodes still
        move over its last 50 ns, and feeds the measured frequency after start into its model.

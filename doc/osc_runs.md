@@ -200,7 +200,7 @@ Twin transients at tt (code 12, the oscillator running, a 20 mV step against a r
 
 ## 10. Drift after start
 
-A run from the standby state (bias on, vco_en low, vco_en rising through 200 ohm) gives the frequency after a wake. `pllbench.startdrift` runs the loaded oscillator for 150 ns after the enable, with the tank's noise for the first 45 ns, reads the frequency in 2 ns bins from the first cycle over the 1.0 V floor, and takes the last 30 ns as the settled value. It fails unless the frequency moves by less than 1 MHz/us and each slow bias node (ct_g, ct_d, ct_ref, vgl, vlow and the tail gate) by less than 5 mV/us over those 30 ns, and it then holds the offset at zero to 2 us. One call took 353 CPU-s at tt and 125 C and 388 CPU-s at ss_cold and 125 C on the shared machine, above the 300 CPU-s aimed at.
+A run from the standby state (bias on, vco_en low, vco_en rising through 200 ohm) gives the frequency after a wake. `pllbench.startdrift` runs the loaded oscillator for 200 ns after the enable, with the tank's noise for the first 45 ns, reads the frequency in 2 ns bins from the first cycle over the 1.0 V floor, and takes the last 50 ns as the settled value. It fails unless the frequency moves by less than 1 MHz/us and each slow bias node (ct_g, ct_d, ct_ref, vgl, vlow and the tail gate) by less than 5 mV/us over those 50 ns, and it then holds the offset at zero to 2 us. The run was 150 ns with a 30 ns tail until commit 52b0b5f, and the figures below come from such runs. One call took 353 CPU-s at tt and 125 C and 388 CPU-s at ss_cold and 125 C on the shared machine, above the 300 CPU-s aimed at.
 
 The runs below are at vint 0.85 V and vp 0.90 V, schematic, and each offset is taken against the frequency at the end of its run. The 0.8 us and 1 us runs are scratch decks of the same stage with a small kick every 4 ns up to 40 ns.
 
