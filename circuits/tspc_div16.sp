@@ -36,36 +36,51 @@ xmr_11    armed_b    arm        vdd_clk   vdd_clk  sky130_fd_pr__pfet_01v8 w=0.6
 * ref-to-armed_b delay, the sampling setup and the clk-to-fb delay together,
 * so those delays cancel and the half period centres the first fb edge on
 * the ref edge one period later, within half a clk period at any clk phase.
-* Each stage of the line copies the devices and stack of the path that it
-* stands for, so that the line tracks those paths over temperature and
-* supply. An inverter of counter devices between the copies sets the
-* polarity. The pull-up of the stage 8 copy is not on the timed edge, and
-* its gate load on that inverter trims the line.
+* Each stage after the first is a copy of the path that it stands for, with
+* the same devices, stack, input edge and load, so that the line tracks those
+* paths over process, temperature and supply. The line starts on a falling
+* edge and the paths it copies on rising ones, so one inverter of its own
+* leads it and sets the polarity. Its delay is not cancelled and puts the
+* window about 30 ps early.
 
-* setup of the sampling flop, a_s rising through its regular PMOS stack
-xmd1_p1   d1_p       clk        vdd_clk   vdd_clk  sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmd1_p2   clk_d1     vss        d1_p      vdd_clk  sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* polarity, on clk with the widths of the earlier first stage, so that the
+* converter's load is unchanged. At 6 um the first count slipped at ss.
+xmd1_p    clk_d1     clk        vdd_clk   vdd_clk  sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmd1_n    clk_d1     clk        vss       vss      sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 
-* ref to armed_b, three low-threshold NMOS in series
+* ref to armed_b, the three NMOS in series, from a sharp edge as ref is;
+* the 0.65 um PMOS stands for the drain of arm's pull-up on armed_b
 xmd2_n1   clk_d2     clk_d1     d2_n1     vss      sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
 xmd2_n2   d2_n1      vdd_clk    d2_n2     vss      sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
 xmd2_n3   d2_n2      vdd_clk    vss       vss      sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
 xmd2_p    clk_d2     clk_d1     vdd_clk   vdd_clk  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmd2_p2   clk_d2     vdd_clk    vdd_clk   vdd_clk  sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 
-* polarity
+* setup of the sampling flop, a_s rising through its PMOS stack from
+* armed_b's edge; its gates put armed_b's load on clk_d2
+xmd3_p1   d3_p       clk_d2     vdd_clk   vdd_clk  sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmd3_p2   clk_d3     vss        d3_p      vdd_clk  sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmd3_n    clk_d3     clk_d2     vss       vss      sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xmd3_p    clk_d3     clk_d2     vdd_clk   vdd_clk  sky130_fd_pr__pfet_01v8_lvt w=1.95 l=0.35 ad=0.5655 as=0.5655 pd=4.48 ps=4.48
 
-* clk to x8, stage 8's NMOS stack
+* clk to x8, stage 8's NMOS stack and pull-up
 xmd4_n1   clk_d4     clk_d3     d4_n1     vss      sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
 xmd4_n2   d4_n1      vdd_clk    vss       vss      sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xmd4_p    clk_d4     clk_d3     vdd_clk   vdd_clk  sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ trim, 3 um puts the window 10 ps early
+xmd4_p    clk_d4     clk_d3     vdd_clk   vdd_clk  sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* x8 also drives stage 1, so clk_d4 carries that stage's input pair
+xmd4_lp   d4_lp      clk_d4     vdd_clk   vdd_clk  sky130_fd_pr__pfet_01v8_lvt w=2.25 l=0.35 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+xmd4_ln   d4_ln      clk_d4     vss       vss      sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 
 * x8 to fb, the output gate
 xmd5_p    clk_s      clk_d4     vdd_clk   vdd_clk  sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmd5_n1   clk_s      clk_d4     d5_n1     vss      sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmd5_n2   d5_n1      vdd_clk    vss       vss      sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* fb's load on clk_s: the release pull-up, off once released, and a wire
+* matched to fb's run to the detector. The sampling flop's clock gates stand
+* for the detector's fb inverter, which has about the same widths.
+xmd5_p2   clk_s      vdd_clk    vdd_clk   vdd_clk  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cw_clks   clk_s      vss        20f
 
 * clk_s samples armed_b. While arm is low the flop is held at armed = 0.
 xmab_n    arm_b      arm        vss       vss      sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
