@@ -53,7 +53,7 @@ The transistor wakes below are scratch runs of `wake.phase_search` at the lock p
 | ss | not run | -276.5 to +286.0 | met, 4 runs |
 | `ss_cold` | -196.1 to +319.5 | -273.3 to +289.2 | met, 4 runs |
 
-The spread of the window centres over the corners fell from about 84 ps to about 50 ps, and every window moved early, by about 23 ps at tt, 39 ps at ff and 54 ps at `ss_cold`. The late bounds now hold at every corner, but the early bounds at tt and ff lie 3 ps and 5 ps past the budget, because of the polarity inverter's delay, so the row is not met yet. The rest of the spread is the converter's swing at ss and 125 C, which adds about 20 ps more to the counted path there than at tt and ff.
+The spread of the window centres over the corners fell from about 84 ps to about 50 ps, and every window moved early, by about 23 ps at tt, 39 ps at ff and 54 ps at `ss_cold`. The late bounds now hold at every corner, but the early bounds at tt and ff lie 3 ps and 5 ps past the budget, because of the polarity inverter's delay, so the budget is not met yet at those two corners. The rest of the spread is the converter's swing at ss and 125 C, which adds about 20 ps more to the counted path there than at tt and ff.
 
 The release bench on the new line reads the windows below. The divide-by-16 counts 16.004 clk cycles at `ss_cold` and 16.006 at ff.
 

@@ -32,3 +32,5 @@ The release bench now sweeps 21 clk phases over one period and halves the bracke
 | ss_cold_rc_high | | -0.242 to +0.258 | 0.475 |
 
 The divide-by-16 counts 16 clk cycles at every corner, `ss_cold` at 1.45 V and -40 C among them. The window centre now lies between -14 ps and +18 ps, where the old line spread it from -57 ps to -2 ps over the four corners run. The crossings with high or low passives give the same windows as their process and temperature, since the divider has no resistor or capacitor of the kit.
+
+The line was rebuilt again once the relock bench showed the release late at ss and 125 C (the note on the late first comparison at ss and 125 C), so the stages above describe the line of that time.
