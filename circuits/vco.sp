@@ -404,8 +404,10 @@ xwnp2    byb    wdb    vdd    vdd   sky130_fd_pr__pfet_01v8       w=1    l=0.15 
 xwnn1    byb    en     wns    vss   sky130_fd_pr__nfet_01v8       w=1    l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
 xwnn2    wns    wdb    vss    vss   sky130_fd_pr__nfet_01v8       w=1    l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbyref   ct_ref byb    vdd    vdd   sky130_fd_pr__pfet_01v8       w=4    l=0.15 nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58
-* ct_g carries the 2f0 common mode over vdd, so its switch is a 5 V device
-xbyctg   ct_g   byb    vdd    vdd   sky130_fd_pr__pfet_g5v0d10v5 w=20   l=0.5  nf=2  ad=2.9 as=5.8 pd=20.58 ps=41.16
+* ct_g carries the 2f0 common mode over vdd, so its switch is a 5 V device.
+* At 20 um it left ct_g 2 mV under vdd at ss_cold and 125 C when the bypass
+* opened, which the 52 pF then took 0.5 us to make up.
+xbyctg   ct_g   byb    vdd    vdd   sky130_fd_pr__pfet_g5v0d10v5 w=80   l=0.5  nf=8  ad=11.6 as=14.5 pd=82.32 ps=102.9
 
 * ------------------------------------------------------------------------------
 * Wire loads
