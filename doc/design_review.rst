@@ -446,7 +446,7 @@ what covers each now.
        and prints both swings.
      - ``tspc_release`` at the four corners and the four crossings, whose first-error windows lie
        within -0.264 ns to +0.268 ns, and ``relock`` in the crossings run (Block benches at the
-       crossings). The matched delay is met in ``tspc_release``. In the relock bench at 125 C the pumps' matched range reaches +411 mV at ``ss_cold`` and the swing 384 mV with the filter of commit 45cc9a1, but the first-error window at ``ss_cold`` reads -196 ps to +320 ps, so the release at ss and 125 C still comes about 60 ps late, which ``signoff/pending`` keeps.
+       crossings). The matched delay is met in ``tspc_release``. In the relock bench at 125 C the pumps' matched range reaches +411 mV at ``ss_cold`` and the swing 384 mV with the filter of commit 45cc9a1, but the first-error window at ``ss_cold`` read -196 ps to +320 ps, because the release at ss and 125 C came about 60 ps late. The release line now copies each path with its load (commit b47492d), which brought the spread of the window centres from about 84 ps to about 50 ps, and the windows to -303.0 ps to +212.8 ps at tt, -304.8 ps to +210.6 ps at ff, -276.5 ps to +286.0 ps at ss and -273.3 ps to +289.2 ps at ``ss_cold`` (scratch phase searches at 125 C). The early ends at tt and ff are not decided within the budget, which ``signoff/pending`` keeps.
    * - R36
      - At ff, 1.89 V, -40 C and high passives the model read 5.123 MHz at vint 1.20 V. The
        crossings run took Kp times a pump current measured on an ideal bias and left R out, and
@@ -464,7 +464,7 @@ what covers each now.
      - The wake's code is the one that the logic's band search keeps at vmid and vref, a search
        that always ends, and vint is then solved at that code. The bench fails with its reason
        where 4.0 GHz lies outside the window at the code.
-     - ``relock`` at that crossing in the crossings run. The search settled at every crossing in the crossings run of commit df7cc44. At ff, 1.89 V, 125 C and high passives the bench then stopped on its start drift reader, which ``signoff/pending`` keeps.
+     - ``relock`` at that crossing in the crossings run. The search settled at every crossing in the crossings run of commit df7cc44. At ff, 1.89 V, 125 C and high passives the bench then stopped on its start drift reader, and with the 200 ns start run it read 3.617 ps (commit 52b0b5f). On the circuits of commit 2a42c2e a scratch start run there still moved by +1.006 MHz/us at its end, so the case stays in ``signoff/pending``.
    * - R38
      - Standby droop read 1.985 mV at ff and 1.987 mV at ``ss_cold`` against the plan's 2 mV,
        after the split varactor's well grew by 28 %. ``lpf_hold`` read 0.28 mV to 0.39 mV, because
@@ -501,7 +501,7 @@ what covers each now.
        stops rising soon after the bypass opens. ``relock`` runs the oscillator from standby at
        125 C for 200 ns after the enable, refuses a run whose frequency or slow bias nodes still
        move over its last 50 ns, and feeds the measured frequency after start into its model.
-     - ``relock`` at the four corners and the crossings. At 125 C the drift from release to 2 us read under 0.1 MHz at tt, ff and ``ss_cold`` (150 ns runs, commits df7cc44 and 45cc9a1) and at ss (+0.094 MHz at release, 200 ns run, commit 52b0b5f).
+     - ``relock`` at the four corners and the crossings. At 125 C the drift from release to 2 us read under 0.1 MHz at tt, ff and ``ss_cold`` (150 ns runs, commits df7cc44 and 45cc9a1) and at ss (+0.094 MHz at release, 200 ns run, commit 52b0b5f). At ff, 1.71 V, 125 C and low passives ct_g still rose by 5.6 mV/us at the end of the run, so the tap moved from 18.5 kohm and 26 pF to 9.0 kohm and 52 pF, and its bypass switch from 20 um to 80 um, after which the start runs of commit 2a42c2e settled at the four corners and at ff_hot_low and ss_cold_rc_high (scratch runs of relock's start reader at 125 C).
 
 7. Findings of the project's own runs
 =====================================
