@@ -136,3 +136,26 @@ def test_a_priority_is_a_digit():
     for text in ("", "10", "-1", "high"):
         with pytest.raises(spice.SimulationError):
             spice._level(text)
+
+
+# ------------------------------------------------------------------------------
+# Operating point retries
+# ------------------------------------------------------------------------------
+
+DECK = "* deck\n.option method=trap trtol=1 noopiter gminfactor=3\nv1 a 0 1\n.end\n"
+
+
+def test_the_stepping_factor_goes_down_its_list_and_then_stops():
+    second = spice.next_gmin(DECK)
+    assert ".option method=trap trtol=1 noopiter gminfactor=10\n" in second
+    third = spice.next_gmin(second)
+    assert "gminfactor=2\n" in third
+    assert spice.next_gmin(third) is None
+    assert spice.next_gmin(DECK.replace("gminfactor=3", "gminfactor=7")) is None
+    assert spice.next_gmin(DECK.replace(" gminfactor=3", "")) is None
+
+
+def test_only_the_varactor_overflow_is_retried():
+    assert spice.varactor_overflow("Note: Starting dynamic gmin stepping\nError: 1091.31 out of range for cosh\n")
+    assert not spice.varactor_overflow("Error: Timestep too small\n")
+    assert not spice.varactor_overflow("")

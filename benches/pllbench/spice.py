@@ -210,17 +210,50 @@ def deck(corner, title, body, extra_includes=(), solver="sparse"):
     return "\n".join(lines + [body, ".end", ""])
 
 
+# The kit's varactor model overflows cosh on some Newton iterates of the
+# operating point's gmin stepping, and which stepping factor meets such an
+# iterate changes from deck to deck: at ff and -40 C one mismatch sample's
+# twin runs failed with gminfactor=3 and passed with 1.5, 2, 5 and 10. A deck
+# that stops on that overflow runs again with the next factor.
+GMIN_FACTORS = ("3", "10", "2")
+GMIN_OPTION = re.compile(r"(?m)^(\.option\b.*\bgminfactor=)(\S+)")
+OVERFLOW = re.compile(r"out of range for cosh")
+
+
+def varactor_overflow(log):
+    """True where the run stopped on the varactor model's overflow."""
+    return bool(OVERFLOW.search(log))
+
+
+def next_gmin(text):
+    """The deck with the next stepping factor of GMIN_FACTORS, or None where none is left or it sets none."""
+    found = GMIN_OPTION.search(text)
+    if not found or found.group(2) not in GMIN_FACTORS:
+        return None
+    index = GMIN_FACTORS.index(found.group(2)) + 1
+    if index == len(GMIN_FACTORS):
+        return None
+    return text[:found.start(2)] + GMIN_FACTORS[index] + text[found.end(2):]
+
+
 def run(text, folder, name):
     """Run one deck in batch mode in folder and echo its log; raises on any error."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
-    path.write_text(text)
-    began = time.monotonic()
-    returncode, log, cpu = execute(["ngspice", "-b", path.name], folder)
-    (folder / f"{name}.log").write_text(log)
-    reasons = failures(log, returncode)
-    echo(name, log, time.monotonic() - began, reasons, cpu)
+    while True:
+        path.write_text(text)
+        began = time.monotonic()
+        returncode, log, cpu = execute(["ngspice", "-b", path.name], folder)
+        (folder / f"{name}.log").write_text(log)
+        reasons = failures(log, returncode)
+        echo(name, log, time.monotonic() - began, reasons, cpu)
+        retry = next_gmin(text) if reasons and varactor_overflow(log) else None
+        if retry is None:
+            break
+        print(f"# ngspice {name}: a varactor overflowed, run again with "
+              f"gminfactor={GMIN_OPTION.search(retry).group(2)}", flush=True)
+        text = retry
     if reasons:
         raise SimulationError(f"ngspice failed on {path}: {reasons[0]}")
     return log
