@@ -30,53 +30,53 @@ The oscillator's drain centre tap runs from a native follower on a filtered copy
 
 The figures below come from schematic simulations with the kit's devices, junction areas and estimated wire loads, or from the phase-domain model fed by those simulations at the same corner, as each row says. None comes from an extracted layout yet. Random jitter is an estimate from simulated sensitivities and device noise.
 
-The run named CI below is one whole `.ci/run` of commit 72122ce on a clean clone with nothing beside it and an empty HOME, on eight cores, at the four corners tt, ss, ff and `ss_cold`. It took 90 minutes (679 CPU-min of user time) and ended in SIGNOFF FAIL. 26 of the 32 rows were met at every corner they name. Of the six that were not, four are the divider's and the flow's, whose benches are not built yet, and two are rows that ss misses, the correction sign and relock, which that commit did not yet list in `signoff/pending` and which are listed there now. The spec phase took 87 minutes and the three faults 3. The 60 minutes that the plan allows are not met (`ci_time` in `signoff/pending`).
+The run named CI below is one whole `.ci/run` of commit 2a42c2e on a clean clone with nothing beside it and an empty HOME, on eight cores, at the four corners tt, ss, ff and `ss_cold`. It took 73 minutes (552 CPU-min of user time) and ended in SIGNOFF FAIL. 27 of the 32 rows were met at every corner they name. Four of the five that were not are the divider's and the flow's, whose benches are not built yet. The fifth is the static phase error, whose twentieth mismatch sample at ff stopped in its twin runs' operating point on an overflow of the kit's varactor model. Commit a4199cd runs such a deck again with the next gmin stepping factor, which ran that deck through (scratch run), and the whole CI was not run again on it. The spec phase took 70 minutes and the three faults 3. The 60 minutes that the plan allows are not met (`ci_time` in `signoff/pending`).
 
 The table below gives each row with the run that gave it.
 
 | Row | Limit | tt | ss | ff | ss_cold | Run, view |
 |---|---|---|---|---|---|---|
-| Lowest frequency, GHz | at most 3.90 | 3.514 | 3.458 | 3.610 | 3.687 | CI osc, schematic |
-| Highest frequency, GHz | at least 4.10 | 4.227 | 4.214 | 4.267 | 4.355 | CI osc, schematic |
-| Overlap of adjacent codes, % | at least 20 | 89.8 | 86.8 | 90.0 | 89.3 | CI osc, schematic |
-| Device stress margin, V (vp from 0 V to vdd at the end codes) | at least 0 | 0.120 | 0.208 | 0.032 | 0.211 | CI osc, schematic |
-| Kp, Ki at the code nearest 4.0 GHz (chord), MHz/V | | 106.7, 101.9 | 92.2, 98.7 | 100.9, 96.9 | 88.7, 85.4 | CI osc, schematic |
-| Static phase error, 20 samples, ps | -50 to 50 | -10.9 to 7.1 | -8.9 to 17.4 | -12.4 to -1.9 | | CI spe, schematic |
-| Loop bandwidth at the worst lock point, MHz | 3 to 5 | 3.824 (0.50 V) | 3.384 (0.50 V) | 4.244 (1.20 V) | 3.302 (0.50 V) | CI model, model |
-| Phase margin at the worst lock point, degrees | at least 55 | 61.5 (0.85 V) | 63.7 (0.85 V) | 61.4 (1.20 V) | 65.0 (0.85 V) | CI model, model |
-| Random jitter, 10 kHz to 100 MHz, ps rms (estimate) | at most 1.5 at tt | 0.85 | | | | CI model, model |
-| Supply ripple jitter, ps pp | at most 3 | 0.67 | 0.98 | 1.01 | 2.03 | CI model, model |
-| Pushing at 20 MHz, MHz/V | share 14 | 10.1 | 8.4 | 12.5 | 25.8 | CI model, schematic |
-| Power in lock, mW | at most 40 at tt | 31.3 | 24.8 | 39.1 | 30.6 | CI loop, schematic |
-| Settled phase error, ps | -50 to 50 | -4.45 | -3.10 | -7.04 | 1.42 | CI loop, schematic and behavioural oscillator |
-| Settled wander, ps | at most 10 | 0.49 | 1.34 | 0.05 | 0.19 | CI loop, schematic and behavioural oscillator |
-| Ten cycles: start error, MHz | at most 5 | 0.04 | 0.02 | 0.95 | -0.02 | CI loop, transistors |
+| Lowest frequency, GHz | at most 3.90 | 3.514 | 3.457 | 3.610 | 3.686 | CI osc, schematic |
+| Highest frequency, GHz | at least 4.10 | 4.226 | 4.214 | 4.266 | 4.354 | CI osc, schematic |
+| Overlap of adjacent codes, % | at least 20 | 89.7 | 86.8 | 89.7 | 89.3 | CI osc, schematic |
+| Device stress margin, V (vp from 0 V to vdd at the end codes) | at least 0 | 0.129 | 0.218 | 0.036 | 0.216 | CI osc, schematic |
+| Kp, Ki at the code nearest 4.0 GHz (chord), MHz/V |  | 106.4, 101.4 | 93.5, 99.0 | 98.3, 95.0 | 89.4, 85.0 | CI osc, schematic |
+| Static phase error, 20 samples, ps | -50 to 50 | -10.9 to 7.0 | -9.0 to 17.4 | -12.4 to -2.3 over 19 samples, sample 20 stopped (not met) |  | CI spe, schematic |
+| Loop bandwidth at the worst lock point, MHz | 3 to 5 | 3.858 (0.50 V) | 3.438 (0.50 V) | 3.741 (0.50 V) | 3.318 (0.50 V) | CI model, model |
+| Phase margin at the worst lock point, degrees | at least 55 | 61.5 (0.85 V) | 63.7 (0.85 V) | 61.0 (1.20 V) | 65.3 (0.85 V) | CI model, model |
+| Random jitter, 10 kHz to 100 MHz, ps rms (estimate) | at most 1.5 at tt | 0.85 |  |  |  | CI model, model |
+| Supply ripple jitter, ps pp | at most 3 | 0.69 | 1.01 | 1.15 | 2.07 | CI model, model |
+| Pushing at 20 MHz, MHz/V | share 14 | 10.6 | 8.6 | 14.7 | 26.6 | CI model, schematic |
+| Power in lock, mW | at most 40 at tt | 31.4 | 24.8 | 39.3 | 30.8 | CI loop, schematic |
+| Settled phase error, ps | -50 to 50 | -4.30 | -3.03 | -7.00 | 1.71 | CI loop, schematic and behavioural oscillator |
+| Settled wander, ps | at most 10 | 0.38 | 1.17 | 0.11 | 0.06 | CI loop, schematic and behavioural oscillator |
+| Ten cycles: start error, MHz | at most 5 | 0.07 | 0.03 | 0.32 | -0.02 | CI loop, transistors |
 | Oscillator cycles per feedback cycle | 32 | 32 | 32 | 32 | 32 | CI loop, transistors |
-| Correction sign, late and early | +1 | +1 | -1 (not met) | +1 | +1 | CI loop, transistors |
-| Small start, model against transistors, % of the start | at most 10 at tt | 7.03 | | | | CI loop and the model |
-| Phase step, model against transistors, % | at most 20 | 2.1 | 2.9 | 2.2 | 1.8 | CI loop and the model |
-| Frequency step, model against transistors, % | at most 20 | 5.9 | 7.5 | 5.1 | 3.1 | CI loop and the model |
-| Relock error from 1 us to 2 us after wake, at 125 C, ps | at most 10 | 3.32 | no value (not met) | 2.05 | 2.24 | CI relock, model fed by the transistor wake |
-| Logic bench failures, cases, unknowns after reset | 0, at least 6, 0 | 0, 14, 0 | | | | CI logic, RTL |
+| Correction sign, late and early | +1 | +1 | +1 | +1 | +1 | CI loop, transistors |
+| Small start, model against transistors, % of the start | at most 10 at tt | 6.43 |  |  |  | CI loop and the model |
+| Phase step, model against transistors, % | at most 20 | 2.1 | 2.8 | 2.1 | 1.7 | CI loop and the model |
+| Frequency step, model against transistors, % | at most 20 | 5.7 | 7.4 | 5.6 | 3.0 | CI loop and the model |
+| Relock error from 1 us to 2 us after wake, at 125 C, ps | at most 10 | 3.52 | 4.50 | 2.31 | 2.06 | CI relock, model fed by the transistor wake |
+| Logic bench failures, cases, unknowns after reset | 0, at least 6, 0 | 0, 14, 0 |  |  |  | CI logic, RTL |
 
 The worst lock point is the one of vint 0.50, 0.85 and 1.20 V whose crossover lies nearest either limit, or whose margin is lowest, each with the local gains at that point and the oscillator's tuning response. The project's own rows were met in the CI run: the detector offset with no mismatch (`pfd_offset`, limit 10 ps) read -0.26 to 2.90 ps, the bias ramp samples came up in the normal state (`bias_ramp`), and the short bandwidth bench read 3.824 MHz at tt. The reference spur, a stretch row, read -72.9 to -61.9 dBc.
 
-At ss the early sign run's first correction moved vint by -0.891 mV, short of the bench's 1 mV floor, though both sign runs corrected the right way over their ten cycles. At ss the relock bench stopped on its start drift reader, because the oscillator's run from standby ended with its frequency still falling by 1.095 MHz/us. The relock bench found a vint droop in 50 us of standby at 125 C of at most 1.20, 1.34 and 1.36 mV at tt, ff and `ss_cold`, and first-error bounds of -288 to +244 ps at tt, -274 to +257 ps at ff and -196 to +320 ps at `ss_cold`, whose late end lies 20 ps past the plan's 300 ps.
+The relock bench found a vint droop in 50 us of standby at 125 C of at most 1.20, 1.08, 1.34 and 1.36 mV at tt, ss, ff and `ss_cold`. Its first-error bounds were -278 to +285 ps at ss and -275 to +287 ps at `ss_cold`, inside the plan's 300 ps, and -306 to +210 ps at tt and -307 to +209 ps at ff, where the wrap was bracketed within 15.6 ps and the early end is not decided within the budget (`wake_first_error` in `signoff/pending`).
 
-The configuration plants three faults, each aimed at the shortest bench that holds its row, and the CI run caught all three in 165 s. The logic's band search stepping the wrong way left 22 failed checks in the logic bench. The detector's fb input inverter drawn at a 1 um channel put the detector offset at -195.5 ps to -99.9 ps over the four corners, against 10 ps. The filter resistor drawn at half its length put the short bandwidth bench at 2.11 MHz at tt, under 3 MHz.
+The configuration plants three faults, each aimed at the shortest bench that holds its row, and the CI run caught all three in 207 s. The logic's band search stepping the wrong way left 22 failed checks in the logic bench. The detector's fb input inverter drawn at a 1 um channel put the detector offset at -195.5 ps to -99.9 ps over the four corners, against 10 ps. The filter resistor drawn at half its length put the short bandwidth bench at 2.11 MHz at tt, under 3 MHz.
 
-The CPU seconds of each bench by corner in the CI run are given below, as `make cputable` writes them from the `cpu_s` figure that every bench prints (`doc/cpu.md`). The relock bench at ss stopped before it printed its CPU. The command benches took at least 37631 CPU-s, and the loop bench 32 % of it. The deck benches `pfd_offset` and `bias_ramp` print no `cpu_s`. The oscillator's tuning response took 114 CPU-s to 210 CPU-s a run of its twin pairs, twice a corner (model and loop), inside the plan's 15 CPU-min a corner.
+The CPU seconds of each bench by corner in the CI run are given below, as `make cputable` writes them from the `cpu_s` figure that every bench prints (`doc/cpu.md`). The spe sample that stopped printed no CPU. The command benches took at least 32514 CPU-s, against 37631 CPU-s in the CI run of commit 72122ce without relock at ss, because the early run of the counting corners is now read for its sign alone and relock takes its start-up time from its run from standby. The deck benches `pfd_offset` and `bias_ramp` print no `cpu_s`.
 
 | Bench | tt | ff | ff_temp_125 | ss | ss_cold | ss_cold_temp_125 | ss_temp_125 | tt_temp_125 | All |
 |---|---|---|---|---|---|---|---|---|---|
-| bandwidth | 640 |  |  |  |  |  |  |  | 640 |
-| logic | 59 |  |  |  |  |  |  |  | 59 |
-| loop | 3951 | 3116 |  | 2406 | 2714 |  |  |  | 12187 |
-| model | 1993 | 1337 |  | 1111 | 1193 |  |  |  | 5634 |
-| osc | 1696 | 1835 |  | 1650 | 1789 |  |  |  | 6969 |
-| relock |  |  | 2706 |  |  | 2743 | 0, 1 without a figure | 2474 | 7923 |
-| spe | 1523 (20 runs) | 1422 (20 runs) |  | 1274 (20 runs) |  |  |  |  | 4218 |
-| All | 9861 | 7709 | 2706 | 6440 | 5697 | 2743 | 0 | 2474 | 37631 |
+| bandwidth | 521 |  |  |  |  |  |  |  | 521 |
+| logic | 44 |  |  |  |  |  |  |  | 44 |
+| loop | 3762 | 2271 |  | 1861 | 2069 |  |  |  | 9962 |
+| model | 1698 | 1095 |  | 905 | 976 |  |  |  | 4674 |
+| osc | 1320 | 1457 |  | 1279 | 1400 |  |  |  | 5455 |
+| relock |  |  | 2230 |  |  | 1885 | 1818 | 2148 | 8082 |
+| spe | 1302 (20 runs) | 1316 (20 runs), 1 without a figure |  | 1158 (20 runs) |  |  |  |  | 3776 |
+| All | 8645 | 6138 | 2230 | 5204 | 4444 | 1885 | 1818 | 2148 | 32514 |
 
 The plots below were made from the CI run of commit f2e7e9f at tt, the phase noise from the model fed by that corner's block runs, before the work of this table.
 
@@ -141,7 +141,7 @@ Every analog block is a hand-written subcircuit on the kit's devices, one a file
 
 The oscillator's varactors were first biased through 240 kohm, so each tuning input acted as a doublet with a time constant near 160 ns, and the loop saw about half its settled gain near the crossover. The coupled nodes now return through 3.7 kohm to buffered copies of vgate (vgl) and of two taps below it (vlow for the second integral group, vph at 0.87 of vgl for the vp group), so the response settles within 5 ns to 17 ns. `make tuning_steps` (Tuning response of the oscillator, commit 028897f, schematic) read at tt a fast Kp of 83 MHz/V against a settled 109 MHz/V with 15 ns in the benches' twin pairs, and 86 MHz/V, 110 MHz/V and 17 ns in long steps. The model and the behavioural oscillator carry each input's fast share and time constant, and at tt twenty transistor cycles from a 30 ps start stayed within 7.03 % of the start of the model's prediction (CI run of commit 72122ce). `make cycles` (`doc/cycles.md`, commit d857624) read 5.32 % at ss and 4.72 % at `ss_cold`, and 21.04 % at ff, where the transistor loop settles faster than the model, which `signoff/pending` keeps. vph puts vref on the plateau of the large-signal Kp, which had fallen to 67 MHz/V at ff on the slope of the curve, and the filter resistor is 12.0 kohm. The bandwidth bench read 3.30 MHz to 4.45 MHz and at least 57.6 degrees over the four corners and four crossings, 4.02 MHz at tt's centre lock point (commit 45cc9a1, model).
 
-On wake, a PMOS holds the oscillator's slow bias nodes at their running level for about 90 ns, and the relock model takes the oscillator's measured frequency after its enable from a 150 ns run from standby at 125 C. The integral capacitor is 16.2 pF, which holds the standby droop to 1.36 mV at most. The pumps stay within 3 % of each other from 0.65 V below vref to at least 0.41 V above it at every corner at 125 C, and 0.3 pF beside the vp varactor keeps a wake's vp swing inside that range. Relock is met at tt, ff and `ss_cold`. At ss the start run still falls by 1.1 MHz/us at its end, at two fast crossings it has not settled either, and at ss and 125 C the release comes about 60 ps later than its matched delay allows for, so these stand in `signoff/pending`.
+On wake, a PMOS holds the oscillator's slow bias nodes at their running level for about 90 ns, and the relock model takes the oscillator's measured frequency after its enable, and its start-up time, from a 200 ns run from standby at 125 C. The secondary's tap sits on 9.0 kohm and 52 pF behind an 80 um bypass switch, so it has settled by the end of that run at the four corners. The integral capacitor is 16.2 pF, which holds the standby droop to 1.36 mV at most. The pumps stay within 3 % of each other from 0.65 V below vref to at least 0.41 V above it at every corner at 125 C, and 0.3 pF beside the vp varactor keeps a wake's vp swing inside that range. Relock is met at the four corners (CI run of commit 2a42c2e). The divide-by-16's release line copies each path with its load, which brought the spread of the first-error window over the corners from about 84 ps to about 50 ps, and the rest comes from the converter's clk_fb swing at ss and 125 C. The window's early end at tt and ff and relock at ff with high passives and 1.89 V stand in `signoff/pending`.
 
 The crossings run (`doc/crossings.md`, commit 41928a4) found four cases. The oscillator's top reached 4.062 GHz at ff with high capacitors and -40 C, and the coils now lift every band by 3.5 %. The rail's rejection at 20 MHz fell to 10 dB at ff, 125 C and 1.71 V, and `clk_rail` now sets its followers' gates with slow servos, which hold `vdd_clk` at 0.866 vdd with at least 22.7 dB of rejection at every corner and crossing. At ss and -40 C the converters and the divide-by-16 stopped, because their regular-threshold stages need about 1.65 V there and the rail gives 1.47 V. Both now use low-threshold stages that switch from 1.45 V, and ss and -40 C with low passives is the fourth sign-off corner, `ss_cold`. Kp times the pump current spread by 1.48 over the crossings, against the 1.3 that the bandwidth window allows. The crossings were run again on the final circuits (`doc/crossings.md`, block benches on commit a2c2af8 and the osc bench on commit cdf3c9c, schematic). Every oscillator row holds at every crossing, with the highest band reaching 4.122 GHz and a stress margin of 0.05 V at ff with high capacitors and -40 C, and the spread of Kp times the pump current fell to 1.345, still over 1.3, so the case stands in `signoff/pending`.
 
