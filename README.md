@@ -30,7 +30,7 @@ The oscillator's drain centre tap runs from a native follower on a filtered copy
 
 The figures below come from schematic simulations with the kit's devices, junction areas and estimated wire loads, or from the phase-domain model fed by those simulations at the same corner, as each row says. None comes from an extracted layout yet. Random jitter is an estimate from simulated sensitivities and device noise.
 
-The run named CI below is one whole `.ci/run` of commit 2a42c2e on a clean clone with nothing beside it and an empty HOME, on eight cores, at the four corners tt, ss, ff and `ss_cold`. It took 73 minutes (552 CPU-min of user time) and ended in SIGNOFF FAIL. 27 of the 32 rows were met at every corner they name. Four of the five that were not are the divider's and the flow's, whose benches are not built yet. The fifth is the static phase error, whose twentieth mismatch sample at ff stopped in its twin runs' operating point on an overflow of the kit's varactor model. Commit a4199cd runs such a deck again with the next gmin stepping factor, which ran that deck through (scratch run), and the whole CI was not run again on it. The spec phase took 70 minutes and the three faults 3. The 60 minutes that the plan allows are not met (`ci_time` in `signoff/pending`).
+The run named CI below is one whole `.ci/run` of commit 2a42c2e on a clean clone with nothing beside it and an empty HOME, on eight cores, at the four corners tt, ss, ff and `ss_cold`. It took 73 minutes (552 CPU-min of user time) and ended in SIGNOFF FAIL. 27 of the 32 rows were met at every corner they name. Four of the five that were not are the divider's and the flow's, whose benches are not built yet. The fifth is the static phase error, whose twentieth mismatch sample at ff stopped in its twin runs' operating point on an overflow of the kit's varactor model. Commit a4199cd runs such a deck again with the next gmin stepping factor, and `signoff sim signoff/ticfold.toml spe --corner ff` on commit 9730fff then met the row with all 20 samples (-12.4 ps to -1.92 ps), the twentieth on its second factor. The whole CI was not run again on it. The spec phase took 70 minutes and the three faults 3. The 60 minutes that the plan allows are not met (`ci_time` in `signoff/pending`).
 
 The table below gives each row with the run that gave it.
 
@@ -41,7 +41,7 @@ The table below gives each row with the run that gave it.
 | Overlap of adjacent codes, % | at least 20 | 89.7 | 86.8 | 89.7 | 89.3 | CI osc, schematic |
 | Device stress margin, V (vp from 0 V to vdd at the end codes) | at least 0 | 0.129 | 0.218 | 0.036 | 0.216 | CI osc, schematic |
 | Kp, Ki at the code nearest 4.0 GHz (chord), MHz/V |  | 106.4, 101.4 | 93.5, 99.0 | 98.3, 95.0 | 89.4, 85.0 | CI osc, schematic |
-| Static phase error, 20 samples, ps | -50 to 50 | -10.9 to 7.0 | -9.0 to 17.4 | -12.4 to -2.3 over 19 samples, sample 20 stopped (not met) |  | CI spe, schematic |
+| Static phase error, 20 samples, ps | -50 to 50 | -10.9 to 7.0 | -9.0 to 17.4 | -12.4 to -2.3 over 19 samples, sample 20 stopped; -12.4 to -1.9 over 20 in `signoff sim` of commit 9730fff |  | CI spe, schematic |
 | Loop bandwidth at the worst lock point, MHz | 3 to 5 | 3.858 (0.50 V) | 3.438 (0.50 V) | 3.741 (0.50 V) | 3.318 (0.50 V) | CI model, model |
 | Phase margin at the worst lock point, degrees | at least 55 | 61.5 (0.85 V) | 63.7 (0.85 V) | 61.0 (1.20 V) | 65.3 (0.85 V) | CI model, model |
 | Random jitter, 10 kHz to 100 MHz, ps rms (estimate) | at most 1.5 at tt | 0.85 |  |  |  | CI model, model |
