@@ -4,6 +4,7 @@
 
 import concurrent.futures
 import sys
+from pathlib import Path
 
 import pytest
 
@@ -159,3 +160,23 @@ def test_only_the_varactor_overflow_is_retried():
     assert spice.varactor_overflow("Note: Starting dynamic gmin stepping\nError: 1091.31 out of range for cosh\n")
     assert not spice.varactor_overflow("Error: Timestep too small\n")
     assert not spice.varactor_overflow("")
+
+
+def test_a_deck_that_overflows_runs_again_and_counts_both_runs(tmp_path, monkeypatch):
+    logs = iter([(1, "Error: 1091.31 out of range for cosh\n", 2.0), (0, "done\n", 5.0)])
+    seen = []
+
+    def fake(command, folder):
+        seen.append((Path(folder) / command[-1]).read_text())
+        return next(logs)
+
+    monkeypatch.setattr(spice, "execute", fake)
+    log, cpu = spice.run_timed(DECK, tmp_path, "twin")
+    assert log == "done\n" and cpu == 7.0
+    assert "gminfactor=3" in seen[0] and "gminfactor=10" in seen[1]
+
+
+def test_a_deck_that_overflows_on_every_factor_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "execute", lambda command, folder: (1, "Error: 1091.31 out of range for cosh\n", 1.0))
+    with pytest.raises(spice.SimulationError):
+        spice.run(DECK, tmp_path, "twin")

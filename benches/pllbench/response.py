@@ -5,7 +5,6 @@
 import concurrent.futures
 import dataclasses
 import math
-import time
 
 import numpy as np
 from scipy import interpolate, optimize
@@ -84,17 +83,7 @@ def twin_deck(corner, code, vint, vp, tuned, sign, step=STEP, stop=STOP):
 
 def timed_run(text, folder, name):
     """spice.run, which also returns the run's own CPU seconds."""
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    began = time.monotonic()
-    returncode, log, cpu = spice.execute(["ngspice", "-b", path.name], folder)
-    (folder / f"{name}.log").write_text(log)
-    reasons = spice.failures(log, returncode)
-    spice.echo(name, log, time.monotonic() - began, reasons, cpu)
-    if reasons:
-        raise spice.SimulationError(f"ngspice failed on {path}: {reasons[0]}")
-    return cpu
+    return spice.run_timed(text, folder, name)[1]
 
 
 # ------------------------------------------------------------------------------

@@ -238,13 +238,20 @@ def next_gmin(text):
 
 def run(text, folder, name):
     """Run one deck in batch mode in folder and echo its log; raises on any error."""
+    return run_timed(text, folder, name)[0]
+
+
+def run_timed(text, folder, name):
+    """run, which also returns the CPU seconds of every ngspice process the deck took."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
+    total = 0.0
     while True:
         path.write_text(text)
         began = time.monotonic()
         returncode, log, cpu = execute(["ngspice", "-b", path.name], folder)
+        total += cpu
         (folder / f"{name}.log").write_text(log)
         reasons = failures(log, returncode)
         echo(name, log, time.monotonic() - began, reasons, cpu)
@@ -256,7 +263,7 @@ def run(text, folder, name):
         text = retry
     if reasons:
         raise SimulationError(f"ngspice failed on {path}: {reasons[0]}")
-    return log
+    return log, total
 
 
 def execute(command, folder):
