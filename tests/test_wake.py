@@ -244,6 +244,19 @@ def test_search_shows_a_miss_on_either_side():
     assert min(samples.values()) < -300 * PS
 
 
+def test_search_decides_an_end_near_the_budget():
+    # worst early -292 ps, 8 ps inside, wrap at 346 ps: undecided at a 16 ps bracket
+    run_phases, calls = run_counter(sawtooth(346 * PS, 208 * PS))
+    samples, (before, after), outcome = wake.search(run_phases)
+    early, _ = wake.extremes(list(samples.values()))
+    assert outcome == "met"
+    assert len(samples) == 7
+    assert after[0] - before[0] == pytest.approx(250 * PS / 32)
+    assert -300 * PS <= early <= -292 * PS
+    _, _, coarse = wake.search(run_counter(sawtooth(346 * PS, 208 * PS))[0], width=16 * PS, runs=6)
+    assert coarse == "open"
+
+
 def test_search_stops_at_its_run_cap_when_undecided():
     # worst late exactly at the budget, so no bracket decides it
     run_phases, calls = run_counter(sawtooth(123 * PS, 300 * PS))

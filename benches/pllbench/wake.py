@@ -47,10 +47,13 @@ CLOCK_JITTER = 0.1
 # Phase search. The first error falls one ps per ps of reference delay and
 # jumps up by one 2.0 GHz period at a single phase, so the worst early and late
 # errors sit on either side of that jump. Two runs half a period apart show
-# which half holds it, and each further run halves the bracket.
+# which half holds it, and each further run halves the bracket. The early
+# ends at tt and ff at 125 C lie within 10 ps of the budget, where a 16 ps
+# bracket left both undecided after six runs (CI run of commit 2a42c2e), so
+# the search goes on to a bracket of 4 ps, eight runs at most.
 SEARCH_START = (0.0, CLOCK_PERIOD / 2)
-SEARCH_WIDTH = 16e-12
-SEARCH_RUNS = 6
+SEARCH_WIDTH = 4e-12
+SEARCH_RUNS = 8
 SLOPE_TOLERANCE = 100e-12
 FIRST_ERROR_BUDGET = 300e-12
 

@@ -66,3 +66,18 @@ The release bench on the new line reads the windows below. The divide-by-16 coun
 | ff, -40 C, 1.89 V | -0.291 to +0.209 |
 
 The loop bench has not been run on the new line.
+
+## Finer search and a trim of the polarity stage
+
+Scratch runs of `wake.wake_runs` at the lock points of the CI run of commit 2a42c2e (its run folders' headers and cells, 125 C, schematic) placed the wraps inside the brackets that the six-run search had left. The windows below follow from them, since the errors over one period span exactly one 2.0 GHz period.
+
+| Corner at 125 C | Wrap between, ps of phase | Most early, ps | Most late, ps |
+|---|---|---|---|
+| tt | 343.8 and 347.7 | -294.1 to -289.9 | +205.9 to +210.1 |
+| ff | 304.7 and 308.6 | -303.0 to -299.2 | +197.0 to +200.8 |
+| ss | 375.0 and 390.6 | -231.2 to -215.5 | +268.8 to +284.5 |
+| `ss_cold` | 375.0 and 390.6 | -228.2 to -212.6 | +271.8 to +287.4 |
+
+The tt window is inside the budget. The ff window reaches the early end within a few ps, inside the 9 ps by which a 2.5 ps step ceiling moves the first error, and the centres spread over about 80 ps, from ff to `ss_cold`. The search now goes on to a 4 ps bracket.
+
+The polarity stage's PMOS at 3.6 um in place of 3 um moved the windows later by about 8 ps at tt, 4.5 ps at ff and more than 13 ps at ss, where the sample at 362 ps had already wrapped (+298.2 ps), and one wake at `ss_cold` had no feedback edge within half a reference period, a slipped first count. A faster line helps ff least and ss most, which is the wrong way, so the stage stays at 3 um. What remains is the converter's swing at ss and 125 C, which slows the counted path there and not the line.
