@@ -81,3 +81,16 @@ Scratch runs of `wake.wake_runs` at the lock points of the CI run of commit 2a42
 The tt window is inside the budget. The ff window reaches the early end within a few ps, inside the 9 ps by which a 2.5 ps step ceiling moves the first error, and the centres spread over about 80 ps, from ff to `ss_cold`. The search now goes on to a 4 ps bracket.
 
 The polarity stage's PMOS at 3.6 um in place of 3 um moved the windows later by about 8 ps at tt, 4.5 ps at ff and more than 13 ps at ss, where the sample at 362 ps had already wrapped (+298.2 ps), and one wake at `ss_cold` had no feedback edge within half a reference period, a slipped first count. A faster line helps ff least and ss most, which is the wrong way, so the stage stays at 3 um. What remains is the converter's swing at ss and 125 C, which slows the counted path there and not the line.
+
+## A clock buffer at the divider's input
+
+Two further variants were run through the whole phase search (eight runs at most, 4 ps bracket) on scratch copies of the same cells at the same lock points, 125 C, schematic. Both put a buffer of two low-threshold inverters (2 um and 6 um, then 6 um and 18 um) between clk_fb and the counter's clock spine, so that the converter drives one small gate and the spine gets full-swing edges at every corner.
+
+| Corner at 125 C | Buffer, polarity stage kept, ps | Buffer, line started on the buffer's inverted clock, ps |
+|---|---|---|
+| tt | -328.7 to +186.9, missed | -267.2 to +295.5, met |
+| ff | -327.6 to +187.9, missed | -265.0 to +297.3, met |
+| ss | -297.1 to +218.7, met | -194.4 to +313.5, missed |
+| `ss_cold` | -301.9 to +202.0, open | -198.5 to +309.4, missed |
+
+The buffer brings the window centres within about 31 ps of one another, against about 80 ps before, because the counted path no longer slows with the converter's swing at ss and 125 C. With the polarity stage every window sits about 50 ps to 70 ps early. Starting the line on the buffer's inverted clock removes the polarity stage and the spine driver from the line and moves every window 80 ps to 100 ps later, too far at ss. A line between the two, which keeps the buffer and shortens the line by about 40 ps at tt, was not built.
