@@ -45,7 +45,9 @@ KP_CROSSOVER = f"{KP_LOCAL} * {KP_SHARE}"
 KP_SETTLED = "kp_mhz_per_v"
 IP_R = "ip_r_v"
 
-LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+# ngspice prints a vector of an earlier plot with that plot's name in front
+# (const.division_clk, tran28.offset_min_ns), so the name is read after it.
+LINE = re.compile(r"^\s*(?:(?:const|tran|ac|dc|op|noise|tf|sp)\d*\.)?([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 ROW = re.compile(r"^row (\S+), (.*)$")
 
 

@@ -12,6 +12,7 @@ import crossings
 CASES = Path(__file__).resolve().parent / "cases"
 BANDWIDTH = (CASES / "crossings_bandwidth.log").read_text()
 RELOCK = (CASES / "crossings_relock.log").read_text()
+RELEASE = (CASES / "crossings_tspc_release.log").read_text()
 
 
 def write_log(root, bench, corner, text):
@@ -58,6 +59,29 @@ def test_wanted_figures_keep_a_garbled_value_as_nan():
     found = crossings.wanted_figures("ip_r_v = 7.9V\nkp_mhz_per_v = nan\nlabel = text\n", ["ip_r_v", "kp_mhz_per_v"])
     assert math.isnan(found["ip_r_v"]) and math.isnan(found["kp_mhz_per_v"])
     assert set(found) == {"ip_r_v", "kp_mhz_per_v"}
+
+
+def test_wanted_figures_read_names_behind_an_ngspice_plot():
+    # the deck's last values sit in its 28th transient plot and in const
+    found = crossings.wanted_figures(RELEASE, crossings.FIGURES["tspc_release"][1])
+    assert found == {"offset_min_ns": pytest.approx(-0.287928), "offset_max_ns": pytest.approx(0.211872)}
+    found = crossings.wanted_figures(RELEASE, ["division_clk", "run_delay_ns"])
+    assert found == {"division_clk": pytest.approx(16.0044, abs=1e-4), "run_delay_ns": pytest.approx(4.283389)}
+
+
+def test_wanted_figures_behind_a_plot_refuse_other_prefixes_and_garbled_values():
+    text = "xvco.offset_min_ns = 1.0\ntran3.offset_max_ns = 0.2ns\nconst.offset_min_ns =\n"
+    found = crossings.wanted_figures(text, ["offset_min_ns", "offset_max_ns"])
+    assert set(found) == {"offset_max_ns"} and math.isnan(found["offset_max_ns"])
+
+
+def test_table_of_the_release_bench(tmp_path):
+    write_log(tmp_path, "tspc_release", "tt", RELEASE)
+    write_log(tmp_path, "tspc_release", "ff_rc_high", RELEASE.replace("tran28.offset_max_ns = 2.1187200000e-01",
+                                                                      "tran28.offset_max_ns = 2.3e-01"))
+    text = crossings.table(tmp_path)
+    assert "| tspc_release | offset_min_ns | -0.2879 | no value | no value | no value | no value | -0.2879 |" in text
+    assert "| tspc_release | offset_max_ns | 0.2119 | no value | no value | no value | no value | 0.23 |" in text
 
 
 # ------------------------------------------------------------------------------
