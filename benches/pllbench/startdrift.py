@@ -18,6 +18,14 @@ from . import measure, oscillator, spice
 SPAN = 2e-6
 RUN = 200e-9
 NOISE = 45e-9
+# A run whose tail still moves is run once more from standby for LONG_RUN and
+# judged on that run's own tail. At ff, 1.89 V, 125 C with high passives the
+# wake bypass opens 122 ns after the enable, and its edge kicks vgl, vph and
+# vlow by 0.1 mV to 0.4 mV through the tank's common mode. The frequency then
+# recovers by 0.15 MHz with a time constant of 21 ns, which a tail from 150 ns
+# reads as 1.0 MHz/us. From 400 ns the tail starts 230 ns after the bypass
+# opens.
+LONG_RUN = 400e-9
 STEP = oscillator.STEP
 
 # Bias nodes behind the oscillator's slow filters. Each must have stopped
@@ -35,8 +43,9 @@ SLOW_NODES = ("ct_g", "ct_d", "xvco.ct_ref", "xvco.vgl", "xvco.vlow", "xvco.tgat
 # removes the cycle-to-cycle scatter of a 5 ps step. The last TAIL of the run
 # gives the settled frequency and the final test, so it must start well after
 # the oscillator's wake bypass has opened (about 90 ns after the enable at tt,
-# 110 ns at ss), since the frequency then settles with a time constant of
-# about 12 ns (ss at 125 C). The bins scatter by about 23 kHz about a line, so
+# 110 ns at ss, 122 ns at ff with high passives), since the frequency then
+# settles with a time constant of about 12 ns (ss at 125 C) to 21 ns (ff with
+# high passives). The bins scatter by about 23 kHz about a line, so
 # a tail of N bins over T gives the slope a spread of 23 kHz * sqrt(12 / N) / T:
 # 0.69 MHz/us over 30 ns, 0.32 MHz/us over 50 ns. In a 150 ns run with a 30 ns
 # tail the ss run read -1.095 MHz/us (CI run of commit 72122ce).
@@ -53,9 +62,13 @@ NODE_SLOPE = 5e3
 GRID = 10e-9
 
 
-def start_job(corner, code, vint, vp, stop=RUN):
+class StillMoving(measure.MeasureError):
+    """A run from standby whose frequency or a slow node still moves over its tail."""
+
+
+def start_job(corner, code, vint, vp, stop=RUN, suffix=""):
     """Deck of the oscillator from standby, vco_en rising at ENABLE_TIME, with the slow nodes written."""
-    name = f"start_{code:02d}"
+    name = f"start_{code:02d}{suffix}"
     total = oscillator.ENABLE_TIME + stop
     body = oscillator.source_lines(code, vint, vp, enable=False)
     body += [f"vensource vco_en_source 0 pwl(0 0 {oscillator.ENABLE_TIME:.4e} 0 "
@@ -134,13 +147,13 @@ def offsets(time, dd, nodes, enable=oscillator.ENABLE_TIME, span=SPAN):
         raise measure.MeasureError("the swing has not grown before the tail of the run")
     rate = slope(centres[tail], means[tail])
     if abs(rate) > FREQUENCY_SLOPE:
-        raise measure.MeasureError(f"the frequency still moves by {rate / 1e12:+.3f} MHz/us at the end of the run")
+        raise StillMoving(f"the frequency still moves by {rate / 1e12:+.3f} MHz/us at the end of the run")
     edges = measure.window_edges(time, dd, 0.0, stop - TAIL, stop)
     for name, value in nodes.items():
         grid_times, grid_means = node_means(time, value, edges, stop)
         moving = slope(grid_times, grid_means)
         if abs(moving) > NODE_SLOPE:
-            raise measure.MeasureError(f"{name} still moves by {moving / 1e3:+.2f} mV/us at the end of the run")
+            raise StillMoving(f"{name} still moves by {moving / 1e3:+.2f} mV/us at the end of the run")
     settled = float(np.mean(means[tail]))
     edge = enable + oscillator.ENABLE_EDGE / 2
     times = np.append(centres - edge, span)
@@ -162,15 +175,31 @@ def read_start(folder, name):
 def frequency_after_start(corner, folder, code, vint, vp=oscillator.V_P0):
     """Frequency less its settled value after vco_en rises from standby, over 0 to 2 us.
 
-    Returns {"times_s": array, "offset_hz": array, "startup_s": seconds}. The
-    first time is the first whole cycle whose swing is above the amplitude
-    floor, and the last is 2 us, with the offset held at zero from the end of
-    the run. The start-up time is the osc bench's, from the enable's mid-edge
-    until the swing stays within 10 % of its value at the end of this run.
+    Returns {"times_s": array, "offset_hz": array, "startup_s": seconds,
+    "run_s": seconds}. The first time is the first whole cycle whose swing is
+    above the amplitude floor, and the last is 2 us, with the offset held at
+    zero from the end of the run. The start-up time is the osc bench's, from
+    the enable's mid-edge until the swing stays within 10 % of its value at
+    the end of the run read. A run of RUN whose tail still moves is followed
+    by one of LONG_RUN, which must settle.
     """
     began = spice.cpu_seconds()
     name, text = start_job(corner, code, vint, vp)
     spice.run(text, folder, name)
-    found = read_start(folder, name)
-    print(f"# start drift at code {code}: cpu {spice.cpu_seconds() - began:.1f} s", flush=True)
+    try:
+        found = read_start(folder, name)
+        found["run_s"] = RUN
+    except StillMoving as error:
+        print(f"# start drift at code {code}: {error} ({RUN * 1e9:.0f} ns), "
+              f"run again for {LONG_RUN * 1e9:.0f} ns", flush=True)
+        name, text = start_job(corner, code, vint, vp, stop=LONG_RUN, suffix="_long")
+        spice.run(text, folder, name)
+        try:
+            found = read_start(folder, name)
+        except StillMoving as again:
+            raise StillMoving(f"{again} ({LONG_RUN * 1e9:.0f} ns), as in the run before it: {error} "
+                              f"({RUN * 1e9:.0f} ns)") from None
+        found["run_s"] = LONG_RUN
+    print(f"# start drift at code {code}: {found['run_s'] * 1e9:.0f} ns run, "
+          f"cpu {spice.cpu_seconds() - began:.1f} s", flush=True)
     return found
