@@ -446,7 +446,7 @@ what covers each now.
        and prints both swings.
      - ``tspc_release`` at the four corners and the four crossings, whose first-error windows lie
        within -0.264 ns to +0.268 ns, and ``relock`` in the crossings run (Block benches at the
-       crossings). The matched delay is met in ``tspc_release``. In the relock bench at 125 C the pumps' matched range reaches +411 mV at ``ss_cold`` and the swing 384 mV with the filter of commit 45cc9a1, but the first-error window at ``ss_cold`` read -196 ps to +320 ps, because the release at ss and 125 C came about 60 ps late. The release line now copies each path with its load (commit b47492d), which brought the spread of the window centres from about 84 ps to about 50 ps, and the windows to -303.0 ps to +212.8 ps at tt, -304.8 ps to +210.6 ps at ff, -276.5 ps to +286.0 ps at ss and -273.3 ps to +289.2 ps at ``ss_cold`` (scratch phase searches at 125 C). The early ends at tt and ff are not decided within the budget, which ``signoff/pending`` keeps.
+       crossings). The matched delay is met in ``tspc_release``. In the relock bench at 125 C the pumps' matched range reaches +411 mV at ``ss_cold`` and the swing 384 mV with the filter of commit 45cc9a1, but the first-error window at ``ss_cold`` read -196 ps to +320 ps, because the release at ss and 125 C came about 60 ps late. The release line now copies each path with its load (commit b47492d), which brought the spread of the window centres from about 84 ps to about 50 ps, and the windows to -303.0 ps to +212.8 ps at tt, -304.8 ps to +210.6 ps at ff, -276.5 ps to +286.0 ps at ss and -273.3 ps to +289.2 ps at ``ss_cold`` (scratch phase searches at 125 C). The early ends at tt and ff are not decided within the budget, which ``signoff/pending`` keeps. Finer scratch searches on the circuits of commit 2a42c2e put tt inside the budget (-294.1 ps at worst) and the early end at ff between -303.0 ps and -299.2 ps, and the phase search now halves its bracket down to 4 ps. A faster polarity stage and two clock buffers at the divider's input were tried and not kept (failure note: first comparison late at ss and 125 C).
    * - R36
      - At ff, 1.89 V, -40 C and high passives the model read 5.123 MHz at vint 1.20 V. The
        crossings run took Kp times a pump current measured on an ideal bias and left R out, and
