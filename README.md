@@ -141,7 +141,7 @@ Every analog block is a hand-written subcircuit on the kit's devices, one a file
 
 The oscillator's varactors were first biased through 240 kohm, so each tuning input acted as a doublet with a time constant near 160 ns, and the loop saw about half its settled gain near the crossover. The coupled nodes now return through 3.7 kohm to buffered copies of vgate (vgl) and of two taps below it (vlow for the second integral group, vph at 0.87 of vgl for the vp group), so the response settles within 5 ns to 17 ns. `make tuning_steps` (Tuning response of the oscillator, commit 028897f, schematic) read at tt a fast Kp of 83 MHz/V against a settled 109 MHz/V with 15 ns in the benches' twin pairs, and 86 MHz/V, 110 MHz/V and 17 ns in long steps. The model and the behavioural oscillator carry each input's fast share and time constant, and at tt twenty transistor cycles from a 30 ps start stayed within 7.03 % of the start of the model's prediction (CI run of commit 72122ce). `make cycles` (`doc/cycles.md`, commit d857624) read 5.32 % at ss and 4.72 % at `ss_cold`, and 21.04 % at ff, where the transistor loop settles faster than the model, which `signoff/pending` keeps. vph puts vref on the plateau of the large-signal Kp, which had fallen to 67 MHz/V at ff on the slope of the curve, and the filter resistor is 12.0 kohm. The bandwidth bench read 3.30 MHz to 4.45 MHz and at least 57.6 degrees over the four corners and four crossings, 4.02 MHz at tt's centre lock point (commit 45cc9a1, model).
 
-On wake, a PMOS holds the oscillator's slow bias nodes at their running level for about 90 ns, and the relock model takes the oscillator's measured frequency after its enable, and its start-up time, from a 200 ns run from standby at 125 C. The secondary's tap sits on 9.0 kohm and 52 pF behind an 80 um bypass switch, so it has settled by the end of that run at the four corners. The integral capacitor is 16.2 pF, which holds the standby droop to 1.36 mV at most. The pumps stay within 3 % of each other from 0.65 V below vref to at least 0.41 V above it at every corner at 125 C, and 0.3 pF beside the vp varactor keeps a wake's vp swing inside that range. Relock is met at the four corners (CI run of commit 2a42c2e). The divide-by-16's release line copies each path with its load, which brought the spread of the first-error window over the corners from about 84 ps to about 50 ps, and the rest comes from the converter's clk_fb swing at ss and 125 C. The window's early end at tt and ff and relock at ff with high passives and 1.89 V stand in `signoff/pending`.
+On wake, a PMOS holds the oscillator's slow bias nodes at their running level for about 90 ns, and the relock model takes the oscillator's measured frequency after its enable, and its start-up time, from a 200 ns run from standby at 125 C. The secondary's tap sits on 9.0 kohm and 52 pF behind an 80 um bypass switch, so it has settled by the end of that run at the four corners. The integral capacitor is 16.2 pF, which holds the standby droop to 1.36 mV at most. The pumps stay within 3 % of each other from 0.65 V below vref to at least 0.41 V above it at every corner at 125 C, and 0.3 pF beside the vp varactor keeps a wake's vp swing inside that range. Relock is met at the four corners (CI run of commit 2a42c2e). The divide-by-16's release line copies each path with its load, which brought the spread of the first-error window over the corners from about 84 ps to about 50 ps, and the rest comes from the converter's clk_fb swing at ss and 125 C. A run from standby whose tail still moves runs once more for 400 ns. The window's early end at ff and at ff with high passives, and relock at ss with low passives and 1.71 V, where a wake slipped its first count (crossings run of commit 9a8699d), stand in `signoff/pending`.
 
 The crossings run (`doc/crossings.md`, commit 41928a4) found four cases. The oscillator's top reached 4.062 GHz at ff with high capacitors and -40 C, and the coils now lift every band by 3.5 %. The rail's rejection at 20 MHz fell to 10 dB at ff, 125 C and 1.71 V, and `clk_rail` now sets its followers' gates with slow servos, which hold `vdd_clk` at 0.866 vdd with at least 22.7 dB of rejection at every corner and crossing. At ss and -40 C the converters and the divide-by-16 stopped, because their regular-threshold stages need about 1.65 V there and the rail gives 1.47 V. Both now use low-threshold stages that switch from 1.45 V, and ss and -40 C with low passives is the fourth sign-off corner, `ss_cold`. Kp times the pump current spread by 1.48 over the crossings, against the 1.3 that the bandwidth window allows. The crossings were run again on the final circuits (`doc/crossings.md`, block benches on commit a2c2af8 and the osc bench on commit cdf3c9c, schematic). Every oscillator row holds at every crossing, with the highest band reaching 4.122 GHz and a stress margin of 0.05 V at ff with high capacitors and -40 C, and the spread of Kp times the pump current fell to 1.345, still over 1.3, so the case stands in `signoff/pending`.
 

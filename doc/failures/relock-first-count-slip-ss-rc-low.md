@@ -4,7 +4,7 @@ In the crossings run of the relock bench on commit 9a8699d (`signoff sim benches
 
 ## Cause
 
-Not found. The wake runs' records are kept in the run folder of that crossing. A slip of the first count was met before at `ss_cold` with a faster polarity stage in the release line (failure note: first comparison late at ss and 125 C), which points at the release margin at ss and 125 C.
+Not found. The divider_tran block bench of the same crossings run read a release offset of 0.6074 ns at `ss_cold_rc_high`, one 2.0 GHz period later than before, which may be the same slip. The wake runs' records are kept in the run folder of that crossing. A slip of the first count was met before at `ss_cold` with a faster polarity stage in the release line (failure note: first comparison late at ss and 125 C), which points at the release margin at ss and 125 C.
 
 ## Fix
 
