@@ -541,3 +541,8 @@ The table below holds faults that the project's own runs found outside the revie
      - The run lasts 200 ns with a 50 ns tail, and gives relock its start-up time as well.
      - ``standby_relock`` at the four corners and the crossings. At ss the relock bench read
        4.825 ps (commit 52b0b5f, schematic).
+   * - B4
+     - No document named the drive of ``ref``, whose edge at the pin moves the static phase error.
+     - medium
+     - The README names the benches' drive, 50 ps edges through 200 ohm.
+     - The datasheet's pin table, when written.
