@@ -54,7 +54,7 @@ tables: $(RUNS)/osc/spec/values.csv
 # each block's shortest bench, the loop model and relock at the crossings,
 # failures kept in the table; relock alone takes about 1400 CPU-s a crossing
 CROSSINGS        := tt,ss_cold,ss_cold_rc_high,ff_hot_low,ss_rc_low,ff_rc_high
-CROSSING_BENCHES := osc vco_tran cp_match pfd_reset lpf_hold bias_start clk_rail_ac tspc_release divider_tran \
+CROSSING_BENCHES := osc vco_tran cp_match pfd_reset lpf_hold bias_start clk_rail_ac tspc_release divider_tran divider_count \
                     bandwidth relock
 
 crossings: all

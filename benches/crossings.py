@@ -27,6 +27,7 @@ FIGURES = {
     "clk_rail_ac":  ("run.log", ["vdd_clk_6ma", "rejection_20meg_db_6ma"]),
     "tspc_release": ("run.log", ["offset_min_ns", "offset_max_ns"]),
     "divider_tran": ("run.log", ["quad_error_deg", "div_stress_margin_v", "release_offset_ns"]),
+    "divider_count": ("run.log", ["cycles_per_fb", "vdd_clk_v"]),
     "bandwidth":    ("command.log", ["bandwidth_mhz", "bandwidth_vint_v", "phase_margin_deg", "phase_margin_vint_v",
                                      "kp_mhz_per_v", "kp_settled_mhz_per_v", "kp_share_4mhz", "ip_ua", "r_kohm",
                                      "ip_r_v"]),

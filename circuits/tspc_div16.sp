@@ -123,8 +123,8 @@ xmj1_4    b_j1       clk        vdd_clk   vdd_clk  sky130_fd_pr__pfet_01v8_lvt w
 xmj1_5    b_j1       a_j1       n2_j1     vss      sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmj1_6    n2_j1      clk        vss       vss      sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmj1_8    x1         b_j1       vdd_clk   vdd_clk  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmj1_9    x1         clk        n3_j1     vss      sky130_fd_pr__nfet_01v8_lvt w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmj1_10   n3_j1      b_j1       vss       vss      sky130_fd_pr__nfet_01v8_lvt w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmj1_9    x1         clk        n3_j1     vss      sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ x1 carries q1's 3 um NMOS
+xmj1_10   n3_j1      b_j1       vss       vss      sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
 xmq1_n1   q1         x1         nn_q1     vss      sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fast fall of q1 on release
 xmq1_n2   nn_q1      armed      vss       vss      sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmq1_p1   q1         x1         vdd_clk   vdd_clk  sky130_fd_pr__pfet_01v8_lvt w=1.95 l=0.35 ad=0.5655 as=0.5655 pd=4.48 ps=4.48

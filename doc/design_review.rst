@@ -546,3 +546,9 @@ The table below holds faults that the project's own runs found outside the revie
      - medium
      - The README names the benches' drive, 50 ps edges through 200 ohm.
      - The datasheet's pin table, when written.
+   * - B5
+     - At ss, 1.71 V, 125 C, low passives the divide-by-16 on ``clk_rail`` counted 17, since x1
+       did not fall on the weak counter clock.
+     - high
+     - Stage 1's clocked stack is 1.4 um.
+     - ``divider_count`` rows, 20 samples at ss.

@@ -127,6 +127,7 @@ Every figure is printed by a bench that has just simulated it at that corner. Be
 | bandwidth | the loop constants of `model` without its noise and ripple runs, and the model's bandwidth at the worst lock point (a row of the project's own, which the planted filter fault must break) |
 | pfd_offset | the detector and pumps alone, the skew of ref and fb at which the integral pump's net charge crosses zero, with no mismatch (a row of the project's own, at the static error budget's 10 ps) |
 | bias_ramp | the bias cell from a 1 us and a 50 us supply ramp through 2 ohm, 20 mismatch samples at every corner, vref after each (a row of the project's own) |
+| divider_count | `cml_div2`, the six converters with their loads and `tspc_div16` on `clk_rail` and the bias, driven by a 4.000 GHz drain swing and a reference through a `clkbuf_4`: oscillator cycles per fb cycle, worst of thirteen cycles, and where a row asks, the lowest vdd_clk that still counts 16, found by lowering vdd (a row of the project's own, with 20 mismatch samples at ss) |
 | logic | the cocotb bench of `pll_ctrl` in Icarus around the plant of `model/plant.py`, and the reset test |
 
 Every bench prints `cpu_s`, its own CPU seconds with those of every ngspice run it made, and each run's log line gives that run's CPU.
@@ -143,7 +144,7 @@ The oscillator's varactors were first biased through 240 kohm, so each tuning in
 
 On wake, a PMOS holds the oscillator's slow bias nodes at their running level for about 90 ns, and the relock model takes the oscillator's measured frequency after its enable, and its start-up time, from a 200 ns run from standby at 125 C. The secondary's tap sits on 9.0 kohm and 52 pF behind an 80 um bypass switch, so it has settled by the end of that run at the four corners. The integral capacitor is 16.2 pF, which holds the standby droop to 1.36 mV at most. The pumps stay within 3 % of each other from 0.65 V below vref to at least 0.41 V above it at every corner at 125 C, and 0.3 pF beside the vp varactor keeps a wake's vp swing inside that range. Relock is met at the four corners (CI run of commit 2a42c2e). The divide-by-16's release line copies each path with its load, which brought the spread of the first-error window over the corners from about 84 ps to about 50 ps, and the rest comes from the converter's clk_fb swing at ss and 125 C. A run from standby whose tail still moves runs once more for 400 ns. The window's early end at ff and at ff with high passives, and relock at ss with low passives and 1.71 V, where a wake slipped its first count (crossings run of commit 9a8699d), stand in `signoff/pending`.
 
-The crossings run (`doc/crossings.md`, commit 41928a4) found four cases. The oscillator's top reached 4.062 GHz at ff with high capacitors and -40 C, and the coils now lift every band by 3.5 %. The rail's rejection at 20 MHz fell to 10 dB at ff, 125 C and 1.71 V, and `clk_rail` now sets its followers' gates with slow servos, which hold `vdd_clk` at 0.866 vdd with at least 22.7 dB of rejection at every corner and crossing. At ss and -40 C the converters and the divide-by-16 stopped, because their regular-threshold stages need about 1.65 V there and the rail gives 1.47 V. Both now use low-threshold stages that switch from 1.45 V, and ss and -40 C with low passives is the fourth sign-off corner, `ss_cold`. Kp times the pump current spread by 1.48 over the crossings, against the 1.3 that the bandwidth window allows. The crossings were run again on the final circuits (`doc/crossings.md`, block benches on commit a2c2af8 and the osc bench on commit cdf3c9c, schematic). Every oscillator row holds at every crossing, with the highest band reaching 4.122 GHz and a stress margin of 0.05 V at ff with high capacitors and -40 C, and the spread of Kp times the pump current fell to 1.345, still over 1.3, so the case stands in `signoff/pending`.
+The crossings run (`doc/crossings.md`, commit 41928a4) found four cases. The oscillator's top reached 4.062 GHz at ff with high capacitors and -40 C, and the coils now lift every band by 3.5 %. The rail's rejection at 20 MHz fell to 10 dB at ff, 125 C and 1.71 V, and `clk_rail` now sets its followers' gates with slow servos, which hold `vdd_clk` at 0.866 vdd with at least 22.7 dB of rejection at every corner and crossing. At ss and -40 C the converters and the divide-by-16 stopped, because their regular-threshold stages need about 1.65 V there and the rail gives 1.47 V. Both now use low-threshold stages, and ss and -40 C with low passives is the fourth sign-off corner, `ss_cold`. These switch at 2 GHz from 1.45 V at -40 C only. The low-threshold PMOS is the slower one at ss and 125 C, where the divide-by-16 counted 17 on the rail until stage 1's clocked stack was widened (failure note: counts 17 at ss and 125 C on the clock rail). `divider_count` counts it over thirteen fb cycles on `clk_rail` and finds the lowest vdd_clk that still counts 16. In scratch runs of that bench (schematic) the limit lay 56 mV and 71 mV under the rail at ss and 125 C with low and high passives, and 28 mV and 35 mV under it at ss and -40 C, where the release rather than the count sets it (`divider_rail_cold` in `signoff/pending`). Kp times the pump current spread by 1.48 over the crossings, against the 1.3 that the bandwidth window allows. The crossings were run again on the final circuits (`doc/crossings.md`, block benches on commit a2c2af8 and the osc bench on commit cdf3c9c, schematic). Every oscillator row holds at every crossing, with the highest band reaching 4.122 GHz and a stress margin of 0.05 V at ff with high capacitors and -40 C, and the spread of Kp times the pump current fell to 1.345, still over 1.3, so the case stands in `signoff/pending`.
 
 The integral varactor is split into two groups, one biased at vgate and a smaller one at an internal level about 0.45 V below it, so the integral curve is flatter over the window. The drift run (`doc/drift.md`, `make drift` on commit 52b0b5f, schematic) calibrates each process corner at one temperature end and runs it at the other, and every case keeps 4.0 GHz inside the vint window with at least 9.6 MHz to spare, against the one count of 3.9 MHz that the band search can leave. The curve is still steeper at the top of the window (local Ki of 49, 112 and 176 MHz/V at vint 0.50, 0.85 and 1.20 V at ff), so the model takes bandwidth and margin at those three lock points and the integral pump runs at 375 uA against the proportional pump's 611 uA.
 

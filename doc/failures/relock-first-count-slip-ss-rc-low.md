@@ -4,8 +4,8 @@ In the crossings run of the relock bench on commit 9a8699d (`signoff sim benches
 
 ## Cause
 
-Not found. The divider_tran block bench of the same crossings run read a release offset of 0.6074 ns at `ss_cold_rc_high`, one 2.0 GHz period later than before, which may be the same slip. The wake runs' records are kept in the run folder of that crossing. A slip of the first count was met before at `ss_cold` with a faster polarity stage in the release line (failure note: first comparison late at ss and 125 C), which points at the release margin at ss and 125 C.
+The divide-by-16 counted 17 on every cycle at that crossing, because stage 1's x1 did not fall fully on the weak clock that the feedback converter gives the counter at ss and 125 C (failure note: counts 17 at ss and 125 C on the clock rail). With high passives the rail sits a few mV higher, which kept the count at 16 there.
 
 ## Fix
 
-None yet. The crossing stays open in `signoff/pending` under crossings.
+Stage 1's clocked stack is wider, and `divider_count` holds the count at ss and at ss with low passives at 125 C. Relock has not been run at this crossing since the fix.
