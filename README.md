@@ -56,6 +56,8 @@ The table below gives each row with the run that gave it.
 | Small start, model against transistors, % of the start | at most 10 at tt | 6.43 |  |  |  | CI loop and the model |
 | Phase step, model against transistors, % | at most 20 | 2.1 | 2.8 | 2.1 | 1.7 | CI loop and the model |
 | Frequency step, model against transistors, % | at most 20 | 5.7 | 7.4 | 5.6 | 3.0 | CI loop and the model |
+| Divide-by-16 on `clk_rail`, oscillator cycles per fb cycle, worst of 13 | 32 |  | 32 (also 20 samples) |  | 32 at 125 C | CI run of commit 3dc8517, divider_count, schematic |
+| vdd_clk over its lowest level that still counts 16, mV | at least 30 at 125 C |  | 70.6 |  | 56.1 at 125 C | CI run of commit 3dc8517, divider_count, schematic |
 | Relock error from 1 us to 2 us after wake, at 125 C, ps | at most 10 | 3.52 | 4.50 | 2.31 | 2.06 | CI relock, model fed by the transistor wake |
 | Logic bench failures, cases, unknowns after reset | 0, at least 6, 0 | 0, 14, 0 |  |  |  | CI logic, RTL |
 
