@@ -16,7 +16,7 @@ from pllbench import loopmodel, response, spice  # noqa: E402
 
 def main():
     corner = spice.Corner()
-    found = loopmodel.measured(corner, corner.folder / "bandwidth")
+    found = loopmodel.measured(corner, corner.folder / "bandwidth", with_loaded=True)
     p = found["parameters"]
 
     print(f"band_code = {found['code']}")
@@ -26,6 +26,7 @@ def main():
     print(f"r_kohm = {p.r_ohm / 1e3:.3f}")
     print(f"ip_r_v = {p.ip_a * p.r_ohm:.4f}")
     print("\n".join(response.response_lines(found["response"])))
+    print("\n".join(loopmodel.loaded_lines(found)))
 
     # the same worst lock point as the model bench's rows
     worst = loopmodel.worst_lock_point(found)

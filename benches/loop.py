@@ -103,8 +103,9 @@ NOISE_CORNERS = ("tt",)
 
 def run_model(corner, folder):
     with_noise = corner.name in NOISE_CORNERS
-    found = loopmodel.measured(corner, folder, with_noise=with_noise, with_ripple=True)
+    found = loopmodel.measured(corner, folder, with_noise=with_noise, with_ripple=True, with_loaded=True)
     print_constants(found)
+    print("\n".join(loopmodel.loaded_lines(found)))
 
     # Each row is taken at its worst lock point of the window. The bandwidth's
     # worst is the crossover nearest either limit, the margin's the lowest,

@@ -14,16 +14,15 @@
 
 * out_p and vp are one net, joined by a metal strap
 Rstrap out_p vp   sky130_fd_pr__res_generic_m3 w=1 l=2
-* Set with the proportional pump at 611 uA from the local Kp at each lock
-* point (about 111 MHz/V at tt, 101 to 127 MHz/V over the corners and
-* crossings), which puts the crossover near 4.0 MHz at tt's centre and every
-* lock point of the window, vint 0.50 V to 1.20 V, between about 3.3 MHz and
-* 4.5 MHz. The vp varactor group brings about 0.5 pF of its own. The MIM
-* adds 0.3 pF, so that the vp swing of a first error near 0.3 ns after wake
-* stays inside the pumps' matched range at ss, 1.71 V and 125 C with low
-* passives, where 0.6 pF in all let it reach 0.48 V. The pole stays above 3 fc.
-XR1    vp    vref vss sky130_fd_pr__res_high_po w=1.41 l=51.7 $ 12.0 kohm, same type and width as the bias resistor
-XCP    vp    vss  sky130_fd_pr__cap_mim_m3_1 w=12   l=12     $ 0.3 pF beside the varactor
+* Set from the local Kp at each lock point with vp on this filter. The
+* oscillator's second harmonic reaches vp through the vp varactors, and its
+* ripple raises Kp at ff, by a fifth with 57 mV pp. XCP holds the ripple to
+* that, against 99 mV with 0.3 pF. The proportional pump runs at 1.22 mA, so
+* that 5.7 kohm and about 1.7 pF in all (0.5 pF of it the vp varactor group)
+* keep Ip R and the pole near 15 MHz, and a first error after wake moves vp
+* by the same 0.7 mV a ps as 611 uA did on 0.9 pF.
+XR1    vp    vref vss sky130_fd_pr__res_high_po w=1.41 l=24.5 $ 5.7 kohm, same type and width as the bias resistor
+XCP    vp    vss  sky130_fd_pr__cap_mim_m3_1 w=23   l=23     $ 1.1 pF beside the varactor
 
 * ==============================================================================
 * Integral path

@@ -26,6 +26,7 @@ BLOCKS = {
     "response": {"vp": response.Response(fast_hz_per_v=63e6, settled_hz_per_v=112.5e6, tau_s=150e-9),
                  "vint": response.Response(fast_hz_per_v=61e6, settled_hz_per_v=100e6, tau_s=120e-9),
                  "cpu_s": 70.0},
+    "loaded": {"kp_hz_per_v": 150e6, "ki_hz_per_v": 110e6, "vp_ripple_v": 0.1, "cpu_s": 90.0},
 }
 
 
@@ -45,6 +46,10 @@ def test_measured_takes_the_loop_runs_alone(monkeypatch, tmp_path):
     stub_blocks(monkeypatch, BLOCKS, seen)
     found = loopmodel.measured(None, tmp_path)
     assert seen["jobs"] == ["delay", "filter", "loads", "pumps", "reset", "response", "slopes"]
+    assert "loaded" not in found
+    found = loopmodel.measured(None, tmp_path, with_loaded=True)
+    assert seen["jobs"] == ["delay", "filter", "loaded", "loads", "pumps", "reset", "response", "slopes"]
+    assert found["loaded"]["kp_hz_per_v"] == 150e6
     p = found["parameters"]
     assert p.ip_a == pytest.approx(500e-6)
     assert p.r_ohm == pytest.approx(16.3e3)
@@ -57,30 +62,65 @@ def test_measured_takes_the_loop_runs_alone(monkeypatch, tmp_path):
 
 def test_half_resistor_lowers_the_bandwidth(monkeypatch, tmp_path):
     stub_blocks(monkeypatch, BLOCKS, {})
-    whole = loopmodel.worst_lock_point(loopmodel.measured(None, tmp_path))["worst_bandwidth"][1]
+    whole = loopmodel.worst_lock_point(loopmodel.measured(None, tmp_path, with_loaded=True))["worst_bandwidth"][1]
     halved = dict(BLOCKS, filter=dict(BLOCKS["filter"], r_ohm=8.15e3))
     stub_blocks(monkeypatch, halved, {})
-    half = loopmodel.worst_lock_point(loopmodel.measured(None, tmp_path))["worst_bandwidth"][1]
+    half = loopmodel.worst_lock_point(loopmodel.measured(None, tmp_path, with_loaded=True))["worst_bandwidth"][1]
     assert 0.4 < half / whole < 0.75
 
 
 def test_worst_lock_point_is_the_model_bench_own(monkeypatch, tmp_path):
     stub_blocks(monkeypatch, BLOCKS, {})
-    found = loopmodel.measured(None, tmp_path)
+    found = loopmodel.measured(None, tmp_path, with_loaded=True)
     worst = loopmodel.worst_lock_point(found)
     assert sorted(worst["sets"]) == sorted(loopmodel.LOCK_VINT)
-    # the pairs' settled 112.5 MHz/V over the fitted 105 MHz/V
-    assert worst["kp_scale"] == pytest.approx(112.5 / 105)
-    sets = loopmodel.lock_point_sets(found["parameters"], found["surface"], found["slopes"], scale=112.5 / 105)
+    # the loaded 150 MHz/V over the fitted 105 MHz/V, and the loaded 110 MHz/V
+    # over the pairs' source-driven 100 MHz/V
+    assert worst["kp_scale"] == pytest.approx(150 / 105)
+    assert worst["ki_scale"] == pytest.approx(1.1)
+    sets = loopmodel.lock_point_sets(found["parameters"], found["surface"], found["slopes"],
+                                     scale=150 / 105, ki_scale=1.1)
     assert worst["worst_margin"] == model.lock_points(sets, 3e6, 5e6)["worst_margin"]
     for vint, p in worst["sets"].items():
-        assert p.kp_hz_per_v == pytest.approx(112.5e6)
+        assert p.kp_hz_per_v == pytest.approx(150e6)
+        assert p.ki_hz_per_v == pytest.approx(1.1 * BLOCKS["slopes"][vint])
 
 
-def test_local_kp_scale_needs_a_settled_gain():
-    from types import SimpleNamespace
-    for settled in (float("nan"), 0.0, -112.5e6):
-        found = {"surface": SURFACE, "vint": 0.85, "response": {"vp": SimpleNamespace(settled_hz_per_v=settled)}}
+def test_lock_points_need_the_loaded_gains(monkeypatch, tmp_path):
+    stub_blocks(monkeypatch, BLOCKS, {})
+    with pytest.raises(loopmodel.measure.MeasureError, match="loaded"):
+        loopmodel.worst_lock_point(loopmodel.measured(None, tmp_path))
+
+
+def test_load_changes_of_both_gains_and_their_worst(monkeypatch, tmp_path):
+    stub_blocks(monkeypatch, BLOCKS, {})
+    found = loopmodel.measured(None, tmp_path, with_loaded=True)
+    changes = loopmodel.load_changes(found)
+    assert changes == pytest.approx({"kp": 150 / 112.5 - 1, "ki": 0.1})
+    lines = loopmodel.loaded_lines(found)
+    assert "kp_load_change_pct = 33.33" in lines
+    assert "ki_load_change_pct = 10.00" in lines
+    assert "tuning_load_change_pct = 33.33" in lines
+    assert "vp_ripple_mv = 100.0" in lines
+    # a lower loaded Ki is the larger change
+    stub_blocks(monkeypatch, dict(BLOCKS, loaded=dict(BLOCKS["loaded"], kp_hz_per_v=115e6, ki_hz_per_v=50e6)), {})
+    found = loopmodel.measured(None, tmp_path, with_loaded=True)
+    assert "tuning_load_change_pct = 50.00" in loopmodel.loaded_lines(found)
+
+
+def test_a_stronger_loaded_gain_raises_the_bandwidth(monkeypatch, tmp_path):
+    stub_blocks(monkeypatch, BLOCKS, {})
+    strong = loopmodel.worst_lock_point(loopmodel.measured(None, tmp_path, with_loaded=True))
+    weak_blocks = dict(BLOCKS, loaded=dict(BLOCKS["loaded"], kp_hz_per_v=75e6))
+    stub_blocks(monkeypatch, weak_blocks, {})
+    weak = loopmodel.worst_lock_point(loopmodel.measured(None, tmp_path, with_loaded=True))
+    for vint in loopmodel.LOCK_VINT:
+        assert 1.4 < strong["bandwidth_hz"][vint] / weak["bandwidth_hz"][vint] < 2.1
+
+
+def test_local_kp_scale_needs_a_loaded_gain():
+    for gain in (float("nan"), 0.0, -112.5e6):
+        found = {"surface": SURFACE, "vint": 0.85, "loaded": {"kp_hz_per_v": gain}}
         with pytest.raises(loopmodel.measure.MeasureError):
             loopmodel.kp_scale(found)
 
@@ -95,11 +135,11 @@ def test_missing_block_fails(monkeypatch, tmp_path, missing):
 
 def test_the_doublet_lowers_the_bench_bandwidth(monkeypatch, tmp_path):
     stub_blocks(monkeypatch, BLOCKS, {})
-    slow = loopmodel.worst_lock_point(loopmodel.measured(None, tmp_path))
+    slow = loopmodel.worst_lock_point(loopmodel.measured(None, tmp_path, with_loaded=True))
     settled = {"vp": response.Response(112.5e6, 112.5e6, 150e-9), "vint": response.Response(100e6, 100e6, 120e-9),
                "cpu_s": 70.0}
     stub_blocks(monkeypatch, dict(BLOCKS, response=settled), {})
-    plain = loopmodel.worst_lock_point(loopmodel.measured(None, tmp_path))
+    plain = loopmodel.worst_lock_point(loopmodel.measured(None, tmp_path, with_loaded=True))
     for vint in loopmodel.LOCK_VINT:
         assert slow["bandwidth_hz"][vint] < 0.8 * plain["bandwidth_hz"][vint]
         assert slow["phase_margin_deg"][vint] < plain["phase_margin_deg"][vint] - 3

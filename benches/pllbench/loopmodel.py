@@ -7,7 +7,7 @@ import math
 
 import model
 
-from . import loopconst, measure, noise, oscillator, response, ripple
+from . import loaded, loopconst, measure, noise, oscillator, response, ripple
 
 # Full-swing points of the gains, as in the osc bench
 VP_LOW, VP_HIGH = 0.70, 1.10
@@ -154,14 +154,48 @@ def lock_slopes(corner, folder, code, points=LOCK_VINT):
 
 
 def kp_scale(found):
-    """Local over fitted Kp at the lock point: the twin pairs' settled gain across vp 0.88 V to 0.92 V
-    over the surface's slope at vp 0.90 V, which is the chord of a quadratic through vp 0.70, 0.90
-    and 1.10 V and so misses the steep middle of the varactor's curve."""
+    """Loaded over fitted Kp at the lock point: the gain with vp on its filter over the surface's
+    slope at vp 0.90 V, which is the chord of a quadratic through vp 0.70, 0.90 and 1.10 V on an
+    ideal source and so misses both the steep middle of the varactor's curve and vp's ripple."""
     fitted = tuning_at(found["surface"], found["vint"]).kp_hz_per_v
-    local = found["response"]["vp"].settled_hz_per_v
+    local = loaded_figures(found)["kp_hz_per_v"]
     if not (math.isfinite(local) and local > 0 and fitted > 0):
-        raise measure.MeasureError(f"no local Kp from a settled gain of {local!r} Hz/V over a fitted {fitted!r} Hz/V")
+        raise measure.MeasureError(f"no local Kp from a loaded gain of {local!r} Hz/V over a fitted {fitted!r} Hz/V")
     return local / fitted
+
+
+def ki_scale(found):
+    """Loaded over source-driven Ki at the lock point, which carries to the central slopes of the other lock points."""
+    driven = found["response"]["vint"].settled_hz_per_v
+    local = loaded_figures(found)["ki_hz_per_v"]
+    if not (math.isfinite(local) and local > 0 and driven > 0):
+        raise measure.MeasureError(f"no Ki scale from a loaded gain of {local!r} Hz/V over {driven!r} Hz/V")
+    return local / driven
+
+
+def loaded_figures(found):
+    if "loaded" not in found:
+        raise measure.MeasureError("the lock points need the loaded tuning gains; run measured() with_loaded")
+    return found["loaded"]
+
+
+def load_changes(found):
+    """Loaded over source-driven gain less one, of Kp and of Ki, at the lock point."""
+    gains = loaded_figures(found)
+    return {name: gains[f"{name}_hz_per_v"] / found["response"][tuned].settled_hz_per_v - 1
+            for name, tuned in (("kp", "vp"), ("ki", "vint"))}
+
+
+def loaded_lines(found):
+    """The printed figures of the loaded gains beside the twin pairs' source-driven ones."""
+    gains, changes = loaded_figures(found), load_changes(found)
+    return [f"kp_loaded_mhz_per_v = {gains['kp_hz_per_v'] / 1e6:.2f}",
+            f"ki_loaded_mhz_per_v = {gains['ki_hz_per_v'] / 1e6:.2f}",
+            f"vp_ripple_mv = {gains['vp_ripple_v'] * 1e3:.1f}",
+            f"kp_load_change_pct = {100 * changes['kp']:.2f}",
+            f"ki_load_change_pct = {100 * changes['ki']:.2f}",
+            f"tuning_load_change_pct = {100 * max(abs(value) for value in changes.values()):.2f}",
+            f"loaded_cpu_s = {gains['cpu_s']:.1f}"]
 
 
 def local_gains(found):
@@ -175,8 +209,9 @@ def local_gains(found):
     return local, model.Tuning(kp_hz_per_v=kp, ki_hz_per_v=ki)
 
 
-def lock_point_sets(p, surface, slopes, points=LOCK_VINT, scale=1.0):
-    """{vint: p with Kp the surface's slope at (vint, V_P0) times scale and Ki the central difference there}.
+def lock_point_sets(p, surface, slopes, points=LOCK_VINT, scale=1.0, ki_scale=1.0):
+    """{vint: p with Kp the surface's slope at (vint, V_P0) times scale and Ki the central difference there
+    times ki_scale}.
 
     Ki is taken as zero where the difference is negative, since a varactor
     cannot tune backwards. That gives the lowest crossover the point can
@@ -188,19 +223,22 @@ def lock_point_sets(p, surface, slopes, points=LOCK_VINT, scale=1.0):
     sets = {}
     for vint in points:
         tuning = tuning_at(surface, vint)
-        sets[vint] = p.replace(kp_hz_per_v=tuning.kp_hz_per_v * scale, ki_hz_per_v=max(slopes[vint], 0.0))
+        sets[vint] = p.replace(kp_hz_per_v=tuning.kp_hz_per_v * scale, ki_hz_per_v=max(slopes[vint], 0.0) * ki_scale)
     return sets
 
 
 def worst_lock_point(found, points=LOCK_VINT):
     """Sets of each lock point of a measured() result, and the worst crossover and margin.
 
-    The loop works on the small-signal gains at its lock point, so Kp is the
-    fitted slope brought to the local settled gain at the measured lock point.
+    The loop works on the small-signal gains at its lock point with vp and
+    vint loaded as pll_top loads them, so Kp is the fitted slope brought to
+    the loaded gain at the measured lock point, and each central Ki is
+    scaled by the loaded over the source-driven Ki there.
     """
-    scale = kp_scale(found)
-    sets = lock_point_sets(found["parameters"], found["surface"], found["slopes"], points, scale)
-    return dict(model.lock_points(sets, BANDWIDTH_LOW_HZ, BANDWIDTH_HIGH_HZ), sets=sets, kp_scale=scale)
+    scale, integral = kp_scale(found), ki_scale(found)
+    sets = lock_point_sets(found["parameters"], found["surface"], found["slopes"], points, scale, integral)
+    return dict(model.lock_points(sets, BANDWIDTH_LOW_HZ, BANDWIDTH_HIGH_HZ), sets=sets, kp_scale=scale,
+                ki_scale=integral)
 
 
 def lock_name(vint):
@@ -209,7 +247,7 @@ def lock_name(vint):
 
 def lock_point_lines(worst, surface):
     """Gains, crossover and margin of each lock point of worst_lock_point(), beside the fit's own Ki."""
-    lines = [f"kp_local_scale = {worst['kp_scale']:.4f}"]
+    lines = [f"kp_local_scale = {worst['kp_scale']:.4f}", f"ki_local_scale = {worst['ki_scale']:.4f}"]
     for vint, p in worst["sets"].items():
         name = lock_name(vint)
         lines += [f"{name}_kp_mhz_per_v = {p.kp_hz_per_v / 1e6:.2f}",
@@ -334,11 +372,18 @@ def ripple_paths(found):
     }
 
 
-def measured(corner, folder, with_noise=False, with_ripple=False, code=None, centre=None):
-    """Fit, band, lock vint, the model's parameter set and the raw block figures."""
+def measured(corner, folder, with_noise=False, with_ripple=False, code=None, centre=None, with_loaded=False):
+    """Fit, band, lock vint, the model's parameter set and the raw block figures.
+
+    with_loaded adds the gains with vp and vint loaded, which worst_lock_point needs.
+    """
     code, surface, residual = fit_oscillator(corner, folder / "osc", code, centre)
     vint = oscillator.solve_vint(surface, oscillator.V_P0)
     jobs = loop_jobs(corner, folder, code, vint)
+    if with_loaded:
+        # among the longest runs, so it starts beside the twin pairs
+        jobs = {"response": jobs.pop("response"),
+                "loaded": (loaded.loaded_gains, (corner, folder / "loaded", code, vint)), **jobs}
     if with_noise:
         jobs.update(noise_jobs(corner, folder, code, vint))
     if with_ripple:
@@ -349,5 +394,8 @@ def measured(corner, folder, with_noise=False, with_ripple=False, code=None, cen
         values.update(noise_sources(found))
     if with_ripple:
         values.update(ripple_paths(found))
-    return {"code": code, "surface": surface, "residual": residual, "vint": vint, "slopes": found["slopes"],
-            "response": found["response"], "parameters": model.Parameters(**values), "found": found}
+    result = {"code": code, "surface": surface, "residual": residual, "vint": vint, "slopes": found["slopes"],
+              "response": found["response"], "parameters": model.Parameters(**values), "found": found}
+    if with_loaded:
+        result["loaded"] = found["loaded"]
+    return result

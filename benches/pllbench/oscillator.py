@@ -106,13 +106,16 @@ def connections(corner):
 DECK_OPTIONS = ".option method=trap trtol=1 noopiter gminfactor=3"
 
 
-def stage_lines(corner, loaded=True, sense_rail=False):
-    """The oscillator with its bias, and the divider, rail and converters that load it."""
+def stage_lines(corner, loaded=True, sense_rail=False, pump_diode=True):
+    """The oscillator with its bias, and the divider, rail and converters that load it.
+
+    pump_diode stands in for the pumps on ib_cp, for decks without the cp cell.
+    """
     vco, tank = connections(corner)
-    lines = [
-        "xbias vdd 0 en ib_cp ib_cml ib_buf ib_vco vref vmid vgate bias",
-        "* next-stage stand-in for the pump's bias input",
-        diode("cpdiode", "ib_cp"),
+    lines = ["xbias vdd 0 en ib_cp ib_cml ib_buf ib_vco vref vmid vgate bias"]
+    if pump_diode:
+        lines += ["* next-stage stand-in for the pump's bias input", diode("cpdiode", "ib_cp")]
+    lines += [
         f"xvco {' '.join(vco)} vco",
         f"xtank {' '.join(tank)} tank",
     ]
