@@ -11,6 +11,9 @@
 * The final drivers are deliberately skewed: up and up_b fall faster than they
 * rise, dn and dn_b rise faster than they fall. Each steering pair in cp then
 * makes before it breaks, which removes most of the net UP charge at zero skew.
+* Each output drives 96 um of switch gates in cp. The drivers are twice and
+* their taper stages 1.5 times the widths that served 64 um, which left the
+* offset 12 ps to 24 ps early once the proportional pump was doubled.
 
 .subckt pfd vdd_clk vss en ref fb up up_b dn dn_b
 
@@ -81,20 +84,20 @@ XMUG  qu    yu      vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58
 XMUH  qu    yu      vss     vss     sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on yu
 XMUI  ub1   qu      vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper
 XMUJ  ub1   qu      vss     vss     sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ taper
-XMUK  ub2   ub1     vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=4   l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ taper
-XMUL  ub2   ub1     vss     vss     sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper
-XMUM  up_b  ub2     vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=6   l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ slow rise, make before break
-XMUN  up_b  ub2     vss     vss     sky130_fd_pr__nfet_01v8 w=5   l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ fast fall, make before break
+XMUK  ub2   ub1     vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=6   l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ taper
+XMUL  ub2   ub1     vss     vss     sky130_fd_pr__nfet_01v8 w=3   l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ taper
+XMUM  up_b  ub2     vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=12  l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ slow rise, make before break
+XMUN  up_b  ub2     vss     vss     sky130_fd_pr__nfet_01v8 w=10  l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ fast fall, make before break
 
 * up: pass gate in place of one inverter, then three inverters
 XMUO  ut    vss     yu      vdd_clk sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ delay of one inverter
 XMUP  ut    vdd_clk yu      vss     sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay of one inverter
 XMUQ  ua1   ut      vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper
 XMUR  ua1   ut      vss     vss     sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ taper
-XMUS  ua2   ua1     vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=4   l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ taper
-XMUT  ua2   ua1     vss     vss     sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper
-XMUU  up    ua2     vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=6   l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ slow rise, make before break
-XMUV  up    ua2     vss     vss     sky130_fd_pr__nfet_01v8 w=5   l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ fast fall, make before break
+XMUS  ua2   ua1     vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=6   l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ taper
+XMUT  ua2   ua1     vss     vss     sky130_fd_pr__nfet_01v8 w=3   l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ taper
+XMUU  up    ua2     vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=12  l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ slow rise, make before break
+XMUV  up    ua2     vss     vss     sky130_fd_pr__nfet_01v8 w=10  l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ fast fall, make before break
 
 * ==============================================================================
 * DN outputs
@@ -105,20 +108,20 @@ XMDG  qd    yd      vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58
 XMDH  qd    yd      vss     vss     sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on yd
 XMDI  db1   qd      vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper
 XMDJ  db1   qd      vss     vss     sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ taper
-XMDK  db2   db1     vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=4   l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ taper
-XMDL  db2   db1     vss     vss     sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper
-XMDM  dn_b  db2     vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=10  l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ fast rise, make before break
-XMDN  dn_b  db2     vss     vss     sky130_fd_pr__nfet_01v8 w=3   l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ slow fall, make before break
+XMDK  db2   db1     vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=6   l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ taper
+XMDL  db2   db1     vss     vss     sky130_fd_pr__nfet_01v8 w=3   l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ taper
+XMDM  dn_b  db2     vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=20  l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ fast rise, make before break
+XMDN  dn_b  db2     vss     vss     sky130_fd_pr__nfet_01v8 w=6   l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ slow fall, make before break
 
 * dn: pass gate in place of one inverter, then three inverters
 XMDO  dt    vss     yd      vdd_clk sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ delay of one inverter
 XMDP  dt    vdd_clk yd      vss     sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay of one inverter
 XMDQ  da1   dt      vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper
 XMDR  da1   dt      vss     vss     sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ taper
-XMDS  da2   da1     vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=4   l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ taper
-XMDT  da2   da1     vss     vss     sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper
-XMDU  dn    da2     vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=10  l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ fast rise, make before break
-XMDV  dn    da2     vss     vss     sky130_fd_pr__nfet_01v8 w=3   l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ slow fall, make before break
+XMDS  da2   da1     vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=6   l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ taper
+XMDT  da2   da1     vss     vss     sky130_fd_pr__nfet_01v8 w=3   l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ taper
+XMDU  dn    da2     vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=20  l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ fast rise, make before break
+XMDV  dn    da2     vss     vss     sky130_fd_pr__nfet_01v8 w=6   l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ slow fall, make before break
 
 * ==============================================================================
 * Wire load to cp

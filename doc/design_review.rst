@@ -384,9 +384,9 @@ clean clone. The table below keeps the findings, their fixes and what covers eac
      - Kp spreads from 81 to 116 MHz/V over the crossings while ``Ip * R`` tracks, so a crossover of
        4.49 MHz at tt leaves the fast end near 5 MHz.
      - medium
-     - The proportional pump is 611 uA and the filter resistor 12.8 kohm, which lifts the pole and
-       centres the crossover range of the lock points on the window rather than tt's centre point
-       alone. The integral pump is 375 uA, so the zero stays well under the crossover at vint
+     - The proportional pump was raised to 611 uA and the filter resistor cut to 12.8 kohm, which
+       lifted the pole and centred the crossover range of the lock points on the window rather
+       than tt's centre point alone. The integral pump is 375 uA, so the zero stays well under the crossover at vint
        1.20 V, where the local Ki is steepest.
      - ``model`` and ``bandwidth`` rows at the four corners.
    * - R33
@@ -428,7 +428,7 @@ what covers each now.
        start of the plateau of the large-signal Kp. The doublet's time constant fell to 4 ns to
        10 ns, leaving at least 0.97 of the settled gain at 4 MHz. Each corner's twin pairs give
        the fast share and time constant of vp and vint, which the model and ``osc_behav`` carry.
-       The filter resistor is 12.0 kohm.
+       The filter resistor was then 12.0 kohm.
      - The ``model`` rows at the four corners, with the response printed. ``make tuning_steps``
        checks the twin pairs against long transistor steps at tt and ``ss_cold`` (Tuning
        response of the oscillator). The ``loop`` bench compares twenty transistor cycles from a
@@ -552,3 +552,10 @@ The table below holds faults that the project's own runs found outside the revie
      - high
      - Stage 1's clocked stack is 1.4 um.
      - ``divider_count`` rows, 20 samples at ss.
+   * - B6
+     - At ff vp on its filter carried 100 mV pp of the oscillator's second harmonic, which raised
+       Kp 38 % over the model's ideal-source gain and put the crossover near 5.3 MHz.
+     - high
+     - 1.1 pF beside the vp varactor, a 1.22 mA proportional pump and 5.7 kohm. The model takes
+       Kp and Ki with vp and vint loaded.
+     - ``loop_bandwidth`` and ``phase_margin`` on the loaded gains, and ``tuning_gain_load``.

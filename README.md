@@ -122,7 +122,7 @@ Every figure is printed by a bench that has just simulated it at that corner. Be
 | Bench | What it runs |
 |---|---|
 | osc | every code of the loaded transistor oscillator at both ends of the tuning window, the 3 by 3 grid at the code nearest 4.0 GHz, start-up, the end codes from rest with vp at 0 V and at vdd, and the stress of every kit device from time zero |
-| model | the band search and tuning fit, the oscillator's tuning response (fast gain, settled gain and time constant of vp and vint from twin pairs), the integral slope at each lock point from runs on either side of it, filter admittances, pump currents, reset width and feedback delay, the 20 MHz supply ripple paths and pushing, and at typical the noise runs (pumps, vref and resistor, the oscillator's impulse sensitivity and device noise, detector and feedback edges), then the phase-domain model of `model/` at lock points vint 0.50, 0.85 and 1.20 V, each with its local gains and the tuning response, printing the worst |
+| model | the band search and tuning fit, the oscillator's tuning response (fast gain, settled gain and time constant of vp and vint from twin pairs), Kp and Ki at the lock point from three runs with vp on the pumps and the filter and vint on Ci (the gains that the lock points take, against the twin pairs' in a row of the project's own), the integral slope at each lock point from runs on either side of it, filter admittances, pump currents, reset width and feedback delay, the 20 MHz supply ripple paths and pushing, and at typical the noise runs (pumps, vref and resistor, the oscillator's impulse sensitivity and device noise, detector and feedback edges), then the phase-domain model of `model/` at lock points vint 0.50, 0.85 and 1.20 V, each with its local gains and the tuning response, printing the worst |
 | loop | the loop constants of `model`, the settling run until settled, the phase and frequency step runs compared with the model, and reference cycles on transistors, late and early, from vint corrected on the top-level deck itself: 100 ps runs whose first comparison must step vp and vint the right way, and at typical twenty cycles from a 30 ps start whose half difference is compared with the model from the same start (a row of the project's own) |
 | spe | one mismatch sample: gains, loads and rail current from two oscillator twins, each lock point's operating point found first with vint held, and the static error at vint 0.50, 0.85 and 1.20 V in one process |
 | relock | vint droop over 50 us of standby at vint 0.50 V, the lock point and 1.20 V, the step of vint as hold ends at both window ends, the oscillator's frequency after its enable from standby, the proportional pump's matched range, the transistor wake run at phases placed by a search for the first error's wrap, and the model's relock on the logic's own wake timeline with the oscillator's measured start; it fails where either vp swing leaves the pumps' matched range |
@@ -142,13 +142,13 @@ Random jitter and phase noise are estimates from simulated sensitivities and dev
 
 Every analog block is a hand-written subcircuit on the kit's devices, one a file in `circuits/`, with its block benches in `benches/`. What is not met or not built yet stands in `signoff/pending` with its reason, and CI prints that list. Design failures met on the way are kept in `doc/failures/`, and the findings against the plan, with what covers each, in `doc/design_review.rst`.
 
-The oscillator's varactors were first biased through 240 kohm, so each tuning input acted as a doublet with a time constant near 160 ns, and the loop saw about half its settled gain near the crossover. The coupled nodes now return through 3.7 kohm to buffered copies of vgate (vgl) and of two taps below it (vlow for the second integral group, vph at 0.87 of vgl for the vp group), so the response settles within 5 ns to 17 ns. `make tuning_steps` (Tuning response of the oscillator, commit 028897f, schematic) read at tt a fast Kp of 83 MHz/V against a settled 109 MHz/V with 15 ns in the benches' twin pairs, and 86 MHz/V, 110 MHz/V and 17 ns in long steps. The model and the behavioural oscillator carry each input's fast share and time constant, and at tt twenty transistor cycles from a 30 ps start stayed within 7.03 % of the start of the model's prediction (CI run of commit 72122ce). `make cycles` (`doc/cycles.md`, commit d857624) read 5.32 % at ss and 4.72 % at `ss_cold`, and 21.04 % at ff, where the transistor loop settles faster than the model, which `signoff/pending` keeps. vph puts vref on the plateau of the large-signal Kp, which had fallen to 67 MHz/V at ff on the slope of the curve, and the filter resistor is 12.0 kohm. The bandwidth bench read 3.30 MHz to 4.45 MHz and at least 57.6 degrees over the four corners and four crossings, 4.02 MHz at tt's centre lock point (commit 45cc9a1, model).
+The oscillator's varactors were first biased through 240 kohm, so each tuning input acted as a doublet with a time constant near 160 ns, and the loop saw about half its settled gain near the crossover. The coupled nodes now return through 3.7 kohm to buffered copies of vgate (vgl) and of two taps below it (vlow for the second integral group, vph at 0.87 of vgl for the vp group), so the response settles within 5 ns to 17 ns. `make tuning_steps` (Tuning response of the oscillator, commit 028897f, schematic) read at tt a fast Kp of 83 MHz/V against a settled 109 MHz/V with 15 ns in the benches' twin pairs, and 86 MHz/V, 110 MHz/V and 17 ns in long steps. The model and the behavioural oscillator carry each input's fast share and time constant, and at tt twenty transistor cycles from a 30 ps start stayed within 7.03 % of the start of the model's prediction (CI run of commit 72122ce). `make cycles` (`doc/cycles.md`, commit d857624) read 5.32 % at ss and 4.72 % at `ss_cold`, and 21.04 % at ff, where the transistor loop settles faster than the model, which `signoff/pending` keeps. vph puts vref on the plateau of the large-signal Kp, which had fallen to 67 MHz/V at ff on the slope of the curve. The oscillator's second harmonic reaches vp through the vp varactors, and that ripple moves the gain that the loop sees, so the model bench takes Kp and Ki from three more runs at each corner's lock point with vp on the pumps and the filter and vint on Ci (failure note: vp's ripple raises Kp at ff). The filter has 1.1 pF beside the vp varactor and 5.7 kohm, and the proportional pump runs at 1.22 mA, which holds the ripple at ff to 57 mV pp. There the loop's Kp is still 20 % above the ideal-source gain of the fitted surface, which the behavioural oscillator and the wake model take (`tuning_gain_load` in `signoff/pending`). The bandwidth over the crossings (3.30 MHz to 4.45 MHz, commit 45cc9a1, model) was read on the earlier filter and ideal-source gains and has not been run again.
 
-On wake, a PMOS holds the oscillator's slow bias nodes at their running level for about 90 ns, and the relock model takes the oscillator's measured frequency after its enable, and its start-up time, from a 200 ns run from standby at 125 C. The secondary's tap sits on 9.0 kohm and 52 pF behind an 80 um bypass switch, so it has settled by the end of that run at the four corners. The integral capacitor is 16.2 pF, which holds the standby droop to 1.36 mV at most. The pumps stay within 3 % of each other from 0.65 V below vref to at least 0.41 V above it at every corner at 125 C, and 0.3 pF beside the vp varactor keeps a wake's vp swing inside that range. Relock is met at the four corners (CI run of commit 2a42c2e). The divide-by-16's release line copies each path with its load, which brought the spread of the first-error window over the corners from about 84 ps to about 50 ps, and the rest comes from the converter's clk_fb swing at ss and 125 C. A run from standby whose tail still moves runs once more for 400 ns. The window's early end at ff and at ff with high passives, and relock at ss with low passives and 1.71 V, where a wake slipped its first count (crossings run of commit 9a8699d), stand in `signoff/pending`.
+On wake, a PMOS holds the oscillator's slow bias nodes at their running level for about 90 ns, and the relock model takes the oscillator's measured frequency after its enable, and its start-up time, from a 200 ns run from standby at 125 C. The secondary's tap sits on 9.0 kohm and 52 pF behind an 80 um bypass switch, so it has settled by the end of that run at the four corners. The integral capacitor is 16.2 pF, which holds the standby droop to 1.36 mV at most. The pumps stay within 3 % of each other from 0.65 V below vref to at least 0.41 V above it at every corner at 125 C, and the filter's 1.7 pF on vp against the 1.22 mA proportional pump keeps a wake's vp swing inside that range. Relock is met at the four corners (CI run of commit 2a42c2e). The divide-by-16's release line copies each path with its load, which brought the spread of the first-error window over the corners from about 84 ps to about 50 ps, and the rest comes from the converter's clk_fb swing at ss and 125 C. A run from standby whose tail still moves runs once more for 400 ns. The window's early end at ff and at ff with high passives, and relock at ss with low passives and 1.71 V, where a wake slipped its first count (crossings run of commit 9a8699d), stand in `signoff/pending`.
 
 The crossings run (`doc/crossings.md`, commit 41928a4) found four cases. The oscillator's top reached 4.062 GHz at ff with high capacitors and -40 C, and the coils now lift every band by 3.5 %. The rail's rejection at 20 MHz fell to 10 dB at ff, 125 C and 1.71 V, and `clk_rail` now sets its followers' gates with slow servos, which hold `vdd_clk` at 0.866 vdd with at least 22.7 dB of rejection at every corner and crossing. At ss and -40 C the converters and the divide-by-16 stopped, because their regular-threshold stages need about 1.65 V there and the rail gives 1.47 V. Both now use low-threshold stages, and ss and -40 C with low passives is the fourth sign-off corner, `ss_cold`. These switch at 2 GHz from 1.45 V at -40 C only. The low-threshold PMOS is the slower one at ss and 125 C, where the divide-by-16 counted 17 on the rail until stage 1's clocked stack was widened (failure note: counts 17 at ss and 125 C on the clock rail). `divider_count` counts it over thirteen fb cycles on `clk_rail` and finds the lowest vdd_clk that still counts 16. In scratch runs of that bench (schematic) the limit lay 56 mV and 71 mV under the rail at ss and 125 C with low and high passives, and 28 mV and 35 mV under it at ss and -40 C, where the release rather than the count sets it (`divider_rail_cold` in `signoff/pending`). Kp times the pump current spread by 1.48 over the crossings, against the 1.3 that the bandwidth window allows. The crossings were run again on the final circuits (`doc/crossings.md`, block benches on commit a2c2af8 and the osc bench on commit cdf3c9c, schematic). Every oscillator row holds at every crossing, with the highest band reaching 4.122 GHz and a stress margin of 0.05 V at ff with high capacitors and -40 C, and the spread of Kp times the pump current fell to 1.345, still over 1.3, so the case stands in `signoff/pending`.
 
-The integral varactor is split into two groups, one biased at vgate and a smaller one at an internal level about 0.45 V below it, so the integral curve is flatter over the window. The drift run (`doc/drift.md`, `make drift` on commit 52b0b5f, schematic) calibrates each process corner at one temperature end and runs it at the other, and every case keeps 4.0 GHz inside the vint window with at least 9.6 MHz to spare, against the one count of 3.9 MHz that the band search can leave. The curve is still steeper at the top of the window (local Ki of 49, 112 and 176 MHz/V at vint 0.50, 0.85 and 1.20 V at ff), so the model takes bandwidth and margin at those three lock points and the integral pump runs at 375 uA against the proportional pump's 611 uA.
+The integral varactor is split into two groups, one biased at vgate and a smaller one at an internal level about 0.45 V below it, so the integral curve is flatter over the window. The drift run (`doc/drift.md`, `make drift` on commit 52b0b5f, schematic) calibrates each process corner at one temperature end and runs it at the other, and every case keeps 4.0 GHz inside the vint window with at least 9.6 MHz to spare, against the one count of 3.9 MHz that the band search can leave. The curve is still steeper at the top of the window (local Ki of 49, 112 and 176 MHz/V at vint 0.50, 0.85 and 1.20 V at ff), so the model takes bandwidth and margin at those three lock points and the integral pump runs at 375 uA against the proportional pump's 1.22 mA.
 
 The hold switch of the filter takes `hold` through a level shifter to vdd, so both hold devices are off by at least 0.5 V over the window, and in standby a follower of vint holds the integral pump's output, so closing hold shares no charge. The bias's start-up releases on the current in its PTAT resistor, so every mismatch sample comes up in the normal state from a slow supply ramp. Each change has a note in `doc/failures/` and a row in `doc/design_review.rst`.
 
