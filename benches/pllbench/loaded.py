@@ -21,8 +21,8 @@ VINT_OHMS = 1000
 # The mean of vp moves with the ripple once the oscillator runs, and settles
 # through the filter's R Cp, about 12 ns at ss. Each run starts from its own
 # operating point, so drift common to the three cancels.
-READ_START = 16e-9
-READ_STOP = 30e-9
+READ_START = 10e-9
+READ_STOP = 20e-9
 STOP = READ_STOP + 0.5e-9
 
 # (name, sign of the vp current, sign of the vint step)
