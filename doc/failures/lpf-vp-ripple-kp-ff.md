@@ -19,7 +19,7 @@ Attempts, each a scratch run of the same decks.
 2. XCP at 1.0 pF and 2.0 pF (ff at code 16). The ripple fell to 62 mV and 40 mV, and Kp to 134.3 and 124.5 MHz/V, against 150.8 MHz/V with 0.3 pF. Kp falls about linearly with the ripple, toward the ideal-source gain at no ripple.
 3. vph at 0.93 of vgl instead of 0.87. The loaded Kp rose above the ideal-source Kp by 46 % at ff and 27 % at tt, so the change grows as the vp group's coupled side sits higher.
 
-Fix. XCP is 1.1 pF and the proportional pump is doubled to 1.22 mA, with every device and capacitor of it twice as wide, so the bias densities and the matched range stay as they were. R is 5.7 kohm, which keeps `Ip * R` within 5 % and the pole near 15 MHz. The wider switches load the detector's outputs 1.5 times as much, and with its drivers unchanged `pfd_offset` read -10.3 ps to -23.6 ps over the four corners, against -0.26 ps to 2.90 ps before. The detector's final drivers are now twice and their taper stages 1.5 times as wide, and `pfd_offset` reads -0.61 ps to 5.06 ps (`signoff sim`, schematic). The same drivers at 1.5 times read -7.74 ps to 1.42 ps. The model bench measures each gain with vp and vint loaded, and the bandwidth and margin rows take those gains at every lock point. `signoff sim` of the model bench on commit 9f8d99e (model, from schematic block runs) read:
+Fix. XCP is 1.1 pF and the proportional pump is doubled to 1.22 mA, with every device and capacitor of it twice as wide, so the bias densities and the matched range stay as they were. R is 5.7 kohm, which keeps `Ip * R` within 5 % and the pole near 15 MHz. The wider switches load the detector's outputs 1.5 times as much, and with its drivers unchanged `pfd_offset` read -10.3 ps to -23.6 ps over the four corners, against -0.26 ps to 2.90 ps before. The detector's final drivers are now twice and their taper stages 1.5 times as wide, and `pfd_offset` reads -0.61 ps to 5.06 ps (`signoff sim`, schematic). The same drivers at 1.5 times read -7.74 ps to 1.42 ps. The model bench measures each gain with vp and vint loaded, and the bandwidth and margin rows take those gains at every lock point. `signoff sim` of the model bench on commit 9f8d99e (model, from schematic block runs) read the figures below, and the CI run of commit c30b56d read the same:
 
 | Corner | vp ripple, mV pp | Kp loaded against ideal, % | Crossover over the lock points, MHz | Lowest margin, degrees |
 |---|---|---|---|---|
