@@ -16,7 +16,7 @@ from pllbench import loopmodel, response, spice  # noqa: E402
 
 def main():
     corner = spice.Corner()
-    found = loopmodel.measured(corner, corner.folder / "bandwidth", with_loaded=True)
+    found = loopmodel.measured(corner, corner.folder / "bandwidth", with_lock_points=True)
     p = found["parameters"]
 
     print(f"band_code = {found['code']}")

@@ -9,6 +9,8 @@ divider_count : divide-by-16 count over 100 ns on the clock path and clk_rail
 * ------------------------------------------------------------------------------
 
 .option method=trap
+* only what the measures read: every vector kept took 8 % more CPU
+.save v(ck_p) v(ck_n) v(fb) v(vhalf) v(vdd_clk) v(vdd) v(search)
 .param tref0      = 5.1n
 .param railsearch = 0
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice

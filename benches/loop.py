@@ -103,7 +103,7 @@ NOISE_CORNERS = ("tt",)
 
 def run_model(corner, folder):
     with_noise = corner.name in NOISE_CORNERS
-    found = loopmodel.measured(corner, folder, with_noise=with_noise, with_ripple=True, with_loaded=True)
+    found = loopmodel.measured(corner, folder, with_noise=with_noise, with_ripple=True, with_lock_points=True)
     print_constants(found)
     print("\n".join(loopmodel.loaded_lines(found)))
 

@@ -45,9 +45,9 @@ def test_measured_takes_the_loop_runs_alone(monkeypatch, tmp_path):
     seen = {}
     stub_blocks(monkeypatch, BLOCKS, seen)
     found = loopmodel.measured(None, tmp_path)
-    assert seen["jobs"] == ["delay", "filter", "loads", "pumps", "reset", "response", "slopes"]
-    assert "loaded" not in found
-    found = loopmodel.measured(None, tmp_path, with_loaded=True)
+    assert seen["jobs"] == ["delay", "filter", "loads", "pumps", "reset", "response"]
+    assert "loaded" not in found and "slopes" not in found
+    found = loopmodel.measured(None, tmp_path, with_lock_points=True)
     assert seen["jobs"] == ["delay", "filter", "loaded", "loads", "pumps", "reset", "response", "slopes"]
     assert found["loaded"]["kp_hz_per_v"] == 150e6
     p = found["parameters"]
@@ -62,16 +62,16 @@ def test_measured_takes_the_loop_runs_alone(monkeypatch, tmp_path):
 
 def test_half_resistor_lowers_the_bandwidth(monkeypatch, tmp_path):
     stub_blocks(monkeypatch, BLOCKS, {})
-    whole = loopmodel.worst_lock_point(loopmodel.measured(None, tmp_path, with_loaded=True))["worst_bandwidth"][1]
+    whole = loopmodel.worst_lock_point(loopmodel.measured(None, tmp_path, with_lock_points=True))["worst_bandwidth"][1]
     halved = dict(BLOCKS, filter=dict(BLOCKS["filter"], r_ohm=8.15e3))
     stub_blocks(monkeypatch, halved, {})
-    half = loopmodel.worst_lock_point(loopmodel.measured(None, tmp_path, with_loaded=True))["worst_bandwidth"][1]
+    half = loopmodel.worst_lock_point(loopmodel.measured(None, tmp_path, with_lock_points=True))["worst_bandwidth"][1]
     assert 0.4 < half / whole < 0.75
 
 
 def test_worst_lock_point_is_the_model_bench_own(monkeypatch, tmp_path):
     stub_blocks(monkeypatch, BLOCKS, {})
-    found = loopmodel.measured(None, tmp_path, with_loaded=True)
+    found = loopmodel.measured(None, tmp_path, with_lock_points=True)
     worst = loopmodel.worst_lock_point(found)
     assert sorted(worst["sets"]) == sorted(loopmodel.LOCK_VINT)
     # the loaded 150 MHz/V over the fitted 105 MHz/V, and the loaded 110 MHz/V
@@ -86,15 +86,19 @@ def test_worst_lock_point_is_the_model_bench_own(monkeypatch, tmp_path):
         assert p.ki_hz_per_v == pytest.approx(1.1 * BLOCKS["slopes"][vint])
 
 
-def test_lock_points_need_the_loaded_gains(monkeypatch, tmp_path):
+def test_lock_points_need_the_loaded_gains_and_the_slopes(monkeypatch, tmp_path):
     stub_blocks(monkeypatch, BLOCKS, {})
-    with pytest.raises(loopmodel.measure.MeasureError, match="loaded"):
+    with pytest.raises(loopmodel.measure.MeasureError, match="slopes"):
         loopmodel.worst_lock_point(loopmodel.measured(None, tmp_path))
+    found = loopmodel.measured(None, tmp_path, with_lock_points=True)
+    del found["loaded"]
+    with pytest.raises(loopmodel.measure.MeasureError, match="loaded"):
+        loopmodel.worst_lock_point(found)
 
 
 def test_load_changes_of_both_gains_and_their_worst(monkeypatch, tmp_path):
     stub_blocks(monkeypatch, BLOCKS, {})
-    found = loopmodel.measured(None, tmp_path, with_loaded=True)
+    found = loopmodel.measured(None, tmp_path, with_lock_points=True)
     changes = loopmodel.load_changes(found)
     assert changes == pytest.approx({"kp": 150 / 112.5 - 1, "ki": 0.1})
     lines = loopmodel.loaded_lines(found)
@@ -104,16 +108,16 @@ def test_load_changes_of_both_gains_and_their_worst(monkeypatch, tmp_path):
     assert "vp_ripple_mv = 100.0" in lines
     # a lower loaded Ki is the larger change
     stub_blocks(monkeypatch, dict(BLOCKS, loaded=dict(BLOCKS["loaded"], kp_hz_per_v=115e6, ki_hz_per_v=50e6)), {})
-    found = loopmodel.measured(None, tmp_path, with_loaded=True)
+    found = loopmodel.measured(None, tmp_path, with_lock_points=True)
     assert "tuning_load_change_pct = 50.00" in loopmodel.loaded_lines(found)
 
 
 def test_a_stronger_loaded_gain_raises_the_bandwidth(monkeypatch, tmp_path):
     stub_blocks(monkeypatch, BLOCKS, {})
-    strong = loopmodel.worst_lock_point(loopmodel.measured(None, tmp_path, with_loaded=True))
+    strong = loopmodel.worst_lock_point(loopmodel.measured(None, tmp_path, with_lock_points=True))
     weak_blocks = dict(BLOCKS, loaded=dict(BLOCKS["loaded"], kp_hz_per_v=75e6))
     stub_blocks(monkeypatch, weak_blocks, {})
-    weak = loopmodel.worst_lock_point(loopmodel.measured(None, tmp_path, with_loaded=True))
+    weak = loopmodel.worst_lock_point(loopmodel.measured(None, tmp_path, with_lock_points=True))
     for vint in loopmodel.LOCK_VINT:
         assert 1.4 < strong["bandwidth_hz"][vint] / weak["bandwidth_hz"][vint] < 2.1
 
@@ -135,11 +139,11 @@ def test_missing_block_fails(monkeypatch, tmp_path, missing):
 
 def test_the_doublet_lowers_the_bench_bandwidth(monkeypatch, tmp_path):
     stub_blocks(monkeypatch, BLOCKS, {})
-    slow = loopmodel.worst_lock_point(loopmodel.measured(None, tmp_path, with_loaded=True))
+    slow = loopmodel.worst_lock_point(loopmodel.measured(None, tmp_path, with_lock_points=True))
     settled = {"vp": response.Response(112.5e6, 112.5e6, 150e-9), "vint": response.Response(100e6, 100e6, 120e-9),
                "cpu_s": 70.0}
     stub_blocks(monkeypatch, dict(BLOCKS, response=settled), {})
-    plain = loopmodel.worst_lock_point(loopmodel.measured(None, tmp_path, with_loaded=True))
+    plain = loopmodel.worst_lock_point(loopmodel.measured(None, tmp_path, with_lock_points=True))
     for vint in loopmodel.LOCK_VINT:
         assert slow["bandwidth_hz"][vint] < 0.8 * plain["bandwidth_hz"][vint]
         assert slow["phase_margin_deg"][vint] < plain["phase_margin_deg"][vint] - 3

@@ -531,9 +531,41 @@ def test_noise_source_is_seeded_and_sized(tmp_path):
     assert np.std(values) == pytest.approx(sigma, rel=0.1)
 
 
+def test_startup_noise_stops_once_the_swing_has_grown(tmp_path):
+    corner = corner_with(tmp_path, NEW_CELLS, temp=27.0, seed="7")
+    corner.header = tmp_path / "header.spice"
+    _, text = oscillator.startup_job(corner, 14, 0.85, 0.9)
+    lines = text.splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith("inoise d_p d_n pwl("))
+    rows = []
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        rows.append(line.lstrip("+ ").rstrip(" )"))
+    times = [float(word) for word in " ".join(rows).split()[0::2]]
+    assert times[-1] == pytest.approx(oscillator.ENABLE_TIME + oscillator.STARTUP_NOISE)
+    assert f"tran {oscillator.STEP} {oscillator.ENABLE_TIME + oscillator.STARTUP_STOP:.6e}" in text
+
+
 def test_supply_moves_every_logic_level():
     lines = oscillator.source_lines(5, 0.85, 0.9, supply="vdd-0.030")
     assert "vdd vdd 0 {vdd-0.030}" in lines
     assert "vband5 band5 0 {0*(vdd-0.030)}" in lines
     assert "vband0 band0 0 {1*(vdd-0.030)}" in lines
     assert "vvcoen vco_en 0 {vdd-0.030}" in lines
+
+
+def test_save_line_keeps_every_vector_read_once_in_order():
+    lines = ["let dd = v(d_p) - v(d_n)", "let divided = v(i_p) - v(i_n)", "wrdata t.txt dd divided i(vsense) v(xvco.vgl) v(d_p)"]
+    assert oscillator.save_line(lines) == "save v(d_p) v(d_n) v(i_p) v(i_n) i(vsense) v(xvco.vgl)"
+
+
+def test_save_line_of_lines_that_read_nothing_fails():
+    with pytest.raises(MeasureError):
+        oscillator.save_line(["wrdata t.txt dd"])
+
+
+def test_control_lines_save_before_the_run():
+    lines = oscillator.control_lines(1e-9, "t.txt", ["dd", "i(vvp)"])
+    assert lines[3] == "save v(d_p) v(d_n) i(vvp)"
+    assert lines[4].startswith("tran ")

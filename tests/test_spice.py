@@ -113,6 +113,37 @@ def test_a_dead_owners_ticket_is_dropped(tmp_path):
     assert not stale.exists()
 
 
+def _dead_pid():
+    import subprocess
+
+    finished = subprocess.run([sys.executable, "-c", "import os; print(os.getpid())"], capture_output=True, text=True)
+    return int(finished.stdout)
+
+
+def test_rank_checks_only_the_tickets_that_could_take_a_slot(tmp_path):
+    import os
+
+    slots = spice.Slots(tmp_path, 2)
+    dead, live = _dead_pid(), os.getpid()
+    first_dead = slots.waiting / f"00-{1:020d}-{dead}-1"
+    last_dead = slots.waiting / f"00-{5:020d}-{dead}-1"
+    for path in (first_dead, last_dead):
+        path.touch()
+    for order in (2, 3, 4):
+        (slots.waiting / f"00-{order:020d}-{live}-1").touch()
+    mine = slots.waiting / f"09-{0:020d}-{live}-2"
+    # the first dead ticket is checked and dropped, the last lies past two live ones
+    assert slots.rank(mine) == 4
+    assert not first_dead.exists() and last_dead.exists()
+
+
+def test_poll_seconds_grow_with_the_square_of_the_place():
+    assert spice.poll_seconds(0, 8) == pytest.approx(0.1)
+    assert spice.poll_seconds(8, 8) == pytest.approx(0.4)
+    assert spice.poll_seconds(16, 8) == pytest.approx(0.9)
+    assert spice.poll_seconds(1000, 8) == spice.POLL_LONGEST
+
+
 def test_a_garbled_ticket_fails(tmp_path):
     slots = spice.Slots(tmp_path, 1)
     (slots.waiting / "not-a-ticket").touch()
@@ -180,3 +211,49 @@ def test_a_deck_that_overflows_on_every_factor_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "execute", lambda command, folder: (1, "Error: 1091.31 out of range for cosh\n", 1.0))
     with pytest.raises(spice.SimulationError):
         spice.run(DECK, tmp_path, "twin")
+
+
+KLU_DECK = f"* deck\n{spice.KLU_LINE}\n.option method=trap trtol=1 noopiter gminfactor=3\nv1 a 0 1\n.end\n"
+
+
+def test_a_deck_that_fails_on_klu_runs_again_on_sparse_first(tmp_path, monkeypatch):
+    logs = iter([(1, "Error: 896.655 out of range for cosh\nTimestep too small\n", 3.0),
+                 (1, "Error: 1091.31 out of range for cosh\n", 2.0), (0, "done\n", 5.0)])
+    seen = []
+
+    def fake(command, folder):
+        seen.append((Path(folder) / command[-1]).read_text())
+        return next(logs)
+
+    monkeypatch.setattr(spice, "execute", fake)
+    log, cpu = spice.run_timed(KLU_DECK, tmp_path, "top")
+    assert log == "done\n" and cpu == 10.0
+    # KLU is dropped before any stepping factor changes, then the factors go on as before
+    assert spice.KLU_LINE in seen[0] and "gminfactor=3" in seen[0]
+    assert spice.KLU_LINE not in seen[1] and "gminfactor=3" in seen[1]
+    assert "gminfactor=10" in seen[2]
+
+
+def test_a_deck_that_fails_on_both_solvers_fails(tmp_path, monkeypatch):
+    calls = []
+
+    def fake(command, folder):
+        calls.append(command)
+        return (1, "Error: Timestep too small\n", 1.0)
+
+    monkeypatch.setattr(spice, "execute", fake)
+    with pytest.raises(spice.SimulationError):
+        spice.run(KLU_DECK, tmp_path, "top")
+    assert len(calls) == 2
+
+
+def test_the_solver_line_goes_before_the_body():
+    class Corner:
+        header, netlist = Path("h.spice"), Path("n.spice")
+
+    text = spice.deck(Corner, "t", "v1 a 0 1", solver="klu")
+    assert text.split("\n")[3] == spice.KLU_LINE
+    assert spice.KLU_LINE not in spice.deck(Corner, "t", "v1 a 0 1")
+    assert spice.on_sparse(text) == spice.deck(Corner, "t", "v1 a 0 1")
+    with pytest.raises(ValueError):
+        spice.deck(Corner, "t", "v1 a 0 1", solver="nosolver")

@@ -175,7 +175,7 @@ def ki_scale(found):
 
 def loaded_figures(found):
     if "loaded" not in found:
-        raise measure.MeasureError("the lock points need the loaded tuning gains; run measured() with_loaded")
+        raise measure.MeasureError("the lock points need the loaded tuning gains; run measured() with_lock_points")
     return found["loaded"]
 
 
@@ -235,6 +235,8 @@ def worst_lock_point(found, points=LOCK_VINT):
     the loaded gain at the measured lock point, and each central Ki is
     scaled by the loaded over the source-driven Ki there.
     """
+    if "slopes" not in found:
+        raise measure.MeasureError("the lock points need the central slopes; run measured() with_lock_points")
     scale, integral = kp_scale(found), ki_scale(found)
     sets = lock_point_sets(found["parameters"], found["surface"], found["slopes"], points, scale, integral)
     return dict(model.lock_points(sets, BANDWIDTH_LOW_HZ, BANDWIDTH_HIGH_HZ), sets=sets, kp_scale=scale,
@@ -280,7 +282,6 @@ def loop_jobs(corner, folder, code, vint):
     vp = oscillator.V_P0
     return {
         "response": (response.tuning_response, (corner, folder / "response", code, vint, vp)),
-        "slopes": (lock_slopes, (corner, folder / "slopes", code)),
         "loads":  (oscillator.tuning_loads, (corner, folder / "loads", code, vint, vp)),
         "filter": (loopconst.filter_values, (corner, folder / "filter")),
         "pumps":  (noise.pump_noise, (corner, folder / "pumps")),
@@ -372,18 +373,21 @@ def ripple_paths(found):
     }
 
 
-def measured(corner, folder, with_noise=False, with_ripple=False, code=None, centre=None, with_loaded=False):
+def measured(corner, folder, with_noise=False, with_ripple=False, code=None, centre=None, with_lock_points=False):
     """Fit, band, lock vint, the model's parameter set and the raw block figures.
 
-    with_loaded adds the gains with vp and vint loaded, which worst_lock_point needs.
+    with_lock_points adds the gains with vp and vint loaded and the central
+    slopes about each lock point, which worst_lock_point needs and no other
+    part of the loop and relock benches reads.
     """
     code, surface, residual = fit_oscillator(corner, folder / "osc", code, centre)
     vint = oscillator.solve_vint(surface, oscillator.V_P0)
     jobs = loop_jobs(corner, folder, code, vint)
-    if with_loaded:
+    if with_lock_points:
         # among the longest runs, so it starts beside the twin pairs
         jobs = {"response": jobs.pop("response"),
-                "loaded": (loaded.loaded_gains, (corner, folder / "loaded", code, vint)), **jobs}
+                "loaded": (loaded.loaded_gains, (corner, folder / "loaded", code, vint)), **jobs,
+                "slopes": (lock_slopes, (corner, folder / "slopes", code))}
     if with_noise:
         jobs.update(noise_jobs(corner, folder, code, vint))
     if with_ripple:
@@ -394,8 +398,8 @@ def measured(corner, folder, with_noise=False, with_ripple=False, code=None, cen
         values.update(noise_sources(found))
     if with_ripple:
         values.update(ripple_paths(found))
-    result = {"code": code, "surface": surface, "residual": residual, "vint": vint, "slopes": found["slopes"],
+    result = {"code": code, "surface": surface, "residual": residual, "vint": vint,
               "response": found["response"], "parameters": model.Parameters(**values), "found": found}
-    if with_loaded:
-        result["loaded"] = found["loaded"]
+    if with_lock_points:
+        result["loaded"], result["slopes"] = found["loaded"], found["slopes"]
     return result

@@ -173,12 +173,27 @@ def sized_kick(scale):
     return f"ikick d_p d_n pulse(0 {KICK_CURRENT * scale * 1e3:.4f}m 0 20p 20p 200p 1)"
 
 
+# A run keeps only the node voltages and source currents that its lets and
+# its table read. Keeping every vector took 8 % more CPU in an osc run.
+SAVED = re.compile(r"\b[vi]\([^()]+\)")
+
+
+def save_line(lines):
+    """A save command for every v(...) and i(...) that these control lines read, in order of first use."""
+    found = []
+    for line in lines:
+        for vector in SAVED.findall(line):
+            if vector not in found:
+                found.append(vector)
+    if not found:
+        raise measure.MeasureError("the control lines read no node voltage or source current")
+    return "save " + " ".join(found)
+
+
 def control_lines(stop, table, vectors, lets=()):
-    return [".control", "set wr_singlescale", "set wr_vecnames",
-            f"tran {STEP} {stop:.6e} 0 {STEP}",
-            "let dd = v(d_p) - v(d_n)", *lets,
-            f"wrdata {table} {' '.join(vectors)}",
-            ".endc"]
+    reads = ["let dd = v(d_p) - v(d_n)", *lets, f"wrdata {table} {' '.join(vectors)}"]
+    return [".control", "set wr_singlescale", "set wr_vecnames", save_line(reads),
+            f"tran {STEP} {stop:.6e} 0 {STEP}", *reads, ".endc"]
 
 
 # ------------------------------------------------------------------------------
@@ -683,6 +698,11 @@ ENABLE_EDGE = 50e-12
 ENABLE_OHMS = 200
 # The slowest start-up seen, at ss, settled 37 ns after the enable edge.
 STARTUP_STOP = 60e-9
+# The noise stops 45 ns after the enable, once the swing has grown, because
+# every point of its PWL is a breakpoint. Stopping it there took 25 % off the
+# start-up run at tt and moved its start-up time from 31.39 ns to 31.14 ns
+# (the CI run of commit c30b56d's deck).
+STARTUP_NOISE = 45e-9
 STARTUP_FINAL = 4e-9
 STARTUP_TOLERANCE = 0.10
 
@@ -705,7 +725,7 @@ def startup_job(corner, code, vint, vp, probes=()):
     body += [f"vensource vco_en_source 0 pwl(0 0 {ENABLE_TIME:.4e} 0 {ENABLE_TIME + ENABLE_EDGE:.4e} {{vdd}})",
              f"renable vco_en_source vco_en {ENABLE_OHMS}",
              "cwire_enable vco_en 0 20f"]
-    body += stage_lines(corner) + ["* tank noise", noise_source(corner, stop)]
+    body += stage_lines(corner) + ["* tank noise", noise_source(corner, ENABLE_TIME + STARTUP_NOISE)]
     body += control_lines(stop, f"{name}.txt", ["dd"] + [f"v({node})" for node in probes])
     return name, spice.deck(corner, f"oscillator start-up at code {code}", "\n".join(body))
 

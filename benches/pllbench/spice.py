@@ -46,8 +46,17 @@ def _level(text):
 
 
 PRIORITY = _level(os.environ.get("PLLBENCH_PRIORITY", str(LOWEST)))
+# A waiter at the front of the queue looks every POLL_SECONDS. Further back
+# it looks less often, as the square of its place in slots, since the queue
+# moves by at most a few runs a second: 150 waiters that looked at least
+# every 2 s took 0.4 of a core between them.
 POLL_SECONDS = 0.1
-POLL_LONGEST = 2.0
+POLL_LONGEST = 10.0
+
+
+def poll_seconds(ahead, count):
+    """Seconds between looks for a waiter with ahead tickets before it and count slots."""
+    return min(POLL_LONGEST, POLL_SECONDS * (1 + ahead / count) ** 2)
 
 
 def _alive(pid):
@@ -81,17 +90,30 @@ class Slots:
             path.touch()
 
     def rank(self, ticket):
-        """How many live tickets rank before this one; dead owners' tickets are removed."""
-        ahead = 0
+        """How many tickets rank before this one, the first `count` of them checked for a live owner.
+
+        A dead owner's ticket among those is removed. Past them the waiter
+        could not take a slot whatever their owners do, so the rest are
+        counted unchecked: with 150 waiters, one liveness call for every
+        ticket on every poll took 0.4 of a core.
+        """
+        ahead = []
         for other in self.waiting.iterdir():
             parts = other.name.split("-")
             if len(parts) != 4 or not all(part.isdigit() for part in parts):
                 raise SimulationError(f"{other} is not a slot ticket")
-            if not _alive(int(parts[2])):
+            if other.name < ticket.name:
+                ahead.append((other.name, int(parts[2]), other))
+        ahead.sort()
+        live = 0
+        for index, (_, pid, other) in enumerate(ahead):
+            if live == self.count:
+                return live + len(ahead) - index
+            if _alive(pid):
+                live += 1
+            else:
                 other.unlink(missing_ok=True)
-            elif other.name < ticket.name:
-                ahead += 1
-        return ahead
+        return live
 
     def _try(self, path):
         handle = open(path, "a")
@@ -126,8 +148,7 @@ class Slots:
         try:
             handle, ahead = self.attempt(ticket)
             while handle is None:
-                # far back in the queue, look less often
-                time.sleep(min(POLL_LONGEST, POLL_SECONDS * (1 + ahead / self.count)))
+                time.sleep(poll_seconds(ahead, self.count))
                 handle, ahead = self.attempt(ticket)
         finally:
             ticket.unlink(missing_ok=True)
@@ -188,15 +209,18 @@ class Corner:
                 raise SimulationError(f"{path} does not exist")
 
 
-# KLU took 30 % off a transistor wake run of pll_top and gave the same
-# comparison errors to 1 fs, but with the split integral varactor its first
-# timepoints failed at ff and at the window ends, so the pll_top decks are
-# back on the sparse solver. It took 14 % off the feedback delay deck and 9 %
-# off the pushing deck, but once the varactors' bias moved to a buffer the
-# delay deck's first timepoint failed on KLU at ff and at ff, 1.71 V, 125 C
-# ("out of range for cosh" in a varactor), and ran on the sparse solver. No
-# deck takes KLU now, and .noise needs the sparse solver anyway.
-SOLVERS = {"klu": ".option klu", "sparse": None}
+# The decks of pll_top, and the ripple and feedback delay decks, which hold
+# the whole clock path, run on KLU with a relative pivot threshold of 0.5.
+# With KLU's default threshold the first timepoint of pll_top decks failed
+# ("out of range for cosh" in a varactor, then "Timestep too small"). With
+# 0.5 a hold-end deck of the relock bench ran in 25 % less CPU than on the
+# sparse solver, its timepoints within 0.4 % and vint within 44 uV, the ripple
+# deck in 13 % less and the delay deck in 15 % less. The oscillator decks
+# ran 10 % to 30 % slower on KLU, so they stay on the sparse solver, and
+# .noise needs it anyway. A run that fails on KLU is run again on the sparse
+# solver.
+KLU_LINE = ".option klu pivrel=0.5"
+SOLVERS = {"klu": KLU_LINE, "sparse": None}
 
 
 def deck(corner, title, body, extra_includes=(), solver="sparse"):
@@ -236,6 +260,11 @@ def next_gmin(text):
     return text[:found.start(2)] + GMIN_FACTORS[index] + text[found.end(2):]
 
 
+def on_sparse(text):
+    """The deck with its KLU line removed, which leaves it on the sparse solver."""
+    return "\n".join(line for line in text.split("\n") if line != KLU_LINE)
+
+
 def run(text, folder, name):
     """Run one deck in batch mode in folder and echo its log; raises on any error."""
     return run_timed(text, folder, name)[0]
@@ -255,6 +284,10 @@ def run_timed(text, folder, name):
         (folder / f"{name}.log").write_text(log)
         reasons = failures(log, returncode)
         echo(name, log, time.monotonic() - began, reasons, cpu)
+        if reasons and KLU_LINE in text.splitlines():
+            print(f"# ngspice {name}: failed on KLU, run again on the sparse solver", flush=True)
+            text = on_sparse(text)
+            continue
         retry = next_gmin(text) if reasons and varactor_overflow(log) else None
         if retry is None:
             break

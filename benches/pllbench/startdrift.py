@@ -17,7 +17,7 @@ from . import measure, oscillator, spice
 # whole run it doubled the CPU.
 SPAN = 2e-6
 RUN = 200e-9
-NOISE = 45e-9
+NOISE = oscillator.STARTUP_NOISE
 # A run whose tail still moves is run once more from standby for LONG_RUN and
 # judged on that run's own tail. At ff, 1.89 V, 125 C with high passives the
 # wake bypass opens 122 ns after the enable, and its edge kicks vgl, vph and
