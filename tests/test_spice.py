@@ -193,15 +193,20 @@ def test_only_the_varactor_overflow_is_retried():
     assert not spice.varactor_overflow("")
 
 
-def test_a_deck_that_overflows_runs_again_and_counts_both_runs(tmp_path, monkeypatch):
-    logs = iter([(1, "Error: 1091.31 out of range for cosh\n", 2.0), (0, "done\n", 5.0)])
-    seen = []
+def replayed(monkeypatch, results):
+    """Stand in for ngspice with these (exit code, log, CPU) results; returns the decks it was given."""
+    logs, seen = iter(results), []
 
     def fake(command, folder):
         seen.append((Path(folder) / command[-1]).read_text())
         return next(logs)
 
     monkeypatch.setattr(spice, "execute", fake)
+    return seen
+
+
+def test_a_deck_that_overflows_runs_again_and_counts_both_runs(tmp_path, monkeypatch):
+    seen = replayed(monkeypatch, [(1, "Error: 1091.31 out of range for cosh\n", 2.0), (0, "done\n", 5.0)])
     log, cpu = spice.run_timed(DECK, tmp_path, "twin")
     assert log == "done\n" and cpu == 7.0
     assert "gminfactor=3" in seen[0] and "gminfactor=10" in seen[1]
@@ -217,15 +222,8 @@ KLU_DECK = f"* deck\n{spice.KLU_LINE}\n.option method=trap trtol=1 noopiter gmin
 
 
 def test_a_deck_that_fails_on_klu_runs_again_on_sparse_first(tmp_path, monkeypatch):
-    logs = iter([(1, "Error: 896.655 out of range for cosh\nTimestep too small\n", 3.0),
-                 (1, "Error: 1091.31 out of range for cosh\n", 2.0), (0, "done\n", 5.0)])
-    seen = []
-
-    def fake(command, folder):
-        seen.append((Path(folder) / command[-1]).read_text())
-        return next(logs)
-
-    monkeypatch.setattr(spice, "execute", fake)
+    seen = replayed(monkeypatch, [(1, "Error: 896.655 out of range for cosh\nTimestep too small\n", 3.0),
+                                  (1, "Error: 1091.31 out of range for cosh\n", 2.0), (0, "done\n", 5.0)])
     log, cpu = spice.run_timed(KLU_DECK, tmp_path, "top")
     assert log == "done\n" and cpu == 10.0
     # KLU is dropped before any stepping factor changes, then the factors go on as before
