@@ -7,7 +7,7 @@ CONFIG  := signoff/ticfold.toml
 OSDI    := build/osdi/osc_behav.osdi
 BENCHES := osc model loop spe relock logic
 
-.PHONY: all osdi synth test signoff plots tables crossings drift osc_grid cycles tuning_steps cputable clean $(BENCHES)
+.PHONY: all osdi synth test signoff plots tables crossings drift osc_grid cycles tuning_steps cputable divider_mismatch clean $(BENCHES)
 
 all: osdi synth
 
@@ -76,6 +76,14 @@ GRID_JOBS    ?= 1
 osc_grid: all
 	PLLBENCH_WORKERS=$(GRID_WORKERS) signoff sim benches/osc_grid.toml osc --corner $(GRID_CORNERS) -j $(GRID_JOBS) \
 	    --out $(RUNS)/osc_grid
+
+# the divide-by-16 count under mismatch, 20 samples at ss, with its log kept;
+# the sign-off holds the count at ss and ss_cold at 125 C without mismatch
+divider_mismatch: all
+	mkdir -p $(RUNS)
+	signoff sim benches/divider_mismatch.toml divider_count --corner ss --samples 20 -j $$(nproc) \
+	    --out $(RUNS)/divider_mismatch > $(RUNS)/divider_mismatch.log 2>&1; \
+	    status=$$?; cat $(RUNS)/divider_mismatch.log; exit $$status
 
 # the band kept at one temperature end, run at the other, for every process corner
 DRIFT_CORNERS := tt_cold,tt_hot,ss_cold,ss,ff,ff_hot

@@ -551,7 +551,8 @@ The table below holds faults that the project's own runs found outside the revie
        did not fall on the weak counter clock.
      - high
      - Stage 1's clocked stack is 1.4 um.
-     - ``divider_count`` rows, 20 samples at ss.
+     - ``divider_count`` rows at ss and ``ss_cold``, 125 C; 20 samples at ss by
+       ``make divider_mismatch``.
    * - B6
      - At ff vp on its filter carried 100 mV pp of the oscillator's second harmonic, which raised
        Kp 38 % over the model's ideal-source gain and put the crossover near 5.3 MHz.

@@ -180,7 +180,7 @@ def delay_deck(corner, code, vint, vp):
         "wrdata delay.txt dd ii v(clk_fb) v(fb) v(vdd_clk)",
         ".endc",
     ]
-    return spice.deck(corner, "feedback delay from the oscillator to fb", "\n".join(body), solver="klu")
+    return spice.deck(corner, "feedback delay from the oscillator to fb", "\n".join(body))
 
 
 def previous_gap(triggers, edges):

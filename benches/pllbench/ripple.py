@@ -268,7 +268,7 @@ def deck(corner, victim, sinks=(0.0, 0.0), clkbuf=None):
         ".endc",
     ]
     extra = [clkbuf] if clkbuf else []
-    return (spice.deck(corner, f"supply ripple, {victim} on the rippled supply", "\n".join(body), extra, solver="klu"), table)
+    return (spice.deck(corner, f"supply ripple, {victim} on the rippled supply", "\n".join(body), extra), table)
 
 
 # ------------------------------------------------------------------------------

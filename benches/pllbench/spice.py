@@ -209,18 +209,19 @@ class Corner:
                 raise SimulationError(f"{path} does not exist")
 
 
-# The decks of pll_top, and the ripple and feedback delay decks, which hold
-# the whole clock path, run on KLU with a relative pivot threshold of 0.5.
-# With KLU's default threshold the first timepoint of pll_top decks failed
-# ("out of range for cosh" in a varactor, then "Timestep too small"). With
-# 0.5 a hold-end deck of the relock bench ran in 25 % less CPU than on the
-# sparse solver, its timepoints within 0.4 % and vint within 44 uV, the ripple
-# deck in 13 % less and the delay deck in 15 % less. The oscillator decks
-# ran 10 % to 30 % slower on KLU, so they stay on the sparse solver, and
-# .noise needs it anyway. A run that fails on KLU is run again on the sparse
-# solver.
-KLU_LINE = ".option klu pivrel=0.5"
-SOLVERS = {"klu": KLU_LINE, "sparse": None}
+# KLU took 30 % off a transistor wake run of pll_top and gave the same
+# comparison errors to 1 fs, but with the split integral varactor its first
+# timepoints failed at ff and at the window ends, so the pll_top decks are
+# back on the sparse solver. It took 14 % off the feedback delay deck and 9 %
+# off the pushing deck, but once the varactors' bias moved to a buffer the
+# delay deck's first timepoint failed on KLU at ff and at ff, 1.71 V, 125 C
+# ("out of range for cosh" in a varactor), and ran on the sparse solver. No
+# deck takes KLU now, and .noise needs the sparse solver anyway. A sign-off
+# with KLU at a pivot threshold of 0.5 on the pll_top and delay decks, each
+# run again on the sparse solver where it failed (CI run of commit 606972e),
+# saved about 14 % on the ten-cycle runs, but 18 of its runs failed on KLU,
+# some at their end, and their logs voided the rows of the benches.
+SOLVERS = {"klu": ".option klu", "sparse": None}
 
 
 def deck(corner, title, body, extra_includes=(), solver="sparse"):
@@ -260,11 +261,6 @@ def next_gmin(text):
     return text[:found.start(2)] + GMIN_FACTORS[index] + text[found.end(2):]
 
 
-def on_sparse(text):
-    """The deck with its KLU line removed, which leaves it on the sparse solver."""
-    return "\n".join(line for line in text.split("\n") if line != KLU_LINE)
-
-
 def run(text, folder, name):
     """Run one deck in batch mode in folder and echo its log; raises on any error."""
     return run_timed(text, folder, name)[0]
@@ -284,10 +280,6 @@ def run_timed(text, folder, name):
         (folder / f"{name}.log").write_text(log)
         reasons = failures(log, returncode)
         echo(name, log, time.monotonic() - began, reasons, cpu)
-        if reasons and KLU_LINE in text.splitlines():
-            print(f"# ngspice {name}: failed on KLU, run again on the sparse solver", flush=True)
-            text = on_sparse(text)
-            continue
         retry = next_gmin(text) if reasons and varactor_overflow(log) else None
         if retry is None:
             break

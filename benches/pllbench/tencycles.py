@@ -125,11 +125,10 @@ def top_deck(corner, title, code, vint, edges, release, stop, clkbuf, hold=False
     # point only. The first timepoints of the running oscillator can need more
     # than ngspice's ten Newton iterations, and a step cut there fell to the
     # floor at a varactor's internal node. With KLU that still happened on 7
-    # to 10 of the 37 top-level decks of a CI run under every start tried
-    # (first step, nodesets of the whole operating point, source stepping, op
-    # by transient), and on none with the sparse solver. These decks run on
-    # KLU with the pivot threshold of spice.KLU_LINE, and a deck that fails
-    # there runs again on the sparse solver.
+    # to 10 of the 37 top-level decks of the CI run under every start tried
+    # (pivot threshold, first step, nodesets of the whole operating point,
+    # source stepping, op by transient), and on none with the sparse solver,
+    # so these decks keep it.
     body = [
         ".option method=trap trtol=1 noopiter itl4=200",
         "vdd vdd 0 {vdd}",
@@ -167,7 +166,7 @@ def top_deck(corner, title, code, vint, edges, release, stop, clkbuf, hold=False
         " ".join(["wrdata top.txt v(ref) v(fb) v(run) v(vp) v(vint) dd i(vdd)", *probes]),
         ".endc",
     ]
-    return spice.deck(corner, title, "\n".join(body), [TOP, clkbuf], solver="klu")
+    return spice.deck(corner, title, "\n".join(body), [TOP, clkbuf])
 
 
 def reference_wave(edges, stop, high="{vdd}"):

@@ -410,7 +410,7 @@ def droop_deck(corner, code, vint, seconds=HOLD_SECONDS):
         "wrdata hold.txt v(vint) v(run)",
         ".endc",
     ]
-    return spice.deck(corner, "standby hold of vint", "\n".join(body), [tencycles.TOP], solver="klu")
+    return spice.deck(corner, "standby hold of vint", "\n".join(body), [tencycles.TOP])
 
 
 def droop(time, vint, start=HOLD_SETTLE, seconds=HOLD_SECONDS):

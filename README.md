@@ -57,7 +57,7 @@ The table below gives each row with the run that gave it.
 | Small start, model against transistors, % of the start | at most 10 at tt | 5.32 |  |  |  | CI loop and the model |
 | Phase step, model against transistors, % | at most 20 | 1.0 | 2.1 | 1.5 | 1.6 | CI loop and the model |
 | Frequency step, model against transistors, % | at most 20 | 5.5 | 8.5 | 6.4 | 4.3 | CI loop and the model |
-| Divide-by-16 on `clk_rail`, oscillator cycles per fb cycle, worst of 13 | 32 |  | 32 (also 20 samples) |  | 32 at 125 C | CI divider_count, schematic |
+| Divide-by-16 on `clk_rail`, oscillator cycles per fb cycle, worst of 13 | 32 |  | 32 (20 samples in `make divider_mismatch`) |  | 32 at 125 C | CI divider_count, schematic |
 | vdd_clk over its lowest level that still counts 16, mV | at least 30 at 125 C |  | 70.6 |  | 56.1 at 125 C | CI divider_count, schematic |
 | Relock error from 1 us to 2 us after wake, at 125 C, ps | at most 10 | 3.35 | 4.42 | 2.19 | 1.95 | CI relock, model fed by the transistor wake |
 | Logic bench failures, cases, unknowns after reset | 0, at least 6, 0 | 0, 14, 0 |  |  |  | CI logic, RTL |
@@ -114,7 +114,7 @@ python3 -m pip install -r requirements.txt && make loop   # sets up, then runs t
 make test                                                  # builds, then runs the measurement and model tests
 ```
 
-`make signoff` runs the whole sign-off, `make model` (or any bench name) runs one bench at typical, `make tables` writes the logic bench's tuning tables from a recorded osc run at every corner, `make crossings` runs each block's shortest bench at the crossings of the corners and writes `doc/crossings.md`, `make osc_grid` runs every code of the oscillator at the whole 3 by 3 grid, `make cputable` writes the CPU seconds of a sign-off run by bench and corner to `doc/cpu.md`, `make drift` calibrates each process corner at one temperature end, runs it at the other and writes `doc/drift.md`, `make tuning_steps` checks the benches' twin pairs against long tuning steps of the transistor oscillator at tt and `ss_cold` and writes `doc/tuning_response.md`, `make cycles` runs the small-start cycles at ss, ff and `ss_cold` and writes `doc/cycles.md`, and `.ci/run` does everything that CI does from a clean clone. The oscillator's wake deck (`signoff sim benches/vco_enable.toml vco_enable`) prints vlow and the frequency over the first microsecond after `vco_en`.
+`make signoff` runs the whole sign-off, `make model` (or any bench name) runs one bench at typical, `make tables` writes the logic bench's tuning tables from a recorded osc run at every corner, `make crossings` runs each block's shortest bench at the crossings of the corners and writes `doc/crossings.md`, `make osc_grid` runs every code of the oscillator at the whole 3 by 3 grid, `make cputable` writes the CPU seconds of a sign-off run by bench and corner to `doc/cpu.md`, `make drift` calibrates each process corner at one temperature end, runs it at the other and writes `doc/drift.md`, `make tuning_steps` checks the benches' twin pairs against long tuning steps of the transistor oscillator at tt and `ss_cold` and writes `doc/tuning_response.md`, `make cycles` runs the small-start cycles at ss, ff and `ss_cold` and writes `doc/cycles.md`, `make divider_mismatch` runs the divider count under mismatch (`doc/divider_mismatch.md`), and `.ci/run` does everything that CI does from a clean clone. The oscillator's wake deck (`signoff sim benches/vco_enable.toml vco_enable`) prints vlow and the frequency over the first microsecond after `vco_en`.
 
 ## 5. Benches
 
@@ -130,7 +130,7 @@ Every figure is printed by a bench that has just simulated it at that corner. Be
 | bandwidth | the loop constants of `model` without its noise and ripple runs, and the model's bandwidth at the worst lock point (a row of the project's own, which the planted filter fault must break) |
 | pfd_offset | the detector and pumps alone, the skew of ref and fb at which the integral pump's net charge crosses zero, with no mismatch (a row of the project's own, at the static error budget's 10 ps) |
 | bias_ramp | the bias cell from a 1 us and a 50 us supply ramp through 2 ohm, 20 mismatch samples at every corner, vref after each (a row of the project's own) |
-| divider_count | `cml_div2`, the six converters with their loads and `tspc_div16` on `clk_rail` and the bias, driven by a 4.000 GHz drain swing and a reference through a `clkbuf_4`: oscillator cycles per fb cycle, worst of thirteen cycles, and where a row asks, the lowest vdd_clk that still counts 16, found by lowering vdd (a row of the project's own, with 20 mismatch samples at ss) |
+| divider_count | `cml_div2`, the six converters with their loads and `tspc_div16` on `clk_rail` and the bias, driven by a 4.000 GHz drain swing and a reference through a `clkbuf_4`: oscillator cycles per fb cycle, worst of thirteen cycles, and where a row asks, the lowest vdd_clk that still counts 16, found by lowering vdd (rows of the project's own; the 20 mismatch samples at ss run by `make divider_mismatch`, doc/divider_mismatch.md) |
 | logic | the cocotb bench of `pll_ctrl` in Icarus around the plant of `model/plant.py`, and the reset test |
 
 Every bench prints `cpu_s`, its own CPU seconds with those of every ngspice run it made, and each run's log line gives that run's CPU.

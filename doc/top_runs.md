@@ -2,7 +2,7 @@
 
 ## 1. Decks
 
-The loop and relock benches run the whole of `pll_top` on transistors, with the kit's clock buffers as lane loads, from decks built by `top_deck` in `benches/pllbench/tencycles.py`. Every deck holds vp at 0.90 V and vint at its set value for the operating point only (`.ic`), kicks the drains at 1 ns and runs trapezoidal integration with trtol=1 and a 5 ps step ceiling. The first timepoints of the running oscillator can need more than ngspice's ten Newton iterations, so each timepoint may take up to 200 (itl4=200). The decks start on KLU with a relative pivot threshold of 0.5, and a deck that fails there runs again on ngspice's own sparse solver (section 2). The relock decks hold the CML divider in reset until 3 ns, so that it divides from its reset state once the oscillator is full, and save `clk_fb`, which must toggle at its full swing through the 2 ns before release.
+The loop and relock benches run the whole of `pll_top` on transistors, with the kit's clock buffers as lane loads, from decks built by `top_deck` in `benches/pllbench/tencycles.py`. Every deck holds vp at 0.90 V and vint at its set value for the operating point only (`.ic`), kicks the drains at 1 ns and runs trapezoidal integration with trtol=1 and a 5 ps step ceiling. The first timepoints of the running oscillator can need more than ngspice's ten Newton iterations, so each timepoint may take up to 200 (itl4=200). The decks use ngspice's own sparse solver. The relock decks hold the CML divider in reset until 3 ns, so that it divides from its reset state once the oscillator is full, and save `clk_fb`, which must toggle at its full swing through the 2 ns before release.
 
 The runs of one corner are listed below.
 
@@ -48,8 +48,6 @@ The settings tried and their failures are given below.
 The set of 10 decks holds the 8 failures of `klu_itl4` and two decks that passed, and the set of 13 adds three failures of `K01_all`. A setting that mended one deck broke another, and which decks failed moved with the first step and the pivot threshold, so no KLU setting is taken as robust. The sparse solver started every deck.
 
 The sparse solver also starts with far less work. On the ff probe 1 deck it took 136 iterations for the first 69 timepoints, none rejected, where KLU took 644 for 77, two rejected. The kit's varactor model defines its charge by an expression, which ngspice builds from a behavioural source and an internal inductor (`lcg`, node `cg_int1`) whose current carries the charge, so its branch row scales with the inverse of the step. ngspice reorders the matrix at the first iteration of the first time step and otherwise only when a factorization reports it singular. A step cut by 8 at the start therefore leaves KLU refactoring with pivots chosen for rows that have since changed eightfold. This is the likely cause, and it was not confirmed.
-
-Since commit 606972e each top-level deck starts on KLU with a relative pivot threshold of 0.5 (`spice.KLU_LINE`), and a run that fails there, with any fatal line, runs again on the sparse solver (`spice.run_timed`, which prints `failed on KLU, run again on the sparse solver`). A deck of the survey's kind then costs its failed start, a few CPU-s, on top of its sparse run, and every other deck runs on KLU. The threshold was chosen on one deck: the relock window-end deck at ff, 125 C and vint 0.50 V of the CI run of commit c30b56d stopped at 6.25 fs with KLU's default threshold, and with 0.5 it ran to its end in 86 CPU-s against 115 CPU-s on the sparse solver, with 4233 timepoints against 4218, vint within 44 uV and fb within 3.3 mV of the sparse run over the whole deck. How many decks of a whole sign-off fall back is read from the bench logs of a CI run, and is not given here yet.
 
 ## 3. Bench runs
 
@@ -113,10 +111,11 @@ The tt steps equal those of the relock bench at tt (`build/runs/final_relock_tt`
 
 ## 4. Cost
 
-The top-level decks start on KLU since commit 606972e (section 2). The savings that were weighed and left are given below with the reason for each.
+No top-level run was made cheaper. The savings that were weighed are given below with the reason each was left.
 
 | Change | Saving | Reason left |
 |---|---|---|
+| KLU on the top-level decks | about 40 % of every top run | start not robust, section 2 |
 | One comparison in the relock wakes (stop 8 ns earlier) | about 35 % of each wake run | vp swing read 17 % to 19 % lower when the ff wakes of `build/runs/final2_relock_ff` were read without their second comparison (0.290 V to 0.235 V at 312.5 ps), because the second pump pulse adds to the first |
 | Release of the ten cycles at 6 ns instead of 10 ns | about 165 CPU-s of the loop bench | moves the start error read to 4 ns to 6 ns, before the oscillator has settled at the slow corners, and needs new runs at every corner |
 | Step ceiling above 5 ps | | the project's 50 steps a cycle at 4.0 GHz, and the wake first error moved by +21 ps at 10 ps |

@@ -6,4 +6,6 @@ Raising the limit to 200 iterations (itl4=200) mended most decks, but 8 of the 3
 
 The varactor's charge is carried by an inductor that ngspice adds inside the kit model, whose matrix rows scale with the inverse of the step. KLU refactors with the pivots that were chosen at the first iteration of the first step, so a cut of the first step leaves it with pivots that no longer suit those rows. This is the likely cause, and it was not confirmed.
 
-The top-level decks now start on KLU with a relative pivot threshold of 0.5, and a deck that fails there runs again on the sparse solver with itl4=200, which started every deck of the survey. The survey is given in the document on the top-level transistor runs, section 2.
+The top-level decks keep the sparse solver with itl4=200. The survey is given in the document on the top-level transistor runs, section 2.
+
+A later sign-off (CI run of commit 606972e) started the top-level decks and the delay deck on KLU with a relative pivot threshold of 0.5 and ran each deck that failed there again on the sparse solver. The ten-cycle runs took about 14 % less CPU, but 18 runs failed on KLU, some at their first timepoints and the ripple deck at its end, and the failed runs' log lines voided the rows of the loop, model and relock benches at the corners where they fell. The decks are back on the sparse solver.
