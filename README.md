@@ -30,7 +30,7 @@ The oscillator's drain centre tap runs from a native follower on a filtered copy
 
 The figures below come from schematic simulations with the kit's devices, junction areas and estimated wire loads, or from the phase-domain model fed by those simulations at the same corner, as each row says. None comes from an extracted layout yet. Random jitter is an estimate from simulated sensitivities and device noise.
 
-The run named CI below is one whole `.ci/run` of commit c30b56d on a clean clone with a copy of the shared folder beside it and an empty HOME, on eight cores, at the four corners tt, ss, ff and `ss_cold`. It took 107 minutes and ended in SIGNOFF FAIL. 30 of the 36 rows were met at every corner they name. Four of the others are the divider's and the flow's, whose benches are not built yet, and `tuning_gain_load` is missed at ff (`signoff/pending`). The static phase error gave no figure, because the spe samples, which take the last slots, were still running when their 100-minute time-out ended them. `signoff sim signoff/ticfold.toml spe --corner tt` with 20 samples on the circuits of that commit met the row (-11.36 ps to 8.85 ps), and ss and ff were not run on them. Commit 3627817 gives every command bench 115 minutes and reads the loaded gains from 10 ns to 20 ns instead of 16 ns to 30 ns, which took about a third off their CPU and moved Kp and Ki by at most 1.1 % at tt, ss and ff in `signoff sim` (schematic). A whole CI of commit 3627817 was started, and its result is not in this document. The faults took 397 s. The 60 minutes that the plan allows are not met (`ci_time` in `signoff/pending`).
+The run named CI below is one whole `.ci/run` of commit c305cfc on a clean clone with a copy of the shared folder beside it and an empty HOME, on eight cores, at the four corners tt, ss, ff and `ss_cold`. It took 86 minutes and ended in SIGNOFF OPEN: 30 of the 35 rows were met at every corner they name. Four of the others are the divider's and the flow's, whose benches are not built yet, and `tuning_gain_load` is missed at ff; all five stand in `signoff/pending`. The rows took 4942 s and the faults 186 s. The 60 minutes that the plan allows are not met (`ci_time` in `signoff/pending`).
 
 The table below gives each row with the run that gave it.
 
@@ -41,10 +41,10 @@ The table below gives each row with the run that gave it.
 | Overlap of adjacent codes, % | at least 20 | 89.7 | 86.8 | 89.7 | 89.3 | CI osc, schematic |
 | Device stress margin, V (vp from 0 V to vdd at the end codes) | at least 0 | 0.129 | 0.218 | 0.036 | 0.216 | CI osc, schematic |
 | Kp, Ki at the code nearest 4.0 GHz (chord), MHz/V |  | 106.4, 101.4 | 93.5, 99.0 | 98.3, 95.0 | 89.4, 85.1 | CI osc, schematic |
-| Static phase error, 20 samples, ps | -50 to 50 | -11.36 to 8.85 in `signoff sim` | not run | not run |  | spe, schematic |
-| Largest change of Kp or Ki with vp and vint loaded as `pll_top` loads them, % | at most 10 | 2.08 | 1.97 | 19.97 | 2.75 | CI model, schematic |
-| Loop bandwidth at the worst lock point, loaded gains, MHz | 3 to 5 | 3.798 (0.50 V) | 3.296 (0.50 V) | 4.677 (1.20 V) | 3.260 (0.50 V) | CI model, model |
-| Phase margin at the worst lock point, loaded gains, degrees | at least 55 | 62.4 (0.85 V) | 63.8 (0.85 V) | 62.3 (1.20 V) | 65.5 (0.85 V) | CI model, model |
+| Static phase error, 20 samples, ps | -50 to 50 | -11.36 to 8.85 | -8.39 to 19.82 | -14.71 to -2.37 |  | CI spe, schematic |
+| Largest change of Kp or Ki with vp and vint loaded as `pll_top` loads them, % | at most 10 | 2.34 | 2.52 | 18.61 | 2.93 | CI model, schematic |
+| Loop bandwidth at the worst lock point, loaded gains, MHz | 3 to 5 | 3.802 (0.50 V) | 3.280 (0.50 V) | 4.634 (1.20 V) | 3.244 (0.50 V) | CI model, model |
+| Phase margin at the worst lock point, loaded gains, degrees | at least 55 | 62.4 (0.85 V) | 63.8 (0.85 V) | 62.3 (1.20 V) | 65.4 (0.85 V) | CI model, model |
 | Random jitter, 10 kHz to 100 MHz, ps rms (estimate) | at most 1.5 at tt | 0.85 |  |  |  | CI model, model |
 | Supply ripple jitter, ps pp | at most 3 | 0.63 | 1.07 | 1.09 | 2.05 | CI model, model |
 | Pushing at 20 MHz, MHz/V | share 14 | 10.6 | 8.6 | 14.7 | 26.6 | CI model, schematic |
@@ -62,24 +62,24 @@ The table below gives each row with the run that gave it.
 | Relock error from 1 us to 2 us after wake, at 125 C, ps | at most 10 | 3.35 | 4.42 | 2.19 | 1.95 | CI relock, model fed by the transistor wake |
 | Logic bench failures, cases, unknowns after reset | 0, at least 6, 0 | 0, 14, 0 |  |  |  | CI logic, RTL |
 
-The worst lock point is the one of vint 0.50, 0.85 and 1.20 V whose crossover lies nearest either limit, or whose margin is lowest, each with Kp and Ki measured with vp on its filter and vint on Ci at the corner's lock point and carried to the other two, and with the oscillator's tuning response. The power at ff, 1.89 V and -40 C is 40.8 mW, and the row holds at tt only. The project's own rows were met in the CI run: the detector offset with no mismatch (`pfd_offset`, limit 10 ps) read -0.61 to 5.06 ps, the bias ramp samples came up in the normal state (`bias_ramp`, vref 0.813 V to 0.935 V), and the short bandwidth bench read 3.798 MHz at tt. The reference spur, a stretch row, read -77.4 to -63.3 dBc.
+The worst lock point is the one of vint 0.50, 0.85 and 1.20 V whose crossover lies nearest either limit, or whose margin is lowest, each with Kp and Ki measured with vp on its filter and vint on Ci at the corner's lock point and carried to the other two, and with the oscillator's tuning response. The power at ff, 1.89 V and -40 C is 40.8 mW, and the row holds at tt only. The project's own rows were met in the CI run: the detector offset with no mismatch (`pfd_offset`, limit 10 ps) read -0.61 to 5.06 ps, the bias ramp samples came up in the normal state (`bias_ramp`, vref 0.813 V to 0.935 V), and the short bandwidth bench read 3.802 MHz at tt. The reference spur, a stretch row, read -77.4 to -63.3 dBc.
 
 The relock bench found a vint droop in 50 us of standby at 125 C of at most 1.20, 1.08, 1.34 and 1.36 mV at tt, ss, ff and `ss_cold`. Its first-error bounds were -274 to +289 ps at ss and -273 to +290 ps at `ss_cold`, inside the plan's 300 ps, and -294 to +214 ps at tt and -303 to +201 ps at ff, where the wrap was bracketed within 7.8 ps and 3.9 ps and the early end at ff is not decided within the budget (`wake_first_error` in `signoff/pending`). The wake's vp swing was 0.21 V to 0.31 V, inside the pumps' matched range of at least 0.41 V above vref.
 
-The configuration plants three faults, each aimed at the shortest bench that holds its row, and the CI run caught all three in 397 s. The logic's band search stepping the wrong way left 22 failed checks in the logic bench. The detector's fb input inverter drawn at a 1 um channel put the detector offset at -196.3 ps to -101.7 ps over the four corners, against 10 ps. The filter resistor drawn at half its length put the short bandwidth bench at 2.11 MHz at tt, under 3 MHz.
+The configuration plants three faults, each aimed at the shortest bench that holds its row, and the CI run caught all three in 186 s. The logic's band search stepping the wrong way left 22 failed checks in the logic bench. The detector's fb input inverter drawn at a 1 um channel put the detector offset at -196.3 ps to -101.7 ps over the four corners, against 10 ps. The filter resistor drawn at half its length put the short bandwidth bench at 2.11 MHz at tt, under 3 MHz.
 
-The CPU seconds of each bench by corner in the CI run are given below, as `make cputable` writes them from the `cpu_s` figure that every bench prints (`doc/cpu.md`). The spe samples that the time-out ended printed no CPU, so their time is missing. The command benches other than spe took 37154 CPU-s. The deck benches `pfd_offset`, `bias_ramp` and `divider_count` print no `cpu_s`.
+The CPU seconds of each bench by corner in the CI run are given below, as `make cputable` writes them from the `cpu_s` figure that every bench prints (`doc/cpu.md`). The command benches took 37511 CPU-s. The deck benches `pfd_offset`, `bias_ramp` and `divider_count` print no `cpu_s`.
 
 | Bench | tt | ff | ff_temp_125 | ss | ss_cold | ss_cold_temp_125 | ss_temp_125 | tt_temp_125 | All |
 |---|---|---|---|---|---|---|---|---|---|
-| bandwidth | 1162 |  |  |  |  |  |  |  | 1162 |
-| logic | 62 |  |  |  |  |  |  |  | 62 |
-| loop | 4120 | 2722 |  | 2339 | 2472 |  |  |  | 11652 |
-| model | 2113 | 2088 |  | 1215 | 1332 |  |  |  | 6748 |
-| osc | 1647 | 1807 |  | 1576 | 1764 |  |  |  | 6794 |
-| relock |  |  | 3012 |  |  | 2168 | 2164 | 2637 | 9981 |
-| spe | 234 (20 runs), 18 without a figure | 0 (20 runs), 20 without a figure |  | 521 (20 runs), 15 without a figure |  |  |  |  | 755 |
-| All | 9337 | 6617 | 3012 | 5651 | 5568 | 2168 | 2164 | 2637 | 37154 |
+| bandwidth | 724 |  |  |  |  |  |  |  | 724 |
+| logic | 88 |  |  |  |  |  |  |  | 88 |
+| loop | 4437 | 2762 |  | 2225 | 2444 |  |  |  | 11867 |
+| model | 1871 | 1616 |  | 1004 | 1112 |  |  |  | 5602 |
+| osc | 1307 | 1450 |  | 1266 | 1385 |  |  |  | 5407 |
+| relock |  |  | 2910 |  |  | 2124 | 2114 | 2538 | 9687 |
+| spe | 1341 (20 runs) | 1584 (20 runs) |  | 1212 (20 runs) |  |  |  |  | 4137 |
+| All | 9767 | 7411 | 2910 | 5706 | 4940 | 2124 | 2114 | 2538 | 37511 |
 
 The plots below were made from the CI run of commit f2e7e9f at tt, the phase noise from the model fed by that corner's block runs, before the work of this table.
 
@@ -143,9 +143,9 @@ Random jitter and phase noise are estimates from simulated sensitivities and dev
 
 Every analog block is a hand-written subcircuit on the kit's devices, one a file in `circuits/`, with its block benches in `benches/`. What is not met or not built yet stands in `signoff/pending` with its reason, and CI prints that list. Design failures met on the way are kept in `doc/failures/`, and the findings against the plan, with what covers each, in `doc/design_review.rst`.
 
-The oscillator's varactors were first biased through 240 kohm, so each tuning input acted as a doublet with a time constant near 160 ns, and the loop saw about half its settled gain near the crossover. The coupled nodes now return through 3.7 kohm to buffered copies of vgate (vgl) and of two taps below it (vlow for the second integral group, vph at 0.87 of vgl for the vp group), so the response settles within 5 ns to 17 ns. `make tuning_steps` (Tuning response of the oscillator, commit 028897f, schematic) read at tt a fast Kp of 83 MHz/V against a settled 109 MHz/V with 15 ns in the benches' twin pairs, and 86 MHz/V, 110 MHz/V and 17 ns in long steps. The model and the behavioural oscillator carry each input's fast share and time constant, and at tt twenty transistor cycles from a 30 ps start stayed within 5.32 % of the start of the model's prediction (CI run of commit c30b56d). `make cycles` (`doc/cycles.md`, commit d857624) read 5.32 % at ss and 4.72 % at `ss_cold`, and 21.04 % at ff, where the transistor loop settles faster than the model, which `signoff/pending` keeps. vph puts vref on the plateau of the large-signal Kp, which had fallen to 67 MHz/V at ff on the slope of the curve. The oscillator's second harmonic reaches vp through the vp varactors, and that ripple moves the gain that the loop sees, so the model bench takes Kp and Ki from three more runs at each corner's lock point with vp on the pumps and the filter and vint on Ci (failure note: vp's ripple raises Kp at ff). The filter has 1.1 pF beside the vp varactor and 5.7 kohm, and the proportional pump runs at 1.22 mA, which holds the ripple at ff to 57 mV pp. There the loop's Kp is still 20 % above the ideal-source gain of the fitted surface, which the behavioural oscillator and the wake model take (`tuning_gain_load` in `signoff/pending`). The bandwidth over the crossings (3.30 MHz to 4.45 MHz, commit 45cc9a1, model) was read on the earlier filter and ideal-source gains and has not been run again.
+The oscillator's varactors were first biased through 240 kohm, so each tuning input acted as a doublet with a time constant near 160 ns, and the loop saw about half its settled gain near the crossover. The coupled nodes now return through 3.7 kohm to buffered copies of vgate (vgl) and of two taps below it (vlow for the second integral group, vph at 0.87 of vgl for the vp group), so the response settles within 5 ns to 17 ns. `make tuning_steps` (Tuning response of the oscillator, commit 028897f, schematic) read at tt a fast Kp of 83 MHz/V against a settled 109 MHz/V with 15 ns in the benches' twin pairs, and 86 MHz/V, 110 MHz/V and 17 ns in long steps. The model and the behavioural oscillator carry each input's fast share and time constant, and at tt twenty transistor cycles from a 30 ps start stayed within 5.32 % of the start of the model's prediction (CI run of commit c305cfc). `make cycles` (`doc/cycles.md`, commit d857624) read 5.32 % at ss and 4.72 % at `ss_cold`, and 21.04 % at ff, where the transistor loop settles faster than the model, which `signoff/pending` keeps. vph puts vref on the plateau of the large-signal Kp, which had fallen to 67 MHz/V at ff on the slope of the curve. The oscillator's second harmonic reaches vp through the vp varactors, and that ripple moves the gain that the loop sees, so the model bench takes Kp and Ki from three more runs at each corner's lock point with vp on the pumps and the filter and vint on Ci (failure note: vp's ripple raises Kp at ff). The filter has 1.1 pF beside the vp varactor and 5.7 kohm, and the proportional pump runs at 1.22 mA, which holds the ripple at ff to 57 mV pp. There the loop's Kp is still 19 % above the ideal-source gain of the fitted surface, which the behavioural oscillator and the wake model take (`tuning_gain_load` in `signoff/pending`). The bandwidth over the crossings (3.30 MHz to 4.45 MHz, commit 45cc9a1, model) was read on the earlier filter and ideal-source gains and has not been run again.
 
-On wake, a PMOS holds the oscillator's slow bias nodes at their running level for about 90 ns, and the relock model takes the oscillator's measured frequency after its enable, and its start-up time, from a 200 ns run from standby at 125 C. The secondary's tap sits on 9.0 kohm and 52 pF behind an 80 um bypass switch, so it has settled by the end of that run at the four corners. The integral capacitor is 16.2 pF, which holds the standby droop to 1.36 mV at most. The pumps stay within 3 % of each other from 0.65 V below vref to at least 0.41 V above it at every corner at 125 C, and the filter's 1.7 pF on vp against the 1.22 mA proportional pump keeps a wake's vp swing inside that range. Relock is met at the four corners (CI run of commit c30b56d). The divide-by-16's release line copies each path with its load, which brought the spread of the first-error window over the corners from about 84 ps to about 50 ps, and the rest comes from the converter's clk_fb swing at ss and 125 C. A run from standby whose tail still moves runs once more for 400 ns. The window's early end at ff and at ff with high passives, and relock at ss with low passives and 1.71 V, where a wake slipped its first count (crossings run of commit 9a8699d), stand in `signoff/pending`.
+On wake, a PMOS holds the oscillator's slow bias nodes at their running level for about 90 ns, and the relock model takes the oscillator's measured frequency after its enable, and its start-up time, from a 200 ns run from standby at 125 C. The secondary's tap sits on 9.0 kohm and 52 pF behind an 80 um bypass switch, so it has settled by the end of that run at the four corners. The integral capacitor is 16.2 pF, which holds the standby droop to 1.36 mV at most. The pumps stay within 3 % of each other from 0.65 V below vref to at least 0.41 V above it at every corner at 125 C, and the filter's 1.7 pF on vp against the 1.22 mA proportional pump keeps a wake's vp swing inside that range. Relock is met at the four corners (CI run of commit c305cfc). The divide-by-16's release line copies each path with its load, which brought the spread of the first-error window over the corners from about 84 ps to about 50 ps, and the rest comes from the converter's clk_fb swing at ss and 125 C. A run from standby whose tail still moves runs once more for 400 ns. The window's early end at ff and at ff with high passives, and relock at ss with low passives and 1.71 V, where a wake slipped its first count (crossings run of commit 9a8699d), stand in `signoff/pending`.
 
 The crossings run (`doc/crossings.md`, commit 41928a4) found four cases. The oscillator's top reached 4.062 GHz at ff with high capacitors and -40 C, and the coils now lift every band by 3.5 %. The rail's rejection at 20 MHz fell to 10 dB at ff, 125 C and 1.71 V, and `clk_rail` now sets its followers' gates with slow servos, which hold `vdd_clk` at 0.866 vdd with at least 22.7 dB of rejection at every corner and crossing. At ss and -40 C the converters and the divide-by-16 stopped, because their regular-threshold stages need about 1.65 V there and the rail gives 1.47 V. Both now use low-threshold stages, and ss and -40 C with low passives is the fourth sign-off corner, `ss_cold`. These switch at 2 GHz from 1.45 V at -40 C only. The low-threshold PMOS is the slower one at ss and 125 C, where the divide-by-16 counted 17 on the rail until stage 1's clocked stack was widened (failure note: counts 17 at ss and 125 C on the clock rail). `divider_count` counts it over thirteen fb cycles on `clk_rail` and finds the lowest vdd_clk that still counts 16. In scratch runs of that bench (schematic) the limit lay 56 mV and 71 mV under the rail at ss and 125 C with low and high passives, and 28 mV and 35 mV under it at ss and -40 C, where the release rather than the count sets it (`divider_rail_cold` in `signoff/pending`). Kp times the pump current spread by 1.48 over the crossings, against the 1.3 that the bandwidth window allows. The crossings were run again on the final circuits (`doc/crossings.md`, block benches on commit a2c2af8 and the osc bench on commit cdf3c9c, schematic). Every oscillator row holds at every crossing, with the highest band reaching 4.122 GHz and a stress margin of 0.05 V at ff with high capacitors and -40 C, and the spread of Kp times the pump current fell to 1.345, still over 1.3, so the case stands in `signoff/pending`.
 
