@@ -67,10 +67,8 @@ def twin_jobs(corner, code=GAIN_CODE, vint=oscillator.V_I0, vp=oscillator.V_P0):
             vint_source=oscillator.step_source(vint, sign * TWIN_STEP, TWIN_VINT_TIME),
             vp_source=oscillator.step_source(vp, sign * TWIN_STEP, TWIN_VP_TIME))
         body += oscillator.stage_lines(corner, sense_rail=True) + ["* start-up kick", oscillator.KICK]
-        reads = ["let dd = v(d_p) - v(d_n)", "let divided = v(i_p) - v(i_n)",
-                 f"wrdata {name}.txt {' '.join(TWIN_VECTORS)}"]
-        body += [".control", "set wr_singlescale", "set wr_vecnames", oscillator.save_line(reads),
-                 f"tran {TWIN_TIME_STEP} {TWIN_STOP:.6e} 0 {TWIN_TIME_STEP}", *reads, ".endc"]
+        body += oscillator.control_lines(TWIN_STOP, f"{name}.txt", TWIN_VECTORS,
+                                         lets=["let divided = v(i_p) - v(i_n)"], step=TWIN_TIME_STEP)
         jobs.append((name, spice.deck(corner, f"oscillator gains, loads and rail at code {code}, step {label}",
                                       "\n".join(body))))
     return jobs

@@ -100,24 +100,21 @@ def test_slots_never_exceed_their_count(tmp_path):
     assert peak_holders(slots.held, spice.LOWEST, 2) == 2
 
 
-def test_a_dead_owners_ticket_is_dropped(tmp_path):
+def _dead_pid():
     import subprocess
 
     finished = subprocess.run([sys.executable, "-c", "import os; print(os.getpid())"], capture_output=True, text=True)
-    pid = int(finished.stdout)
+    return int(finished.stdout)
+
+
+def test_a_dead_owners_ticket_is_dropped(tmp_path):
+    pid = _dead_pid()
     slots = spice.Slots(tmp_path, 1)
     stale = slots.waiting / f"00-{0:020d}-{pid}-1"
     stale.touch()
     with slots.held(spice.LOWEST):
         pass
     assert not stale.exists()
-
-
-def _dead_pid():
-    import subprocess
-
-    finished = subprocess.run([sys.executable, "-c", "import os; print(os.getpid())"], capture_output=True, text=True)
-    return int(finished.stdout)
 
 
 def test_rank_checks_only_the_tickets_that_could_take_a_slot(tmp_path):
@@ -193,20 +190,15 @@ def test_only_the_varactor_overflow_is_retried():
     assert not spice.varactor_overflow("")
 
 
-def replayed(monkeypatch, results):
-    """Stand in for ngspice with these (exit code, log, CPU) results; returns the decks it was given."""
-    logs, seen = iter(results), []
+def test_a_deck_that_overflows_runs_again_and_counts_both_runs(tmp_path, monkeypatch):
+    logs = iter([(1, "Error: 1091.31 out of range for cosh\n", 2.0), (0, "done\n", 5.0)])
+    seen = []
 
     def fake(command, folder):
         seen.append((Path(folder) / command[-1]).read_text())
         return next(logs)
 
     monkeypatch.setattr(spice, "execute", fake)
-    return seen
-
-
-def test_a_deck_that_overflows_runs_again_and_counts_both_runs(tmp_path, monkeypatch):
-    seen = replayed(monkeypatch, [(1, "Error: 1091.31 out of range for cosh\n", 2.0), (0, "done\n", 5.0)])
     log, cpu = spice.run_timed(DECK, tmp_path, "twin")
     assert log == "done\n" and cpu == 7.0
     assert "gminfactor=3" in seen[0] and "gminfactor=10" in seen[1]

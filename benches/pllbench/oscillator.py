@@ -190,10 +190,10 @@ def save_line(lines):
     return "save " + " ".join(found)
 
 
-def control_lines(stop, table, vectors, lets=()):
+def control_lines(stop, table, vectors, lets=(), step=STEP):
     reads = ["let dd = v(d_p) - v(d_n)", *lets, f"wrdata {table} {' '.join(vectors)}"]
     return [".control", "set wr_singlescale", "set wr_vecnames", save_line(reads),
-            f"tran {STEP} {stop:.6e} 0 {STEP}", *reads, ".endc"]
+            f"tran {step} {stop:.6e} 0 {step}", *reads, ".endc"]
 
 
 # ------------------------------------------------------------------------------
