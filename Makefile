@@ -97,7 +97,7 @@ drift: all
 	    --run "make drift on commit $$(git rev-parse --short HEAD)"
 
 # twenty transistor cycles from a 30 ps start against the model, CYCLES_JOBS corners at a time
-CYCLES_CORNERS := ss,ff,ss_cold
+CYCLES_CORNERS ?= ss,ff,ss_cold,ff_hot
 CYCLES_WORKERS ?= 2
 CYCLES_JOBS    ?= 1
 CYCLES_RUN     ?= $(RUNS)/cycles

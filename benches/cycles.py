@@ -16,7 +16,7 @@ import crossings  # noqa: E402
 from pllbench import tencycles  # noqa: E402
 
 CONFIG = ROOT / "benches" / "top_runs.toml"
-ORDER = ("tt", "ss", "ff", "ss_cold")
+ORDER = ("tt", "ss", "ff", "ss_cold", "ff_hot")
 LIMIT_PCT = 10
 CYCLES = tencycles.SMALL_START_CYCLES
 START_PS = round(tencycles.SMALL_START * 1e12)
@@ -27,6 +27,9 @@ PREFIX = "small start cycle "
 
 SUMMARY = ["start_error_mhz", "divide_ratio", "correction_sign", "small_start_ps", "small_start_undershoot_ps",
            "small_start_model_undershoot_ps", "small_start_error_pct", "small_start_worst_cycle", "cpu_s"]
+GAINS = [("kp_loaded_mhz_per_v", ".2f"), ("ki_loaded_mhz_per_v", ".2f"), ("ip_ua", ".0f"),
+         ("small_start_gain_scale", ".3f"), ("small_start_fitted_error_pct", ".2f"), ("bandwidth_mhz", ".3f"),
+         ("fitted_bandwidth_mhz", ".3f"), ("phase_margin_deg", ".2f"), ("fitted_phase_margin_deg", ".2f")]
 STEPS = ["correction_vp_step_late_mv", "correction_vp_step_early_mv", "correction_vint_step_late_mv",
          "correction_vint_step_early_mv"]
 
@@ -113,10 +116,17 @@ def table(folder, run="make cycles"):
         f"reference moved so that the first comparison is {START_PS} ps late and once {START_PS} ps early, after the same",
         "open-loop probes and start correction as the loop bench. Both runs drift together while the",
         "oscillator's bias nodes settle after its start, so half the difference of their errors is the loop's",
-        "own response. The phase-domain model, with the loop constants and tuning surface of the bench's own",
-        "block runs at that corner, is started from the same half difference and run cycle by cycle. The largest",
-        f"difference over the {CYCLES} cycles is given in percent of the start. The loop bench holds the same",
-        f"figure at tt to at most {LIMIT_PCT} % (row `model_small_start`).",
+        "own response. The phase-domain model, with the loop constants of the bench's own block runs at that",
+        "corner and Kp and Ki read with vp and vint loaded as `pll_top` loads them (the gains of the model",
+        "bench's bandwidth rows, the pumps at their static currents), is started from the same half difference",
+        f"and run cycle by cycle. The largest difference over the {CYCLES} cycles is given in percent of the start.",
+        f"The loop bench holds the same figure at tt to at most {LIMIT_PCT} % (row `model_small_start`), and",
+        "`benches/top_runs.toml` holds it at ff and `ff_hot` as rows.",
+        "",
+        "The gain factor is the one factor on Kp and Ki together whose model cycles lie nearest the transistors'",
+        f"(least squares, a grid of {tencycles.GAIN_SCALES[0]:.2f} to {tencycles.GAIN_SCALES[-1]:.2f} in steps of "
+        f"{tencycles.GAIN_SCALES[1] - tencycles.GAIN_SCALES[0]:.3f}). Carried to every lock point, it gives the",
+        "crossover and margin that the transistor loop shows, beside the model's own at the worst lock point.",
         "",
         f"The count and the sign of the first correction below are those of these {START_PS} ps runs, read as the loop",
         f"bench reads them (a correction counts where vp moves by {tencycles.VP_FLOOR * 1e3:.0f} mV and vint by "
@@ -152,6 +162,19 @@ def table(folder, run="make cycles"):
         cells = [shown(figures, name, form) for name, form in zip(SUMMARY, ("+.3f", ".0f", ".0f", ".2f", ".2f",
                                                                            ".2f", ".2f", ".0f", ".0f"))]
         lines.append(f"| {corner} | " + " | ".join(cells[:8]) + f" | {verdict(figures)} | {cells[8]} |")
+
+    lines += [
+        "",
+        "The loaded gains at the lock point, the gain factor that the transistor cycles show, and the crossover",
+        "and margin without and with it are given below.",
+        "",
+        "| Corner | Kp loaded, MHz/V | Ki loaded, MHz/V | Ip, uA | Gain factor | Fitted difference, % "
+        "| Crossover, MHz | Fitted crossover, MHz | Margin, degrees | Fitted margin, degrees |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for corner in corners:
+        figures = runs[corner]["figures"] if runs[corner] else {}
+        lines.append(f"| {corner} | " + " | ".join(shown(figures, name, form) for name, form in GAINS) + " |")
 
     lines += [
         "",

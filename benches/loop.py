@@ -211,22 +211,40 @@ def model_steps(p, cycles, tuning):
 SMALL_START_CORNERS = ("tt",)
 
 
-def print_small_start(found, transistor, pair):
-    p, tuning = loopmodel.local_gains(found)
+def print_small_start(found, transistor, pair, worst=None):
+    """The small-start comparison on the loaded gains, and the gain factor that the transistor cycles show.
+
+    The factor is fitted at the lock point and carried to every lock point
+    of worst, where given.
+    """
+    p, tuning = loopmodel.loaded_set(found)
     compared = tencycles.small_start(p, transistor, tuning, pair)
     for line in tencycles.small_start_lines(compared):
         print(line)
+    scale, pct = tencycles.fitted_gain(p, compared["measured"], tuning)
+    fitted, _ = tencycles.scaled_gains(p, tuning, scale)
+    print(f"small_start_gain_scale = {scale:.3f}")
+    print(f"small_start_fitted_error_pct = {pct:.2f}")
+    print(f"fitted_lock_bandwidth_mhz = {model.bandwidth_mhz(fitted):.3f}")
+    print(f"fitted_lock_phase_margin_deg = {model.phase_margin_deg(fitted):.2f}")
+    if worst is not None:
+        sets = {vint: tencycles.scaled_gains(each, None, scale)[0] for vint, each in worst["sets"].items()}
+        scaled = model.lock_points(sets, loopmodel.BANDWIDTH_LOW_HZ, loopmodel.BANDWIDTH_HIGH_HZ)
+        print(f"fitted_bandwidth_mhz = {scaled['worst_bandwidth'][1] / 1e6:.3f}")
+        print(f"fitted_phase_margin_deg = {scaled['worst_margin'][1]:.2f}")
 
 
 def run_loop(corner, folder):
-    found = loopmodel.measured(corner, folder)
+    small = corner.name in SMALL_START_CORNERS
+    found = loopmodel.measured(corner, folder, with_loaded=small)
     p, code, vint = found["parameters"], found["code"], found["vint"]
     print_constants(found)
+    if small:
+        print("\n".join(loopmodel.loaded_lines(found)))
     tuning = loopmodel.tuning_at(found["surface"], vint)
     setup = lock_setup(corner, folder, code, found["surface"], vint, found["found"])
     print(f"rail_current_ma = {setup.rail_current * 1e3:.3f}")
 
-    small = corner.name in SMALL_START_CORNERS
     plan = tencycles.SIGN_AND_SMALL_START if small else tencycles.COUNT_AND_SIGN
     ten = tencycles.Runs(corner, folder / "ten", code, vint, plan)
     (data, errors, mean, spread, cycles), (phase, frequency), transistor = loop_runs(corner, folder, setup, ten)
@@ -281,14 +299,17 @@ def cycle_runs(ten):
 
 def run_cycles(corner, folder):
     """The loop bench's small-start comparison at any corner, for `make cycles`."""
-    found = loopmodel.measured(corner, folder)
+    found = loopmodel.measured(corner, folder, with_lock_points=True)
     code, vint = found["code"], found["vint"]
     print_constants(found)
+    print("\n".join(loopmodel.loaded_lines(found)))
+    worst = loopmodel.worst_lock_point(found)
+    print_lock_points(worst, found["surface"])
     ten = tencycles.Runs(corner, folder / "ten", code, vint, tencycles.SMALL_START_ALONE)
     transistor = cycle_runs(ten)
     for line in tencycles.report(transistor):
         print(line)
-    print_small_start(found, transistor, ("late", "early"))
+    print_small_start(found, transistor, ("late", "early"), worst)
     tencycles.check_start(tencycles.worst_start(transistor))
 
 

@@ -17,11 +17,14 @@ Rstrap out_p vp   sky130_fd_pr__res_generic_m3 w=1 l=2
 * Set from the local Kp at each lock point with vp on this filter. The
 * oscillator's second harmonic reaches vp through the vp varactors, and its
 * ripple raises Kp at ff, by a fifth with 57 mV pp. XCP holds the ripple to
-* that, against 99 mV with 0.3 pF. The proportional pump runs at 1.22 mA, so
-* that 5.7 kohm and about 1.7 pF in all (0.5 pF of it the vp varactor group)
-* keep Ip R and the pole near 15 MHz, and a first error after wake moves vp
-* by the same 0.7 mV a ps as 611 uA did on 0.9 pF.
-XR1    vp    vref vss sky130_fd_pr__res_high_po w=1.41 l=24.5 $ 5.7 kohm, same type and width as the bias resistor
+* that, against 99 mV with 0.3 pF. The proportional pump runs at 1.22 mA, and
+* about 1.7 pF in all (0.5 pF of it the vp varactor group) keeps the pole near
+* 17 MHz. A first error after wake moves vp by the same 0.7 mV a ps as 611 uA
+* did on 0.9 pF.
+* R is 5.33 kohm because the transistor loop at ff runs about an eighth faster
+* than the model on these gains, so the model's crossover at ff must stay near
+* 4.4 MHz, while ss_cold at the window's low end keeps 3 MHz.
+XR1    vp    vref vss sky130_fd_pr__res_high_po w=1.41 l=22.9 $ 5.33 kohm, same type and width as the bias resistor
 XCP    vp    vss  sky130_fd_pr__cap_mim_m3_1 w=23   l=23     $ 1.1 pF beside the varactor
 
 * ==============================================================================

@@ -153,11 +153,16 @@ def test_bench_script_loads():
     assert callable(bandwidth.main)
 
 
-def test_local_gains_are_the_pairs_settled_gains(monkeypatch, tmp_path):
-    stub_blocks(monkeypatch, BLOCKS, {})
-    found = loopmodel.measured(None, tmp_path)
-    p, tuning = loopmodel.local_gains(found)
-    assert (p.kp_hz_per_v, p.ki_hz_per_v) == (112.5e6, 100e6)
-    assert (tuning.kp_hz_per_v, tuning.ki_hz_per_v) == (112.5e6, 100e6)
+def test_the_small_start_set_takes_the_loaded_gains(monkeypatch, tmp_path):
+    seen = {}
+    stub_blocks(monkeypatch, BLOCKS, seen)
+    with pytest.raises(loopmodel.measure.MeasureError, match="loaded"):
+        loopmodel.loaded_set(loopmodel.measured(None, tmp_path))
+    found = loopmodel.measured(None, tmp_path, with_loaded=True)
+    assert seen["jobs"] == ["delay", "filter", "loaded", "loads", "pumps", "reset", "response"]
+    assert "slopes" not in found
+    p, tuning = loopmodel.loaded_set(found)
+    assert (p.kp_hz_per_v, p.ki_hz_per_v) == (150e6, 110e6)
+    assert (tuning.kp_hz_per_v, tuning.ki_hz_per_v) == (150e6, 110e6)
     assert (tuning.kii_hz_per_v2, tuning.kpi_hz_per_v2, tuning.kpp_hz_per_v2) == (0.0, 0.0, 0.0)
     assert (p.kp_fast_share, p.ki_fast_share) == pytest.approx((0.56, 0.61))

@@ -25,8 +25,9 @@ def test_table_of_a_recorded_log(tmp_path):
     write(tmp_path, "ss_cold", CASE.read_text())
     (tmp_path / "exits").write_text("cycles exit 0\n")
     text = cycles.table(tmp_path, "make cycles on commit 0000000")
-    summary, steps = rows(text, "ss_cold")[1:]
+    summary, gains, steps = rows(text, "ss_cold")[1:]
     assert summary == ("| ss_cold | +0.068 | 32 | 1 | 30.00 | -0.65 | -0.29 | 2.37 | 3 | yes | 4123 |")
+    assert gains == "| ss_cold | 94.70 | 88.21 | 1244 | 1.085 | 1.42 | 3.244 | 3.498 | 65.50 | 63.87 |"
     assert steps == "| ss_cold | 52.40 | -21.60 | 2.310 | -1.120 | 1391 and 1402 |"
     assert rows(text, "0") == ["| 0 | +30.00 | +30.00 |"]
     assert rows(text, "19") == ["| 19 | -0.55 | -0.27 |"]
@@ -80,7 +81,8 @@ def test_a_failed_corner_is_recorded(tmp_path):
     assert [line.split(" | ")[0] for line in text.splitlines() if line.startswith("| ss")][:2] == ["| ss", "| ss_cold"]
     assert rows(text, "ff")[1].count("no value") == 10
     assert rows(text, "ss_cold")[1].count("no value") == 10
-    assert rows(text, "ff")[2].count("no value") == 5
+    assert rows(text, "ff")[2].count("no value") == 9
+    assert rows(text, "ff")[3].count("no value") == 5
     assert "- cycles exit 1" in text
 
 

@@ -426,6 +426,25 @@ def test_small_start_compares_from_the_transistors_own_start():
     assert notes[0] == "small start cycle 0: half difference +30.50 ps, model +30.50 ps"
 
 
+def test_fitted_gain_finds_the_factor_of_the_transistor_cycles():
+    import model
+    p = fast_loop().replace(kp_hz_per_v=50e6, ki_hz_per_v=20e6, cp_f=0.6e-12)
+    for scale in (1.2, 0.85):
+        stronger, tuning = tencycles.scaled_gains(p, None, scale)
+        assert (stronger.kp_hz_per_v, tuning.ki_hz_per_v) == pytest.approx((50e6 * scale, 20e6 * scale))
+        measured = tencycles.model_half_difference(stronger, START, 20, tuning)
+        found, pct = tencycles.fitted_gain(p, measured, model.Tuning.linear(p))
+        assert found == pytest.approx(scale, abs=1e-9)
+        assert pct == pytest.approx(0, abs=1e-6)
+    # a loop twice as strong lies past the grid
+    measured = tencycles.model_half_difference(p.replace(kp_hz_per_v=100e6, ki_hz_per_v=40e6), START, 20)
+    with pytest.raises(MeasureError, match="end of the grid"):
+        tencycles.fitted_gain(p, measured)
+    for broken in ([START], [START, math.nan, 0.0], "30 ps"):
+        with pytest.raises(MeasureError):
+            tencycles.fitted_gain(p, broken)
+
+
 def planned(monkeypatch, plan, natural=120 * PS):
     monkeypatch.setattr(tencycles, "clkbuf_file", lambda folder, root: Path(folder) / "clkbuf_16.spice")
     monkeypatch.setenv("PDK_ROOT", "nokit")

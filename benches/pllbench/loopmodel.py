@@ -198,13 +198,15 @@ def loaded_lines(found):
             f"loaded_cpu_s = {gains['cpu_s']:.1f}"]
 
 
-def local_gains(found):
-    """The parameter set and a linear tuning with the twin pairs' settled gains at the lock point.
+def loaded_set(found):
+    """The parameter set and a linear tuning with the loaded gains at the lock point.
 
     A small start moves vp and vint by millivolts, so the loop sees the
-    local slopes there rather than the full-swing chords of the fit.
+    local slopes there, with vp on its filter, rather than the full-swing
+    chords of the fit.
     """
-    kp, ki = (found["response"][name].settled_hz_per_v for name in ("vp", "vint"))
+    gains = loaded_figures(found)
+    kp, ki = gains["kp_hz_per_v"], gains["ki_hz_per_v"]
     local = found["parameters"].replace(kp_hz_per_v=kp, ki_hz_per_v=ki)
     return local, model.Tuning(kp_hz_per_v=kp, ki_hz_per_v=ki)
 
@@ -373,21 +375,23 @@ def ripple_paths(found):
     }
 
 
-def measured(corner, folder, with_noise=False, with_ripple=False, code=None, centre=None, with_lock_points=False):
+def measured(corner, folder, with_noise=False, with_ripple=False, code=None, centre=None, with_lock_points=False,
+             with_loaded=False):
     """Fit, band, lock vint, the model's parameter set and the raw block figures.
 
-    with_lock_points adds the gains with vp and vint loaded and the central
-    slopes about each lock point, which worst_lock_point needs and no other
-    part of the loop and relock benches reads.
+    with_loaded adds the gains with vp and vint loaded, which the small-start
+    comparison takes. with_lock_points adds them and the central slopes about
+    each lock point, which worst_lock_point needs.
     """
     code, surface, residual = fit_oscillator(corner, folder / "osc", code, centre)
     vint = oscillator.solve_vint(surface, oscillator.V_P0)
     jobs = loop_jobs(corner, folder, code, vint)
-    if with_lock_points:
+    if with_loaded or with_lock_points:
         # among the longest runs, so it starts beside the twin pairs
         jobs = {"response": jobs.pop("response"),
-                "loaded": (loaded.loaded_gains, (corner, folder / "loaded", code, vint)), **jobs,
-                "slopes": (lock_slopes, (corner, folder / "slopes", code))}
+                "loaded": (loaded.loaded_gains, (corner, folder / "loaded", code, vint)), **jobs}
+    if with_lock_points:
+        jobs["slopes"] = (lock_slopes, (corner, folder / "slopes", code))
     if with_noise:
         jobs.update(noise_jobs(corner, folder, code, vint))
     if with_ripple:
@@ -400,6 +404,8 @@ def measured(corner, folder, with_noise=False, with_ripple=False, code=None, cen
         values.update(ripple_paths(found))
     result = {"code": code, "surface": surface, "residual": residual, "vint": vint,
               "response": found["response"], "parameters": model.Parameters(**values), "found": found}
+    if with_loaded or with_lock_points:
+        result["loaded"] = found["loaded"]
     if with_lock_points:
-        result["loaded"], result["slopes"] = found["loaded"], found["slopes"]
+        result["slopes"] = found["slopes"]
     return result

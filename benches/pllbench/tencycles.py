@@ -511,6 +511,39 @@ def small_start(p, found, tuning=None, pair=("small_late", "small_early")):
     return {"measured": measured, "predicted": predicted, "pct": pct, "worst": worst}
 
 
+# The loop gain that the transistor cycles show, as one factor on Kp and Ki
+# together: the one of a fixed grid whose model cycles lie nearest the
+# transistors' in the least-squares sense. A factor at either end of the
+# grid is no fit.
+GAIN_SCALES = np.round(np.arange(0.70, 1.5001, 0.005), 3)
+
+
+def scaled_gains(p, tuning, scale):
+    """p and tuning with Kp, Ki and every term of the tuning scaled by scale."""
+    if tuning is None:
+        tuning = model.Tuning.linear(p)
+    return (p.replace(kp_hz_per_v=p.kp_hz_per_v * scale, ki_hz_per_v=p.ki_hz_per_v * scale),
+            model.Tuning(kp_hz_per_v=tuning.kp_hz_per_v * scale, ki_hz_per_v=tuning.ki_hz_per_v * scale,
+                         kii_hz_per_v2=tuning.kii_hz_per_v2 * scale, kpi_hz_per_v2=tuning.kpi_hz_per_v2 * scale,
+                         kpp_hz_per_v2=tuning.kpp_hz_per_v2 * scale))
+
+
+def fitted_gain(p, measured, tuning=None, scales=GAIN_SCALES):
+    """(factor, largest difference in % of the start) of the gain factor that fits the transistor cycles."""
+    measured = _errors(measured, "transistor")
+    scales = np.asarray(scales, dtype=float)
+    costs = []
+    for scale in scales:
+        q, t = scaled_gains(p, tuning, scale)
+        costs.append(float(np.sum((model_half_difference(q, float(measured[0]), measured.size, t) - measured) ** 2)))
+    best = int(np.argmin(costs))
+    if best in (0, scales.size - 1):
+        raise measure.MeasureError(f"the fitted gain factor lies at the end of the grid ({scales[best]:.3f})")
+    q, t = scaled_gains(p, tuning, scales[best])
+    pct, _ = start_error_pct(model_half_difference(q, float(measured[0]), measured.size, t), measured)
+    return float(scales[best]), pct
+
+
 def small_start_lines(compared):
     """Each cycle of the comparison as a note, then its figures."""
     measured, predicted = compared["measured"], compared["predicted"]
