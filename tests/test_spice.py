@@ -186,6 +186,8 @@ def test_the_stepping_factor_goes_down_its_list_and_then_stops():
 
 def test_only_the_varactor_overflow_is_retried():
     assert spice.varactor_overflow("Note: Starting dynamic gmin stepping\nError: 1091.31 out of range for cosh\n")
+    assert spice.varactor_overflow("Note: Starting dynamic gmin stepping\nError: -2.99889e+307, -8 out of range for *\n")
+    assert not spice.varactor_overflow("Error: 12 out of range for sqrt\n")
     assert not spice.varactor_overflow("Error: Timestep too small\n")
     assert not spice.varactor_overflow("")
 

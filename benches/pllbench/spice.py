@@ -235,14 +235,15 @@ def deck(corner, title, body, extra_includes=(), solver="sparse"):
     return "\n".join(lines + [body, ".end", ""])
 
 
-# The kit's varactor model overflows cosh on some Newton iterates of the
-# operating point's gmin stepping, and which stepping factor meets such an
-# iterate changes from deck to deck: at ff and -40 C one mismatch sample's
-# twin runs failed with gminfactor=3 and passed with 1.5, 2, 5 and 10. A deck
-# that stops on that overflow runs again with the next factor.
+# The kit's varactor model overflows a function or a product (cosh, *) on
+# some Newton iterates of the operating point's gmin stepping, and which
+# stepping factor meets such an iterate changes from deck to deck: at ff and
+# -40 C one mismatch sample's twin runs failed with gminfactor=3 and passed
+# with 1.5, 2, 5 and 10. A deck that stops on that overflow runs again with
+# the next factor.
 GMIN_FACTORS = ("3", "10", "2")
 GMIN_OPTION = re.compile(r"(?m)^(\.option\b.*\bgminfactor=)(\S+)")
-OVERFLOW = re.compile(r"out of range for cosh")
+OVERFLOW = re.compile(r"(?m)^Error: .* out of range for (cosh|\*)\s*$")
 
 
 def varactor_overflow(log):
