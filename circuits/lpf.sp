@@ -18,9 +18,9 @@ Rstrap out_p vp   sky130_fd_pr__res_generic_m3 w=1 l=2
 * oscillator's second harmonic reaches vp through the vp varactors, and its
 * ripple raises Kp at ff, by a fifth with 57 mV pp. XCP holds the ripple to
 * that, against 99 mV with 0.3 pF. The proportional pump runs at 1.22 mA, and
-* about 1.7 pF in all (0.5 pF of it the vp varactor group) keeps the pole near
-* 17 MHz. A first error after wake moves vp by the same 0.7 mV a ps as 611 uA
-* did on 0.9 pF.
+* about 1.7 pF in all (0.5 pF of it the vp varactor group) keeps the pole
+* near 17 MHz at tt. A first error after wake moves vp by the same 0.7 mV a ps
+* as 611 uA did on 0.9 pF.
 * R is 5.33 kohm because the transistor loop at ff runs about an eighth faster
 * than the model on these gains, so the model's crossover at ff must stay near
 * 4.4 MHz, while ss_cold at the window's low end keeps 3 MHz.

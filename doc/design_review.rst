@@ -557,6 +557,12 @@ The table below holds faults that the project's own runs found outside the revie
      - At ff vp on its filter carried 100 mV pp of the oscillator's second harmonic, which raised
        Kp 38 % over the model's ideal-source gain and put the crossover near 5.3 MHz.
      - high
-     - 1.1 pF beside the vp varactor, a 1.22 mA proportional pump and 5.7 kohm. The model takes
-       Kp and Ki with vp and vint loaded.
+     - 1.1 pF beside the vp varactor and a 1.22 mA proportional pump. The model takes Kp and Ki
+       with vp and vint loaded.
      - ``loop_bandwidth`` and ``phase_margin`` on the loaded gains, and ``tuning_gain_load``.
+   * - B7
+     - The transistor loop at ff ran up to 14 % faster than the loaded-gain model, near 5.2 MHz.
+     - medium
+     - R is 5.33 kohm.
+     - ``loop_bandwidth_hot`` and ``phase_margin_hot``, and the rows of ``make cycles`` at ff and
+       ``ff_hot``.
