@@ -2,11 +2,11 @@
 
 With the filter of commit 9f8d99e (5.7 kohm), the model bench on the loaded gains read 4.318 MHz to 4.634 MHz at ff and 4.435 MHz to 4.796 MHz at ff, 1.89 V, 125 C with coil Q 10 (`ff_hot`), inside the window. The transistor loop settled faster than that model. Twenty small-start cycles on transistors (the cycles bench, schematic, circuits of commit ae8f947) lay within 7.57 % of the start of the model's prediction at ff and 4.30 % at `ff_hot`, with the model on the loaded gains. On the ideal-source gains of the twin pairs the same cycles read 15.31 % and 8.70 %. One factor on Kp and Ki together, fitted to the cycles by least squares, came to 1.135 at ff and 1.075 at `ff_hot`. Carried to every lock point, it put the crossover at 5.18 MHz and 5.10 MHz at vint 1.20 V.
 
-Cause. The model's gains were checked against the windows and runs that could hide a fast part. Scratch runs of the loaded decks, each from its own operating point, gave Kp within 1.2 % of the 10 ns to 20 ns window over every window from 4 ns to 60 ns after start (125.2 MHz/V to 126.7 MHz/V at ff, code 18, and 131.7 MHz/V to 132.7 MHz/V at `ff_hot`, code 17), so the read window is not the cause. The ideal-source decks read from 4 ns to 60 ns gave 101.7 MHz/V to 104.2 MHz/V at ff, so the gain that vp's ripple adds is real and lasts. A factor on the fast share of Kp alone did not bring the model to the cycles. The factor is largest at ff, where vp carries the most second-harmonic ripple (57 mV pp against 37 mV at `ff_hot`), and the part of the gain that the model misses there has not been found. The filter had been sized so that ff read 4.634 MHz, which left no room for it.
+Cause. The read window was checked first. Scratch runs of the loaded decks, each from its own operating point, gave Kp within 1.2 % of the 10 ns to 20 ns window over every window from 4 ns to 60 ns after start (125.2 MHz/V to 126.7 MHz/V at ff, code 18, and 131.7 MHz/V to 132.7 MHz/V at `ff_hot`, code 17), so the read window is not the cause. The ideal-source decks read from 4 ns to 60 ns gave 101.7 MHz/V to 104.2 MHz/V at ff, so the gain that vp's ripple adds is real and lasts. A factor on the fast share of Kp alone did not bring the model to the cycles. The factor is largest at ff, where vp carries the most second-harmonic ripple (57 mV pp against 37 mV at `ff_hot`). The loop bench at tt reads a factor of 1.095 as well (CI run of commit 45a6f19), so part of the gain that the model misses is not the ripple's, and it has not been found. The filter had been sized so that ff read 4.634 MHz, which left no room for it.
 
 Attempts, each a scratch run of the bandwidth bench (model on schematic block runs).
 
-1. vph at 0.78 of vgl instead of 0.87. At ff the loaded Kp came within 1.03 % of the ideal-source gain (115.9 against 116.5 MHz/V), so the ripple no longer moved it, but Kp at ss fell from 95 MHz/V to 78 MHz/V and the crossover at ss to 2.713 MHz, under the window. At `ss_cold` it read 3.086 MHz.
+1. vph at 0.78 of vgl instead of 0.87. At ff the loaded Kp came within 1.03 % of the ideal-source gain (115.9 against 116.5 MHz/V), so the ripple no longer moved it, but the loaded Kp at ss fell from 96 MHz/V to 78 MHz/V and the crossover at ss from 3.280 MHz to 2.713 MHz, under the window. At `ss_cold` it read 3.086 MHz.
 2. vph at 0.82 of vgl. The loaded Kp at ff read 8.25 % over the ideal-source gain, the crossover at ff 4.415 MHz and at `ss_cold` 3.163 MHz. With the trend of the first attempt ss would fall near 3.0 MHz. Not kept.
 3. The filter resistor at 5.33 kohm, which lowers Ip R by 6.5 % at every corner and moves the pole at tt from 15.7 MHz to 16.7 MHz.
 
