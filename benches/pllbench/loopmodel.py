@@ -386,7 +386,8 @@ def measured(corner, folder, with_noise=False, with_ripple=False, code=None, cen
     code, surface, residual = fit_oscillator(corner, folder / "osc", code, centre)
     vint = oscillator.solve_vint(surface, oscillator.V_P0)
     jobs = loop_jobs(corner, folder, code, vint)
-    if with_loaded or with_lock_points:
+    with_loaded = with_loaded or with_lock_points
+    if with_loaded:
         # among the longest runs, so it starts beside the twin pairs
         jobs = {"response": jobs.pop("response"),
                 "loaded": (loaded.loaded_gains, (corner, folder / "loaded", code, vint)), **jobs}
@@ -404,7 +405,7 @@ def measured(corner, folder, with_noise=False, with_ripple=False, code=None, cen
         values.update(ripple_paths(found))
     result = {"code": code, "surface": surface, "residual": residual, "vint": vint,
               "response": found["response"], "parameters": model.Parameters(**values), "found": found}
-    if with_loaded or with_lock_points:
+    if with_loaded:
         result["loaded"] = found["loaded"]
     if with_lock_points:
         result["slopes"] = found["slopes"]

@@ -532,15 +532,14 @@ def fitted_gain(p, measured, tuning=None, scales=GAIN_SCALES):
     """(factor, largest difference in % of the start) of the gain factor that fits the transistor cycles."""
     measured = _errors(measured, "transistor")
     scales = np.asarray(scales, dtype=float)
-    costs = []
+    predicted = []
     for scale in scales:
         q, t = scaled_gains(p, tuning, scale)
-        costs.append(float(np.sum((model_half_difference(q, float(measured[0]), measured.size, t) - measured) ** 2)))
-    best = int(np.argmin(costs))
+        predicted.append(model_half_difference(q, float(measured[0]), measured.size, t))
+    best = int(np.argmin([np.sum((each - measured) ** 2) for each in predicted]))
     if best in (0, scales.size - 1):
         raise measure.MeasureError(f"the fitted gain factor lies at the end of the grid ({scales[best]:.3f})")
-    q, t = scaled_gains(p, tuning, scales[best])
-    pct, _ = start_error_pct(model_half_difference(q, float(measured[0]), measured.size, t), measured)
+    pct, _ = start_error_pct(predicted[best], measured)
     return float(scales[best]), pct
 
 
