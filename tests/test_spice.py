@@ -91,6 +91,27 @@ def test_slots_go_by_priority_in_both_orders(tmp_path):
     assert _order_of_grants(tmp_path / "b", [1, 3]) == [(1, 0), (3, 1)]
 
 
+def test_a_better_ticket_that_arrives_while_the_slots_are_tried_keeps_its_turn(tmp_path, monkeypatch):
+    import os
+
+    slots = spice.Slots(tmp_path, 1)
+    worse = slots.waiting / f"03-{5:020d}-{os.getpid()}-1"
+    better = slots.waiting / f"01-{9:020d}-{os.getpid()}-2"
+    worse.touch()
+    real_try = slots._try
+
+    def arriving(path):
+        better.touch()
+        return real_try(path)
+
+    monkeypatch.setattr(slots, "_try", arriving)
+    assert slots.attempt(worse) == (None, 1)
+    monkeypatch.setattr(slots, "_try", real_try)
+    handle, ahead = slots.attempt(better)
+    assert handle is not None and ahead == 0
+    handle.close()
+
+
 def test_slots_keep_asking_order_within_a_priority(tmp_path):
     assert _order_of_grants(tmp_path, [2, 2, 1]) == [(1, 2), (2, 0), (2, 1)]
 

@@ -138,6 +138,14 @@ class Slots:
         kept = taken.pop() if len(taken) > ahead else None
         for handle in taken:
             handle.close()
+
+        # A better ticket left while the slots were tried may have counted on
+        # the slot just taken, so it is given back for the next poll.
+        if kept is not None:
+            again = self.rank(ticket)
+            if again > ahead:
+                kept.close()
+                return None, again
         return kept, ahead
 
     @contextlib.contextmanager
